@@ -1,0 +1,45 @@
+# =============================================================================
+# Makefile    gorelock build, characterisation and tests
+# =============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/gorelock.toml
+
+.PHONY: all main test unit signoff rtl clean
+
+all: main
+
+# -----------------------------------------------------------------------------
+# RTL for the d_cosim runs
+# -----------------------------------------------------------------------------
+build/rtl/accumulator.vvp: rtl/accumulator.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+rtl: build/rtl/accumulator.vvp
+
+# -----------------------------------------------------------------------------
+# Main job: characterise and lock at the typical corner
+# -----------------------------------------------------------------------------
+main:
+	$(SIGNOFF) sim $(CONFIG) vco --corner tt
+	$(SIGNOFF) sim $(CONFIG) standby --corner tt
+	$(SIGNOFF) sim $(CONFIG) outbuf --corner tt
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --at ratio=20
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --at ratio=10
+
+# -----------------------------------------------------------------------------
+# Tests: unit tests, then the whole sign-off run
+# -----------------------------------------------------------------------------
+unit:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "== signoff/pending =="; cat signoff/pending; exit $$status
+
+test: unit signoff
+
+clean:
+	rm -rf build sim_build results.xml
