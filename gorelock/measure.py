@@ -396,3 +396,119 @@ def band_figures(lo, hi):
         else:
             overlap.append(100.0 * (hi[band] - lo[band + 1]) / min(span[band], span[band + 1]))
     return float(lo.min()), float(hi.max()), float(min(overlap))
+
+
+# -----------------------------------------------------------------------------
+# Frequency and codes
+# -----------------------------------------------------------------------------
+
+def frequency(edges):
+    """Mean frequency of a clock from its edge times, by a straight-line fit."""
+    edges = _edges(edges, "clock")
+    if edges.size < 3:
+        raise MeasureError(f"at least 3 edges needed for a frequency, got {edges.size}")
+    index = np.arange(edges.size)
+    period = np.polyfit(index, edges, 1)[0]
+    if period <= 0:
+        raise MeasureError("clock edges do not advance")
+    return float(1.0 / period)
+
+
+def decode_code(t, bits, threshold, at):
+    """Binary code held on bit waveforms (MSB first) at each time in `at`.
+
+    A bit within 10 % of the swing of the threshold is undecided, which is an
+    error, because a code read during its own edge means nothing.
+    """
+    t = _array(t, "time")
+    if not bits:
+        raise MeasureError("no bit waveforms")
+    threshold = _positive(threshold, "threshold")
+    at = _array(at, "sample times")
+    if at.size == 0:
+        raise MeasureError("no sample times")
+    if at.min() < t[0] or at.max() > t[-1]:
+        raise MeasureError("a sample time lies outside the record")
+    codes = np.zeros(at.size, dtype=int)
+    for bit in bits:
+        t_bit, v_bit = _series(t, bit, "bit")
+        level = np.interp(at, t_bit, v_bit)
+        if np.any(np.abs(level - threshold) < 0.2 * threshold):
+            raise MeasureError("a bit is undecided at a sample time")
+        codes = 2 * codes + (level > threshold).astype(int)
+    return codes
+
+
+# -----------------------------------------------------------------------------
+# Raw files
+# -----------------------------------------------------------------------------
+
+def read_raw(path, names=()):
+    """Real vectors of an ngspice raw file (binary or ASCII) of one analysis.
+
+    Names are as ngspice writes them, e.g. time, v(a), i(vdd). Every name in
+    `names` must be present.
+    """
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror or error}") from None
+
+    marker = max(data.find(b"\nBinary:\n"), data.find(b"\nValues:\n"))
+    if marker < 0:
+        raise MeasureError(f"{path}: no Binary: or Values: section")
+    header = data[:marker].decode(errors="replace").splitlines()
+    body = data[marker + 1:].split(b"\n", 1)[1]
+    binary = data[marker + 1:].startswith(b"Binary:")
+
+    fields = {}
+    variables = []
+    in_variables = False
+    for line in header:
+        if in_variables and line.startswith(("\t", " ")):
+            parts = line.split()
+            if len(parts) < 3:
+                raise MeasureError(f"{path}: garbled variable line {line!r}")
+            variables.append(parts[1])
+            continue
+        in_variables = False
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            in_variables = True
+        else:
+            fields[key.strip()] = value.strip()
+    if "complex" in fields.get("Flags", "").lower():
+        raise MeasureError(f"{path}: complex data is not read here")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable or point count") from None
+    if count != len(variables) or count < 2:
+        raise MeasureError(f"{path}: {count} variables declared, {len(variables)} listed")
+
+    if binary:
+        expected = count * points * 8
+        if len(body) < expected:
+            raise MeasureError(f"{path}: {len(body)} bytes of data, {expected} expected")
+        table = np.frombuffer(body[:expected], dtype="<f8").reshape(points, count)
+    else:
+        numbers = body.decode(errors="replace").split()
+        try:
+            values = [float(item) for index, item in enumerate(numbers) if index % (count + 1) != 0]
+        except ValueError:
+            raise MeasureError(f"{path}: data that is not numeric") from None
+        if len(values) != count * points:
+            raise MeasureError(f"{path}: {len(values)} values, {count * points} expected")
+        table = np.array(values).reshape(points, count)
+    if points < 2:
+        raise MeasureError(f"{path}: fewer than 2 points")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+
+    columns = {name: table[:, index].copy() for index, name in enumerate(variables)}
+    for name in names:
+        if name not in columns:
+            raise MeasureError(f"{path}: no vector {name} (has {', '.join(columns)})")
+    return columns

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from gorelock import measure
 from gorelock.measure import (MeasureError, band_figures, check_run, crossings, held_cycles,
                               parse_figures, phase_error, pulse_widths, read_wrdata,
                               require_figures, shortest_pulse_fraction, skew_per_cycle,
@@ -593,3 +594,102 @@ def test_check_run():
 def test_spur_float_result():
     value = spur_dbc(modulated([(0.02, FREF, 0.0)]), FREF)
     assert isinstance(value, float) and math.isfinite(value)
+
+
+# -----------------------------------------------------------------------------
+# frequency and decode_code
+# -----------------------------------------------------------------------------
+
+def test_frequency_known_answer():
+    edges = 1e-9 + np.arange(50) / 5.0e9
+    assert measure.frequency(edges) == pytest.approx(5.0e9, rel=1e-9)
+    assert measure.frequency(edges[::2]) == pytest.approx(2.5e9, rel=1e-9)
+
+
+def test_frequency_bad_input_fails():
+    for edges in ([], [1e-9, 2e-9], [3e-9, 2e-9, 1e-9], [1e-9, np.nan, 3e-9]):
+        with pytest.raises(MeasureError):
+            measure.frequency(edges)
+
+
+def code_waveforms(codes, vdd=0.7, width=12):
+    t = np.arange(len(codes) * 10) * 1e-10
+    bits = []
+    for position in reversed(range(width)):
+        level = [vdd * ((code >> position) & 1) for code in codes for _ in range(10)]
+        bits.append(np.array(level, dtype=float))
+    return t, bits
+
+
+def test_decode_code_known_answer():
+    codes = [0, 1, 2048, 4095, 1234]
+    t, bits = code_waveforms(codes)
+    at = (np.arange(len(codes)) * 10 + 5) * 1e-10
+    assert list(measure.decode_code(t, bits, 0.35, at)) == codes
+
+
+def test_decode_code_msb_first():
+    t, bits = code_waveforms([1])
+    assert list(measure.decode_code(t, bits, 0.35, [5e-10])) == [1]
+    assert list(measure.decode_code(t, bits[::-1], 0.35, [5e-10])) == [2048]
+
+
+def test_decode_code_bad_input_fails():
+    t, bits = code_waveforms([5, 6])
+    with pytest.raises(MeasureError):
+        measure.decode_code(t, [], 0.35, [5e-10])
+    with pytest.raises(MeasureError):
+        measure.decode_code(t, bits, 0.35, [5e-9])
+    middle = [np.full_like(t, 0.34)] + bits[1:]
+    with pytest.raises(MeasureError):
+        measure.decode_code(t, middle, 0.35, [5e-10])
+
+
+# -----------------------------------------------------------------------------
+# read_raw
+# -----------------------------------------------------------------------------
+
+RC_DECK = "rc\nV1 a 0 pulse(0 1 1n 10p 10p 3n 8n)\nR1 a b 1k\nC1 b 0 1p\n.save v(a) v(b) i(v1)\n.tran 10p 10n 0 10p\n.end\n"
+
+
+def raw_file(tmp_path, ascii_format):
+    import os
+    import subprocess
+    (tmp_path / "rc.sp").write_text(RC_DECK)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
+    if ascii_format:
+        environment["SPICE_ASCIIRAWFILE"] = "1"
+    subprocess.run(["ngspice", "-b", "-r", "rc.raw", "rc.sp"], cwd=tmp_path, env=environment,
+                   capture_output=True, check=True)
+    return tmp_path / "rc.raw"
+
+
+@pytest.mark.parametrize("ascii_format", [False, True])
+def test_raw_known_answer(tmp_path, ascii_format):
+    wave = measure.read_raw(raw_file(tmp_path, ascii_format), ["time", "v(a)", "v(b)", "i(v1)"])
+    t = wave["time"]
+    # RC of 1 ns: one time constant after the step, v(b) is 1 - 1/e
+    at = np.interp(2.0e-9, t, wave["v(b)"])
+    assert at == pytest.approx(1 - math.exp(-1), abs=0.01)
+    # the source delivers current while a is high, so i(v1) is negative
+    assert np.interp(1.5e-9, t, wave["i(v1)"]) < 0
+    rise = measure.crossings(t, wave["v(a)"], 0.5, "rise")
+    assert rise[0] == pytest.approx(1.005e-9, abs=2e-12)
+
+
+def test_raw_bad_input_fails(tmp_path):
+    path = raw_file(tmp_path, False)
+    with pytest.raises(MeasureError, match="no vector"):
+        measure.read_raw(path, ["v(c)"])
+    data = path.read_bytes()
+    (tmp_path / "cut.raw").write_bytes(data[:-100])
+    with pytest.raises(MeasureError, match="bytes of data"):
+        measure.read_raw(tmp_path / "cut.raw")
+    (tmp_path / "plain.raw").write_bytes(data.replace(b"Binary:", b"Numbers:"))
+    with pytest.raises(MeasureError, match="no Binary"):
+        measure.read_raw(tmp_path / "plain.raw")
+    (tmp_path / "count.raw").write_bytes(data.replace(b"No. Variables: 4", b"No. Variables: 5"))
+    with pytest.raises(MeasureError):
+        measure.read_raw(tmp_path / "count.raw")
+    with pytest.raises(MeasureError):
+        measure.read_raw(tmp_path / "absent.raw")
