@@ -42,7 +42,7 @@ KIT_CELLS        = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 PARENTS          = ["ring.sp", "divider.sp", "pll_core.sp"]
 
 # Band middles of the typical schematic, only the first guess of the search.
-NOMINAL_MIDDLE   = [2.3e9, 2.7e9, 3.1e9, 3.6e9, 4.1e9, 4.8e9, 5.5e9, 6.4e9]
+NOMINAL_MIDDLE   = [2.2e9, 2.45e9, 2.7e9, 3.0e9, 3.4e9, 3.95e9, 4.7e9, 5.7e9]
 
 
 def bits(value, width):
@@ -81,10 +81,11 @@ def stepped(levels):
     return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def frame(setup, title, reference):
+def frame(setup, title, reference, core=None):
     vdd = setup["vdd"]
     lines = [title, f'.include "{setup["header"]}"', f'.include "{setup["netlist"]}"']
-    lines += [f'.include "{ROOT / "cells" / name}"' for name in PARENTS]
+    lines += [f'.include "{ROOT / "cells" / name}"' for name in PARENTS[:-1]]
+    lines += [f'.include "{core or ROOT / "cells" / PARENTS[-1]}"']
     lines += ['.include "kit_cells.spice"', "",
               "* supplies", f"Vdd    vdd  0 {vdd}", f"Vlog   vlog 0 {vdd}", "",
               "* reference through a real driver", f"Vref   refsrc 0 {reference}",
@@ -95,12 +96,21 @@ def frame(setup, title, reference):
 
 def static_sources(setup, levels):
     vdd = setup["vdd"]
-    return [f"V{name:<7}{name:<8} 0 {vdd * level:g}" for name, level in levels.items()]
+    return [f"V{name:<7} {name:<8} 0 {vdd * level:g}" for name, level in levels.items()]
 
 
-def tail(setup, stop, probes):
+def tail(setup, stop, probes, operating_point=False):
     vdd = setup["vdd"]
     step = 1.0 / (setup["ratio"] * F_REF) / STEPS_PER_PERIOD
+    if operating_point:
+        analysis = [".op", ".end", ""]
+    else:
+        analysis = ['.include "nodeset.spice"', "",
+                    "* No control block, because ngspice hangs on exit after one with d_cosim.",
+                    ".save " + " ".join(probes),
+                    ".options method=trap",
+                    f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+                    ".end", ""]
     return ["* analog core and its loads", "Xcore  " + " ".join(core_pins()) + " pll_core",
             "Croot  clk_out 0 20f",
             "Xfbl   0 vlog fb    fbl    INVx1_ASAP7_75t_R",
@@ -108,36 +118,30 @@ def tail(setup, stop, probes):
             "Cfbl   fbl    0 0.5f",
             "Cerl   earlyl 0 0.5f", "",
             "* ring started from a kick",
-            f".ic v(xcore.outp)=0 v(xcore.outn)={vdd}",
-            "",
-            "* No control block, because ngspice hangs on exit after one with d_cosim.",
-            ".save " + " ".join(probes),
-            ".options method=trap",
-            f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
-            ".end", ""]
+            f".ic v(xcore.outp)=0 v(xcore.outn)={vdd}", ""] + analysis
 
 
-def search_deck(setup, segments):
+def search_deck(setup, segments, core=None):
     """Open loop on the whole core, band and DAC codes stepped through
     `segments`, the DAC code driven through the same kit inverters as in the
-    closed loop."""
+    closed loop. With `core`, the operating point of that core alone."""
     vdd, ratio = setup["vdd"], setup["ratio"]
     stop = SEGMENT_START + SEGMENT * len(segments)
-    lines = frame(setup, f"gorelock loop ratio {ratio} code search", "0")
+    lines = frame(setup, f"gorelock loop ratio {ratio} {'start point' if core else 'code search'}", "0", core)
     band_bits = [bits(segment[0], 3) for segment in segments]
     dac_bits = [bits(segment[1], 12) for segment in segments]
     lines.append("* stepped codes")
     for position, name in enumerate(("band2", "band1", "band0")):
-        lines.append(f"V{name:<7}{name:<8} 0 {stepped([vdd * b[position] for b in band_bits])}")
+        lines.append(f"V{name:<7} {name:<8} 0 {stepped([vdd * b[position] for b in band_bits])}")
     for position in range(12):
         n = 11 - position
-        lines.append(f"Vdn{n:<5}dac_n{n:<4} 0 {stepped([vdd * (1 - b[position]) for b in dac_bits])}")
+        lines.append(f"Vdn{n:<5} dac_n{n:<4} 0 {stepped([vdd * (1 - b[position]) for b in dac_bits])}")
         lines.append(f"Xcode{n:<3}0 vlog dac_n{n} dac{n} INVx1_ASAP7_75t_R")
     levels = {f"trim{n}": b for n, b in zip((3, 2, 1, 0), bits(TRIM, 4))}
     levels |= {f"ratio{n}": b for n, b in zip((4, 3, 2, 1, 0), bits(ratio, 5))}
     levels |= {"stby": 0, "out_en": 1, "cp_en": 0, "div_rst": 1}
     lines += static_sources(setup, levels) + [""]
-    return "\n".join(lines + tail(setup, stop, ["v(xcore.outp)"])), stop
+    return "\n".join(lines + tail(setup, stop, ["v(xcore.outp)"], bool(core))), stop
 
 
 def loop_deck(setup, codes, rising, stop, closed, t_close):
@@ -164,7 +168,7 @@ def loop_deck(setup, codes, rising, stop, closed, t_close):
     controls |= {f"preset{n}": f"{vdd * b:g}" for n, b in zip(range(11, -1, -1), bits(codes["dac"], 12))}
     controls |= {f"gear_in{n}": f"{vdd * b:g}" for n, b in zip((2, 1, 0), bits(START_GEAR, 3))}
     lines += ["* accumulator controls, preset loaded on the first reference edge"]
-    lines += [f"Vc_{name:<9}{name:<10} 0 {value}" for name, value in controls.items()]
+    lines += [f"Vc_{name:<9} {name:<10} 0 {value}" for name, value in controls.items()]
     dac = [f"dac_d{n}" for n in range(11, -1, -1)]
     lines += ["", "* accumulator RTL",
               "* Every bridge and the cosim model carry explicit delays, because the",
@@ -193,11 +197,39 @@ def loop_deck(setup, codes, rising, stop, closed, t_close):
 # Runs
 # -----------------------------------------------------------------------------
 
+# The dynamic PFD flops have several DC solutions, and gmin stepping drops
+# nodesets, so the whole core finds no operating point from scratch. The start
+# point is taken from the core without its PFD, whose nodes are then set to the
+# idle state (both flops reset, up and dn low).
+PFD_IDLE = {"xr": 1, "yr": 1, "xf": 1, "yf": 1, "ra": 1, "fa": 1, "rstd": 1,
+            "rst": 0, "qr": 0, "qf": 0, "nrst": 0}
+PUMP_IDLE = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
+
+
 class Bench:
     def __init__(self, setup):
         self.setup = setup
         self.folder = setup["folder"]
         self.runs = 0
+
+    def start_point(self, band):
+        """Write nodeset.spice from the operating point of the core less its PFD."""
+        source = (ROOT / "cells" / PARENTS[-1]).read_text()
+        lines = source.splitlines()
+        kept = [line for line in lines if not line.startswith("Xpfd ")]
+        if len(kept) != len(lines) - 1:
+            raise MeasureError("pll_core has no single Xpfd instance to leave out")
+        core = self.folder / "pll_core_start.sp"
+        core.write_text("* copy of pll_core less its PFD, for the start point only\n" + "\n".join(kept) + "\n")
+        text, _ = search_deck(self.setup, [(band, DAC_FULL // 2)], core)
+        spice.run(text, self.folder, "start", minutes=self.setup["minutes"], raw=True)
+        point = measure.read_raw(self.folder / "start.raw", min_points=1)
+        vdd = self.setup["vdd"]
+        nodes = [f".nodeset {name}={values[0]:.6g}" for name, values in point.items()
+                 if name.startswith("v(") and "#" not in name]
+        nodes += [f".nodeset v(xcore.xpfd.{name})={vdd * level:g}" for name, level in PFD_IDLE.items()]
+        nodes += [f".nodeset v(xcore.{name})={vdd * level:g}" for name, level in PUMP_IDLE.items()]
+        (self.folder / "nodeset.spice").write_text("\n".join(nodes) + "\n")
 
     def _wave(self, name, text):
         spice.run(text, self.folder, name, minutes=self.setup["minutes"], raw=True)
@@ -232,10 +264,14 @@ class Bench:
         return measure.frequency(osc[osc > T_SETTLED]), fb[fb > T_RELEASE]
 
 
+def nominal_band(target):
+    return min(range(8), key=lambda band: abs(math.log(target / NOMINAL_MIDDLE[band])))
+
+
 def choose_band(bench, target):
     """Of the bands that cover the target, the one that leaves it nearest
     mid-span, measured from the design's nearest band outwards."""
-    guess = min(range(8), key=lambda band: abs(math.log(target / NOMINAL_MIDDLE[band])))
+    guess = nominal_band(target)
     tried = {}
     for around in (guess, guess - 3, guess + 3):
         bands = [band for band in (around - 1, around, around + 1) if 0 <= band <= 7 and band not in tried]
@@ -354,6 +390,7 @@ def main():
     (setup["folder"] / "kit_cells.spice").write_text(spice.kit_cells(KIT_CELLS))
     bench = Bench(setup)
     target = setup["ratio"] * F_REF
+    bench.start_point(nominal_band(target))
 
     # open-loop search
     band, ends = choose_band(bench, target)

@@ -443,11 +443,11 @@ def decode_code(t, bits, threshold, at):
 # Raw files
 # -----------------------------------------------------------------------------
 
-def read_raw(path, names=()):
+def read_raw(path, names=(), min_points=2):
     """Real vectors of an ngspice raw file (binary or ASCII) of one analysis.
 
     Names are as ngspice writes them, e.g. time, v(a), i(vdd). Every name in
-    `names` must be present.
+    `names` must be present. An operating point has one point.
     """
     path = Path(path)
     try:
@@ -502,8 +502,8 @@ def read_raw(path, names=()):
         if len(values) != count * points:
             raise MeasureError(f"{path}: {len(values)} values, {count * points} expected")
         table = np.array(values).reshape(points, count)
-    if points < 2:
-        raise MeasureError(f"{path}: fewer than 2 points")
+    if points < min_points:
+        raise MeasureError(f"{path}: {points} points, at least {min_points} needed")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value is not finite")
 
