@@ -77,6 +77,7 @@ Xloadn   0 vddaux outn  loadn  INVx2_ASAP7_75t_R
 * -----------------------------------------------------------------------------
 * The ring starts from its stopped state with every bias at its operating
 * point, so two periods after the second rising edge are already settled.
+* A step of at most 2 ps keeps 50 steps in the fastest period.
 * Each band runs six codes: DAC 0 and 4095, vctrl 25 mV either side of vref
 * at DAC 2048, and DAC 2048 less and plus 256. A run whose edges do not all
 * arrive is repeated twice as long, since a failed measure keeps its old value.
@@ -116,7 +117,7 @@ foreach band 0 1 2 3 4 5 6 7
     set tstop = "$&tend"
     set found = 0
     repeat 4
-      tran 0.5p $tstop 0 1p
+      tran 1p $tstop 0 2p
       let ta = -1
       let tb = -1
       meas tran ta when v(outp)=v(vhalf) rise=2

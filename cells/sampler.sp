@@ -23,9 +23,11 @@ Npr2  on    ref   vdd   vdd  pmos_lvt  l=20n nfin=2    $ matches Npr1
 Npr3  xp    ref   vdd   vdd  pmos_lvt  l=20n nfin=2    $ clears memory on the internal node
 Npr4  xn    ref   vdd   vdd  pmos_lvt  l=20n nfin=2    $ matches Npr3
 
-* dummy gates on fb, so both inputs carry the same load and ramp alike
-Ndm1  vss   fb    vss   vss  nmos_lvt  l=20n nfin=8    $ copies the gate load of Ntail
-Ndm2  vdd   fb    vdd   vdd  pmos_lvt  l=20n nfin=8    $ copies Npr1 to Npr4 together
+* fb load matching ref
+* The gate load of Ntail and the precharge devices is matched by a capacitor
+* on fb. Dummy transistors with shorted drain and source made the whole core's
+* operating point singular.
+Cdm   fb    vss   {0.85f*cap_scale}    $ gate load of 8 NMOS and 8 PMOS fins at mid-swing
 
 * -----------------------------------------------------------------------------
 * SR hold latch
