@@ -43,6 +43,7 @@ TEN_CYCLES       = 10
 HELD_WINDOW      = 20e-12
 JUDGED           = 20         # reference cycles judged at the end
 PRESET_LIMIT     = 100.0      # ppm
+PRESET_RUNS      = 4
 KIT_CELLS        = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 PARENTS          = ["ring.sp", "divider.sp", "pll_core.sp"]
 
@@ -343,8 +344,10 @@ def choose_band(bench, target):
 
 
 def search_code(bench, band, ends, target):
-    """DAC code from a stepped run around the straight-line guess, then the
-    preset run on the whole loop as it will start, corrected once if needed."""
+    """DAC code from a stepped run around the straight-line guess, then
+    preset runs on the whole loop as it will start, corrected until the error
+    is under half the limit. Returns the code, its frequency and feedback
+    edges, and the DAC slope in Hz a LSB."""
     bottom, top = ends
     guess = round(DAC_FULL * (target - bottom) / (top - bottom))
     codes = sorted({min(max(guess + offset, 0), DAC_FULL) for offset in (-64, 0, 64)})
@@ -354,12 +357,29 @@ def search_code(bench, band, ends, target):
         raise MeasureError(f"the ring does not speed up with the DAC code in band {band}")
     code = min(max(round((target - intercept) / slope), 0), DAC_FULL)
 
-    for _ in range(2):
+    # The stepped runs settle each code for under a nanosecond, so the preset
+    # run can differ from them by a few tenths of a percent. The correction
+    # takes the slope between preset runs once two exist.
+    tried = []
+    for _ in range(PRESET_RUNS):
         frequency, fb = bench.preset_run({"band": band, "dac": code})
+        tried.append((code, frequency, fb))
         error = frequency / target - 1
         if abs(error) * 1e6 < PRESET_LIMIT / 2:
             break
-        code = min(max(code - round(error * target / slope), 0), DAC_FULL)
+        local = slope
+        if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
+            local = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+            local = local if local > 0 else slope
+        following = min(max(code - round(error * target / local), 0), DAC_FULL)
+        if following == code:
+            break
+        code = following
+    codes_tried = sorted({run[0]: run[1] for run in tried}.items())
+    if len(codes_tried) > 1:
+        fitted = np.polyfit([c for c, _ in codes_tried], [f for _, f in codes_tried], 1)[0]
+        slope = fitted if fitted > 0 else slope
+    code, frequency, fb = min(tried, key=lambda run: abs(run[1] - target))
     return code, frequency, fb, slope
 
 
@@ -426,7 +446,7 @@ def oscillator_gain(bench, band, code):
 # -----------------------------------------------------------------------------
 
 SETTLING_REPLACED = ["Xdac", "Xrbias", "Xring", "Xdiv", "Xbuf"]
-SETTLING_STEP = T_REF / 400
+SETTLING_STEP = 1e-12         # 2.5 ps ends in "timestep too small" after the loop closes
 SETTLING_ADDED = [
     "* fitted oscillator and divider (settling run only)",
     "Xosc   vctrl vref dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 fbraw vdd vss oscillator_fit",
@@ -451,7 +471,8 @@ def oscillator_model(setup, fit, t_on):
     integrates the frequency error from t_on, and fb rises where the divided
     phase passes a whole cycle."""
     vdd, ratio = setup["vdd"], setup["ratio"]
-    weights = " + ".join(f"(v(d{n}) > {vdd / 2:g}) * {2 ** n}" for n in range(11, -1, -1))
+    # Smooth bit levels, because a hard compare stops the time step at a code edge.
+    weights = " + ".join(f"(0.5 + 0.5 * tanh((v(d{n}) - {vdd / 2:g}) / 0.02)) * {2 ** n}" for n in range(11, -1, -1))
     return "\n".join([
         ".subckt oscillator_fit vctrl vref " + " ".join(f"d{n}" for n in range(11, -1, -1)) + " fbraw vdd vss",
         f"Bcode  code  vss V = {weights}",
@@ -614,7 +635,7 @@ def build_rtl(setup):
 def main():
     parser = argparse.ArgumentParser(description="transistor loop bench")
     parser.add_argument("--preset-offset", type=int, default=0, help="LSB added to the searched preset")
-    parser.add_argument("--cycles", type=int, default=44, help="reference cycles of the settling run")
+    parser.add_argument("--cycles", type=int, default=36, help="reference cycles of the settling run")
     parser.add_argument("--minutes", type=float, default=45, help="time-out of one ngspice run")
     arguments = parser.parse_args()
 

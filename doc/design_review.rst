@@ -120,3 +120,73 @@ The findings of the first review are listed in the following table.
      - minor
      - Claims corrected in the plan.
      - DAC bench printing the worst DNL. Not built yet.
+
+2 Second review
+===============
+
+A second reading of the plan against the specification gave five further
+cases. Each was checked with the shortest run that could show it, where a part
+exists to run. The cases and their state are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2-1
+     - The rule of 32 equal decisions declares loss of lock in normal
+       locked operation in the last gear: a supply step of 0.1 % or ring
+       noise gives runs of hundreds of equal decisions while the
+       proportional path holds the count.
+     - serious
+     - A long equal run returns the accumulator to a faster gear, and loss
+       of lock is declared only if the run persists there or a count window
+       misses. The logic bench adds ring noise and supply steps.
+     - Not built yet (loss-of-lock logic and its bench), listed as pending.
+   * - R2-2
+     - The DAC end margin leaves out supply changes after calibration.
+     - serious in the plan
+     - Measured on the transistor oscillator (ring, ring bias, DAC and bias)
+       at tt, band 6, DAC 2048: 4.693, 4.764 and 4.826 GHz at 0.665, 0.7 and
+       0.735 V, so the whole supply range moves the ring by 2.8 %, or about
+       230 LSB at 581 kHz a LSB. The stage current comes from current
+       sources, not from the supply, and each band spans at least 2.6 times
+       the step to its neighbour, so a target near mid-span keeps over
+       1,000 LSB to either rail.
+     - Scratch run of the loop bench's oscillator deck at three supplies
+       (recorded here). The case that calibrates at one supply extreme and
+       tracks to the other needs the model and logic, and is listed as
+       pending.
+   * - R2-3
+     - Standby draw and relock assume opposite states of the ring bias.
+     - serious
+     - ring_bias and integral_dac take standby: ring_bias cuts its branches
+       and holds pbias and nbias on 100 fF capacitors through pass gates,
+       and the DAC gates its current while its filtered bias keeps its
+       charge. The standby bench draws 16.3 uW at tt with the ring stopped,
+       pbias held within 10 mV and nbias within 7 mV of their running
+       levels after 34 ns.
+     - Standby bench (tt). The wake bench whose settling feeds the relock
+       model is not built yet, and a hold over a long standby (leakage of
+       the hold capacitors) has not been simulated. Both are pending.
+   * - R2-4
+     - The segmented DAC is not monotonic under mismatch, and no bench
+       checks its code transitions.
+     - serious
+     - A fine section dividing the next coarse element's current, so that
+       the DAC is monotonic by construction.
+     - Still open. integral_dac is the first cut with binary LSBs, and no
+       mismatch run of the DAC exists. Listed as pending.
+   * - R2-5
+     - A ratio written during standby has no working outcome: calibration
+       with the ring stopped fails, and a stored ratio wakes in the wrong
+       band.
+     - serious
+     - A ratio write in standby, or standby during calibration, marks the
+       held codes invalid, and wake with invalid codes runs the full
+       calibration. The logic bench runs both sequences.
+     - Not built yet (control logic), listed as pending.

@@ -154,12 +154,14 @@ _FIGURE = re.compile(
     re.IGNORECASE)
 
 
-def parse_figures(text):
+def parse_figures(text, names=None):
     """The `name = number` lines of an ngspice log, as a dict.
 
     Trailing .meas annotations (at=, targ=, trig=) are accepted and dropped.
     A name printed twice must carry the same value both times, because an
-    ngspice batch run with a control block prints its measures twice.
+    ngspice batch run with a control block prints its measures twice. With
+    `names`, only those are read, so a scratch measure that a control loop
+    prints once a run does not count.
     """
     if not isinstance(text, str):
         raise MeasureError("log text is not a string")
@@ -169,6 +171,8 @@ def parse_figures(text):
         if not match:
             continue
         name, value = match.group(1), float(match.group(2))
+        if names is not None and name not in names:
+            continue
         if name in figures:
             old = figures[name]
             same = old == value or (math.isnan(old) and math.isnan(value))
@@ -180,7 +184,7 @@ def parse_figures(text):
 
 def require_figures(text, names):
     """Finite values of the named figures in a log, or an error naming each fault."""
-    figures = parse_figures(text)
+    figures = parse_figures(text, set(names))
     faults = []
     for name in names:
         if name in figures:

@@ -693,3 +693,12 @@ def test_raw_bad_input_fails(tmp_path):
         measure.read_raw(tmp_path / "count.raw")
     with pytest.raises(MeasureError):
         measure.read_raw(tmp_path / "absent.raw")
+
+
+def test_require_figures_reads_only_the_named():
+    text = "ta = 1e-10\nf = 2.5\nta = 3e-10\n"
+    assert require_figures(text, ["f"]) == {"f": 2.5}
+    with pytest.raises(MeasureError, match="twice"):
+        require_figures(text, ["f", "ta"])
+    with pytest.raises(MeasureError, match="twice"):
+        require_figures("f = 2.5\nf = 2.6\n", ["f"])
