@@ -37,6 +37,10 @@ SEGMENT_PERIODS  = 10         # target periods measured at each code
 STEPS_PER_PERIOD = 80
 MAX_STEP         = 2.5e-12    # a longer step at 5 GHz ends in "timestep too small"
 FIRST_STEP       = 0.1e-12
+
+# Without minbreak, a reference edge's breakpoint beside the cosim events ends
+# the run in "timestep too small" once the loop is closed.
+OPTIONS          = ".options method=trap minbreak=1e-14"
 DV_CTRL          = 0.025      # V, vctrl step of the oscillator gain run
 TEN_STEP         = 20e-12     # feedback lateness at the start of the ten-cycle run
 TEN_CYCLES       = 10
@@ -129,7 +133,7 @@ def transient(setup, stop):
     """The transient from the start point. Its first step is short, because
     the dynamic nodes left at zero by the start point settle within it."""
     step = min(MAX_STEP, 1.0 / (setup["ratio"] * F_REF) / STEPS_PER_PERIOD)
-    return [".options method=trap", f".tran {FIRST_STEP:.3e} {stop:.6e} 0 {step:.3e} uic", ".end", ""]
+    return [OPTIONS, f".tran {FIRST_STEP:.3e} {stop:.6e} 0 {step:.3e} uic", ".end", ""]
 
 
 def search_deck(setup, segments):
@@ -222,6 +226,7 @@ def loop_deck(setup, codes, rising, stop, closed, t_close):
 # idle state (both flops reset). The divider starts from zero under reset.
 START_INCLUDE = "* start point"
 START_DROPPED = ["Xpfd", "Xdiv"]
+START_SHUNT = 1e10
 PFD_IDLE = {"xr": 1, "yr": 1, "xf": 1, "yf": 1, "ra": 1, "fa": 1, "rstd": 1,
             "rst": 0, "qr": 0, "qf": 0, "nrst": 0}
 PUMP_IDLE = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
@@ -234,7 +239,10 @@ def start_deck(text, core, start_core):
         raise MeasureError("the deck has no core include or start point to replace")
     text = text.replace(parent, f'.include "{start_core}"')
     head = text[:text.index(START_INCLUDE)]
-    return head + ".tran 1e-15 2e-15\n.end\n"
+    # At -40 C the OSDI devices, which have no voltage limiting, leave this
+    # operating point unsolved unless every node has a 10 GOhm path to ground.
+    # The shunt serves the start point only, never the run.
+    return head + f".options rshunt={START_SHUNT:g}\n.tran 1e-15 2e-15\n.end\n"
 
 
 def core_copy(path, note, source, dropped, added=()):
@@ -315,7 +323,9 @@ class Bench:
         vdd, t = self.setup["vdd"], wave["time"]
         osc = measure.crossings(t, wave["v(xcore.outp)"], vdd / 2, "rise")
         fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
-        return measure.frequency(osc[osc > T_SETTLED]), fb[fb > T_RELEASE]
+        settled = t > T_SETTLED
+        vctrl = float(np.trapezoid(wave["v(xcore.vctrl)"][settled], t[settled]) / (t[settled][-1] - t[settled][0]))
+        return measure.frequency(osc[osc > T_SETTLED]), fb[fb > T_RELEASE], vctrl
 
 
 def nominal_band(target):
@@ -347,7 +357,8 @@ def search_code(bench, band, ends, target):
     """DAC code from a stepped run around the straight-line guess, then
     preset runs on the whole loop as it will start, corrected until the error
     is under half the limit. Returns the code, its frequency and feedback
-    edges, and the DAC slope in Hz a LSB."""
+    edges, the DAC slope in Hz a LSB and the mean vctrl that the OTA holds
+    with the pump off."""
     bottom, top = ends
     guess = round(DAC_FULL * (target - bottom) / (top - bottom))
     codes = sorted({min(max(guess + offset, 0), DAC_FULL) for offset in (-64, 0, 64)})
@@ -362,8 +373,8 @@ def search_code(bench, band, ends, target):
     # takes the slope between preset runs once two exist.
     tried = []
     for _ in range(PRESET_RUNS):
-        frequency, fb = bench.preset_run({"band": band, "dac": code})
-        tried.append((code, frequency, fb))
+        frequency, fb, vctrl = bench.preset_run({"band": band, "dac": code})
+        tried.append((code, frequency, fb, vctrl))
         error = frequency / target - 1
         if abs(error) * 1e6 < PRESET_LIMIT / 2:
             break
@@ -379,8 +390,8 @@ def search_code(bench, band, ends, target):
     if len(codes_tried) > 1:
         fitted = np.polyfit([c for c, _ in codes_tried], [f for _, f in codes_tried], 1)[0]
         slope = fitted if fitted > 0 else slope
-    code, frequency, fb = min(tried, key=lambda run: abs(run[1] - target))
-    return code, frequency, fb, slope
+    code, frequency, fb, vctrl = min(tried, key=lambda run: abs(run[1] - target))
+    return code, frequency, fb, slope, vctrl
 
 
 # -----------------------------------------------------------------------------
@@ -446,7 +457,7 @@ def oscillator_gain(bench, band, code):
 # -----------------------------------------------------------------------------
 
 SETTLING_REPLACED = ["Xdac", "Xrbias", "Xring", "Xdiv", "Xbuf"]
-SETTLING_STEP = 1e-12         # 2.5 ps ends in "timestep too small" after the loop closes
+SETTLING_STEP = MAX_STEP
 SETTLING_ADDED = [
     "* fitted oscillator and divider (settling run only)",
     "Xosc   vctrl vref dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 fbraw vdd vss oscillator_fit",
@@ -469,7 +480,8 @@ def settling_cores(folder):
 def oscillator_model(setup, fit, t_on):
     """Phase-domain oscillator and divider: the phase deviation in cycles
     integrates the frequency error from t_on, and fb rises where the divided
-    phase passes a whole cycle."""
+    phase passes a whole cycle. The frequency was measured with the OTA
+    holding vctrl at vctrl0, its own offset from vref included."""
     vdd, ratio = setup["vdd"], setup["ratio"]
     # Smooth bit levels, because a hard compare stops the time step at a code edge.
     weights = " + ".join(f"(0.5 + 0.5 * tanh((v(d{n}) - {vdd / 2:g}) / 0.02)) * {2 ** n}" for n in range(11, -1, -1))
@@ -506,7 +518,7 @@ def settling_deck(setup, fit, rising, stop, t_close, core):
               "Xerl   0 vlog early earlyl INVx1_ASAP7_75t_R",
               "Cfbl   fbl    0 0.5f", "Cerl   earlyl 0 0.5f", "",
               START_INCLUDE, "", ".save " + " ".join(probes),
-              ".options method=trap", f".tran {FIRST_STEP:.3e} {stop:.6e} 0 {SETTLING_STEP:.3e} uic", ".end", ""]
+              OPTIONS, f".tran {FIRST_STEP:.3e} {stop:.6e} 0 {SETTLING_STEP:.3e} uic", ".end", ""]
     return "\n".join(lines)
 
 
@@ -635,7 +647,7 @@ def build_rtl(setup):
 def main():
     parser = argparse.ArgumentParser(description="transistor loop bench")
     parser.add_argument("--preset-offset", type=int, default=0, help="LSB added to the searched preset")
-    parser.add_argument("--cycles", type=int, default=36, help="reference cycles of the settling run")
+    parser.add_argument("--cycles", type=int, default=56, help="reference cycles of the settling run")
     parser.add_argument("--minutes", type=float, default=45, help="time-out of one ngspice run")
     arguments = parser.parse_args()
 
@@ -648,7 +660,7 @@ def main():
 
     # open-loop search on the transistor ring and divider
     band, ends = choose_band(bench, target)
-    code, found, fb, slope = search_code(bench, band, ends, target)
+    code, found, fb, slope, vctrl0 = search_code(bench, band, ends, target)
     error_ppm = (found / target - 1) * 1e6
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")
@@ -665,7 +677,8 @@ def main():
     # settling run on the fitted oscillator
     gain = oscillator_gain(bench, band, code)
     preset = min(max(code + arguments.preset_offset, 0), DAC_FULL)
-    fit = {"frequency": found + slope * (preset - code), "kdac": slope, "kv": gain, "code": preset}
+    fit = {"frequency": found + slope * (preset - code), "kdac": slope, "kv": gain, "code": preset,
+           "vctrl0": vctrl0}
     wave, aligned = settling_run(bench, fit, arguments.cycles)
     results = settling_figures(setup, fit, wave, aligned)
     print(f"kv_ghz_per_v = {gain / 1e9:.5g}")
