@@ -72,8 +72,13 @@ The findings of the first review are listed in the following table.
      - Preset DAC code from a short open-loop search on the same transistor
        ring and divider (error under 100 ppm, printed), accumulator RTL in the
        deck, start in the 1 LSB gear, judge the last 20 cycles.
-     - Loop bench prints preset_error_ppm and dac_travel_lsb. Runs with the
-       preset 10 LSB high and low are kept in the design notes.
+     - Loop bench prints preset_error_ppm (row preset_accuracy) and
+       dac_travel_lsb. Because one whole transistor run passes 30 minutes,
+       the bench uses the two-run scheme (design note "Transistor loop run
+       over 30 minutes a corner"). Settling runs with the preset 10 LSB high
+       and low were run outside CI at tt, ratio 20: both held lock, but they
+       end 5.5 ps apart against 2 ps (design note "Settling runs with the
+       preset 10 LSB off"), so this check is open and listed as pending.
    * - DR-6
      - The trim set trim x D to a constant while Icp = (8 + trim) x 1 uA, so
        only half of a gain spread was corrected.
