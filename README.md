@@ -27,22 +27,32 @@ Every figure below was simulated on the schematic (no layout exists). The
 runs are the sign-off benches at the typical corner (tt, 0.7 V, 25 C) unless a
 corner is named, and each names its bench. The loop figures come from the
 two-run scheme of the specification, because one whole transistor loop run
-takes over 30 minutes (doc/notes/17-loop-run-time.md): the settling run has
+takes over 30 minutes (design note "Transistor loop run over 30 minutes a
+corner"): the settling run has
 the transistor PFD, pump, OTA resistor, sampler and bias with an oscillator
 fitted at that corner, and the ten-cycle run is the whole transistor loop.
 
-| Figure | Value | Limit | Bench and run |
-|---|---|---|---|
-| lowest frequency (tt / ss / ff) | see datasheet section 5 | at most 2.5 GHz | vco, schematic |
-| highest frequency (tt / ss / ff) | see datasheet section 5 | at least 5.0 GHz | vco, schematic |
-| smallest band overlap (tt / ss / ff) | see datasheet section 5 | at least 10 % | vco, schematic |
-| held cycles, ratio 10 and 20 | see datasheet section 5 | at least 20 | loop, settling run |
-| reference spur at 5 GHz | see datasheet section 5 | at most -35 dBc | loop, settling run |
-| power at 5 GHz into 20 fF | see datasheet section 5 | at most 12 mW | loop, ten-cycle run |
-| standby draw | see datasheet section 5 | at most 50 uW | standby, schematic |
-| shortest clk_out pulse with the gate toggled | 49.8 % of a period | at least 40 % | outbuf, schematic |
+| Figure | tt | ss | ff | Limit | Bench and run |
+|---|---|---|---|---|---|
+| lowest frequency (GHz) | 1.645 | 1.479 | 1.995 | at most 2.5 | vco, schematic |
+| highest frequency (GHz) | 7.218 | 5.958 | 8.880 | at least 5.0 | vco, schematic |
+| smallest band overlap (%) | 62.3 | 56.1 | 65.3 | at least 10 | vco, schematic |
+| held cycles, ratio 20 / 10 | 29 / 28 | 0 / 0 | aborted | at least 20 | loop, settling run |
+| static phase error, ratio 20 / 10 (ps) | 15.8 / 15.9 | 5.6 / 9.7 | aborted | at most 10 | loop, settling run |
+| reference spur at 5 GHz (dBc) | -47.8 | -59.7 | aborted | at most -35 | loop, settling run |
+| power at 5 GHz into 20 fF (mW) | 0.82 | | | at most 12 | loop, ten-cycle run |
+| preset error, ratio 20 / 10 (ppm) | 49 / 15 | 57 / 49 | aborted | under 100 | loop, preset runs |
+| standby draw (uW) | 16.3 | | | at most 50 | standby, schematic |
+| shortest clk_out pulse, gate toggled (% of period) | 49.8 | 49.6 | 50.0 | at least 40 | outbuf, schematic |
 
-Rows not met yet, and parts not built yet, are listed with their reasons in
+The figures come from the whole sign-off run of this version (`signoff run
+signoff/gorelock.toml`). Jitter is not estimated yet. At ff the loop bench
+aborts with "timestep too small" in its first preset run, so the ff loop
+figures do not exist. At ss the settling run is still swinging by 30 to 40 ps
+after 56 reference cycles, so it holds no cycle, and at tt the settled skew
+is about 16 ps late against the 10 ps row. Both are open (signoff/pending).
+The ten-cycle runs on the whole transistor loop held exactly N periods in
+every cycle and corrected with the right sign at tt and ss, both ratios. Rows not met yet, and parts not built yet, are listed with their reasons in
 signoff/pending, which CI prints.
 
 ## Sign-off
