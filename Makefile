@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/gorelock.toml
 
-.PHONY: all main test unit signoff rtl clean
+.PHONY: all main test unit signoff rtl cases clean
 
 all: main
 
@@ -40,6 +40,16 @@ signoff:
 	echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
 test: unit signoff
+
+# -----------------------------------------------------------------------------
+# Test inputs written by ngspice
+# -----------------------------------------------------------------------------
+WRDATA := tests/cases/wrdata_tran.dat tests/cases/wrdata_ac.dat
+
+tests/cases/wrdata_%.dat: tests/cases/wrdata_%.sp
+	cd tests/cases && ngspice -b wrdata_$*.sp > /dev/null
+
+cases: $(WRDATA)
 
 clean:
 	rm -rf build sim_build results.xml
