@@ -3,6 +3,7 @@
 # =============================================================================
 
 import random
+import re
 from pathlib import Path
 
 import cocotb
@@ -20,6 +21,7 @@ TOP         = (1 << 18) - 1
 STEPS       = (1024, 256, 64, 16, 4)
 LAST_GEAR   = 4
 DWELL       = 16
+RETURN_GEAR = 2
 OUTPUTS     = ("dac", "gear", "rail")
 
 
@@ -31,31 +33,42 @@ class Model:
         self.total = 0
         self.gear = 0
         self.dwell = 0
-        self.last_early = 0
+        self.last_early = None
+        self.extreme = None
         self.rail = 0
 
     def load(self, preset, start_gear):
         self.total = preset << 6
         self.gear = min(start_gear, LAST_GEAR)
         self.dwell = 0
-        self.last_early = 0
+        self.last_early = None
+        self.extreme = None
         self.rail = 0
 
-    def clock(self, early, run, ladder):
+    def clock(self, early, run, ladder, faster=0):
         if not run:
             return
-        step = STEPS[self.gear]
-        value = self.total - step if early else self.total + step
-        self.total = min(max(value, 0), TOP)
-        self.rail = int(self.total in (0, TOP))
-        shift = (ladder and self.gear < LAST_GEAR and self.dwell >= DWELL
-                 and early != self.last_early)
+        change = self.last_early is not None and early != self.last_early
         self.last_early = early
-        if shift:
+        step = STEPS[self.gear]
+        value = min(max(self.total - step if early else self.total + step, 0), TOP)
+        if faster and self.gear > RETURN_GEAR:
+            self.total = value
+            self.gear = RETURN_GEAR
+            self.dwell = 0
+            self.extreme = None
+        elif (change and ladder and self.gear < LAST_GEAR and self.dwell >= DWELL
+              and self.extreme is not None):
+            self.total = (self.total + self.extreme) >> 1
             self.gear += 1
             self.dwell = 0
+            self.extreme = None
         else:
+            if change:
+                self.extreme = self.total
+            self.total = value
             self.dwell = min(self.dwell + 1, DWELL)
+        self.rail = int(self.total in (0, TOP))
 
     @property
     def dac(self):
@@ -77,6 +90,7 @@ async def start(dut):
     dut.load.value = 0
     dut.preset.value = 0
     dut.start_gear.value = 0
+    dut.faster.value = 0
     cocotb.start_soon(Clock(dut.clk, PERIOD_PS, unit="ps").start())
     await Timer(3 * PERIOD_PS, unit="ps")
     dut.rst_n.value = 1
@@ -180,12 +194,13 @@ async def gear_ladder(dut):
         await cycle(dut, 1)
         assert read(dut)["gear"] == 0
 
-    # one sign change moves exactly one gear
+    # the first sign change has no partner, the second shifts one gear
     await cycle(dut, 0)
-    await cycle(dut, 0)
+    assert read(dut)["gear"] == 0
+    await cycle(dut, 1)
     assert read(dut)["gear"] == 1
     for count in range(2 * DWELL):
-        await cycle(dut, 0)
+        await cycle(dut, 1)
     assert read(dut)["gear"] == 1
 
     # ladder low holds the gear
@@ -209,6 +224,79 @@ async def gear_ladder(dut):
             dwell += 1
         previous = gear
     assert previous == LAST_GEAR
+
+
+@cocotb.test()
+async def midpoint_at_shift(dut):
+    await start(dut)
+
+    # 20 raises, two lowers, then a raise: extremes 2368 and 2336 LSB
+    await load(dut, 2048, 0, run=1, ladder=1)
+    for count in range(20):
+        await cycle(dut, 0)
+    assert read(dut)["dac"] == 2048 + 20 * 16
+    await cycle(dut, 1)
+    await cycle(dut, 1)
+    assert read(dut) == {"dac": 2336, "gear": 0, "rail": 0}
+    await cycle(dut, 0)
+    assert read(dut) == {"dac": 2352, "gear": 1, "rail": 0}
+
+    # unequal extremes the other way round, in the 1 LSB gear
+    await load(dut, 1000, 2, run=1, ladder=1)
+    for count in range(24):
+        await cycle(dut, 1)
+    assert read(dut)["dac"] == 976
+    for count in range(5):
+        await cycle(dut, 0)
+    assert read(dut) == {"dac": 981, "gear": 2, "rail": 0}
+    await cycle(dut, 1)
+    assert read(dut) == {"dac": (976 + 981) // 2, "gear": 3, "rail": 0}
+    assert int(dut.total.value) == ((976 + 981) << 6) // 2
+
+
+@cocotb.test()
+async def faster_gear(dut):
+    await start(dut)
+
+    # back from the last gear to the return gear, once
+    await load(dut, 2048, LAST_GEAR, run=1, ladder=1)
+    for count in range(4):
+        await cycle(dut, count % 2)
+    dut.faster.value = 1
+    await cycle(dut, 1)
+    dut.faster.value = 0
+    assert read(dut)["gear"] == RETURN_GEAR
+    total = int(dut.total.value)
+    await cycle(dut, 1)
+    assert int(dut.total.value) == total - STEPS[RETURN_GEAR]
+
+    # no effect at or above the return gear, or with run low
+    for gear in (0, 1, RETURN_GEAR):
+        await load(dut, 2048, gear, run=1, ladder=1)
+        dut.faster.value = 1
+        await cycle(dut, 0)
+        dut.faster.value = 0
+        assert read(dut)["gear"] == gear
+    await load(dut, 2048, LAST_GEAR, run=0, ladder=1)
+    dut.faster.value = 1
+    await cycle(dut, 0)
+    dut.faster.value = 0
+    assert read(dut) == {"dac": 2048, "gear": LAST_GEAR, "rail": 0}
+
+    # the return forgets the extremes, so two new sign changes shift
+    await load(dut, 2048, 3, run=1, ladder=1)
+    for count in range(2 * DWELL):
+        await cycle(dut, count % 2)
+    assert read(dut)["gear"] == 4
+    dut.faster.value = 1
+    await cycle(dut, 0)
+    dut.faster.value = 0
+    for count in range(DWELL + 2):
+        await cycle(dut, 0)
+    await cycle(dut, 1)
+    assert read(dut)["gear"] == RETURN_GEAR
+    await cycle(dut, 0)
+    assert read(dut)["gear"] == RETURN_GEAR + 1
 
 
 @cocotb.test()
@@ -262,12 +350,14 @@ async def random_against_model(dut):
             ladder = int(generator.random() < 0.7)
             dut.run.value = run
             dut.ladder.value = ladder
+        faster = int(generator.random() < 0.01)
+        dut.faster.value = faster
         if generator.random() < 0.3:
             early = generator.randrange(2)
         else:
             early = int(model.total > (2048 << 6))
         await cycle(dut, early)
-        model.clock(early, run, ladder)
+        model.clock(early, run, ladder, faster)
         expected = {"dac": model.dac, "gear": model.gear, "rail": model.rail}
         assert read(dut) == expected, f"cycle {count}"
 
@@ -295,3 +385,25 @@ def test_accumulator():
         results_xml=str(build / "results.xml"),
         seed=1,
     )
+
+
+def test_defaults_match_package():
+    pattern = re.compile(r"^\s*(?:localparam|parameter)\s+int\s+(\w+)\s*=\s*(\d+)\s*[;,]?\s*$")
+
+    def constants(path):
+        found = {}
+        for line in path.read_text().splitlines():
+            match = pattern.match(line)
+            if match:
+                found[match.group(1)] = int(match.group(2))
+        return found
+
+    package = constants(ROOT / "rtl" / "gorelock_pkg.sv")
+    defaults = constants(ROOT / "rtl" / "accumulator.sv")
+    names = {"WIDTH": "ACC_WIDTH", "FRACTION": "ACC_FRACTION", "LAST_GEAR": "LAST_GEAR",
+             "DWELL": "DWELL", "RETURN_GEAR": "RETURN_GEAR"}
+    assert set(defaults) == set(names)
+    for name, package_name in names.items():
+        assert defaults[name] == package[package_name], name
+    assert (LAST_GEAR, DWELL, RETURN_GEAR) == (package["LAST_GEAR"], package["DWELL"],
+                                               package["RETURN_GEAR"])

@@ -1,0 +1,58 @@
+// =============================================================================
+// gorelock_pkg.sv    control logic constants
+// =============================================================================
+`timescale 1ps/1ps
+
+package gorelock_pkg;
+
+    // -------------------------------------------------------------------------
+    // Integral path
+    // -------------------------------------------------------------------------
+    localparam int ACC_WIDTH       = 18;
+    localparam int ACC_FRACTION    = 6;
+    localparam int LAST_GEAR       = 4;
+    localparam int DWELL           = 16;
+    localparam int RETURN_GEAR     = 2;
+    localparam int WAKE_GEAR       = 2;
+
+    // -------------------------------------------------------------------------
+    // Counting and calibration
+    // -------------------------------------------------------------------------
+    localparam int COUNT_WINDOW    = 256;
+    localparam int GAIN_WINDOW     = 512;
+    localparam int GAIN_DELTA      = 1024;
+    localparam int COUNT_BITS      = 14;
+    localparam int DAC_SEARCH_BITS = 8;
+    localparam int CODE_SETTLE     = 8;
+
+    // -------------------------------------------------------------------------
+    // Pump trim
+    // -------------------------------------------------------------------------
+    // GAIN_TARGET comes from the loop design point at tt: K_dac/N of 17.5 kHz
+    // an LSB gives D = 36.7 counts, and trim 8 must hold (8 + 8) x D.
+    localparam int TRIM_BASE       = 8;
+    localparam int TRIM_RESET      = 8;
+    localparam int GAIN_TARGET     = 587;
+
+    // -------------------------------------------------------------------------
+    // Lock and loss of lock
+    // -------------------------------------------------------------------------
+    localparam int LOSS_RUN        = 32;
+    localparam int LOSS_HOLDOFF    = 64;
+
+    // -------------------------------------------------------------------------
+    // Sequence timing (reference cycles)
+    // -------------------------------------------------------------------------
+    localparam int BIAS_SETTLE     = 64;
+    localparam int DIVIDER_RESET   = 2;
+    localparam int GATE_CLOSE      = 2;
+    localparam int WAKE_SETTLE     = 4;
+
+    // -------------------------------------------------------------------------
+    // Ratio register
+    // -------------------------------------------------------------------------
+    localparam int RATIO_MIN       = 10;
+    localparam int RATIO_MAX       = 20;
+    localparam int RATIO_RESET     = 10;
+
+endpackage

@@ -1,0 +1,198 @@
+// =============================================================================
+// sequencer.sv    start-up, calibration and closed-loop sequence
+// =============================================================================
+`timescale 1ps/1ps
+
+module sequencer
+    import gorelock_pkg::*;
+(
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       ratio_write,
+    input  logic       hold,
+    input  logic       wake,
+    input  logic       recalibrate,
+    input  logic       band_done,
+    input  logic       band_fail,
+    input  logic       dac_done,
+    input  logic       dac_fail,
+    input  logic       trim_done,
+    input  logic       loss,
+    output logic [3:0] state,
+    output logic       band_start,
+    output logic       dac_start,
+    output logic       trim_start,
+    output logic       cancel,
+    output logic [1:0] code_select,
+    output logic       acc_load,
+    output logic       acc_wake,
+    output logic       band_phase,
+    output logic       dac_phase,
+    output logic       gain_phase,
+    output logic       track,
+    output logic       div_rst,
+    output logic       cp_en,
+    output logic       calibrating,
+    output logic       calibrated,
+    output logic       failed
+);
+
+    // -------------------------------------------------------------------------
+    // States and code sources
+    // -------------------------------------------------------------------------
+    localparam logic [3:0] BIAS    = 4'd0;
+    localparam logic [3:0] RESTART = 4'd1;
+    localparam logic [3:0] BAND    = 4'd2;
+    localparam logic [3:0] DAC     = 4'd3;
+    localparam logic [3:0] GAIN    = 4'd4;
+    localparam logic [3:0] CLOSE   = 4'd5;
+    localparam logic [3:0] TRACK   = 4'd6;
+    localparam logic [3:0] FAIL    = 4'd7;
+    localparam logic [3:0] HOLD    = 4'd8;
+    localparam logic [3:0] WAKE    = 4'd9;
+
+    localparam logic [1:0] FROM_ACCUMULATOR = 2'd0;
+    localparam logic [1:0] FROM_BAND_SEARCH = 2'd1;
+    localparam logic [1:0] FROM_DAC_SEARCH  = 2'd2;
+    localparam logic [1:0] FROM_PUMP_TRIM   = 2'd3;
+
+    localparam logic [6:0] BIAS_CYCLES    = 7'(BIAS_SETTLE);
+    localparam logic [6:0] DIVIDER_CYCLES = 7'(DIVIDER_RESET);
+
+    logic [6:0] timer;
+
+    // -------------------------------------------------------------------------
+    // Levels decoded from the state
+    // -------------------------------------------------------------------------
+    assign band_phase  = state == BAND;
+    assign dac_phase   = state == DAC;
+    assign gain_phase  = state == GAIN;
+    assign track       = state == TRACK;
+    assign cp_en       = state == TRACK;
+    assign failed      = state == FAIL;
+    assign calibrating = state == BIAS || state == RESTART || state == BAND || state == DAC
+                         || state == GAIN || state == FAIL;
+    assign div_rst     = state == BIAS || state == RESTART || state == CLOSE || state == HOLD;
+
+    // -------------------------------------------------------------------------
+    // Transitions
+    // -------------------------------------------------------------------------
+    // Standby wins over everything. A ratio write restarts calibration from
+    // any other state, and in the cycle that leaves standby it wins over a
+    // wake with the old codes.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= BIAS;
+            timer       <= BIAS_CYCLES;
+            code_select <= FROM_ACCUMULATOR;
+            band_start  <= 1'b0;
+            dac_start   <= 1'b0;
+            trim_start  <= 1'b0;
+            cancel      <= 1'b0;
+            acc_load    <= 1'b0;
+            acc_wake    <= 1'b0;
+            calibrated  <= 1'b0;
+        end else begin
+            band_start <= 1'b0;
+            dac_start  <= 1'b0;
+            trim_start <= 1'b0;
+            cancel     <= 1'b0;
+            acc_load   <= 1'b0;
+            calibrated <= 1'b0;
+
+            if (hold) begin
+                if (state != HOLD) begin
+                    state  <= HOLD;
+                    cancel <= 1'b1;
+                end
+            end else if (ratio_write || (state == HOLD && recalibrate)) begin
+                state  <= state == HOLD ? BIAS : RESTART;
+                timer  <= state == HOLD ? BIAS_CYCLES : DIVIDER_CYCLES;
+                cancel <= 1'b1;
+            end else begin
+                case (state)
+                    BIAS, RESTART: begin
+                        if (timer == '0) begin
+                            state       <= BAND;
+                            code_select <= FROM_BAND_SEARCH;
+                            band_start  <= 1'b1;
+                            cancel      <= 1'b1;
+                        end else begin
+                            timer <= timer - 7'd1;
+                        end
+                    end
+
+                    BAND: begin
+                        if (band_done) begin
+                            state       <= band_fail ? FAIL : DAC;
+                            code_select <= FROM_DAC_SEARCH;
+                            dac_start   <= !band_fail;
+                            cancel      <= 1'b1;
+                        end
+                    end
+
+                    DAC: begin
+                        if (dac_done) begin
+                            state       <= dac_fail ? FAIL : GAIN;
+                            code_select <= dac_fail ? FROM_DAC_SEARCH : FROM_PUMP_TRIM;
+                            trim_start  <= !dac_fail;
+                            cancel      <= 1'b1;
+                        end
+                    end
+
+                    // the accumulator takes the searched code at the first edge of CLOSE
+                    GAIN: begin
+                        if (trim_done) begin
+                            state       <= CLOSE;
+                            timer       <= DIVIDER_CYCLES;
+                            code_select <= FROM_DAC_SEARCH;
+                            acc_load    <= 1'b1;
+                            acc_wake    <= 1'b0;
+                            calibrated  <= 1'b1;
+                            cancel      <= 1'b1;
+                        end
+                    end
+
+                    CLOSE: begin
+                        if (timer == '0) begin
+                            state       <= TRACK;
+                            code_select <= FROM_ACCUMULATOR;
+                            cancel      <= 1'b1;
+                        end else begin
+                            timer <= timer - 7'd1;
+                        end
+                    end
+
+                    TRACK: begin
+                        if (loss) begin
+                            state  <= RESTART;
+                            timer  <= DIVIDER_CYCLES;
+                            cancel <= 1'b1;
+                        end
+                    end
+
+                    HOLD: begin
+                        if (wake) begin
+                            state       <= WAKE;
+                            code_select <= FROM_ACCUMULATOR;
+                            acc_load    <= 1'b1;
+                            acc_wake    <= 1'b1;
+                        end
+                    end
+
+                    // divider released at the edge that entered WAKE, loop closed at the next
+                    WAKE: begin
+                        state  <= TRACK;
+                        cancel <= 1'b1;
+                    end
+
+                    default: begin
+                        state <= RESTART;
+                        timer <= DIVIDER_CYCLES;
+                    end
+                endcase
+            end
+        end
+    end
+
+endmodule
