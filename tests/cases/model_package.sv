@@ -1,0 +1,18 @@
+// =============================================================================
+// model_package.sv    logic constants for the model tests
+// =============================================================================
+// A copy of the constants of the loop design point, in the form of the logic
+// package, for the model's tests. The logic package itself lives in rtl/.
+package gorelock_pkg;
+    localparam int ACC_WIDTH    = 18;
+    localparam int ACC_FRACTION = 6;
+    localparam int LAST_GEAR    = 4;
+    localparam int DWELL        = 16;
+    localparam int COUNT_WINDOW = 256;
+    localparam int GAIN_WINDOW  = 512;
+    localparam int GAIN_DELTA   = 1024;
+    localparam int TRIM_BASE    = 8;
+    localparam int GAIN_TARGET  = 512;
+    localparam int LOSS_RUN     = 32;
+    localparam int LOSS_HOLDOFF = 64;
+endpackage
