@@ -57,11 +57,15 @@ module feedback_counter
         end
     end
 
-    always_comb begin
-        total[COUNT_BITS-1] = gray_sync[COUNT_BITS-1];
-        for (int i = COUNT_BITS - 2; i >= 0; i--)
-            total[i] = total[i+1] ^ gray_sync[i];
-    end
+    function automatic logic [COUNT_BITS-1:0] binary(input logic [COUNT_BITS-1:0] gray);
+        logic [COUNT_BITS-1:0] value;
+        value = gray;
+        for (int shift = 1; shift < COUNT_BITS; shift = shift * 2)
+            value = value ^ (value >> shift);
+        return value;
+    endfunction
+
+    assign total = binary(gray_sync);
 
     // -------------------------------------------------------------------------
     // Window

@@ -163,6 +163,9 @@ module sequencer
                         end
                     end
 
+                    // FAIL holds the loop open until a ratio write or standby
+                    FAIL: ;
+
                     TRACK: begin
                         if (loss) begin
                             state  <= RESTART;

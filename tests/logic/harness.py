@@ -1,0 +1,239 @@
+# =============================================================================
+# harness.py    plant loop around gorelock_ctrl for the cocotb cases
+# =============================================================================
+import json
+import math
+import os
+
+from cocotb.triggers import Timer
+
+from gorelock.model import Plant, rtl_constants
+
+# -----------------------------------------------------------------------------
+# Constants
+# -----------------------------------------------------------------------------
+PERIOD_PS = 4000
+WRITE_PS  = 1
+EDGES     = 6
+TIME_BITS = 12
+
+FIELDS = (("band", 3), ("dac", 12), ("trim", 4), ("ratio", 5), ("cp_en", 1), ("div_rst", 1),
+          ("stby", 1), ("out_en", 1), ("locked", 1), ("state", 4), ("gear", 3), ("loss", 1),
+          ("faster", 1), ("failed", 1), ("codes_valid", 1), ("trim_limit", 1))
+
+STATES = ("BIAS", "RESTART", "BAND", "DAC", "GAIN", "CLOSE", "TRACK", "FAIL", "HOLD", "WAKE")
+
+# register map
+RATIO, CONTROL, STATUS, CODES, DAC, GAIN, STATE = range(7)
+LOCKED, BAND_FAIL, TRIM_LIMIT, LOSS_OF_LOCK, WRITE_ERROR, CODES_VALID, CALIBRATING, STANDBY = (
+    1 << bit for bit in range(8))
+
+CONSTANTS = rtl_constants()
+
+
+def decode(word):
+    state = {}
+    for name, width in FIELDS:
+        state[name] = word & ((1 << width) - 1)
+        word >>= width
+    state["name"] = STATES[state["state"]] if state["state"] < len(STATES) else f"?{state['state']}"
+    return state
+
+
+class Failed(Exception):
+    pass
+
+
+def test_name(function, **parameters):
+    """The name cocotb gives a test and its parameters in results.xml."""
+    return "/".join([function] + [f"{name}={value}" for name, value in parameters.items()])
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+class Bench:
+    """One case: the logic, the plant, the checks it records and the
+    invariants it watches every cycle."""
+
+    def __init__(self, dut, test, case, params, ratio, seed=0, jitter_rms_s=0.0):
+        self.dut = dut
+        self.test = test
+        self.case = case
+        self.checks = []
+        self.label = ""
+        self.cycle = 0
+        self.toggle = 0
+        self.events = []
+        self.violations = {}
+        self.new_plant(params, ratio, seed, jitter_rms_s)
+
+    def new_plant(self, params, ratio, seed=0, jitter_rms_s=0.0):
+        """A fresh plant for the next run of a sweep, the checks kept."""
+        self.params = params
+        self.plant = Plant(params, ratio, seed=seed, jitter_rms_s=jitter_rms_s)
+        self.state = None
+        self.previous = None
+        self.last_edge = None
+        self.skews = []
+        self.gate_low_cycles = 0
+        self.held_codes = None
+
+    # -------------------------------------------------------------------------
+    # Records
+    # -------------------------------------------------------------------------
+    def check(self, name, ok, detail=""):
+        if self.label:
+            name = f"{self.label}: {name}"
+        self.checks.append((name, bool(ok), str(detail)))
+        return bool(ok)
+
+    def violate(self, rule, detail):
+        count, first = self.violations.get(rule, (0, detail))
+        self.violations[rule] = (count + 1, first)
+
+    def finish(self):
+        for rule in ("gate closed outside lock", "pump only in tracking", "gate closed before standby",
+                     "codes held in standby", "plant edges fit the drive word"):
+            count, first = self.violations.get(rule, (0, ""))
+            self.check(rule, count == 0, f"{count} cycles, first: {first}" if count else "")
+        path = os.environ.get("LOGIC_RESULTS")
+        if path:
+            with open(path, "a") as handle:
+                handle.write(json.dumps({"test": self.test, "case": self.case, "cycles": self.cycle,
+                                         "checks": self.checks}) + "\n")
+        failed = [item for item in self.checks if not item[1]]
+        for name, ok, detail in self.checks:
+            self.dut._log.info("%s  %-40s %s", "pass" if ok else "FAIL", name, detail)
+        if failed:
+            raise Failed(f"{len(failed)} of {len(self.checks)} checks failed: "
+                         + "; ".join(f"{name} ({detail})" for name, _, detail in failed))
+
+    # -------------------------------------------------------------------------
+    # Clock
+    # -------------------------------------------------------------------------
+    async def reset(self, ratio=None):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.write.value = 0
+        dut.address.value = 0
+        dut.write_data.value = 0
+        await Timer(PERIOD_PS // 2 + WRITE_PS, unit="ps")
+        for _ in range(3):
+            await self.step()
+        dut.rst_n.value = 1
+
+        # the logic leaves reset two edges later, through its synchroniser
+        for _ in range(3):
+            await self.step()
+        if ratio is not None:
+            await self.write(RATIO, ratio)
+            await self.step()
+            self.check("ratio written", self.state["ratio"] == ratio, f"ratio pins {self.state['ratio']}")
+
+    async def step(self):
+        state = decode(int(self.dut.probe.value))
+        if state["ratio"] != self.plant.ratio and 10 <= state["ratio"] <= 20:
+            self.plant.set_ratio(state["ratio"])
+        edges, early = self.plant.step(state["band"], state["dac"], state["trim"], state["cp_en"],
+                                       state["div_rst"], state["stby"])
+        self.watch(state, edges)
+
+        times = [min(max(round(edge * 1e12) - WRITE_PS, 0), PERIOD_PS - 1) for edge in edges]
+        if len(times) > EDGES:
+            self.violate("plant edges fit the drive word", f"{len(times)} edges at cycle {self.cycle}")
+            times = times[:EDGES]
+        word = 0
+        for index, value in enumerate(times):
+            word |= value << (index * TIME_BITS)
+        self.toggle ^= 1
+        word |= len(times) << (EDGES * TIME_BITS)
+        word |= early << (EDGES * TIME_BITS + 3)
+        word |= self.toggle << (EDGES * TIME_BITS + 4)
+        self.dut.drive.value = word
+
+        self.previous, self.state = self.state, state
+        self.cycle += 1
+        await Timer(PERIOD_PS, unit="ps")
+        return state
+
+    async def run(self, cycles, hook=None):
+        for _ in range(cycles):
+            state = await self.step()
+            if hook:
+                hook(self, state)
+        return self.state
+
+    async def until(self, predicate, limit):
+        """Cycles until predicate(state) holds, or None after limit cycles."""
+        for count in range(limit):
+            state = await self.step()
+            if predicate(state):
+                return count + 1
+        return None
+
+    # -------------------------------------------------------------------------
+    # Register bus
+    # -------------------------------------------------------------------------
+    async def write(self, address, data):
+        self.dut.address.value = address
+        self.dut.write_data.value = data
+        self.dut.write.value = 1
+        await self.step()
+        self.dut.write.value = 0
+
+    async def read(self, address):
+        self.dut.address.value = address
+        await self.step()
+        return int(self.dut.read_data.value)
+
+    # -------------------------------------------------------------------------
+    # Watch every cycle
+    # -------------------------------------------------------------------------
+    def watch(self, state, edges):
+        t_ref = self.plant.t_ref
+
+        # skew of the nearest feedback edge to this reference edge
+        candidates = [edge for edge in edges[:1]]
+        if self.last_edge is not None:
+            candidates.append(self.last_edge - t_ref)
+        if state["name"] == "TRACK" and candidates:
+            self.skews.append(min(candidates, key=abs))
+        self.last_edge = edges[-1] if edges else None
+
+        if state["loss"]:
+            self.events.append(("loss", self.cycle))
+        if state["faster"]:
+            self.events.append(("faster", self.cycle))
+
+        # gate and pump
+        if state["out_en"] and (state["name"] != "TRACK" or state["stby"]):
+            self.violate("gate closed outside lock", f"out_en in {state['name']} at cycle {self.cycle}")
+        if state["cp_en"] and state["name"] != "TRACK":
+            self.violate("pump only in tracking", f"cp_en in {state['name']} at cycle {self.cycle}")
+        if state["stby"] and self.previous is not None and not self.previous["stby"] \
+                and self.gate_low_cycles < 1:
+            self.violate("gate closed before standby", f"stby rose {self.gate_low_cycles} cycles after out_en fell")
+        self.gate_low_cycles = 0 if state["out_en"] else self.gate_low_cycles + 1
+
+        # codes in standby
+        codes = (state["band"], state["dac"], state["trim"])
+        if state["stby"]:
+            if self.held_codes is None:
+                self.held_codes = codes
+            elif codes != self.held_codes:
+                self.violate("codes held in standby", f"{self.held_codes} -> {codes} at cycle {self.cycle}")
+        else:
+            self.held_codes = None
+
+    # -------------------------------------------------------------------------
+    # Plant figures
+    # -------------------------------------------------------------------------
+    def counts(self, band, dac):
+        """Feedback count of a COUNT_WINDOW at these codes, vctrl at rest."""
+        frequency = self.plant.frequency(band, dac, dv=self.plant.ota.rest())
+        return CONSTANTS["COUNT_WINDOW"] * frequency / (self.plant.ratio * self.params.f_ref)
+
+    def mean_skew(self, cycles):
+        recent = self.skews[-cycles:]
+        return sum(recent) / len(recent) if recent else math.nan
