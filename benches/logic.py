@@ -102,10 +102,10 @@ def read_records(path):
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
-def run_reset_test(folder):
+def run_reset_test(folder, root=ROOT):
     vvp = folder / "reset_test.vvp"
     log = folder / "reset_test.log"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *map(str, rtl_sources()),
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *map(str, rtl_sources(root)),
                             str(BENCH / "reset_test.sv")], capture_output=True, text=True)
     if build.returncode:
         raise MeasureError(f"iverilog could not build the reset test:\n{build.stderr}")

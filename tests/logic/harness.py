@@ -44,7 +44,7 @@ class Failed(Exception):
     pass
 
 
-def test_name(function, **parameters):
+def cocotb_name(function, **parameters):
     """The name cocotb gives a test and its parameters in results.xml."""
     return "/".join([function] + [f"{name}={value}" for name, value in parameters.items()])
 

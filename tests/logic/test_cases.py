@@ -7,7 +7,7 @@ import cocotb
 
 from gorelock.model import loop_figures, trim_code
 from harness import (BAND_FAIL, CODES, CODES_VALID, CONSTANTS, CONTROL, LOSS_OF_LOCK, LOCKED,
-                     RATIO, STATUS, TRIM_LIMIT, WRITE_ERROR, Bench, test_name)
+                     RATIO, STATUS, TRIM_LIMIT, WRITE_ERROR, Bench, cocotb_name)
 from parameters import corner_parameters, scaled
 
 TARGET    = CONSTANTS["COUNT_WINDOW"]
@@ -123,7 +123,7 @@ async def status(bench):
 @cocotb.parametrize(corner=CORNERS, ratio=[10, 15, 20])
 async def cold_lock_case(dut, corner, ratio):
     params, source = corner_parameters(corner)
-    bench = Bench(dut, test_name("cold_lock_case", corner=corner, ratio=ratio), f"cold lock {corner} N={ratio} ({source})", params, ratio)
+    bench = Bench(dut, cocotb_name("cold_lock_case", corner=corner, ratio=ratio), f"cold lock {corner} N={ratio} ({source})", params, ratio)
     if await cold_lock(bench, ratio):
         await hold_lock(bench)
     bench.finish()
@@ -137,7 +137,7 @@ async def cold_lock_case(dut, corner, ratio):
 async def band_fail_case(dut, side):
     params, source = corner_parameters("tt")
     ratio, offset = (20, -350000) if side == "above" else (10, +600000)
-    bench = Bench(dut, test_name("band_fail_case", side=side), f"band_fail, target {side} every band, tt ({source})", params, ratio)
+    bench = Bench(dut, cocotb_name("band_fail_case", side=side), f"band_fail, target {side} every band, tt ({source})", params, ratio)
     bench.plant.set_offset(offset)
     bench.check("no band covers the target", not covered(bench), f"ring offset {offset} ppm")
 
@@ -358,7 +358,7 @@ async def out_of_range_case(dut):
 @cocotb.parametrize(corner=CORNERS)
 async def noise_and_steps_case(dut, corner):
     params, source = corner_parameters(corner)
-    bench = Bench(dut, test_name("noise_and_steps_case", corner=corner), f"1 ps edge noise and ring steps of 0.1 and 0.2 %, {corner} N=20 ({source})",
+    bench = Bench(dut, cocotb_name("noise_and_steps_case", corner=corner), f"1 ps edge noise and ring steps of 0.1 and 0.2 %, {corner} N=20 ({source})",
                   params, 20, seed=7, jitter_rms_s=1e-12)
     if await cold_lock(bench, 20):
         start = bench.cycle
@@ -379,7 +379,7 @@ async def noise_and_steps_case(dut, corner):
 async def supply_tracking_case(dut, direction):
     params, source = corner_parameters("tt")
     first, last = (SUPPLY_LOW_PPM, SUPPLY_HIGH_PPM) if direction == "up" else (SUPPLY_HIGH_PPM, SUPPLY_LOW_PPM)
-    bench = Bench(dut, test_name("supply_tracking_case", direction=direction), f"calibrate at {first:+} ppm and track to {last:+} ppm over 10,000 cycles, "
+    bench = Bench(dut, cocotb_name("supply_tracking_case", direction=direction), f"calibrate at {first:+} ppm and track to {last:+} ppm over 10,000 cycles, "
                        f"tt N=20 ({source})", params, 20)
     bench.plant.set_offset(first)
     if await cold_lock(bench, 20):
@@ -431,7 +431,7 @@ async def band_choice(bench, ratio, offset):
 @cocotb.parametrize(corner=SWEEP)
 async def dr1_sweep_case(dut, corner):
     params, source = corner_parameters(corner)
-    bench = Bench(dut, test_name("dr1_sweep_case", corner=corner), f"DR-1 band choice, N = 10 to 20 and N = 15 across one band step, {corner} ({source})",
+    bench = Bench(dut, cocotb_name("dr1_sweep_case", corner=corner), f"DR-1 band choice, N = 10 to 20 and N = 15 across one band step, {corner} ({source})",
                   params, 10)
     for ratio in range(10, 21):
         bench.new_plant(params, ratio)
@@ -461,7 +461,7 @@ async def dr1_sweep_case(dut, corner):
 async def dr2_sweep_case(dut, corner):
     params, source = corner_parameters(corner)
     step = 1 if FULL else 3
-    bench = Bench(dut, test_name("dr2_sweep_case", corner=corner), f"DR-2 ring offset -12 to +12 % in {step} % steps, N = 10 and 20, {corner} ({source})",
+    bench = Bench(dut, cocotb_name("dr2_sweep_case", corner=corner), f"DR-2 ring offset -12 to +12 % in {step} % steps, N = 10 and 20, {corner} ({source})",
                   params, 10)
     for ratio in (10, 20):
         for percent in range(-12, 13, step):
@@ -482,7 +482,7 @@ async def dr2_sweep_case(dut, corner):
 async def dr3_long_run_case(dut, corner):
     params, source = corner_parameters(corner)
     cycles = 10000
-    bench = Bench(dut, test_name("dr3_long_run_case", corner=corner), f"DR-3 {cycles} cycles after first lock, 1 ps edge noise, N = 10 and 20, "
+    bench = Bench(dut, cocotb_name("dr3_long_run_case", corner=corner), f"DR-3 {cycles} cycles after first lock, 1 ps edge noise, N = 10 and 20, "
                        f"{corner} ({source})", params, 10)
     for ratio in (10, 20):
         bench.new_plant(params, ratio, seed=ratio, jitter_rms_s=1e-12)
