@@ -136,7 +136,7 @@ def run_cases(folder, sweeps, selection):
                      build_dir=build, timescale=("1ps", "1ps"), build_args=["-g2012"], always=True,
                      log_file=folder / "cocotb_build.log")
     except (SystemExit, subprocess.CalledProcessError) as error:
-        raise MeasureError(f"iverilog could not build the bench, see {folder / 'cocotb_build.log'}") from error
+        raise MeasureError(f"iverilog could not build the bench, see {folder}/cocotb_build.log") from error
     try:
         runner.test(hdl_toplevel="logic_top", test_module="test_cases", test_dir=BENCH, build_dir=build,
                     results_xml=str(results), seed=1, test_filter=selection, log_file=folder / "cases.log",
@@ -154,7 +154,7 @@ def run_cases(folder, sweeps, selection):
 def main():
     parser = argparse.ArgumentParser(description="control logic bench on the loop model")
     parser.add_argument("--sweeps", choices=("ci", "full"), default="ci",
-                        help="full runs the DR-1, DR-2 and DR-3 sweeps at every corner and DR-2 in 1 %% steps")
+                        help="full: DR-1, DR-2 and DR-3 at every corner, DR-2 in 1 %% steps")
     parser.add_argument("--cases", default=None, help="regular expression of the cases to run")
     arguments = parser.parse_args()
 

@@ -85,24 +85,22 @@ module band_search
             count_start <= 1'b0;
             done        <= 1'b0;
 
-            if (abort) begin
+            if (start) begin
+                window    <= BOTTOM;
+                bit_index <= 2'd2;
+                candidate <= '0;
+                found     <= 1'b0;
+                band      <= 3'b100;
+                dac_top   <= 1'b0;
+                fail      <= 1'b0;
+                timer     <= SETTLE;
+                state     <= SETTLING;
+            end else if (abort) begin
                 state   <= IDLE;
                 dac_top <= 1'b0;
             end else begin
                 case (state)
-                    IDLE: begin
-                        if (start) begin
-                            window    <= BOTTOM;
-                            bit_index <= 2'd2;
-                            candidate <= '0;
-                            found     <= 1'b0;
-                            band      <= 3'b100;
-                            dac_top   <= 1'b0;
-                            fail      <= 1'b0;
-                            timer     <= SETTLE;
-                            state     <= SETTLING;
-                        end
-                    end
+                    IDLE: ;
 
                     SETTLING: begin
                         if (timer == '0) begin

@@ -66,21 +66,19 @@ module dac_search
             count_start <= 1'b0;
             done        <= 1'b0;
 
-            if (abort) begin
+            if (start) begin
+                bit_index <= 4'd11;
+                verify    <= 1'b0;
+                kept      <= '0;
+                dac       <= 12'h800;
+                fail      <= 1'b0;
+                timer     <= SETTLE;
+                state     <= SETTLING;
+            end else if (abort) begin
                 state <= IDLE;
             end else begin
                 case (state)
-                    IDLE: begin
-                        if (start) begin
-                            bit_index <= 4'd11;
-                            verify    <= 1'b0;
-                            kept      <= '0;
-                            dac       <= 12'h800;
-                            fail      <= 1'b0;
-                            timer     <= SETTLE;
-                            state     <= SETTLING;
-                        end
-                    end
+                    IDLE: ;
 
                     SETTLING: begin
                         if (timer == '0) begin

@@ -47,7 +47,6 @@ module gorelock_ctrl
     // -------------------------------------------------------------------------
     logic [3:0]            state;
     logic                  band_start, dac_start, trim_start, cancel;
-    logic [1:0]            code_select;
     logic                  band_phase, dac_phase, gain_phase;
     logic                  acc_load, acc_wake, track, sequence_div_rst;
     logic                  calibrating, calibrated, failed;
@@ -99,35 +98,39 @@ module gorelock_ctrl
     );
 
     sequencer sequence_control (
-        .clk         (ref_clk),
-        .rst_n       (reset_n),
-        .ratio_write (ratio_write),
-        .hold        (hold),
-        .wake        (wake),
-        .recalibrate (recalibrate),
-        .band_done   (band_done),
-        .band_fail   (band_fail),
-        .dac_done    (dac_done),
-        .dac_fail    (dac_fail),
-        .trim_done   (trim_done),
-        .loss        (loss),
-        .state       (state),
-        .band_start  (band_start),
-        .dac_start   (dac_start),
-        .trim_start  (trim_start),
-        .cancel      (cancel),
-        .code_select (code_select),
-        .acc_load    (acc_load),
-        .acc_wake    (acc_wake),
-        .band_phase  (band_phase),
-        .dac_phase   (dac_phase),
-        .gain_phase  (gain_phase),
-        .track       (track),
-        .div_rst     (sequence_div_rst),
-        .cp_en       (cp_en),
-        .calibrating (calibrating),
-        .calibrated  (calibrated),
-        .failed      (failed)
+        .clk          (ref_clk),
+        .rst_n        (reset_n),
+        .ratio_write  (ratio_write),
+        .hold         (hold),
+        .wake         (wake),
+        .recalibrate  (recalibrate),
+        .band_done    (band_done),
+        .band_fail    (band_fail),
+        .dac_done     (dac_done),
+        .dac_fail     (dac_fail),
+        .trim_done    (trim_done),
+        .loss         (loss),
+        .band_dac_top (band_dac_top),
+        .search_dac   (search_dac),
+        .trim_dac     (trim_dac),
+        .acc_dac      (acc_dac),
+        .dac          (dac),
+        .state        (state),
+        .band_start   (band_start),
+        .dac_start    (dac_start),
+        .trim_start   (trim_start),
+        .cancel       (cancel),
+        .acc_load     (acc_load),
+        .acc_wake     (acc_wake),
+        .band_phase   (band_phase),
+        .dac_phase    (dac_phase),
+        .gain_phase   (gain_phase),
+        .track        (track),
+        .div_rst      (sequence_div_rst),
+        .cp_en        (cp_en),
+        .calibrating  (calibrating),
+        .calibrated   (calibrated),
+        .failed       (failed)
     );
 
     standby_control standby (
@@ -253,17 +256,8 @@ module gorelock_ctrl
     );
 
     // -------------------------------------------------------------------------
-    // Codes to the core
+    // Divider reset
     // -------------------------------------------------------------------------
-    always_comb begin
-        case (code_select)
-            2'd1:    dac = band_dac_top ? 12'hFFF : 12'h000;
-            2'd2:    dac = search_dac;
-            2'd3:    dac = trim_dac;
-            default: dac = acc_dac;
-        endcase
-    end
-
     assign div_rst = sequence_div_rst | hold;
 
 endmodule

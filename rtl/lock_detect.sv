@@ -48,7 +48,8 @@ module lock_detect
     assign armed     = enable && gear == FINAL && holdoff == '0;
     assign long_run  = armed && !returned && run >= RUN;
     assign persisted = returned && !change && persist >= RUN - 6'd1;
-    assign missed    = locked && count_done && (count > TARGET + COUNT_BITS'(1) || count + COUNT_BITS'(1) < TARGET);
+    assign missed    = locked && count_done
+                       && (count > TARGET + COUNT_BITS'(1) || count + COUNT_BITS'(1) < TARGET);
 
     // -------------------------------------------------------------------------
     // Hold-off after closing, wake and every gear change

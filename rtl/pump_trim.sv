@@ -93,18 +93,16 @@ module pump_trim
             count_start <= 1'b0;
             done        <= 1'b0;
 
-            if (abort) begin
+            if (start) begin
+                dac    <= low_code;
+                second <= 1'b0;
+                timer  <= SETTLE;
+                state  <= SETTLING;
+            end else if (abort) begin
                 state <= IDLE;
             end else begin
                 case (state)
-                    IDLE: begin
-                        if (start) begin
-                            dac    <= low_code;
-                            second <= 1'b0;
-                            timer  <= SETTLE;
-                            state  <= SETTLING;
-                        end
-                    end
+                    IDLE: ;
 
                     SETTLING: begin
                         if (timer == '0) begin

@@ -6,35 +6,39 @@
 module sequencer
     import gorelock_pkg::*;
 (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       ratio_write,
-    input  logic       hold,
-    input  logic       wake,
-    input  logic       recalibrate,
-    input  logic       band_done,
-    input  logic       band_fail,
-    input  logic       dac_done,
-    input  logic       dac_fail,
-    input  logic       trim_done,
-    input  logic       loss,
-    output logic [3:0] state,
-    output logic       band_start,
-    output logic       dac_start,
-    output logic       trim_start,
-    output logic       cancel,
-    output logic [1:0] code_select,
-    output logic       acc_load,
-    output logic       acc_wake,
-    output logic       band_phase,
-    output logic       dac_phase,
-    output logic       gain_phase,
-    output logic       track,
-    output logic       div_rst,
-    output logic       cp_en,
-    output logic       calibrating,
-    output logic       calibrated,
-    output logic       failed
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        ratio_write,
+    input  logic        hold,
+    input  logic        wake,
+    input  logic        recalibrate,
+    input  logic        band_done,
+    input  logic        band_fail,
+    input  logic        dac_done,
+    input  logic        dac_fail,
+    input  logic        trim_done,
+    input  logic        loss,
+    input  logic        band_dac_top,
+    input  logic [11:0] search_dac,
+    input  logic [11:0] trim_dac,
+    input  logic [11:0] acc_dac,
+    output logic [11:0] dac,
+    output logic [3:0]  state,
+    output logic        band_start,
+    output logic        dac_start,
+    output logic        trim_start,
+    output logic        cancel,
+    output logic        acc_load,
+    output logic        acc_wake,
+    output logic        band_phase,
+    output logic        dac_phase,
+    output logic        gain_phase,
+    output logic        track,
+    output logic        div_rst,
+    output logic        cp_en,
+    output logic        calibrating,
+    output logic        calibrated,
+    output logic        failed
 );
 
     // -------------------------------------------------------------------------
@@ -60,10 +64,21 @@ module sequencer
     localparam logic [6:0] DIVIDER_CYCLES = 7'(DIVIDER_RESET);
 
     logic [6:0] timer;
+    logic [1:0] code_select;
 
     // -------------------------------------------------------------------------
     // Levels decoded from the state
     // -------------------------------------------------------------------------
+    // The starts are decoded from the transitions, so that each search
+    // loads its first code on the same edge as the state and the DAC pins
+    // never show the previous source's code for a cycle.
+    logic leaving;
+
+    assign leaving     = hold || ratio_write;
+    assign band_start  = (state == BIAS || state == RESTART) && timer == '0 && !leaving;
+    assign dac_start   = state == BAND && band_done && !band_fail && !leaving;
+    assign trim_start  = state == DAC && dac_done && !dac_fail && !leaving;
+
     assign band_phase  = state == BAND;
     assign dac_phase   = state == DAC;
     assign gain_phase  = state == GAIN;
@@ -73,6 +88,20 @@ module sequencer
     assign calibrating = state == BIAS || state == RESTART || state == BAND || state == DAC
                          || state == GAIN || state == FAIL;
     assign div_rst     = state == BIAS || state == RESTART || state == CLOSE || state == HOLD;
+
+    // -------------------------------------------------------------------------
+    // DAC code to the core
+    // -------------------------------------------------------------------------
+    // The source changes only on a transition, and never on entry to HOLD,
+    // so standby keeps the code that was last driven.
+    always_comb begin
+        case (code_select)
+            FROM_BAND_SEARCH: dac = band_dac_top ? 12'hFFF : 12'h000;
+            FROM_DAC_SEARCH:  dac = search_dac;
+            FROM_PUMP_TRIM:   dac = trim_dac;
+            default:          dac = acc_dac;
+        endcase
+    end
 
     // -------------------------------------------------------------------------
     // Transitions
@@ -85,17 +114,11 @@ module sequencer
             state       <= BIAS;
             timer       <= BIAS_CYCLES;
             code_select <= FROM_ACCUMULATOR;
-            band_start  <= 1'b0;
-            dac_start   <= 1'b0;
-            trim_start  <= 1'b0;
             cancel      <= 1'b0;
             acc_load    <= 1'b0;
             acc_wake    <= 1'b0;
             calibrated  <= 1'b0;
         end else begin
-            band_start <= 1'b0;
-            dac_start  <= 1'b0;
-            trim_start <= 1'b0;
             cancel     <= 1'b0;
             acc_load   <= 1'b0;
             calibrated <= 1'b0;
@@ -115,7 +138,6 @@ module sequencer
                         if (timer == '0) begin
                             state       <= BAND;
                             code_select <= FROM_BAND_SEARCH;
-                            band_start  <= 1'b1;
                             cancel      <= 1'b1;
                         end else begin
                             timer <= timer - 7'd1;
@@ -126,7 +148,6 @@ module sequencer
                         if (band_done) begin
                             state       <= band_fail ? FAIL : DAC;
                             code_select <= FROM_DAC_SEARCH;
-                            dac_start   <= !band_fail;
                             cancel      <= 1'b1;
                         end
                     end
@@ -135,7 +156,6 @@ module sequencer
                         if (dac_done) begin
                             state       <= dac_fail ? FAIL : GAIN;
                             code_select <= dac_fail ? FROM_DAC_SEARCH : FROM_PUMP_TRIM;
-                            trim_start  <= !dac_fail;
                             cancel      <= 1'b1;
                         end
                     end

@@ -5,7 +5,7 @@ import json
 import math
 import os
 
-from cocotb.triggers import Timer
+from cocotb.triggers import RisingEdge, Timer
 
 from gorelock.model import Plant, rtl_constants
 
@@ -118,7 +118,9 @@ class Bench:
         dut.write.value = 0
         dut.address.value = 0
         dut.write_data.value = 0
-        await Timer(PERIOD_PS // 2 + WRITE_PS, unit="ps")
+        # every step reads and writes WRITE_PS after a reference edge
+        await RisingEdge(dut.ref_clk)
+        await Timer(WRITE_PS, unit="ps")
         for _ in range(3):
             await self.step()
         dut.rst_n.value = 1
@@ -213,7 +215,8 @@ class Bench:
             self.violate("pump only in tracking", f"cp_en in {state['name']} at cycle {self.cycle}")
         if state["stby"] and self.previous is not None and not self.previous["stby"] \
                 and self.gate_low_cycles < 1:
-            self.violate("gate closed before standby", f"stby rose {self.gate_low_cycles} cycles after out_en fell")
+            self.violate("gate closed before standby",
+                         f"stby rose {self.gate_low_cycles} cycles after out_en fell")
         self.gate_low_cycles = 0 if state["out_en"] else self.gate_low_cycles + 1
 
         # codes in standby
@@ -233,6 +236,12 @@ class Bench:
         """Feedback count of a COUNT_WINDOW at these codes, vctrl at rest."""
         frequency = self.plant.frequency(band, dac, dv=self.plant.ota.rest())
         return CONSTANTS["COUNT_WINDOW"] * frequency / (self.plant.ratio * self.params.f_ref)
+
+    def gain_counts(self, band, low, high):
+        """Exact count difference of a GAIN_WINDOW between two codes, vctrl at rest."""
+        rest = self.plant.ota.rest()
+        step = (self.plant.frequency(band, high, dv=rest) - self.plant.frequency(band, low, dv=rest))
+        return CONSTANTS["GAIN_WINDOW"] * step / (self.plant.ratio * self.params.f_ref)
 
     def mean_skew(self, cycles):
         recent = self.skews[-cycles:]

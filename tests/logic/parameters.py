@@ -91,7 +91,7 @@ def stand_in(corner):
         sampler_latency_cycles=design.sampler_latency_cycles,
         divider_delay_s=design.divider_delay_s, fb_high_s=design.fb_high_s,
         sampler_noise_s=design.sampler_noise_s,
-        made_by=f"datasheet band table at tt{'' if corner == 'tt' else ', scaled onto the ' + corner + ' range ends'}",
+        made_by="datasheet band table at tt" + ("" if corner == "tt" else f", scaled onto the {corner} range ends"),
         notes={"kv_band_hz_per_v": kvs}, **table)
 
 

@@ -1,6 +1,7 @@
 # =============================================================================
 # test_cases.py    closed-loop cases of the control logic on the model
 # =============================================================================
+import math
 import os
 
 import cocotb
@@ -15,6 +16,7 @@ FULL      = os.environ.get("LOGIC_SWEEPS", "ci") == "full"
 CORNERS   = ["tt", "ss", "ff"]
 SWEEP     = CORNERS if FULL else ["tt"]
 LOCK_CAP  = 8000
+FULL_WAKE = ["HOLD", "BIAS", "BAND", "DAC", "GAIN", "CLOSE"]
 
 # ring frequency at the supply ends against 0.7 V (transistor oscillator, tt, band 6)
 SUPPLY_LOW_PPM  = -14900
@@ -31,23 +33,43 @@ def band_ends(bench):
 
 
 def expected_band(bench):
-    """The band the margin rule picks from the plant's own band ends, and the
-    bands that a count of quantisation could put in its place."""
+    """The band the margin rule picks from the plant's own band ends, and
+    every band it may pick when a count of quantisation moves a decision."""
     lows, highs = band_ends(bench)
     below = [band for band in range(8) if lows[band] < TARGET]
     if not below:
         return None, set()
     fastest = below[-1]
-    band, either = fastest, set()
-    if fastest > 0:
-        high_margin, low_margin = highs[fastest - 1] - TARGET, TARGET - lows[fastest]
-        if abs(high_margin - low_margin) <= 2:
-            either |= {fastest, fastest - 1}
-        if high_margin > low_margin:
-            band = fastest - 1
+    starts = {fastest}
+    if abs(lows[fastest] - TARGET) <= 1 and fastest > 0:
+        starts.add(fastest - 1)
     if fastest + 1 < 8 and abs(lows[fastest + 1] - TARGET) <= 1:
-        either |= {band, fastest + 1}
-    return band, either
+        starts.add(fastest + 1)
+
+    def choose(first):
+        if first == 0:
+            return 0, {0}
+        high_margin, low_margin = highs[first - 1] - TARGET, TARGET - lows[first]
+        pick = first - 1 if high_margin > low_margin else first
+        return pick, ({first, first - 1} if abs(high_margin - low_margin) <= 2 else {pick})
+
+    rule = choose(fastest)[0]
+    accepted = set().union(*(choose(first)[1] for first in starts))
+    return rule, accepted
+
+
+def trim_law(difference):
+    """(trim, trim_limit) of (TRIM_BASE + trim) x D = GAIN_TARGET, halves down, clamped."""
+    exact = CONSTANTS["GAIN_TARGET"] / difference - CONSTANTS["TRIM_BASE"] if difference > 0 else math.inf
+    trim = math.ceil(exact + 0.5) - 1 if math.isfinite(exact) else 16
+    return min(max(trim, 0), 15), not 0 <= trim <= 15
+
+
+def trim_choices(bench, band, codes):
+    """Trims the law gives for the count differences the logic can measure
+    at its own code pair, each count being one either way."""
+    exact = bench.gain_counts(band, *codes)
+    return {trim_law(difference) for difference in range(math.floor(exact) - 1, math.ceil(exact) + 2)}, exact
 
 
 def covered(bench):
@@ -63,8 +85,11 @@ async def cold_lock(bench, ratio, limit=LOCK_CAP):
     def record(state):
         if state["name"] not in seen:
             seen[state["name"]] = dict(state, cycle=bench.cycle)
+        if state["name"] == "GAIN":
+            gain_codes.add(state["dac"])
         return state["locked"]
 
+    gain_codes = set()
     cycles = await bench.until(record, limit)
     bench.check("locked", cycles is not None, f"after {cycles} cycles" if cycles else f"not within {limit}")
     if cycles is None:
@@ -74,18 +99,26 @@ async def cold_lock(bench, ratio, limit=LOCK_CAP):
 
     state = bench.state
     band, either = expected_band(bench)
-    bench.check("band by the margin rule", state["band"] == band or state["band"] in either,
-                f"band {state['band']}, rule {band}")
+    bench.check("band by the margin rule", state["band"] in either, f"band {state['band']}, rule {band}")
 
     code = seen["CLOSE"]["dac"]
     error = bench.counts(state["band"], code) - TARGET
     bench.check("closure within a count", abs(error) < 2, f"code {code}, {error:+.2f} counts")
 
-    model_trim, model_limit = trim_code(bench.params, ratio, CONSTANTS)
-    bench.check("trim by the law", abs(state["trim"] - model_trim) <= 1
-                and (state["trim_limit"] == model_limit or abs(state["trim"] - model_trim) == 1),
-                f"trim {state['trim']} limit {state['trim_limit']}, model {model_trim} limit {int(model_limit)}")
+    # the trim against the law at the logic's own code pair, and the model's for the record
+    pair = sorted(gain_codes - {code})
+    if bench.check("gain count at two codes", len(pair) == 2 and pair[1] - pair[0] == CONSTANTS["GAIN_DELTA"],
+                   f"codes {pair}"):
+        choices, exact = trim_choices(bench, state["band"], pair)
+        model = trim_code(bench.params, ratio, CONSTANTS)
+        bench.check("trim by the law", (state["trim"], bool(state["trim_limit"])) in choices,
+                    f"trim {state['trim']} limit {state['trim_limit']}, D {exact:.1f} counts gives "
+                    f"{sorted(choices)}, model {model[0]} limit {int(model[1])}")
     return True
+
+
+def trim_detail(state, model_trim, model_limit):
+    return f"trim {state['trim']} limit {state['trim_limit']}, model {model_trim} limit {int(model_limit)}"
 
 
 def losses(bench, since=0):
@@ -106,7 +139,8 @@ async def hold_lock(bench, cycles=768, hook=None):
         if hook:
             hook(state)
     lost = losses(bench, start)
-    bench.check("no loss in lock", not lost, f"{len(lost)} losses in {cycles} cycles, returns {len(returns(bench, start))}")
+    bench.check("no loss in lock", not lost,
+                f"{len(lost)} losses in {cycles} cycles, returns {len(returns(bench, start))}")
     bench.check("gate open in lock", closed == 0, f"closed {closed} cycles")
     skew = bench.mean_skew(256)
     bench.check("mean skew under 10 ps", abs(skew) < 10e-12, f"{skew * 1e12:+.2f} ps")
@@ -123,7 +157,8 @@ async def status(bench):
 @cocotb.parametrize(corner=CORNERS, ratio=[10, 15, 20])
 async def cold_lock_case(dut, corner, ratio):
     params, source = corner_parameters(corner)
-    bench = Bench(dut, cocotb_name("cold_lock_case", corner=corner, ratio=ratio), f"cold lock {corner} N={ratio} ({source})", params, ratio)
+    bench = Bench(dut, cocotb_name("cold_lock_case", corner=corner, ratio=ratio),
+                  f"cold lock {corner} N={ratio} ({source})", params, ratio)
     if await cold_lock(bench, ratio):
         await hold_lock(bench)
     bench.finish()
@@ -137,7 +172,8 @@ async def cold_lock_case(dut, corner, ratio):
 async def band_fail_case(dut, side):
     params, source = corner_parameters("tt")
     ratio, offset = (20, -350000) if side == "above" else (10, +600000)
-    bench = Bench(dut, cocotb_name("band_fail_case", side=side), f"band_fail, target {side} every band, tt ({source})", params, ratio)
+    bench = Bench(dut, cocotb_name("band_fail_case", side=side),
+                  f"band_fail, target {side} every band, tt ({source})", params, ratio)
     bench.plant.set_offset(offset)
     bench.check("no band covers the target", not covered(bench), f"ring offset {offset} ppm")
 
@@ -168,7 +204,8 @@ async def band_fail_case(dut, side):
 async def trim_limit_case(dut):
     params, source = corner_parameters("tt")
     params = scaled(params, 2.0)
-    bench = Bench(dut, "trim_limit_case", f"trim at its limit, K_dac and Kv x 2, tt N=20 ({source})", params, 20)
+    bench = Bench(dut, "trim_limit_case",
+                  f"trim at its limit, K_dac and Kv x 2, tt N=20 ({source})", params, 20)
     if await cold_lock(bench, 20):
         bench.check("trim clamped at 0", bench.state["trim"] == 0 and bench.state["trim_limit"],
                     f"trim {bench.state['trim']} limit {bench.state['trim_limit']}")
@@ -184,7 +221,8 @@ async def trim_limit_case(dut):
 @cocotb.test()
 async def loss_relock_case(dut):
     params, source = corner_parameters("tt")
-    bench = Bench(dut, "loss_relock_case", f"loss of lock and relock, 3 % ring step, tt N=20 ({source})", params, 20)
+    bench = Bench(dut, "loss_relock_case",
+                  f"loss of lock and relock, 3 % ring step, tt N=20 ({source})", params, 20)
     if await cold_lock(bench, 20):
         await bench.run(400)
         start = bench.cycle
@@ -253,7 +291,8 @@ async def standby_wake_case(dut):
 
         await bench.write(CONTROL, 0)
         cycles = await bench.until(lambda state: watch(state) or state["locked"], LOCK_CAP)
-        bench.check("relocked from held codes", cycles is not None and cycles < 1000, f"after {cycles} cycles")
+        bench.check("relocked from held codes", cycles is not None and cycles < 1000,
+                    f"after {cycles} cycles")
         bench.check("wake closes the loop in the 1 LSB gear",
                     first_track.get("gear") == CONSTANTS["WAKE_GEAR"], f"gear {first_track.get('gear')}")
         bench.check("no calibration on wake", codes == (bench.state["band"], bench.state["trim"]),
@@ -266,7 +305,8 @@ async def standby_wake_case(dut):
 @cocotb.test()
 async def standby_in_calibration_case(dut):
     params, source = corner_parameters("tt")
-    bench = Bench(dut, "standby_in_calibration_case", f"standby during the DAC search, tt N=20 ({source})", params, 20)
+    bench = Bench(dut, "standby_in_calibration_case",
+                  f"standby during the DAC search, tt N=20 ({source})", params, 20)
     await bench.reset(20)
     cycles = await bench.until(lambda state: state["name"] == "DAC", LOCK_CAP)
     await bench.run(600)
@@ -275,7 +315,7 @@ async def standby_in_calibration_case(dut):
     word = await status(bench)
     bench.check("held codes invalid", not word & CODES_VALID, f"status {word:#06x}")
     cycles, names, _ = await wake(bench)
-    bench.check("wake runs the whole calibration", names[:6] == ["HOLD", "BIAS", "BAND", "DAC", "GAIN", "CLOSE"],
+    bench.check("wake runs the whole calibration", names[:6] == FULL_WAKE,
                 f"states {names}")
     bench.check("locked after wake", cycles is not None, f"after {cycles} cycles")
     if cycles:
@@ -289,7 +329,8 @@ async def standby_in_calibration_case(dut):
 @cocotb.test()
 async def ratio_in_standby_case(dut):
     params, source = corner_parameters("tt")
-    bench = Bench(dut, "ratio_in_standby_case", f"ratio write in standby, N=20 to 10, tt ({source})", params, 20)
+    bench = Bench(dut, "ratio_in_standby_case",
+                  f"ratio write in standby, N=20 to 10, tt ({source})", params, 20)
     if await cold_lock(bench, 20):
         await bench.run(200)
         await standby(bench, 50)
@@ -301,13 +342,13 @@ async def ratio_in_standby_case(dut):
                     bench.state["name"])
         bench.check("ratio pins follow the write", bench.state["ratio"] == 10, bench.state["ratio"])
         cycles, names, _ = await wake(bench)
-        bench.check("wake runs the whole calibration", names[:6] == ["HOLD", "BIAS", "BAND", "DAC", "GAIN", "CLOSE"],
+        bench.check("wake runs the whole calibration", names[:6] == FULL_WAKE,
                     f"states {names}")
         bench.check("locked at the new ratio", cycles is not None, f"after {cycles} cycles")
         if cycles:
             band, either = expected_band(bench)
-            bench.check("band for the new ratio", bench.state["band"] == band or bench.state["band"] in either,
-                        f"band {bench.state['band']}, rule {band}")
+            chosen = bench.state["band"]
+            bench.check("band for the new ratio", chosen in either, f"band {chosen}, rule {band}")
             await hold_lock(bench)
     bench.finish()
 
@@ -318,7 +359,8 @@ async def ratio_in_standby_case(dut):
 @cocotb.test()
 async def out_of_range_case(dut):
     params, source = corner_parameters("tt")
-    bench = Bench(dut, "out_of_range_case", f"out-of-range writes in lock and in standby, tt N=20 ({source})", params, 20)
+    bench = Bench(dut, "out_of_range_case",
+                  f"out-of-range writes in lock and in standby, tt N=20 ({source})", params, 20)
     if await cold_lock(bench, 20):
         await bench.run(200)
         codes = (bench.state["band"], bench.state["trim"])
@@ -336,7 +378,8 @@ async def out_of_range_case(dut):
                         f"status {word:#06x}, ratio {ratio}, {state['name']}")
             await bench.write(STATUS, WRITE_ERROR)
             word = await status(bench)
-            bench.check(f"write_error cleared after {value:#06x}", not word & WRITE_ERROR, f"status {word:#06x}")
+            bench.check(f"write_error cleared after {value:#06x}", not word & WRITE_ERROR,
+                        f"status {word:#06x}")
 
         # in standby the held codes stay valid, so wake is fast
         await standby(bench, 50)
@@ -358,7 +401,8 @@ async def out_of_range_case(dut):
 @cocotb.parametrize(corner=CORNERS)
 async def noise_and_steps_case(dut, corner):
     params, source = corner_parameters(corner)
-    bench = Bench(dut, cocotb_name("noise_and_steps_case", corner=corner), f"1 ps edge noise and ring steps of 0.1 and 0.2 %, {corner} N=20 ({source})",
+    bench = Bench(dut, cocotb_name("noise_and_steps_case", corner=corner),
+                  f"1 ps edge noise and ring steps of 0.1 and 0.2 %, {corner} N=20 ({source})",
                   params, 20, seed=7, jitter_rms_s=1e-12)
     if await cold_lock(bench, 20):
         start = bench.cycle
@@ -378,8 +422,11 @@ async def noise_and_steps_case(dut, corner):
 @cocotb.parametrize(direction=["up", "down"])
 async def supply_tracking_case(dut, direction):
     params, source = corner_parameters("tt")
-    first, last = (SUPPLY_LOW_PPM, SUPPLY_HIGH_PPM) if direction == "up" else (SUPPLY_HIGH_PPM, SUPPLY_LOW_PPM)
-    bench = Bench(dut, cocotb_name("supply_tracking_case", direction=direction), f"calibrate at {first:+} ppm and track to {last:+} ppm over 10,000 cycles, "
+    first, last = SUPPLY_LOW_PPM, SUPPLY_HIGH_PPM
+    if direction == "down":
+        first, last = last, first
+    bench = Bench(dut, cocotb_name("supply_tracking_case", direction=direction),
+                  f"calibrate at {first:+} ppm and track to {last:+} ppm over 10,000 cycles, "
                        f"tt N=20 ({source})", params, 20)
     bench.plant.set_offset(first)
     if await cold_lock(bench, 20):
@@ -412,8 +459,7 @@ async def band_choice(bench, ratio, offset):
     await bench.reset(ratio)
     cycles = await bench.until(lambda state: state["name"] in ("DAC", "FAIL"), LOCK_CAP)
     if reachable and bench.state["name"] == "DAC":
-        bench.check("band", bench.state["band"] == band or bench.state["band"] in either,
-                    f"band {bench.state['band']}, rule {band}")
+        bench.check("band", bench.state["band"] in either, f"band {bench.state['band']}, rule {band}")
         lows, highs = band_ends(bench)
         chosen = bench.state["band"]
         bench.check("band covers the target", lows[chosen] < TARGET <= highs[chosen],
@@ -431,7 +477,8 @@ async def band_choice(bench, ratio, offset):
 @cocotb.parametrize(corner=SWEEP)
 async def dr1_sweep_case(dut, corner):
     params, source = corner_parameters(corner)
-    bench = Bench(dut, cocotb_name("dr1_sweep_case", corner=corner), f"DR-1 band choice, N = 10 to 20 and N = 15 across one band step, {corner} ({source})",
+    bench = Bench(dut, cocotb_name("dr1_sweep_case", corner=corner),
+                  f"DR-1 band choice, N = 10 to 20 and N = 15 across one band step, {corner} ({source})",
                   params, 10)
     for ratio in range(10, 21):
         bench.new_plant(params, ratio)
@@ -461,7 +508,8 @@ async def dr1_sweep_case(dut, corner):
 async def dr2_sweep_case(dut, corner):
     params, source = corner_parameters(corner)
     step = 1 if FULL else 3
-    bench = Bench(dut, cocotb_name("dr2_sweep_case", corner=corner), f"DR-2 ring offset -12 to +12 % in {step} % steps, N = 10 and 20, {corner} ({source})",
+    bench = Bench(dut, cocotb_name("dr2_sweep_case", corner=corner),
+                  f"DR-2 ring offset -12 to +12 % in {step} % steps, N = 10 and 20, {corner} ({source})",
                   params, 10)
     for ratio in (10, 20):
         for percent in range(-12, 13, step):
@@ -482,7 +530,8 @@ async def dr2_sweep_case(dut, corner):
 async def dr3_long_run_case(dut, corner):
     params, source = corner_parameters(corner)
     cycles = 10000
-    bench = Bench(dut, cocotb_name("dr3_long_run_case", corner=corner), f"DR-3 {cycles} cycles after first lock, 1 ps edge noise, N = 10 and 20, "
+    bench = Bench(dut, cocotb_name("dr3_long_run_case", corner=corner),
+                  f"DR-3 {cycles} cycles after first lock, 1 ps edge noise, N = 10 and 20, "
                        f"{corner} ({source})", params, 10)
     for ratio in (10, 20):
         bench.new_plant(params, ratio, seed=ratio, jitter_rms_s=1e-12)
@@ -501,7 +550,8 @@ async def dr3_long_run_case(dut, corner):
 @cocotb.test()
 async def dr6_gain_case(dut):
     params, source = corner_parameters("tt")
-    bench = Bench(dut, "dr6_gain_case", f"DR-6 K_dac/N and Kv/N x 0.7, 1.0 and 2.0, N = 10 and 20, tt ({source})", params, 10)
+    bench = Bench(dut, "dr6_gain_case",
+                  f"DR-6 K_dac/N and Kv/N x 0.7, 1.0 and 2.0, N = 10 and 20, tt ({source})", params, 10)
     for ratio in (10, 20):
         results = {}
         for factor in (1.0, 0.7, 2.0):
@@ -511,11 +561,12 @@ async def dr6_gain_case(dut):
             await bench.reset(ratio)
             cycles = await bench.until(lambda state: state["name"] in ("CLOSE", "FAIL"), LOCK_CAP)
             state = bench.state
-            if not bench.check("trim set", state["name"] == "CLOSE", f"{state['name']} after {cycles} cycles"):
+            done = state["name"] == "CLOSE"
+            if not bench.check("trim set", done, f"{state['name']} after {cycles} cycles"):
                 continue
             model_trim, model_limit = trim_code(corner, ratio, CONSTANTS)
             bench.check("trim by the law", abs(state["trim"] - model_trim) <= 1,
-                        f"trim {state['trim']} limit {state['trim_limit']}, model {model_trim} limit {int(model_limit)}")
+                        trim_detail(state, model_trim, model_limit))
             figures = loop_figures(corner, ratio, state["trim"])
             results[factor] = (state["trim"], state["trim_limit"], figures["proportional_fc_hz"],
                                figures["bandwidth_hz"])

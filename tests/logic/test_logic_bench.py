@@ -20,8 +20,8 @@ spec.loader.exec_module(bench)
 
 
 def xml(*cases):
-    body = "".join(f'<testcase classname="test_cases" name="{name}">{"<failure/>" if failed else ""}</testcase>'
-                   for name, failed in cases)
+    body = "".join(f'<testcase classname="test_cases" name="{name}">'
+                   f'{"<failure/>" if failed else ""}</testcase>' for name, failed in cases)
     return f'<testsuites><testsuite name="test_cases">{body}</testsuite></testsuites>'
 
 
