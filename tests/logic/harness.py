@@ -70,8 +70,11 @@ class Bench:
 
     def new_plant(self, params, ratio, seed=0, jitter_rms_s=0.0):
         """A fresh plant for the next run of a sweep, the checks kept."""
+        # Plant takes only a fitted ratio at construction, so others are set after
         self.params = params
-        self.plant = Plant(params, ratio, seed=seed, jitter_rms_s=jitter_rms_s)
+        fitted = ratio if ratio in params.band else min(params.band)
+        self.plant = Plant(params, fitted, seed=seed, jitter_rms_s=jitter_rms_s)
+        self.plant.set_ratio(ratio)
         self.state = None
         self.previous = None
         self.last_edge = None

@@ -110,10 +110,11 @@ async def cold_lock(bench, ratio, limit=LOCK_CAP):
     if bench.check("gain count at two codes", len(pair) == 2 and pair[1] - pair[0] == CONSTANTS["GAIN_DELTA"],
                    f"codes {pair}"):
         choices, exact = trim_choices(bench, state["band"], pair)
-        model = trim_code(bench.params, ratio, CONSTANTS)
-        bench.check("trim by the law", (state["trim"], bool(state["trim_limit"])) in choices,
-                    f"trim {state['trim']} limit {state['trim_limit']}, D {exact:.1f} counts gives "
-                    f"{sorted(choices)}, model {model[0]} limit {int(model[1])}")
+        detail = f"trim {state['trim']} limit {state['trim_limit']}, D {exact:.1f} counts gives {sorted(choices)}"
+        if ratio in bench.params.code:
+            model = trim_code(bench.params, ratio, CONSTANTS)
+            detail += f", model {model[0]} limit {int(model[1])}"
+        bench.check("trim by the law", (state["trim"], bool(state["trim_limit"])) in choices, detail)
     return True
 
 
