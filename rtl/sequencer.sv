@@ -67,7 +67,7 @@ module sequencer
     logic [1:0] code_select;
 
     // -------------------------------------------------------------------------
-    // Levels decoded from the state
+    // Search starts
     // -------------------------------------------------------------------------
     // The starts are decoded from the transitions, so that each search
     // loads its first code on the same edge as the state and the DAC pins
@@ -79,6 +79,9 @@ module sequencer
     assign dac_start   = state == BAND && band_done && !band_fail && !leaving;
     assign trim_start  = state == DAC && dac_done && !dac_fail && !leaving;
 
+    // -------------------------------------------------------------------------
+    // Levels decoded from the state
+    // -------------------------------------------------------------------------
     assign band_phase  = state == BAND;
     assign dac_phase   = state == DAC;
     assign gain_phase  = state == GAIN;
