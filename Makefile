@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/gorelock.toml
 
-.PHONY: all main test unit signoff rtl cases clean
+.PHONY: all main test unit signoff rtl cases logic-sweeps clean
 
 all: main
 
@@ -40,6 +40,13 @@ signoff:
 	echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
 test: unit signoff
+
+# -----------------------------------------------------------------------------
+# Longer sweeps, outside CI
+# -----------------------------------------------------------------------------
+# The logic bench's DR-1, DR-2 and DR-3 sweeps in full (about 6 CPU-minutes).
+logic-sweeps:
+	$(PYTHON) benches/logic.py --sweeps full --cases "dr1|dr2|dr3"
 
 # -----------------------------------------------------------------------------
 # Test inputs written by ngspice
