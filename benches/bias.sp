@@ -2,7 +2,6 @@ bias testbench: output currents, vref, power, standby and start-up
 * =============================================================================
 * bias.sp    bias currents, standby and power-up start
 * =============================================================================
-.param vdd=0.7 res_scale=1 cap_scale=1 wire_cap=0.15e-15
 .options method=trap
 
 * -----------------------------------------------------------------------------
@@ -56,6 +55,14 @@ echo "iv2i_ua = $&iv2i"
 echo "vref_v = $&vref"
 echo "pbias_uw = $&pbias"
 
+* unit device of the constant-gm core
+let unit_ua_fin = @n.xdut.nga3[ids]*1e6/2
+let unit_gm_us  = @n.xdut.nga3[gm]*1e6
+let unit_gm_r1  = @n.xdut.nga3[gm]*@r.xdut.r1[resistance]
+echo "unit_ua_fin = $&unit_ua_fin"
+echo "unit_gm_us = $&unit_gm_us"
+echo "unit_gm_r1 = $&unit_gm_r1"
+
 * standby
 alter Vsin dc = $&vsupply
 op
@@ -76,7 +83,7 @@ echo "pbias_stby_uw = $&pbias"
 
 * start-up from the supply ramp
 alter Vsin dc = 0
-tran 1p 1u 0 1p
+tran 10p 1u 0 20p
 meas tran iota_1us find i(Vmo) at=1u
 let error_pct = 100*abs(iota_1us*1e6 - $iota_run)/$iota_run
 let startup_ok = 0

@@ -3,7 +3,6 @@ pfd reset pulse and net up width around zero phase error
 * =============================================================================
 * pfd.sp    PFD overlap and dead zone into pump loads
 * =============================================================================
-.param wire_cap=0.15e-15 res_scale=1.0 cap_scale=1.0
 .param tper=4n tedge=1n
 .options method=trap
 

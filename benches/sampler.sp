@@ -2,7 +2,6 @@ sampler testbench: timing offset and clock-to-output delay
 * =============================================================================
 * sampler.sp    decision threshold and clk-to-q of the sampler
 * =============================================================================
-.param vdd=0.7 res_scale=1 cap_scale=1 wire_cap=0.15e-15
 .param skew=0
 .options method=trap
 

@@ -69,9 +69,20 @@ Ndnd   park   dnb    nsrc   vss  nmos_slvt l=20n nfin=12   $ dummy keeps the sou
 * Dummy return
 * -----------------------------------------------------------------------------
 * A self-biased inverter holds the dummy node near mid-supply, close to the
-* locked vctrl, so the sources see little step when the steering flips.
-Nparkp park   park   vdd    vdd  pmos_rvt  l=40n nfin=2    $ trip point near vdd/2 with under 1 uA
-Nparkn park   park   vss    vss  nmos_rvt  l=40n nfin=2    $ trip point near vdd/2 with under 1 uA
+* locked vctrl, so the sources see little step when the steering flips. It
+* is switched off with the pump to save its crowbar current in standby.
+Nparkp park   park   pkp    vdd  pmos_rvt  l=40n nfin=4    $ trip point near vdd/2, about 4 uA at tt
+Nparkn park   park   pkn    vss  nmos_rvt  l=40n nfin=4    $ matched to Nparkp
+Npkep  pkp    enb    vdd    vdd  pmos_lvt  l=20n nfin=4    $ inverter off when disabled
+Npken  pkn    en     vss    vss  nmos_lvt  l=20n nfin=4    $ inverter off when disabled
+
+* -----------------------------------------------------------------------------
+* Gate line decoupling
+* -----------------------------------------------------------------------------
+* psrc follows out through the on switch and kicks pd through the large
+* cascode. Without this capacitor a 100 ps up pulse that moved out by 50 mV
+* lifted pd by 5 mV and cut the up current by a tenth before the pulse ended.
+Cdpd   pd     vdd    {100f*cap_scale}
 
 * wire loads
 Cw1   enb    vss  {wire_cap}
@@ -98,4 +109,6 @@ Cw21  sd1    vss  {wire_cap}
 Cw22  sd2    vss  {wire_cap}
 Cw23  sd3    vss  {wire_cap}
 Cw24  out    vss  {wire_cap}
+Cw25  pkp    vss  {wire_cap}
+Cw26  pkn    vss  {wire_cap}
 .ends
