@@ -98,7 +98,7 @@ def main():
     folder = Path(folder)
     check_run(read_log(folder / "run.log"))
     for name, value in figures(folder, vdd).items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.9g}")
 
 
 if __name__ == "__main__":

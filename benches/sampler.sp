@@ -76,9 +76,11 @@ repeat 9
   alterparam skew = $center
   reset
   tran 1p 10n 0 1p
+  * The low level can sit a few nV below ground, so the failed-measure mark
+  * is -1 V and only values below -0.5 V count as failed.
   let early_end = -1
   meas tran early_end find v(early) at=8n
-  if early_end < 0
+  if early_end < -0.5
     echo "sampler bench: decision measure failed"
     quit 1
   end
