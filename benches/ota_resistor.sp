@@ -19,11 +19,11 @@ Xdlo   0 vdd  src_hi lo    INVx2_ASAP7_75t_R
 * -----------------------------------------------------------------------------
 * References
 * -----------------------------------------------------------------------------
-* The DAC and band outputs end in diodes like their consumers' own. iv2i
-* feeds a unit device at the constant-gm density, and two copies of it with
-* the gate moved by +-1 mV give gm at a drain of vdd/2.
+* The band output ends in a diode like its consumer's own, and idac feeds a
+* disabled copy of the OTA. iv2i feeds a unit device at the constant-gm
+* density, and two copies of it with the gate moved by +-1 mV give gm at a
+* drain of vdd/2.
 Xbias  lo vref ipump idac iband iota iv2i vdd 0  bias
-Nidac  idac   idac   0  0  nmos_lvt  l=40n nfin=2
 Nband  iband  iband  0  0  nmos_lvt  l=40n nfin=4
 Nunit  iv2i   iv2i   0  0  nmos_lvt  l=60n nfin=2
 Vgp    gp     iv2i   dc  1m
@@ -53,10 +53,12 @@ Vq     pout   out    0
 * Device under test
 * -----------------------------------------------------------------------------
 * The test current flows into out, so R = dV(out)/dI.
-Ven    s_en   0      0
-Xen    0 vdd  s_en   en    INVx2_ASAP7_75t_R
-Xdut   vref out en iota vddut 0  ota_resistor
+Xdut   vref out hi iota vddut 0  ota_resistor
 Itest  0      out    dc 0 ac 1
+
+* disabled copy, its output held at vdd/2
+Vdoff  vddoff 0      {vdd}
+Xoff   vref vhalf lo idac vddoff 0  ota_resistor
 
 .control
 set num_threads=1
@@ -65,12 +67,13 @@ set num_threads=1
 * Operating point and tracking
 * -----------------------------------------------------------------------------
 op
-set level = "$&v(vdd)"
 let vout_offset_mv = (v(out) - v(vref))*1e3
 let iq_ua          = -i(vdut)*1e6
 let gm_unit_us     = (i(vdp) - i(vdm))/2e-3*1e6
+let iq_off_na      = -i(vdoff)*1e9
 echo "vout_offset_mv = $&vout_offset_mv"
 echo "iq_ua = $&iq_ua"
+echo "iq_off_na = $&iq_off_na"
 set gm_unit = "$&gm_unit_us"
 echo "gm_unit_us = $&gm_unit_us"
 
@@ -161,14 +164,6 @@ echo "area_up_err_pct = $&area_up_err_pct"
 echo "area_dn_err_pct = $&area_dn_err_pct"
 echo "pulse_err_pct = $&pulse_err_pct"
 echo "pulse_match_pct = $&pulse_match_pct"
-
-* -----------------------------------------------------------------------------
-* Disabled
-* -----------------------------------------------------------------------------
-alter ven dc = $level
-op
-let iq_off_na = -i(vdut)*1e9
-echo "iq_off_na = $&iq_off_na"
 .endc
 
 .end
