@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/gorelock.toml
 
-.PHONY: all main test unit signoff rtl cases logic-sweeps clean
+.PHONY: all main test unit signoff rtl cases logic-sweeps blocks clean
 
 all: main
 
@@ -44,6 +44,11 @@ test: unit signoff
 # -----------------------------------------------------------------------------
 # Longer sweeps, outside CI
 # -----------------------------------------------------------------------------
+# Bias, PFD, sampler, divider, OTA and pump benches at tt, ss, ff and the two
+# crossings, recorded in doc/results/blocks.md.
+blocks:
+	$(PYTHON) benches/blocks.py
+
 # The logic bench's DR-1, DR-2 and DR-3 sweeps in full (about 6 CPU-minutes).
 logic-sweeps:
 	$(PYTHON) benches/logic.py --sweeps full --cases "dr1|dr2|dr3"
