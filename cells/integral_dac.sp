@@ -1,194 +1,550 @@
 * =============================================================================
-* integral_dac.sp    12-bit segmented current DAC into the ring bias
+* integral_dac.sp    12-bit nested-thermometer current DAC
 * =============================================================================
 .subckt integral_dac dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + en ibias iout vdd vss
 
-* bias and filter
-* Every source device runs at the diode's density of 11 nA a fin, so the
-* LSB is ibias/90 and full scale is 45 uA. The pass device opens with en at
-* 0 so that the filter capacitor holds the gate voltage through standby.
-Ndiode   ibias  ibias  vss    vss  nmos_lvt   l=60n nfin=90    $ 1 uA in, one LSB a fin
-Nhold    ibias  en     nfilt  vss  nmos_lvt   l=20n nfin=1     $ carries no DC current
-Rfilt    nfilt  ngate  {2meg*res_scale}
-Cfilt    ngate  vss    {1p*cap_scale}
+* -----------------------------------------------------------------------------
+* bias and standby
+* -----------------------------------------------------------------------------
+* The 1 uA reference runs through two stacked diodes. The lower one copies a
+* coarse source and sets ngate, the upper one sets cgate for the cascodes and
+* the middle dividers. Both gates are held while en is low, because cgate
+* carries about 1 pF of cascode gates and would take microseconds to recharge.
+Nkg      ibias   ibias   nraw    vss   nmos_slvt l=100n  nfin=8     $ low threshold, puts the coarse drains near 0.2 V
+Nref     nraw    nraw    vss     vss   nmos_lvt  l=600n  nfin=12    $ replica of one coarse source
+Nhold    nraw    en      nfilt   vss   nmos_lvt  l=20n   nfin=1     $ carries no DC current
+Nholdc   ibias   enb     cgate   vdd   pmos_lvt  l=20n   nfin=1     $ passes 0.45 V, where an NMOS pass is too weak
+Rfilt    nfilt   ngate   {2meg*res_scale}
+Cfilt    ngate   vss     {1p*cap_scale}
 
-* output enable
-Nenable  iout   en     dsum   vss  nmos_slvt  l=20n nfin=8     $ 45 uA with under 20 mV drop
+* code complements
+Nip11    dac11b  dac11   vdd     vdd   pmos_lvt  l=20n   nfin=1       $ drives 8 tree gates of 16 fins
+Nin11    dac11b  dac11   vss     vss   nmos_lvt  l=20n   nfin=1
+Nip10    dac10b  dac10   vdd     vdd   pmos_lvt  l=20n   nfin=1
+Nin10    dac10b  dac10   vss     vss   nmos_lvt  l=20n   nfin=1
+Nip9     dac9b   dac9    vdd     vdd   pmos_lvt  l=20n   nfin=1
+Nin9     dac9b   dac9    vss     vss   nmos_lvt  l=20n   nfin=1
+Nip8     dac8b   dac8    vdd     vdd   pmos_lvt  l=20n   nfin=1
+Nin8     dac8b   dac8    vss     vss   nmos_lvt  l=20n   nfin=1
+Nenp     enb     en      vdd     vdd   pmos_lvt  l=20n   nfin=1
+Nenn     enb     en      vss     vss   nmos_lvt  l=20n   nfin=1
 
-* row and column decode
-* Element 4p+q is on when row p+1 is on, or row p and column q are both on.
-* The rows and columns are thermometer codes of dac11..dac10 and dac9..dac8,
-* so a series pair never floats beside a conducting parallel switch.
-Nr1p1    r1s    dac11  vdd    vdd  pmos_lvt   l=20n nfin=1    $ static decode
-Nr1p2    r1b    dac10  r1s    vdd  pmos_lvt   l=20n nfin=1    $ static decode
-Nr1n1    r1b    dac11  vss    vss  nmos_lvt   l=20n nfin=1    $ static decode
-Nr1n2    r1b    dac10  vss    vss  nmos_lvt   l=20n nfin=1    $ static decode
-Nr1ip    row1   r1b    vdd    vdd  pmos_lvt   l=20n nfin=1    $ drives three switch gates
-Nr1in    row1   r1b    vss    vss  nmos_lvt   l=20n nfin=1    $ drives three switch gates
-Nr3p1    r3b    dac11  vdd    vdd  pmos_lvt   l=20n nfin=1    $ static decode
-Nr3p2    r3b    dac10  vdd    vdd  pmos_lvt   l=20n nfin=1    $ static decode
-Nr3n1    r3b    dac11  r3s    vss  nmos_lvt   l=20n nfin=1    $ static decode
-Nr3n2    r3s    dac10  vss    vss  nmos_lvt   l=20n nfin=1    $ static decode
-Nr3ip    row3   r3b    vdd    vdd  pmos_lvt   l=20n nfin=1    $ drives three switch gates
-Nr3in    row3   r3b    vss    vss  nmos_lvt   l=20n nfin=1    $ drives three switch gates
-Nc1p1    c1s    dac9   vdd    vdd  pmos_lvt   l=20n nfin=1    $ static decode
-Nc1p2    c1b    dac8   c1s    vdd  pmos_lvt   l=20n nfin=1    $ static decode
-Nc1n1    c1b    dac9   vss    vss  nmos_lvt   l=20n nfin=1    $ static decode
-Nc1n2    c1b    dac8   vss    vss  nmos_lvt   l=20n nfin=1    $ static decode
-Nc1ip    col1   c1b    vdd    vdd  pmos_lvt   l=20n nfin=1    $ drives three switch gates
-Nc1in    col1   c1b    vss    vss  nmos_lvt   l=20n nfin=1    $ drives three switch gates
-Nc3p1    c3b    dac9   vdd    vdd  pmos_lvt   l=20n nfin=1    $ static decode
-Nc3p2    c3b    dac8   vdd    vdd  pmos_lvt   l=20n nfin=1    $ static decode
-Nc3n1    c3b    dac9   c3s    vss  nmos_lvt   l=20n nfin=1    $ static decode
-Nc3n2    c3s    dac8   vss    vss  nmos_lvt   l=20n nfin=1    $ static decode
-Nc3ip    col3   c3b    vdd    vdd  pmos_lvt   l=20n nfin=1    $ drives three switch gates
-Nc3in    col3   c3b    vss    vss  nmos_lvt   l=20n nfin=1    $ drives three switch gates
+* -----------------------------------------------------------------------------
+* coarse level, dac11..dac8
+* -----------------------------------------------------------------------------
+* Sources below code a reach the output through their cascode, source a feeds
+* the middle dividers through the select tree, and the sources above a dump.
+* Each cascode replicates the eight middle dividers at the same gate and
+* current, so a source sees the same drain voltage whether it is divided or
+* output, and its whole current reaches the output once the code passes it.
+Ns0      da0     ngate   vss     vss   nmos_lvt  l=600n  nfin=12      $ 1 uA, 1.5 mV threshold sigma
+Ns1      da1     ngate   vss     vss   nmos_lvt  l=600n  nfin=12
+Ns2      da2     ngate   vss     vss   nmos_lvt  l=600n  nfin=12
+Ns3      da3     ngate   vss     vss   nmos_lvt  l=600n  nfin=12
+Ns4      da4     ngate   vss     vss   nmos_lvt  l=600n  nfin=12
+Ns5      da5     ngate   vss     vss   nmos_lvt  l=600n  nfin=12
+Ns6      da6     ngate   vss     vss   nmos_lvt  l=600n  nfin=12
+Ns7      da7     ngate   vss     vss   nmos_lvt  l=600n  nfin=12
+Ns8      da8     ngate   vss     vss   nmos_lvt  l=600n  nfin=12
+Ns9      da9     ngate   vss     vss   nmos_lvt  l=600n  nfin=12
+Ns10     da10    ngate   vss     vss   nmos_lvt  l=600n  nfin=12
+Ns11     da11    ngate   vss     vss   nmos_lvt  l=600n  nfin=12
+Ns12     da12    ngate   vss     vss   nmos_lvt  l=600n  nfin=12
+Ns13     da13    ngate   vss     vss   nmos_lvt  l=600n  nfin=12
+Ns14     da14    ngate   vss     vss   nmos_lvt  l=600n  nfin=12
+Ns15     da15    ngate   vss     vss   nmos_lvt  l=600n  nfin=12
 
-* thermometer section
-* The series node of an element whose row is off is held at vss, because a
-* node between two off switches stalls the operating point at -40 C.
-Nd11ip   d11b   dac11  vdd    vdd  pmos_lvt   l=20n nfin=1     $ drives three pulldown gates
-Nd11in   d11b   dac11  vss    vss  nmos_lvt   l=20n nfin=1     $ drives three pulldown gates
-Npd5     e5     r1b    vss    vss  nmos_lvt   l=20n nfin=1     $ static level only
-Npd6     e6     r1b    vss    vss  nmos_lvt   l=20n nfin=1     $ static level only
-Npd7     e7     r1b    vss    vss  nmos_lvt   l=20n nfin=1     $ static level only
-Npd9     e9     d11b   vss    vss  nmos_lvt   l=20n nfin=1     $ static level only
-Npd10    e10    d11b   vss    vss  nmos_lvt   l=20n nfin=1     $ static level only
-Npd11    e11    d11b   vss    vss  nmos_lvt   l=20n nfin=1     $ static level only
-Npd13    e13    r3b    vss    vss  nmos_lvt   l=20n nfin=1     $ static level only
-Npd14    e14    r3b    vss    vss  nmos_lvt   l=20n nfin=1     $ static level only
-Npd15    e15    r3b    vss    vss  nmos_lvt   l=20n nfin=1     $ static level only
-* thermometer element 1
-Nsw1_1   dsum   row1   st1    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsw1_2   dsum   col1   st1    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsrc1    st1    ngate  vss    vss  nmos_lvt   l=60n nfin=256   $ 256 LSB
-* thermometer element 2
-Nsw2_1   dsum   row1   st2    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsw2_2   dsum   dac9   st2    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsrc2    st2    ngate  vss    vss  nmos_lvt   l=60n nfin=256   $ 256 LSB
-* thermometer element 3
-Nsw3_1   dsum   row1   st3    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsw3_2   dsum   col3   st3    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsrc3    st3    ngate  vss    vss  nmos_lvt   l=60n nfin=256   $ 256 LSB
-* thermometer element 4
-Nsw4_1   dsum   row1   st4    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsrc4    st4    ngate  vss    vss  nmos_lvt   l=60n nfin=256   $ 256 LSB
-* thermometer element 5
-Nsw5_1   dsum   dac11  st5    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsw5_2   dsum   row1   e5     vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsw5_3   e5     col1   st5    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsrc5    st5    ngate  vss    vss  nmos_lvt   l=60n nfin=256   $ 256 LSB
-* thermometer element 6
-Nsw6_1   dsum   dac11  st6    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsw6_2   dsum   row1   e6     vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsw6_3   e6     dac9   st6    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsrc6    st6    ngate  vss    vss  nmos_lvt   l=60n nfin=256   $ 256 LSB
-* thermometer element 7
-Nsw7_1   dsum   dac11  st7    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsw7_2   dsum   row1   e7     vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsw7_3   e7     col3   st7    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsrc7    st7    ngate  vss    vss  nmos_lvt   l=60n nfin=256   $ 256 LSB
-* thermometer element 8
-Nsw8_1   dsum   dac11  st8    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsrc8    st8    ngate  vss    vss  nmos_lvt   l=60n nfin=256   $ 256 LSB
-* thermometer element 9
-Nsw9_1   dsum   row3   st9    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsw9_2   dsum   dac11  e9     vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsw9_3   e9     col1   st9    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsrc9    st9    ngate  vss    vss  nmos_lvt   l=60n nfin=256   $ 256 LSB
-* thermometer element 10
-Nsw10_1  dsum   row3   st10   vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsw10_2  dsum   dac11  e10    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsw10_3  e10    dac9   st10   vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsrc10   st10   ngate  vss    vss  nmos_lvt   l=60n nfin=256   $ 256 LSB
-* thermometer element 11
-Nsw11_1  dsum   row3   st11   vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsw11_2  dsum   dac11  e11    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsw11_3  e11    col3   st11   vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsrc11   st11   ngate  vss    vss  nmos_lvt   l=60n nfin=256   $ 256 LSB
-* thermometer element 12
-Nsw12_1  dsum   row3   st12   vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsrc12   st12   ngate  vss    vss  nmos_lvt   l=60n nfin=256   $ 256 LSB
-* thermometer element 13
-Nsw13_1  dsum   row3   e13    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsw13_2  e13    col1   st13   vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsrc13   st13   ngate  vss    vss  nmos_lvt   l=60n nfin=256   $ 256 LSB
-* thermometer element 14
-Nsw14_1  dsum   row3   e14    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsw14_2  e14    dac9   st14   vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsrc14   st14   ngate  vss    vss  nmos_lvt   l=60n nfin=256   $ 256 LSB
-* thermometer element 15
-Nsw15_1  dsum   row3   e15    vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsw15_2  e15    col3   st15   vss  nmos_rvt   l=20n nfin=2     $ low leakage, drop under 10 mV
-Nsrc15   st15   ngate  vss    vss  nmos_lvt   l=60n nfin=256   $ 256 LSB
+Nk0      ca0     cgate   da0     vss   nmos_lvt  l=800n  nfin=30      $ eight dividers less 6 %, one tree drop lower
+Nk1      ca1     cgate   da1     vss   nmos_lvt  l=800n  nfin=30
+Nk2      ca2     cgate   da2     vss   nmos_lvt  l=800n  nfin=30
+Nk3      ca3     cgate   da3     vss   nmos_lvt  l=800n  nfin=30
+Nk4      ca4     cgate   da4     vss   nmos_lvt  l=800n  nfin=30
+Nk5      ca5     cgate   da5     vss   nmos_lvt  l=800n  nfin=30
+Nk6      ca6     cgate   da6     vss   nmos_lvt  l=800n  nfin=30
+Nk7      ca7     cgate   da7     vss   nmos_lvt  l=800n  nfin=30
+Nk8      ca8     cgate   da8     vss   nmos_lvt  l=800n  nfin=30
+Nk9      ca9     cgate   da9     vss   nmos_lvt  l=800n  nfin=30
+Nk10     ca10    cgate   da10    vss   nmos_lvt  l=800n  nfin=30
+Nk11     ca11    cgate   da11    vss   nmos_lvt  l=800n  nfin=30
+Nk12     ca12    cgate   da12    vss   nmos_lvt  l=800n  nfin=30
+Nk13     ca13    cgate   da13    vss   nmos_lvt  l=800n  nfin=30
+Nk14     ca14    cgate   da14    vss   nmos_lvt  l=800n  nfin=30
+Nk15     ca15    cgate   da15    vss   nmos_lvt  l=800n  nfin=30
 
-* binary section
-Nbsw7    dsum   dac7   sb7    vss  nmos_rvt   l=20n nfin=1     $ low leakage, at most 1.4 uA
-Nbsrc7   sb7    ngate  vss    vss  nmos_lvt   l=60n nfin=128   $ 128 LSB
-Nbsw6    dsum   dac6   sb6    vss  nmos_rvt   l=20n nfin=1     $ low leakage, at most 1.4 uA
-Nbsrc6   sb6    ngate  vss    vss  nmos_lvt   l=60n nfin=64    $ 64 LSB
-Nbsw5    dsum   dac5   sb5    vss  nmos_rvt   l=20n nfin=1     $ low leakage, at most 1.4 uA
-Nbsrc5   sb5    ngate  vss    vss  nmos_lvt   l=60n nfin=32    $ 32 LSB
-Nbsw4    dsum   dac4   sb4    vss  nmos_rvt   l=20n nfin=1     $ low leakage, at most 1.4 uA
-Nbsrc4   sb4    ngate  vss    vss  nmos_lvt   l=60n nfin=16    $ 16 LSB
-Nbsw3    dsum   dac3   sb3    vss  nmos_rvt   l=20n nfin=1     $ low leakage, at most 1.4 uA
-Nbsrc3   sb3    ngate  vss    vss  nmos_lvt   l=60n nfin=8     $ 8 LSB
-Nbsw2    dsum   dac2   sb2    vss  nmos_rvt   l=20n nfin=1     $ low leakage, at most 1.4 uA
-Nbsrc2   sb2    ngate  vss    vss  nmos_lvt   l=60n nfin=4     $ 4 LSB
-Nbsw1    dsum   dac1   sb1    vss  nmos_rvt   l=20n nfin=1     $ low leakage, at most 1.4 uA
-Nbsrc1   sb1    ngate  vss    vss  nmos_lvt   l=60n nfin=2     $ 2 LSB
-Nbsw0    dsum   dac0   sb0    vss  nmos_rvt   l=20n nfin=1     $ low leakage, at most 1.4 uA
-Nbsrc0   sb0    ngate  vss    vss  nmos_lvt   l=60n nfin=1     $ 1 LSB
+* coarse output, cascode i to obus when a > i
+Noa1     ca0     dac11   obus    vss   nmos_slvt l=20n   nfin=2       $ drain side of the cascode, drop does not matter
+Noa2     ca1     dac11   obus    vss   nmos_slvt l=20n   nfin=2
+Noa3     ca2     dac11   obus    vss   nmos_slvt l=20n   nfin=2
+Noa4     ca3     dac11   obus    vss   nmos_slvt l=20n   nfin=2
+Noa5     ca4     dac11   obus    vss   nmos_slvt l=20n   nfin=2
+Noa6     ca5     dac11   obus    vss   nmos_slvt l=20n   nfin=2
+Noa7     ca6     dac11   obus    vss   nmos_slvt l=20n   nfin=2
+Noa8     ca7     dac11   obus    vss   nmos_slvt l=20n   nfin=2
+Noa9     oa      dac11   obus    vss   nmos_slvt l=20n   nfin=14
+Noa10    ca8     dac10   oa      vss   nmos_slvt l=20n   nfin=2
+Noa11    ca9     dac10   oa      vss   nmos_slvt l=20n   nfin=2
+Noa12    ca10    dac10   oa      vss   nmos_slvt l=20n   nfin=2
+Noa13    ca11    dac10   oa      vss   nmos_slvt l=20n   nfin=2
+Noa14    oar     dac10   oa      vss   nmos_slvt l=20n   nfin=6
+Noa15    ca12    dac9    oar     vss   nmos_slvt l=20n   nfin=2
+Noa16    ca13    dac9    oar     vss   nmos_slvt l=20n   nfin=2
+Noa17    oarr    dac9    oar     vss   nmos_slvt l=20n   nfin=2
+Noa18    ca14    dac8    oarr    vss   nmos_slvt l=20n   nfin=2
+Noa19    ca12    dac8    oar     vss   nmos_slvt l=20n   nfin=2
+Noa20    ca8     dac9    oa      vss   nmos_slvt l=20n   nfin=2
+Noa21    ca9     dac9    oa      vss   nmos_slvt l=20n   nfin=2
+Noa22    oarl    dac9    oa      vss   nmos_slvt l=20n   nfin=2
+Noa23    ca10    dac8    oarl    vss   nmos_slvt l=20n   nfin=2
+Noa24    ca8     dac8    oa      vss   nmos_slvt l=20n   nfin=2
+Noa25    ca0     dac10   obus    vss   nmos_slvt l=20n   nfin=2
+Noa26    ca1     dac10   obus    vss   nmos_slvt l=20n   nfin=2
+Noa27    ca2     dac10   obus    vss   nmos_slvt l=20n   nfin=2
+Noa28    ca3     dac10   obus    vss   nmos_slvt l=20n   nfin=2
+Noa29    oal     dac10   obus    vss   nmos_slvt l=20n   nfin=6
+Noa30    ca4     dac9    oal     vss   nmos_slvt l=20n   nfin=2
+Noa31    ca5     dac9    oal     vss   nmos_slvt l=20n   nfin=2
+Noa32    oalr    dac9    oal     vss   nmos_slvt l=20n   nfin=2
+Noa33    ca6     dac8    oalr    vss   nmos_slvt l=20n   nfin=2
+Noa34    ca4     dac8    oal     vss   nmos_slvt l=20n   nfin=2
+Noa35    ca0     dac9    obus    vss   nmos_slvt l=20n   nfin=2
+Noa36    ca1     dac9    obus    vss   nmos_slvt l=20n   nfin=2
+Noa37    oall    dac9    obus    vss   nmos_slvt l=20n   nfin=2
+Noa38    ca2     dac8    oall    vss   nmos_slvt l=20n   nfin=2
+Noa39    ca0     dac8    obus    vss   nmos_slvt l=20n   nfin=2
+
+* coarse dump, cascode i to dump when a < i
+Nua1     ca15    dac11   dump    vdd   pmos_slvt l=20n   nfin=2       $ 0.45 V source, off with the gate at vdd
+Nua2     ca14    dac11   dump    vdd   pmos_slvt l=20n   nfin=2
+Nua3     ca13    dac11   dump    vdd   pmos_slvt l=20n   nfin=2
+Nua4     ca12    dac11   dump    vdd   pmos_slvt l=20n   nfin=2
+Nua5     ca11    dac11   dump    vdd   pmos_slvt l=20n   nfin=2
+Nua6     ca10    dac11   dump    vdd   pmos_slvt l=20n   nfin=2
+Nua7     ca9     dac11   dump    vdd   pmos_slvt l=20n   nfin=2
+Nua8     ca8     dac11   dump    vdd   pmos_slvt l=20n   nfin=2
+Nua9     ua      dac11   dump    vdd   pmos_slvt l=20n   nfin=14
+Nua10    ca7     dac10   ua      vdd   pmos_slvt l=20n   nfin=2
+Nua11    ca6     dac10   ua      vdd   pmos_slvt l=20n   nfin=2
+Nua12    ca5     dac10   ua      vdd   pmos_slvt l=20n   nfin=2
+Nua13    ca4     dac10   ua      vdd   pmos_slvt l=20n   nfin=2
+Nua14    uar     dac10   ua      vdd   pmos_slvt l=20n   nfin=6
+Nua15    ca3     dac9    uar     vdd   pmos_slvt l=20n   nfin=2
+Nua16    ca2     dac9    uar     vdd   pmos_slvt l=20n   nfin=2
+Nua17    uarr    dac9    uar     vdd   pmos_slvt l=20n   nfin=2
+Nua18    ca1     dac8    uarr    vdd   pmos_slvt l=20n   nfin=2
+Nua19    ca3     dac8    uar     vdd   pmos_slvt l=20n   nfin=2
+Nua20    ca7     dac9    ua      vdd   pmos_slvt l=20n   nfin=2
+Nua21    ca6     dac9    ua      vdd   pmos_slvt l=20n   nfin=2
+Nua22    uarl    dac9    ua      vdd   pmos_slvt l=20n   nfin=2
+Nua23    ca5     dac8    uarl    vdd   pmos_slvt l=20n   nfin=2
+Nua24    ca7     dac8    ua      vdd   pmos_slvt l=20n   nfin=2
+Nua25    ca15    dac10   dump    vdd   pmos_slvt l=20n   nfin=2
+Nua26    ca14    dac10   dump    vdd   pmos_slvt l=20n   nfin=2
+Nua27    ca13    dac10   dump    vdd   pmos_slvt l=20n   nfin=2
+Nua28    ca12    dac10   dump    vdd   pmos_slvt l=20n   nfin=2
+Nua29    ual     dac10   dump    vdd   pmos_slvt l=20n   nfin=6
+Nua30    ca11    dac9    ual     vdd   pmos_slvt l=20n   nfin=2
+Nua31    ca10    dac9    ual     vdd   pmos_slvt l=20n   nfin=2
+Nua32    ualr    dac9    ual     vdd   pmos_slvt l=20n   nfin=2
+Nua33    ca9     dac8    ualr    vdd   pmos_slvt l=20n   nfin=2
+Nua34    ca11    dac8    ual     vdd   pmos_slvt l=20n   nfin=2
+Nua35    ca15    dac9    dump    vdd   pmos_slvt l=20n   nfin=2
+Nua36    ca14    dac9    dump    vdd   pmos_slvt l=20n   nfin=2
+Nua37    uall    dac9    dump    vdd   pmos_slvt l=20n   nfin=2
+Nua38    ca13    dac8    uall    vdd   pmos_slvt l=20n   nfin=2
+Nua39    ca15    dac8    dump    vdd   pmos_slvt l=20n   nfin=2
+
+* coarse select tree, source a to the middle dividers
+Nta1     da0     dac8b   ta00    vss   nmos_rvt  l=20n   nfin=16      $ high threshold, leaks under 1 nA at 125 C
+Nta2     da1     dac8    ta00    vss   nmos_rvt  l=20n   nfin=16
+Nta3     da2     dac8b   ta01    vss   nmos_rvt  l=20n   nfin=16
+Nta4     da3     dac8    ta01    vss   nmos_rvt  l=20n   nfin=16
+Nta5     da4     dac8b   ta02    vss   nmos_rvt  l=20n   nfin=16
+Nta6     da5     dac8    ta02    vss   nmos_rvt  l=20n   nfin=16
+Nta7     da6     dac8b   ta03    vss   nmos_rvt  l=20n   nfin=16
+Nta8     da7     dac8    ta03    vss   nmos_rvt  l=20n   nfin=16
+Nta9     da8     dac8b   ta04    vss   nmos_rvt  l=20n   nfin=16
+Nta10    da9     dac8    ta04    vss   nmos_rvt  l=20n   nfin=16
+Nta11    da10    dac8b   ta05    vss   nmos_rvt  l=20n   nfin=16
+Nta12    da11    dac8    ta05    vss   nmos_rvt  l=20n   nfin=16
+Nta13    da12    dac8b   ta06    vss   nmos_rvt  l=20n   nfin=16
+Nta14    da13    dac8    ta06    vss   nmos_rvt  l=20n   nfin=16
+Nta15    da14    dac8b   ta07    vss   nmos_rvt  l=20n   nfin=16
+Nta16    da15    dac8    ta07    vss   nmos_rvt  l=20n   nfin=16
+Nta17    ta00    dac9b   ta10    vss   nmos_rvt  l=20n   nfin=16
+Nta18    ta01    dac9    ta10    vss   nmos_rvt  l=20n   nfin=16
+Nta19    ta02    dac9b   ta11    vss   nmos_rvt  l=20n   nfin=16
+Nta20    ta03    dac9    ta11    vss   nmos_rvt  l=20n   nfin=16
+Nta21    ta04    dac9b   ta12    vss   nmos_rvt  l=20n   nfin=16
+Nta22    ta05    dac9    ta12    vss   nmos_rvt  l=20n   nfin=16
+Nta23    ta06    dac9b   ta13    vss   nmos_rvt  l=20n   nfin=16
+Nta24    ta07    dac9    ta13    vss   nmos_rvt  l=20n   nfin=16
+Nta25    ta10    dac10b  ta20    vss   nmos_rvt  l=20n   nfin=16
+Nta26    ta11    dac10   ta20    vss   nmos_rvt  l=20n   nfin=16
+Nta27    ta12    dac10b  ta21    vss   nmos_rvt  l=20n   nfin=16
+Nta28    ta13    dac10   ta21    vss   nmos_rvt  l=20n   nfin=16
+Nta29    ta20    dac11b  sb      vss   nmos_rvt  l=20n   nfin=16
+Nta30    ta21    dac11   sb      vss   nmos_rvt  l=20n   nfin=16
+
+* -----------------------------------------------------------------------------
+* middle level, dac7..dac5
+* -----------------------------------------------------------------------------
+* The eight dividers share the current of coarse source a. Dividers below b
+* go to the output, divider b feeds the fine strings, and the others dump.
+Nd0      db0     cgate   sb      vss   nmos_lvt  l=800n  nfin=4       $ 125 nA each, 2.3 mV threshold sigma
+Nd1      db1     cgate   sb      vss   nmos_lvt  l=800n  nfin=4
+Nd2      db2     cgate   sb      vss   nmos_lvt  l=800n  nfin=4
+Nd3      db3     cgate   sb      vss   nmos_lvt  l=800n  nfin=4
+Nd4      db4     cgate   sb      vss   nmos_lvt  l=800n  nfin=4
+Nd5      db5     cgate   sb      vss   nmos_lvt  l=800n  nfin=4
+Nd6      db6     cgate   sb      vss   nmos_lvt  l=800n  nfin=4
+Nd7      db7     cgate   sb      vss   nmos_lvt  l=800n  nfin=4
+
+* middle output, divider j to obus when b > j
+Nob1     db0     dac7    obus    vss   nmos_slvt l=20n   nfin=1       $ 125 nA at most in a path
+Nob2     db1     dac7    obus    vss   nmos_slvt l=20n   nfin=1
+Nob3     db2     dac7    obus    vss   nmos_slvt l=20n   nfin=1
+Nob4     db3     dac7    obus    vss   nmos_slvt l=20n   nfin=1
+Nob5     ob      dac7    obus    vss   nmos_slvt l=20n   nfin=1
+Nob6     db4     dac6    ob      vss   nmos_slvt l=20n   nfin=1
+Nob7     db5     dac6    ob      vss   nmos_slvt l=20n   nfin=1
+Nob8     obr     dac6    ob      vss   nmos_slvt l=20n   nfin=1
+Nob9     db6     dac5    obr     vss   nmos_slvt l=20n   nfin=1
+Nob10    db4     dac5    ob      vss   nmos_slvt l=20n   nfin=1
+Nob11    db0     dac6    obus    vss   nmos_slvt l=20n   nfin=1
+Nob12    db1     dac6    obus    vss   nmos_slvt l=20n   nfin=1
+Nob13    obl     dac6    obus    vss   nmos_slvt l=20n   nfin=1
+Nob14    db2     dac5    obl     vss   nmos_slvt l=20n   nfin=1
+Nob15    db0     dac5    obus    vss   nmos_slvt l=20n   nfin=1
+
+* middle dump, divider j to dump when b < j
+Nub1     db7     dac7    dump    vdd   pmos_slvt l=20n   nfin=1       $ 12 kOhm at 0.4 V source
+Nub2     db6     dac7    dump    vdd   pmos_slvt l=20n   nfin=1
+Nub3     db5     dac7    dump    vdd   pmos_slvt l=20n   nfin=1
+Nub4     db4     dac7    dump    vdd   pmos_slvt l=20n   nfin=1
+Nub5     ub      dac7    dump    vdd   pmos_slvt l=20n   nfin=1
+Nub6     db3     dac6    ub      vdd   pmos_slvt l=20n   nfin=1
+Nub7     db2     dac6    ub      vdd   pmos_slvt l=20n   nfin=1
+Nub8     ubr     dac6    ub      vdd   pmos_slvt l=20n   nfin=1
+Nub9     db1     dac5    ubr     vdd   pmos_slvt l=20n   nfin=1
+Nub10    db3     dac5    ub      vdd   pmos_slvt l=20n   nfin=1
+Nub11    db7     dac6    dump    vdd   pmos_slvt l=20n   nfin=1
+Nub12    db6     dac6    dump    vdd   pmos_slvt l=20n   nfin=1
+Nub13    ubl     dac6    dump    vdd   pmos_slvt l=20n   nfin=1
+Nub14    db5     dac5    ubl     vdd   pmos_slvt l=20n   nfin=1
+Nub15    db7     dac5    dump    vdd   pmos_slvt l=20n   nfin=1
+
+* middle select tree, divider b to the fine strings
+Ntb1     db0     dac5    tb00    vdd   pmos_slvt l=20n   nfin=1       $ PMOS for a 0, both well on near 0.45 V
+Ntb2     db1     dac5    tb00    vss   nmos_slvt l=20n   nfin=1
+Ntb3     db2     dac5    tb01    vdd   pmos_slvt l=20n   nfin=1
+Ntb4     db3     dac5    tb01    vss   nmos_slvt l=20n   nfin=1
+Ntb5     db4     dac5    tb02    vdd   pmos_slvt l=20n   nfin=1
+Ntb6     db5     dac5    tb02    vss   nmos_slvt l=20n   nfin=1
+Ntb7     db6     dac5    tb03    vdd   pmos_slvt l=20n   nfin=1
+Ntb8     db7     dac5    tb03    vss   nmos_slvt l=20n   nfin=1
+Ntb9     tb00    dac6    tb10    vdd   pmos_slvt l=20n   nfin=1
+Ntb10    tb01    dac6    tb10    vss   nmos_slvt l=20n   nfin=1
+Ntb11    tb02    dac6    tb11    vdd   pmos_slvt l=20n   nfin=1
+Ntb12    tb03    dac6    tb11    vss   nmos_slvt l=20n   nfin=1
+Ntb13    tb10    dac7    sc      vdd   pmos_slvt l=20n   nfin=1
+Ntb14    tb11    dac7    sc      vss   nmos_slvt l=20n   nfin=1
+
+* -----------------------------------------------------------------------------
+* fine level, dac4..dac0
+* -----------------------------------------------------------------------------
+* Divider b is injected into tap c of a 32-segment string from dump to the
+* output, so that c/32 of it reaches the output. Moving the tap towards the
+* output end can only raise that share, whatever the segment values, and tap
+* 0 is the dump node itself, so every code step is positive by construction.
+* The tree takes dac0 at its root, so that an LSB step switches two devices.
+R1       dump    tap1    {20k*res_scale}                              $ 20 mV at the middle tap with 125 nA
+R2       tap1    tap2    {20k*res_scale}
+R3       tap2    tap3    {20k*res_scale}
+R4       tap3    tap4    {20k*res_scale}
+R5       tap4    tap5    {20k*res_scale}
+R6       tap5    tap6    {20k*res_scale}
+R7       tap6    tap7    {20k*res_scale}
+R8       tap7    tap8    {20k*res_scale}
+R9       tap8    tap9    {20k*res_scale}
+R10      tap9    tap10   {20k*res_scale}
+R11      tap10   tap11   {20k*res_scale}
+R12      tap11   tap12   {20k*res_scale}
+R13      tap12   tap13   {20k*res_scale}
+R14      tap13   tap14   {20k*res_scale}
+R15      tap14   tap15   {20k*res_scale}
+R16      tap15   tap16   {20k*res_scale}
+R17      tap16   tap17   {20k*res_scale}
+R18      tap17   tap18   {20k*res_scale}
+R19      tap18   tap19   {20k*res_scale}
+R20      tap19   tap20   {20k*res_scale}
+R21      tap20   tap21   {20k*res_scale}
+R22      tap21   tap22   {20k*res_scale}
+R23      tap22   tap23   {20k*res_scale}
+R24      tap23   tap24   {20k*res_scale}
+R25      tap24   tap25   {20k*res_scale}
+R26      tap25   tap26   {20k*res_scale}
+R27      tap26   tap27   {20k*res_scale}
+R28      tap27   tap28   {20k*res_scale}
+R29      tap28   tap29   {20k*res_scale}
+R30      tap29   tap30   {20k*res_scale}
+R31      tap30   tap31   {20k*res_scale}
+R32      tap31   obus    {20k*res_scale}
+
+* fine select tree, string tap c to divider b
+Ntc1     dump    dac4    tc00    vdd   pmos_slvt l=20n   nfin=1       $ in series with a current, drop does not matter
+Ntc2     tap16   dac4    tc00    vss   nmos_slvt l=20n   nfin=1
+Ntc3     tap8    dac4    tc01    vdd   pmos_slvt l=20n   nfin=1
+Ntc4     tap24   dac4    tc01    vss   nmos_slvt l=20n   nfin=1
+Ntc5     tap4    dac4    tc02    vdd   pmos_slvt l=20n   nfin=1
+Ntc6     tap20   dac4    tc02    vss   nmos_slvt l=20n   nfin=1
+Ntc7     tap12   dac4    tc03    vdd   pmos_slvt l=20n   nfin=1
+Ntc8     tap28   dac4    tc03    vss   nmos_slvt l=20n   nfin=1
+Ntc9     tap2    dac4    tc04    vdd   pmos_slvt l=20n   nfin=1
+Ntc10    tap18   dac4    tc04    vss   nmos_slvt l=20n   nfin=1
+Ntc11    tap10   dac4    tc05    vdd   pmos_slvt l=20n   nfin=1
+Ntc12    tap26   dac4    tc05    vss   nmos_slvt l=20n   nfin=1
+Ntc13    tap6    dac4    tc06    vdd   pmos_slvt l=20n   nfin=1
+Ntc14    tap22   dac4    tc06    vss   nmos_slvt l=20n   nfin=1
+Ntc15    tap14   dac4    tc07    vdd   pmos_slvt l=20n   nfin=1
+Ntc16    tap30   dac4    tc07    vss   nmos_slvt l=20n   nfin=1
+Ntc17    tap1    dac4    tc08    vdd   pmos_slvt l=20n   nfin=1
+Ntc18    tap17   dac4    tc08    vss   nmos_slvt l=20n   nfin=1
+Ntc19    tap9    dac4    tc09    vdd   pmos_slvt l=20n   nfin=1
+Ntc20    tap25   dac4    tc09    vss   nmos_slvt l=20n   nfin=1
+Ntc21    tap5    dac4    tc0a    vdd   pmos_slvt l=20n   nfin=1
+Ntc22    tap21   dac4    tc0a    vss   nmos_slvt l=20n   nfin=1
+Ntc23    tap13   dac4    tc0b    vdd   pmos_slvt l=20n   nfin=1
+Ntc24    tap29   dac4    tc0b    vss   nmos_slvt l=20n   nfin=1
+Ntc25    tap3    dac4    tc0c    vdd   pmos_slvt l=20n   nfin=1
+Ntc26    tap19   dac4    tc0c    vss   nmos_slvt l=20n   nfin=1
+Ntc27    tap11   dac4    tc0d    vdd   pmos_slvt l=20n   nfin=1
+Ntc28    tap27   dac4    tc0d    vss   nmos_slvt l=20n   nfin=1
+Ntc29    tap7    dac4    tc0e    vdd   pmos_slvt l=20n   nfin=1
+Ntc30    tap23   dac4    tc0e    vss   nmos_slvt l=20n   nfin=1
+Ntc31    tap15   dac4    tc0f    vdd   pmos_slvt l=20n   nfin=1
+Ntc32    tap31   dac4    tc0f    vss   nmos_slvt l=20n   nfin=1
+Ntc33    tc00    dac3    tc10    vdd   pmos_slvt l=20n   nfin=1
+Ntc34    tc01    dac3    tc10    vss   nmos_slvt l=20n   nfin=1
+Ntc35    tc02    dac3    tc11    vdd   pmos_slvt l=20n   nfin=1
+Ntc36    tc03    dac3    tc11    vss   nmos_slvt l=20n   nfin=1
+Ntc37    tc04    dac3    tc12    vdd   pmos_slvt l=20n   nfin=1
+Ntc38    tc05    dac3    tc12    vss   nmos_slvt l=20n   nfin=1
+Ntc39    tc06    dac3    tc13    vdd   pmos_slvt l=20n   nfin=1
+Ntc40    tc07    dac3    tc13    vss   nmos_slvt l=20n   nfin=1
+Ntc41    tc08    dac3    tc14    vdd   pmos_slvt l=20n   nfin=1
+Ntc42    tc09    dac3    tc14    vss   nmos_slvt l=20n   nfin=1
+Ntc43    tc0a    dac3    tc15    vdd   pmos_slvt l=20n   nfin=1
+Ntc44    tc0b    dac3    tc15    vss   nmos_slvt l=20n   nfin=1
+Ntc45    tc0c    dac3    tc16    vdd   pmos_slvt l=20n   nfin=1
+Ntc46    tc0d    dac3    tc16    vss   nmos_slvt l=20n   nfin=1
+Ntc47    tc0e    dac3    tc17    vdd   pmos_slvt l=20n   nfin=1
+Ntc48    tc0f    dac3    tc17    vss   nmos_slvt l=20n   nfin=1
+Ntc49    tc10    dac2    tc20    vdd   pmos_slvt l=20n   nfin=1
+Ntc50    tc11    dac2    tc20    vss   nmos_slvt l=20n   nfin=1
+Ntc51    tc12    dac2    tc21    vdd   pmos_slvt l=20n   nfin=1
+Ntc52    tc13    dac2    tc21    vss   nmos_slvt l=20n   nfin=1
+Ntc53    tc14    dac2    tc22    vdd   pmos_slvt l=20n   nfin=1
+Ntc54    tc15    dac2    tc22    vss   nmos_slvt l=20n   nfin=1
+Ntc55    tc16    dac2    tc23    vdd   pmos_slvt l=20n   nfin=1
+Ntc56    tc17    dac2    tc23    vss   nmos_slvt l=20n   nfin=1
+Ntc57    tc20    dac1    tc30    vdd   pmos_slvt l=20n   nfin=1
+Ntc58    tc21    dac1    tc30    vss   nmos_slvt l=20n   nfin=1
+Ntc59    tc22    dac1    tc31    vdd   pmos_slvt l=20n   nfin=1
+Ntc60    tc23    dac1    tc31    vss   nmos_slvt l=20n   nfin=1
+Ntc61    tc30    dac0    sc      vdd   pmos_slvt l=20n   nfin=1
+Ntc62    tc31    dac0    sc      vss   nmos_slvt l=20n   nfin=1
+
+* -----------------------------------------------------------------------------
+* dump load and output enable
+* -----------------------------------------------------------------------------
+* Every current that is not output ends in one diode, so that its voltage
+* moves smoothly with the code. The diode has about the density of the ring
+* bias summing diode and a standing 21 uA, which keep it within a few tens of
+* mV of the output.
+Npd      dump    dump    dsup    vdd   pmos_slvt l=40n   nfin=24    $ 21 to 37 uA
+Npsup    dsup    enb     vdd     vdd   pmos_slvt l=20n   nfin=32    $ standby cut, under 5 mV
+Nbias    dump    ngate   sbias   vss   nmos_lvt  l=40n   nfin=24    $ about 21 coarse units, accuracy does not matter
+Nbiasen  sbias   en      vss     vss   nmos_slvt l=20n   nfin=16    $ standby cut
+Nout     iout    en      obus    vss   nmos_slvt l=20n   nfin=24    $ 16 uA with under 10 mV drop
+
+* keepers for shared network nodes, which float at some codes
+Rkoa     oa      obus    {1g*res_scale}
+Rkoar    oar     obus    {1g*res_scale}
+Rkoarr   oarr    obus    {1g*res_scale}
+Rkoarl   oarl    obus    {1g*res_scale}
+Rkoal    oal     obus    {1g*res_scale}
+Rkoalr   oalr    obus    {1g*res_scale}
+Rkoall   oall    obus    {1g*res_scale}
+Rkua     ua      dump    {1g*res_scale}
+Rkuar    uar     dump    {1g*res_scale}
+Rkuarr   uarr    dump    {1g*res_scale}
+Rkuarl   uarl    dump    {1g*res_scale}
+Rkual    ual     dump    {1g*res_scale}
+Rkualr   ualr    dump    {1g*res_scale}
+Rkuall   uall    dump    {1g*res_scale}
+Rkob     ob      obus    {1g*res_scale}
+Rkobr    obr     obus    {1g*res_scale}
+Rkobl    obl     obus    {1g*res_scale}
+Rkub     ub      dump    {1g*res_scale}
+Rkubr    ubr     dump    {1g*res_scale}
+Rkubl    ubl     dump    {1g*res_scale}
 
 * wire loads
-Cw1     nfilt   vss  {wire_cap}
-Cw2     ngate   vss  {wire_cap}
-Cw3     dsum    vss  {wire_cap}
-Cw4     r1s     vss  {wire_cap}
-Cw5     r1b     vss  {wire_cap}
-Cw6     row1    vss  {wire_cap}
-Cw7     r3s     vss  {wire_cap}
-Cw8     r3b     vss  {wire_cap}
-Cw9     row3    vss  {wire_cap}
-Cw10    c1s     vss  {wire_cap}
-Cw11    c1b     vss  {wire_cap}
-Cw12    col1    vss  {wire_cap}
-Cw13    c3s     vss  {wire_cap}
-Cw14    c3b     vss  {wire_cap}
-Cw15    col3    vss  {wire_cap}
-Cw16    st1     vss  {wire_cap}
-Cw17    st2     vss  {wire_cap}
-Cw18    st3     vss  {wire_cap}
-Cw19    st4     vss  {wire_cap}
-Cw20    st5     vss  {wire_cap}
-Cw21    st6     vss  {wire_cap}
-Cw22    st7     vss  {wire_cap}
-Cw23    st8     vss  {wire_cap}
-Cw24    st9     vss  {wire_cap}
-Cw25    st10    vss  {wire_cap}
-Cw26    st11    vss  {wire_cap}
-Cw27    st12    vss  {wire_cap}
-Cw28    st13    vss  {wire_cap}
-Cw29    st14    vss  {wire_cap}
-Cw30    st15    vss  {wire_cap}
-Cw31    e5      vss  {wire_cap}
-Cw32    e6      vss  {wire_cap}
-Cw33    e7      vss  {wire_cap}
-Cw34    e9      vss  {wire_cap}
-Cw35    e10     vss  {wire_cap}
-Cw36    e11     vss  {wire_cap}
-Cw37    e13     vss  {wire_cap}
-Cw38    e14     vss  {wire_cap}
-Cw39    e15     vss  {wire_cap}
-Cw40    sb0     vss  {wire_cap}
-Cw41    sb1     vss  {wire_cap}
-Cw42    sb2     vss  {wire_cap}
-Cw43    sb3     vss  {wire_cap}
-Cw44    sb4     vss  {wire_cap}
-Cw45    sb5     vss  {wire_cap}
-Cw46    sb6     vss  {wire_cap}
-Cw47    sb7     vss  {wire_cap}
-Cw48    iout    vss  {wire_cap}
-Cw49    d11b    vss  {wire_cap}
+Cw1     nraw    vss     {wire_cap}
+Cw2     nfilt   vss     {wire_cap}
+Cw3     ngate   vss     {wire_cap}
+Cw4     cgate   vss     {wire_cap}
+Cw5     enb     vss     {wire_cap}
+Cw6     sb      vss     {wire_cap}
+Cw7     sc      vss     {wire_cap}
+Cw8     obus    vss     {wire_cap}
+Cw9     dump    vss     {wire_cap}
+Cw10    dsup    vss     {wire_cap}
+Cw11    sbias   vss     {wire_cap}
+Cw12    dac11b  vss     {wire_cap}
+Cw13    dac10b  vss     {wire_cap}
+Cw14    dac9b   vss     {wire_cap}
+Cw15    dac8b   vss     {wire_cap}
+Cw16    da0     vss     {wire_cap}
+Cw17    da1     vss     {wire_cap}
+Cw18    da2     vss     {wire_cap}
+Cw19    da3     vss     {wire_cap}
+Cw20    da4     vss     {wire_cap}
+Cw21    da5     vss     {wire_cap}
+Cw22    da6     vss     {wire_cap}
+Cw23    da7     vss     {wire_cap}
+Cw24    da8     vss     {wire_cap}
+Cw25    da9     vss     {wire_cap}
+Cw26    da10    vss     {wire_cap}
+Cw27    da11    vss     {wire_cap}
+Cw28    da12    vss     {wire_cap}
+Cw29    da13    vss     {wire_cap}
+Cw30    da14    vss     {wire_cap}
+Cw31    da15    vss     {wire_cap}
+Cw32    ca0     vss     {wire_cap}
+Cw33    ca1     vss     {wire_cap}
+Cw34    ca2     vss     {wire_cap}
+Cw35    ca3     vss     {wire_cap}
+Cw36    ca4     vss     {wire_cap}
+Cw37    ca5     vss     {wire_cap}
+Cw38    ca6     vss     {wire_cap}
+Cw39    ca7     vss     {wire_cap}
+Cw40    ca8     vss     {wire_cap}
+Cw41    ca9     vss     {wire_cap}
+Cw42    ca10    vss     {wire_cap}
+Cw43    ca11    vss     {wire_cap}
+Cw44    ca12    vss     {wire_cap}
+Cw45    ca13    vss     {wire_cap}
+Cw46    ca14    vss     {wire_cap}
+Cw47    ca15    vss     {wire_cap}
+Cw48    db0     vss     {wire_cap}
+Cw49    db1     vss     {wire_cap}
+Cw50    db2     vss     {wire_cap}
+Cw51    db3     vss     {wire_cap}
+Cw52    db4     vss     {wire_cap}
+Cw53    db5     vss     {wire_cap}
+Cw54    db6     vss     {wire_cap}
+Cw55    db7     vss     {wire_cap}
+Cw56    oa      vss     {wire_cap}
+Cw57    oar     vss     {wire_cap}
+Cw58    oarr    vss     {wire_cap}
+Cw59    oarl    vss     {wire_cap}
+Cw60    oal     vss     {wire_cap}
+Cw61    oalr    vss     {wire_cap}
+Cw62    oall    vss     {wire_cap}
+Cw63    ua      vss     {wire_cap}
+Cw64    uar     vss     {wire_cap}
+Cw65    uarr    vss     {wire_cap}
+Cw66    uarl    vss     {wire_cap}
+Cw67    ual     vss     {wire_cap}
+Cw68    ualr    vss     {wire_cap}
+Cw69    uall    vss     {wire_cap}
+Cw70    ta00    vss     {wire_cap}
+Cw71    ta01    vss     {wire_cap}
+Cw72    ta02    vss     {wire_cap}
+Cw73    ta03    vss     {wire_cap}
+Cw74    ta04    vss     {wire_cap}
+Cw75    ta05    vss     {wire_cap}
+Cw76    ta06    vss     {wire_cap}
+Cw77    ta07    vss     {wire_cap}
+Cw78    ta10    vss     {wire_cap}
+Cw79    ta11    vss     {wire_cap}
+Cw80    ta12    vss     {wire_cap}
+Cw81    ta13    vss     {wire_cap}
+Cw82    ta20    vss     {wire_cap}
+Cw83    ta21    vss     {wire_cap}
+Cw84    ob      vss     {wire_cap}
+Cw85    obr     vss     {wire_cap}
+Cw86    obl     vss     {wire_cap}
+Cw87    ub      vss     {wire_cap}
+Cw88    ubr     vss     {wire_cap}
+Cw89    ubl     vss     {wire_cap}
+Cw90    tb00    vss     {wire_cap}
+Cw91    tb01    vss     {wire_cap}
+Cw92    tb02    vss     {wire_cap}
+Cw93    tb03    vss     {wire_cap}
+Cw94    tb10    vss     {wire_cap}
+Cw95    tb11    vss     {wire_cap}
+Cw96    tap1    vss     {wire_cap}
+Cw97    tap2    vss     {wire_cap}
+Cw98    tap3    vss     {wire_cap}
+Cw99    tap4    vss     {wire_cap}
+Cw100   tap5    vss     {wire_cap}
+Cw101   tap6    vss     {wire_cap}
+Cw102   tap7    vss     {wire_cap}
+Cw103   tap8    vss     {wire_cap}
+Cw104   tap9    vss     {wire_cap}
+Cw105   tap10   vss     {wire_cap}
+Cw106   tap11   vss     {wire_cap}
+Cw107   tap12   vss     {wire_cap}
+Cw108   tap13   vss     {wire_cap}
+Cw109   tap14   vss     {wire_cap}
+Cw110   tap15   vss     {wire_cap}
+Cw111   tap16   vss     {wire_cap}
+Cw112   tap17   vss     {wire_cap}
+Cw113   tap18   vss     {wire_cap}
+Cw114   tap19   vss     {wire_cap}
+Cw115   tap20   vss     {wire_cap}
+Cw116   tap21   vss     {wire_cap}
+Cw117   tap22   vss     {wire_cap}
+Cw118   tap23   vss     {wire_cap}
+Cw119   tap24   vss     {wire_cap}
+Cw120   tap25   vss     {wire_cap}
+Cw121   tap26   vss     {wire_cap}
+Cw122   tap27   vss     {wire_cap}
+Cw123   tap28   vss     {wire_cap}
+Cw124   tap29   vss     {wire_cap}
+Cw125   tap30   vss     {wire_cap}
+Cw126   tap31   vss     {wire_cap}
+Cw127   tc00    vss     {wire_cap}
+Cw128   tc01    vss     {wire_cap}
+Cw129   tc02    vss     {wire_cap}
+Cw130   tc03    vss     {wire_cap}
+Cw131   tc04    vss     {wire_cap}
+Cw132   tc05    vss     {wire_cap}
+Cw133   tc06    vss     {wire_cap}
+Cw134   tc07    vss     {wire_cap}
+Cw135   tc08    vss     {wire_cap}
+Cw136   tc09    vss     {wire_cap}
+Cw137   tc0a    vss     {wire_cap}
+Cw138   tc0b    vss     {wire_cap}
+Cw139   tc0c    vss     {wire_cap}
+Cw140   tc0d    vss     {wire_cap}
+Cw141   tc0e    vss     {wire_cap}
+Cw142   tc0f    vss     {wire_cap}
+Cw143   tc10    vss     {wire_cap}
+Cw144   tc11    vss     {wire_cap}
+Cw145   tc12    vss     {wire_cap}
+Cw146   tc13    vss     {wire_cap}
+Cw147   tc14    vss     {wire_cap}
+Cw148   tc15    vss     {wire_cap}
+Cw149   tc16    vss     {wire_cap}
+Cw150   tc17    vss     {wire_cap}
+Cw151   tc20    vss     {wire_cap}
+Cw152   tc21    vss     {wire_cap}
+Cw153   tc22    vss     {wire_cap}
+Cw154   tc23    vss     {wire_cap}
+Cw155   tc30    vss     {wire_cap}
+Cw156   tc31    vss     {wire_cap}
 .ends integral_dac

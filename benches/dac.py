@@ -1,0 +1,415 @@
+#!/usr/bin/env python3
+# =============================================================================
+# dac.py    integral DAC transfer, carries, glitch and mismatch
+# =============================================================================
+import math
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from gorelock import measure, spice                     # noqa: E402
+from gorelock.measure import MeasureError               # noqa: E402
+
+# -----------------------------------------------------------------------------
+# Bench constants
+# -----------------------------------------------------------------------------
+BITS          = 12
+FULL          = 2**BITS - 1
+MIDDLE_SPAN   = 32            # codes carried by one middle divider
+COARSE_SPAN   = 256           # codes carried by one coarse source
+T_REF         = 4e-9
+T_FIRST       = 2e-9          # first code change of the glitch run, then one a reference period
+SETTLE        = (3.0e-9, 3.9e-9)   # after a code change, window of the settled current
+LARGEST       = (2**(BITS - 1) - 1, 2**(BITS - 1))
+# an LSB up and back first, because the largest carry leaves a tail of several ns
+GLITCH_CODES  = [LARGEST[1], LARGEST[1] + 1, LARGEST[1], LARGEST[0], LARGEST[1], LARGEST[0]]
+DV_CTRL       = 0.01          # V, vctrl offset of the gain run
+VT_SIGMA      = 29e-3         # V, threshold sigma of one fin at 20 nm
+SIGMA_LENGTH  = 20e-9
+SEEDS_VARIABLE = "DAC_MISMATCH_SEEDS"
+KIT_CELLS     = ["INVx1_ASAP7_75t_R"]
+DAC_PINS      = " ".join(f"dac{n}" for n in range(BITS - 1, -1, -1))
+
+# Newton without voltage limiting needs room on the OSDI devices. rshunt puts
+# 1 TOhm on every node, under 1 pA of error a node.
+OPTIONS       = ".options method=trap itl1=300 itl2=200 rshunt=1e12"
+
+
+def carry_codes():
+    """Code 0, both sides of every middle carry (which include the coarse
+    carries), and full scale."""
+    pairs = [code for m in range(1, 2**BITS // MIDDLE_SPAN) for code in (m * MIDDLE_SPAN - 1, m * MIDDLE_SPAN)]
+    return [0] + pairs + [FULL]
+
+
+# -----------------------------------------------------------------------------
+# Transfer figures
+# -----------------------------------------------------------------------------
+
+def transfer_figures(codes, currents):
+    """Figures of a DAC transfer measured at increasing codes, 0 and FULL among
+    them. DNL is taken over every pair of adjacent codes present, INL against
+    the line through the end points, both in LSB of that line."""
+    codes = np.asarray(codes)
+    currents = np.asarray(currents, dtype=float)
+    if codes.ndim != 1 or codes.shape != currents.shape or codes.size < 3:
+        raise MeasureError("codes and currents must be two equal lists of at least 3 values")
+    if not np.all(np.isfinite(currents)):
+        raise MeasureError("a current is not finite")
+    if not np.issubdtype(codes.dtype, np.integer) or np.any(np.diff(codes) <= 0):
+        raise MeasureError("codes must be whole numbers in increasing order")
+    if codes[0] != 0 or codes[-1] != FULL:
+        raise MeasureError(f"codes must run from 0 to {FULL}")
+
+    lsb = (currents[-1] - currents[0]) / FULL
+    if lsb <= 0:
+        raise MeasureError(f"full scale {currents[-1]:.4g} A is not above zero scale {currents[0]:.4g} A")
+    adjacent = np.flatnonzero(np.diff(codes) == 1)
+    if adjacent.size == 0:
+        raise MeasureError("no pair of adjacent codes")
+    steps = currents[adjacent + 1] - currents[adjacent]
+    dnl = steps / lsb - 1
+    inl = (currents - currents[0]) / lsb - codes
+    worst = int(np.argmax(np.abs(dnl)))
+    return {"lsb": float(lsb), "fs": float(currents[-1] - currents[0]), "zero": float(currents[0]),
+            "dnl_worst": float(abs(dnl[worst])), "dnl_worst_code": int(codes[adjacent[worst] + 1]),
+            "dnl_min": float(dnl.min()), "dnl_max": float(dnl.max()),
+            "inl_worst": float(np.max(np.abs(inl))),
+            "monotonic": int(bool(np.all(steps > 0)) and bool(np.all(np.diff(currents) > 0))),
+            "dnl": dnl, "carry_codes": codes[adjacent + 1]}
+
+
+def read_transfer(path, codes):
+    """Currents at the integer points of a wrdata file of the code sweep."""
+    columns = measure.read_wrdata(path, ["i(vprobe)", "v(iout)"])
+    index = next(iter(columns.values()))
+    near = np.abs(index - np.round(index)) < 1e-6
+    points = np.round(index[near]).astype(int)
+    if points.size != len(codes) or np.any(points != np.arange(len(codes))):
+        raise MeasureError(f"{path}: the sweep has {points.size} whole points, {len(codes)} expected")
+    # ngspice gives i(vprobe) positive for current into the DAC
+    return columns["i(vprobe)"][near], columns["v(iout)"][near]
+
+
+# -----------------------------------------------------------------------------
+# Glitch figures
+# -----------------------------------------------------------------------------
+
+def glitch_charge(t, current, t_edge, settle, period=T_REF, final=None):
+    """Charge of the output current beyond an ideal step at t_edge, over one
+    reference period. The new current is final when given (a DC value),
+    otherwise the mean in the settle window (times after t_edge)."""
+    t, current = measure._series(t, current, "current")
+    period = measure._positive(period, "period")
+    start, stop = (measure._number(value, "settle") for value in settle)
+    if not 0 < start < stop:
+        raise MeasureError(f"settle window {settle} must follow the edge")
+    t1 = t_edge + period
+    if t_edge < t[0] or t_edge + stop > t[-1] or t1 > t[-1]:
+        raise MeasureError("the record does not cover the edge, its period and the settle window")
+    if final is None:
+        inside = (t >= t_edge + start) & (t <= t_edge + stop)
+        if inside.sum() < 2:
+            raise MeasureError("no points in the settle window")
+        settled = float(np.mean(current[inside]))
+    else:
+        settled = measure._number(final, "final current")
+
+    keep = (t > t_edge) & (t < t1)
+    times = np.concatenate([[t_edge], t[keep], [t1]])
+    values = np.concatenate([[np.interp(t_edge, t, current)], current[keep], [np.interp(t1, t, current)]])
+    excess = values - settled
+    return float(np.sum(0.5 * (excess[1:] + excess[:-1]) * np.diff(times))), settled
+
+
+def vctrl_equivalent(charge, gain, period=T_REF):
+    """Amplitude of the vctrl ripple at the reference rate whose current equals
+    the reference-rate line of a charge repeated every period (2 Q / T)."""
+    gain = measure._positive(gain, "vctrl gain")
+    return 2 * abs(measure._number(charge, "charge")) / (period * gain)
+
+
+# -----------------------------------------------------------------------------
+# Netlist helpers
+# -----------------------------------------------------------------------------
+
+_SUBCKT = re.compile(r"(?ims)^\.subckt\s+integral_dac\b.*?^\.ends\b[^\n]*")
+_DEVICE = re.compile(r"(?im)^(N\S*\s.*?\bnfin\s*=\s*(\d+).*)$")
+
+
+def dac_subckt(netlist):
+    match = _SUBCKT.search(netlist)
+    if not match:
+        raise MeasureError("the netlist holds no integral_dac subcircuit")
+    return match.group(0)
+
+
+def device_count(netlist):
+    body = dac_subckt(netlist)
+    return sum(1 for line in body.splitlines() if re.match(r"(?i)N\S*\s", line))
+
+
+def length(line):
+    match = re.search(r"(?i)\bl\s*=\s*([\d.]+)\s*(n|u)?\b", line)
+    if not match:
+        raise MeasureError(f"no length on device line: {line.strip()}")
+    scale = {"n": 1e-9, "u": 1e-6, None: 1.0}[match.group(2) and match.group(2).lower()]
+    return float(match.group(1)) * scale
+
+
+def threshold_sigma(nfin, channel):
+    """Threshold sigma of a device from the Pelgrom coefficient over 70 nm of
+    effective width a fin (Gorelock architecture, section 7)."""
+    return VT_SIGMA / math.sqrt(nfin * channel / SIGMA_LENGTH)
+
+
+def with_mismatch(netlist, seed):
+    """The netlist with a delvtrand drawn for every transistor of the DAC.
+
+    A positive delvtrand lowers the threshold of both types in this model
+    version, which does not matter for a symmetric distribution.
+    """
+    body = dac_subckt(netlist)
+    generator = np.random.default_rng(seed)
+    lines = []
+    for line in body.splitlines():
+        match = _DEVICE.match(line)
+        if match and re.match(r"(?i)N\S*\s", line):
+            sigma = threshold_sigma(int(match.group(2)), length(line))
+            line = f"{line} delvtrand={generator.normal(0.0, sigma):.6e}"
+        lines.append(line)
+    return netlist.replace(body, "\n".join(lines))
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def bit_pwl(codes, bit, vdd, name):
+    """B-source of a code bit against the sweep index, stepped between whole
+    points so that every whole point sees a clean code."""
+    points = [(0.0, codes[0] >> bit & 1)]
+    for index in range(len(codes) - 1):
+        old, new = codes[index] >> bit & 1, codes[index + 1] >> bit & 1
+        if old != new:
+            points += [(index + 0.49, old), (index + 0.51, new)]
+    points.append((len(codes) - 1.0, codes[-1] >> bit & 1))
+    values = ", ".join(f"{x:g}, {vdd * level:g}" for x, level in points)
+    lines, line = [], f"B{name}  {name} 0 v=pwl(v(index), "
+    for item in values.split(", "):
+        if len(line) > 76:
+            lines.append(line)
+            line = "+ "
+        line += item + ", "
+    lines.append(line.rstrip(", ") + ")")
+    return lines
+
+
+def frame(setup, title, netlist_path, drivers):
+    """Deck head. Static levels take ideal sources, since a kit inverter on a
+    DC sweep slows Newton threefold (OSDI devices have no limiting)."""
+    vdd = setup["vdd"]
+    driven = ([f"Xd{n:<6} 0 vdd dac{n}_n dac{n} INVx1_ASAP7_75t_R" for n in range(BITS - 1, -1, -1)]
+              if drivers else [])
+    return [title,
+            f'.include "{setup["header"]}"',
+            f'.include "{netlist_path}"',
+            '.include "kit_cells.spice"', "",
+            "* supplies and standby level",
+            f"Vdd      vdd     0  {vdd}",
+            "Vstby    stby    0  0",
+            *(["Xawake   0 vdd stby awake INVx1_ASAP7_75t_R"] if drivers else [f"Vawake   awake   0  {vdd}"]),
+            "", "* references and the ring bias as the load",
+            "Xbias    stby vref ipump idac iband iota iv2i vdd 0  bias",
+            "Npumpd   ipump   ipump   0  0  nmos_lvt  l=40n nfin=2",
+            "Notad    iota    iota    0  0  nmos_lvt  l=40n nfin=2",
+            "Vdvctrl  vctrl   vref    0",
+            "Xrbias   vctrl vref isum iband iv2i stby pbias nbias vdd 0  ring_bias",
+            "* zero-volt source as the output ammeter",
+            "Vprobe   isum    iout    0", "",
+            *(["* bit drivers"] + driven + [""] if driven else []),
+            "* DAC",
+            f"Xdac     {DAC_PINS}",
+            "+        awake idac iout vdd 0  integral_dac", "",
+            ".nodeset v(iband)=0.3 v(iv2i)=0.3 v(isum)=0.4 v(pbias)=0.4 v(nbias)=0.3",
+            OPTIONS, ""]
+
+
+def transfer_deck(setup, codes, netlist_path):
+    vdd = setup["vdd"]
+    lines = frame(setup, "integral DAC transfer at the carries", netlist_path, drivers=False)
+    lines += ["* static code levels against the sweep index", "Vindex   index   0  0"]
+    for n in range(BITS - 1, -1, -1):
+        lines += bit_pwl(codes, n, vdd, f"dac{n}")
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"dc vindex 0 {len(codes) - 1} 1", "wrdata transfer.dat i(vprobe) v(iout)",
+              "dc vdvctrl -{0} {0} {0}".format(DV_CTRL), "wrdata gain.dat v(iout)",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def glitch_deck(setup, netlist_path, codes):
+    """The codes in turn, one a reference period from T_FIRST, with 20 ps edges."""
+    vdd = setup["vdd"]
+    stop = T_FIRST + (len(codes) - 1) * T_REF + 0.2e-9
+    lines = frame(setup, "integral DAC glitch at the largest carry and an LSB", netlist_path, drivers=True)
+    lines += ["* code steps with 20 ps edges"]
+    for n in range(BITS - 1, -1, -1):
+        level = lambda code: vdd * (1 - (code >> n & 1))
+        points = [(0.0, level(codes[0]))]
+        for index in range(1, len(codes)):
+            edge = T_FIRST + (index - 1) * T_REF
+            points += [(edge - 10e-12, level(codes[index - 1])), (edge + 10e-12, level(codes[index]))]
+        values = " ".join(f"{x:.4e} {v:g}" for x, v in points)
+        lines.append(f"Vc{n:<6} dac{n}_n 0  pwl({values})")
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop:.4e} 0 10p", f"wrdata glitch.dat i(vprobe) v(dac0)",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def code_edges(t, bits, vdd, codes):
+    """Times at which the driven code changes, from the crossings of the
+    lowest bit, which changes at every step of the glitch sequence."""
+    crossings = np.sort(np.concatenate([measure.crossings(t, bits, vdd / 2, "rise"),
+                                        measure.crossings(t, bits, vdd / 2, "fall")]))
+    if crossings.size != len(codes) - 1:
+        raise MeasureError(f"dac0 crosses {crossings.size} times, {len(codes) - 1} expected")
+    return crossings
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def setup_from_environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError("not set: " + ", ".join(missing))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError as error:
+        raise MeasureError(f"garbled setting: {error}") from None
+    seeds = os.environ.get(SEEDS_VARIABLE, "").strip()
+    if seeds and (not seeds.isdigit() or int(seeds) < 1):
+        raise MeasureError(f"{SEEDS_VARIABLE} must be a whole number of at least 1, got {seeds!r}")
+    return {"header": os.environ["SIGNOFF_HEADER"], "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "folder": Path(os.environ["SIGNOFF_DIR"]), "vdd": vdd, "seeds": int(seeds) if seeds else 0}
+
+
+def transfer_run(setup, folder, netlist_path, codes):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "kit_cells.spice").write_text(spice.kit_cells(KIT_CELLS))
+    spice.run(transfer_deck(setup, codes, netlist_path), folder, "transfer", minutes=20)
+    currents, voltages = read_transfer(folder / "transfer.dat", codes)
+    return currents, voltages, folder
+
+
+def vctrl_gain(folder, currents, voltages):
+    """Transconductance from vctrl into the summing node at code 0, from the
+    node voltage it moves against the voltage a known DAC current moves."""
+    gain = measure.read_wrdata(folder / "gain.dat", ["v(iout)"])["v(iout)"]
+    if gain.size != 3:
+        raise MeasureError(f"gain run has {gain.size} points, 3 expected")
+    node_per_vctrl = (gain[-1] - gain[0]) / (2 * DV_CTRL)
+    node_per_amp = np.polyfit(currents[:3], voltages[:3], 1)[0]
+    if node_per_amp >= 0 or node_per_vctrl >= 0:
+        raise MeasureError("the summing node does not fall with more current")
+    return node_per_vctrl / node_per_amp
+
+
+def nominal(setup):
+    codes = carry_codes()
+    folder = setup["folder"]
+    currents, voltages, _ = transfer_run(setup, folder / "transfer", setup["netlist"], codes)
+    figures = transfer_figures(codes, currents)
+    gain = vctrl_gain(folder / "transfer", currents, voltages)
+
+    # an LSB up and back, then the largest carry down, up and down, one a reference period
+    folder_run = folder / "transfer"
+    spice.run(glitch_deck(setup, setup["netlist"], GLITCH_CODES), folder_run, "glitch", minutes=20)
+    wave = measure.read_wrdata(folder_run / "glitch.dat", ["i(vprobe)", "v(dac0)"])
+    t = next(iter(wave.values()))
+    edges = code_edges(t, wave["v(dac0)"], setup["vdd"], GLITCH_CODES)
+    dc = dict(zip(codes, currents))
+    charges = []
+    for index, edge in enumerate(edges):
+        new = GLITCH_CODES[index + 1]
+        charge, _ = glitch_charge(t, wave["i(vprobe)"], edge, SETTLE, final=dc.get(new))
+        charges.append(charge)
+    lsb_step = max(charges[:2], key=abs)
+    carry = max(charges[2:], key=abs)
+
+    print(f"fs_ua = {figures['fs'] * 1e6:.5g}")
+    print(f"lsb_na = {figures['lsb'] * 1e9:.5g}")
+    print(f"zero_na = {figures['zero'] * 1e9:.5g}")
+    print(f"dnl_worst_lsb = {figures['dnl_worst']:.4g}")
+    print(f"dnl_worst_code = {figures['dnl_worst_code']}")
+    print(f"dnl_min_lsb = {figures['dnl_min']:.4g}")
+    print(f"dnl_max_lsb = {figures['dnl_max']:.4g}")
+    print(f"inl_worst_lsb = {figures['inl_worst']:.4g}")
+    print(f"monotonic = {figures['monotonic']}")
+    print(f"carries = {figures['dnl'].size}")
+    print(f"glitch_up_fc = {charges[3] * 1e15:.4g}")
+    print(f"glitch_down_fc = {charges[4] * 1e15:.4g}")
+    print(f"glitch_fc = {abs(carry) * 1e15:.4g}")
+    print(f"glitch_lsb_fc = {abs(lsb_step) * 1e15:.4g}")
+    print(f"vctrl_gain_us = {gain * 1e6:.4g}")
+    print(f"glitch_vctrl_mv = {vctrl_equivalent(carry, gain) * 1e3:.4g}")
+    print(f"glitch_lsb_vctrl_mv = {vctrl_equivalent(lsb_step, gain) * 1e3:.4g}")
+
+
+def one_seed(setup, seed, codes, text):
+    folder = setup["folder"] / f"seed{seed:02d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cells_mismatch.spice"
+    path.write_text(with_mismatch(text, seed))
+    currents, _, _ = transfer_run(setup, folder, path, codes)
+    return seed, transfer_figures(codes, currents)
+
+
+def mismatch(setup):
+    codes = carry_codes()
+    text = setup["netlist"].read_text()
+    seeds = range(1, setup["seeds"] + 1)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda seed: one_seed(setup, seed, codes, text), seeds))
+    worst = max(results, key=lambda item: item[1]["dnl_worst"])
+    for seed, figures in results:
+        print(f"seed {seed:2d}: dnl {figures['dnl_min']:+.3f} .. {figures['dnl_max']:+.3f} lsb, "
+              f"inl {figures['inl_worst']:.2f} lsb, fs {figures['fs'] * 1e6:.4f} ua, monotonic {figures['monotonic']}")
+    print(f"mismatch_seeds = {len(results)}")
+    print(f"mismatch_dnl_worst_lsb = {worst[1]['dnl_worst']:.4g}")
+    print(f"mismatch_dnl_worst_seed = {worst[0]}")
+    print(f"mismatch_dnl_min_lsb = {min(f['dnl_min'] for _, f in results):.4g}")
+    print(f"mismatch_inl_worst_lsb = {max(f['inl_worst'] for _, f in results):.4g}")
+    print(f"mismatch_nonmonotonic_seeds = {sum(1 - f['monotonic'] for _, f in results)}")
+
+
+def main():
+    started = time.time()
+    setup = setup_from_environment()
+    netlist = setup["netlist"].read_text()
+    print(f"dac_devices = {device_count(netlist)}")
+    if setup["seeds"]:
+        mismatch(setup)
+    else:
+        nominal(setup)
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"dac: {error}")
