@@ -40,7 +40,8 @@ DAC_PINS      = " ".join(f"dac{n}" for n in range(BITS - 1, -1, -1))
 
 # Newton without voltage limiting needs room on the OSDI devices. rshunt puts
 # 1 TOhm on every node, under 1 pA of error a node.
-OPTIONS       = ".options method=trap itl1=300 itl2=200 rshunt=1e12"
+# a short iteration limit on sweep points hands the coarse carries to gmin stepping sooner
+OPTIONS       = ".options method=trap itl1=300 itl2=50 rshunt=1e12"
 
 
 def carry_codes():
@@ -99,6 +100,20 @@ def read_transfer(path, codes):
     return columns["i(vprobe)"][near], columns["v(iout)"][near]
 
 
+def read_reference(path):
+    """Mean reference current into the DAC over the code sweep. It must be
+    positive and must not move by more than 1 % with the code."""
+    current = measure.read_wrdata(path, ["i(vibias)"])["i(vibias)"]
+    if current.size == 0 or not np.all(np.isfinite(current)):
+        raise MeasureError(f"{path}: no reference current")
+    mean = float(np.mean(current))
+    if mean <= 0:
+        raise MeasureError(f"{path}: reference current {mean:.3g} A is not into the DAC")
+    if np.ptp(current) > 0.01 * mean:
+        raise MeasureError(f"{path}: reference current moves by {np.ptp(current) / mean:.1%} with the code")
+    return mean
+
+
 # -----------------------------------------------------------------------------
 # Glitch figures
 # -----------------------------------------------------------------------------
@@ -128,6 +143,17 @@ def glitch_charge(t, current, t_edge, settle, period=T_REF, final=None):
     values = np.concatenate([[np.interp(t_edge, t, current)], current[keep], [np.interp(t1, t, current)]])
     excess = values - settled
     return float(np.sum(0.5 * (excess[1:] + excess[:-1]) * np.diff(times))), settled
+
+
+def settle_error(t, current, t_edge, settle, final):
+    """Mean current in the settle window after t_edge less the DC current of
+    the new code."""
+    t, current = measure._series(t, current, "current")
+    start, stop = (measure._number(value, "settle") for value in settle)
+    inside = (t >= t_edge + start) & (t <= t_edge + stop)
+    if not 0 < start < stop or inside.sum() < 2:
+        raise MeasureError(f"no points in the settle window {settle} after {t_edge:.4g} s")
+    return float(np.mean(current[inside])) - measure._number(final, "final current")
 
 
 def vctrl_equivalent(charge, gain, period=T_REF):
@@ -229,6 +255,7 @@ def frame(setup, title, netlist_path, drivers):
             *(["Xawake   0 vdd stby awake INVx1_ASAP7_75t_R"] if drivers else [f"Vawake   awake   0  {vdd}"]),
             "", "* references and the ring bias as the load",
             "Xbias    stby vref ipump idac iband iota iv2i vdd 0  bias",
+            "Vibias   idac    idacin  0",
             "Npumpd   ipump   ipump   0  0  nmos_lvt  l=40n nfin=2",
             "Notad    iota    iota    0  0  nmos_lvt  l=40n nfin=2",
             "Vdvctrl  vctrl   vref    0",
@@ -238,7 +265,7 @@ def frame(setup, title, netlist_path, drivers):
             *(["* bit drivers"] + driven + [""] if driven else []),
             "* DAC",
             f"Xdac     {DAC_PINS}",
-            "+        awake idac iout vdd 0  integral_dac", "",
+            "+        awake idacin iout vdd 0  integral_dac", "",
             ".nodeset v(iband)=0.3 v(iv2i)=0.3 v(isum)=0.4 v(pbias)=0.4 v(nbias)=0.3",
             OPTIONS, ""]
 
@@ -251,6 +278,7 @@ def transfer_deck(setup, codes, netlist_path):
         lines += bit_pwl(codes, n, vdd, f"dac{n}")
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"dc vindex 0 {len(codes) - 1} 1", "wrdata transfer.dat i(vprobe) v(iout)",
+              "wrdata reference.dat i(vibias)",
               "dc vdvctrl -{0} {0} {0}".format(DV_CTRL), "wrdata gain.dat v(iout)",
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -332,6 +360,7 @@ def nominal(setup):
     folder = setup["folder"]
     currents, voltages, _ = transfer_run(setup, folder / "transfer", setup["netlist"], codes)
     figures = transfer_figures(codes, currents)
+    reference = read_reference(folder / "transfer" / "reference.dat")
     gain = vctrl_gain(folder / "transfer", currents, voltages)
 
     # an LSB up and back, then the largest carry down, up and down, one a reference period
@@ -341,15 +370,19 @@ def nominal(setup):
     t = next(iter(wave.values()))
     edges = code_edges(t, wave["v(dac0)"], setup["vdd"], GLITCH_CODES)
     dc = dict(zip(codes, currents))
-    charges = []
+    charges, residues = [], []
     for index, edge in enumerate(edges):
         new = GLITCH_CODES[index + 1]
         charge, _ = glitch_charge(t, wave["i(vprobe)"], edge, SETTLE, final=dc.get(new))
         charges.append(charge)
+        if new in dc:
+            residues.append(settle_error(t, wave["i(vprobe)"], edge, SETTLE, dc[new]))
     lsb_step = max(charges[:2], key=abs)
     carry = max(charges[2:], key=abs)
 
     print(f"fs_ua = {figures['fs'] * 1e6:.5g}")
+    print(f"ibias_ua = {reference * 1e6:.5g}")
+    print(f"fs_per_ibias = {figures['fs'] / reference:.4g}")
     print(f"lsb_na = {figures['lsb'] * 1e9:.5g}")
     print(f"zero_na = {figures['zero'] * 1e9:.5g}")
     print(f"dnl_worst_lsb = {figures['dnl_worst']:.4g}")
@@ -363,6 +396,7 @@ def nominal(setup):
     print(f"glitch_down_fc = {charges[4] * 1e15:.4g}")
     print(f"glitch_fc = {abs(carry) * 1e15:.4g}")
     print(f"glitch_lsb_fc = {abs(lsb_step) * 1e15:.4g}")
+    print(f"glitch_residue_na = {max(abs(value) for value in residues) * 1e9:.4g}")
     print(f"vctrl_gain_us = {gain * 1e6:.4g}")
     print(f"glitch_vctrl_mv = {vctrl_equivalent(carry, gain) * 1e3:.4g}")
     print(f"glitch_lsb_vctrl_mv = {vctrl_equivalent(lsb_step, gain) * 1e3:.4g}")

@@ -73,86 +73,89 @@ Nk14     ca14    cgate   da14    vss   nmos_lvt  l=800n  nfin=30
 Nk15     ca15    cgate   da15    vss   nmos_lvt  l=800n  nfin=30
 
 * coarse output, cascode i to obus when a > i
-Noa1     ca0     dac11   obus    vss   nmos_slvt l=20n   nfin=2       $ drain side of the cascode, drop does not matter
-Noa2     ca1     dac11   obus    vss   nmos_slvt l=20n   nfin=2
-Noa3     ca2     dac11   obus    vss   nmos_slvt l=20n   nfin=2
-Noa4     ca3     dac11   obus    vss   nmos_slvt l=20n   nfin=2
-Noa5     ca4     dac11   obus    vss   nmos_slvt l=20n   nfin=2
-Noa6     ca5     dac11   obus    vss   nmos_slvt l=20n   nfin=2
-Noa7     ca6     dac11   obus    vss   nmos_slvt l=20n   nfin=2
-Noa8     ca7     dac11   obus    vss   nmos_slvt l=20n   nfin=2
-Noa9     oa      dac11   obus    vss   nmos_slvt l=20n   nfin=14
-Noa10    ca8     dac10   oa      vss   nmos_slvt l=20n   nfin=2
-Noa11    ca9     dac10   oa      vss   nmos_slvt l=20n   nfin=2
-Noa12    ca10    dac10   oa      vss   nmos_slvt l=20n   nfin=2
-Noa13    ca11    dac10   oa      vss   nmos_slvt l=20n   nfin=2
-Noa14    oar     dac10   oa      vss   nmos_slvt l=20n   nfin=6
-Noa15    ca12    dac9    oar     vss   nmos_slvt l=20n   nfin=2
-Noa16    ca13    dac9    oar     vss   nmos_slvt l=20n   nfin=2
-Noa17    oarr    dac9    oar     vss   nmos_slvt l=20n   nfin=2
-Noa18    ca14    dac8    oarr    vss   nmos_slvt l=20n   nfin=2
-Noa19    ca12    dac8    oar     vss   nmos_slvt l=20n   nfin=2
-Noa20    ca8     dac9    oa      vss   nmos_slvt l=20n   nfin=2
-Noa21    ca9     dac9    oa      vss   nmos_slvt l=20n   nfin=2
-Noa22    oarl    dac9    oa      vss   nmos_slvt l=20n   nfin=2
-Noa23    ca10    dac8    oarl    vss   nmos_slvt l=20n   nfin=2
-Noa24    ca8     dac8    oa      vss   nmos_slvt l=20n   nfin=2
-Noa25    ca0     dac10   obus    vss   nmos_slvt l=20n   nfin=2
-Noa26    ca1     dac10   obus    vss   nmos_slvt l=20n   nfin=2
-Noa27    ca2     dac10   obus    vss   nmos_slvt l=20n   nfin=2
-Noa28    ca3     dac10   obus    vss   nmos_slvt l=20n   nfin=2
-Noa29    oal     dac10   obus    vss   nmos_slvt l=20n   nfin=6
-Noa30    ca4     dac9    oal     vss   nmos_slvt l=20n   nfin=2
-Noa31    ca5     dac9    oal     vss   nmos_slvt l=20n   nfin=2
-Noa32    oalr    dac9    oal     vss   nmos_slvt l=20n   nfin=2
-Noa33    ca6     dac8    oalr    vss   nmos_slvt l=20n   nfin=2
-Noa34    ca4     dac8    oal     vss   nmos_slvt l=20n   nfin=2
-Noa35    ca0     dac9    obus    vss   nmos_slvt l=20n   nfin=2
-Noa36    ca1     dac9    obus    vss   nmos_slvt l=20n   nfin=2
-Noa37    oall    dac9    obus    vss   nmos_slvt l=20n   nfin=2
-Noa38    ca2     dac8    oall    vss   nmos_slvt l=20n   nfin=2
-Noa39    ca0     dac8    obus    vss   nmos_slvt l=20n   nfin=2
+* The output and dump switches are lvt. With slvt switches the off leakage at 125 C
+* between dump, obus and the divided cascode drain gave 1 LSB of DNL at the
+* coarse carries.
+Noa1     ca0     dac11   obus    vss   nmos_lvt  l=20n   nfin=2       $ drain side of the cascode, 80 mV left at ss and -40 C
+Noa2     ca1     dac11   obus    vss   nmos_lvt  l=20n   nfin=2
+Noa3     ca2     dac11   obus    vss   nmos_lvt  l=20n   nfin=2
+Noa4     ca3     dac11   obus    vss   nmos_lvt  l=20n   nfin=2
+Noa5     ca4     dac11   obus    vss   nmos_lvt  l=20n   nfin=2
+Noa6     ca5     dac11   obus    vss   nmos_lvt  l=20n   nfin=2
+Noa7     ca6     dac11   obus    vss   nmos_lvt  l=20n   nfin=2
+Noa8     ca7     dac11   obus    vss   nmos_lvt  l=20n   nfin=2
+Noa9     oa      dac11   obus    vss   nmos_lvt  l=20n   nfin=14
+Noa10    ca8     dac10   oa      vss   nmos_lvt  l=20n   nfin=2
+Noa11    ca9     dac10   oa      vss   nmos_lvt  l=20n   nfin=2
+Noa12    ca10    dac10   oa      vss   nmos_lvt  l=20n   nfin=2
+Noa13    ca11    dac10   oa      vss   nmos_lvt  l=20n   nfin=2
+Noa14    oar     dac10   oa      vss   nmos_lvt  l=20n   nfin=6
+Noa15    ca12    dac9    oar     vss   nmos_lvt  l=20n   nfin=2
+Noa16    ca13    dac9    oar     vss   nmos_lvt  l=20n   nfin=2
+Noa17    oarr    dac9    oar     vss   nmos_lvt  l=20n   nfin=2
+Noa18    ca14    dac8    oarr    vss   nmos_lvt  l=20n   nfin=2
+Noa19    ca12    dac8    oar     vss   nmos_lvt  l=20n   nfin=2
+Noa20    ca8     dac9    oa      vss   nmos_lvt  l=20n   nfin=2
+Noa21    ca9     dac9    oa      vss   nmos_lvt  l=20n   nfin=2
+Noa22    oarl    dac9    oa      vss   nmos_lvt  l=20n   nfin=2
+Noa23    ca10    dac8    oarl    vss   nmos_lvt  l=20n   nfin=2
+Noa24    ca8     dac8    oa      vss   nmos_lvt  l=20n   nfin=2
+Noa25    ca0     dac10   obus    vss   nmos_lvt  l=20n   nfin=2
+Noa26    ca1     dac10   obus    vss   nmos_lvt  l=20n   nfin=2
+Noa27    ca2     dac10   obus    vss   nmos_lvt  l=20n   nfin=2
+Noa28    ca3     dac10   obus    vss   nmos_lvt  l=20n   nfin=2
+Noa29    oal     dac10   obus    vss   nmos_lvt  l=20n   nfin=6
+Noa30    ca4     dac9    oal     vss   nmos_lvt  l=20n   nfin=2
+Noa31    ca5     dac9    oal     vss   nmos_lvt  l=20n   nfin=2
+Noa32    oalr    dac9    oal     vss   nmos_lvt  l=20n   nfin=2
+Noa33    ca6     dac8    oalr    vss   nmos_lvt  l=20n   nfin=2
+Noa34    ca4     dac8    oal     vss   nmos_lvt  l=20n   nfin=2
+Noa35    ca0     dac9    obus    vss   nmos_lvt  l=20n   nfin=2
+Noa36    ca1     dac9    obus    vss   nmos_lvt  l=20n   nfin=2
+Noa37    oall    dac9    obus    vss   nmos_lvt  l=20n   nfin=2
+Noa38    ca2     dac8    oall    vss   nmos_lvt  l=20n   nfin=2
+Noa39    ca0     dac8    obus    vss   nmos_lvt  l=20n   nfin=2
 
 * coarse dump, cascode i to dump when a < i
-Nua1     ca15    dac11   dump    vdd   pmos_slvt l=20n   nfin=2       $ 0.45 V source, off with the gate at vdd
-Nua2     ca14    dac11   dump    vdd   pmos_slvt l=20n   nfin=2
-Nua3     ca13    dac11   dump    vdd   pmos_slvt l=20n   nfin=2
-Nua4     ca12    dac11   dump    vdd   pmos_slvt l=20n   nfin=2
-Nua5     ca11    dac11   dump    vdd   pmos_slvt l=20n   nfin=2
-Nua6     ca10    dac11   dump    vdd   pmos_slvt l=20n   nfin=2
-Nua7     ca9     dac11   dump    vdd   pmos_slvt l=20n   nfin=2
-Nua8     ca8     dac11   dump    vdd   pmos_slvt l=20n   nfin=2
-Nua9     ua      dac11   dump    vdd   pmos_slvt l=20n   nfin=14
-Nua10    ca7     dac10   ua      vdd   pmos_slvt l=20n   nfin=2
-Nua11    ca6     dac10   ua      vdd   pmos_slvt l=20n   nfin=2
-Nua12    ca5     dac10   ua      vdd   pmos_slvt l=20n   nfin=2
-Nua13    ca4     dac10   ua      vdd   pmos_slvt l=20n   nfin=2
-Nua14    uar     dac10   ua      vdd   pmos_slvt l=20n   nfin=6
-Nua15    ca3     dac9    uar     vdd   pmos_slvt l=20n   nfin=2
-Nua16    ca2     dac9    uar     vdd   pmos_slvt l=20n   nfin=2
-Nua17    uarr    dac9    uar     vdd   pmos_slvt l=20n   nfin=2
-Nua18    ca1     dac8    uarr    vdd   pmos_slvt l=20n   nfin=2
-Nua19    ca3     dac8    uar     vdd   pmos_slvt l=20n   nfin=2
-Nua20    ca7     dac9    ua      vdd   pmos_slvt l=20n   nfin=2
-Nua21    ca6     dac9    ua      vdd   pmos_slvt l=20n   nfin=2
-Nua22    uarl    dac9    ua      vdd   pmos_slvt l=20n   nfin=2
-Nua23    ca5     dac8    uarl    vdd   pmos_slvt l=20n   nfin=2
-Nua24    ca7     dac8    ua      vdd   pmos_slvt l=20n   nfin=2
-Nua25    ca15    dac10   dump    vdd   pmos_slvt l=20n   nfin=2
-Nua26    ca14    dac10   dump    vdd   pmos_slvt l=20n   nfin=2
-Nua27    ca13    dac10   dump    vdd   pmos_slvt l=20n   nfin=2
-Nua28    ca12    dac10   dump    vdd   pmos_slvt l=20n   nfin=2
-Nua29    ual     dac10   dump    vdd   pmos_slvt l=20n   nfin=6
-Nua30    ca11    dac9    ual     vdd   pmos_slvt l=20n   nfin=2
-Nua31    ca10    dac9    ual     vdd   pmos_slvt l=20n   nfin=2
-Nua32    ualr    dac9    ual     vdd   pmos_slvt l=20n   nfin=2
-Nua33    ca9     dac8    ualr    vdd   pmos_slvt l=20n   nfin=2
-Nua34    ca11    dac8    ual     vdd   pmos_slvt l=20n   nfin=2
-Nua35    ca15    dac9    dump    vdd   pmos_slvt l=20n   nfin=2
-Nua36    ca14    dac9    dump    vdd   pmos_slvt l=20n   nfin=2
-Nua37    uall    dac9    dump    vdd   pmos_slvt l=20n   nfin=2
-Nua38    ca13    dac8    uall    vdd   pmos_slvt l=20n   nfin=2
-Nua39    ca15    dac8    dump    vdd   pmos_slvt l=20n   nfin=2
+Nua1     ca15    dac11   dump    vdd   pmos_lvt  l=20n   nfin=2       $ 0.45 V source, off with the gate at vdd
+Nua2     ca14    dac11   dump    vdd   pmos_lvt  l=20n   nfin=2
+Nua3     ca13    dac11   dump    vdd   pmos_lvt  l=20n   nfin=2
+Nua4     ca12    dac11   dump    vdd   pmos_lvt  l=20n   nfin=2
+Nua5     ca11    dac11   dump    vdd   pmos_lvt  l=20n   nfin=2
+Nua6     ca10    dac11   dump    vdd   pmos_lvt  l=20n   nfin=2
+Nua7     ca9     dac11   dump    vdd   pmos_lvt  l=20n   nfin=2
+Nua8     ca8     dac11   dump    vdd   pmos_lvt  l=20n   nfin=2
+Nua9     ua      dac11   dump    vdd   pmos_lvt  l=20n   nfin=14
+Nua10    ca7     dac10   ua      vdd   pmos_lvt  l=20n   nfin=2
+Nua11    ca6     dac10   ua      vdd   pmos_lvt  l=20n   nfin=2
+Nua12    ca5     dac10   ua      vdd   pmos_lvt  l=20n   nfin=2
+Nua13    ca4     dac10   ua      vdd   pmos_lvt  l=20n   nfin=2
+Nua14    uar     dac10   ua      vdd   pmos_lvt  l=20n   nfin=6
+Nua15    ca3     dac9    uar     vdd   pmos_lvt  l=20n   nfin=2
+Nua16    ca2     dac9    uar     vdd   pmos_lvt  l=20n   nfin=2
+Nua17    uarr    dac9    uar     vdd   pmos_lvt  l=20n   nfin=2
+Nua18    ca1     dac8    uarr    vdd   pmos_lvt  l=20n   nfin=2
+Nua19    ca3     dac8    uar     vdd   pmos_lvt  l=20n   nfin=2
+Nua20    ca7     dac9    ua      vdd   pmos_lvt  l=20n   nfin=2
+Nua21    ca6     dac9    ua      vdd   pmos_lvt  l=20n   nfin=2
+Nua22    uarl    dac9    ua      vdd   pmos_lvt  l=20n   nfin=2
+Nua23    ca5     dac8    uarl    vdd   pmos_lvt  l=20n   nfin=2
+Nua24    ca7     dac8    ua      vdd   pmos_lvt  l=20n   nfin=2
+Nua25    ca15    dac10   dump    vdd   pmos_lvt  l=20n   nfin=2
+Nua26    ca14    dac10   dump    vdd   pmos_lvt  l=20n   nfin=2
+Nua27    ca13    dac10   dump    vdd   pmos_lvt  l=20n   nfin=2
+Nua28    ca12    dac10   dump    vdd   pmos_lvt  l=20n   nfin=2
+Nua29    ual     dac10   dump    vdd   pmos_lvt  l=20n   nfin=6
+Nua30    ca11    dac9    ual     vdd   pmos_lvt  l=20n   nfin=2
+Nua31    ca10    dac9    ual     vdd   pmos_lvt  l=20n   nfin=2
+Nua32    ualr    dac9    ual     vdd   pmos_lvt  l=20n   nfin=2
+Nua33    ca9     dac8    ualr    vdd   pmos_lvt  l=20n   nfin=2
+Nua34    ca11    dac8    ual     vdd   pmos_lvt  l=20n   nfin=2
+Nua35    ca15    dac9    dump    vdd   pmos_lvt  l=20n   nfin=2
+Nua36    ca14    dac9    dump    vdd   pmos_lvt  l=20n   nfin=2
+Nua37    uall    dac9    dump    vdd   pmos_lvt  l=20n   nfin=2
+Nua38    ca13    dac8    uall    vdd   pmos_lvt  l=20n   nfin=2
+Nua39    ca15    dac8    dump    vdd   pmos_lvt  l=20n   nfin=2
 
 * coarse select tree, source a to the middle dividers
 Nta1     da0     dac8b   ta00    vss   nmos_rvt  l=20n   nfin=16      $ high threshold, leaks under 1 nA at 125 C
@@ -201,38 +204,38 @@ Nd6      db6     cgate   sb      vss   nmos_lvt  l=800n  nfin=4
 Nd7      db7     cgate   sb      vss   nmos_lvt  l=800n  nfin=4
 
 * middle output, divider j to obus when b > j
-Nob1     db0     dac7    obus    vss   nmos_slvt l=20n   nfin=1       $ 125 nA at most in a path
-Nob2     db1     dac7    obus    vss   nmos_slvt l=20n   nfin=1
-Nob3     db2     dac7    obus    vss   nmos_slvt l=20n   nfin=1
-Nob4     db3     dac7    obus    vss   nmos_slvt l=20n   nfin=1
-Nob5     ob      dac7    obus    vss   nmos_slvt l=20n   nfin=1
-Nob6     db4     dac6    ob      vss   nmos_slvt l=20n   nfin=1
-Nob7     db5     dac6    ob      vss   nmos_slvt l=20n   nfin=1
-Nob8     obr     dac6    ob      vss   nmos_slvt l=20n   nfin=1
-Nob9     db6     dac5    obr     vss   nmos_slvt l=20n   nfin=1
-Nob10    db4     dac5    ob      vss   nmos_slvt l=20n   nfin=1
-Nob11    db0     dac6    obus    vss   nmos_slvt l=20n   nfin=1
-Nob12    db1     dac6    obus    vss   nmos_slvt l=20n   nfin=1
-Nob13    obl     dac6    obus    vss   nmos_slvt l=20n   nfin=1
-Nob14    db2     dac5    obl     vss   nmos_slvt l=20n   nfin=1
-Nob15    db0     dac5    obus    vss   nmos_slvt l=20n   nfin=1
+Nob1     db0     dac7    obus    vss   nmos_lvt  l=20n   nfin=1       $ 125 nA at most in a path
+Nob2     db1     dac7    obus    vss   nmos_lvt  l=20n   nfin=1
+Nob3     db2     dac7    obus    vss   nmos_lvt  l=20n   nfin=1
+Nob4     db3     dac7    obus    vss   nmos_lvt  l=20n   nfin=1
+Nob5     ob      dac7    obus    vss   nmos_lvt  l=20n   nfin=1
+Nob6     db4     dac6    ob      vss   nmos_lvt  l=20n   nfin=1
+Nob7     db5     dac6    ob      vss   nmos_lvt  l=20n   nfin=1
+Nob8     obr     dac6    ob      vss   nmos_lvt  l=20n   nfin=1
+Nob9     db6     dac5    obr     vss   nmos_lvt  l=20n   nfin=1
+Nob10    db4     dac5    ob      vss   nmos_lvt  l=20n   nfin=1
+Nob11    db0     dac6    obus    vss   nmos_lvt  l=20n   nfin=1
+Nob12    db1     dac6    obus    vss   nmos_lvt  l=20n   nfin=1
+Nob13    obl     dac6    obus    vss   nmos_lvt  l=20n   nfin=1
+Nob14    db2     dac5    obl     vss   nmos_lvt  l=20n   nfin=1
+Nob15    db0     dac5    obus    vss   nmos_lvt  l=20n   nfin=1
 
 * middle dump, divider j to dump when b < j
-Nub1     db7     dac7    dump    vdd   pmos_slvt l=20n   nfin=1       $ 12 kOhm at 0.4 V source
-Nub2     db6     dac7    dump    vdd   pmos_slvt l=20n   nfin=1
-Nub3     db5     dac7    dump    vdd   pmos_slvt l=20n   nfin=1
-Nub4     db4     dac7    dump    vdd   pmos_slvt l=20n   nfin=1
-Nub5     ub      dac7    dump    vdd   pmos_slvt l=20n   nfin=1
-Nub6     db3     dac6    ub      vdd   pmos_slvt l=20n   nfin=1
-Nub7     db2     dac6    ub      vdd   pmos_slvt l=20n   nfin=1
-Nub8     ubr     dac6    ub      vdd   pmos_slvt l=20n   nfin=1
-Nub9     db1     dac5    ubr     vdd   pmos_slvt l=20n   nfin=1
-Nub10    db3     dac5    ub      vdd   pmos_slvt l=20n   nfin=1
-Nub11    db7     dac6    dump    vdd   pmos_slvt l=20n   nfin=1
-Nub12    db6     dac6    dump    vdd   pmos_slvt l=20n   nfin=1
-Nub13    ubl     dac6    dump    vdd   pmos_slvt l=20n   nfin=1
-Nub14    db5     dac5    ubl     vdd   pmos_slvt l=20n   nfin=1
-Nub15    db7     dac5    dump    vdd   pmos_slvt l=20n   nfin=1
+Nub1     db7     dac7    dump    vdd   pmos_lvt  l=20n   nfin=1       $ 125 nA at most in a path
+Nub2     db6     dac7    dump    vdd   pmos_lvt  l=20n   nfin=1
+Nub3     db5     dac7    dump    vdd   pmos_lvt  l=20n   nfin=1
+Nub4     db4     dac7    dump    vdd   pmos_lvt  l=20n   nfin=1
+Nub5     ub      dac7    dump    vdd   pmos_lvt  l=20n   nfin=1
+Nub6     db3     dac6    ub      vdd   pmos_lvt  l=20n   nfin=1
+Nub7     db2     dac6    ub      vdd   pmos_lvt  l=20n   nfin=1
+Nub8     ubr     dac6    ub      vdd   pmos_lvt  l=20n   nfin=1
+Nub9     db1     dac5    ubr     vdd   pmos_lvt  l=20n   nfin=1
+Nub10    db3     dac5    ub      vdd   pmos_lvt  l=20n   nfin=1
+Nub11    db7     dac6    dump    vdd   pmos_lvt  l=20n   nfin=1
+Nub12    db6     dac6    dump    vdd   pmos_lvt  l=20n   nfin=1
+Nub13    ubl     dac6    dump    vdd   pmos_lvt  l=20n   nfin=1
+Nub14    db5     dac5    ubl     vdd   pmos_lvt  l=20n   nfin=1
+Nub15    db7     dac5    dump    vdd   pmos_lvt  l=20n   nfin=1
 
 * middle select tree, divider b to the fine strings
 Ntb1     db0     dac5    tb00    vdd   pmos_slvt l=20n   nfin=1       $ PMOS for a 0, both well on near 0.45 V
@@ -292,6 +295,8 @@ R31      tap30   tap31   {20k*res_scale}
 R32      tap31   obus    {20k*res_scale}
 
 * fine select tree, string tap c to divider b
+* The select trees stay slvt. With lvt trees the DNL at the 32-code carries
+* rose to 0.33 LSB at ss and -40 C.
 Ntc1     dump    dac4    tc00    vdd   pmos_slvt l=20n   nfin=1       $ in series with a current, drop does not matter
 Ntc2     tap16   dac4    tc00    vss   nmos_slvt l=20n   nfin=1
 Ntc3     tap8    dac4    tc01    vdd   pmos_slvt l=20n   nfin=1
@@ -368,14 +373,53 @@ Nbias    dump    ngate   sbias   vss   nmos_lvt  l=40n   nfin=24    $ about 21 c
 Nbiasen  sbias   en      vss     vss   nmos_slvt l=20n   nfin=16    $ standby cut
 Nout     iout    en      obus    vss   nmos_slvt l=20n   nfin=24    $ 16 uA with under 10 mV drop
 
-* keepers for shared network nodes, which float at some codes
-Rkoa     oa      obus    {1g*res_scale}
-Rkoar    oar     obus    {1g*res_scale}
-Rkoarr   oarr    obus    {1g*res_scale}
-Rkoarl   oarl    obus    {1g*res_scale}
-Rkoal    oal     obus    {1g*res_scale}
-Rkoalr   oalr    obus    {1g*res_scale}
-Rkoall   oall    obus    {1g*res_scale}
+* output node ties
+* Falling gates pull an output-network node that has just lost every path
+* about 0.3 V below obus, and leakage then refills it from the output for
+* hundreds of ns. Each such node is tied to obus by PMOS switches on the
+* same bits, which conduct only while all its own switches are off.
+Ntie1    oa      dac11    toa1    vdd   pmos_slvt l=20n   nfin=1   $ on only while the node has no other path
+Ntie2    toa1    dac10    toa2    vdd   pmos_slvt l=20n   nfin=1
+Ntie3    toa2    dac9     toa3    vdd   pmos_slvt l=20n   nfin=1
+Ntie4    toa3    dac8     obus    vdd   pmos_slvt l=20n   nfin=1
+Ntie5    oar     dac10    toar1   vdd   pmos_slvt l=20n   nfin=1
+Ntie6    toar1   dac9     toar2   vdd   pmos_slvt l=20n   nfin=1
+Ntie7    toar2   dac8     obus    vdd   pmos_slvt l=20n   nfin=1
+Ntie8    oarr    dac9     toarr1  vdd   pmos_slvt l=20n   nfin=1
+Ntie9    toarr1  dac8     obus    vdd   pmos_slvt l=20n   nfin=1
+Ntie10   oarl    dac9     toarl1  vdd   pmos_slvt l=20n   nfin=1
+Ntie11   toarl1  dac8     obus    vdd   pmos_slvt l=20n   nfin=1
+Ntie12   oal     dac10    toal1   vdd   pmos_slvt l=20n   nfin=1
+Ntie13   toal1   dac9     toal2   vdd   pmos_slvt l=20n   nfin=1
+Ntie14   toal2   dac8     obus    vdd   pmos_slvt l=20n   nfin=1
+Ntie15   oalr    dac9     toalr1  vdd   pmos_slvt l=20n   nfin=1
+Ntie16   toalr1  dac8     obus    vdd   pmos_slvt l=20n   nfin=1
+Ntie17   oall    dac9     toall1  vdd   pmos_slvt l=20n   nfin=1
+Ntie18   toall1  dac8     obus    vdd   pmos_slvt l=20n   nfin=1
+Ntie19   ob      dac7     tob1    vdd   pmos_slvt l=20n   nfin=1
+Ntie20   tob1    dac6     tob2    vdd   pmos_slvt l=20n   nfin=1
+Ntie21   tob2    dac5     obus    vdd   pmos_slvt l=20n   nfin=1
+Ntie22   obr     dac6     tobr1   vdd   pmos_slvt l=20n   nfin=1
+Ntie23   tobr1   dac5     obus    vdd   pmos_slvt l=20n   nfin=1
+Ntie24   obl     dac6     tobl1   vdd   pmos_slvt l=20n   nfin=1
+Ntie25   tobl1   dac5     obus    vdd   pmos_slvt l=20n   nfin=1
+
+* keepers for the tie and dump-network nodes, which float at some codes
+Rktoa1   toa1    obus    {1g*res_scale}
+Rktoa2   toa2    obus    {1g*res_scale}
+Rktoa3   toa3    obus    {1g*res_scale}
+Rktoar1  toar1   obus    {1g*res_scale}
+Rktoar2  toar2   obus    {1g*res_scale}
+Rktoarr1 toarr1  obus    {1g*res_scale}
+Rktoarl1 toarl1  obus    {1g*res_scale}
+Rktoal1  toal1   obus    {1g*res_scale}
+Rktoal2  toal2   obus    {1g*res_scale}
+Rktoalr1 toalr1  obus    {1g*res_scale}
+Rktoall1 toall1  obus    {1g*res_scale}
+Rktob1   tob1    obus    {1g*res_scale}
+Rktob2   tob2    obus    {1g*res_scale}
+Rktobr1  tobr1   obus    {1g*res_scale}
+Rktobl1  tobl1   obus    {1g*res_scale}
 Rkua     ua      dump    {1g*res_scale}
 Rkuar    uar     dump    {1g*res_scale}
 Rkuarr   uarr    dump    {1g*res_scale}
@@ -383,9 +427,6 @@ Rkuarl   uarl    dump    {1g*res_scale}
 Rkual    ual     dump    {1g*res_scale}
 Rkualr   ualr    dump    {1g*res_scale}
 Rkuall   uall    dump    {1g*res_scale}
-Rkob     ob      obus    {1g*res_scale}
-Rkobr    obr     obus    {1g*res_scale}
-Rkobl    obl     obus    {1g*res_scale}
 Rkub     ub      dump    {1g*res_scale}
 Rkubr    ubr     dump    {1g*res_scale}
 Rkubl    ubl     dump    {1g*res_scale}
@@ -547,4 +588,19 @@ Cw153   tc22    vss     {wire_cap}
 Cw154   tc23    vss     {wire_cap}
 Cw155   tc30    vss     {wire_cap}
 Cw156   tc31    vss     {wire_cap}
+Cw157   toa1    vss     {wire_cap}
+Cw158   toa2    vss     {wire_cap}
+Cw159   toa3    vss     {wire_cap}
+Cw160   toar1   vss     {wire_cap}
+Cw161   toar2   vss     {wire_cap}
+Cw162   toarr1  vss     {wire_cap}
+Cw163   toarl1  vss     {wire_cap}
+Cw164   toal1   vss     {wire_cap}
+Cw165   toal2   vss     {wire_cap}
+Cw166   toalr1  vss     {wire_cap}
+Cw167   toall1  vss     {wire_cap}
+Cw168   tob1    vss     {wire_cap}
+Cw169   tob2    vss     {wire_cap}
+Cw170   tobr1   vss     {wire_cap}
+Cw171   tobl1   vss     {wire_cap}
 .ends integral_dac

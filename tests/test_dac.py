@@ -152,6 +152,30 @@ def test_read_transfer_missing_or_garbled_file(tmp_path):
         dac.read_transfer(tmp_path / "w.dat", [0, 1])
 
 
+def write_reference(path, currents):
+    rows = [" v-sweep i(vibias)"] + [f" {k} {i:.6e}" for k, i in enumerate(currents)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_read_reference(tmp_path):
+    path = write_reference(tmp_path / "r.dat", [0.996e-6, 1.0e-6, 1.004e-6])
+    assert dac.read_reference(path) == pytest.approx(1.0e-6)
+
+
+def test_read_reference_sign_drift_and_bad_file(tmp_path):
+    with pytest.raises(MeasureError, match="not into the DAC"):
+        dac.read_reference(write_reference(tmp_path / "s.dat", [-1e-6, -1e-6]))
+    with pytest.raises(MeasureError, match="moves by"):
+        dac.read_reference(write_reference(tmp_path / "d.dat", [1e-6, 1.02e-6]))
+    with pytest.raises(MeasureError):
+        dac.read_reference(tmp_path / "none.dat")
+    garbled = tmp_path / "g.dat"
+    garbled.write_text(" v-sweep i(vibias)\n 0 1e-6\n 1 nan?\n")
+    with pytest.raises(MeasureError):
+        dac.read_reference(garbled)
+
+
 # -----------------------------------------------------------------------------
 # glitch
 # -----------------------------------------------------------------------------
@@ -179,6 +203,24 @@ def test_glitch_charge_against_a_given_final_current():
     assert charge == pytest.approx(4e-18, rel=0.02)
     with pytest.raises(MeasureError, match="final"):
         dac.glitch_charge(t, current, 2 * NS, dac.SETTLE, final=float("nan"))
+
+
+@pytest.mark.parametrize("tail", [60e-9, -20e-9])
+def test_settle_error_of_a_slow_tail(tail):
+    # a 1 ns tail leaves exp(-3) to exp(-3.9) of it in the settle window
+    t = np.arange(0, 8 * NS, 1 * PS)
+    after = t >= 2 * NS
+    current = np.where(after, 7.004e-6 + tail * np.exp(-(t - 2 * NS) / NS), 7e-6)
+    expected = tail * (np.exp(-3.0) - np.exp(-3.9)) / 0.9
+    assert dac.settle_error(t, current, 2 * NS, dac.SETTLE, 7.004e-6) == pytest.approx(expected, rel=0.01)
+
+
+def test_settle_error_refuses_missing_window_or_final():
+    t, current = glitch_wave(0.0)
+    with pytest.raises(MeasureError, match="settle window"):
+        dac.settle_error(t, current, 7.5 * NS, dac.SETTLE, 7.004e-6)
+    with pytest.raises(MeasureError, match="final"):
+        dac.settle_error(t, current, 2 * NS, dac.SETTLE, None)
 
 
 def test_code_edges_counts_the_steps():
@@ -364,6 +406,9 @@ def groups(pairs):
     return find
 
 
+OUTPUT_NODES = ["oa", "oar", "oarr", "oarl", "oal", "oalr", "oall", "ob", "obr", "obl"]
+
+
 def test_cell_decode_every_code():
     found = switches(CELL.read_text())
     assert len(found) > 150
@@ -392,4 +437,8 @@ def test_cell_decode_every_code():
                 misses.append((code, f"middle {j}"))
         if [tap for tap in taps if find(tap) == sc] != [taps[fine]]:
             misses.append((code, "fine tap"))
+        driven = {out} | {find(f"ca{i}") for i in range(16)} | {find(f"db{j}") for j in range(8)}
+        for node in OUTPUT_NODES:
+            if find(node) not in driven:
+                misses.append((code, f"{node} floats"))
     assert misses == []
