@@ -37,7 +37,13 @@ Nenn     enb     en      vss     vss   nmos_lvt  l=20n   nfin=1
 * the middle dividers through the select tree, and the sources above a dump.
 * Each cascode replicates the eight middle dividers at the same gate and
 * current, so a source sees the same drain voltage whether it is divided or
-* output, and its whole current reaches the output once the code passes it.
+* output.
+*
+* The levels nest, which makes the DAC monotonic under any mismatch. Before a
+* carry the output holds only a share below one of the divided element, and
+* after it the whole element, so every carry step is positive. The steps
+* inside a level are positive for the same reason one level down, and the
+* string of the fine level ends the chain.
 Ns0      da0     ngate   vss     vss   nmos_lvt  l=600n  nfin=12      $ 1 uA, 1.5 mV threshold sigma
 Ns1      da1     ngate   vss     vss   nmos_lvt  l=600n  nfin=12
 Ns2      da2     ngate   vss     vss   nmos_lvt  l=600n  nfin=12
@@ -55,7 +61,7 @@ Ns13     da13    ngate   vss     vss   nmos_lvt  l=600n  nfin=12
 Ns14     da14    ngate   vss     vss   nmos_lvt  l=600n  nfin=12
 Ns15     da15    ngate   vss     vss   nmos_lvt  l=600n  nfin=12
 
-Nk0      ca0     cgate   da0     vss   nmos_lvt  l=800n  nfin=30      $ eight dividers less 6 %, one tree drop lower
+Nk0      ca0     cgate   da0     vss   nmos_lvt  l=800n  nfin=30      $ eight dividers less 6 %, which offsets the select tree drop
 Nk1      ca1     cgate   da1     vss   nmos_lvt  l=800n  nfin=30
 Nk2      ca2     cgate   da2     vss   nmos_lvt  l=800n  nfin=30
 Nk3      ca3     cgate   da3     vss   nmos_lvt  l=800n  nfin=30
@@ -73,9 +79,9 @@ Nk14     ca14    cgate   da14    vss   nmos_lvt  l=800n  nfin=30
 Nk15     ca15    cgate   da15    vss   nmos_lvt  l=800n  nfin=30
 
 * coarse output, cascode i to obus when a > i
-* The output and dump switches are lvt. With slvt switches the off leakage at 125 C
-* between dump, obus and the divided cascode drain gave 1 LSB of DNL at the
-* coarse carries.
+* The output and dump switches are lvt. With slvt switches the off leakage
+* at 125 C between dump, obus and the divided cascode drain gave 1 LSB of DNL
+* at the coarse carries.
 Noa1     ca0     dac11   obus    vss   nmos_lvt  l=20n   nfin=2       $ drain side of the cascode, 80 mV left at ss and -40 C
 Noa2     ca1     dac11   obus    vss   nmos_lvt  l=20n   nfin=2
 Noa3     ca2     dac11   obus    vss   nmos_lvt  l=20n   nfin=2
@@ -193,7 +199,7 @@ Nta30    ta21    dac11   sb      vss   nmos_rvt  l=20n   nfin=16
 * middle level, dac7..dac5
 * -----------------------------------------------------------------------------
 * The eight dividers share the current of coarse source a. Dividers below b
-* go to the output, divider b feeds the fine strings, and the others dump.
+* go to the output, divider b feeds the fine string, and the others dump.
 Nd0      db0     cgate   sb      vss   nmos_lvt  l=800n  nfin=4       $ 125 nA each, 2.3 mV threshold sigma
 Nd1      db1     cgate   sb      vss   nmos_lvt  l=800n  nfin=4
 Nd2      db2     cgate   sb      vss   nmos_lvt  l=800n  nfin=4
@@ -237,7 +243,7 @@ Nub13    ubl     dac6    dump    vdd   pmos_lvt  l=20n   nfin=1
 Nub14    db5     dac5    ubl     vdd   pmos_lvt  l=20n   nfin=1
 Nub15    db7     dac5    dump    vdd   pmos_lvt  l=20n   nfin=1
 
-* middle select tree, divider b to the fine strings
+* middle select tree, divider b to the fine string
 Ntb1     db0     dac5    tb00    vdd   pmos_slvt l=20n   nfin=1       $ PMOS for a 0, both well on near 0.45 V
 Ntb2     db1     dac5    tb00    vss   nmos_slvt l=20n   nfin=1
 Ntb3     db2     dac5    tb01    vdd   pmos_slvt l=20n   nfin=1
@@ -361,7 +367,7 @@ Ntc61    tc30    dac0    sc      vdd   pmos_slvt l=20n   nfin=1
 Ntc62    tc31    dac0    sc      vss   nmos_slvt l=20n   nfin=1
 
 * -----------------------------------------------------------------------------
-* dump load and output enable
+* dump load, output enable and node ties
 * -----------------------------------------------------------------------------
 * Every current that is not output ends in one diode, so that its voltage
 * moves smoothly with the code. The diode has about the density of the ring
