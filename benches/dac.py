@@ -34,7 +34,6 @@ GLITCH_CODES  = [LARGEST[1], LARGEST[1] + 1, LARGEST[1], LARGEST[0], LARGEST[1],
 DV_CTRL       = 0.01          # V, vctrl offset of the gain run
 VT_SIGMA      = 29e-3         # V, threshold sigma of one fin at 20 nm
 SIGMA_LENGTH  = 20e-9
-SEEDS_VARIABLE = "DAC_MISMATCH_SEEDS"
 KIT_CELLS     = ["INVx1_ASAP7_75t_R"]
 DAC_PINS      = " ".join(f"dac{n}" for n in range(BITS - 1, -1, -1))
 
@@ -318,7 +317,19 @@ def code_edges(t, bits, vdd, codes):
 # Runs
 # -----------------------------------------------------------------------------
 
-def setup_from_environment():
+def seed_count(arguments):
+    """Seeds of a mismatch run from the command line (--seeds N), 0 for the
+    nominal run."""
+    if not arguments:
+        return 0
+    if len(arguments) != 2 or arguments[0] != "--seeds":
+        raise MeasureError(f"usage: dac.py [--seeds N], got {' '.join(arguments)!r}")
+    if not arguments[1].isdigit() or int(arguments[1]) < 1:
+        raise MeasureError(f"--seeds must be a whole number of at least 1, got {arguments[1]!r}")
+    return int(arguments[1])
+
+
+def setup_from_environment(seeds=0):
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -327,11 +338,8 @@ def setup_from_environment():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except ValueError as error:
         raise MeasureError(f"garbled setting: {error}") from None
-    seeds = os.environ.get(SEEDS_VARIABLE, "").strip()
-    if seeds and (not seeds.isdigit() or int(seeds) < 1):
-        raise MeasureError(f"{SEEDS_VARIABLE} must be a whole number of at least 1, got {seeds!r}")
     return {"header": os.environ["SIGNOFF_HEADER"], "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-            "folder": Path(os.environ["SIGNOFF_DIR"]), "vdd": vdd, "seeds": int(seeds) if seeds else 0}
+            "folder": Path(os.environ["SIGNOFF_DIR"]), "vdd": vdd, "seeds": seeds}
 
 
 def transfer_run(setup, folder, netlist_path, codes):
@@ -431,7 +439,7 @@ def mismatch(setup):
 
 def main():
     started = time.time()
-    setup = setup_from_environment()
+    setup = setup_from_environment(seed_count(sys.argv[1:]))
     netlist = setup["netlist"].read_text()
     print(f"dac_devices = {device_count(netlist)}")
     if setup["seeds"]:

@@ -360,13 +360,24 @@ def test_bench_fails_without_its_settings(tmp_path):
     assert "not set" in done.stderr
 
 
-def test_bench_refuses_garbled_seed_count(tmp_path):
+@pytest.mark.parametrize("arguments, message", [
+    (["--seeds", "many"], "whole number"),
+    (["--seeds", "0"], "whole number"),
+    (["--seeds"], "usage"),
+    (["--samples", "32"], "usage"),
+])
+def test_bench_refuses_garbled_seed_count(tmp_path, arguments, message):
     env = dict(os.environ, SIGNOFF_HEADER="h", SIGNOFF_NETLIST=str(tmp_path / "n"),
-               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="0.7", DAC_MISMATCH_SEEDS="many")
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "dac.py")], env=env,
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="0.7")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "dac.py"), *arguments], env=env,
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
-    assert "DAC_MISMATCH_SEEDS" in done.stderr
+    assert message in done.stderr
+
+
+def test_seed_count():
+    assert dac.seed_count([]) == 0
+    assert dac.seed_count(["--seeds", "32"]) == 32
 
 
 # -----------------------------------------------------------------------------
