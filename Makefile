@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/gorelock.toml
 
-.PHONY: all main test unit signoff rtl cases logic-sweeps blocks clean
+.PHONY: all main test unit signoff rtl cases logic-sweeps blocks dac-mismatch clean
 
 all: main
 
@@ -48,6 +48,10 @@ test: unit signoff
 # crossings, recorded in doc/results/blocks.md.
 blocks:
 	$(PYTHON) benches/blocks.py
+
+# The integral DAC's carries over 32 fixed delvtrand seeds at tt.
+dac-mismatch:
+	signoff sim benches/blocks.toml dac_mismatch --corner tt --out build/dac-mismatch
 
 # The logic bench's DR-1, DR-2 and DR-3 sweeps in full (about 6 CPU-minutes).
 logic-sweeps:
