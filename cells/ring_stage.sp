@@ -4,73 +4,78 @@
 .subckt ring_stage inp inn outp outn band2 band1 band0 stop pbias nbias vdd vss
 
 * stop control
-Nstopp   stopb  stop   vdd    vdd  pmos_lvt   l=20n nfin=2     $ drives the tail switch gate
-Nstopn   stopb  stop   vss    vss  nmos_lvt   l=20n nfin=2     $ drives the tail switch gate
+Nstopp   stopb  stop   vdd    vdd  pmos_lvt   l=20n nfin=2     $ drives the tail switch gates
+Nstopn   stopb  stop   vss    vss  nmos_lvt   l=20n nfin=2     $ drives the tail switch gates
 
-* starving devices
-* Stop opens series switches, not the head and tail gates, so the stopped
-* ring leaves no charge to dump on pbias and nbias at restart.
-Nhead    hdrain pbias  vdd    vdd  pmos_slvt  l=40n nfin=128   $ 2L for flicker, 4x the pbias diode
-Nhsw     vtop   stop   hdrain vdd  pmos_slvt  l=20n nfin=64    $ about 15 mV in triode
-Ntail    tdrain nbias  vss    vss  nmos_slvt  l=40n nfin=96    $ 2L for flicker, 4x the nbias diode
-Ntsw     vbot   stopb  tdrain vss  nmos_slvt  l=20n nfin=48    $ about 15 mV in triode
+* -----------------------------------------------------------------------------
+* Starving devices
+* -----------------------------------------------------------------------------
+* band2 adds the fast head and tail, so bands 4 to 7 run on 2.6 times the
+* current of bands 0 to 3. With loads alone the top band step would be 1.3
+* and leave no overlap at ss. Stop opens series switches, not the head and
+* tail gates, so the stopped ring leaves no charge to dump on pbias and nbias
+* at restart.
+Nhead    hdrain pbias  vdd    vdd  pmos_slvt  l=40n nfin=102   $ 2L for flicker, 3.2x the pbias diode
+Nhfast   hfast  pbias  vdd    vdd  pmos_slvt  l=40n nfin=165   $ 2L for flicker, 5.2x the pbias diode
+Nhband   hdrain band2b hfast  vdd  pmos_slvt  l=20n nfin=82    $ half the head fins, deep in triode
+Nhsw     vtop   stop   hdrain vdd  pmos_slvt  l=20n nfin=134   $ half the head fins, deep in triode
+Ntail    tdrain nbias  vss    vss  nmos_slvt  l=40n nfin=76    $ 2L for flicker, 3.2x the nbias diode
+Ntfast   tfast  nbias  vss    vss  nmos_slvt  l=40n nfin=124   $ 2L for flicker, 5.2x the nbias diode
+Ntband   tdrain band2  tfast  vss  nmos_slvt  l=20n nfin=62    $ half the tail fins, deep in triode
+Ntsw     vbot   stopb  tdrain vss  nmos_slvt  l=20n nfin=100   $ half the tail fins, deep in triode
 
 * inverter pair
-Ninpp    outn   inp    vtop   vdd  pmos_slvt  l=20n nfin=56    $ drive well above the tail current
-Ninpn    outn   inp    vbot   vss  nmos_slvt  l=20n nfin=56    $ drive well above the tail current
-Ninnp    outp   inn    vtop   vdd  pmos_slvt  l=20n nfin=56    $ drive well above the tail current
-Ninnn    outp   inn    vbot   vss  nmos_slvt  l=20n nfin=56    $ drive well above the tail current
+* Strong inverters keep the heads near saturation. With 32 fins the DAC
+* moved band 7 at ss by 24 % instead of 32 %.
+Ninpp    outn   inp    vtop   vdd  pmos_slvt  l=20n nfin=96    $ several times the head current
+Ninpn    outn   inp    vbot   vss  nmos_slvt  l=20n nfin=96    $ several times the tail current
+Ninnp    outp   inn    vtop   vdd  pmos_slvt  l=20n nfin=96    $ several times the head current
+Ninnn    outp   inn    vbot   vss  nmos_slvt  l=20n nfin=96    $ several times the tail current
 
 * cross-coupled latch
-Nlatpp   outp   outn   vtop   vdd  pmos_slvt  l=20n nfin=14    $ quarter of the inverter, keeps the ring differential
-Nlatpn   outp   outn   vbot   vss  nmos_slvt  l=20n nfin=14    $ quarter of the inverter
-Nlatnp   outn   outp   vtop   vdd  pmos_slvt  l=20n nfin=14    $ quarter of the inverter
-Nlatnn   outn   outp   vbot   vss  nmos_slvt  l=20n nfin=14    $ quarter of the inverter
+Nlatpp   outp   outn   vtop   vdd  pmos_slvt  l=20n nfin=24    $ quarter of the inverter, keeps the ring differential
+Nlatpn   outp   outn   vbot   vss  nmos_slvt  l=20n nfin=24    $ quarter of the inverter
+Nlatnp   outn   outp   vtop   vdd  pmos_slvt  l=20n nfin=24    $ quarter of the inverter
+Nlatnn   outn   outp   vbot   vss  nmos_slvt  l=20n nfin=24    $ quarter of the inverter
 
 * parked outputs while stopped
 Nparkp   outp   stop   vss    vss  nmos_rvt   l=300n nfin=1    $ weak, stage 1 fights it while stopped
 Nparkn   outn   stopb  vdd    vdd  pmos_rvt   l=300n nfin=1    $ weak, stage 1 fights it while stopped
 
 * fixed load
-Cfixp    outp   vss    {10f*cap_scale}
-Cfixn    outn   vss    {10f*cap_scale}
+Cfixp    outp   vss    {14f*cap_scale}
+Cfixn    outn   vss    {14f*cap_scale}
 
 * band bit inverters
-Nb2ip    band2b band2  vdd    vdd  pmos_lvt   l=20n nfin=2     $ drives two switch gates
-Nb2in    band2b band2  vss    vss  nmos_lvt   l=20n nfin=2     $ drives two switch gates
+Nb2ip    band2b band2  vdd    vdd  pmos_lvt   l=20n nfin=4     $ drives the fast head switch
+Nb2in    band2b band2  vss    vss  nmos_lvt   l=20n nfin=4     $ drives the fast head switch
 Nb1ip    band1b band1  vdd    vdd  pmos_lvt   l=20n nfin=1     $ drives two switch gates
 Nb1in    band1b band1  vss    vss  nmos_lvt   l=20n nfin=1     $ drives two switch gates
 Nb0ip    band0b band0  vdd    vdd  pmos_lvt   l=20n nfin=1     $ drives two switch gates
 Nb0in    band0b band0  vss    vss  nmos_lvt   l=20n nfin=1     $ drives two switch gates
 
-* band loads
+* -----------------------------------------------------------------------------
+* Band loads
+* -----------------------------------------------------------------------------
 * A load is in with its bit at 0. Full pass gates keep the load weight
 * independent of the threshold corner, and a disabled load is pulled to vss
 * to avoid a floating node.
-Nsp0p    outp   band0  lp0    vdd  pmos_slvt  l=20n nfin=4     $ unit switch, on-resistance well under the load
-Nsp0n    outp   band0b lp0    vss  nmos_slvt  l=20n nfin=3     $ unit switch
-Nsp1p    outp   band1  lp1    vdd  pmos_slvt  l=20n nfin=8     $ 2x unit
-Nsp1n    outp   band1b lp1    vss  nmos_slvt  l=20n nfin=6     $ 2x unit
-Nsp2p    outp   band2  lp2    vdd  pmos_slvt  l=20n nfin=16    $ 4x unit
-Nsp2n    outp   band2b lp2    vss  nmos_slvt  l=20n nfin=12    $ 4x unit
-Nsn0p    outn   band0  ln0    vdd  pmos_slvt  l=20n nfin=4     $ unit switch
-Nsn0n    outn   band0b ln0    vss  nmos_slvt  l=20n nfin=3     $ unit switch
-Nsn1p    outn   band1  ln1    vdd  pmos_slvt  l=20n nfin=8     $ 2x unit
-Nsn1n    outn   band1b ln1    vss  nmos_slvt  l=20n nfin=6     $ 2x unit
-Nsn2p    outn   band2  ln2    vdd  pmos_slvt  l=20n nfin=16    $ 4x unit
-Nsn2n    outn   band2b ln2    vss  nmos_slvt  l=20n nfin=12    $ 4x unit
+Nsp0p    outp   band0  lp0    vdd  pmos_slvt  l=20n nfin=6     $ unit switch, on-resistance well under the load
+Nsp0n    outp   band0b lp0    vss  nmos_slvt  l=20n nfin=6     $ unit switch
+Nsp1p    outp   band1  lp1    vdd  pmos_slvt  l=20n nfin=12    $ 2x unit
+Nsp1n    outp   band1b lp1    vss  nmos_slvt  l=20n nfin=12    $ 2x unit
+Nsn0p    outn   band0  ln0    vdd  pmos_slvt  l=20n nfin=6     $ unit switch
+Nsn0n    outn   band0b ln0    vss  nmos_slvt  l=20n nfin=6     $ unit switch
+Nsn1p    outn   band1  ln1    vdd  pmos_slvt  l=20n nfin=12    $ 2x unit
+Nsn1n    outn   band1b ln1    vss  nmos_slvt  l=20n nfin=12    $ 2x unit
 Ndp0     lp0    band0  vss    vss  nmos_lvt   l=20n nfin=1     $ static level only
 Ndp1     lp1    band1  vss    vss  nmos_lvt   l=20n nfin=1     $ static level only
-Ndp2     lp2    band2  vss    vss  nmos_lvt   l=20n nfin=1     $ static level only
 Ndn0     ln0    band0  vss    vss  nmos_lvt   l=20n nfin=1     $ static level only
 Ndn1     ln1    band1  vss    vss  nmos_lvt   l=20n nfin=1     $ static level only
-Ndn2     ln2    band2  vss    vss  nmos_lvt   l=20n nfin=1     $ static level only
-Clp0     lp0    vss    {4.5f*cap_scale}
-Clp1     lp1    vss    {9f*cap_scale}
-Clp2     lp2    vss    {18f*cap_scale}
-Cln0     ln0    vss    {4.5f*cap_scale}
-Cln1     ln1    vss    {9f*cap_scale}
-Cln2     ln2    vss    {18f*cap_scale}
+Clp0     lp0    vss    {7.7f*cap_scale}
+Clp1     lp1    vss    {15.4f*cap_scale}
+Cln0     ln0    vss    {7.7f*cap_scale}
+Cln1     ln1    vss    {15.4f*cap_scale}
 
 * wire loads
 Cw1      outp   vss    {wire_cap}
@@ -80,12 +85,12 @@ Cw4      vbot   vss    {wire_cap}
 Cw5      stopb  vss    {wire_cap}
 Cw6      hdrain vss    {wire_cap}
 Cw7      tdrain vss    {wire_cap}
-Cw8      lp0    vss    {wire_cap}
-Cw9      lp1    vss    {wire_cap}
-Cw10     lp2    vss    {wire_cap}
-Cw11     ln0    vss    {wire_cap}
-Cw12     ln1    vss    {wire_cap}
-Cw13     ln2    vss    {wire_cap}
+Cw8      hfast  vss    {wire_cap}
+Cw9      tfast  vss    {wire_cap}
+Cw10     lp0    vss    {wire_cap}
+Cw11     lp1    vss    {wire_cap}
+Cw12     ln0    vss    {wire_cap}
+Cw13     ln1    vss    {wire_cap}
 Cw14     band2b vss    {wire_cap}
 Cw15     band1b vss    {wire_cap}
 Cw16     band0b vss    {wire_cap}

@@ -36,100 +36,344 @@ def figures(output):
 # vco_post
 # -----------------------------------------------------------------------------
 
-def band_log(lo, hi, skip=None, extra=""):
-    lines = ["Doing analysis at TEMP = 25.000000 and TNOM = 25.000000"]
-    for band, (low, high) in enumerate(zip(lo, hi)):
-        for end, value in (("lo", low), ("hi", high)):
-            name = f"fband{band}_{end}_ghz"
-            if name != skip:
-                lines.append(f"{name:<20}=  {value:.6e}")
-    text = "\n".join(lines) + "\n" + extra
-    # ngspice batch runs with a control block print every measure twice
-    return text + text
+VCO_COLUMNS = ["v(outp)", "v(band2)", "v(band1)", "v(band0)", "v(dac)", "v(isum)", "i(vdd)"]
+VCO_STEP    = 2e-12
 
 
-def bands():
-    lo = [2.0 + 0.6 * band for band in range(8)]
-    return lo, [value + 1.0 for value in lo]
+def schedule():
+    """The deck's order: bands 0 to 7 at DAC zero, then 7 to 0 at full scale."""
+    return [(band, False) for band in range(8)] + [(band, True) for band in range(7, -1, -1)]
 
 
-def vco_folder(tmp_path, text):
-    (tmp_path / "run.log").write_text(text)
+def vco_bands():
+    lo = [1.5, 1.8, 2.1, 2.5, 3.0, 3.5, 4.2, 5.0]
+    hi = [1.5 * value for value in lo]
+    hi[3] = 3.6
+    return lo, hi
+
+
+def vco_wave(lo, hi, order=None, duration=3.2e-9, first=5e-9, skew=None,
+             sums=None, milliamps=None, bend=None):
+    """Columns of a made-up stepped run.
+
+    sums maps (band, full) to the sum node voltage, 0.45 V at DAC zero and
+    0.41 V at full scale by default. bend maps a segment index to
+    (t0, t1, factor): the frequency is scaled by factor from t0 to t1 after
+    the segment starts.
+    """
+    order = order or schedule()
+    skew = skew or {}
+    bend = bend or {}
+    durations = [first] + [duration] * (len(order) - 1)
+    starts = np.concatenate([[0.0], np.cumsum(durations)])
+    t = np.arange(0.0, starts[-1], VCO_STEP)
+    index = np.searchsorted(starts, t, side="right") - 1
+    ghz = np.array([(hi if full else lo)[band] for band, full in order])
+    freq = ghz[index] * 1e9
+    for segment, (t0, t1, factor) in bend.items():
+        inside = (t >= starts[segment] + t0) & (t < starts[segment] + t1)
+        freq[inside] *= factor
+    phase = np.concatenate([[0.0], np.cumsum(freq[:-1] * VCO_STEP)])
+    columns = {"time": t, "v(outp)": VDD / 2 + 0.3 * np.sin(2 * np.pi * phase - 0.3)}
+
+    def levels(bit, name):
+        values = [bit(band, full) * VDD for band, full in order]
+        wave = np.full(t.size, values[0])
+        for k in range(1, len(order)):
+            ramp = np.clip((t - starts[k] - skew.get(name, 0.0)) / 20e-12, 0.0, 1.0)
+            wave += (values[k] - values[k - 1]) * ramp
+        return wave
+
+    columns["v(band2)"] = levels(lambda band, full: band >> 2 & 1, "band2")
+    columns["v(band1)"] = levels(lambda band, full: band >> 1 & 1, "band1")
+    columns["v(band0)"] = levels(lambda band, full: band & 1, "band0")
+    columns["v(dac)"] = levels(lambda band, full: int(full), "dac")
+    sums = sums or {}
+    columns["v(isum)"] = np.array([sums.get(step, 0.41 if step[1] else 0.45) for step in order])[index]
+    milliamps = milliamps or [1.0 + 0.1 * k for k in range(len(order))]
+    columns["i(vdd)"] = -1e-3 * np.array(milliamps)[index]
+    return columns
+
+
+def vco_folder(tmp_path, columns, log="Doing analysis at TEMP = 25.000000\n"):
+    (tmp_path / "run.log").write_text(log)
+    write_wrdata(tmp_path / "vco.dat", columns)
     return tmp_path
 
 
+def vco_figures(tmp_path, columns, **options):
+    result = run(VCO_POST, vco_folder(tmp_path, columns), **options)
+    assert result.returncode == 0, result.stderr
+    return figures(result.stdout)
+
+
 def test_vco_figures(tmp_path):
-    lo, hi = bands()
-    hi[5] = 5.9
-    result = run(VCO_POST, vco_folder(tmp_path, band_log(lo, hi)))
-    assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == pytest.approx(
-        {"fmin_ghz": 2.0, "fmax_ghz": 7.2, "overlap_min_pct": 100 * 0.3 / 0.9})
-
-
-def test_vco_gap_reported_negative(tmp_path):
-    lo, hi = bands()
-    lo[1] += 0.5
-    hi[1] += 0.5
-    result = run(VCO_POST, vco_folder(tmp_path, band_log(lo, hi)))
-    assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["overlap_min_pct"] == pytest.approx(-10.0)
+    lo, hi = vco_bands()
+    result = vco_figures(tmp_path, vco_wave(lo, hi))
+    assert result["fmin_ghz"] == pytest.approx(1.5, rel=1e-4)
+    assert result["fmax_ghz"] == pytest.approx(7.5, rel=1e-4)
+    assert result["overlap_min_pct"] == pytest.approx(100 * (3.6 - 3.0) / (3.6 - 2.5), rel=1e-3)
+    for band in range(8):
+        assert result[f"fband{band}_lo_ghz"] == pytest.approx(lo[band], rel=1e-4)
+        assert result[f"fband{band}_hi_ghz"] == pytest.approx(hi[band], rel=1e-4)
+    assert result["sum_dac0_min_v"] == pytest.approx(0.45)
+    assert result["sum_full_min_v"] == pytest.approx(0.41)
+    # band 7 at DAC zero is 5.0 GHz, segment 7 of the schedule
+    assert result["pring_ghz"] == pytest.approx(5.0, rel=1e-4)
+    assert result["pring_mw"] == pytest.approx(VDD * 1.7, rel=1e-3)
 
 
 def test_vco_runs_from_any_folder(tmp_path):
-    folder = vco_folder(tmp_path, band_log(*bands()))
+    folder = vco_folder(tmp_path, vco_wave(*vco_bands()))
     result = run(VCO_POST, folder, cwd=tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["overlap_min_pct"] == pytest.approx(40.0)
 
 
-@pytest.mark.parametrize("skip", ["fband0_lo_ghz", "fband7_hi_ghz", "fband4_lo_ghz"])
-def test_vco_missing_figure_fails(tmp_path, skip):
-    result = run(VCO_POST, vco_folder(tmp_path, band_log(*bands(), skip=skip)))
+def test_vco_bands_out_of_order(tmp_path):
+    lo, hi = vco_bands()
+    lo[3], lo[4] = lo[4], lo[3]
+    hi[3], hi[4] = hi[4], hi[3]
+    assert vco_figures(tmp_path, vco_wave(lo, hi))["overlap_min_pct"] == pytest.approx(-100.0)
+
+
+def test_vco_gap_reported_negative(tmp_path):
+    lo, hi = vco_bands()
+    lo[6], hi[6] = 5.0, 7.0
+    lo[7], hi[7] = 7.2, 9.0
+    assert vco_figures(tmp_path, vco_wave(lo, hi))["overlap_min_pct"] == pytest.approx(-100 * 0.2 / 1.8, abs=0.1)
+
+
+def test_vco_thresholds_follow_vdd(tmp_path):
+    lo, hi = vco_bands()
+    columns = vco_wave(lo, hi)
+    for name in VCO_COLUMNS[:5]:
+        columns[name] = columns[name] * 0.9 / VDD
+    result = vco_figures(tmp_path, columns, vdd=0.9)
+    assert result["fmax_ghz"] == pytest.approx(7.5, rel=1e-4)
+
+
+@pytest.mark.parametrize("bit", ["band2", "dac"])
+def test_vco_late_bit_joins_its_code_change(tmp_path, bit):
+    lo, hi = vco_bands()
+    result = vco_figures(tmp_path, vco_wave(lo, hi, skew={bit: 40e-12}))
+    assert result["overlap_min_pct"] == pytest.approx(100 * 0.6 / 1.1, rel=1e-3)
+
+
+def test_vco_lowest_sum_voltage_in_both_orders(tmp_path):
+    lo, hi = vco_bands()
+    sums = {(2, False): 0.43, (6, False): 0.44, (1, True): 0.38, (5, True): 0.39}
+    result = vco_figures(tmp_path, vco_wave(lo, hi, sums=sums))
+    assert (result["sum_dac0_min_v"], result["sum_full_min_v"]) == pytest.approx((0.43, 0.38))
+    sums = {(2, False): 0.44, (6, False): 0.43, (1, True): 0.39, (5, True): 0.38}
+    result = vco_figures(tmp_path, vco_wave(lo, hi, sums=sums))
+    assert (result["sum_dac0_min_v"], result["sum_full_min_v"]) == pytest.approx((0.43, 0.38))
+
+
+@pytest.mark.parametrize("low7, ghz, segment", [(4.8, 5.1, 10), (4.95, 4.95, 7)])
+def test_vco_power_of_the_segment_nearest_5ghz(tmp_path, low7, ghz, segment):
+    # segment 10 is band 5 at full scale, segment 7 band 7 at DAC zero
+    lo, hi = vco_bands()
+    hi[5] = 5.1
+    lo[7] = low7
+    amps = [1.0] * 16
+    amps[segment] = 2.5
+    result = vco_figures(tmp_path, vco_wave(lo, hi, milliamps=amps))
+    assert result["pring_ghz"] == pytest.approx(ghz, rel=1e-4)
+    assert result["pring_mw"] == pytest.approx(VDD * 2.5, rel=1e-3)
+
+
+def test_vco_skipped_periods_do_not_count(tmp_path):
+    # band 1 to band 2 switches the unit load in, so two edges are dropped
+    lo, hi = vco_bands()
+    period = 1 / (lo[2] * 1e9)
+    bend = {2: (0.0, 1.0 * period, 1.2)}
+    assert vco_figures(tmp_path, vco_wave(lo, hi, bend=bend))["fband2_lo_ghz"] == pytest.approx(lo[2], rel=1e-4)
+
+
+def test_vco_unsettled_segment_fails(tmp_path):
+    lo, hi = vco_bands()
+    period = 1 / (lo[2] * 1e9)
+    bend = {2: (0.0, 3.5 * period, 1.05)}
+    result = run(VCO_POST, vco_folder(tmp_path, vco_wave(lo, hi, bend=bend)))
     assert result.returncode != 0
-    assert f"{skip} is missing" in result.stderr
-    assert result.stdout == ""
+    assert "band 2 DAC 0 vctrl +0 mV: period still moving" in result.stderr
 
 
-def test_vco_garbled_figure_fails(tmp_path):
-    text = band_log(*bands(), skip="fband3_hi_ghz", extra="fband3_hi_ghz = 4.8.1\n")
-    result = run(VCO_POST, vco_folder(tmp_path, text))
+def test_vco_start_settling_is_skipped(tmp_path):
+    lo, hi = vco_bands()
+    bend = {0: (0.0, 1.7e-9, 0.8)}
+    assert vco_figures(tmp_path, vco_wave(lo, hi, bend=bend))["fmin_ghz"] == pytest.approx(1.5, rel=1e-4)
+
+
+def test_vco_short_segment_fails(tmp_path):
+    lo, hi = vco_bands()
+    result = run(VCO_POST, vco_folder(tmp_path, vco_wave(lo, hi, first=2.6e-9)))
     assert result.returncode != 0
-    assert "fband3_hi_ghz is garbled" in result.stderr
+    assert "band 0 DAC 0 vctrl +0 mV" in result.stderr and "rising edges after settling" in result.stderr
 
 
-def test_vco_conflicting_figure_fails(tmp_path):
-    text = band_log(*bands(), extra="fband2_lo_ghz = 3.3\n")
-    result = run(VCO_POST, vco_folder(tmp_path, text))
+def test_vco_missing_segment_fails(tmp_path):
+    order = [step for step in schedule() if step != (5, True)]
+    result = run(VCO_POST, vco_folder(tmp_path, vco_wave(*vco_bands(), order=order)))
     assert result.returncode != 0
-    assert "twice" in result.stderr
+    assert "no segment for band 5 DAC 4095 vctrl +0 mV" in result.stderr
 
 
-def test_vco_bad_band_fails(tmp_path):
-    lo, hi = bands()
-    hi[6] = lo[6]
-    result = run(VCO_POST, vco_folder(tmp_path, band_log(lo, hi)))
+def test_vco_repeated_segment_fails(tmp_path):
+    order = schedule() + [(1, False)]
+    result = run(VCO_POST, vco_folder(tmp_path, vco_wave(*vco_bands(), order=order)))
     assert result.returncode != 0
-    assert "band 6" in result.stderr
+    assert "band 1 DAC 0 vctrl +0 mV appears twice" in result.stderr
+
+
+def test_vco_missing_column_fails(tmp_path):
+    columns = vco_wave(*vco_bands())
+    del columns["v(isum)"]
+    result = run(VCO_POST, vco_folder(tmp_path, columns))
+    assert result.returncode != 0
+    assert "no column v(isum)" in result.stderr
+
+
+def test_vco_garbled_wave_fails(tmp_path):
+    folder = vco_folder(tmp_path, vco_wave(*vco_bands()))
+    with open(folder / "vco.dat", "a") as stream:
+        stream.write(" 1.0e-09 0.7 nan\n")
+    result = run(VCO_POST, folder)
+    assert result.returncode != 0
+    assert "vco.dat" in result.stderr
 
 
 def test_vco_aborted_run_fails(tmp_path):
-    text = band_log(*bands(), extra="doAnalyses: TRAN:  Timestep too small\n")
-    result = run(VCO_POST, vco_folder(tmp_path, text))
+    folder = vco_folder(tmp_path, vco_wave(*vco_bands()),
+                        log="doAnalyses: TRAN:  Timestep too small\n")
+    result = run(VCO_POST, folder)
     assert result.returncode != 0
     assert "aborted" in result.stderr
 
 
+def test_vco_no_wave_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 25.000000\n")
+    result = run(VCO_POST, tmp_path)
+    assert result.returncode != 0
+    assert "vco.dat" in result.stderr
+
+
 def test_vco_no_log_fails(tmp_path):
+    write_wrdata(tmp_path / "vco.dat", vco_wave(*vco_bands()))
     result = run(VCO_POST, tmp_path)
     assert result.returncode != 0
     assert "run.log" in result.stderr
 
 
-def test_vco_no_folder_fails(tmp_path):
-    result = run(VCO_POST, tmp_path, drop=["SIGNOFF_DIR"])
+@pytest.mark.parametrize("drop", ["SIGNOFF_DIR", "SIGNOFF_VDD"])
+def test_vco_no_environment_fails(tmp_path, drop):
+    folder = vco_folder(tmp_path, vco_wave(*vco_bands()))
+    result = run(VCO_POST, folder, drop=[drop])
     assert result.returncode != 0
-    assert "SIGNOFF_DIR" in result.stderr
+    assert drop in result.stderr
+
+
+def full_order():
+    order = []
+    for band in range(8):
+        order += [(band, 1792, 0), (band, 2304, 0), (band, 2304, -100), (band, 2304, -25),
+                  (band, 2304, 25), (band, 2304, 100)]
+    return order
+
+
+def full_ghz(band, code, millivolts, kv=None, wide=0.9):
+    """3 to 6.5 GHz across the bands, K_dac of 400 kHz, Kv of 1.2 GHz/V
+    (or kv), and a wide-range gain of `wide` times Kv."""
+    kv = 1.2 if kv is None else kv
+    ghz = 3.0 + 0.5 * band + 0.4e-3 * (code - 2304)
+    if abs(millivolts) > 50:
+        return ghz + wide * kv * millivolts / 1e3
+    return ghz + kv * millivolts / 1e3
+
+
+def full_wave(order=None, ghz=full_ghz):
+    """Columns of a made-up vco_full run, in its schedule."""
+    order = order or full_order()
+    durations = []
+    previous = None
+    for step in order:
+        falls = previous is None or step[1] < previous[1] or step[2] < previous[2]
+        durations.append(5.5e-9 if falls else 3.5e-9)
+        previous = step
+    starts = np.concatenate([[0.0], np.cumsum(durations)])
+    t = np.arange(0.0, starts[-1], VCO_STEP)
+    index = np.searchsorted(starts, t, side="right") - 1
+    freq = np.array([ghz(*step) for step in order])[index] * 1e9
+    phase = np.concatenate([[0.0], np.cumsum(freq[:-1] * VCO_STEP)])
+    columns = {"time": t, "v(outp)": VDD / 2 + 0.3 * np.sin(2 * np.pi * phase)}
+
+    def levels(value):
+        values = [value(*step) for step in order]
+        wave = np.full(t.size, values[0])
+        for k in range(1, len(order)):
+            wave += (values[k] - values[k - 1]) * np.clip((t - starts[k]) / 20e-12, 0.0, 1.0)
+        return wave
+
+    for bit, name in ((2, "v(band2)"), (1, "v(band1)"), (0, "v(band0)")):
+        columns[name] = levels(lambda band, code, mv, bit=bit: VDD * (band >> bit & 1))
+    for bit, name in ((11, "v(dac11)"), (10, "v(dac10)"), (9, "v(dac9)"), (8, "v(one)")):
+        columns[name] = levels(lambda band, code, mv, bit=bit: VDD * (code >> bit & 1))
+    columns["v(vstep)"] = levels(lambda band, code, mv: VDD / 2 + mv / 1e3)
+    columns["v(isum)"] = np.full(t.size, 0.43)
+    columns["i(vdd)"] = np.full(t.size, -1.5e-3)
+    return columns
+
+
+def full_run(tmp_path, columns):
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 25.000000\n")
+    write_wrdata(tmp_path / "vco_full.dat", columns)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
+    return subprocess.run([sys.executable, str(VCO_POST), "full"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_full_gains(tmp_path):
+    result = full_run(tmp_path, full_wave())
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    for band in (0, 7):
+        mid = 3.0 + 0.5 * band
+        assert values[f"fmid{band}_ghz"] == pytest.approx(mid, rel=1e-4)
+        assert values[f"kv{band}_ghz_per_v"] == pytest.approx(1.2, rel=2e-3)
+        assert values[f"kv{band}_per_v"] == pytest.approx(1.2 / mid, rel=2e-3)
+        assert values[f"kv{band}_wide_ratio"] == pytest.approx(0.9, rel=2e-3)
+        assert values[f"kdac{band}_khz_per_lsb"] == pytest.approx(400.0, rel=2e-3)
+        assert values[f"pmid{band}_mw"] == pytest.approx(1.5 * VDD, rel=1e-3)
+
+
+def test_full_falling_gain_fails(tmp_path):
+    result = full_run(tmp_path, full_wave(ghz=lambda band, code, mv: full_ghz(band, code, mv, kv=-1.2)))
+    assert result.returncode != 0
+    assert "band 0: the ring does not speed up with vctrl" in result.stderr
+
+
+def test_full_missing_step_fails(tmp_path):
+    order = [step for step in full_order() if step != (3, 2304, 100)]
+    result = full_run(tmp_path, full_wave(order=order))
+    assert result.returncode != 0
+    assert "no segment for band 3 DAC 2304 vctrl +100 mV" in result.stderr
+
+
+def test_full_missing_column_fails(tmp_path):
+    columns = full_wave()
+    del columns["v(vstep)"]
+    result = full_run(tmp_path, columns)
+    assert result.returncode != 0
+    assert "no column v(vstep)" in result.stderr
+
+
+def test_vco_unknown_mode_fails(tmp_path):
+    folder = vco_folder(tmp_path, vco_wave(*vco_bands()))
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+    result = subprocess.run([sys.executable, str(VCO_POST), "gains"], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "mode must be range or full" in result.stderr
 
 
 # -----------------------------------------------------------------------------
