@@ -3,26 +3,24 @@ vco bench: ring, ring bias and integral DAC stepped through every band at DAC ze
 * vco.sp    oscillator band edges, summing node and power
 * =============================================================================
 
-.param wire_cap=0.15e-15 res_scale=1.0 cap_scale=1.0
 .include ../cells/ring.sp
 
 * -----------------------------------------------------------------------------
 * Code schedule
 * -----------------------------------------------------------------------------
-* One transient walks bands 0 to 7 with the DAC at zero, steps the DAC to
-* full scale, then walks back from band 7 to band 0. The sum current only
-* rises or stays at each step, because a falling sum current settles more
-* slowly through the hold capacitors. At ss and -40 C, the slowest
-* condition, each segment holds the settling time that vco_post.py allows
-* and 3.5 periods, or 5.5 periods after a band load is switched in and 4.4
-* after one is switched out.
-.param edge=10p
-.param d0=5.5n  d1=3.9n  d2=3.9n  d3=2.4n  d4=3.5n  d5=1.7n  d6=1.7n  d7=1.05n
-.param d8=2.7n  d9=1.15n d10=1.4n d11=1.65n d12=3.1n d13=2.5n  d14=3.1n  d15=3.7n
-.param t1={d0}      t2={t1+d1}   t3={t2+d2}   t4={t3+d3}
-.param t5={t4+d4}   t6={t5+d5}   t7={t6+d6}   t8={t7+d7}
-.param t9={t8+d8}   t10={t9+d9}  t11={t10+d10} t12={t11+d11}
-.param t13={t12+d12} t14={t13+d13} t15={t14+d14} t16={t15+d15}
+* Two transients walk bands 0 to 7, the first with the DAC at zero and the
+* second at full scale, each from its own operating point, so that no DAC
+* step and its carry tail enter a measurement. At the slowest condition (ff
+* at the bottom bands, ss and -40 C at the top) each segment holds the
+* settling time that vco_post.py allows and 3.5 periods, or 5.5 periods
+* after a band load is switched in and 4.4 after one is switched out.
+.param walk=0 edge=10p
+.param a0=4.6n  a1=3.0n  a2=3.2n  a3=2.15n a4=3.15n a5=1.45n a6=1.55n a7=1.05n
+.param f0=3.7n  f1=2.05n f2=2.2n  f3=1.5n  f4=2.75n f5=1.0n  f6=1.1n  f7=0.82n
+.param d0={walk ? f0 : a0} d1={walk ? f1 : a1} d2={walk ? f2 : a2} d3={walk ? f3 : a3}
+.param d4={walk ? f4 : a4} d5={walk ? f5 : a5} d6={walk ? f6 : a6} d7={walk ? f7 : a7}
+.param t1={d0}    t2={t1+d1}  t3={t2+d2}  t4={t3+d3}
+.param t5={t4+d4} t6={t5+d5}  t7={t6+d6}  t8={t7+d7}
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -55,15 +53,12 @@ Xstby    0 vddaux awake   stby    INVx1_ASAP7_75t_R
 Xen      0 vddaux stby    en      INVx1_ASAP7_75t_R
 
 * band and DAC codes, each source the complement of its kit inverter's output
-Vband2   nband2  0  pwl(0 {vdd} {t4-edge} {vdd} {t4} 0 {t12-edge} 0 {t12} {vdd})
-Vband1   nband1  0  pwl(0 {vdd} {t2-edge} {vdd} {t2} 0 {t4-edge} 0 {t4} {vdd} {t6-edge} {vdd} {t6} 0
-+                       {t10-edge} 0 {t10} {vdd} {t12-edge} {vdd} {t12} 0 {t14-edge} 0 {t14} {vdd})
+Vband2   nband2  0  pwl(0 {vdd} {t4-edge} {vdd} {t4} 0)
+Vband1   nband1  0  pwl(0 {vdd} {t2-edge} {vdd} {t2} 0 {t4-edge} 0 {t4} {vdd} {t6-edge} {vdd} {t6} 0)
 Vband0   nband0  0  pwl(0 {vdd} {t1-edge} {vdd} {t1} 0 {t2-edge} 0 {t2} {vdd} {t3-edge} {vdd} {t3} 0
 +                       {t4-edge} 0 {t4} {vdd} {t5-edge} {vdd} {t5} 0 {t6-edge} 0 {t6} {vdd}
-+                       {t7-edge} {vdd} {t7} 0 {t9-edge} 0 {t9} {vdd} {t10-edge} {vdd} {t10} 0
-+                       {t11-edge} 0 {t11} {vdd} {t12-edge} {vdd} {t12} 0 {t13-edge} 0 {t13} {vdd}
-+                       {t14-edge} {vdd} {t14} 0 {t15-edge} 0 {t15} {vdd})
-Vdac     ndac    0  pwl(0 {vdd} {t8-edge} {vdd} {t8} 0)
++                       {t7-edge} {vdd} {t7} 0)
+Vdac     ndac    0  {vdd*(1-walk)}
 Xband2   0 vddaux nband2  band2   INVx2_ASAP7_75t_R
 Xband1   0 vddaux nband1  band1   INVx1_ASAP7_75t_R
 Xband0   0 vddaux nband0  band0   INVx1_ASAP7_75t_R
@@ -83,12 +78,12 @@ Xloadn   0 vddaux outn  loadn  INVx2_ASAP7_75t_R
 
 * The OSDI transistors have no Newton voltage limiting, and the operating
 * point at -40 C stalls without a start near the bias levels.
-.nodeset v(iband)=0.35 v(iv2i)=0.25 v(idacbias)=0.15 v(isum)=0.42 v(pbias)=0.42 v(nbias)=0.26
+.nodeset v(iband)=0.35 v(iv2i)=0.25 v(idacbias)=0.45 v(isum)=0.42 v(pbias)=0.42 v(nbias)=0.26
 
 * A 4 ps step moves the fastest band edge by 0.2 % against a 3 ps step and
 * costs a fifth less.
 .options method=trap
-.tran 4p {t16} 0 4p
+.tran 4p {t8} 0 4p
 
 * -----------------------------------------------------------------------------
 * Run
@@ -98,7 +93,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata vco.dat v(outp) v(band2) v(band1) v(band0) v(dac) v(isum) i(vdd)
+wrdata vco_dac0.dat v(outp) v(band2) v(band1) v(band0) v(dac) v(isum) i(vdd)
+destroy all
+alterparam walk=1
+reset
+run
+wrdata vco_dacfull.dat v(outp) v(band2) v(band1) v(band0) v(dac) v(isum) i(vdd)
 .endc
 
 .end

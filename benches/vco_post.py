@@ -15,9 +15,12 @@ from gorelock.measure import (BAND_COUNT, MeasureError, band_figures, check_run,
 
 BAND_BITS     = ["v(band2)", "v(band1)", "v(band0)"]
 COLUMNS       = ["v(outp)"] + BAND_BITS + ["v(dac)", "v(isum)", "i(vdd)"]
-FULL_DAC_BITS = ["v(dac11)", "v(dac10)", "v(dac9)", "v(one)"]
-FULL_COLUMNS  = ["v(outp)"] + BAND_BITS + FULL_DAC_BITS + ["v(vstep)", "v(isum)", "i(vdd)"]
+RANGE_FILES   = ["vco_dac0.dat", "vco_dacfull.dat"]
+FULL_COLUMNS  = ["v(outp)"] + BAND_BITS + ["v(vstep)", "v(isum)", "i(vdd)"]
 DAC_FULL      = 4095
+GAIN_CODE     = 2304        # static DAC code of the gain run
+STEP_CODE     = 1792        # static DAC code of the DAC step run
+FULL_FILES    = ["vco_full.dat", "vco_full_step.dat"]
 
 START_SETTLE  = 1.8e-9      # s, ring start from the stopped state
 RISE_SETTLE   = 2.0e-9      # s, DAC or vctrl step up
@@ -32,7 +35,6 @@ SETTLED_PCT   = 0.3         # largest period change between the two halves of a 
 POWER_GHZ     = 5.0
 KV_STEP       = 0.025       # V, vctrl offsets of the gain
 KV_WIDE       = 0.100       # V, vctrl offsets of the wide gain
-KDAC_CODES    = (1792, 2304)
 
 
 # -----------------------------------------------------------------------------
@@ -129,7 +131,7 @@ def segment_frequency(t, wave, start, stop, vdd, label, skip=0):
     return frequency(edges), edges[0], edges[-1]
 
 
-def measure_segments(columns, vdd, dac_bits, dac_weights, vstep=None):
+def measure_segments(columns, vdd, dac_bits, dac_weights, vstep=None, code_base=0):
     """Frequency, sum node voltage and power of every segment, by state."""
     t = columns["time"]
     bands = [columns[name] for name in BAND_BITS]
@@ -139,7 +141,7 @@ def measure_segments(columns, vdd, dac_bits, dac_weights, vstep=None):
     def decode(at):
         band = sum(level(t, wave, at, vdd / 2, name) << (2 - k)
                    for k, (name, wave) in enumerate(zip(BAND_BITS, bands)))
-        code = sum(weight * level(t, wave, at, vdd / 2, name)
+        code = code_base + sum(weight * level(t, wave, at, vdd / 2, name)
                    for name, wave, weight in zip(dac_bits, dacs, dac_weights))
         offset = 0 if vstep is None else int(round(1e3 * (float(np.interp(at, t, vstep)) - vdd / 2)))
         return band, code, offset
@@ -189,25 +191,27 @@ def range_figures(table):
 
 
 def gain_figures(table):
-    """Kv, wide-range Kv ratio and K_dac of every band at mid-scale."""
-    low, high = KDAC_CODES
+    """Kv and wide-range Kv ratio of every band at GAIN_CODE, and the DAC
+    step from STEP_CODE to GAIN_CODE with vctrl at vref."""
     millivolts = [int(1e3 * v) for v in (-KV_WIDE, -KV_STEP, 0, KV_STEP, KV_WIDE)]
-    require(table, [(band, high, offset) for band in range(BAND_COUNT) for offset in millivolts]
-            + [(band, low, 0) for band in range(BAND_COUNT)])
+    require(table, [(band, GAIN_CODE, offset) for band in range(BAND_COUNT) for offset in millivolts]
+            + [(band, STEP_CODE, 0) for band in range(BAND_COUNT)])
     result = {}
     for band in range(BAND_COUNT):
-        f = {offset: table[(band, high, offset)]["ghz"] for offset in millivolts}
+        f = {offset: table[(band, GAIN_CODE, offset)]["ghz"] for offset in millivolts}
         kv = (f[millivolts[3]] - f[millivolts[1]]) / (2 * KV_STEP)
         wide = (f[millivolts[4]] - f[millivolts[0]]) / (2 * KV_WIDE)
         if kv <= 0:
             raise MeasureError(f"band {band}: the ring does not speed up with vctrl")
-        kdac = 1e6 * (f[0] - table[(band, low, 0)]["ghz"]) / (high - low)
         result[f"fmid{band}_ghz"] = f[0]
         result[f"kv{band}_ghz_per_v"] = kv
         result[f"kv{band}_per_v"] = kv / f[0]
         result[f"kv{band}_wide_ratio"] = wide / kv
+        kdac = 1e6 * (f[0] - table[(band, STEP_CODE, 0)]["ghz"]) / (GAIN_CODE - STEP_CODE)
+        if kdac <= 0:
+            raise MeasureError(f"band {band}: the ring does not speed up with the DAC code")
         result[f"kdac{band}_khz_per_lsb"] = kdac
-        result[f"pmid{band}_mw"] = table[(band, high, 0)]["mw"]
+        result[f"pmid{band}_mw"] = table[(band, GAIN_CODE, 0)]["mw"]
     return result
 
 
@@ -221,12 +225,19 @@ def main(mode):
         raise MeasureError("SIGNOFF_VDD is not set to a number") from None
     check_run(read_log(Path(folder) / "run.log"))
     if mode == "range":
-        columns = read_wrdata(Path(folder) / "vco.dat", COLUMNS)
-        table = measure_segments(columns, vdd, ["v(dac)"], [DAC_FULL])
+        table = {}
+        for name in RANGE_FILES:
+            columns = read_wrdata(Path(folder) / name, COLUMNS)
+            for state, row in measure_segments(columns, vdd, ["v(dac)"], [DAC_FULL]).items():
+                if state in table:
+                    raise MeasureError(f"band {state[0]} DAC {state[1]} is in both runs")
+                table[state] = row
         result = range_figures(table)
     elif mode == "full":
-        columns = read_wrdata(Path(folder) / "vco_full.dat", FULL_COLUMNS)
-        table = measure_segments(columns, vdd, FULL_DAC_BITS, [2048, 1024, 512, 256], columns["v(vstep)"])
+        table = {}
+        for name, code in zip(FULL_FILES, (GAIN_CODE, STEP_CODE)):
+            columns = read_wrdata(Path(folder) / name, FULL_COLUMNS)
+            table.update(measure_segments(columns, vdd, [], [], columns["v(vstep)"], code))
         result = gain_figures(table)
     else:
         raise MeasureError(f"mode must be range or full, got {mode!r}")

@@ -10,41 +10,46 @@ Nstopn   stopb  stop   vss    vss  nmos_lvt   l=20n nfin=2     $ drives the tail
 * -----------------------------------------------------------------------------
 * Starving devices
 * -----------------------------------------------------------------------------
-* band2 adds the fast head and tail, so bands 4 to 7 run on 2.6 times the
-* current of bands 0 to 3. With loads alone the top band step would be 1.3
-* and leave no overlap at ss. Stop opens series switches, not the head and
-* tail gates, so the stopped ring leaves no charge to dump on pbias and nbias
-* at restart.
-Nhead    hdrain pbias  vdd    vdd  pmos_slvt  l=40n nfin=102   $ 2L for flicker, 3.2x the pbias diode
-Nhfast   hfast  pbias  vdd    vdd  pmos_slvt  l=40n nfin=165   $ 2L for flicker, 5.2x the pbias diode
-Nhband   hdrain band2b hfast  vdd  pmos_slvt  l=20n nfin=82    $ half the head fins, deep in triode
-Nhsw     vtop   stop   hdrain vdd  pmos_slvt  l=20n nfin=134   $ half the head fins, deep in triode
-Ntail    tdrain nbias  vss    vss  nmos_slvt  l=40n nfin=76    $ 2L for flicker, 3.2x the nbias diode
-Ntfast   tfast  nbias  vss    vss  nmos_slvt  l=40n nfin=124   $ 2L for flicker, 5.2x the nbias diode
-Ntband   tdrain band2  tfast  vss  nmos_slvt  l=20n nfin=62    $ half the tail fins, deep in triode
-Ntsw     vbot   stopb  tdrain vss  nmos_slvt  l=20n nfin=100   $ half the tail fins, deep in triode
+* band2 adds the fast head and tail, so bands 4 to 7 run on 2.2 times the
+* current of bands 0 to 3. With loads alone the top band step would be near
+* 1.3, more than the DAC moves a band at ss. Stop opens series switches, not
+* the head and tail gates, so the stopped ring leaves no charge to dump on
+* pbias and nbias at restart.
+Nhead    hdrain pbias  vdd    vdd  pmos_slvt  l=40n nfin=102   $ 2L for flicker, 4.6x the pbias diode
+Nhfast   hfast  pbias  vdd    vdd  pmos_slvt  l=40n nfin=123   $ 2L for flicker, 5.6x the pbias diode
+Nhband   hdrain band2b hfast  vdd  pmos_slvt  l=20n nfin=62    $ half the head fins, deep in triode
+Nhsw     vtop   stop   hdrain vdd  pmos_slvt  l=20n nfin=112   $ half the head fins, deep in triode
+Ntail    tdrain nbias  vss    vss  nmos_slvt  l=40n nfin=76    $ 2L for flicker, 4.5x the nbias diode
+Ntfast   tfast  nbias  vss    vss  nmos_slvt  l=40n nfin=92    $ 2L for flicker, 5.4x the nbias diode
+Ntband   tdrain band2  tfast  vss  nmos_slvt  l=20n nfin=46    $ half the tail fins, deep in triode
+Ntsw     vbot   stopb  tdrain vss  nmos_slvt  l=20n nfin=84    $ half the tail fins, deep in triode
 
 * inverter pair
-* Strong inverters keep the heads near saturation. With 32 fins the DAC
-* moved band 7 at ss by 24 % instead of 32 %.
-Ninpp    outn   inp    vtop   vdd  pmos_slvt  l=20n nfin=96    $ several times the head current
-Ninpn    outn   inp    vbot   vss  nmos_slvt  l=20n nfin=96    $ several times the tail current
-Ninnp    outp   inn    vtop   vdd  pmos_slvt  l=20n nfin=96    $ several times the head current
-Ninnn    outp   inn    vbot   vss  nmos_slvt  l=20n nfin=96    $ several times the tail current
+* Strong inverters keep the heads near saturation, which holds the DAC span
+* at ss.
+Ninpp    outn   inp    vtop   vdd  pmos_slvt  l=20n nfin=160   $ several times the head current
+Ninpn    outn   inp    vbot   vss  nmos_slvt  l=20n nfin=160   $ several times the tail current
+Ninnp    outp   inn    vtop   vdd  pmos_slvt  l=20n nfin=160   $ several times the head current
+Ninnn    outp   inn    vbot   vss  nmos_slvt  l=20n nfin=160   $ several times the tail current
 
 * cross-coupled latch
-Nlatpp   outp   outn   vtop   vdd  pmos_slvt  l=20n nfin=24    $ quarter of the inverter, keeps the ring differential
-Nlatpn   outp   outn   vbot   vss  nmos_slvt  l=20n nfin=24    $ quarter of the inverter
-Nlatnp   outn   outp   vtop   vdd  pmos_slvt  l=20n nfin=24    $ quarter of the inverter
-Nlatnn   outn   outp   vbot   vss  nmos_slvt  l=20n nfin=24    $ quarter of the inverter
+Nlatpp   outp   outn   vtop   vdd  pmos_slvt  l=20n nfin=40    $ quarter of the inverter, keeps the ring differential
+Nlatpn   outp   outn   vbot   vss  nmos_slvt  l=20n nfin=40    $ quarter of the inverter
+Nlatnp   outn   outp   vtop   vdd  pmos_slvt  l=20n nfin=40    $ quarter of the inverter
+Nlatnn   outn   outp   vbot   vss  nmos_slvt  l=20n nfin=40    $ quarter of the inverter
 
 * parked outputs while stopped
 Nparkp   outp   stop   vss    vss  nmos_rvt   l=300n nfin=1    $ weak, stage 1 fights it while stopped
 Nparkn   outn   stopb  vdd    vdd  pmos_rvt   l=300n nfin=1    $ weak, stage 1 fights it while stopped
 
 * fixed load
-Cfixp    outp   vss    {14f*cap_scale}
-Cfixn    outn   vss    {14f*cap_scale}
+* The loads are inverter inputs, so that they follow the transistor corners
+* and not the capacitor scale. With capacitors the ring moved by a factor of
+* 2.0 between the crossings, more than the bands could cover.
+Nfixpn   dfixp  outp   vss    vss  nmos_rvt   l=100n nfin=30   $ about 10 fF with its PMOS, long for a small crowbar
+Nfixpp   dfixp  outp   vdd    vdd  pmos_rvt   l=100n nfin=30   $ about 10 fF with its NMOS
+Nfixnn   dfixn  outn   vss    vss  nmos_rvt   l=100n nfin=30   $ about 10 fF with its PMOS
+Nfixnp   dfixn  outn   vdd    vdd  pmos_rvt   l=100n nfin=30   $ about 10 fF with its NMOS
 
 * band bit inverters
 Nb2ip    band2b band2  vdd    vdd  pmos_lvt   l=20n nfin=4     $ drives the fast head switch
@@ -72,10 +77,14 @@ Ndp0     lp0    band0  vss    vss  nmos_lvt   l=20n nfin=1     $ static level on
 Ndp1     lp1    band1  vss    vss  nmos_lvt   l=20n nfin=1     $ static level only
 Ndn0     ln0    band0  vss    vss  nmos_lvt   l=20n nfin=1     $ static level only
 Ndn1     ln1    band1  vss    vss  nmos_lvt   l=20n nfin=1     $ static level only
-Clp0     lp0    vss    {7.7f*cap_scale}
-Clp1     lp1    vss    {15.4f*cap_scale}
-Cln0     ln0    vss    {7.7f*cap_scale}
-Cln1     ln1    vss    {15.4f*cap_scale}
+Nlp0n    dlp0   lp0    vss    vss  nmos_rvt   l=100n nfin=23   $ unit load, about 7.7 fF with its PMOS
+Nlp0p    dlp0   lp0    vdd    vdd  pmos_rvt   l=100n nfin=23   $ unit load
+Nlp1n    dlp1   lp1    vss    vss  nmos_rvt   l=100n nfin=46   $ 2x unit
+Nlp1p    dlp1   lp1    vdd    vdd  pmos_rvt   l=100n nfin=46   $ 2x unit
+Nln0n    dln0   ln0    vss    vss  nmos_rvt   l=100n nfin=23   $ unit load
+Nln0p    dln0   ln0    vdd    vdd  pmos_rvt   l=100n nfin=23   $ unit load
+Nln1n    dln1   ln1    vss    vss  nmos_rvt   l=100n nfin=46   $ 2x unit
+Nln1p    dln1   ln1    vdd    vdd  pmos_rvt   l=100n nfin=46   $ 2x unit
 
 * wire loads
 Cw1      outp   vss    {wire_cap}
@@ -94,4 +103,10 @@ Cw13     ln1    vss    {wire_cap}
 Cw14     band2b vss    {wire_cap}
 Cw15     band1b vss    {wire_cap}
 Cw16     band0b vss    {wire_cap}
+Cw17     dfixp  vss    {wire_cap}
+Cw18     dfixn  vss    {wire_cap}
+Cw19     dlp0   vss    {wire_cap}
+Cw20     dlp1   vss    {wire_cap}
+Cw21     dln0   vss    {wire_cap}
+Cw22     dln1   vss    {wire_cap}
 .ends ring_stage

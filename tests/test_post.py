@@ -40,9 +40,9 @@ VCO_COLUMNS = ["v(outp)", "v(band2)", "v(band1)", "v(band0)", "v(dac)", "v(isum)
 VCO_STEP    = 2e-12
 
 
-def schedule():
-    """The deck's order: bands 0 to 7 at DAC zero, then 7 to 0 at full scale."""
-    return [(band, False) for band in range(8)] + [(band, True) for band in range(7, -1, -1)]
+def schedule(full):
+    """The order of one of the deck's two runs: bands 0 to 7."""
+    return [(band, full) for band in range(8)]
 
 
 def vco_bands():
@@ -61,7 +61,7 @@ def vco_wave(lo, hi, order=None, duration=3.2e-9, first=5e-9, skew=None,
     (t0, t1, factor): the frequency is scaled by factor from t0 to t1 after
     the segment starts.
     """
-    order = order or schedule()
+    order = order or schedule(False)
     skew = skew or {}
     bend = bend or {}
     durations = [first] + [duration] * (len(order) - 1)
@@ -95,9 +95,26 @@ def vco_wave(lo, hi, order=None, duration=3.2e-9, first=5e-9, skew=None,
     return columns
 
 
-def vco_folder(tmp_path, columns, log="Doing analysis at TEMP = 25.000000\n"):
+def vco_runs(lo, hi, zero=None, full=None, milliamps=None, bend=None, **options):
+    """Columns of the two made-up runs, DAC zero and full scale. milliamps and
+    bend index the segments of both runs in order, the zero run first."""
+    zero = zero or schedule(False)
+    full = full or schedule(True)
+    amps = list(milliamps or [1.0 + 0.1 * k for k in range(16)]) + [1.0] * 8
+    bend = bend or {}
+    count = len(zero)
+    first = vco_wave(lo, hi, order=zero, milliamps=amps[:count],
+                     bend={k: v for k, v in bend.items() if k < count}, **options)
+    second = vco_wave(lo, hi, order=full, milliamps=amps[count:count + len(full)],
+                      bend={k - count: v for k, v in bend.items() if k >= count}, **options)
+    return first, second
+
+
+def vco_folder(tmp_path, runs, log="Doing analysis at TEMP = 25.000000\n"):
     (tmp_path / "run.log").write_text(log)
-    write_wrdata(tmp_path / "vco.dat", columns)
+    for name, columns in zip(("vco_dac0.dat", "vco_dacfull.dat"), runs):
+        if columns is not None:
+            write_wrdata(tmp_path / name, columns)
     return tmp_path
 
 
@@ -109,7 +126,7 @@ def vco_figures(tmp_path, columns, **options):
 
 def test_vco_figures(tmp_path):
     lo, hi = vco_bands()
-    result = vco_figures(tmp_path, vco_wave(lo, hi))
+    result = vco_figures(tmp_path, vco_runs(lo, hi))
     assert result["fmin_ghz"] == pytest.approx(1.5, rel=1e-4)
     assert result["fmax_ghz"] == pytest.approx(7.5, rel=1e-4)
     assert result["overlap_min_pct"] == pytest.approx(100 * (3.6 - 3.0) / (3.6 - 2.5), rel=1e-3)
@@ -124,7 +141,7 @@ def test_vco_figures(tmp_path):
 
 
 def test_vco_runs_from_any_folder(tmp_path):
-    folder = vco_folder(tmp_path, vco_wave(*vco_bands()))
+    folder = vco_folder(tmp_path, vco_runs(*vco_bands()))
     result = run(VCO_POST, folder, cwd=tmp_path)
     assert result.returncode == 0, result.stderr
 
@@ -133,51 +150,52 @@ def test_vco_bands_out_of_order(tmp_path):
     lo, hi = vco_bands()
     lo[3], lo[4] = lo[4], lo[3]
     hi[3], hi[4] = hi[4], hi[3]
-    assert vco_figures(tmp_path, vco_wave(lo, hi))["overlap_min_pct"] == pytest.approx(-100.0)
+    assert vco_figures(tmp_path, vco_runs(lo, hi))["overlap_min_pct"] == pytest.approx(-100.0)
 
 
 def test_vco_gap_reported_negative(tmp_path):
     lo, hi = vco_bands()
     lo[6], hi[6] = 5.0, 7.0
     lo[7], hi[7] = 7.2, 9.0
-    assert vco_figures(tmp_path, vco_wave(lo, hi))["overlap_min_pct"] == pytest.approx(-100 * 0.2 / 1.8, abs=0.1)
+    assert vco_figures(tmp_path, vco_runs(lo, hi))["overlap_min_pct"] == pytest.approx(-100 * 0.2 / 1.8, abs=0.1)
 
 
 def test_vco_thresholds_follow_vdd(tmp_path):
     lo, hi = vco_bands()
-    columns = vco_wave(lo, hi)
-    for name in VCO_COLUMNS[:5]:
-        columns[name] = columns[name] * 0.9 / VDD
-    result = vco_figures(tmp_path, columns, vdd=0.9)
+    runs = vco_runs(lo, hi)
+    for columns in runs:
+        for name in VCO_COLUMNS[:5]:
+            columns[name] = columns[name] * 0.9 / VDD
+    result = vco_figures(tmp_path, runs, vdd=0.9)
     assert result["fmax_ghz"] == pytest.approx(7.5, rel=1e-4)
 
 
 @pytest.mark.parametrize("bit", ["band2", "dac"])
 def test_vco_late_bit_joins_its_code_change(tmp_path, bit):
     lo, hi = vco_bands()
-    result = vco_figures(tmp_path, vco_wave(lo, hi, skew={bit: 40e-12}))
+    result = vco_figures(tmp_path, vco_runs(lo, hi, skew={bit: 40e-12}))
     assert result["overlap_min_pct"] == pytest.approx(100 * 0.6 / 1.1, rel=1e-3)
 
 
 def test_vco_lowest_sum_voltage_in_both_orders(tmp_path):
     lo, hi = vco_bands()
     sums = {(2, False): 0.43, (6, False): 0.44, (1, True): 0.38, (5, True): 0.39}
-    result = vco_figures(tmp_path, vco_wave(lo, hi, sums=sums))
+    result = vco_figures(tmp_path, vco_runs(lo, hi, sums=sums))
     assert (result["sum_dac0_min_v"], result["sum_full_min_v"]) == pytest.approx((0.43, 0.38))
     sums = {(2, False): 0.44, (6, False): 0.43, (1, True): 0.39, (5, True): 0.38}
-    result = vco_figures(tmp_path, vco_wave(lo, hi, sums=sums))
+    result = vco_figures(tmp_path, vco_runs(lo, hi, sums=sums))
     assert (result["sum_dac0_min_v"], result["sum_full_min_v"]) == pytest.approx((0.43, 0.38))
 
 
-@pytest.mark.parametrize("low7, ghz, segment", [(4.8, 5.1, 10), (4.95, 4.95, 7)])
+@pytest.mark.parametrize("low7, ghz, segment", [(4.8, 5.1, 13), (4.95, 4.95, 7)])
 def test_vco_power_of_the_segment_nearest_5ghz(tmp_path, low7, ghz, segment):
-    # segment 10 is band 5 at full scale, segment 7 band 7 at DAC zero
+    # segment 13 is band 5 at full scale, segment 7 band 7 at DAC zero
     lo, hi = vco_bands()
     hi[5] = 5.1
     lo[7] = low7
     amps = [1.0] * 16
     amps[segment] = 2.5
-    result = vco_figures(tmp_path, vco_wave(lo, hi, milliamps=amps))
+    result = vco_figures(tmp_path, vco_runs(lo, hi, milliamps=amps))
     assert result["pring_ghz"] == pytest.approx(ghz, rel=1e-4)
     assert result["pring_mw"] == pytest.approx(VDD * 2.5, rel=1e-3)
 
@@ -187,14 +205,14 @@ def test_vco_skipped_periods_do_not_count(tmp_path):
     lo, hi = vco_bands()
     period = 1 / (lo[2] * 1e9)
     bend = {2: (0.0, 1.0 * period, 1.2)}
-    assert vco_figures(tmp_path, vco_wave(lo, hi, bend=bend))["fband2_lo_ghz"] == pytest.approx(lo[2], rel=1e-4)
+    assert vco_figures(tmp_path, vco_runs(lo, hi, bend=bend))["fband2_lo_ghz"] == pytest.approx(lo[2], rel=1e-4)
 
 
 def test_vco_unsettled_segment_fails(tmp_path):
     lo, hi = vco_bands()
     period = 1 / (lo[2] * 1e9)
     bend = {2: (0.0, 3.5 * period, 1.05)}
-    result = run(VCO_POST, vco_folder(tmp_path, vco_wave(lo, hi, bend=bend)))
+    result = run(VCO_POST, vco_folder(tmp_path, vco_runs(lo, hi, bend=bend)))
     assert result.returncode != 0
     assert "band 2 DAC 0 vctrl +0 mV: period still moving" in result.stderr
 
@@ -202,64 +220,68 @@ def test_vco_unsettled_segment_fails(tmp_path):
 def test_vco_start_settling_is_skipped(tmp_path):
     lo, hi = vco_bands()
     bend = {0: (0.0, 1.7e-9, 0.8)}
-    assert vco_figures(tmp_path, vco_wave(lo, hi, bend=bend))["fmin_ghz"] == pytest.approx(1.5, rel=1e-4)
+    assert vco_figures(tmp_path, vco_runs(lo, hi, bend=bend))["fmin_ghz"] == pytest.approx(1.5, rel=1e-4)
 
 
 def test_vco_short_segment_fails(tmp_path):
     lo, hi = vco_bands()
-    result = run(VCO_POST, vco_folder(tmp_path, vco_wave(lo, hi, first=2.6e-9)))
+    result = run(VCO_POST, vco_folder(tmp_path, vco_runs(lo, hi, first=2.6e-9)))
     assert result.returncode != 0
     assert "band 0 DAC 0 vctrl +0 mV" in result.stderr and "rising edges after settling" in result.stderr
 
 
 def test_vco_missing_segment_fails(tmp_path):
-    order = [step for step in schedule() if step != (5, True)]
-    result = run(VCO_POST, vco_folder(tmp_path, vco_wave(*vco_bands(), order=order)))
+    full = [step for step in schedule(True) if step != (5, True)]
+    result = run(VCO_POST, vco_folder(tmp_path, vco_runs(*vco_bands(), full=full)))
     assert result.returncode != 0
     assert "no segment for band 5 DAC 4095 vctrl +0 mV" in result.stderr
 
 
 def test_vco_repeated_segment_fails(tmp_path):
-    order = schedule() + [(1, False)]
-    result = run(VCO_POST, vco_folder(tmp_path, vco_wave(*vco_bands(), order=order)))
+    zero = schedule(False) + [(1, False)]
+    result = run(VCO_POST, vco_folder(tmp_path, vco_runs(*vco_bands(), zero=zero)))
     assert result.returncode != 0
     assert "band 1 DAC 0 vctrl +0 mV appears twice" in result.stderr
 
 
 def test_vco_missing_column_fails(tmp_path):
-    columns = vco_wave(*vco_bands())
-    del columns["v(isum)"]
-    result = run(VCO_POST, vco_folder(tmp_path, columns))
+    runs = vco_runs(*vco_bands())
+    del runs[1]["v(isum)"]
+    result = run(VCO_POST, vco_folder(tmp_path, runs))
     assert result.returncode != 0
     assert "no column v(isum)" in result.stderr
 
 
 def test_vco_garbled_wave_fails(tmp_path):
-    folder = vco_folder(tmp_path, vco_wave(*vco_bands()))
-    with open(folder / "vco.dat", "a") as stream:
+    folder = vco_folder(tmp_path, vco_runs(*vco_bands()))
+    with open(folder / "vco_dacfull.dat", "a") as stream:
         stream.write(" 1.0e-09 0.7 nan\n")
     result = run(VCO_POST, folder)
     assert result.returncode != 0
-    assert "vco.dat" in result.stderr
+    assert "vco_dacfull.dat" in result.stderr
 
 
 def test_vco_aborted_run_fails(tmp_path):
-    folder = vco_folder(tmp_path, vco_wave(*vco_bands()),
+    folder = vco_folder(tmp_path, vco_runs(*vco_bands()),
                         log="doAnalyses: TRAN:  Timestep too small\n")
     result = run(VCO_POST, folder)
     assert result.returncode != 0
     assert "aborted" in result.stderr
 
 
-def test_vco_no_wave_fails(tmp_path):
-    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 25.000000\n")
-    result = run(VCO_POST, tmp_path)
+@pytest.mark.parametrize("missing", [0, 1])
+def test_vco_no_wave_fails(tmp_path, missing):
+    runs = list(vco_runs(*vco_bands()))
+    name = ("vco_dac0.dat", "vco_dacfull.dat")[missing]
+    runs[missing] = None
+    result = run(VCO_POST, vco_folder(tmp_path, runs))
     assert result.returncode != 0
-    assert "vco.dat" in result.stderr
+    assert name in result.stderr
 
 
 def test_vco_no_log_fails(tmp_path):
-    write_wrdata(tmp_path / "vco.dat", vco_wave(*vco_bands()))
+    for name, columns in zip(("vco_dac0.dat", "vco_dacfull.dat"), vco_runs(*vco_bands())):
+        write_wrdata(tmp_path / name, columns)
     result = run(VCO_POST, tmp_path)
     assert result.returncode != 0
     assert "run.log" in result.stderr
@@ -267,7 +289,7 @@ def test_vco_no_log_fails(tmp_path):
 
 @pytest.mark.parametrize("drop", ["SIGNOFF_DIR", "SIGNOFF_VDD"])
 def test_vco_no_environment_fails(tmp_path, drop):
-    folder = vco_folder(tmp_path, vco_wave(*vco_bands()))
+    folder = vco_folder(tmp_path, vco_runs(*vco_bands()))
     result = run(VCO_POST, folder, drop=[drop])
     assert result.returncode != 0
     assert drop in result.stderr
@@ -276,16 +298,21 @@ def test_vco_no_environment_fails(tmp_path, drop):
 def full_order():
     order = []
     for band in range(8):
-        order += [(band, 1792, 0), (band, 2304, 0), (band, 2304, -100), (band, 2304, -25),
-                  (band, 2304, 25), (band, 2304, 100)]
+        order += [(band, 2304, 0), (band, 2304, -100), (band, 2304, -25), (band, 2304, 25), (band, 2304, 100)]
     return order
 
 
-def full_ghz(band, code, millivolts, kv=None, wide=0.9):
-    """3 to 6.5 GHz across the bands, K_dac of 400 kHz, Kv of 1.2 GHz/V
-    (or kv), and a wide-range gain of `wide` times Kv."""
+def step_order():
+    return [(band, 1792, 0) for band in range(8)]
+
+
+def full_ghz(band, code, millivolts, kv=None, wide=0.9, khz=None):
+    """3 to 6.5 GHz across the bands at DAC 2304, Kv of 1.2 GHz/V (or kv),
+    a wide-range gain of `wide` times Kv, and 200 kHz an LSB plus 40 kHz
+    a band (or khz)."""
     kv = 1.2 if kv is None else kv
-    ghz = 3.0 + 0.5 * band + 0.4e-3 * (code - 2304)
+    khz = 200.0 + 40.0 * band if khz is None else khz
+    ghz = 3.0 + 0.5 * band + khz * 1e-6 * (code - 2304)
     if abs(millivolts) > 50:
         return ghz + wide * kv * millivolts / 1e3
     return ghz + kv * millivolts / 1e3
@@ -316,24 +343,26 @@ def full_wave(order=None, ghz=full_ghz):
 
     for bit, name in ((2, "v(band2)"), (1, "v(band1)"), (0, "v(band0)")):
         columns[name] = levels(lambda band, code, mv, bit=bit: VDD * (band >> bit & 1))
-    for bit, name in ((11, "v(dac11)"), (10, "v(dac10)"), (9, "v(dac9)"), (8, "v(one)")):
-        columns[name] = levels(lambda band, code, mv, bit=bit: VDD * (code >> bit & 1))
     columns["v(vstep)"] = levels(lambda band, code, mv: VDD / 2 + mv / 1e3)
     columns["v(isum)"] = np.full(t.size, 0.43)
     columns["i(vdd)"] = np.full(t.size, -1.5e-3)
     return columns
 
 
-def full_run(tmp_path, columns):
+def full_run(tmp_path, columns, step=None):
+    """The gain run's columns and the step run's, made from full_ghz unless
+    given; None for step writes no step file."""
     (tmp_path / "run.log").write_text("Doing analysis at TEMP = 25.000000\n")
     write_wrdata(tmp_path / "vco_full.dat", columns)
+    if step is not None:
+        write_wrdata(tmp_path / "vco_full_step.dat", step)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
     return subprocess.run([sys.executable, str(VCO_POST), "full"], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=120)
 
 
 def test_full_gains(tmp_path):
-    result = full_run(tmp_path, full_wave())
+    result = full_run(tmp_path, full_wave(), full_wave(order=step_order()))
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     for band in (0, 7):
@@ -342,33 +371,54 @@ def test_full_gains(tmp_path):
         assert values[f"kv{band}_ghz_per_v"] == pytest.approx(1.2, rel=2e-3)
         assert values[f"kv{band}_per_v"] == pytest.approx(1.2 / mid, rel=2e-3)
         assert values[f"kv{band}_wide_ratio"] == pytest.approx(0.9, rel=2e-3)
-        assert values[f"kdac{band}_khz_per_lsb"] == pytest.approx(400.0, rel=2e-3)
+        assert values[f"kdac{band}_khz_per_lsb"] == pytest.approx(200.0 + 40.0 * band, rel=5e-3)
         assert values[f"pmid{band}_mw"] == pytest.approx(1.5 * VDD, rel=1e-3)
 
 
 def test_full_falling_gain_fails(tmp_path):
-    result = full_run(tmp_path, full_wave(ghz=lambda band, code, mv: full_ghz(band, code, mv, kv=-1.2)))
+    ghz = lambda band, code, mv: full_ghz(band, code, mv, kv=-1.2)
+    result = full_run(tmp_path, full_wave(ghz=ghz), full_wave(order=step_order(), ghz=ghz))
     assert result.returncode != 0
     assert "band 0: the ring does not speed up with vctrl" in result.stderr
 
 
+def test_full_falling_dac_step_fails(tmp_path):
+    ghz = lambda band, code, mv: full_ghz(band, code, mv, khz=-200.0)
+    result = full_run(tmp_path, full_wave(ghz=ghz), full_wave(order=step_order(), ghz=ghz))
+    assert result.returncode != 0
+    assert "band 0: the ring does not speed up with the DAC code" in result.stderr
+
+
 def test_full_missing_step_fails(tmp_path):
     order = [step for step in full_order() if step != (3, 2304, 100)]
-    result = full_run(tmp_path, full_wave(order=order))
+    result = full_run(tmp_path, full_wave(order=order), full_wave(order=step_order()))
     assert result.returncode != 0
     assert "no segment for band 3 DAC 2304 vctrl +100 mV" in result.stderr
+
+
+def test_full_missing_dac_step_segment_fails(tmp_path):
+    order = [step for step in step_order() if step[0] != 6]
+    result = full_run(tmp_path, full_wave(), full_wave(order=order))
+    assert result.returncode != 0
+    assert "no segment for band 6 DAC 1792 vctrl +0 mV" in result.stderr
+
+
+def test_full_missing_step_file_fails(tmp_path):
+    result = full_run(tmp_path, full_wave())
+    assert result.returncode != 0
+    assert "vco_full_step.dat" in result.stderr
 
 
 def test_full_missing_column_fails(tmp_path):
     columns = full_wave()
     del columns["v(vstep)"]
-    result = full_run(tmp_path, columns)
+    result = full_run(tmp_path, columns, full_wave(order=step_order()))
     assert result.returncode != 0
     assert "no column v(vstep)" in result.stderr
 
 
 def test_vco_unknown_mode_fails(tmp_path):
-    folder = vco_folder(tmp_path, vco_wave(*vco_bands()))
+    folder = vco_folder(tmp_path, vco_runs(*vco_bands()))
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
     result = subprocess.run([sys.executable, str(VCO_POST), "gains"], cwd=ROOT, env=env,
                             capture_output=True, text=True, timeout=60)
