@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from gorelock.measure import MeasureError, check_run, parse_figures   # noqa: E402
 
 CONFIG     = "benches/blocks.toml"
-BENCHES    = ["bias", "pfd", "sampler", "divider", "ota", "pump"]
+BENCHES    = ["bias", "pfd", "sampler", "divider", "ota", "pump", "vco"]
 CONDITIONS = {
     "tt":      ("tt", []),
     "ss":      ("ss", []),
