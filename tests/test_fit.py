@@ -1,0 +1,87 @@
+# =============================================================================
+# test_fit.py    known-answer tests for the block-bench fits
+# =============================================================================
+import numpy as np
+import pytest
+
+from gorelock import fit
+from gorelock.measure import MeasureError
+
+GHZ = 1e9
+NS  = 1e-9
+
+
+# -----------------------------------------------------------------------------
+# Ring edges and settled frequency
+# -----------------------------------------------------------------------------
+
+def sine(frequency, stop, step=2.5e-12, phase=0.1):
+    t = np.arange(0.0, stop, step)
+    return t, 0.35 + 0.35 * np.sin(2 * np.pi * frequency * t + phase)
+
+
+def test_rising_edges_of_a_sine():
+    t, v = sine(5 * GHZ, 2 * NS)
+    edges = fit.rising_edges(t, v, 0.35)
+    expected = (np.arange(1, 11) - 0.1 / (2 * np.pi)) / (5 * GHZ)
+    assert edges == pytest.approx(expected[:edges.size], abs=2e-15)
+    assert edges.size == 10
+
+
+def test_rising_edges_ignore_falling_crossings():
+    t, v = sine(5 * GHZ, 2 * NS)
+    falling = fit.rising_edges(t, 0.7 - v, 0.35)
+    assert falling[0] == pytest.approx((0.5 - 0.1 / (2 * np.pi)) / (5 * GHZ), abs=2e-15)
+
+
+def settling_edges(final, step, tau, stop):
+    """Edges of a clock whose frequency is final + step exp(-t / tau)."""
+    t = np.linspace(0, stop, 200001)
+    phase = final * t + step * tau * (1 - np.exp(-t / tau))
+    return np.interp(np.arange(1, int(phase[-1])), phase, t)
+
+
+def test_settled_frequency_takes_the_final_value():
+    edges = settling_edges(5 * GHZ, 0.02 * 5 * GHZ, 0.5 * NS, 3 * NS)
+    window = edges[(edges > 1.0 * NS) & (edges < 2.0 * NS)]
+    assert fit.settled_frequency(window, 0.0, 0.5 * NS) == pytest.approx(5 * GHZ, rel=2e-6)
+    # the plain mean of the same window is 700 ppm high
+    assert np.mean(1 / np.diff(window)) > 5 * GHZ * 1.0005
+
+
+def test_settling_time_is_found():
+    edges = settling_edges(4 * GHZ, -0.03 * 4 * GHZ, 0.7 * NS, 3 * NS)
+    assert fit.settling_time(edges[edges > 0.2 * NS], 0.0) == pytest.approx(0.7 * NS, rel=0.05)
+
+
+def test_settled_frequency_needs_five_edges():
+    with pytest.raises(MeasureError):
+        fit.settled_frequency([1e-10, 3e-10, 5e-10, 7e-10], 0.0, 0.5 * NS)
+
+
+# -----------------------------------------------------------------------------
+# Band choice (DR-1)
+# -----------------------------------------------------------------------------
+
+ENDS = [(1.0, 1.5), (1.3, 1.9), (1.7, 2.4), (2.2, 3.0), (2.8, 3.8), (3.5, 4.7), (4.4, 5.9), (5.5, 7.3)]
+
+
+def test_dr1_keeps_fastest_band_below_target():
+    # 5.6: band 7 (bottom 5.5) reaches it but band 6 leaves it nearer mid-span
+    assert fit.dr1_band(ENDS, 5.6) == 6
+    # 7.0: only band 7 covers it
+    assert fit.dr1_band(ENDS, 7.0) == 7
+
+
+def test_dr1_prefers_nearer_mid_span_either_way():
+    # distance from mid-span as a share of the span: 2.35 is 0.31 in band 3
+    # and 0.43 in band 2, while 2.2 is 0.50 in band 3 and 0.21 in band 2
+    assert fit.dr1_band(ENDS, 2.35) == 3
+    assert fit.dr1_band(ENDS, 2.2) == 2
+
+
+def test_dr1_fails_outside_the_range():
+    with pytest.raises(MeasureError):
+        fit.dr1_band(ENDS, 0.9)
+    with pytest.raises(MeasureError):
+        fit.dr1_band(ENDS, 7.5)
