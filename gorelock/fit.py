@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 F_REF            = 250e6
 DAC_FULL         = 4095
 BAND_COUNT       = 8
-KIT_CELLS        = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
+KIT_CELLS        = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 
 # oscillator runs
 STEPS_PER_PERIOD = 80
@@ -182,21 +182,28 @@ def settling_time(edges, begin, taus=np.geomspace(0.1e-9, 2.0e-9, 121)):
     return float(taus[int(np.argmin(errors))])
 
 
-def segment_values(setup, name, segments, tau=None):
-    """Settled frequency of each segment of one run. Without tau, the time
-    constant is fitted on the first segment and returned as well."""
-    text, starts = oscillator_deck(setup, segments)
-    wave = run(setup, name, text)
-    edges = rising_edges(wave["time"], wave["v(outp)"], setup["vdd"] / 2)
+def segment_frequencies(edges, starts, segments, tau=None):
+    """Settled frequency of each segment (band, code, dv, settle, window)
+    that starts at starts[i], from the ring's rising edges. Without tau, the
+    time constant is fitted on the first segment. Returns (values, tau)."""
+    edges = np.asarray(edges, dtype=float)
     if tau is None:
         settle, window = segments[0][3:5]
-        tau = settling_time(edges[(edges > START_SKIP) & (edges < settle + window)], 0.0)
+        tau = settling_time(edges[(edges > START_SKIP) & (edges < starts[0] + settle + window)], starts[0])
     found = []
     for begin, segment in zip(starts, segments):
         settle, window = segment[3], segment[4]
         inside = edges[(edges > begin + settle) & (edges < begin + settle + window)]
         found.append(settled_frequency(inside, begin, tau))
     return found, tau
+
+
+def segment_values(setup, name, segments, tau=None):
+    """Settled frequency of each segment of one oscillator run, and tau."""
+    text, starts = oscillator_deck(setup, segments)
+    wave = run(setup, name, text)
+    edges = rising_edges(wave["time"], wave["v(outp)"], setup["vdd"] / 2)
+    return segment_frequencies(edges, starts, segments, tau)
 
 
 # -----------------------------------------------------------------------------
@@ -225,13 +232,18 @@ def bias_deck(setup, points):
     return "\n".join(lines)
 
 
+def parse_bias(text, count):
+    """[{node: level}] from the echo lines of a bias run of `count` points."""
+    names = [f"bias{index}_{number}" for index in range(count) for number in range(len(BIAS_NODES))]
+    figures = measure.require_figures(text, names)
+    return [{node: figures[f"bias{index}_{number}"] for number, node in enumerate(BIAS_NODES)}
+            for index in range(count)]
+
+
 def bias_levels(setup, name, points):
     """{node: DC level} for each (code, dv)."""
     text = spice.run(bias_deck(setup, points), setup["folder"], name, minutes=setup.get("minutes", 20))
-    names = [f"bias{index}_{number}" for index in range(len(points)) for number in range(len(BIAS_NODES))]
-    figures = measure.require_figures(text, names)
-    return [{node: figures[f"bias{index}_{number}"] for number, node in enumerate(BIAS_NODES)}
-            for index in range(len(points))]
+    return parse_bias(text, len(points))
 
 
 # -----------------------------------------------------------------------------
@@ -353,3 +365,382 @@ def oscillator_fit(setup, ratios):
 def oscillator_search(setup, ratio):
     """Band, code, frequency, kdac and kv for one ratio (see oscillator_fit)."""
     return oscillator_fit(setup, [ratio])[ratio]
+
+
+# -----------------------------------------------------------------------------
+# References for the block benches
+# -----------------------------------------------------------------------------
+
+# Each bias output that a bench leaves unused ends in a diode like its
+# consumer's own, so that the used outputs see their normal headroom.
+BIAS_LOADS = {"ipump": "nmos_lvt l=40n nfin=2", "idac": "nmos_lvt l=60n nfin=90",
+              "iband": "nmos_lvt l=100n nfin=1", "iota": "nmos_lvt l=40n nfin=5",
+              "iv2i": "nmos_lvt l=40n nfin=1"}
+BIAS_PORTS = ("ipump", "idac", "iband", "iota", "iv2i")
+
+
+def bias_block(name, used=(), stby="0"):
+    """A bias instance NAME whose outputs are NAME_<port>, vref at NAME_vref."""
+    nodes = {port: f"{name}_{port}" for port in BIAS_PORTS}
+    lines = [f"X{name} {stby} {name}_vref " + " ".join(nodes[port] for port in BIAS_PORTS) + " vlog 0 bias"]
+    lines += [f"N{name}_{port} {nodes[port]} {nodes[port]} 0 0 {BIAS_LOADS[port]}"
+              for port in BIAS_PORTS if port not in used]
+    return lines
+
+
+def supplies(setup):
+    vdd = setup["vdd"]
+    return ["* supplies", f"Vdd    vdd  0 {vdd}", f"Vlog   vlog 0 {vdd}",
+            f"Vhi    hi_n 0 0", "Xhi    0 vlog hi_n hi INVx1_ASAP7_75t_R",
+            f"Vlo    lo_n 0 {vdd}", "Xlo    0 vlog lo_n lo INVx1_ASAP7_75t_R", ""]
+
+
+NODESET = ".nodeset " + " ".join(f"v({name}_{port})={level}" for name in ("b1", "b2")
+                                 for port, level in (("iband", 0.3), ("iv2i", 0.3), ("idac", 0.2),
+                                                     ("ipump", 0.3), ("iota", 0.3)))
+
+
+# -----------------------------------------------------------------------------
+# Pump: Icp at each trim code
+# -----------------------------------------------------------------------------
+
+PUMP_SEGMENT = 2.0e-9
+PUMP_AVERAGE = 0.4e-9
+PUMP_STEP    = 50e-12
+
+
+def pump_fit(setup):
+    """Up and down current of the pump at every trim code, output held at
+    vdd/2, each pump fed by its own bias block. Returns (icp, up, down) in A."""
+    vdd = setup["vdd"]
+    codes = list(range(16))
+    starts = [index * PUMP_SEGMENT for index in codes]
+    stop = starts[-1] + PUMP_SEGMENT
+    lines = header(setup, "gorelock model pump, 16 trim codes") + supplies(setup)
+    lines += ["* references"] + bias_block("b1", ["ipump"]) + bias_block("b2", ["ipump"]) + [""]
+    lines += ["* trim stepped through kit drivers"] + code_sources(vdd, "trim", 4, codes, starts) + [""]
+    lines += ["* one pump held up and one held down, outputs held at vdd/2",
+              "Vhold  hold 0 {vdd/2}",
+              "Xup    hi lo lo hi trim3 trim2 trim1 trim0 hi b1_ipump upout vdd 0 charge_pump",
+              "Xdown  lo hi hi lo trim3 trim2 trim1 trim0 hi b2_ipump dnout vdd 0 charge_pump",
+              "Vmup   upout hold 0", "Vmdown hold dnout 0", "",
+              NODESET, ".save i(vmup) i(vmdown)", ".options method=trap",
+              f".tran 5e-12 {stop:.6e} 0 {PUMP_STEP:.3e}", ".end", ""]
+    wave = run(setup, "pump", "\n".join(lines))
+    t = wave["time"]
+    up, down = [], []
+    for start in starts:
+        inside = (t >= start + PUMP_SEGMENT - PUMP_AVERAGE) & (t <= start + PUMP_SEGMENT)
+        span = t[inside][-1] - t[inside][0]
+        up.append(float(np.trapezoid(wave["i(vmup)"][inside], t[inside]) / span))
+        down.append(float(np.trapezoid(wave["i(vmdown)"][inside], t[inside]) / span))
+    for trim, (source, sink) in enumerate(zip(up, down)):
+        if source <= 0 or sink <= 0:
+            raise MeasureError(f"trim {trim}: pump currents {source:.3g} A up and {sink:.3g} A down")
+    return [(a + b) / 2 for a, b in zip(up, down)], up, down
+
+
+# -----------------------------------------------------------------------------
+# OTA resistor and the ripple node
+# -----------------------------------------------------------------------------
+
+OTA_SWEEP    = 0.25        # V either side of vref
+OTA_STEP     = 0.005
+AC_POINTS    = (50e6, 200e6)
+PULSE_CHARGE = 2.3e-15
+PULSE_TRIM   = 8
+PULSE_TAIL   = 12e-9
+
+
+def ripple_node(setup, pump_inputs, trim=PULSE_TRIM):
+    """vctrl with everything on it in the core: OTA resistor, pump output and
+    the ring bias input, each block fed by its own bias outputs."""
+    levels = code_sources(setup["vdd"], "trim", 4, [trim], [0.0])
+    return (["* references"] + bias_block("b1", ["ipump", "iota", "iband", "iv2i"]) + [""] + levels
+            + ["", "* blocks on vctrl",
+               f"Xpump  {pump_inputs} trim3 trim2 trim1 trim0 hi b1_ipump pumpout vdd 0 charge_pump",
+               "Vmpump pumpout vctrl 0",
+               "Xota   b1_vref otaout hi b1_iota vdd 0 ota_resistor",
+               "Vmota  vctrl otaout 0",
+               "Xrbias vctrl b1_vref isum b1_iband b1_iv2i 0 pbias nbias vdd 0 ring_bias",
+               "Cpb    pbias vdd {100f*cap_scale}", "Cnb    nbias 0 {100f*cap_scale}", ""])
+
+
+def ota_fit(setup):
+    """R, the OTA's large-signal table and the ripple node's capacitance.
+
+    The DC sweep forces vctrl and reads the OTA's own current. The AC run
+    drives the free node, whose admittance G + j w C gives R = 1 / G and C.
+    """
+    vdd = setup["vdd"]
+
+    # DC table
+    lines = header(setup, "gorelock model OTA resistor, DC") + supplies(setup)
+    lines += ripple_node(setup, "lo hi lo hi")
+    lines += ["Vforce vctrl vset 0", "Vset   vset 0 0",
+              NODESET.replace(".nodeset", ".nodeset v(vctrl)=" + f"{vdd / 2:g}"), ".control",
+              "op", "let vr = v(b1_vref)", 'echo "vref_dc = $&vr"',
+              f"dc vset {vdd / 2 - OTA_SWEEP:g} {vdd / 2 + OTA_SWEEP:g} {OTA_STEP:g}",
+              "set wr_singlescale", "set wr_vecnames", "wrdata ota_dc.dat i(vmota)", "quit 0", ".endc", ".end", ""]
+    text = spice.run("\n".join(lines), setup["folder"], "ota_dc", minutes=setup.get("minutes", 20))
+    vref = measure.require_figures(text, ["vref_dc"])["vref_dc"]
+    table = measure.read_wrdata(Path(setup["folder"]) / "ota_dc.dat", ["i(vmota)"])
+    scale = list(table)[0]
+    dv = table[scale] - vref
+    current = table["i(vmota)"]
+    order = np.argsort(dv)
+    dv, current = dv[order], current[order]
+    if np.any(np.diff(current) <= 0):
+        raise MeasureError("the OTA current does not rise with vctrl over the sweep")
+    rest = float(np.interp(0.0, current, dv))
+    slope = np.interp(rest, dv[1:] - OTA_STEP / 2, np.diff(current) / np.diff(dv))
+
+    # ripple node admittance
+    lines = header(setup, "gorelock model ripple node, AC") + supplies(setup)
+    lines += ripple_node(setup, "lo hi lo hi")
+    lines += ["Itest  0 vctrl dc 0 ac 1", NODESET, ".control", "op"]
+    for index, frequency in enumerate(AC_POINTS):
+        lines += [f"ac lin 1 {frequency:g} {frequency:g}", "let y = 1 / v(vctrl)",
+                  f"let g{index} = real(y)", f"let c{index} = imag(y) / {2 * np.pi * frequency:.9g}",
+                  f'echo "g{index} = $&g{index}"', f'echo "c{index} = $&c{index}"']
+    lines += ["quit 0", ".endc", ".end", ""]
+    text = spice.run("\n".join(lines), setup["folder"], "ota_ac", minutes=setup.get("minutes", 20))
+    names = [f"{kind}{index}" for index in range(len(AC_POINTS)) for kind in ("g", "c")]
+    figures = measure.require_figures(text, names)
+    conductance = figures["g0"]
+    capacitance = figures["c0"]
+    if conductance <= 0 or capacitance <= 0:
+        raise MeasureError(f"ripple node admittance {conductance:.3g} S and {capacitance:.3g} F")
+    return {"r_ohm": 1.0 / conductance, "r_dc_ohm": 1.0 / slope, "c_ripple_f": capacitance,
+            "c_high_f": figures["c1"], "rest_v": rest,
+            "r_linear": {"dv_v": [round(float(v), 6) for v in dv], "i_a": [float(i) for i in current]}}
+
+
+def ota_pulse(setup, icp, r_ohm, charge=PULSE_CHARGE, trim=PULSE_TRIM):
+    """Area under vctrl after one up pulse of the pump carrying `charge`,
+    as a share of charge x R. Returns (area / (Q R) - 1) in percent, Q."""
+    vdd = setup["vdd"]
+    width = charge / icp[trim]
+    start = 1.0e-9
+    stop = start + width + PULSE_TAIL
+    edge = 10e-12
+    up = pwl([(0, vdd), (start - edge, vdd), (start, 0), (start + width - edge, 0), (start + width, vdd)])
+    down = pwl([(0, 0), (start - edge, 0), (start, vdd), (start + width - edge, vdd), (start + width, 0)])
+    lines = header(setup, "gorelock model OTA resistor, pump pulse") + supplies(setup)
+    lines += [f"Vupn   up_n 0 {up}", "Xupd   0 vlog up_n up INVx2_ASAP7_75t_R",
+              f"Vupbn  upb_n 0 {down}", "Xupbd  0 vlog upb_n upb INVx2_ASAP7_75t_R"]
+    lines += ripple_node(setup, "up upb lo hi", trim)
+    lines += [NODESET, ".save v(vctrl) i(vmpump)", ".options method=trap",
+              f".tran 1e-12 {stop:.6e} 0 10e-12", ".end", ""]
+    wave = run(setup, "ota_pulse", "\n".join(lines))
+    t = wave["time"]
+    before = t < start - 0.1e-9
+    rest = float(np.mean(wave["v(vctrl)"][before][-20:]))
+    drift = float(np.trapezoid(wave["i(vmpump)"][before], t[before]) / (t[before][-1] - t[before][0]))
+    after = t >= start - 0.1e-9
+    delivered = float(np.trapezoid(wave["i(vmpump)"][after] - drift, t[after]))
+    area = float(np.trapezoid(wave["v(vctrl)"][after] - rest, t[after]))
+    settled = abs(wave["v(vctrl)"][-1] - rest)
+    if delivered <= 0:
+        raise MeasureError(f"the pump pulse delivered {delivered:.3g} C")
+    if settled > 0.02 * abs(wave["v(vctrl)"][after] - rest).max():
+        raise MeasureError("vctrl had not settled at the end of the pulse run")
+    return 100.0 * (area / (delivered * r_ohm) - 1.0), delivered
+
+
+# -----------------------------------------------------------------------------
+# Sampler: zero and latency
+# -----------------------------------------------------------------------------
+
+SAMPLER_CYCLE = 0.5e-9
+SAMPLER_SKEWS = np.arange(-4.0, 4.01, 0.5) * 1e-12
+SAMPLER_STEP  = 2e-12
+
+
+def fb_stage():
+    """The divider's fb output stage (div_ext), driven by a kit inverter."""
+    return ["* fb through a copy of the divider's output stage",
+            "Xfbd   0 vlog fb_n fbx INVx1_ASAP7_75t_R",
+            "Nop1   fbn fbx vdd vdd pmos_lvt l=20n nfin=1",
+            "Non1   fbn fbx 0   0   nmos_lvt l=20n nfin=4",
+            "Nop2   fb  fbn vdd vdd pmos_lvt l=20n nfin=4",
+            "Non2   fb  fbn 0   0   nmos_lvt l=20n nfin=4"]
+
+
+def sampler_fit(setup):
+    """Skew fb - ref at the pins where the decision flips, and clock-to-q.
+
+    Each short cycle places fb at the next skew of SAMPLER_SKEWS against
+    ref, with ref through the reference driver, fb through the divider's
+    output stage, and both loaded by the PFD and the logic inputs.
+    """
+    vdd = setup["vdd"]
+    count = SAMPLER_SKEWS.size
+    edges = [1.0e-9 + index * SAMPLER_CYCLE for index in range(count)]
+    stop = edges[-1] + SAMPLER_CYCLE
+    ramp = 20e-12
+
+    def clock(shifts):
+        # inverted, because one kit inverter follows each source
+        points = [(0.0, vdd)]
+        for edge, shift in zip(edges, shifts):
+            rise = edge + shift
+            points += [(rise - ramp, vdd), (rise, 0.0), (rise + SAMPLER_CYCLE / 2 - ramp, 0.0),
+                       (rise + SAMPLER_CYCLE / 2, vdd)]
+        return pwl(points)
+
+    # Source-level shifts; the pin skew of every cycle is measured.
+    lines = header(setup, f"gorelock model sampler, {count} skews") + supplies(setup)
+    lines += ["* ref through the reference driver",
+              f"Vref   ref_n 0 {clock([0.0] * count)}",
+              "Xrefa  0 vlog ref_n refb INVx2_ASAP7_75t_R",
+              "Xrefb  0 vlog refb ref_m INVx2_ASAP7_75t_R",
+              "Xrefc  0 vlog ref_m ref INVx2_ASAP7_75t_R",
+              f"Vfb    fb_n 0 {clock(list(SAMPLER_SKEWS))}"] + fb_stage()
+    lines += ["", "* sampler with the input gates of the PFD and the logic as loads",
+              "Xsamp  ref fb early vdd 0 sampler",
+              "Nprp   prl ref vdd vdd pmos_lvt l=20n nfin=2", "Nprn   prl ref 0 0 nmos_lvt l=20n nfin=3",
+              "Npfp   pfl fb  vdd vdd pmos_lvt l=20n nfin=2", "Npfn   pfl fb  0 0 nmos_lvt l=20n nfin=3",
+              "Xfbl   0 vlog fb fbl INVx1_ASAP7_75t_R",
+              "Xerl   0 vlog early earlyl INVx1_ASAP7_75t_R", "",
+              ".save v(ref) v(fb) v(early)", ".options method=trap",
+              f".tran {SAMPLER_STEP:.3e} {stop:.6e} 0 {SAMPLER_STEP:.3e}", ".end", ""]
+    wave = run(setup, "sampler", "\n".join(lines))
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+    if ref.size != count or fb.size != count:
+        raise MeasureError(f"{ref.size} ref and {fb.size} fb edges in the sampler run, {count} expected")
+    skews = fb - ref
+    decisions = np.interp(ref + 0.8 * SAMPLER_CYCLE, t, wave["v(early)"]) > vdd / 2
+
+    # early is asserted when fb leads
+    order = np.argsort(skews)
+    skews, decisions = skews[order], decisions[order]
+    if not decisions[0] or decisions[-1]:
+        raise MeasureError("the sampler does not call fb early at the earliest skew and late at the latest")
+    flips = np.flatnonzero(decisions[:-1] != decisions[1:])
+    if flips.size != 1:
+        raise MeasureError(f"the sampler decision flips {flips.size} times across the skew sweep")
+    zero = float((skews[flips[0]] + skews[flips[0] + 1]) / 2)
+
+    # clock to q, both edges of early
+    delays = []
+    for direction in ("rise", "fall"):
+        for out in measure.crossings(t, wave["v(early)"], vdd / 2, direction):
+            before = ref[ref < out]
+            if before.size and out - before[-1] < SAMPLER_CYCLE / 2:
+                delays.append(out - before[-1])
+    if not delays:
+        raise MeasureError("early never changed in the sampler run")
+    clk_to_q = float(max(delays))
+    return {"sampler_offset_s": zero, "resolution_s": float(skews[flips[0] + 1] - skews[flips[0]]),
+            "clk_to_q_s": clk_to_q, "sampler_latency_cycles": 1 + int(clk_to_q * F_REF)}
+
+
+# -----------------------------------------------------------------------------
+# Divider: delay and fb pulse
+# -----------------------------------------------------------------------------
+
+# The TSPC chain takes about ten Newton iterations a time point, so the
+# divider runs at the shortest ratio and a fast clock, and stops once its
+# first fb pulse after reset has ended.
+DIVIDER_RATIO = 10
+DIVIDER_CLOCK = 6e9
+DIVIDER_STEP  = 4e-12
+DIVIDER_SPAN  = 20
+
+
+def divider_fit(setup):
+    """Delay from the clock edge to fb and the fb high time in clock periods."""
+    vdd = setup["vdd"]
+    period = 1.0 / DIVIDER_CLOCK
+    release = 4.25 * period
+    stop = release + DIVIDER_SPAN * period
+    lines = header(setup, "gorelock model divider", ["divider.sp"]) + supplies(setup)
+    lines += ["* clock through kit drivers, the ring's edge rate",
+              f"Vck    ck_n 0 pulse({vdd} 0 {period / 2:.4e} 10p 10p {period / 2 - 10e-12:.4e} {period:.4e})",
+              "Xck1   0 vlog ck_n ckb INVx2_ASAP7_75t_R", "Xck2   0 vlog ckb clk INVx4_ASAP7_75t_R",
+              "* reset released between two clock edges"
+              , f"Vrst   rst_n 0 pwl(0 0 {release:.4e} 0 {release + 10e-12:.4e} {vdd})",
+              "Xrst   0 vlog rst_n rst INVx1_ASAP7_75t_R"]
+    lines += code_sources(vdd, "ratio", 5, [DIVIDER_RATIO], [0.0])
+    lines += ["", "* divider with its fb loads: PFD, sampler and logic",
+              "Xdiv   clk ratio4 ratio3 ratio2 ratio1 ratio0 rst fb vdd 0 divider",
+              "Xlf1   0 vlog fb fbl1 INVx1_ASAP7_75t_R", "Xlf2   0 vlog fb fbl2 INVx1_ASAP7_75t_R",
+              "Xlf3   0 vlog fb fbl3 INVx1_ASAP7_75t_R", "",
+              ".save v(clk) v(fb)", ".options method=trap",
+              f".tran 1e-12 {stop:.6e} 0 {DIVIDER_STEP:.3e}", ".end", ""]
+    wave = run(setup, "divider", "\n".join(lines))
+    t = wave["time"]
+    clk = measure.crossings(t, wave["v(clk)"], vdd / 2, "rise")
+    rise = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+    fall = measure.crossings(t, wave["v(fb)"], vdd / 2, "fall")
+    rise = rise[rise > release]
+    if rise.size < 1:
+        raise MeasureError("no fb edge after the divider's reset")
+    fall = fall[fall > rise[0]]
+    if fall.size == 0:
+        raise MeasureError("fb does not fall after its first edge")
+    delay = float(rise[0] - clk[clk < rise[0]][-1])
+    return {"divider_delay_s": delay, "fb_high_cycles": float((fall[0] - rise[0]) * DIVIDER_CLOCK),
+            "latency_cycles": int(round((rise[0] - release) * DIVIDER_CLOCK))}
+
+
+# -----------------------------------------------------------------------------
+# Band table for the logic bench
+# -----------------------------------------------------------------------------
+
+def band_ends(setup, tau):
+    """Frequencies of every band at DAC 0 and DAC 4095, vctrl at vref, each
+    code in its own run with the bands stepped."""
+    ends = {}
+    for code in (0, DAC_FULL):
+        order = list(range(BAND_COUNT - 1, -1, -1))
+        segments = [(band, code, 0.0) + window_of(FIRST if index == 0 else BAND_SWITCH, nominal(band, code))
+                    for index, band in enumerate(order)]
+        found, _ = segment_values(dict(setup, target=nominal(order[0], code)), f"bands_{code}", segments, tau)
+        ends[code] = dict(zip(order, found))
+    return [ends[0][band] for band in range(BAND_COUNT)], [ends[DAC_FULL][band] for band in range(BAND_COUNT)]
+
+
+# -----------------------------------------------------------------------------
+# One corner
+# -----------------------------------------------------------------------------
+
+def fit_corner(setup, ratios, record=False, made_by=""):
+    """Parameters of the loop model at the corner of `setup`, and the bench
+    figures that are not parameters."""
+    from .model import Parameters
+
+    oscillator = oscillator_fit(setup, ratios)
+    icp, up, down = pump_fit(setup)
+    ota = ota_fit(setup)
+    sampler = sampler_fit(setup)
+    divider = divider_fit(setup)
+    pulse_error, pulse_charge = ota_pulse(setup, icp, ota["r_ohm"])
+
+    low, high = [None] * BAND_COUNT, [None] * BAND_COUNT
+    if record:
+        low, high = band_ends(setup, next(iter(oscillator.values()))["tau_s"])
+
+    def table(name):
+        return {ratio: oscillator[ratio][name] for ratio in ratios}
+
+    params = Parameters(
+        corner=setup.get("corner", ""), f_ref=F_REF, vdd=setup["vdd"],
+        band_low=low, band_high=high, band=table("band"), code=table("code"),
+        frequency=table("frequency"), kdac=table("kdac"), kv=table("kv"),
+        icp=icp, r_ohm=ota["r_ohm"], r_linear=ota["r_linear"], c_ripple_f=ota["c_ripple_f"],
+        sampler_offset_s=sampler["sampler_offset_s"],
+        sampler_latency_cycles=sampler["sampler_latency_cycles"],
+        divider_delay_s=divider["divider_delay_s"], fb_high_periods=divider["fb_high_cycles"],
+        made_by=made_by,
+        notes={"wire_cap_f": setup.get("wire_cap"), "icp_up_a": up, "icp_down_a": down,
+               "r_dc_ohm": float(ota["r_dc_ohm"]), "ota_rest_v": ota["rest_v"],
+               "c_ripple_high_f": ota["c_high_f"], "sampler_clk_to_q_s": sampler["clk_to_q_s"],
+               "sampler_resolution_s": sampler["resolution_s"], "divider_latency_cycles": divider["latency_cycles"],
+               "oscillator_tau_s": next(iter(oscillator.values()))["tau_s"],
+               "preset_error_ppm": {ratio: oscillator[ratio]["error_ppm"] for ratio in ratios},
+               "ota_pulse_error_pct": pulse_error, "ota_pulse_charge_c": pulse_charge})
+    return params

@@ -89,7 +89,7 @@ class Parameters:
     sampler_offset_s:       float
     sampler_latency_cycles: int
     divider_delay_s:        float
-    fb_high_s:              float = 1.0e-9
+    fb_high_periods:        float = 5.0
     sampler_noise_s:        float = SAMPLER_NOISE_S
     made_by:                str = ""
     notes:                  dict = field(default_factory=dict)
@@ -185,7 +185,7 @@ def check(params):
     _finite(p.c_ripple_f, "c_ripple_f", True)
     _finite(p.sampler_offset_s, "sampler_offset_s")
     _finite(p.divider_delay_s, "divider_delay_s")
-    _finite(p.fb_high_s, "fb_high_s", True)
+    _finite(p.fb_high_periods, "fb_high_periods", True)
     _finite(p.sampler_noise_s, "sampler_noise_s", True)
     latency = p.sampler_latency_cycles
     if isinstance(latency, bool) or not isinstance(latency, int) or latency < 1:
@@ -238,12 +238,27 @@ class Ota:
 
     def conductance(self, dv):
         if self.table is None:
-            return 1.0 / (self.r_ohm * math.cosh(dv / (self.tail * self.r_ohm)) ** 2)
+            x = min(abs(dv) / (self.tail * self.r_ohm), 300.0)
+            return 1.0 / (self.r_ohm * math.cosh(x) ** 2)
         voltages, _, slopes = self.table
         index = int(np.clip(np.searchsorted(voltages, dv) - 1, 0, slopes.size - 1))
         if dv < voltages[0] or dv > voltages[-1]:
             return 0.0
         return float(slopes[index])
+
+    def linear_range(self, drop=0.9):
+        """Smallest |dv| from rest at which the conductance falls to `drop` of its value there."""
+        rest = self.rest()
+        g0 = self.conductance(rest)
+        reach = []
+        for sign in (1, -1):
+            for step in np.arange(1, 400) * 1e-3:
+                if self.conductance(rest + sign * step) < drop * g0:
+                    reach.append(step)
+                    break
+        if not reach:
+            raise MeasureError("the OTA conductance stays within its drop over 0.4 V")
+        return float(min(reach))
 
     def rest(self):
         """dv at which the OTA carries no current (its output offset)."""
@@ -277,8 +292,9 @@ def _hermite(x, points):
 class Oscillator:
     """Ring frequency against band, DAC code and vctrl - vref.
 
-    Within a band the frequency runs through the band's ends and through
-    every fitted lock point in it, with the fitted K_dac as the slope there.
+    Within a band the frequency runs through the band's ends, where they
+    were measured, and through every fitted lock point in it, with the
+    fitted K_dac as the slope there.
     Kv of a band that no ratio locks in is scaled with frequency from the
     nearest lock point, because the starved ring's gain grows with its
     current.
@@ -289,18 +305,19 @@ class Oscillator:
         self.curves = {}
         for band in range(BAND_COUNT):
             low, high = params.band_low[band], params.band_high[band]
-            locks = sorted((params.code[r], params.frequency[r], params.kdac[r])
-                           for r in params.band if params.band[r] == band)
-            if low is None or high is None:
-                self.curves[band] = None
-                continue
-            points = [(0.0, low, None)] + [(float(c), f, k) for c, f, k in locks] + [(float(DAC_FULL), high, None)]
+            points = sorted((float(params.code[r]), params.frequency[r], params.kdac[r])
+                            for r in params.band if params.band[r] == band)
+            if low is not None and high is not None:
+                points = [(0.0, low, None)] + points + [(float(DAC_FULL), high, None)]
             merged = []
             for point in points:
                 if merged and point[0] == merged[-1][0]:
                     merged[-1] = point if point[2] is not None else merged[-1]
                 else:
                     merged.append(point)
+            if not merged:
+                self.curves[band] = None
+                continue
             slopes = []
             for index, (x, y, slope) in enumerate(merged):
                 if slope is None:
@@ -510,6 +527,8 @@ class Accumulator:
 
 PULSE_PIECE = 10e-12
 IDLE_PIECES = 16
+DV_PIECE    = 2e-3
+MIN_PIECE   = 1e-15
 
 
 class Plant:
@@ -582,12 +601,14 @@ class Plant:
         value = (base + self.oscillator.kv(band, base) * dv) * (1 + 1e-6 * self.offset_ppm)
         return max(value, 0.0)
 
-    def _advance(self, span, pump, ring):
+    def _advance(self, span, pump, ring, start=None):
         """Ripple node and ring phase after `span` seconds of pump current
-        `pump` (A) from the present state, the OTA linearised at its start.
-        ring is (base frequency, Kv) or None for a stopped ring."""
+        `pump` (A) from `start` (dv, phase), the present state by default.
+        The OTA is linearised at the start of each piece, and a piece that
+        moves vctrl by more than DV_PIECE is halved. ring is (base
+        frequency, Kv), or None for a stopped ring."""
+        dv0, phase0 = start if start else (self.dv, self.phase)
         C = self.params.c_ripple_f
-        dv0 = self.dv
         i0 = self.ota.current(dv0)
         g = self.ota.conductance(dv0)
         if g * span / C < 1e-9:
@@ -599,10 +620,13 @@ class Plant:
             decay = math.exp(-span / tau)
             dv1 = final + (dv0 - final) * decay
             area = final * span + (dv0 - final) * tau * (1 - decay)
+        if abs(dv1 - dv0) > DV_PIECE and span > MIN_PIECE:
+            middle = self._advance(span / 2, pump, ring, (dv0, phase0))
+            return self._advance(span / 2, pump, ring, middle)
         if ring is None:
-            return dv1, self.phase
+            return dv1, phase0
         base, kv = ring
-        return dv1, self.phase + (base * span + kv * area) * (1 + 1e-6 * self.offset_ppm)
+        return dv1, phase0 + (base * span + kv * area) * (1 + 1e-6 * self.offset_ppm)
 
     # one reference cycle
     def step(self, band, dac, trim, cp_en, div_rst, stby):
@@ -658,13 +682,13 @@ class Plant:
 
         self.time = end
         self.fb_history = [edge for edge in self.fb_history + edges if edge > start - self.t_ref]
-        return [edge - start for edge in edges], self._decision(start)
+        high = p.fb_high_periods / ring[0] if ring else self.t_ref / 2
+        return [edge - start for edge in edges], self._decision(start, high)
 
-    def _decision(self, edge):
+    def _decision(self, edge, high):
         """fb high at ref + sampler offset: 1 when fb leads."""
-        p = self.params
-        sample = edge + p.sampler_offset_s
-        return int(any(sample - p.fb_high_s < fb <= sample for fb in self.fb_history))
+        sample = edge + self.params.sampler_offset_s
+        return int(any(sample - high < fb <= sample for fb in self.fb_history))
 
 
 # -----------------------------------------------------------------------------
