@@ -158,6 +158,10 @@ def main():
         print(f"kv_n{ratio}_ghz_per_v = {params.kv[ratio] / 1e9:.5f}")
         print(f"kv_over_n_n{ratio}_mhz_per_v = {params.kv[ratio] / ratio / 1e6:.3f}")
         print(f"kdac_n{ratio}_khz_per_lsb = {params.kdac[ratio] / 1e3:.4f}")
+        study = model.settling_study(params, ratio, trim, constants)
+        print(f"start_gear_n{ratio} = {study['start_gear']}")
+        print(f"settling_cycles_n{ratio} = {study['settling_cycles']}")
+        print(f"settled_skew_n{ratio}_ps = {study['final_skew_s'] * 1e12:.3f}")
     print(f"gain_target_here = {model.gain_target(params, constants)}")
 
     # fitted blocks

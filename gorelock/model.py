@@ -4,7 +4,7 @@
 import json
 import math
 import re
-from dataclasses import asdict, dataclass, field, fields
+from dataclasses import MISSING, asdict, dataclass, field, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -116,7 +116,7 @@ class Parameters:
             raise MeasureError(f"{path}: not a parameter set")
         names = {item.name for item in fields(cls)}
         required = {item.name for item in fields(cls)
-                    if item.default is item.default_factory is __import__("dataclasses").MISSING}
+                    if item.default is MISSING and item.default_factory is MISSING}
         unknown = sorted(set(data) - names)
         missing = sorted(required - set(data))
         if unknown or missing:
@@ -695,6 +695,12 @@ class Plant:
 # Settling of a phase step
 # -----------------------------------------------------------------------------
 
+# Start gear by the preset's accuracy in LSB: the 1/4 LSB gear within 2 LSB,
+# the 4 LSB gear within 8 LSB, the 16 LSB gear beyond.
+START_GEARS = ((2.0, 3), (8.0, 1))
+SETTLED_S   = 2e-12
+WINDOW      = 10
+
 def skews(ref_times, fb_times):
     """Nearest feedback edge minus each reference edge."""
     fb = np.asarray(fb_times)
@@ -732,3 +738,41 @@ def step_response(params, ratio, trim, step_s, cycles, preset_offset_lsb=0, star
         ref_times.append(edge)
     fb_times += [plant.time + t for t in plant.step(band, accumulator.dac, trim, 1, 0, 0)[0]]
     return skews(ref_times, fb_times)
+
+
+def start_gear(accuracy_lsb):
+    """The accumulator's start gear for a preset within accuracy_lsb of lock."""
+    if not math.isfinite(accuracy_lsb) or accuracy_lsb < 0:
+        raise MeasureError(f"preset accuracy {accuracy_lsb!r} LSB")
+    for bound, gear in START_GEARS:
+        if accuracy_lsb <= bound:
+            return gear
+    return 0
+
+
+def settling_cycles(skew, limit=SETTLED_S, window=WINDOW):
+    """First cycle from which the mean skew of every later window stays under limit."""
+    skew = np.asarray(skew, dtype=float)
+    if skew.size < 2 * window:
+        raise MeasureError(f"{skew.size} cycles, at least {2 * window} needed")
+    means = np.convolve(skew, np.ones(window) / window, mode="valid")
+    late = np.flatnonzero(np.abs(means) >= limit)
+    if late.size and late[-1] == means.size - 1:
+        raise MeasureError(f"the skew has not settled under {limit * 1e12:g} ps")
+    return 0 if late.size == 0 else int(late[-1] + window)
+
+
+def settling_study(params, ratio, trim, constants, accuracy_ppm=100.0, step_s=100e-12, cycles=240, count=5):
+    """Worst settling cycles and final mean skew after a phase step, over
+    presets spread across the accuracy, each started by the start-gear rule."""
+    accuracy = accuracy_ppm * 1e-6 * ratio * params.f_ref / params.kdac[ratio]
+    gear = start_gear(accuracy)
+    worst, final = 0, 0.0
+    for offset in np.linspace(-accuracy, accuracy, count):
+        frequency = dict(params.frequency)
+        frequency[ratio] = params.frequency[ratio] + offset * params.kdac[ratio]
+        shifted = replace(params, frequency=frequency)
+        skew = step_response(shifted, ratio, trim, step_s, cycles, start_gear=gear, constants=constants)
+        worst = max(worst, settling_cycles(skew))
+        final = max(final, abs(float(np.mean(skew[-2 * WINDOW:]))))
+    return {"start_gear": gear, "accuracy_lsb": accuracy, "settling_cycles": worst, "final_skew_s": final}

@@ -317,3 +317,41 @@ def test_plant_rejects_unmeasured_band(design):
     plant = Plant(dataclasses.replace(design, band_low=[None] * 8, band_high=[None] * 8), 20)
     with pytest.raises(MeasureError):
         plant.step(3, 2000, 8, 0, 0, 0)
+
+
+# -----------------------------------------------------------------------------
+# Start gear and settling
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("accuracy, gear", [(0.0, 3), (1.4, 3), (2.0, 3), (2.1, 1), (8.0, 1), (8.5, 0), (100, 0)])
+def test_start_gear_rule(accuracy, gear):
+    assert model.start_gear(accuracy) == gear
+
+
+def test_start_gear_rejects_nonsense():
+    with pytest.raises(MeasureError):
+        model.start_gear(-1.0)
+    with pytest.raises(MeasureError):
+        model.start_gear(float("nan"))
+
+
+def test_settling_cycles_known_answer():
+    skew = np.concatenate([np.full(30, 10 * PS), np.full(40, 0.5 * PS)])
+    # the last 10-cycle window with two 10 ps cycles (2.4 ps) starts at 28, so
+    # the trailing mean stays under 2 ps from the window that ends at cycle 38
+    assert model.settling_cycles(skew) == 38
+    assert model.settling_cycles(-skew) == 38
+
+
+def test_settling_cycles_fails_when_unsettled():
+    with pytest.raises(MeasureError):
+        model.settling_cycles(np.full(40, 3 * PS))
+    with pytest.raises(MeasureError):
+        model.settling_cycles(np.zeros(5))
+
+
+def test_design_point_settles_under_2_ps(design, constants):
+    for ratio in (10, 20):
+        study = model.settling_study(design, ratio, 8, constants)
+        assert study["settling_cycles"] < 60
+        assert study["final_skew_s"] < 0.5 * PS
