@@ -21,11 +21,13 @@ PROP_CELLS    = ("charge_pump", "ota_resistor")
 
 # Area estimate: a device is (nfin + 2) fin pitches tall and one contacted
 # gate pitch wide for each 20 nm of length plus one, and placement doubles
-# the sum. Capacitors are metal stacks at an assumed 2 fF/um2. Nothing is drawn.
+# the sum. Capacitors are metal stacks at an assumed 2 fF/um2 and resistors
+# an assumed 2 kOhm/um2. Nothing is drawn.
 FIN_PITCH     = 0.027         # um
 GATE_PITCH    = 0.054         # um
 PLACEMENT     = 2.0
 CAP_DENSITY   = 2.0           # fF/um2
+RES_DENSITY   = 2.0           # kOhm/um2
 SUFFIX        = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -107,6 +109,8 @@ def proportional_path(netlist, parameters):
                 capacitance += value
                 if not fields[3].strip("{}").strip().lower().startswith("wire_cap"):
                     area += value * 1e15 / CAP_DENSITY
+            elif fields[0][0] in "Rr":
+                area += value_of(fields[3], parameters) / 1e3 / RES_DENSITY
             elif fields[0][0] in "Nn":
                 sizes = dict(item.split("=", 1) for item in fields[6:] if "=" in item)
                 try:

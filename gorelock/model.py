@@ -470,7 +470,8 @@ class Accumulator:
     that edge is an extreme of the limit cycle. A shift to the next slower
     gear needs DWELL cycles in the gear, a sign change, and an earlier sign
     change in the same gear, and it sets the total to the midpoint of the
-    extremes at those two sign changes.
+    extremes at those two sign changes. faster returns a slower gear to
+    RETURN_GEAR.
     """
 
     def __init__(self, constants=None):
@@ -479,6 +480,7 @@ class Accumulator:
         self.fraction = constants["ACC_FRACTION"]
         self.last_gear = constants["LAST_GEAR"]
         self.dwell_needed = constants["DWELL"]
+        self.return_gear = constants.get("RETURN_GEAR", 2)
         self.top = (1 << self.width) - 1
         self.load(0, 0)
 
@@ -495,14 +497,20 @@ class Accumulator:
         self.extreme = None
         self.rail = False
 
-    def clock(self, early, run=True, ladder=True):
+    def clock(self, early, run=True, ladder=True, faster=False):
         if not run:
             return
         early = bool(early)
         change = self.last_early is not None and early != self.last_early
         self.last_early = early
 
-        if (change and ladder and self.gear < self.last_gear and self.dwell >= self.dwell_needed
+        if faster and self.gear > self.return_gear:
+            step = self.step(self.gear)
+            self.total = min(max(self.total - step if early else self.total + step, 0), self.top)
+            self.gear = self.return_gear
+            self.dwell = 0
+            self.extreme = None
+        elif (change and ladder and self.gear < self.last_gear and self.dwell >= self.dwell_needed
                 and self.extreme is not None):
             self.total = (self.total + self.extreme) >> 1
             self.gear += 1

@@ -85,3 +85,74 @@ def test_dr1_fails_outside_the_range():
         fit.dr1_band(ENDS, 0.9)
     with pytest.raises(MeasureError):
         fit.dr1_band(ENDS, 7.5)
+
+
+# -----------------------------------------------------------------------------
+# Stepped runs
+# -----------------------------------------------------------------------------
+
+def stepped_edges(segments, starts, tau):
+    """Edges of a ring that starts 3 % fast and settles after each band
+    step from 0.2 % slow, with time constant tau."""
+    t = np.linspace(0, starts[-1] + segments[-1][3] + segments[-1][4], 400001)
+    frequency = np.empty_like(t)
+    for index, (begin, segment, following) in enumerate(zip(starts, segments, list(starts[1:]) + [t[-1] + 1])):
+        inside = (t >= begin) & (t < following)
+        start = 0.03 if index == 0 else -0.002
+        frequency[inside] = segment[5] * (1 + start * np.exp(-(t[inside] - begin) / tau))
+    phase = np.concatenate([[0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(t))])
+    return np.interp(np.arange(1, int(phase[-1])), phase, t)
+
+
+def test_segment_frequencies_of_a_stepped_run():
+    # (band, code, dv, settle, window, true frequency)
+    segments = [(6, 2048, 0.0, 1.0 * NS, 1.0 * NS, 4.9 * GHZ),
+                (2, 2048, 0.0, 0.4 * NS, 2.4 * NS, 2.7 * GHZ),
+                (2, 2048, 0.0, 0.4 * NS, 2.4 * NS, 2.75 * GHZ)]
+    starts = [0.0, 2.0 * NS, 4.8 * NS]
+    edges = stepped_edges(segments, starts, 0.5 * NS)
+    found, tau = fit.segment_frequencies(edges, starts, segments)
+    assert tau == pytest.approx(0.5 * NS, rel=0.05)
+    assert found == pytest.approx([s[5] for s in segments], rel=3e-5)
+    # the order of the segments is kept when a slower segment comes first
+    found, _ = fit.segment_frequencies(edges, starts, segments, 0.5 * NS)
+    assert found[1] < found[2] < found[0]
+
+
+def test_segment_frequencies_need_edges_in_each_window():
+    segments = [(6, 2048, 0.0, 1.0 * NS, 1.0 * NS), (2, 2048, 0.0, 0.4 * NS, 1.0 * NS)]
+    edges = np.arange(1, 10) * 0.2 * NS
+    with pytest.raises(MeasureError):
+        fit.segment_frequencies(edges, [0.0, 2.0 * NS], segments, 0.5 * NS)
+
+
+# -----------------------------------------------------------------------------
+# Bias levels
+# -----------------------------------------------------------------------------
+
+def test_parse_bias_reads_every_point():
+    text = "bias0_0 = 0.41\nbias0_1 = 0.27\nbias1_0 = 0.40\nbias1_1 = 0.28\n"
+    levels = fit.parse_bias(text, 2)
+    assert levels[1] == {"isum": 0.40, "nbias": 0.28}
+
+
+@pytest.mark.parametrize("text", ["bias0_0 = 0.41\nbias0_1 = 0.27\nbias1_0 = 0.40\n",
+                                  "bias0_0 = 0.41\nbias0_1 = 0.27\nbias1_0 = 0.40\nbias1_1 = nan\n",
+                                  "bias0_0 = 0.41\nbias0_1 = 0.27\nbias1_0 = 0.40\nbias1_1 = 0.2x8\n"])
+def test_parse_bias_fails_on_a_missing_or_garbled_point(text):
+    with pytest.raises(MeasureError):
+        fit.parse_bias(text, 2)
+
+
+def test_code_sources_drive_each_bit_through_an_inverter():
+    lines = fit.code_sources(0.7, "dac", 12, [2048, 2049], [0.0, 1.0 * NS])
+    # bit 11 is high in both codes, so its inverter input stays low
+    assert lines[0].split() == ["Vdacn11", "dac_n11", "0", "0"]
+    # bit 0 rises at 1 ns, so its inverter input falls there
+    assert lines[-2].startswith("Vdacn0") and lines[-2].endswith("1.000000e-09 0)")
+    assert lines[-1].split()[1:5] == ["0", "vlog", "dac_n0", "dac0"]
+
+
+def test_window_holds_enough_periods():
+    assert fit.window_of((1.0 * NS, 2.0 * NS), 5 * GHZ) == (1.0 * NS, 2.0 * NS)
+    assert fit.window_of((1.0 * NS, 1.0 * NS), 2.5 * GHZ)[1] == pytest.approx(6.5 / (2.5 * GHZ))

@@ -355,3 +355,81 @@ def test_design_point_settles_under_2_ps(design, constants):
         study = model.settling_study(design, ratio, 8, constants)
         assert study["settling_cycles"] < 60
         assert study["final_skew_s"] < 0.5 * PS
+
+
+def test_accumulator_returns_to_a_faster_gear(constants):
+    accumulator = Accumulator(dict(constants, RETURN_GEAR=2))
+    accumulator.load(1000, 4)
+    accumulator.clock(0, faster=True)
+    assert accumulator.gear == 2
+    accumulator.clock(0)
+    assert accumulator.dac == 1001
+
+
+# -----------------------------------------------------------------------------
+# Model bench helpers
+# -----------------------------------------------------------------------------
+
+def bench_module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).parents[1] / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("text, value", [("20n", 20e-9), ("{40f*cap_scale}", 46e-15), ("{wire_cap}", 0.3e-15),
+                                         ("1.5e-15", 1.5e-15), ("2meg", 2e6), ("{22k*res_scale}", 22e3)])
+def test_bench_values(text, value):
+    parameters = {"cap_scale": 1.15, "res_scale": 1.0, "wire_cap": 0.3e-15}
+    assert bench_module().value_of(text, parameters) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["{40f*scale}", "{__import__('os')}", "{40f*}", "ten"])
+def test_bench_values_garbled(text):
+    with pytest.raises(MeasureError):
+        bench_module().value_of(text, {"cap_scale": 1.0})
+
+
+NETLIST = """* cells
+.subckt charge_pump a b vdd vss
+N1  a b vss vss nmos_lvt l=20n nfin=2
+Cw1 a vss {wire_cap}
+.ends
+.subckt ota_resistor out vdd vss
+N2  out out vss vss nmos_lvt l=60n
++ nfin=4
+Cr  out vss {40f*cap_scale}
+R1  out vss {20k*res_scale}
+.ends
+"""
+
+
+def test_bench_proportional_path_sums_and_estimates():
+    bench = bench_module()
+    capacitance, area = bench.proportional_path(NETLIST, {"cap_scale": 1.0, "res_scale": 1.0, "wire_cap": 0.15e-15})
+    assert capacitance == pytest.approx(40.15e-15)
+    devices = 2 * (4 * 0.027 * 0.054 * 2 + 6 * 0.027 * 0.054 * 4)
+    assert area == pytest.approx(devices + 40 / 2.0 + 20 / 2.0)
+
+
+def test_bench_proportional_path_needs_both_cells():
+    with pytest.raises(MeasureError):
+        bench_module().proportional_path(NETLIST.split(".subckt ota")[0], {"cap_scale": 1.0, "wire_cap": 0.0})
+
+
+@pytest.mark.parametrize("environment, message", [
+    ({}, "not set"),
+    ({"SIGNOFF_VDD": "0.7V"}, "not a number"),
+    ({"SIGNOFF_WIRE_CAP": "double"}, "not a number"),
+])
+def test_bench_setup_rejects_missing_or_garbled(monkeypatch, environment, message):
+    full = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": "/tmp", "SIGNOFF_VDD": "0.7",
+            "SIGNOFF_CORNER": "tt"}
+    for name in full:
+        monkeypatch.delenv(name, raising=False)
+    if environment:
+        for name, value in (full | environment).items():
+            monkeypatch.setenv(name, value)
+    with pytest.raises(MeasureError, match=message):
+        bench_module().setup_from_environment(10)
