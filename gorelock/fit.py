@@ -553,8 +553,8 @@ def ota_pulse(setup, icp, r_ohm, charge=PULSE_CHARGE, trim=PULSE_TRIM):
 # -----------------------------------------------------------------------------
 
 SAMPLER_CYCLE = 0.5e-9
-SAMPLER_SKEWS = np.arange(-4.0, 4.01, 0.5) * 1e-12
-SAMPLER_STEP  = 2e-12
+SAMPLER_SKEWS = np.arange(-4.0, 4.01, 1.0) * 1e-12
+SAMPLER_STEP  = 1e-12
 
 
 def fb_stage():

@@ -26,6 +26,7 @@ PACKAGE_NAMES  = ("ACC_WIDTH", "ACC_FRACTION", "LAST_GEAR", "DWELL", "COUNT_WIND
 # jitter estimate exists. It is the value the loop design assumed, and the
 # margin is also given at half of it.
 SAMPLER_NOISE_S = 1.0e-12
+FC_DESIGN       = 11e6
 
 
 # -----------------------------------------------------------------------------
@@ -89,7 +90,8 @@ class Parameters:
     sampler_offset_s:       float
     sampler_latency_cycles: int
     divider_delay_s:        float
-    fb_high_periods:        float = 5.0
+    fb_high_periods:        float = None
+    fb_high_s:              float = None
     sampler_noise_s:        float = SAMPLER_NOISE_S
     made_by:                str = ""
     notes:                  dict = field(default_factory=dict)
@@ -185,7 +187,9 @@ def check(params):
     _finite(p.c_ripple_f, "c_ripple_f", True)
     _finite(p.sampler_offset_s, "sampler_offset_s")
     _finite(p.divider_delay_s, "divider_delay_s")
-    _finite(p.fb_high_periods, "fb_high_periods", True)
+    for name in ("fb_high_periods", "fb_high_s"):
+        if getattr(p, name) is not None:
+            _finite(getattr(p, name), name, True)
     _finite(p.sampler_noise_s, "sampler_noise_s", True)
     latency = p.sampler_latency_cycles
     if isinstance(latency, bool) or not isinstance(latency, int) or latency < 1:
@@ -372,17 +376,25 @@ def trim_code(params, ratio, constants=None):
     return clamped, clamped != trim
 
 
-def gain_target(params, constants, ratios=(10, 20), fc_design=11e6):
-    """GAIN_TARGET that gives the design fc at these parameters: T = (TRIM_BASE + trim) x D
-    with the (fractional) trim that puts fc on fc_design, averaged over the ratios."""
-    targets = []
-    for ratio in ratios:
-        difference = gain_count(params, ratio, constants)
-        base = constants["TRIM_BASE"]
-        fc_base = proportional_crossover(params, ratio, base) / (2 * math.pi)
-        unit = params.icp[base] / base if base else params.icp[1]
-        icp_needed = params.icp[base] * fc_design / fc_base
-        targets.append(difference * icp_needed / unit)
+def design_trim(params, ratio, fc_design=FC_DESIGN):
+    """Fractional trim at which Icp R Kv / (2 pi N) is fc_design, on the
+    measured pump table (linear between codes, extended past its ends)."""
+    needed = fc_design * 2 * math.pi * ratio / (params.r_ohm * params.kv[ratio])
+    codes = np.arange(TRIM_COUNT, dtype=float)
+    icp = np.asarray(params.icp)
+    if needed <= icp[0]:
+        return float((needed - icp[0]) / (icp[1] - icp[0]))
+    if needed >= icp[-1]:
+        return float(codes[-1] + (needed - icp[-1]) / (icp[-1] - icp[-2]))
+    return float(np.interp(needed, icp, codes))
+
+
+def gain_target(params, constants, ratios=(10, 20), fc_design=FC_DESIGN):
+    """GAIN_TARGET that puts Icp R Kv / (2 pi N) on fc_design at these
+    parameters: the mean over the ratios of (TRIM_BASE + trim) x D at the
+    fractional trim of design_trim."""
+    targets = [(constants["TRIM_BASE"] + design_trim(params, ratio, fc_design)) * gain_count(params, ratio, constants)
+               for ratio in ratios]
     return round(sum(targets) / len(targets))
 
 
@@ -690,7 +702,11 @@ class Plant:
 
         self.time = end
         self.fb_history = [edge for edge in self.fb_history + edges if edge > start - self.t_ref]
-        high = p.fb_high_periods / ring[0] if ring else self.t_ref / 2
+        high = self.t_ref / 2
+        if p.fb_high_periods is not None and ring:
+            high = p.fb_high_periods / ring[0]
+        elif p.fb_high_s is not None:
+            high = p.fb_high_s
         return [edge - start for edge in edges], self._decision(start, high)
 
     def _decision(self, edge, high):

@@ -433,3 +433,13 @@ def test_bench_setup_rejects_missing_or_garbled(monkeypatch, environment, messag
             monkeypatch.setenv(name, value)
     with pytest.raises(MeasureError, match=message):
         bench_module().setup_from_environment(10)
+
+
+def test_design_trim_and_gain_target(design, constants):
+    # the design point holds 11 MHz at Icp = 16 uA, trim 8, within the 43 kOhm rounding
+    assert model.design_trim(design, 20) == pytest.approx(8.0, abs=0.1)
+    doubled = dataclasses.replace(design, r_ohm=2 * design.r_ohm)
+    assert model.design_trim(doubled, 20) == pytest.approx(0.0, abs=0.1)
+    base = linear_bands(design)
+    target = model.gain_target(base, constants)
+    assert target == pytest.approx(16 * np.mean([gain_count(base, r, constants) for r in (10, 20)]), rel=0.02)
