@@ -165,6 +165,7 @@ def main():
         study = model.settling_study(params, ratio, trim, constants)
         print(f"start_gear_n{ratio} = {study['start_gear']}")
         print(f"settling_cycles_n{ratio} = {study['settling_cycles']}")
+        print(f"settled_n{ratio} = {int(study['settled'])}")
         print(f"settled_skew_n{ratio}_ps = {study['final_skew_s'] * 1e12:.3f}")
     print(f"gain_target_here = {model.gain_target(params, constants)}")
 

@@ -404,36 +404,31 @@ NODESET = ".nodeset " + " ".join(f"v({name}_{port})={level}" for name in ("b1", 
 # Pump: Icp at each trim code
 # -----------------------------------------------------------------------------
 
-PUMP_SEGMENT = 2.0e-9
-PUMP_AVERAGE = 0.4e-9
-PUMP_STEP    = 50e-12
-
-
 def pump_fit(setup):
     """Up and down current of the pump at every trim code, output held at
-    vdd/2, each pump fed by its own bias block. Returns (icp, up, down) in A."""
+    vdd/2, each pump fed by its own bias block, one operating point a code.
+    Returns (icp, up, down) in A."""
     vdd = setup["vdd"]
-    codes = list(range(16))
-    starts = [index * PUMP_SEGMENT for index in codes]
-    stop = starts[-1] + PUMP_SEGMENT
     lines = header(setup, "gorelock model pump, 16 trim codes") + supplies(setup)
     lines += ["* references"] + bias_block("b1", ["ipump"]) + bias_block("b2", ["ipump"]) + [""]
-    lines += ["* trim stepped through kit drivers"] + code_sources(vdd, "trim", 4, codes, starts) + [""]
+    lines += ["* trim through kit drivers"] + code_sources(vdd, "trim", 4, [0], [0.0]) + [""]
     lines += ["* one pump held up and one held down, outputs held at vdd/2",
               "Vhold  hold 0 {vdd/2}",
               "Xup    hi lo lo hi trim3 trim2 trim1 trim0 hi b1_ipump upout vdd 0 charge_pump",
               "Xdown  lo hi hi lo trim3 trim2 trim1 trim0 hi b2_ipump dnout vdd 0 charge_pump",
-              "Vmup   upout hold 0", "Vmdown hold dnout 0", "",
-              NODESET, ".save i(vmup) i(vmdown)", ".options method=trap",
-              f".tran 5e-12 {stop:.6e} 0 {PUMP_STEP:.3e}", ".end", ""]
-    wave = run(setup, "pump", "\n".join(lines))
-    t = wave["time"]
-    up, down = [], []
-    for start in starts:
-        inside = (t >= start + PUMP_SEGMENT - PUMP_AVERAGE) & (t <= start + PUMP_SEGMENT)
-        span = t[inside][-1] - t[inside][0]
-        up.append(float(np.trapezoid(wave["i(vmup)"][inside], t[inside]) / span))
-        down.append(float(np.trapezoid(wave["i(vmdown)"][inside], t[inside]) / span))
+              "Vmup   upout hold 0", "Vmdown hold dnout 0", "", NODESET, ".control"]
+    # A stepped transient of the trim ends in "timestep too small" at ff and
+    # -40 C while trim bits switch, so each code has its own operating point.
+    for trim in range(16):
+        for position, n in enumerate((3, 2, 1, 0)):
+            lines.append(f"alter vtrimn{n} = {vdd * (1 - bits(trim, 4)[position]):g}")
+        lines += ["op", "let source = i(vmup)", "let sink = i(vmdown)",
+                  f'echo "up{trim} = $&source"', f'echo "down{trim} = $&sink"']
+    lines += ["quit 0", ".endc", ".end", ""]
+    text = spice.run("\n".join(lines), setup["folder"], "pump", minutes=setup.get("minutes", 20))
+    figures = measure.require_figures(text, [f"{kind}{trim}" for trim in range(16) for kind in ("up", "down")])
+    up = [figures[f"up{trim}"] for trim in range(16)]
+    down = [figures[f"down{trim}"] for trim in range(16)]
     for trim, (source, sink) in enumerate(zip(up, down)):
         if source <= 0 or sink <= 0:
             raise MeasureError(f"trim {trim}: pump currents {source:.3g} A up and {sink:.3g} A down")

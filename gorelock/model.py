@@ -788,15 +788,20 @@ def settling_cycles(skew, limit=SETTLED_S, window=WINDOW):
 
 def settling_study(params, ratio, trim, constants, accuracy_ppm=100.0, step_s=100e-12, cycles=240, count=5):
     """Worst settling cycles and final mean skew after a phase step, over
-    presets spread across the accuracy, each started by the start-gear rule."""
+    presets spread across the accuracy, each started by the start-gear rule.
+    A run that has not settled counts as `cycles` and clears settled."""
     accuracy = accuracy_ppm * 1e-6 * ratio * params.f_ref / params.kdac[ratio]
     gear = start_gear(accuracy)
-    worst, final = 0, 0.0
+    worst, final, settled = 0, 0.0, True
     for offset in np.linspace(-accuracy, accuracy, count):
         frequency = dict(params.frequency)
         frequency[ratio] = params.frequency[ratio] + offset * params.kdac[ratio]
         shifted = replace(params, frequency=frequency)
         skew = step_response(shifted, ratio, trim, step_s, cycles, start_gear=gear, constants=constants)
-        worst = max(worst, settling_cycles(skew))
+        try:
+            worst = max(worst, settling_cycles(skew))
+        except MeasureError:
+            worst, settled = cycles, False
         final = max(final, abs(float(np.mean(skew[-2 * WINDOW:]))))
-    return {"start_gear": gear, "accuracy_lsb": accuracy, "settling_cycles": worst, "final_skew_s": final}
+    return {"start_gear": gear, "accuracy_lsb": accuracy, "settling_cycles": worst, "settled": settled,
+            "final_skew_s": final}
