@@ -639,20 +639,24 @@ def sampler_fit(setup):
 
 # The TSPC chain takes about ten Newton iterations a time point, so the
 # divider runs at the shortest ratio and a fast clock, and stops once its
-# first fb pulse after reset has ended.
+# first fb pulse after reset has ended. A step over 2.5 ps ends in "timestep
+# too small" in the kit clock driver at ff and -40 C.
 DIVIDER_RATIO = 10
 DIVIDER_CLOCK = 6e9
-DIVIDER_STEP  = 4e-12
-DIVIDER_SPAN  = 20
+DIVIDER_STEP  = 2.5e-12
+DIVIDER_SPAN  = 18
 
 
 def divider_fit(setup):
     """Delay from the clock edge to fb and the fb high time in clock periods."""
     vdd = setup["vdd"]
     period = 1.0 / DIVIDER_CLOCK
-    release = 4.25 * period
+    release = 2.25 * period
     stop = release + DIVIDER_SPAN * period
-    lines = header(setup, "gorelock model divider", ["divider.sp"]) + supplies(setup)
+    # The dynamic flops have no unique operating point with the clock
+    # stopped, so the supplies ramp up from zero.
+    lines = header(setup, "gorelock model divider", ["divider.sp"])
+    lines += ["* supplies", f"Vdd    vdd  0 pwl(0 0 50p {vdd})", f"Vlog   vlog 0 pwl(0 0 50p {vdd})", ""]
     lines += ["* clock through kit drivers, the ring's edge rate",
               f"Vck    ck_n 0 pulse({vdd} 0 {period / 2:.4e} 10p 10p {period / 2 - 10e-12:.4e} {period:.4e})",
               "Xck1   0 vlog ck_n ckb INVx2_ASAP7_75t_R", "Xck2   0 vlog ckb clk INVx4_ASAP7_75t_R",
