@@ -201,6 +201,8 @@ def main():
     if arguments.record:
         params.to_json(arguments.record)
         print("recorded = 1")
+    for name, seconds in notes["cpu_s"].items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
 

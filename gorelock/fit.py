@@ -712,16 +712,24 @@ def fit_corner(setup, ratios, record=False, made_by=""):
     figures that are not parameters."""
     from .model import Parameters
 
-    oscillator = oscillator_fit(setup, ratios)
-    icp, up, down = pump_fit(setup)
-    ota = ota_fit(setup)
-    sampler = sampler_fit(setup)
-    divider = divider_fit(setup)
-    pulse_error, pulse_charge = ota_pulse(setup, icp, ota["r_ohm"])
+    cpu = {}
+
+    def timed(name, function, *arguments):
+        start = spice.cpu_seconds()
+        result = function(*arguments)
+        cpu[name] = spice.cpu_seconds() - start
+        return result
+
+    oscillator = timed("oscillator", oscillator_fit, setup, ratios)
+    icp, up, down = timed("pump", pump_fit, setup)
+    ota = timed("ota", ota_fit, setup)
+    sampler = timed("sampler", sampler_fit, setup)
+    divider = timed("divider", divider_fit, setup)
+    pulse_error, pulse_charge = timed("ota_pulse", ota_pulse, setup, icp, ota["r_ohm"])
 
     low, high = [None] * BAND_COUNT, [None] * BAND_COUNT
     if record:
-        low, high = band_ends(setup, next(iter(oscillator.values()))["tau_s"])
+        low, high = timed("bands", band_ends, setup, next(iter(oscillator.values()))["tau_s"])
 
     def table(name):
         return {ratio: oscillator[ratio][name] for ratio in ratios}
@@ -741,5 +749,5 @@ def fit_corner(setup, ratios, record=False, made_by=""):
                "sampler_resolution_s": sampler["resolution_s"], "divider_latency_cycles": divider["latency_cycles"],
                "oscillator_tau_s": next(iter(oscillator.values()))["tau_s"],
                "preset_error_ppm": {ratio: oscillator[ratio]["error_ppm"] for ratio in ratios},
-               "ota_pulse_error_pct": pulse_error, "ota_pulse_charge_c": pulse_charge})
+               "ota_pulse_error_pct": pulse_error, "ota_pulse_charge_c": pulse_charge, "cpu_s": cpu})
     return params
