@@ -414,7 +414,10 @@ def proportional_crossover(params, ratio, trim):
 def open_loop(params, ratio, trim, omega, noise_s=None, gear=4):
     """L(j omega) of the loop, feedback timing error in, the same out.
 
-    Proportional path: Icp Z(s) Kv e^(-s Tref/2) / (N s), Z = R / (1 + s R C).
+    Proportional path: Icp Z(s) Kv e^(-s Tref/2) / (N s), Z = R / (1 + s R C),
+    the open loop of "Design of Compact Frequency Synthesizer for
+    Self-Calibration in RF Circuits", section 2.2 (equation 2-8), with the
+    integrating capacitor removed and the OTA as R (section 4.3).
     Integral path: a sampler of gain sqrt(2/pi) / sigma, a step of the gear's
     LSB a cycle and K_dac, Ki e^(-s (L + 1/2) Tref) / (N s^2).
     """
@@ -667,6 +670,8 @@ class Plant:
             self.next_output = math.floor(self.phase) + self.ratio
 
         # reference edge
+        # The tri-state PFD: ref sets up unless fb has set down, which it
+        # clears ("Phase Locked Loop Analysis and Design", section 3.1).
         self.pfd = 0 if self.pfd < 0 else 1
         now = start
         edges = []
