@@ -259,17 +259,20 @@ COMMON_CODE  = 2048
 # The running ring shifts its own bias by its gate charge, and the hold
 # capacitors on pbias and nbias let that settle with a time constant near
 # 0.5 ns. Each frequency is therefore the final value of a fit to the edges
-# of a window that starts about three time constants into its segment, with
-# the time constant fitted on the first segment of the first run.
+# of a window that starts 2.4 time constants into its segment, with the time
+# constant fitted on the first segment of the first run. A DAC code step
+# settles far more slowly, so every code has a run of its own and only the
+# band steps within a run.
 BIAS_NODES   = ("isum", "nbias")
 START_SKIP   = 0.6e-9
 GUESS        = (1.0e-9, 1.0e-9)
 FIRST        = (1.2e-9, 1.0e-9)
 BAND_SWITCH  = (0.4e-9, 1.0e-9)
-CODE_SWITCH  = (1.2e-9, 1.0e-9)
 MIN_PERIODS  = 5
 SETTLE_TAUS  = 2.4
 SPAN_MIN     = 256
+NEAR_LSB     = 160
+SEARCH_TRIES = 4
 CODE_STEP    = 256
 DV_BIAS      = 0.01
 
@@ -324,27 +327,54 @@ def oscillator_fit(setup, ratios):
     for ratio in ratios:
         target = targets[ratio]
         band_measured, _, value = measured[ratio]
+        known = {band_measured: [(COMMON_CODE, value)]}
         scale = value / nominal(band_measured, COMMON_CODE)
         ends = [(nominal(b, 0, scale), nominal(b, DAC_FULL, scale)) for b in range(BAND_COUNT)]
         band = dr1_band(ends, target)
         low, high = ends[band]
         guess = min(max(round(DAC_FULL * (target - low) / (high - low)), 0), DAC_FULL)
-
-        # the guess and a second code of the chosen band
         settle = max(FIRST[0], SETTLE_TAUS * tau)
-        points = [(band, guess, 0.0) + window_of((settle, FIRST[1]), target)]
-        if band != band_measured or abs(guess - COMMON_CODE) < SPAN_MIN:
-            other = guess + CODE_STEP if guess + CODE_STEP <= DAC_FULL else guess - CODE_STEP
-            points.append((band, other, 0.0) + window_of((settle, CODE_SWITCH[1]), target))
-        values, _ = segment_values(dict(setup, target=target), f"oscillator_{ratio}", points, tau)
-        pairs = [(guess, values[0])]
-        pairs.append((points[1][1], values[1]) if len(points) > 1 else (COMMON_CODE, value))
-        (code_a, f_a), (code_b, f_b) = pairs
-        kdac = (f_b - f_a) / (code_b - code_a)
-        if kdac <= 0:
-            raise MeasureError(f"ratio {ratio}: the ring does not speed up with the DAC code in band {band}")
-        code = min(max(round(guess + (target - f_a) / kdac), 0), DAC_FULL)
-        frequency = f_a + kdac * (code - guess)
+
+        # The guess and, unless this band already has a point far enough
+        # away, a second code. A target that the line puts outside the DAC
+        # moves the search to the neighbouring band, and one that it puts far
+        # from every measured code is measured there once more.
+        for attempt in range(SEARCH_TRIES):
+            codes = [guess]
+            far = [point for point in known.get(band, []) if abs(point[0] - guess) >= SPAN_MIN]
+            if not far:
+                codes.append(guess + CODE_STEP if guess + CODE_STEP <= DAC_FULL else guess - CODE_STEP)
+            measured_here = []
+            for index, code in enumerate(codes):
+                point = [(band, code, 0.0) + window_of((settle, FIRST[1]), target)]
+                values, _ = segment_values(dict(setup, target=target), f"oscillator_{ratio}_{attempt}{'ab'[index]}",
+                                           point, tau)
+                measured_here.append((code, values[0]))
+            known.setdefault(band, []).extend(measured_here)
+            (code_a, f_a) = measured_here[0]
+            (code_b, f_b) = measured_here[1] if len(measured_here) > 1 else min(
+                far, key=lambda point: abs(point[0] - code_a))
+            kdac = (f_b - f_a) / (code_b - code_a)
+            if kdac <= 0:
+                raise MeasureError(f"ratio {ratio}: the ring does not speed up with the DAC code in band {band}")
+            exact = code_a + (target - f_a) / kdac
+            if 0 <= exact <= DAC_FULL and abs(exact - code_a) <= NEAR_LSB:
+                break
+            if attempt == SEARCH_TRIES - 1:
+                raise MeasureError(f"ratio {ratio}: band {band} needs code {exact:.0f} after {SEARCH_TRIES} runs")
+            if 0 <= exact <= DAC_FULL:
+                guess = round(exact)
+                continue
+            step = -1 if exact < 0 else 1
+            if not 0 <= band + step < BAND_COUNT:
+                raise MeasureError(f"ratio {ratio}: band {band} needs code {exact:.0f} and no band is left to try")
+            scale = f_a / nominal(band, code_a)
+            band += step
+            low, high = nominal(band, 0, scale), nominal(band, DAC_FULL, scale)
+            guess = min(max(round(DAC_FULL * (target - low) / (high - low)), 0), DAC_FULL)
+        code = min(max(round(exact), 0), DAC_FULL)
+        frequency = f_a + kdac * (code - code_a)
+        pairs = [(code_a, f_a), (code_b, f_b)]
 
         # vctrl against code at the summing node
         levels = bias_levels(setup, f"oscillator_bias_{ratio}",
