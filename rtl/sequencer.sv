@@ -1,0 +1,224 @@
+// =============================================================================
+// sequencer.sv    start-up, calibration and closed-loop sequence
+// =============================================================================
+`timescale 1ps/1ps
+
+module sequencer
+    import gorelock_pkg::*;
+(
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        ratio_write,
+    input  logic        hold,
+    input  logic        wake,
+    input  logic        recalibrate,
+    input  logic        band_done,
+    input  logic        band_fail,
+    input  logic        dac_done,
+    input  logic        dac_fail,
+    input  logic        trim_done,
+    input  logic        loss,
+    input  logic        band_dac_top,
+    input  logic [11:0] search_dac,
+    input  logic [11:0] trim_dac,
+    input  logic [11:0] acc_dac,
+    output logic [11:0] dac,
+    output logic [3:0]  state,
+    output logic        band_start,
+    output logic        dac_start,
+    output logic        trim_start,
+    output logic        cancel,
+    output logic        acc_load,
+    output logic        acc_wake,
+    output logic        band_phase,
+    output logic        dac_phase,
+    output logic        gain_phase,
+    output logic        track,
+    output logic        div_rst,
+    output logic        cp_en,
+    output logic        calibrating,
+    output logic        calibrated,
+    output logic        failed
+);
+
+    // -------------------------------------------------------------------------
+    // States and code sources
+    // -------------------------------------------------------------------------
+    localparam logic [3:0] BIAS    = 4'd0;
+    localparam logic [3:0] RESTART = 4'd1;
+    localparam logic [3:0] BAND    = 4'd2;
+    localparam logic [3:0] DAC     = 4'd3;
+    localparam logic [3:0] GAIN    = 4'd4;
+    localparam logic [3:0] CLOSE   = 4'd5;
+    localparam logic [3:0] TRACK   = 4'd6;
+    localparam logic [3:0] FAIL    = 4'd7;
+    localparam logic [3:0] HOLD    = 4'd8;
+    localparam logic [3:0] WAKE    = 4'd9;
+
+    localparam logic [1:0] FROM_ACCUMULATOR = 2'd0;
+    localparam logic [1:0] FROM_BAND_SEARCH = 2'd1;
+    localparam logic [1:0] FROM_DAC_SEARCH  = 2'd2;
+    localparam logic [1:0] FROM_PUMP_TRIM   = 2'd3;
+
+    localparam logic [6:0] BIAS_CYCLES    = 7'(BIAS_SETTLE);
+    localparam logic [6:0] DIVIDER_CYCLES = 7'(DIVIDER_RESET);
+
+    logic [6:0] timer;
+    logic [1:0] code_select;
+
+    // -------------------------------------------------------------------------
+    // Search starts
+    // -------------------------------------------------------------------------
+    // The starts are decoded from the transitions, so that each search
+    // loads its first code on the same edge as the state and the DAC pins
+    // never show the previous source's code for a cycle.
+    logic leaving;
+
+    assign leaving     = hold || ratio_write;
+    assign band_start  = (state == BIAS || state == RESTART) && timer == '0 && !leaving;
+    assign dac_start   = state == BAND && band_done && !band_fail && !leaving;
+    assign trim_start  = state == DAC && dac_done && !dac_fail && !leaving;
+
+    // -------------------------------------------------------------------------
+    // Levels decoded from the state
+    // -------------------------------------------------------------------------
+    assign band_phase  = state == BAND;
+    assign dac_phase   = state == DAC;
+    assign gain_phase  = state == GAIN;
+    assign track       = state == TRACK;
+    assign cp_en       = state == TRACK;
+    assign failed      = state == FAIL;
+    assign calibrating = state == BIAS || state == RESTART || state == BAND || state == DAC
+                         || state == GAIN || state == FAIL;
+    assign div_rst     = state == BIAS || state == RESTART || state == CLOSE || state == HOLD;
+
+    // -------------------------------------------------------------------------
+    // DAC code to the core
+    // -------------------------------------------------------------------------
+    // The source changes only on a transition, and never on entry to HOLD,
+    // so standby keeps the code that was last driven.
+    always_comb begin
+        case (code_select)
+            FROM_BAND_SEARCH: dac = band_dac_top ? 12'hFFF : 12'h000;
+            FROM_DAC_SEARCH:  dac = search_dac;
+            FROM_PUMP_TRIM:   dac = trim_dac;
+            default:          dac = acc_dac;
+        endcase
+    end
+
+    // -------------------------------------------------------------------------
+    // Transitions
+    // -------------------------------------------------------------------------
+    // Standby wins over everything. A ratio write restarts calibration from
+    // any other state, and in the cycle that leaves standby it wins over a
+    // wake with the old codes.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= BIAS;
+            timer       <= BIAS_CYCLES;
+            code_select <= FROM_ACCUMULATOR;
+            cancel      <= 1'b0;
+            acc_load    <= 1'b0;
+            acc_wake    <= 1'b0;
+            calibrated  <= 1'b0;
+        end else begin
+            cancel     <= 1'b0;
+            acc_load   <= 1'b0;
+            calibrated <= 1'b0;
+
+            if (hold) begin
+                if (state != HOLD) begin
+                    state  <= HOLD;
+                    cancel <= 1'b1;
+                end
+            end else if (ratio_write || (state == HOLD && recalibrate)) begin
+                state  <= state == HOLD ? BIAS : RESTART;
+                timer  <= state == HOLD ? BIAS_CYCLES : DIVIDER_CYCLES;
+                cancel <= 1'b1;
+            end else begin
+                case (state)
+                    BIAS, RESTART: begin
+                        if (timer == '0) begin
+                            state       <= BAND;
+                            code_select <= FROM_BAND_SEARCH;
+                            cancel      <= 1'b1;
+                        end else begin
+                            timer <= timer - 7'd1;
+                        end
+                    end
+
+                    BAND: begin
+                        if (band_done) begin
+                            state       <= band_fail ? FAIL : DAC;
+                            code_select <= FROM_DAC_SEARCH;
+                            cancel      <= 1'b1;
+                        end
+                    end
+
+                    DAC: begin
+                        if (dac_done) begin
+                            state       <= dac_fail ? FAIL : GAIN;
+                            code_select <= dac_fail ? FROM_DAC_SEARCH : FROM_PUMP_TRIM;
+                            cancel      <= 1'b1;
+                        end
+                    end
+
+                    // the accumulator takes the searched code at the first edge of CLOSE
+                    GAIN: begin
+                        if (trim_done) begin
+                            state       <= CLOSE;
+                            timer       <= DIVIDER_CYCLES;
+                            code_select <= FROM_DAC_SEARCH;
+                            acc_load    <= 1'b1;
+                            acc_wake    <= 1'b0;
+                            calibrated  <= 1'b1;
+                            cancel      <= 1'b1;
+                        end
+                    end
+
+                    CLOSE: begin
+                        if (timer == '0) begin
+                            state       <= TRACK;
+                            code_select <= FROM_ACCUMULATOR;
+                            cancel      <= 1'b1;
+                        end else begin
+                            timer <= timer - 7'd1;
+                        end
+                    end
+
+                    // FAIL holds the loop open until a ratio write or standby
+                    FAIL: ;
+
+                    TRACK: begin
+                        if (loss) begin
+                            state  <= RESTART;
+                            timer  <= DIVIDER_CYCLES;
+                            cancel <= 1'b1;
+                        end
+                    end
+
+                    HOLD: begin
+                        if (wake) begin
+                            state       <= WAKE;
+                            code_select <= FROM_ACCUMULATOR;
+                            acc_load    <= 1'b1;
+                            acc_wake    <= 1'b1;
+                        end
+                    end
+
+                    // divider released at the edge that entered WAKE, loop closed at the next
+                    WAKE: begin
+                        state  <= TRACK;
+                        cancel <= 1'b1;
+                    end
+
+                    default: begin
+                        state <= RESTART;
+                        timer <= DIVIDER_CYCLES;
+                    end
+                endcase
+            end
+        end
+    end
+
+endmodule
