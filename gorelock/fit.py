@@ -60,24 +60,31 @@ def stepped(levels, starts, ramp=20e-12):
     return pwl(points)
 
 
-def code_sources(vdd, name, width, values, starts):
-    """Kit inverters driving the bits of a code that steps at `starts`."""
+def code_sources(vdd, name, width, values, starts, strong=()):
+    """Kit inverters driving the bits of a code that steps at `starts`, an
+    INVx2 for the bits in `strong`."""
     lines = []
     for position, n in enumerate(range(width - 1, -1, -1)):
         levels = [vdd * (1 - bits(value, width)[position]) for value in values]
         source = stepped(levels, starts) if len(set(levels)) > 1 else f"{levels[0]:g}"
+        cell = "INVx2_ASAP7_75t_R" if n in strong else "INVx1_ASAP7_75t_R"
         lines += [f"V{name}n{n:<4} {name}_n{n} 0 {source}",
-                  f"X{name}{n:<5} 0 vlog {name}_n{n} {name}{n} INVx1_ASAP7_75t_R"]
+                  f"X{name}{n:<5} 0 vlog {name}_n{n} {name}{n} {cell}"]
     return lines
 
 
-def oscillator_core(setup, dv_source):
-    """Bias, ring bias and DAC, with the ring's loads, around vctrl."""
+def oscillator_core(setup, dv_source=None):
+    """Bias, ring bias and DAC around vctrl, which a source sets against
+    vref, or without one is held at vref through the loop's R and C."""
+    if dv_source is None:
+        hold = ["* vctrl held at vref as the OTA resistor holds it",
+                "Rhold  vref vctrl {43k*res_scale}", "Chold  vctrl 0 {40f*cap_scale}"]
+    else:
+        hold = [f"Vctrl  vctrl vref {dv_source}"]
     return ["* references, pump and OTA outputs ending in diodes like their consumers'",
             "Xbias  0 vref ipump idac iband iota iv2i vlog 0 bias",
             "Npumpd ipump ipump 0 0 nmos_lvt l=40n nfin=2",
-            "Notad  iota  iota  0 0 nmos_lvt l=40n nfin=2", "",
-            f"Vctrl  vctrl vref {dv_source}",
+            "Notad  iota  iota  0 0 nmos_lvt l=40n nfin=2", ""] + hold + [
             f"Vawake awake 0 {setup['vdd']}", "Vstby  stby  0 0",
             "Xrbias vctrl vref isum iband iv2i stby pbias nbias vdd 0 ring_bias",
             "Xdac   " + " ".join(f"dac{n}" for n in range(11, -1, -1)) + " awake idac isum vdd 0 integral_dac", ""]
@@ -96,9 +103,12 @@ def oscillator_deck(setup, segments):
     initial = {"outp": 0.0, "outn": vdd, "lcb": vdd, "lck": 0.0, "lnand": 0.0, "lstk": 0.0}
     lines = header(setup, f"gorelock model oscillator, {len(segments)} segments", ["ring.sp"])
     lines += ["* supplies", f"Vdd    vdd  0 {vdd}", f"Vlog   vlog 0 {vdd}", ""]
-    lines += oscillator_core(setup, stepped([s[2] for s in segments], starts))
+    if any(segment[2] for segment in segments):
+        raise MeasureError("the oscillator runs hold vctrl at vref")
+    lines += oscillator_core(setup)
     lines += ["* codes through kit drivers"]
-    lines += code_sources(vdd, "band", 3, [s[0] for s in segments], starts)
+    # band2 switches the fast heads and tails of four stages, about 270 fins
+    lines += code_sources(vdd, "band", 3, [s[0] for s in segments], starts, strong=(2,))
     lines += code_sources(vdd, "dac", 12, [s[1] for s in segments], starts)
     lines += ["", "Xring  outp outn band2 band1 band0 stby pbias nbias vdd 0 ring", ""]
     lines += load_lines()
@@ -726,8 +736,8 @@ def band_ends(setup, tau):
     ends = {}
     for code in (0, DAC_FULL):
         order = list(range(BAND_COUNT - 1, -1, -1))
-        segments = [(band, code, 0.0) + window_of(FIRST if index == 0 else BAND_SWITCH, nominal(band, code))
-                    for index, band in enumerate(order)]
+        settle = max(BAND_SWITCH[0], SETTLE_TAUS * tau)
+        segments = [(band, code, 0.0) + window_of((settle, FIRST[1]), nominal(band, code)) for band in order]
         found, _ = segment_values(dict(setup, target=nominal(order[0], code)), f"bands_{code}", segments, tau)
         ends[code] = dict(zip(order, found))
     return [ends[0][band] for band in range(BAND_COUNT)], [ends[DAC_FULL][band] for band in range(BAND_COUNT)]
