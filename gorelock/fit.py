@@ -730,6 +730,9 @@ def divider_fit(setup):
 # Band table for the logic bench
 # -----------------------------------------------------------------------------
 
+RECORD_SLACK = 0.6
+
+
 def band_ends(setup, tau):
     """Frequencies of every band at DAC 0 and DAC 4095, vctrl at vref, each
     code in its own run with the bands stepped."""
@@ -737,7 +740,8 @@ def band_ends(setup, tau):
     for code in (0, DAC_FULL):
         order = list(range(BAND_COUNT - 1, -1, -1))
         settle = max(BAND_SWITCH[0], SETTLE_TAUS * tau)
-        segments = [(band, code, 0.0) + window_of((settle, FIRST[1]), nominal(band, code)) for band in order]
+        segments = [(band, code, 0.0) + window_of((settle, FIRST[1]), RECORD_SLACK * nominal(band, code))
+                    for band in order]
         found, _ = segment_values(dict(setup, target=nominal(order[0], code)), f"bands_{code}", segments, tau)
         ends[code] = dict(zip(order, found))
     return [ends[0][band] for band in range(BAND_COUNT)], [ends[DAC_FULL][band] for band in range(BAND_COUNT)]
