@@ -260,10 +260,11 @@ def bias_levels(setup, name, points):
 # Oscillator search
 # -----------------------------------------------------------------------------
 
-# Band ends of the typical schematic (Hz at DAC 0 and 4095), only the first
-# guess of the search. Every figure the search returns is simulated.
-NOMINAL_LOW  = [1.645e9, 1.813e9, 2.013e9, 2.272e9, 2.584e9, 3.029e9, 3.632e9, 4.536e9]
-NOMINAL_HIGH = [2.782e9, 3.071e9, 3.414e9, 3.856e9, 4.387e9, 5.110e9, 6.033e9, 7.218e9]
+# Band ends of the typical schematic (Hz at DAC 0 and 4095, from the tt
+# record of tests/cases/model_tt.json), only the first guess of the search.
+# Every figure the search returns is simulated.
+NOMINAL_LOW  = [1.371e9, 1.622e9, 1.982e9, 2.582e9, 2.971e9, 3.528e9, 4.325e9, 5.541e9]
+NOMINAL_HIGH = [1.748e9, 2.066e9, 2.520e9, 3.262e9, 3.747e9, 4.437e9, 5.398e9, 6.758e9]
 COMMON_CODE  = 2048
 
 # The running ring shifts its own bias by its gate charge, and the hold

@@ -742,13 +742,21 @@ def skews(ref_times, fb_times):
     return np.array(result)
 
 
+def lock_code(params, ratio):
+    """Fractional code at which the ring runs at N f_ref with vctrl at the
+    OTA's rest, where the loop holds it with the pump idle."""
+    rest = Ota(params.r_linear, params.r_ohm).rest()
+    error = ratio * params.f_ref - params.frequency[ratio] - params.kv[ratio] * rest
+    return params.code[ratio] + error / params.kdac[ratio]
+
+
 def step_response(params, ratio, trim, step_s, cycles, preset_offset_lsb=0, start_gear=3,
                   constants=None, seed=0, jitter_rms_s=0.0):
     """Reference-to-feedback skew of every cycle after the loop closes with
-    the feedback step_s late, from the fitted preset plus an offset."""
+    the feedback step_s late, from the nearest code to lock plus an offset."""
     constants = constants or rtl_constants()
     band = params.band[ratio]
-    preset = min(max(params.code[ratio] + int(preset_offset_lsb), 0), DAC_FULL)
+    preset = min(max(round(lock_code(params, ratio)) + int(preset_offset_lsb), 0), DAC_FULL)
     plant = Plant(params, ratio, seed, jitter_rms_s)
     accumulator = Accumulator(constants)
     accumulator.load(preset, start_gear)
@@ -779,34 +787,37 @@ def start_gear(accuracy_lsb):
     return 0
 
 
-def settling_cycles(skew, limit=SETTLED_S, window=WINDOW):
-    """First cycle from which the mean skew of every later window stays under limit."""
+def settling_cycles(skew, limit=SETTLED_S, window=WINDOW, tail=4):
+    """First cycle from which the mean skew of every later window stays
+    within limit of the settled skew, the mean of the last `tail` windows."""
     skew = np.asarray(skew, dtype=float)
-    if skew.size < 2 * window:
-        raise MeasureError(f"{skew.size} cycles, at least {2 * window} needed")
+    if skew.size < (tail + 1) * window:
+        raise MeasureError(f"{skew.size} cycles, at least {(tail + 1) * window} needed")
+    settled = float(np.mean(skew[-tail * window:]))
     means = np.convolve(skew, np.ones(window) / window, mode="valid")
-    late = np.flatnonzero(np.abs(means) >= limit)
-    if late.size and late[-1] == means.size - 1:
-        raise MeasureError(f"the skew has not settled under {limit * 1e12:g} ps")
+    late = np.flatnonzero(np.abs(means - settled) >= limit)
+    if late.size and late[-1] >= means.size - tail * window:
+        raise MeasureError(f"the skew has not settled within {limit * 1e12:g} ps")
     return 0 if late.size == 0 else int(late[-1] + window)
 
 
 def settling_study(params, ratio, trim, constants, accuracy_ppm=100.0, step_s=100e-12, cycles=240, count=5):
-    """Worst settling cycles and final mean skew after a phase step, over
+    """Worst settling cycles and settled mean skew after a phase step, over
     presets spread across the accuracy, each started by the start-gear rule.
     A run that has not settled counts as `cycles` and clears settled."""
     accuracy = accuracy_ppm * 1e-6 * ratio * params.f_ref / params.kdac[ratio]
     gear = start_gear(accuracy)
     worst, final, settled = 0, 0.0, True
+    lock = lock_code(params, ratio)
     for offset in np.linspace(-accuracy, accuracy, count):
         frequency = dict(params.frequency)
-        frequency[ratio] = params.frequency[ratio] + offset * params.kdac[ratio]
+        frequency[ratio] = params.frequency[ratio] + (offset - (round(lock) - lock)) * params.kdac[ratio]
         shifted = replace(params, frequency=frequency)
         skew = step_response(shifted, ratio, trim, step_s, cycles, start_gear=gear, constants=constants)
         try:
             worst = max(worst, settling_cycles(skew))
         except MeasureError:
             worst, settled = cycles, False
-        final = max(final, abs(float(np.mean(skew[-2 * WINDOW:]))))
+        final = max(final, abs(float(np.mean(skew[-4 * WINDOW:]))))
     return {"start_gear": gear, "accuracy_lsb": accuracy, "settling_cycles": worst, "settled": settled,
             "final_skew_s": final}

@@ -336,18 +336,21 @@ def test_start_gear_rejects_nonsense():
 
 
 def test_settling_cycles_known_answer():
-    skew = np.concatenate([np.full(30, 10 * PS), np.full(40, 0.5 * PS)])
-    # the last 10-cycle window with two 10 ps cycles (2.4 ps) starts at 28, so
-    # the trailing mean stays under 2 ps from the window that ends at cycle 38
-    assert model.settling_cycles(skew) == 38
-    assert model.settling_cycles(-skew) == 38
+    skew = np.concatenate([np.full(30, 10 * PS), np.full(60, 0.5 * PS)])
+    # the last 10-cycle window 2 ps or more from the settled 0.5 ps holds
+    # three 10 ps cycles (3.35 ps) and starts at 27, so it settles at 37
+    assert model.settling_cycles(skew) == 37
+    assert model.settling_cycles(-skew) == 37
+    # a constant offset is the settled skew, not an error
+    assert model.settling_cycles(skew + 5 * PS) == 37
 
 
 def test_settling_cycles_fails_when_unsettled():
+    ramp = np.linspace(0, 30 * PS, 90)
     with pytest.raises(MeasureError):
-        model.settling_cycles(np.full(40, 3 * PS))
+        model.settling_cycles(ramp)
     with pytest.raises(MeasureError):
-        model.settling_cycles(np.zeros(5))
+        model.settling_cycles(np.zeros(20))
 
 
 def test_design_point_settles_under_2_ps(design, constants):

@@ -1,8 +1,10 @@
 // =============================================================================
 // model_package.sv    logic constants for the model tests
 // =============================================================================
-// A copy of the constants of the loop design point, in the form of the logic
-// package, for the model's tests. The logic package itself lives in rtl/.
+// The constants of the loop design point in the form of the logic package,
+// for the model's tests and for model-bench runs ahead of the package.
+// GAIN_TARGET is 16 times the mean gain count of the tt record
+// (tests/cases/model_tt.json), so that trim 8 is the tt design point.
 package gorelock_pkg;
     localparam int ACC_WIDTH    = 18;
     localparam int ACC_FRACTION = 6;
@@ -12,7 +14,7 @@ package gorelock_pkg;
     localparam int GAIN_WINDOW  = 512;
     localparam int GAIN_DELTA   = 1024;
     localparam int TRIM_BASE    = 8;
-    localparam int GAIN_TARGET  = 512;
+    localparam int GAIN_TARGET  = 440;
     localparam int LOSS_RUN     = 32;
     localparam int LOSS_HOLDOFF = 64;
 endpackage
