@@ -1,6 +1,7 @@
 # =============================================================================
 # fit.py    block benches that fit the loop model
 # =============================================================================
+import math
 from pathlib import Path
 
 import numpy as np
@@ -307,6 +308,15 @@ def dr1_band(ends, target):
     return min(candidates, key=lambda band: abs(target - sum(ends[band]) / 2) / (ends[band][1] - ends[band][0]))
 
 
+def predicted_band(ends, target):
+    """DR-1 on a predicted band table, or where the prediction leaves a gap,
+    the band whose nearer end lies closest to the target."""
+    try:
+        return dr1_band(ends, target)
+    except MeasureError:
+        return min(range(BAND_COUNT), key=lambda band: min(abs(math.log(target / end)) for end in ends[band]))
+
+
 def window_of(timing, frequency):
     settle, window = timing
     return settle, max(window, (MIN_PERIODS + 1.5) / frequency)
@@ -325,7 +335,7 @@ def oscillator_fit(setup, ratios):
     """
     targets = {ratio: ratio * F_REF for ratio in ratios}
     nominal_ends = [(nominal(b, 0), nominal(b, DAC_FULL)) for b in range(BAND_COUNT)]
-    guesses = {ratio: dr1_band(nominal_ends, target) for ratio, target in targets.items()}
+    guesses = {ratio: predicted_band(nominal_ends, target) for ratio, target in targets.items()}
 
     # corner scale, fastest band first
     order = sorted(ratios, key=lambda r: -targets[r])
@@ -341,7 +351,7 @@ def oscillator_fit(setup, ratios):
         known = {band_measured: [(COMMON_CODE, value)]}
         scale = value / nominal(band_measured, COMMON_CODE)
         ends = [(nominal(b, 0, scale), nominal(b, DAC_FULL, scale)) for b in range(BAND_COUNT)]
-        band = dr1_band(ends, target)
+        band = predicted_band(ends, target)
         low, high = ends[band]
         guess = min(max(round(DAC_FULL * (target - low) / (high - low)), 0), DAC_FULL)
         settle = max(FIRST[0], SETTLE_TAUS * tau)

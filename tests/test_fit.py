@@ -156,3 +156,11 @@ def test_code_sources_drive_each_bit_through_an_inverter():
 def test_window_holds_enough_periods():
     assert fit.window_of((1.0 * NS, 2.0 * NS), 5 * GHZ) == (1.0 * NS, 2.0 * NS)
     assert fit.window_of((1.0 * NS, 1.0 * NS), 2.5 * GHZ)[1] == pytest.approx(6.5 / (2.5 * GHZ))
+
+
+def test_predicted_band_bridges_a_gap():
+    ends = [(1.0, 1.5), (1.6, 2.2)]
+    ends += [(10.0 + b, 10.5 + b) for b in range(6)]
+    assert fit.predicted_band(ends, 1.55) in (0, 1)
+    assert fit.predicted_band(ends, 1.58) == 1
+    assert fit.predicted_band(ends, 1.2) == 0
