@@ -16,7 +16,6 @@ sys.path.insert(0, str(ROOT))
 from gorelock import fit, model, spice                  # noqa: E402
 from gorelock.measure import MeasureError               # noqa: E402
 
-RATIOS        = (10, 20)
 PROP_CELLS    = ("charge_pump", "ota_resistor")
 
 # Area estimate: a device is (nfin + 2) fin pitches tall and one contacted
@@ -131,20 +130,25 @@ def main():
     parser.add_argument("--record", type=Path, help="write the whole parameter set, every band measured")
     parser.add_argument("--constants", type=Path, default=ROOT / "rtl" / "gorelock_pkg.sv",
                         help="logic package that holds the trim law's constants")
+    parser.add_argument("--ratios", default="10,20", help="ratios to fit, comma-separated")
     parser.add_argument("--minutes", type=float, default=20, help="time-out of one ngspice run")
     arguments = parser.parse_args()
 
     started = time.time()
     constants = model.rtl_constants(arguments.constants)
     setup = setup_from_environment(arguments.minutes)
+    try:
+        ratios = tuple(int(item) for item in arguments.ratios.split(","))
+    except ValueError:
+        raise MeasureError(f"garbled --ratios {arguments.ratios!r}") from None
     made_by = ""
     if arguments.record:
-        made_by = (f"python3 benches/model.py --record {arguments.record} under signoff sim at corner "
-                   f"{setup['corner']} ({setup['vdd']:g} V, {setup['temp']} C)")
-    params = fit.fit_corner(setup, RATIOS, record=arguments.record is not None, made_by=made_by)
+        made_by = (f"python3 benches/model.py --record {arguments.record} --ratios {arguments.ratios} under signoff "
+                   f"sim at corner {setup['corner']} ({setup['vdd']:g} V, {setup['temp']} C)")
+    params = fit.fit_corner(setup, ratios, record=arguments.record is not None, made_by=made_by)
 
     # trim and loop figures
-    for ratio in RATIOS:
+    for ratio in ratios:
         trim, limit = model.trim_code(params, ratio, constants)
         figures = model.loop_figures(params, ratio, trim)
         half = model.loop_figures(params, ratio, trim, noise_s=params.sampler_noise_s / 2)
@@ -167,7 +171,7 @@ def main():
         print(f"settling_cycles_n{ratio} = {study['settling_cycles']}")
         print(f"settled_n{ratio} = {int(study['settled'])}")
         print(f"settled_skew_n{ratio}_ps = {study['final_skew_s'] * 1e12:.3f}")
-    print(f"gain_target_here = {model.gain_target(params, constants)}")
+    print(f"gain_target_here = {model.gain_target(params, constants, ratios)}")
 
     # fitted blocks
     notes = params.notes
