@@ -6,6 +6,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -207,7 +208,9 @@ def main():
         print("recorded = 1")
     for name, seconds in notes["cpu_s"].items():
         print(f"cpu_{name}_s = {seconds:.1f}")
-    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_python_s = {own.ru_utime + own.ru_stime:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds() + own.ru_utime + own.ru_stime:.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
 
 

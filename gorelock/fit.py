@@ -117,7 +117,7 @@ def oscillator_deck(setup, segments):
               ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()),
               "* start near the bias levels, because the OSDI devices have no voltage limiting",
               ".nodeset v(iband)=0.3 v(iv2i)=0.3 v(idac)=0.2 v(isum)=0.4 v(pbias)=0.4 v(nbias)=0.3",
-              ".save v(outp)", ".options method=trap",
+              ".save v(outp) v(outn)", ".options method=trap",
               f".tran {step:.3e} {time:.6e} 0 {step:.3e}", ".end", ""]
     return "\n".join(lines), starts
 
@@ -169,16 +169,29 @@ def periods(edges, start, stop):
     return 1.0 / np.diff(window), 0.5 * (window[1:] + window[:-1])
 
 
+def edge_sets(edges):
+    """Edges as a list of arrays, one for each output whose edges are counted."""
+    if isinstance(edges, (list, tuple)) and edges and np.ndim(edges[0]) == 1:
+        return [np.asarray(item, dtype=float) for item in edges]
+    return [np.asarray(edges, dtype=float)]
+
+
 def settled_frequency(edges, begin, tau):
     """Final frequency of a ring that settles as f + A exp(-(t - begin) / tau),
-    by a least-squares fit of its edge count k(t) = k0 + f t + A tau (1 - exp)."""
-    t = np.asarray(edges, dtype=float) - begin
-    if t.size < 5:
-        raise MeasureError(f"{t.size} ring edges to fit, at least 5 needed")
-    count = np.arange(t.size, dtype=float)
-    basis = np.column_stack([np.ones_like(t), t, tau * (1 - np.exp(-t / tau))])
-    solution = np.linalg.lstsq(basis, count, rcond=None)[0]
-    return float(solution[1])
+    by a least-squares fit of its edge count k(t) = k0 + f t + A tau (1 - exp).
+    Edges of several outputs (outp and outn) each get their own k0."""
+    sets = [item - begin for item in edge_sets(edges)]
+    total = sum(item.size for item in sets)
+    if total < 5:
+        raise MeasureError(f"{total} ring edges to fit, at least 5 needed")
+    rows, count = [], []
+    for index, t in enumerate(sets):
+        offsets = np.zeros((t.size, len(sets)))
+        offsets[:, index] = 1.0
+        rows.append(np.column_stack([offsets, t, tau * (1 - np.exp(-t / tau))]))
+        count.append(np.arange(t.size, dtype=float))
+    solution = np.linalg.lstsq(np.vstack(rows), np.concatenate(count), rcond=None)[0]
+    return float(solution[len(sets)])
 
 
 def settling_time(edges, begin, taus=np.geomspace(0.1e-9, 2.0e-9, 121)):
@@ -195,16 +208,18 @@ def settling_time(edges, begin, taus=np.geomspace(0.1e-9, 2.0e-9, 121)):
 
 def segment_frequencies(edges, starts, segments, tau=None):
     """Settled frequency of each segment (band, code, dv, settle, window)
-    that starts at starts[i], from the ring's rising edges. Without tau, the
-    time constant is fitted on the first segment. Returns (values, tau)."""
-    edges = np.asarray(edges, dtype=float)
+    that starts at starts[i], from the ring's rising edges (one array, or one
+    for each output). Without tau, the time constant is fitted on the first
+    output's edges in the first segment. Returns (values, tau)."""
+    sets = edge_sets(edges)
     if tau is None:
         settle, window = segments[0][3:5]
-        tau = settling_time(edges[(edges > START_SKIP) & (edges < starts[0] + settle + window)], starts[0])
+        first = sets[0]
+        tau = settling_time(first[(first > START_SKIP) & (first < starts[0] + settle + window)], starts[0])
     found = []
     for begin, segment in zip(starts, segments):
         settle, window = segment[3], segment[4]
-        inside = edges[(edges > begin + settle) & (edges < begin + settle + window)]
+        inside = [item[(item > begin + settle) & (item < begin + settle + window)] for item in sets]
         found.append(settled_frequency(inside, begin, tau))
     return found, tau
 
@@ -213,7 +228,7 @@ def segment_values(setup, name, segments, tau=None):
     """Settled frequency of each segment of one oscillator run, and tau."""
     text, starts = oscillator_deck(setup, segments)
     wave = run(setup, name, text)
-    edges = rising_edges(wave["time"], wave["v(outp)"], setup["vdd"] / 2)
+    edges = [rising_edges(wave["time"], wave[node], setup["vdd"] / 2) for node in ("v(outp)", "v(outn)")]
     return segment_frequencies(edges, starts, segments, tau)
 
 
@@ -261,37 +276,51 @@ def bias_levels(setup, name, points):
 # Oscillator search
 # -----------------------------------------------------------------------------
 
-# Band ends of the typical schematic (Hz at DAC 0 and 4095, from the tt
-# record of tests/cases/model_tt.json), only the first guess of the search.
-# Every figure the search returns is simulated.
-NOMINAL_LOW  = [1.371e9, 1.622e9, 1.982e9, 2.582e9, 2.971e9, 3.528e9, 4.325e9, 5.541e9]
-NOMINAL_HIGH = [1.748e9, 2.066e9, 2.520e9, 3.262e9, 3.747e9, 4.437e9, 5.398e9, 6.758e9]
-COMMON_CODE  = 2048
+# Band ends of the schematic at each corner (Hz at DAC 0 and 4095, from
+# the records tests/cases/model_<corner>.json), only the first guess of the
+# search. A corner without a table starts from tt's. Every figure the search
+# returns is simulated.
+NOMINAL = {
+    "tt": ([1.371e9, 1.622e9, 1.982e9, 2.582e9, 2.971e9, 3.528e9, 4.325e9, 5.541e9],
+           [1.748e9, 2.066e9, 2.520e9, 3.262e9, 3.747e9, 4.437e9, 5.398e9, 6.758e9]),
+}
+GUESS_SPAN   = 1024
 
 # The running ring shifts its own bias by its gate charge, and the hold
 # capacitors on pbias and nbias let that settle with a time constant near
-# 0.5 ns. Each frequency is therefore the final value of a fit to the edges
-# of a window that starts 2.4 time constants into its segment, with the time
-# constant fitted on the first segment of the first run. A DAC code step
-# settles far more slowly, so every code has a run of its own and only the
-# band steps within a run.
+# 0.5 ns. Each frequency is therefore the final value of a fit to the rising
+# edges of outp and outn in a window that starts 1.8 time constants into its
+# segment, with the time constant fitted on the first segment of the first
+# run. A DAC code step settles far more slowly, so every code has a run of
+# its own and only the band steps within a run. Falling edges are left out
+# because their offset from the rising ones drifts while the bias settles.
 BIAS_NODES   = ("isum", "nbias")
 START_SKIP   = 0.6e-9
 GUESS        = (1.0e-9, 1.0e-9)
-FIRST        = (1.2e-9, 1.0e-9)
+FIRST        = (0.8e-9, 1.0e-9)
 BAND_SWITCH  = (0.4e-9, 1.0e-9)
-MIN_PERIODS  = 5
-SETTLE_TAUS  = 2.4
+MIN_PERIODS  = 2
+SETTLE_TAUS  = 1.8
 SPAN_MIN     = 256
 NEAR_LSB     = 160
 SEARCH_TRIES = 4
-CODE_STEP    = 256
 DV_BIAS      = 0.01
 
 
-def nominal(band, code, scale=1.0):
-    low, high = NOMINAL_LOW[band], NOMINAL_HIGH[band]
-    return scale * (low + (high - low) * code / DAC_FULL)
+def nominal(band, code, scale=1.0, corner="tt"):
+    lows, highs = NOMINAL.get(corner, NOMINAL["tt"])
+    return scale * (lows[band] + (highs[band] - lows[band]) * code / DAC_FULL)
+
+
+def common_code(codes):
+    """The code of the first run, GUESS_SPAN from the predicted codes where
+    the DAC allows, so that its points can serve as the far end of K_dac."""
+    candidates = [2048] + [min(max(code + offset, 0), DAC_FULL) for code in codes for offset in (-GUESS_SPAN, GUESS_SPAN)]
+
+    def score(candidate):
+        distances = [abs(candidate - code) for code in codes]
+        return (min(min(distances), GUESS_SPAN), -max(distances))
+    return max(candidates, key=score)
 
 
 def dr1_band(ends, target):
@@ -326,7 +355,7 @@ def oscillator_fit(setup, ratios):
     """Band, code, frequency, K_dac and Kv of the ring for each ratio, from
     the ring, ring bias, DAC and bias alone.
 
-    A first run at COMMON_CODE in the nominal band of each ratio scales the
+    A first run at a common code in the nominal band of each ratio scales the
     nominal band table to this corner, which sets the band (DR-1) and a code
     guess. A run at the guess, with a second code SPAN_MIN or more away
     unless the first run already measured that band, gives the line for the
@@ -334,52 +363,59 @@ def oscillator_fit(setup, ratios):
     node that a vctrl step gives against a code step.
     """
     targets = {ratio: ratio * F_REF for ratio in ratios}
-    nominal_ends = [(nominal(b, 0), nominal(b, DAC_FULL)) for b in range(BAND_COUNT)]
+    corner = setup.get("corner", "tt")
+    nominal_ends = [(nominal(b, 0, corner=corner), nominal(b, DAC_FULL, corner=corner)) for b in range(BAND_COUNT)]
     guesses = {ratio: predicted_band(nominal_ends, target) for ratio, target in targets.items()}
+    start = common_code([round(DAC_FULL * (target - nominal_ends[guesses[ratio]][0])
+                               / (nominal_ends[guesses[ratio]][1] - nominal_ends[guesses[ratio]][0]))
+                         for ratio, target in targets.items()])
 
     # corner scale, fastest band first
     order = sorted(ratios, key=lambda r: -targets[r])
-    segments = [(guesses[ratio], COMMON_CODE, 0.0) + window_of(GUESS if index == 0 else BAND_SWITCH, targets[ratio])
+    segments = [(guesses[ratio], start, 0.0) + window_of(GUESS if index == 0 else BAND_SWITCH, targets[ratio])
                 for index, ratio in enumerate(order)]
     found, tau = segment_values(dict(setup, target=max(targets.values())), "oscillator_guess", segments)
-    measured = {ratio: (guesses[ratio], COMMON_CODE, value) for ratio, value in zip(order, found)}
+    measured = {ratio: (guesses[ratio], start, value) for ratio, value in zip(order, found)}
 
     results = {}
     for ratio in ratios:
         target = targets[ratio]
         band_measured, _, value = measured[ratio]
-        known = {band_measured: [(COMMON_CODE, value)]}
-        scale = value / nominal(band_measured, COMMON_CODE)
-        ends = [(nominal(b, 0, scale), nominal(b, DAC_FULL, scale)) for b in range(BAND_COUNT)]
+        known = {band_measured: [(start, value)]}
+        scale = value / nominal(band_measured, start, corner=corner)
+        ends = [(nominal(b, 0, scale, corner), nominal(b, DAC_FULL, scale, corner)) for b in range(BAND_COUNT)]
         band = predicted_band(ends, target)
         low, high = ends[band]
         guess = min(max(round(DAC_FULL * (target - low) / (high - low)), 0), DAC_FULL)
         settle = max(FIRST[0], SETTLE_TAUS * tau)
 
-        # The guess and, unless this band already has a point far enough
-        # away, a second code. A target that the line puts outside the DAC
-        # moves the search to the neighbouring band, and one that it puts far
-        # from every measured code is measured there once more.
+        def run_code(code, name):
+            point = [(band, code, 0.0) + window_of((settle, FIRST[1]), target)]
+            values, _ = segment_values(dict(setup, target=target), f"oscillator_{ratio}_{name}", point, tau)
+            known.setdefault(band, []).append((code, values[0]))
+            return code, values[0]
+
+        # The guess and, unless this band already has a point SPAN_MIN away,
+        # a second code where the scaled nominal slope puts the target. A
+        # target that the line puts outside the DAC moves the search to the
+        # neighbouring band, and one that it puts far from both codes is
+        # measured there once more.
         for attempt in range(SEARCH_TRIES):
-            codes = [guess]
-            far = [point for point in known.get(band, []) if abs(point[0] - guess) >= SPAN_MIN]
-            if not far:
-                codes.append(guess + CODE_STEP if guess + CODE_STEP <= DAC_FULL else guess - CODE_STEP)
-            measured_here = []
-            for index, code in enumerate(codes):
-                point = [(band, code, 0.0) + window_of((settle, FIRST[1]), target)]
-                values, _ = segment_values(dict(setup, target=target), f"oscillator_{ratio}_{attempt}{'ab'[index]}",
-                                           point, tau)
-                measured_here.append((code, values[0]))
-            known.setdefault(band, []).extend(measured_here)
-            (code_a, f_a) = measured_here[0]
-            (code_b, f_b) = measured_here[1] if len(measured_here) > 1 else min(
-                far, key=lambda point: abs(point[0] - code_a))
+            code_a, f_a = run_code(guess, f"{attempt}a")
+            far = [point for point in known[band] if abs(point[0] - code_a) >= SPAN_MIN]
+            if far:
+                code_b, f_b = min(far, key=lambda point: abs(point[0] - code_a))
+            else:
+                aim = min(max(code_a + (target - f_a) * DAC_FULL / (high - low), 0), DAC_FULL)
+                second = round(aim) if abs(aim - code_a) >= SPAN_MIN else code_a + math.copysign(SPAN_MIN, aim - code_a)
+                if not 0 <= second <= DAC_FULL:
+                    second = code_a - math.copysign(SPAN_MIN, second - code_a)
+                code_b, f_b = run_code(int(second), f"{attempt}b")
             kdac = (f_b - f_a) / (code_b - code_a)
             if kdac <= 0:
                 raise MeasureError(f"ratio {ratio}: the ring does not speed up with the DAC code in band {band}")
             exact = code_a + (target - f_a) / kdac
-            if 0 <= exact <= DAC_FULL and abs(exact - code_a) <= NEAR_LSB:
+            if 0 <= exact <= DAC_FULL and min(abs(exact - code_a), abs(exact - code_b)) <= NEAR_LSB:
                 break
             if attempt == SEARCH_TRIES - 1:
                 raise MeasureError(f"ratio {ratio}: band {band} needs code {exact:.0f} after {SEARCH_TRIES} runs")
@@ -389,9 +425,9 @@ def oscillator_fit(setup, ratios):
             step = -1 if exact < 0 else 1
             if not 0 <= band + step < BAND_COUNT:
                 raise MeasureError(f"ratio {ratio}: band {band} needs code {exact:.0f} and no band is left to try")
-            scale = f_a / nominal(band, code_a)
+            scale = f_a / nominal(band, code_a, corner=corner)
             band += step
-            low, high = nominal(band, 0, scale), nominal(band, DAC_FULL, scale)
+            low, high = nominal(band, 0, scale, corner), nominal(band, DAC_FULL, scale, corner)
             guess = min(max(round(DAC_FULL * (target - low) / (high - low)), 0), DAC_FULL)
         code = min(max(round(exact), 0), DAC_FULL)
         frequency = f_a + kdac * (code - code_a)
@@ -477,6 +513,11 @@ def pump_fit(setup):
                   f'echo "up{trim} = $&source"', f'echo "down{trim} = $&sink"']
     lines += ["quit 0", ".endc", ".end", ""]
     text = spice.run("\n".join(lines), setup["folder"], "pump", minutes=setup.get("minutes", 20))
+    return pump_currents(text)
+
+
+def pump_currents(text):
+    """(icp, up, down) in A from the echo lines of the pump run."""
     figures = measure.require_figures(text, [f"{kind}{trim}" for trim in range(16) for kind in ("up", "down")])
     up = [figures[f"up{trim}"] for trim in range(16)]
     down = [figures[f"down{trim}"] for trim in range(16)]
@@ -531,15 +572,7 @@ def ota_fit(setup):
     text = spice.run("\n".join(lines), setup["folder"], "ota_dc", minutes=setup.get("minutes", 20))
     vref = measure.require_figures(text, ["vref_dc"])["vref_dc"]
     table = measure.read_wrdata(Path(setup["folder"]) / "ota_dc.dat", ["i(vmota)"])
-    scale = list(table)[0]
-    dv = table[scale] - vref
-    current = table["i(vmota)"]
-    order = np.argsort(dv)
-    dv, current = dv[order], current[order]
-    if np.any(np.diff(current) <= 0):
-        raise MeasureError("the OTA current does not rise with vctrl over the sweep")
-    rest = float(np.interp(0.0, current, dv))
-    slope = np.interp(rest, dv[1:] - OTA_STEP / 2, np.diff(current) / np.diff(dv))
+    dv, current, rest, slope = ota_table(table[list(table)[0]] - vref, table["i(vmota)"])
 
     # ripple node admittance
     lines = header(setup, "gorelock model ripple node, AC") + supplies(setup)
@@ -551,15 +584,38 @@ def ota_fit(setup):
                   f'echo "g{index} = $&g{index}"', f'echo "c{index} = $&c{index}"']
     lines += ["quit 0", ".endc", ".end", ""]
     text = spice.run("\n".join(lines), setup["folder"], "ota_ac", minutes=setup.get("minutes", 20))
+    conductance, capacitance, high = ripple_admittance(text)
+    return {"r_ohm": 1.0 / conductance, "r_dc_ohm": 1.0 / slope, "c_ripple_f": capacitance,
+            "c_high_f": high, "rest_v": rest,
+            "r_linear": {"dv_v": [round(float(v), 6) for v in dv], "i_a": [float(i) for i in current]}}
+
+
+def ota_table(dv, current):
+    """(dv, current, rest, slope) of the OTA's DC sweep, sorted by dv: rest
+    is the vctrl offset where the current is zero and slope dI/dv there."""
+    dv, current = np.asarray(dv, dtype=float), np.asarray(current, dtype=float)
+    if dv.size < 3 or dv.shape != current.shape or not np.all(np.isfinite(dv) & np.isfinite(current)):
+        raise MeasureError("the OTA sweep is short, uneven or not finite")
+    order = np.argsort(dv)
+    dv, current = dv[order], current[order]
+    if np.any(np.diff(current) <= 0):
+        raise MeasureError("the OTA current does not rise with vctrl over the sweep")
+    if not current[0] < 0 < current[-1]:
+        raise MeasureError("the OTA current does not cross zero over the sweep")
+    rest = float(np.interp(0.0, current, dv))
+    middle = 0.5 * (dv[1:] + dv[:-1])
+    slope = float(np.interp(rest, middle, np.diff(current) / np.diff(dv)))
+    return dv, current, rest, slope
+
+
+def ripple_admittance(text):
+    """(G, C at the first AC point, C at the second) of the ripple node."""
     names = [f"{kind}{index}" for index in range(len(AC_POINTS)) for kind in ("g", "c")]
     figures = measure.require_figures(text, names)
-    conductance = figures["g0"]
-    capacitance = figures["c0"]
+    conductance, capacitance = figures["g0"], figures["c0"]
     if conductance <= 0 or capacitance <= 0:
         raise MeasureError(f"ripple node admittance {conductance:.3g} S and {capacitance:.3g} F")
-    return {"r_ohm": 1.0 / conductance, "r_dc_ohm": 1.0 / slope, "c_ripple_f": capacitance,
-            "c_high_f": figures["c1"], "rest_v": rest,
-            "r_linear": {"dv_v": [round(float(v), 6) for v in dv], "i_a": [float(i) for i in current]}}
+    return conductance, capacitance, figures["c1"]
 
 
 def ota_pulse(setup, icp, r_ohm, charge=PULSE_CHARGE, trim=PULSE_TRIM):
@@ -579,17 +635,25 @@ def ota_pulse(setup, icp, r_ohm, charge=PULSE_CHARGE, trim=PULSE_TRIM):
     lines += [NODESET, ".save v(vctrl) i(vmpump)", ".options method=trap",
               f".tran 1e-12 {stop:.6e} 0 10e-12", ".end", ""]
     wave = run(setup, "ota_pulse", "\n".join(lines))
-    t = wave["time"]
+    return pulse_area(wave["time"], wave["v(vctrl)"], wave["i(vmpump)"], start, r_ohm)
+
+
+def pulse_area(t, vctrl, current, start, r_ohm):
+    """(area under vctrl / (Q R) - 1 in percent, Q) of a pump pulse at
+    `start`, each against its level before the pulse."""
+    t, vctrl = measure._series(t, vctrl, "vctrl")
+    _, current = measure._series(t, current, "pump current")
     before = t < start - 0.1e-9
-    rest = float(np.mean(wave["v(vctrl)"][before][-20:]))
-    drift = float(np.trapezoid(wave["i(vmpump)"][before], t[before]) / (t[before][-1] - t[before][0]))
-    after = t >= start - 0.1e-9
-    delivered = float(np.trapezoid(wave["i(vmpump)"][after] - drift, t[after]))
-    area = float(np.trapezoid(wave["v(vctrl)"][after] - rest, t[after]))
-    settled = abs(wave["v(vctrl)"][-1] - rest)
+    if np.count_nonzero(before) < 20:
+        raise MeasureError("too few points before the pulse")
+    rest = float(np.mean(vctrl[before][-20:]))
+    drift = float(np.trapezoid(current[before], t[before]) / (t[before][-1] - t[before][0]))
+    after = ~before
+    delivered = float(np.trapezoid(current[after] - drift, t[after]))
+    area = float(np.trapezoid(vctrl[after] - rest, t[after]))
     if delivered <= 0:
         raise MeasureError(f"the pump pulse delivered {delivered:.3g} C")
-    if settled > 0.02 * abs(wave["v(vctrl)"][after] - rest).max():
+    if abs(vctrl[-1] - rest) > 0.02 * abs(vctrl[after] - rest).max():
         raise MeasureError("vctrl had not settled at the end of the pulse run")
     return 100.0 * (area / (delivered * r_ohm) - 1.0), delivered
 
@@ -652,13 +716,18 @@ def sampler_fit(setup):
               ".save v(ref) v(fb) v(early)", ".options method=trap",
               f".tran {SAMPLER_STEP:.3e} {stop:.6e} 0 {SAMPLER_STEP:.3e}", ".end", ""]
     wave = run(setup, "sampler", "\n".join(lines))
-    t = wave["time"]
-    ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
-    fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+    return sampler_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(early)"], vdd, count)
+
+
+def sampler_figures(t, ref_wave, fb_wave, early_wave, vdd, count):
+    """Zero, resolution, clock-to-q and latency of a sampler run of `count`
+    short cycles, each with its own fb - ref skew."""
+    ref = measure.crossings(t, ref_wave, vdd / 2, "rise")
+    fb = measure.crossings(t, fb_wave, vdd / 2, "rise")
     if ref.size != count or fb.size != count:
         raise MeasureError(f"{ref.size} ref and {fb.size} fb edges in the sampler run, {count} expected")
     skews = fb - ref
-    decisions = np.interp(ref + 0.8 * SAMPLER_CYCLE, t, wave["v(early)"]) > vdd / 2
+    decisions = np.interp(ref + 0.8 * SAMPLER_CYCLE, t, early_wave) > vdd / 2
 
     # early is asserted when fb leads
     order = np.argsort(skews)
@@ -673,7 +742,7 @@ def sampler_fit(setup):
     # clock to q, both edges of early
     delays = []
     for direction in ("rise", "fall"):
-        for out in measure.crossings(t, wave["v(early)"], vdd / 2, direction):
+        for out in measure.crossings(t, early_wave, vdd / 2, direction):
             before = ref[ref < out]
             if before.size and out - before[-1] < SAMPLER_CYCLE / 2:
                 delays.append(out - before[-1])
@@ -722,19 +791,29 @@ def divider_fit(setup):
               ".save v(clk) v(fb)", ".options method=trap",
               f".tran 1e-12 {stop:.6e} 0 {DIVIDER_STEP:.3e}", ".end", ""]
     wave = run(setup, "divider", "\n".join(lines))
-    t = wave["time"]
-    clk = measure.crossings(t, wave["v(clk)"], vdd / 2, "rise")
-    rise = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
-    fall = measure.crossings(t, wave["v(fb)"], vdd / 2, "fall")
+    return divider_figures(wave["time"], wave["v(clk)"], wave["v(fb)"], vdd, release, DIVIDER_CLOCK)
+
+
+def divider_figures(t, clk_wave, fb_wave, vdd, release, clock):
+    """Clock-to-fb delay, fb high time in clock periods and the clock
+    periods from the reset release to the first fb edge."""
+    clk = measure.crossings(t, clk_wave, vdd / 2, "rise")
+    rise = measure.crossings(t, fb_wave, vdd / 2, "rise")
+    fall = measure.crossings(t, fb_wave, vdd / 2, "fall")
     rise = rise[rise > release]
     if rise.size < 1:
         raise MeasureError("no fb edge after the divider's reset")
     fall = fall[fall > rise[0]]
     if fall.size == 0:
         raise MeasureError("fb does not fall after its first edge")
-    delay = float(rise[0] - clk[clk < rise[0]][-1])
-    return {"divider_delay_s": delay, "fb_high_cycles": float((fall[0] - rise[0]) * DIVIDER_CLOCK),
-            "latency_cycles": int(round((rise[0] - release) * DIVIDER_CLOCK))}
+    before = clk[(clk < rise[0]) & (clk > release)]
+    if before.size == 0:
+        raise MeasureError("no clock edge between the reset release and the first fb edge")
+    delay = float(rise[0] - before[-1])
+    if delay >= 1.0 / clock:
+        raise MeasureError(f"fb follows its clock edge by {delay * 1e12:.1f} ps, more than a period")
+    return {"divider_delay_s": delay, "fb_high_cycles": float((fall[0] - rise[0]) * clock),
+            "latency_cycles": int(round((rise[0] - release) * clock))}
 
 
 # -----------------------------------------------------------------------------
@@ -751,9 +830,11 @@ def band_ends(setup, tau):
     for code in (0, DAC_FULL):
         order = list(range(BAND_COUNT - 1, -1, -1))
         settle = max(BAND_SWITCH[0], SETTLE_TAUS * tau)
-        segments = [(band, code, 0.0) + window_of((settle, FIRST[1]), RECORD_SLACK * nominal(band, code))
+        corner = setup.get("corner", "tt")
+        segments = [(band, code, 0.0) + window_of((settle, FIRST[1]), RECORD_SLACK * nominal(band, code, corner=corner))
                     for band in order]
-        found, _ = segment_values(dict(setup, target=nominal(order[0], code)), f"bands_{code}", segments, tau)
+        found, _ = segment_values(dict(setup, target=nominal(order[0], code, corner=corner)), f"bands_{code}",
+                                  segments, tau)
         ends[code] = dict(zip(order, found))
     return [ends[0][band] for band in range(BAND_COUNT)], [ends[DAC_FULL][band] for band in range(BAND_COUNT)]
 

@@ -34,11 +34,12 @@ def test_rising_edges_ignore_falling_crossings():
     assert falling[0] == pytest.approx((0.5 - 0.1 / (2 * np.pi)) / (5 * GHZ), abs=2e-15)
 
 
-def settling_edges(final, step, tau, stop):
-    """Edges of a clock whose frequency is final + step exp(-t / tau)."""
+def settling_edges(final, step, tau, stop, lag=0.0):
+    """Edges of a clock whose frequency is final + step exp(-t / tau), each
+    `lag` of a cycle late."""
     t = np.linspace(0, stop, 200001)
     phase = final * t + step * tau * (1 - np.exp(-t / tau))
-    return np.interp(np.arange(1, int(phase[-1])), phase, t)
+    return np.interp(np.arange(1, int(phase[-1]) - 1) + lag, phase, t)
 
 
 def test_settled_frequency_takes_the_final_value():
@@ -47,6 +48,19 @@ def test_settled_frequency_takes_the_final_value():
     assert fit.settled_frequency(window, 0.0, 0.5 * NS) == pytest.approx(5 * GHZ, rel=2e-6)
     # the plain mean of the same window is 700 ppm high
     assert np.mean(1 / np.diff(window)) > 5 * GHZ * 1.0005
+
+
+def test_settled_frequency_of_two_outputs():
+    # outn's edges trail outp's by 37 % of a period, which its own offset absorbs
+    outp = settling_edges(2.5 * GHZ, 0.02 * 2.5 * GHZ, 0.5 * NS, 3 * NS)
+    outn = settling_edges(2.5 * GHZ, 0.02 * 2.5 * GHZ, 0.5 * NS, 3 * NS, lag=0.37)
+    both = [item[(item > 1.0 * NS) & (item < 2.8 * NS)] for item in (outp, outn)]
+    assert fit.settled_frequency(both, 0.0, 0.5 * NS) == pytest.approx(2.5 * GHZ, rel=2e-6)
+    # a window of three outp edges fails alone and passes with outn's
+    short = [item[:3] for item in both]
+    with pytest.raises(MeasureError):
+        fit.settled_frequency(short[0], 0.0, 0.5 * NS)
+    assert fit.settled_frequency(short, 0.0, 0.5 * NS) == pytest.approx(2.5 * GHZ, rel=2e-3)
 
 
 def test_settling_time_is_found():
@@ -127,6 +141,65 @@ def test_segment_frequencies_need_edges_in_each_window():
 
 
 # -----------------------------------------------------------------------------
+# Oscillator search on a stand-in ring
+# -----------------------------------------------------------------------------
+
+class FakeRing:
+    """Band table of the nominal ring times `scale`, bowed by `bow` of the
+    band's frequency at mid-code, and the summing node linear in code and dv."""
+
+    def __init__(self, scale, bow=0.003):
+        self.scale, self.bow, self.runs = scale, bow, []
+
+    def frequency(self, band, code):
+        x = code / fit.DAC_FULL
+        return fit.nominal(band, code, self.scale) * (1 + 4 * self.bow * x * (1 - x))
+
+    def segment_values(self, setup, name, segments, tau=None):
+        self.runs.append(name)
+        return [self.frequency(segment[0], segment[1]) for segment in segments], tau or 0.45 * NS
+
+    def bias_levels(self, setup, name, points):
+        return [{"isum": 0.4 + 1e-5 * code + 2e-3 * dv, "nbias": 0.3} for code, dv in points]
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.86, 1.12])
+def test_oscillator_search_finds_band_and_code(monkeypatch, scale):
+    ring = FakeRing(scale)
+    monkeypatch.setattr(fit, "segment_values", ring.segment_values)
+    monkeypatch.setattr(fit, "bias_levels", ring.bias_levels)
+    found = fit.oscillator_fit({"vdd": 0.7}, (10, 20))
+    ends = [(ring.frequency(band, 0), ring.frequency(band, fit.DAC_FULL)) for band in range(fit.BAND_COUNT)]
+    for ratio in (10, 20):
+        target = ratio * fit.F_REF
+        result = found[ratio]
+        assert result["band"] == fit.dr1_band(ends, target)
+        assert abs(ring.frequency(result["band"], result["code"]) / target - 1) < 100e-6
+        local = ring.frequency(result["band"], result["code"] + 1) - ring.frequency(result["band"], result["code"])
+        # K_dac is the chord to a code at least SPAN_MIN away, which the bow tilts
+        assert result["kdac"] == pytest.approx(local, rel=0.05)
+        assert result["kv"] == pytest.approx(result["kdac"] * 200, rel=1e-9)
+    # the guess run and at most two runs a ratio
+    assert ring.runs[0] == "oscillator_guess" and len(ring.runs) <= 5
+
+
+def test_common_code_keeps_clear_of_the_predicted_codes():
+    assert fit.common_code([2345, 2628]) == 1321
+    assert fit.common_code([2628, 2345]) in (1321, 3652)
+    assert fit.common_code([100, 3900]) == 2048
+    assert fit.common_code([4000]) == 2976
+
+
+def test_oscillator_search_fails_when_the_ring_slows_with_code(monkeypatch):
+    ring = FakeRing(1.0)
+    monkeypatch.setattr(ring, "frequency", lambda band, code: fit.nominal(band, fit.DAC_FULL - code))
+    monkeypatch.setattr(fit, "segment_values", ring.segment_values)
+    monkeypatch.setattr(fit, "bias_levels", ring.bias_levels)
+    with pytest.raises(MeasureError, match="speed up"):
+        fit.oscillator_fit({"vdd": 0.7}, (20,))
+
+
+# -----------------------------------------------------------------------------
 # Bias levels
 # -----------------------------------------------------------------------------
 
@@ -155,7 +228,7 @@ def test_code_sources_drive_each_bit_through_an_inverter():
 
 def test_window_holds_enough_periods():
     assert fit.window_of((1.0 * NS, 2.0 * NS), 5 * GHZ) == (1.0 * NS, 2.0 * NS)
-    assert fit.window_of((1.0 * NS, 1.0 * NS), 2.5 * GHZ)[1] == pytest.approx(6.5 / (2.5 * GHZ))
+    assert fit.window_of((1.0 * NS, 1.0 * NS), 2.5 * GHZ)[1] == pytest.approx(3.5 / (2.5 * GHZ))
 
 
 def test_predicted_band_bridges_a_gap():
@@ -164,3 +237,174 @@ def test_predicted_band_bridges_a_gap():
     assert fit.predicted_band(ends, 1.55) in (0, 1)
     assert fit.predicted_band(ends, 1.58) == 1
     assert fit.predicted_band(ends, 1.2) == 0
+
+
+# -----------------------------------------------------------------------------
+# Pump, OTA and ripple node
+# -----------------------------------------------------------------------------
+
+def pump_text(up, down):
+    return "".join(f"up{trim} = {a:.6e}\ndown{trim} = {b:.6e}\n" for trim, (a, b) in enumerate(zip(up, down)))
+
+
+def test_pump_currents_average_up_and_down():
+    up = [(8 + trim) * 1.01e-6 for trim in range(16)]
+    down = [(8 + trim) * 0.99e-6 for trim in range(16)]
+    icp, source, sink = fit.pump_currents(pump_text(up, down))
+    assert icp == pytest.approx([(8 + trim) * 1e-6 for trim in range(16)])
+    assert source[15] == pytest.approx(23.23e-6) and sink[0] == pytest.approx(7.92e-6)
+
+
+@pytest.mark.parametrize("edit", [lambda text: text.replace("down7 =", "dn7 ="),
+                                  lambda text: text.replace("up3 = 1.111000e-05", "up3 = -1.111000e-05"),
+                                  lambda text: text.replace("up3 = 1.111000e-05", "up3 = 1.1x1e-05")])
+def test_pump_currents_fail_on_missing_negative_or_garbled(edit):
+    up = [(8 + trim) * 1.01e-6 for trim in range(16)]
+    with pytest.raises(MeasureError):
+        fit.pump_currents(edit(pump_text(up, up)))
+
+
+def test_ota_table_rest_and_slope_in_either_order():
+    dv = np.arange(-0.25, 0.2501, 0.005)
+    current = (dv - 0.012) / 43e3 - 2e-6 * (dv - 0.012) ** 3
+    for order in (slice(None), slice(None, None, -1)):
+        table_dv, _, rest, slope = fit.ota_table(dv[order], current[order])
+        assert rest == pytest.approx(0.012, abs=1e-5)
+        assert 1 / slope == pytest.approx(43e3, rel=1e-3)
+        assert table_dv[0] < table_dv[-1]
+
+
+@pytest.mark.parametrize("current", [np.concatenate([np.linspace(-1e-6, 1e-6, 50), [0.5e-6]]),
+                                     np.linspace(1e-6, 2e-6, 51),
+                                     np.linspace(-1e-6, 1e-6, 51) * np.nan])
+def test_ota_table_fails_on_a_bad_sweep(current):
+    with pytest.raises(MeasureError):
+        fit.ota_table(np.linspace(-0.25, 0.25, current.size), current)
+
+
+def test_ripple_admittance_reads_g_and_c():
+    text = "g0 = 2.32e-05\nc0 = 4.06e-14\ng1 = 2.1e-05\nc1 = 3.9e-14\n"
+    conductance, capacitance, high = fit.ripple_admittance(text)
+    assert 1 / conductance == pytest.approx(43.1e3, rel=1e-3)
+    assert (capacitance, high) == (4.06e-14, 3.9e-14)
+
+
+@pytest.mark.parametrize("text", ["g0 = -2.3e-05\nc0 = 4e-14\ng1 = 2e-05\nc1 = 4e-14\n",
+                                  "g0 = 2.3e-05\nc0 = 4e-14\ng1 = 2e-05\n",
+                                  "g0 = 2.3e-05\nc0 = four\ng1 = 2e-05\nc1 = 4e-14\n"])
+def test_ripple_admittance_fails_on_bad_text(text):
+    with pytest.raises(MeasureError):
+        fit.ripple_admittance(text)
+
+
+def pulse_wave(charge, r_ohm, c_f, leak=0.0, stop=13 * NS, start=1 * NS, width=0.15 * NS):
+    """vctrl of an RC node after a pump pulse, with a steady leak that the
+    node's DC level already balances."""
+    t = np.arange(0.0, stop, 1e-12)
+    pulse = np.where((t >= start) & (t < start + width), charge / width, 0.0)
+    v = np.zeros_like(t)
+    for i in range(1, t.size):
+        v[i] = v[i - 1] + (pulse[i - 1] - v[i - 1] / r_ohm) * (t[i] - t[i - 1]) / c_f
+    return t, 0.35 + v, pulse + leak
+
+
+def test_pulse_area_is_q_times_r():
+    t, vctrl, current = pulse_wave(2.3e-15, 43e3, 40e-15, leak=0.2e-6)
+    error, charge = fit.pulse_area(t, vctrl, current, 1 * NS, 43e3)
+    assert error == pytest.approx(0.0, abs=0.2)
+    assert charge == pytest.approx(2.3e-15, rel=1e-3)
+    # the figure sees an R twice the node's own
+    assert fit.pulse_area(t, vctrl, current, 1 * NS, 86e3)[0] == pytest.approx(-50.0, abs=0.2)
+
+
+def test_pulse_area_fails_unsettled_or_without_charge():
+    t, vctrl, current = pulse_wave(2.3e-15, 43e3, 40e-15, stop=2 * NS)
+    with pytest.raises(MeasureError, match="settled"):
+        fit.pulse_area(t, vctrl, current, 1 * NS, 43e3)
+    t, vctrl, current = pulse_wave(-2.3e-15, 43e3, 40e-15)
+    with pytest.raises(MeasureError, match="delivered"):
+        fit.pulse_area(t, vctrl, current, 1 * NS, 43e3)
+
+
+# -----------------------------------------------------------------------------
+# Sampler and divider runs
+# -----------------------------------------------------------------------------
+
+PS = 1e-12
+
+
+def square(t, rises, high, ramp=10 * PS, vdd=0.7):
+    """A clock that rises at each of `rises` and stays high for `high`."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        v += np.clip((t - rise) / ramp + 0.5, 0, 1) - np.clip((t - rise - high) / ramp + 0.5, 0, 1)
+    return vdd * v
+
+
+def sampler_wave(zero, rise_delay=40 * PS, fall_delay=40 * PS, leads_early=True, drop=False):
+    """ref, fb and early of nine cycles with skews -4 to 4 ps, early asserted
+    (when leads_early) for the skews below `zero`."""
+    cycle = 0.5 * NS
+    t = np.arange(0.0, 1 * NS + 9.5 * cycle, 0.25 * PS)
+    ref = 1 * NS + cycle * np.arange(9)
+    skews = np.arange(-4, 5) * PS
+    fb = ref + skews
+    if drop:
+        fb = fb[:-1]
+    early = np.zeros_like(t)
+    state = False
+    for edge, skew in zip(ref, skews):
+        decision = (skew < zero) == leads_early
+        if decision != state:
+            delay = rise_delay if decision else fall_delay
+            early += (1 if decision else -1) * np.clip((t - edge - delay) / (10 * PS) + 0.5, 0, 1)
+            state = decision
+    return t, square(t, ref, cycle / 2), square(t, fb, cycle / 2), 0.7 * early
+
+
+def test_sampler_zero_and_clock_to_q():
+    figures = fit.sampler_figures(*sampler_wave(1.5 * PS), 0.7, 9)
+    assert figures["sampler_offset_s"] == pytest.approx(1.5 * PS, abs=0.01 * PS)
+    assert figures["clk_to_q_s"] == pytest.approx(40 * PS, abs=0.1 * PS)
+    assert figures["sampler_latency_cycles"] == 1
+    assert fit.sampler_figures(*sampler_wave(-2.5 * PS), 0.7, 9)["sampler_offset_s"] == pytest.approx(-2.5 * PS, abs=0.01 * PS)
+
+
+def test_sampler_clock_to_q_is_the_slower_edge_either_way():
+    slow_rise = fit.sampler_figures(*sampler_wave(0.5 * PS, 55 * PS, 40 * PS), 0.7, 9)
+    slow_fall = fit.sampler_figures(*sampler_wave(0.5 * PS, 40 * PS, 55 * PS), 0.7, 9)
+    assert slow_rise["clk_to_q_s"] == pytest.approx(55 * PS, abs=0.1 * PS)
+    assert slow_fall["clk_to_q_s"] == pytest.approx(55 * PS, abs=0.1 * PS)
+
+
+def test_sampler_fails_on_a_swapped_sign_or_a_missing_edge():
+    with pytest.raises(MeasureError, match="early"):
+        fit.sampler_figures(*sampler_wave(1.5 * PS, leads_early=False), 0.7, 9)
+    with pytest.raises(MeasureError, match="edges"):
+        fit.sampler_figures(*sampler_wave(1.5 * PS, drop=True), 0.7, 9)
+
+
+def divider_wave(delay, high_periods, first=18, falls=True):
+    period = 1 / 6e9
+    t = np.arange(0.0, 26 * period, 0.25 * PS)
+    clk = square(t, period / 2 + period * np.arange(25), period / 2)
+    release = 2.25 * period
+    rise = period / 2 + period * first + delay
+    fb = square(t, [rise], high_periods * period if falls else 1.0)
+    return t, clk, fb, release
+
+
+def test_divider_delay_and_high_time():
+    t, clk, fb, release = divider_wave(30 * PS, 5)
+    figures = fit.divider_figures(t, clk, fb, 0.7, release, 6e9)
+    assert figures["divider_delay_s"] == pytest.approx(30 * PS, abs=0.1 * PS)
+    assert figures["fb_high_cycles"] == pytest.approx(5.0, abs=0.01)
+    assert figures["latency_cycles"] == 16
+
+
+def test_divider_fails_without_an_edge_or_a_fall():
+    t, clk, fb, release = divider_wave(30 * PS, 5, falls=False)
+    with pytest.raises(MeasureError, match="fall"):
+        fit.divider_figures(t, clk, fb, 0.7, release, 6e9)
+    with pytest.raises(MeasureError, match="no fb edge"):
+        fit.divider_figures(t, clk, np.zeros_like(t), 0.7, release, 6e9)

@@ -8,6 +8,6 @@
 3. The divider's TSPC flops take about ten Newton iterations a time point, and at ff and -40 C the kit clock driver needs steps of 2.5 ps or less. The first fb pulse after reset takes 18 clock periods.
 4. Each DC operating point of a block with the bias cell takes 380 to 480 Newton iterations (about 0.6 s), so the pump's sixteen trim codes cost 11 s.
 
-**Fix.** None that meets the budget. The search skips its second code when the nominal-band run already lies 256 LSB or more away in the chosen band, and uses the DC level of the summing node for Kv, so that no vctrl step is simulated. Smaller hold capacitors (20 fF settled the first-cut ring in about 1 ns instead of 2.5 ns) and fewer DAC devices in the ring's bench path would shorten every oscillator run. The figure stays open with the CPU of each fit printed by the bench (cpu_oscillator_s and the others).
+**Fix.** The search skips its second code when the nominal-band run already lies 256 LSB or more away in the chosen band, and uses the DC level of the summing node for Kv, so that no vctrl step is simulated. Smaller hold capacitors (20 fF settled the first-cut ring in about 1 ns instead of 2.5 ns) and fewer DAC devices in the ring's bench path would shorten every oscillator run. These steps did not meet the budget, and note 93 describes the changes that did.
 
 **Run.** `signoff sim signoff/dev-model.toml model --corner tt --at wire_cap=1.5e-16` with the branches osc, dac and prop merged.
