@@ -28,11 +28,12 @@ package gorelock_pkg;
     // -------------------------------------------------------------------------
     // Pump trim
     // -------------------------------------------------------------------------
-    // GAIN_TARGET comes from the loop design point at tt: K_dac/N of 17.5 kHz
-    // an LSB gives D = 36.7 counts, and trim 8 must hold (8 + 8) x D.
+    // GAIN_TARGET puts fc on 11 MHz at tt, trim 8 at ratio 10: the mean over
+    // ratios 10 and 20 of (8 + trim) x D at the trim that gives 11 MHz in
+    // the tt record (tests/cases/model_tt.json, gain_target_here).
     localparam int TRIM_BASE       = 8;
     localparam int TRIM_RESET      = 8;
-    localparam int GAIN_TARGET     = 587;
+    localparam int GAIN_TARGET     = 667;
 
     // -------------------------------------------------------------------------
     // Lock and loss of lock

@@ -2,9 +2,8 @@
 // model_package.sv    logic constants for the model tests
 // =============================================================================
 // The constants of the loop design point in the form of the logic package,
-// for the model's tests and for model-bench runs ahead of the package.
-// GAIN_TARGET is 16 times the mean gain count of the tt record
-// (tests/cases/model_tt.json), so that trim 8 is the tt design point.
+// for the model's tests.
+// GAIN_TARGET is the value of rtl/gorelock_pkg.sv.
 package gorelock_pkg;
     localparam int ACC_WIDTH    = 18;
     localparam int ACC_FRACTION = 6;
@@ -14,7 +13,7 @@ package gorelock_pkg;
     localparam int GAIN_WINDOW  = 512;
     localparam int GAIN_DELTA   = 1024;
     localparam int TRIM_BASE    = 8;
-    localparam int GAIN_TARGET  = 440;
+    localparam int GAIN_TARGET  = 667;
     localparam int LOSS_RUN     = 32;
     localparam int LOSS_HOLDOFF = 64;
 endpackage

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from scipy import optimize
 
+from gorelock.measure import MeasureError
 from gorelock.model import Oscillator, Parameters
 
 ROOT  = Path(__file__).resolve().parents[2]
@@ -96,12 +97,15 @@ def stand_in(corner):
 
 
 def corner_parameters(corner):
-    """(Parameters, source) for a corner: the recorded model-bench set when it
-    exists in tests/cases, the datasheet stand-in otherwise."""
+    """(Parameters, source) for a corner from its recorded model-bench set in
+    tests/cases. A missing or unreadable record fails the case."""
     recorded = CASES / f"model_{corner}.json"
-    if recorded.exists():
-        return Parameters.from_json(recorded), recorded.name
-    return stand_in(corner), "datasheet stand-in"
+    params = Parameters.from_json(recorded)
+    missing = [band for band in range(len(params.band_low))
+               if params.band_low[band] is None or params.band_high[band] is None]
+    if missing:
+        raise MeasureError(f"{recorded.name} has no band ends for band {', '.join(map(str, missing))}")
+    return params, recorded.name
 
 
 def scaled(params, factor):

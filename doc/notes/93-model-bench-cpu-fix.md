@@ -12,4 +12,10 @@
 
 The shorter fits cost accuracy. Against 9 ns runs at tt (band 2 near 2.52 GHz and band 6 near 5.0 GHz), windows of 1.0 to 1.6 ns gave the settled frequency within 40 to 100 ppm, and a 10 % error in the fitted time constant moves it by up to 300 ppm. K_dac is a chord over about 1024 codes, which is close to what the logic's gain count measures over GAIN_DELTA.
 
-**Run.** `signoff sim signoff/dev-model.toml model --corner tt --at wire_cap=1.5e-16` with the committed ring of c84ebe9 gave 109 s of CPU (oscillator 74 s, divider 16 s, pump 6 s, sampler 5 s, OTA pulse 3 s, OTA 2 s, Python 4 s), with bandwidths of 10.74 and 11.22 MHz and margins of 67.5 and 67.4 deg at ratios 10 and 20.
+**Run.** `signoff sim signoff/dev-model.toml model --corner tt --at wire_cap=1.5e-16` with the committed ring of c84ebe9 gave 109 s of CPU, with bandwidths of 10.74 and 11.22 MHz and margins of 67.5 and 67.4 deg at ratios 10 and 20. With the ring of 7c61345 merged and the band tables of the new records, the same command at each corner gave the CPU below. The machine ran about eight other ngspice jobs at the time. An earlier tt run of oscillator decks of the same lengths took 89 s of oscillator CPU on a quieter machine against 131 s here, so the figures move by about half with the load.
+
+| Corner | Oscillator (s) | Divider (s) | Pump (s) | Sampler (s) | OTA and pulse (s) | Python (s) | Total (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 130.8 | 23.3 | 10.6 | 7.9 | 7.3 | 5.0 | 185.2 |
+| ss | 128.9 | 24.2 | 7.1 | 8.4 | 7.6 | 4.8 | 181.1 |
+| ff | 141.4 | 22.8 | 11.7 | 8.5 | 8.5 | 4.8 | 197.8 |
