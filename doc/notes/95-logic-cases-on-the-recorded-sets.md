@@ -11,7 +11,7 @@
 
 **Cause.**
 1. The lowest band starts at 1.467 GHz at tt in the new record, so a ring 60 % fast still reaches 2.5 GHz at DAC 0. The case needs an offset above +71 %.
-2. The trim law gives trim 0 without a clamp for any gain up to (TRIM_BASE - 0.5) / TRIM_BASE x 2 of the one that sets trim 8. A gain of x2 is therefore flagged only if the nominal trim lies below 7.5. GAIN_TARGET 667 sets trim 8 at ratio 10 (exact 7.5) and 9.5 at ratio 20, because the gain counts differ (42 and 38 counts in the tt record), and no single GAIN_TARGET sets trim 8 at both ratios.
+2. A gain g times the nominal one moves the exact trim from t to (8 + t) / g - 8, which is clamped and flagged only below -0.5. A gain of x2 is therefore flagged only if the nominal trim lies below 7, and from trim 8 it needs x2.13. GAIN_TARGET 667 sets trim 8 at ratio 10 (exact 7.5 to 7.9) and 10 at ratio 20 (exact 9.6), because the gain counts differ (42 and 38 counts in the tt record), and no single GAIN_TARGET sets trim 8 at both ratios.
 3. The same edges decide dr6_gain_case. The factors 0.7 and 2.0 lie at the ends of the trim range about trim 8, so whether they clamp depends on rounding and on which ratio is nearer trim 8.
 4. At ss the DAC step is 314 kHz at 5 GHz, against 366 kHz at tt, so a 0.2 % ring step needs 32 LSB. In the return gear (1 LSB a cycle) that takes about as long as LOSS_RUN (32 cycles), and the loss rule declared a loss.
 
