@@ -4,7 +4,7 @@
 import json
 import math
 import re
-from dataclasses import asdict, dataclass, field, fields
+from dataclasses import MISSING, asdict, dataclass, field, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +26,7 @@ PACKAGE_NAMES  = ("ACC_WIDTH", "ACC_FRACTION", "LAST_GEAR", "DWELL", "COUNT_WIND
 # jitter estimate exists. It is the value the loop design assumed, and the
 # margin is also given at half of it.
 SAMPLER_NOISE_S = 1.0e-12
+FC_DESIGN       = 11e6
 
 
 # -----------------------------------------------------------------------------
@@ -89,7 +90,8 @@ class Parameters:
     sampler_offset_s:       float
     sampler_latency_cycles: int
     divider_delay_s:        float
-    fb_high_s:              float = 1.0e-9
+    fb_high_periods:        float = None
+    fb_high_s:              float = None
     sampler_noise_s:        float = SAMPLER_NOISE_S
     made_by:                str = ""
     notes:                  dict = field(default_factory=dict)
@@ -116,7 +118,7 @@ class Parameters:
             raise MeasureError(f"{path}: not a parameter set")
         names = {item.name for item in fields(cls)}
         required = {item.name for item in fields(cls)
-                    if item.default is item.default_factory is __import__("dataclasses").MISSING}
+                    if item.default is MISSING and item.default_factory is MISSING}
         unknown = sorted(set(data) - names)
         missing = sorted(required - set(data))
         if unknown or missing:
@@ -185,7 +187,9 @@ def check(params):
     _finite(p.c_ripple_f, "c_ripple_f", True)
     _finite(p.sampler_offset_s, "sampler_offset_s")
     _finite(p.divider_delay_s, "divider_delay_s")
-    _finite(p.fb_high_s, "fb_high_s", True)
+    for name in ("fb_high_periods", "fb_high_s"):
+        if getattr(p, name) is not None:
+            _finite(getattr(p, name), name, True)
     _finite(p.sampler_noise_s, "sampler_noise_s", True)
     latency = p.sampler_latency_cycles
     if isinstance(latency, bool) or not isinstance(latency, int) or latency < 1:
@@ -238,12 +242,27 @@ class Ota:
 
     def conductance(self, dv):
         if self.table is None:
-            return 1.0 / (self.r_ohm * math.cosh(dv / (self.tail * self.r_ohm)) ** 2)
+            x = min(abs(dv) / (self.tail * self.r_ohm), 300.0)
+            return 1.0 / (self.r_ohm * math.cosh(x) ** 2)
         voltages, _, slopes = self.table
         index = int(np.clip(np.searchsorted(voltages, dv) - 1, 0, slopes.size - 1))
         if dv < voltages[0] or dv > voltages[-1]:
             return 0.0
         return float(slopes[index])
+
+    def linear_range(self, drop=0.9):
+        """Smallest |dv| from rest at which the conductance falls to `drop` of its value there."""
+        rest = self.rest()
+        g0 = self.conductance(rest)
+        reach = []
+        for sign in (1, -1):
+            for step in np.arange(1, 400) * 1e-3:
+                if self.conductance(rest + sign * step) < drop * g0:
+                    reach.append(step)
+                    break
+        if not reach:
+            raise MeasureError("the OTA conductance stays within its drop over 0.4 V")
+        return float(min(reach))
 
     def rest(self):
         """dv at which the OTA carries no current (its output offset)."""
@@ -277,8 +296,9 @@ def _hermite(x, points):
 class Oscillator:
     """Ring frequency against band, DAC code and vctrl - vref.
 
-    Within a band the frequency runs through the band's ends and through
-    every fitted lock point in it, with the fitted K_dac as the slope there.
+    Within a band the frequency runs through the band's ends, where they
+    were measured, and through every fitted lock point in it, with the
+    fitted K_dac as the slope there.
     Kv of a band that no ratio locks in is scaled with frequency from the
     nearest lock point, because the starved ring's gain grows with its
     current.
@@ -289,18 +309,19 @@ class Oscillator:
         self.curves = {}
         for band in range(BAND_COUNT):
             low, high = params.band_low[band], params.band_high[band]
-            locks = sorted((params.code[r], params.frequency[r], params.kdac[r])
-                           for r in params.band if params.band[r] == band)
-            if low is None or high is None:
-                self.curves[band] = None
-                continue
-            points = [(0.0, low, None)] + [(float(c), f, k) for c, f, k in locks] + [(float(DAC_FULL), high, None)]
+            points = sorted((float(params.code[r]), params.frequency[r], params.kdac[r])
+                            for r in params.band if params.band[r] == band)
+            if low is not None and high is not None:
+                points = [(0.0, low, None)] + points + [(float(DAC_FULL), high, None)]
             merged = []
             for point in points:
                 if merged and point[0] == merged[-1][0]:
                     merged[-1] = point if point[2] is not None else merged[-1]
                 else:
                     merged.append(point)
+            if not merged:
+                self.curves[band] = None
+                continue
             slopes = []
             for index, (x, y, slope) in enumerate(merged):
                 if slope is None:
@@ -355,17 +376,25 @@ def trim_code(params, ratio, constants=None):
     return clamped, clamped != trim
 
 
-def gain_target(params, constants, ratios=(10, 20), fc_design=11e6):
-    """GAIN_TARGET that gives the design fc at these parameters: T = (TRIM_BASE + trim) x D
-    with the (fractional) trim that puts fc on fc_design, averaged over the ratios."""
-    targets = []
-    for ratio in ratios:
-        difference = gain_count(params, ratio, constants)
-        base = constants["TRIM_BASE"]
-        fc_base = proportional_crossover(params, ratio, base) / (2 * math.pi)
-        unit = params.icp[base] / base if base else params.icp[1]
-        icp_needed = params.icp[base] * fc_design / fc_base
-        targets.append(difference * icp_needed / unit)
+def design_trim(params, ratio, fc_design=FC_DESIGN):
+    """Fractional trim at which Icp R Kv / (2 pi N) is fc_design, on the
+    measured pump table (linear between codes, extended past its ends)."""
+    needed = fc_design * 2 * math.pi * ratio / (params.r_ohm * params.kv[ratio])
+    codes = np.arange(TRIM_COUNT, dtype=float)
+    icp = np.asarray(params.icp)
+    if needed <= icp[0]:
+        return float((needed - icp[0]) / (icp[1] - icp[0]))
+    if needed >= icp[-1]:
+        return float(codes[-1] + (needed - icp[-1]) / (icp[-1] - icp[-2]))
+    return float(np.interp(needed, icp, codes))
+
+
+def gain_target(params, constants, ratios=(10, 20), fc_design=FC_DESIGN):
+    """GAIN_TARGET that puts Icp R Kv / (2 pi N) on fc_design at these
+    parameters: the mean over the ratios of (TRIM_BASE + trim) x D at the
+    fractional trim of design_trim."""
+    targets = [(constants["TRIM_BASE"] + design_trim(params, ratio, fc_design)) * gain_count(params, ratio, constants)
+               for ratio in ratios]
     return round(sum(targets) / len(targets))
 
 
@@ -385,7 +414,10 @@ def proportional_crossover(params, ratio, trim):
 def open_loop(params, ratio, trim, omega, noise_s=None, gear=4):
     """L(j omega) of the loop, feedback timing error in, the same out.
 
-    Proportional path: Icp Z(s) Kv e^(-s Tref/2) / (N s), Z = R / (1 + s R C).
+    Proportional path: Icp Z(s) Kv e^(-s Tref/2) / (N s), Z = R / (1 + s R C),
+    the open loop of "Design of Compact Frequency Synthesizer for
+    Self-Calibration in RF Circuits", section 2.2 (equation 2-8), with the
+    integrating capacitor removed and the OTA as R (section 4.3).
     Integral path: a sampler of gain sqrt(2/pi) / sigma, a step of the gear's
     LSB a cycle and K_dac, Ki e^(-s (L + 1/2) Tref) / (N s^2).
     """
@@ -453,7 +485,8 @@ class Accumulator:
     that edge is an extreme of the limit cycle. A shift to the next slower
     gear needs DWELL cycles in the gear, a sign change, and an earlier sign
     change in the same gear, and it sets the total to the midpoint of the
-    extremes at those two sign changes.
+    extremes at those two sign changes. faster returns a slower gear to
+    RETURN_GEAR.
     """
 
     def __init__(self, constants=None):
@@ -462,6 +495,7 @@ class Accumulator:
         self.fraction = constants["ACC_FRACTION"]
         self.last_gear = constants["LAST_GEAR"]
         self.dwell_needed = constants["DWELL"]
+        self.return_gear = constants.get("RETURN_GEAR", 2)
         self.top = (1 << self.width) - 1
         self.load(0, 0)
 
@@ -478,14 +512,20 @@ class Accumulator:
         self.extreme = None
         self.rail = False
 
-    def clock(self, early, run=True, ladder=True):
+    def clock(self, early, run=True, ladder=True, faster=False):
         if not run:
             return
         early = bool(early)
         change = self.last_early is not None and early != self.last_early
         self.last_early = early
 
-        if (change and ladder and self.gear < self.last_gear and self.dwell >= self.dwell_needed
+        if faster and self.gear > self.return_gear:
+            step = self.step(self.gear)
+            self.total = min(max(self.total - step if early else self.total + step, 0), self.top)
+            self.gear = self.return_gear
+            self.dwell = 0
+            self.extreme = None
+        elif (change and ladder and self.gear < self.last_gear and self.dwell >= self.dwell_needed
                 and self.extreme is not None):
             self.total = (self.total + self.extreme) >> 1
             self.gear += 1
@@ -510,6 +550,8 @@ class Accumulator:
 
 PULSE_PIECE = 10e-12
 IDLE_PIECES = 16
+DV_PIECE    = 2e-3
+MIN_PIECE   = 1e-15
 
 
 class Plant:
@@ -582,12 +624,14 @@ class Plant:
         value = (base + self.oscillator.kv(band, base) * dv) * (1 + 1e-6 * self.offset_ppm)
         return max(value, 0.0)
 
-    def _advance(self, span, pump, ring):
+    def _advance(self, span, pump, ring, start=None):
         """Ripple node and ring phase after `span` seconds of pump current
-        `pump` (A) from the present state, the OTA linearised at its start.
-        ring is (base frequency, Kv) or None for a stopped ring."""
+        `pump` (A) from `start` (dv, phase), the present state by default.
+        The OTA is linearised at the start of each piece, and a piece that
+        moves vctrl by more than DV_PIECE is halved. ring is (base
+        frequency, Kv), or None for a stopped ring."""
+        dv0, phase0 = start if start else (self.dv, self.phase)
         C = self.params.c_ripple_f
-        dv0 = self.dv
         i0 = self.ota.current(dv0)
         g = self.ota.conductance(dv0)
         if g * span / C < 1e-9:
@@ -599,10 +643,13 @@ class Plant:
             decay = math.exp(-span / tau)
             dv1 = final + (dv0 - final) * decay
             area = final * span + (dv0 - final) * tau * (1 - decay)
+        if abs(dv1 - dv0) > DV_PIECE and span > MIN_PIECE:
+            middle = self._advance(span / 2, pump, ring, (dv0, phase0))
+            return self._advance(span / 2, pump, ring, middle)
         if ring is None:
-            return dv1, self.phase
+            return dv1, phase0
         base, kv = ring
-        return dv1, self.phase + (base * span + kv * area) * (1 + 1e-6 * self.offset_ppm)
+        return dv1, phase0 + (base * span + kv * area) * (1 + 1e-6 * self.offset_ppm)
 
     # one reference cycle
     def step(self, band, dac, trim, cp_en, div_rst, stby):
@@ -623,6 +670,8 @@ class Plant:
             self.next_output = math.floor(self.phase) + self.ratio
 
         # reference edge
+        # The tri-state PFD: ref sets up unless fb has set down, which it
+        # clears ("Phase Locked Loop Analysis and Design", section 3.1).
         self.pfd = 0 if self.pfd < 0 else 1
         now = start
         edges = []
@@ -658,18 +707,28 @@ class Plant:
 
         self.time = end
         self.fb_history = [edge for edge in self.fb_history + edges if edge > start - self.t_ref]
-        return [edge - start for edge in edges], self._decision(start)
+        high = self.t_ref / 2
+        if p.fb_high_periods is not None and ring:
+            high = p.fb_high_periods / ring[0]
+        elif p.fb_high_s is not None:
+            high = p.fb_high_s
+        return [edge - start for edge in edges], self._decision(start, high)
 
-    def _decision(self, edge):
+    def _decision(self, edge, high):
         """fb high at ref + sampler offset: 1 when fb leads."""
-        p = self.params
-        sample = edge + p.sampler_offset_s
-        return int(any(sample - p.fb_high_s < fb <= sample for fb in self.fb_history))
+        sample = edge + self.params.sampler_offset_s
+        return int(any(sample - high < fb <= sample for fb in self.fb_history))
 
 
 # -----------------------------------------------------------------------------
 # Settling of a phase step
 # -----------------------------------------------------------------------------
+
+# Start gear by the preset's accuracy in LSB: the 1/4 LSB gear within 2 LSB,
+# the 4 LSB gear within 8 LSB, the 16 LSB gear beyond.
+START_GEARS = ((2.0, 3), (8.0, 1))
+SETTLED_S   = 2e-12
+WINDOW      = 10
 
 def skews(ref_times, fb_times):
     """Nearest feedback edge minus each reference edge."""
@@ -683,13 +742,21 @@ def skews(ref_times, fb_times):
     return np.array(result)
 
 
+def lock_code(params, ratio):
+    """Fractional code at which the ring runs at N f_ref with vctrl at the
+    OTA's rest, where the loop holds it with the pump idle."""
+    rest = Ota(params.r_linear, params.r_ohm).rest()
+    error = ratio * params.f_ref - params.frequency[ratio] - params.kv[ratio] * rest
+    return params.code[ratio] + error / params.kdac[ratio]
+
+
 def step_response(params, ratio, trim, step_s, cycles, preset_offset_lsb=0, start_gear=3,
                   constants=None, seed=0, jitter_rms_s=0.0):
     """Reference-to-feedback skew of every cycle after the loop closes with
-    the feedback step_s late, from the fitted preset plus an offset."""
+    the feedback step_s late, from the nearest code to lock plus an offset."""
     constants = constants or rtl_constants()
     band = params.band[ratio]
-    preset = min(max(params.code[ratio] + int(preset_offset_lsb), 0), DAC_FULL)
+    preset = min(max(round(lock_code(params, ratio)) + int(preset_offset_lsb), 0), DAC_FULL)
     plant = Plant(params, ratio, seed, jitter_rms_s)
     accumulator = Accumulator(constants)
     accumulator.load(preset, start_gear)
@@ -708,3 +775,49 @@ def step_response(params, ratio, trim, step_s, cycles, preset_offset_lsb=0, star
         ref_times.append(edge)
     fb_times += [plant.time + t for t in plant.step(band, accumulator.dac, trim, 1, 0, 0)[0]]
     return skews(ref_times, fb_times)
+
+
+def start_gear(accuracy_lsb):
+    """The accumulator's start gear for a preset within accuracy_lsb of lock."""
+    if not math.isfinite(accuracy_lsb) or accuracy_lsb < 0:
+        raise MeasureError(f"preset accuracy {accuracy_lsb!r} LSB")
+    for bound, gear in START_GEARS:
+        if accuracy_lsb <= bound:
+            return gear
+    return 0
+
+
+def settling_cycles(skew, limit=SETTLED_S, window=WINDOW, tail=4):
+    """First cycle from which the mean skew of every later window stays
+    within limit of the settled skew, the mean of the last `tail` windows."""
+    skew = np.asarray(skew, dtype=float)
+    if skew.size < (tail + 1) * window:
+        raise MeasureError(f"{skew.size} cycles, at least {(tail + 1) * window} needed")
+    settled = float(np.mean(skew[-tail * window:]))
+    means = np.convolve(skew, np.ones(window) / window, mode="valid")
+    late = np.flatnonzero(np.abs(means - settled) >= limit)
+    if late.size and late[-1] >= means.size - tail * window:
+        raise MeasureError(f"the skew has not settled within {limit * 1e12:g} ps")
+    return 0 if late.size == 0 else int(late[-1] + window)
+
+
+def settling_study(params, ratio, trim, constants, accuracy_ppm=100.0, step_s=100e-12, cycles=240, count=5):
+    """Worst settling cycles and settled mean skew after a phase step, over
+    presets spread across the accuracy, each started by the start-gear rule.
+    A run that has not settled counts as `cycles` and clears settled."""
+    accuracy = accuracy_ppm * 1e-6 * ratio * params.f_ref / params.kdac[ratio]
+    gear = start_gear(accuracy)
+    worst, final, settled = 0, 0.0, True
+    lock = lock_code(params, ratio)
+    for offset in np.linspace(-accuracy, accuracy, count):
+        frequency = dict(params.frequency)
+        frequency[ratio] = params.frequency[ratio] + (offset - (round(lock) - lock)) * params.kdac[ratio]
+        shifted = replace(params, frequency=frequency)
+        skew = step_response(shifted, ratio, trim, step_s, cycles, start_gear=gear, constants=constants)
+        try:
+            worst = max(worst, settling_cycles(skew))
+        except MeasureError:
+            worst, settled = cycles, False
+        final = max(final, abs(float(np.mean(skew[-4 * WINDOW:]))))
+    return {"start_gear": gear, "accuracy_lsb": accuracy, "settling_cycles": worst, "settled": settled,
+            "final_skew_s": final}
