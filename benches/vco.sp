@@ -8,19 +8,27 @@ vco bench: ring, ring bias and integral DAC stepped through every band at DAC ze
 * -----------------------------------------------------------------------------
 * Code schedule
 * -----------------------------------------------------------------------------
-* Two transients walk bands 0 to 7, the first with the DAC at zero and the
-* second at full scale, each from its own operating point, so that no DAC
-* step and its carry tail enter a measurement. At the slowest condition (ff
-* at the bottom bands, ss and -40 C at the top) each segment holds the
-* settling time that vco_post.py allows and 3.5 periods, or 5.5 periods
-* after a band load is switched in and 4.4 after one is switched out.
-.param walk=0 edge=10p
-.param a0=4.6n  a1=3.0n  a2=3.2n  a3=2.15n a4=3.15n a5=1.45n a6=1.55n a7=1.05n
-.param f0=3.7n  f1=2.05n f2=2.2n  f3=1.5n  f4=2.75n f5=1.0n  f6=1.1n  f7=0.82n
-.param d0={walk ? f0 : a0} d1={walk ? f1 : a1} d2={walk ? f2 : a2} d3={walk ? f3 : a3}
-.param d4={walk ? f4 : a4} d5={walk ? f5 : a5} d6={walk ? f6 : a6} d7={walk ? f7 : a7}
-.param t1={d0}    t2={t1+d1}  t3={t2+d2}  t4={t3+d3}
-.param t5={t4+d4} t6={t5+d5}  t7={t6+d6}  t8={t7+d7}
+* Four transients each walk four bands: bands 0 to 3, then 4 to 7, first
+* with the DAC at zero and then at full scale. Each starts from the
+* operating point of band 0 at its DAC code, which converges at every
+* condition, and an upper run sets band2 with the ring start. No DAC step
+* and its carry tail enter a measurement. At the slowest condition (ff at
+* the bottom bands, ss and -40 C at the top) each segment holds the settling
+* time that vco_post.py allows and 3.5 periods, or 5.5 periods after a band
+* load is switched in and 4.4 after one is switched out.
+.param full=0 upper=0 edge=10p
+.param a0=5.2n  a1=3.0n  a2=3.2n  a3=2.15n a4=3.75n a5=1.45n a6=1.55n a7=1.05n
+.param f0=4.3n  f1=2.05n f2=2.2n  f3=1.5n  f4=3.35n f5=1.0n  f6=1.1n  f7=0.82n
+.param d0={full ? (upper ? f4 : f0) : (upper ? a4 : a0)}
+.param d1={full ? (upper ? f5 : f1) : (upper ? a5 : a1)}
+.param d2={full ? (upper ? f6 : f2) : (upper ? a6 : a2)}
+.param d3={full ? (upper ? f7 : f3) : (upper ? a7 : a3)}
+.param t1={d0} t2={t1+d1} t3={t2+d2} t4={t3+d3}
+
+* Each run's step gives 30 points a period at its fastest band at ff, 0.665 V
+* and 125 C (3.4, 5.8, 4.4 and 7.4 GHz). Against 4 ps in every run the band
+* edges move by 0.23 % at most.
+.param tmax={full ? (upper ? 4.5p : 7.6p) : (upper ? 5.7p : 9.7p)}
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -53,12 +61,10 @@ Xstby    0 vddaux awake   stby    INVx1_ASAP7_75t_R
 Xen      0 vddaux stby    en      INVx1_ASAP7_75t_R
 
 * band and DAC codes, each source the complement of its kit inverter's output
-Vband2   nband2  0  pwl(0 {vdd} {t4-edge} {vdd} {t4} 0)
-Vband1   nband1  0  pwl(0 {vdd} {t2-edge} {vdd} {t2} 0 {t4-edge} 0 {t4} {vdd} {t6-edge} {vdd} {t6} 0)
-Vband0   nband0  0  pwl(0 {vdd} {t1-edge} {vdd} {t1} 0 {t2-edge} 0 {t2} {vdd} {t3-edge} {vdd} {t3} 0
-+                       {t4-edge} 0 {t4} {vdd} {t5-edge} {vdd} {t5} 0 {t6-edge} 0 {t6} {vdd}
-+                       {t7-edge} {vdd} {t7} 0)
-Vdac     ndac    0  {vdd*(1-walk)}
+Vband2   nband2  0  pwl(0 {vdd} 10p {vdd} 20p {vdd*(1-upper)})
+Vband1   nband1  0  pwl(0 {vdd} {t2-edge} {vdd} {t2} 0)
+Vband0   nband0  0  pwl(0 {vdd} {t1-edge} {vdd} {t1} 0 {t2-edge} 0 {t2} {vdd} {t3-edge} {vdd} {t3} 0)
+Vdac     ndac    0  {vdd*(1-full)}
 Xband2   0 vddaux nband2  band2   INVx2_ASAP7_75t_R
 Xband1   0 vddaux nband1  band1   INVx1_ASAP7_75t_R
 Xband0   0 vddaux nband0  band0   INVx1_ASAP7_75t_R
@@ -80,10 +86,8 @@ Xloadn   0 vddaux outn  loadn  INVx2_ASAP7_75t_R
 * point at -40 C stalls without a start near the bias levels.
 .nodeset v(iband)=0.35 v(iv2i)=0.25 v(idacbias)=0.45 v(isum)=0.42 v(pbias)=0.42 v(nbias)=0.26
 
-* A 4 ps step moves the fastest band edge by 0.2 % against a 3 ps step and
-* costs a fifth less.
 .options method=trap
-.tran 4p {t8} 0 4p
+.tran {tmax} {t4} 0 {tmax}
 
 * -----------------------------------------------------------------------------
 * Run
@@ -93,12 +97,23 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata vco_dac0.dat v(outp) v(band2) v(band1) v(band0) v(dac) v(isum) i(vdd)
+wrdata vco_dac0_lower.dat v(outp) v(band2) v(band1) v(band0) v(dac) v(isum) i(vdd)
 destroy all
-alterparam walk=1
+alterparam upper=1
 reset
 run
-wrdata vco_dacfull.dat v(outp) v(band2) v(band1) v(band0) v(dac) v(isum) i(vdd)
+wrdata vco_dac0_upper.dat v(outp) v(band2) v(band1) v(band0) v(dac) v(isum) i(vdd)
+destroy all
+alterparam full=1
+alterparam upper=0
+reset
+run
+wrdata vco_full_lower.dat v(outp) v(band2) v(band1) v(band0) v(dac) v(isum) i(vdd)
+destroy all
+alterparam upper=1
+reset
+run
+wrdata vco_full_upper.dat v(outp) v(band2) v(band1) v(band0) v(dac) v(isum) i(vdd)
 .endc
 
 .end

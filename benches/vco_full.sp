@@ -17,7 +17,7 @@ vco_full bench: oscillator gain, DAC step and power of every band near mid-scale
 * step and its carry tail enters a measurement.
 .param codestep=0 edge=10p
 .param fall={codestep ? 0 : 4n} rise={codestep ? 0 : 2n} swing={codestep ? 0 : 1}
-.param w0={codestep ? 0.92n : 2.1n}  w1={codestep ? 0.6n : 1.8n}   w2={codestep ? 0.64n : 1.55n} w3={codestep ? 0.43n : 1.3n}
+.param w0={codestep ? 1.04n : 2.1n}  w1={codestep ? 0.6n : 1.8n}   w2={codestep ? 0.64n : 1.55n} w3={codestep ? 0.43n : 1.3n}
 .param w4={codestep ? 0.63n : 1.0n}  w5={codestep ? 0.29n : 0.9n}  w6={codestep ? 0.31n : 0.75n} w7={codestep ? 0.21n : 0.62n}
 .param b0=0
 .param neg0={b0+fall+w0}  low0={neg0+fall+w0}  high0={low0+rise+w0}  pos0={high0+rise+w0}  b1={pos0+rise+w0}

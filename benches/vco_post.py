@@ -15,14 +15,14 @@ from gorelock.measure import (BAND_COUNT, MeasureError, band_figures, check_run,
 
 BAND_BITS     = ["v(band2)", "v(band1)", "v(band0)"]
 COLUMNS       = ["v(outp)"] + BAND_BITS + ["v(dac)", "v(isum)", "i(vdd)"]
-RANGE_FILES   = ["vco_dac0.dat", "vco_dacfull.dat"]
+RANGE_FILES   = ["vco_dac0_lower.dat", "vco_dac0_upper.dat", "vco_full_lower.dat", "vco_full_upper.dat"]
 FULL_COLUMNS  = ["v(outp)"] + BAND_BITS + ["v(vstep)", "v(isum)", "i(vdd)"]
 DAC_FULL      = 4095
 GAIN_CODE     = 2304        # static DAC code of the gain run
 STEP_CODE     = 1792        # static DAC code of the DAC step run
 FULL_FILES    = ["vco_full.dat", "vco_full_step.dat"]
 
-START_SETTLE  = 1.8e-9      # s, ring start from the stopped state
+START_SETTLE  = 2.4e-9      # s, ring start from the stopped state
 RISE_SETTLE   = 2.0e-9      # s, DAC or vctrl step up
 FALL_SETTLE   = 4.0e-9      # s, DAC or vctrl step down, through the hold capacitors
 HEAD_SETTLE   = 1.8e-9      # s, band2 switches the fast heads and tails
@@ -91,10 +91,15 @@ def control_segments(t, bits, steps, vdd, decode):
 
     decode gives the state (band, dac code, vctrl offset in mV) at a time.
     Every interval but the first opens at a control change, so its settle
-    time and dropped edges follow what changed there.
+    time and dropped edges follow what changed there. A change within
+    CODE_SKEW of the run's start joins the ring start, and the first
+    interval opens after it.
     """
     changes = change_times(t, bits, steps, vdd)
-    starts = [t[0]] + [last for first, last in changes]
+    begin = t[0]
+    if changes and changes[0][0] - t[0] < CODE_SKEW:
+        begin = changes.pop(0)[1]
+    starts = [begin] + [last for first, last in changes]
     stops = [first for first, last in changes] + [t[-1]]
     segments = []
     previous = None
@@ -230,7 +235,7 @@ def main(mode):
             columns = read_wrdata(Path(folder) / name, COLUMNS)
             for state, row in measure_segments(columns, vdd, ["v(dac)"], [DAC_FULL]).items():
                 if state in table:
-                    raise MeasureError(f"band {state[0]} DAC {state[1]} is in both runs")
+                    raise MeasureError(f"band {state[0]} DAC {state[1]} is in two runs")
                 table[state] = row
         result = range_figures(table)
     elif mode == "full":

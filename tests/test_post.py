@@ -40,9 +40,12 @@ VCO_COLUMNS = ["v(outp)", "v(band2)", "v(band1)", "v(band0)", "v(dac)", "v(isum)
 VCO_STEP    = 2e-12
 
 
-def schedule(full):
-    """The order of one of the deck's two runs: bands 0 to 7."""
-    return [(band, full) for band in range(8)]
+RANGE_FILES = ["vco_dac0_lower.dat", "vco_dac0_upper.dat", "vco_full_lower.dat", "vco_full_upper.dat"]
+
+
+def schedule(full, upper):
+    """The order of one of the deck's four runs: bands 0 to 3 or 4 to 7."""
+    return [(band, full) for band in range(4 * upper, 4 * upper + 4)]
 
 
 def vco_bands():
@@ -53,15 +56,16 @@ def vco_bands():
 
 
 def vco_wave(lo, hi, order=None, duration=3.2e-9, first=5e-9, skew=None,
-             sums=None, milliamps=None, bend=None):
+             sums=None, milliamps=None, bend=None, lead=10e-12):
     """Columns of a made-up stepped run.
 
     sums maps (band, full) to the sum node voltage, 0.45 V at DAC zero and
     0.41 V at full scale by default. bend maps a segment index to
     (t0, t1, factor): the frequency is scaled by factor from t0 to t1 after
-    the segment starts.
+    the segment starts. The band and DAC lines start at band 0 and reach
+    the first state `lead` after the start, as in the deck's upper runs.
     """
-    order = order or schedule(False)
+    order = order or schedule(False, False)
     skew = skew or {}
     bend = bend or {}
     durations = [first] + [duration] * (len(order) - 1)
@@ -78,9 +82,12 @@ def vco_wave(lo, hi, order=None, duration=3.2e-9, first=5e-9, skew=None,
 
     def levels(bit, name):
         values = [bit(band, full) * VDD for band, full in order]
-        wave = np.full(t.size, values[0])
+        wave = np.full(t.size, bit(0, order[0][1]) * VDD)
+        wave += (values[0] - wave[0]) * np.clip((t - lead - skew.get(name, 0.0)) / 20e-12, 0.0, 1.0)
         for k in range(1, len(order)):
-            ramp = np.clip((t - starts[k] - skew.get(name, 0.0)) / 20e-12, 0.0, 1.0)
+            # the line settles as the new segment starts, so no edge of the
+            # old frequency falls after its crossing
+            ramp = np.clip((t - starts[k] + 20e-12 - skew.get(name, 0.0)) / 20e-12, 0.0, 1.0)
             wave += (values[k] - values[k - 1]) * ramp
         return wave
 
@@ -95,24 +102,27 @@ def vco_wave(lo, hi, order=None, duration=3.2e-9, first=5e-9, skew=None,
     return columns
 
 
-def vco_runs(lo, hi, zero=None, full=None, milliamps=None, bend=None, **options):
-    """Columns of the two made-up runs, DAC zero and full scale. milliamps and
-    bend index the segments of both runs in order, the zero run first."""
-    zero = zero or schedule(False)
-    full = full or schedule(True)
+def vco_runs(lo, hi, orders=None, milliamps=None, bend=None, **options):
+    """Columns of the four made-up runs, as the deck's RANGE_FILES. orders
+    maps a run index to its order. milliamps and bend index the segments of
+    all runs in order, the DAC-zero runs first."""
+    orders = orders or {}
     amps = list(milliamps or [1.0 + 0.1 * k for k in range(16)]) + [1.0] * 8
     bend = bend or {}
-    count = len(zero)
-    first = vco_wave(lo, hi, order=zero, milliamps=amps[:count],
-                     bend={k: v for k, v in bend.items() if k < count}, **options)
-    second = vco_wave(lo, hi, order=full, milliamps=amps[count:count + len(full)],
-                      bend={k - count: v for k, v in bend.items() if k >= count}, **options)
-    return first, second
+    runs = []
+    count = 0
+    for index, (full, upper) in enumerate([(False, False), (False, True), (True, False), (True, True)]):
+        order = orders.get(index, schedule(full, upper))
+        runs.append(vco_wave(lo, hi, order=order, milliamps=amps[count:count + len(order)],
+                             bend={k - count: v for k, v in bend.items() if count <= k < count + len(order)},
+                             **options))
+        count += len(order)
+    return runs
 
 
 def vco_folder(tmp_path, runs, log="Doing analysis at TEMP = 25.000000\n"):
     (tmp_path / "run.log").write_text(log)
-    for name, columns in zip(("vco_dac0.dat", "vco_dacfull.dat"), runs):
+    for name, columns in zip(RANGE_FILES, runs):
         if columns is not None:
             write_wrdata(tmp_path / name, columns)
     return tmp_path
@@ -170,11 +180,26 @@ def test_vco_thresholds_follow_vdd(tmp_path):
     assert result["fmax_ghz"] == pytest.approx(7.5, rel=1e-4)
 
 
-@pytest.mark.parametrize("bit", ["band2", "dac"])
-def test_vco_late_bit_joins_its_code_change(tmp_path, bit):
+@pytest.mark.parametrize("skew", [40e-12, -40e-12])
+def test_vco_skewed_bit_joins_its_code_change(tmp_path, skew):
+    # band1 changes with band0 between bands 1 and 2, and 5 and 6
     lo, hi = vco_bands()
-    result = vco_figures(tmp_path, vco_runs(lo, hi, skew={bit: 40e-12}))
+    result = vco_figures(tmp_path, vco_runs(lo, hi, skew={"band1": skew}))
     assert result["overlap_min_pct"] == pytest.approx(100 * 0.6 / 1.1, rel=1e-3)
+
+
+def test_vco_band_set_with_the_start_is_no_segment(tmp_path):
+    lo, hi = vco_bands()
+    result = vco_figures(tmp_path, vco_runs(lo, hi, skew={"band2": 60e-12}))
+    assert result["fband4_lo_ghz"] == pytest.approx(lo[4], rel=1e-4)
+    assert result["fband4_hi_ghz"] == pytest.approx(hi[4], rel=1e-4)
+
+
+def test_vco_band_set_after_the_start_fails(tmp_path):
+    lo, hi = vco_bands()
+    result = run(VCO_POST, vco_folder(tmp_path, vco_runs(lo, hi, lead=300e-12)))
+    assert result.returncode != 0
+    assert "band 0 DAC 0 vctrl +0 mV: no samples after settling" in result.stderr
 
 
 def test_vco_lowest_sum_voltage_in_both_orders(tmp_path):
@@ -231,15 +256,15 @@ def test_vco_short_segment_fails(tmp_path):
 
 
 def test_vco_missing_segment_fails(tmp_path):
-    full = [step for step in schedule(True) if step != (5, True)]
-    result = run(VCO_POST, vco_folder(tmp_path, vco_runs(*vco_bands(), full=full)))
+    full = [step for step in schedule(True, True) if step != (5, True)]
+    result = run(VCO_POST, vco_folder(tmp_path, vco_runs(*vco_bands(), orders={3: full})))
     assert result.returncode != 0
     assert "no segment for band 5 DAC 4095 vctrl +0 mV" in result.stderr
 
 
 def test_vco_repeated_segment_fails(tmp_path):
-    zero = schedule(False) + [(1, False)]
-    result = run(VCO_POST, vco_folder(tmp_path, vco_runs(*vco_bands(), zero=zero)))
+    zero = schedule(False, False) + [(1, False)]
+    result = run(VCO_POST, vco_folder(tmp_path, vco_runs(*vco_bands(), orders={0: zero})))
     assert result.returncode != 0
     assert "band 1 DAC 0 vctrl +0 mV appears twice" in result.stderr
 
@@ -254,11 +279,11 @@ def test_vco_missing_column_fails(tmp_path):
 
 def test_vco_garbled_wave_fails(tmp_path):
     folder = vco_folder(tmp_path, vco_runs(*vco_bands()))
-    with open(folder / "vco_dacfull.dat", "a") as stream:
+    with open(folder / "vco_full_upper.dat", "a") as stream:
         stream.write(" 1.0e-09 0.7 nan\n")
     result = run(VCO_POST, folder)
     assert result.returncode != 0
-    assert "vco_dacfull.dat" in result.stderr
+    assert "vco_full_upper.dat" in result.stderr
 
 
 def test_vco_aborted_run_fails(tmp_path):
@@ -269,10 +294,10 @@ def test_vco_aborted_run_fails(tmp_path):
     assert "aborted" in result.stderr
 
 
-@pytest.mark.parametrize("missing", [0, 1])
+@pytest.mark.parametrize("missing", [0, 1, 2, 3])
 def test_vco_no_wave_fails(tmp_path, missing):
     runs = list(vco_runs(*vco_bands()))
-    name = ("vco_dac0.dat", "vco_dacfull.dat")[missing]
+    name = RANGE_FILES[missing]
     runs[missing] = None
     result = run(VCO_POST, vco_folder(tmp_path, runs))
     assert result.returncode != 0
@@ -280,7 +305,7 @@ def test_vco_no_wave_fails(tmp_path, missing):
 
 
 def test_vco_no_log_fails(tmp_path):
-    for name, columns in zip(("vco_dac0.dat", "vco_dacfull.dat"), vco_runs(*vco_bands())):
+    for name, columns in zip(RANGE_FILES, vco_runs(*vco_bands())):
         write_wrdata(tmp_path / name, columns)
     result = run(VCO_POST, tmp_path)
     assert result.returncode != 0
