@@ -12,9 +12,9 @@ vco_full bench: oscillator gain, DAC step and power of every band near mid-scale
 * vctrl at vref, then at vref -100, -25, +25 and +100 mV. A segment holds
 * its settling time (fall after a step down, rise after a step up) and a
 * window of three periods at the slowest condition. The step run holds the
-* DAC at 1792 and vctrl at vref, and walks the bands on the vco bench's
-* DAC-zero schedule. Each run starts from its own operating point, so no DAC
-* step and its carry tail enters a measurement.
+* DAC at 1792 and vctrl at vref, and walks all bands in one transient with
+* the vco bench's windows. Each run starts from its own operating point, so
+* no DAC step and its carry tail enters a measurement.
 .param codestep=0 edge=10p
 .param fall={codestep ? 0 : 4n} rise={codestep ? 0 : 2n} swing={codestep ? 0 : 1}
 .param w0={codestep ? 1.04n : 2.1n}  w1={codestep ? 0.6n : 1.8n}   w2={codestep ? 0.64n : 1.55n} w3={codestep ? 0.43n : 1.3n}

@@ -269,6 +269,13 @@ def test_vco_repeated_segment_fails(tmp_path):
     assert "band 1 DAC 0 vctrl +0 mV appears twice" in result.stderr
 
 
+def test_vco_band_in_two_runs_fails(tmp_path):
+    upper = [(3, False)] + schedule(False, True)[1:]
+    result = run(VCO_POST, vco_folder(tmp_path, vco_runs(*vco_bands(), orders={1: upper})))
+    assert result.returncode != 0
+    assert "band 3 DAC 0 is in two runs" in result.stderr
+
+
 def test_vco_missing_column_fails(tmp_path):
     runs = vco_runs(*vco_bands())
     del runs[1]["v(isum)"]

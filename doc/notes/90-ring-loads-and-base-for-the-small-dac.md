@@ -17,4 +17,15 @@ The vco bench with the scales of each corner gives the following.
 | ff, 0.665 V, 125 C   | 2.03 to 7.43 | 29.9        |
 | ff, 0.735 V, 125 C   | 1.92 to 7.35 | 23.5        |
 
-**Run.** benches/vco.sp through `signoff sim` on the ring of note 60 at tt and at ss, 0.665 V and -40 C, then on this ring at the six conditions of the table, two transients a run.
+The vco_full bench gives the gains in the band that the DR-1 rule picks from the same corner's vco bench, at DAC 2304 (Kdac from DAC 1792). One LSB costs the proportional path Kdac x Tref / (Kv x Icp x R) of held phase, with Icp = 16 uA and R = 42.8 kOhm.
+
+| Corner | Target (GHz), N | Band | Kv (GHz/V) | Kv/N (MHz/V) | Kdac (kHz/LSB) | Held phase (ps) |
+|--------|-----------------|------|------------|--------------|----------------|-----------------|
+| tt     | 2.5, 10         | 2    | 1.07       | 107          | 202            | 1.10            |
+| tt     | 5.0, 20         | 6    | 1.94       | 97           | 364            | 1.10            |
+| ss     | 2.5, 10         | 1    | 1.05       | 105          | 179            | 0.99            |
+| ss     | 5.0, 20         | 6    | 1.88       | 94           | 320            | 1.00            |
+| ff     | 2.5, 10         | 3    | 1.19       | 119          | 234            | 1.15            |
+| ff     | 5.0, 20         | 7    | 2.16       | 108          | 420            | 1.13            |
+
+**Run.** benches/vco_full.sp at tt, ss and ff, and benches/vco.sp through `signoff sim` on the ring of note 60 at tt and at ss, 0.665 V and -40 C, then on this ring at the six conditions of the table, two transients a run.
