@@ -2,9 +2,9 @@
 .. datasheet.rst    gorelock tile PLL datasheet
 .. ============================================================================
 
-=================
+==================
 gorelock datasheet
-=================
+==================
 
 1 Design
 ========
@@ -15,20 +15,28 @@ the range is -40 to 125 C, on the ASAP7 predictive FinFET models, before
 layout. The ring runs at the output frequency, so there is no post-divider.
 
 The loop is a hybrid. A tri-state PFD drives a current-steering pump of
-(8 + trim) x 1 uA into a unity-gain OTA whose Gm is the loop resistor
-(R = 1/Gm, near 44 kOhm at tt), with a 40 fF ripple capacitor on vctrl and no
-integrating capacitor. This is the scaled-current active resistor of "Design
-of Compact Frequency Synthesizer for Self-Calibration in RF Circuits",
-section 4.3. The integral path is digital: a StrongARM bang-bang sampler
-compares the same reference and feedback edges, an accumulator clocked by the
-reference integrates its decisions on a gear ladder of 16, 4, 1, 1/4 and 1/16
-LSB, and a 12-bit current DAC adds its current to the ring bias.
+(8 + trim) x 1 uA into a unity-gain OTA whose Gm is the loop resistor, with
+a 40 fF ripple capacitor on vctrl and no integrating capacitor. This is the
+scaled-current active resistor of "Design of Compact Frequency Synthesizer
+for Self-Calibration in RF Circuits", section 4.3. The OTA is a degenerated
+pair (R = 1/gm + Rdeg, 42.8 kOhm at tt) whose input devices and degeneration
+resistor share the type, length and current density of the constant-gm
+reference, so that R tracks the bias resistor. The integral path is digital:
+a StrongARM bang-bang sampler compares the same reference and feedback edges,
+an accumulator clocked by the reference integrates its decisions on a gear
+ladder of 16, 4, 1, 1/4 and 1/16 LSB, and a 12-bit nested-thermometer current
+DAC adds up to 16 uA to the ring's 28 uA base current.
 
 The oscillator is a four-stage pseudo-differential ring of current-starved
-cells with a 3-bit switched-load band code. The divider is a chain of four
-TSPC 2/3 cells with range extension and a retimed feedback output, after
-"Phase Locked Loop Analysis and Design", section 6.1. A gated CMOS buffer,
-retimed on the ring's low phase, drives the clock root.
+cells. Band bit 2 switches a second head and tail into every stage (2.2 times
+the current), and band bits 1 and 0 switch inverter-gate loads of 1 and 2
+units, so the eight bands step by 1.15 to 1.22 at tt while the DAC moves a
+band by 1.35 to 1.44. The divider is a chain of four TSPC 2/3 cells with range
+extension and a retimed feedback output, after "Phase Locked Loop Analysis and
+Design", section 6.1. A gated CMOS buffer, retimed on the ring's low phase,
+drives the clock root. Start-up, band search, DAC search, pump trim, lock
+detection, standby and the output gate are synchronous SystemVerilog clocked
+by the reference (section 6).
 
 2 Blocks
 ========
@@ -43,10 +51,10 @@ Block          Ports                                                      Functi
 bias           stby vref ipump idac iband iota iv2i                       constant-gm and compensated references
 pfd            ref fb up upb dn dnb                                       tri-state PFD, delayed reset
 charge_pump    up upb dn dnb trim3..trim0 en ibias out                    (8 + trim) x 1 uA, steered
-ota_resistor   vref out en ibias                                          unity-gain OTA, R = 1/Gm, 40 fF ripple cap
-ring_stage     inp inn outp outn band2..band0 stop pbias nbias            starved delay cell, band loads, stop switch
-ring_bias      vctrl vref idac iband iv2i stby pbias nbias                filtered base, DAC sum, vctrl path
-integral_dac   dac11..dac0 en ibias iout                                  4 thermometer MSBs, 8 binary LSBs
+ota_resistor   vref out en ibias                                          degenerated OTA, R = 1/Gm, 40 fF ripple cap
+ring_stage     inp inn outp outn band2..band0 stop pbias nbias            starved delay cell, band current and loads
+ring_bias      vctrl vref idac iband iv2i stby pbias nbias                filtered base, DAC sum, vctrl path, hold
+integral_dac   dac11..dac0 en ibias iout                                  16 coarse sources, 8 dividers, 32-tap string
 sampler        ref fb early                                               StrongARM with SR hold latch
 div23          clk p modin rstb modout out                                TSPC 2/3 cell
 div_ext        clk ratio4..ratio0 rst mod0 mod3 ck p3..p0 modin2 rstb fb  range extension, reset, fb retiming
@@ -68,112 +76,186 @@ cp_en, stby, div_rst, out_en                     in        pump on, standby, div
 3 Frequency plan
 ================
 
-Band code 0 is the slowest band (all loads in) and code 7 the fastest. Within
-a band the DAC moves the ring by 58 to 69 % of the band bottom, so each band
-spans at least 2.6 times the step to its neighbour. The band table at the
+Band code 0 is the slowest band and code 7 the fastest. The band table at the
 typical corner is given below, from the vco bench (schematic, tt, vctrl at
-vref, bias cell included). The same bench gives 0.78 mW for ring, ring bias
-and DAC in band 7 at full scale. The plot doc/plots/tuning.png shows the table
-(generated by doc/plots/make_plots.py from that run).
+vref, bias cell included, run of design note "Ring loads and base current for
+the smaller DAC"). The same bench gives 0.80 mW for ring, ring bias and DAC in
+band 7 at DAC 0. The plot doc/plots/tuning.png shows the table (generated by
+doc/plots/make_plots.py from that run).
 
-==== ============== ============== ============ ===============
-Band DAC 0 (GHz)    DAC 4095 (GHz) Kv (GHz/V)   K_dac (kHz/LSB)
-==== ============== ============== ============ ===============
-0    1.645          2.782          0.634        279
-1    1.813          3.071          0.702        308
-2    2.013          3.414          0.782        344
-3    2.272          3.856          0.884        388
-4    2.584          4.387          1.008        442
-5    3.029          5.110          1.164        511
-6    3.632          6.033          1.339        587
-7    4.536          7.218          1.481        651
-==== ============== ============== ============ ===============
+==== ============== ==============
+Band DAC 0 (GHz)    DAC 4095 (GHz)
+==== ============== ==============
+0    1.461          2.101
+1    1.693          2.418
+2    2.002          2.827
+3    2.433          3.388
+4    2.961          4.154
+5    3.407          4.741
+6    3.982          5.475
+7    4.778          6.436
+==== ============== ==============
 
-Kv/N is about 65 MHz/V at 2.5 GHz and 60 MHz/V at 5 GHz, below the 100 MHz/V
-of the loop design point, which the pump trim must make up (section 6).
+The range and the smallest overlap of adjacent bands hold at the corners and
+at the crossings of process, supply and temperature, as the next table gives
+(vco bench, schematic, each condition with its own resistor and capacitor
+scale).
 
-4 Loop bench
+==================== ============== ===========
+Condition            Range (GHz)    Overlap (%)
+==================== ============== ===========
+tt, 0.7 V, 25 C      1.46 to 6.43   44.6
+ss, 0.665 V, 125 C   1.89 to 6.48   44.4
+ff, 0.735 V, -40 C   1.25 to 6.44   36.8
+ss, 0.665 V, -40 C   1.36 to 5.94   18.9
+ff, 0.665 V, 125 C   2.03 to 7.43   29.9
+ff, 0.735 V, 125 C   1.92 to 7.35   23.5
+==================== ============== ===========
+
+The band search of the logic counts with the DAC at zero and keeps the
+fastest band whose bottom lies below the target, then picks whichever of it
+and the next slower band leaves the target nearer mid-span (DR-1 rule).
+
+4 Loop dynamics
+===============
+
+The loop is set by fc = Icp x R x Kv / (2 pi N), with the ripple pole of R
+and the vctrl node's capacitance above it and the integral path's zero below. The logic's two-code gain
+count measures the feedback count difference D over 512 reference cycles for
+two DAC codes 1024 apart about the lock code, and sets the trim by
+(8 + trim) x D = 667 (GAIN_TARGET), clamped to 0 to 15 with trim_limit
+flagged. Because D is proportional to K_dac, and K_dac and Kv follow the same
+ring current, the trim corrects the oscillator's gain spread.
+
+The model bench fits the model at each corner from block benches of the same
+run (pump at every trim code, OTA DC slope and pulse area, oscillator search
+with Kv and K_dac in the band in use, sampler zero and latency, divider
+delay), applies the logic's trim law, and reports the figures below (model,
+fitted to the schematic; run `signoff sim signoff/gorelock.toml model` at each
+corner).
+
+================================ ============ ============ ============ ============
+Figure                           tt           ss           ff           Limit
+================================ ============ ============ ============ ============
+trim, N = 10 / 20                8 / 9        10 / 12      6 / 9        0 to 15
+Kv/N, N = 10 / 20 (MHz/V)        104 / 94     106 / 95     125 / 90     none
+bandwidth, N = 10 / 20 (MHz)     10.9 / 10.4  12.9 / 12.7  11.2 / 9.8   8 to 16
+phase margin, N = 10 / 20 (deg)  63.0 / 63.8  62.2 / 63.1  63.3 / 64.7  at least 55
+held skew an LSB, N = 10 / 20    1.16 / 1.10  0.85 / 0.77  1.32 / 1.18  under 2 ps
+OTA pulse-area error (%)         0.12         -0.77        0.47         within 5
+proportional path cap (fF)       145.7        166.7        124.7        reported
+================================ ============ ============ ============ ============
+
+The held skew an LSB is K_dac x Tref / (Kv x Icp x R), the phase that the
+proportional path must hold for one LSB of DAC error. With wire loads doubled
+the tt bandwidths are 10.9 and 10.4 MHz and the margins 63.0 and 63.7 deg.
+
+The proportional path holds 145.7 fF at tt: the 40 fF ripple capacitor, the
+OTA and pump devices and the wire loads on vctrl. Its area estimate is
+121 um2 (model bench, from the devices' fins and the capacitor at an assumed
+density), with no layout. The estimate follows the capacitor scale, so it
+reads 131 um2 at ss and 110 um2 at ff, which is a flaw of the estimate and not
+of the circuit.
+
+5 Integral DAC
+==============
+
+The 12-bit DAC is a nested thermometer. Sixteen coarse 1 uA sources are
+switched in order by the upper four bits, the next coarse source feeds eight
+dividers for bits 7 to 5, and the next divider feeds a 32-tap string for the
+lower five bits, so every carry hands on current that the lower section has
+just divided and the DAC is monotonic by construction. Full scale is 15.3 to
+15.5 times its 1 uA reference (dac bench, schematic, tt, ss and ff).
+
+Mismatch is a per-device threshold offset (delvtrand) with a sigma of
+29 mV / sqrt(nfin x L / 20 nm), drawn at fixed seeds by the bench. Over 32
+seeds at tt the worst DNL at the 127 carries of 32 and 256 codes was 0.378 LSB
+and no seed was non-monotonic (`make dac-mismatch`, recorded in
+doc/results/dac_mismatch.log). A coarse carry settles with a glitch of 2.5 to
+3.7 fC over about 8 ns (design note "DAC glitch at coarse carries"), which is
+open.
+
+6 Control logic
+===============
+
+gorelock_ctrl is clocked by the reference, with the feedback counter in the
+feedback domain and its Gray-coded count synchronised into the reference
+domain. After reset
+or wake the sequencer lets the bias settle for 64 cycles, resets the divider,
+runs the band search, the counted DAC search (binary search of the upper eight
+DAC bits to one count of a 256-cycle window) and the two-code gain count with
+the pump trim, then closes the loop and tracks. The accumulator starts in the
+gear that the preset's accuracy allows and shifts to the next slower gear
+after 16 cycles and two sign changes, at the midpoint of its last two
+extremes. In the last gear a run of 32 equal decisions returns it to a faster
+gear, and loss of lock is declared only if the run persists there or a count
+window misses, with a hold-off of 64 cycles after a shift or wake. Standby
+holds every code, stops the ring, resets the divider, gates the DAC and pump
+and closes the output gate. A ratio write in standby, or standby during
+calibration, marks the held codes invalid, and wake then runs the whole
+calibration.
+
+The registers are listed in the following table. Reads return the value one
+cycle after the address. A write of a ratio outside 10 to 20, or to a
+read-only address, is refused, sets write_error and changes nothing held.
+
+======= ======= ====== ==============================================================
+Address Name    Access Fields
+======= ======= ====== ==============================================================
+0       RATIO   rw     ratio[4:0], 10 to 20, reset 10
+1       CONTROL rw     standby request [0]
+2       STATUS  r, w1c locked [0], band_fail [1], trim_limit [2], loss_of_lock [3],
+                       write_error [4], codes_valid [5], calibrating [6], stby [7];
+                       writing 1 to bit 3 or 4 clears that flag
+3       CODES   r      band [2:0], trim [7:4]
+4       DAC     r      dac [11:0]
+5       GAIN    r      gain count D [13:0]
+6       STATE   r      sequencer state [3:0], gear [6:4]
+======= ======= ====== ==============================================================
+
+The logic synthesises with Yosys to 2,455 cells with no latch. Its
+self-checking cocotb bench closes the logic's loops around the per-cycle
+model with the tt, ss and ff parameter sets of a recorded model-bench run
+(tests/cases/model_tt.json and the others, each naming its command).
+
+7 Loop bench
 ============
 
 The loop bench is a command (benches/loop.py) that simulates the corner's
-transistors through the header and netlist that signoff gives it. It first
-searches open loop on the whole transistor core: bands and DAC codes are
-stepped through one run to find the band that leaves the target nearest
-mid-span, and preset runs on the core, started exactly as the loop will
-start, refine the DAC code until its frequency error is under 50 ppm
-(preset_error_ppm, limit 100 ppm).
+transistors through the header and netlist that signoff gives it. One whole
+transistor loop run takes over 30 minutes a corner, so the two runs of the
+specification serve in its place, and each figure names its run.
 
-A whole transistor loop run takes over 30 minutes a corner (about 12.8 s of
-CPU a simulated nanosecond at 5 GHz), so the two-run scheme of the
-specification is used at every corner, and each figure names its run:
-
+* The oscillator search runs ring, ring bias, DAC and bias alone with every
+  candidate code in one stepped run, picks the band by the DR-1 rule and fits
+  frequency, Kv and K_dac. The preset code is then checked on the whole core
+  and corrected until it lies within 50 ppm (preset_error_ppm, row
+  preset_accuracy), and the trim is set from the fitted gains by the logic's
+  law.
 * The settling run keeps the transistor PFD, pump, OTA resistor, sampler,
-  bias and the accumulator RTL in d_cosim, and replaces the ring, ring bias,
-  DAC, divider and buffer by an oscillator fitted at the same corner by the
-  same bench (frequency at the preset, DAC slope from the preset runs, Kv from
-  a transistor run of ring, ring bias, DAC and bias with vctrl stepped 25 mV
-  either side of vref). It starts in the 1 LSB gear with the feedback 100 ps
-  late and runs 44 reference cycles. It gives held_cycles, phase_error_ps,
-  spur_dbc and dac_travel_lsb.
+  bias and the accumulator RTL in d_cosim, with an oscillator fitted at the
+  same corner and the divider's own output stage on fb. It starts with the
+  feedback about 100 ps late, in the start gear that the preset's accuracy
+  allows, and runs until the mean skew of the last two 10-cycle windows
+  differs by under 1 ps (settling_drift) or a cap on cycles is reached. Its
+  figures are "schematic with fitted oscillator".
 * The ten-cycle run is the whole transistor loop with the accumulator RTL,
-  started in lock with the feedback 20 ps late. It gives ten_count_ok (every
-  cycle holds exactly N ring periods), ten_sign_ok (vctrl rises and the
-  feedback edge moves earlier) and power_mw.
+  started from the settling run's end state (codes, vctrl and phase). It
+  requires exactly N ring periods in each of ten cycles, the DAC and vctrl to
+  move the right way and the skew's magnitude to fall, and it gives the spur
+  and the power.
+* The model is applied to the same phase step as the settling run and its
+  skew is compared with the settling run's (model_error_pct).
 
-One loop bench run printed about 2,500 to 2,600 s of CPU (cpu_s) at tt and ss
-for either ratio, of which about 2,000 s went to the transistor runs, and the
-whole .ci/run took 60 minutes on 8 cores.
-
-Every run starts from the transient operating point of the same deck with the
-PFD and divider left out, because their dynamic flops give the whole core no
-DC solution (design note "Whole core without an operating point"). At
--40 C that start point needs a 10 GOhm shunt on every node, which the run
-itself does not carry (design note "Start point lost at -40 C").
-
-5 Results
+8 Results
 =========
 
-The results of the whole sign-off run of this version are listed in the
-following table. All are schematic figures. The loop figures name their run
-(section 4). Jitter is not estimated yet, and no figure here is a jitter
-figure.
+@RESULTS@
 
-=============================================== ============== ============== ======== ============ ==========================
-Figure                                          tt             ss             ff       Limit        Run
-=============================================== ============== ============== ======== ============ ==========================
-lowest frequency (GHz)                          1.645          1.479          1.995    at most 2.5  vco
-highest frequency (GHz)                         7.218          5.958          8.880    at least 5.0 vco
-smallest band overlap (%)                       62.3           56.1           65.3     at least 10  vco
-preset error, ratio 20 / 10 (ppm)               49 / 15        57 / 49        aborted  under 100    loop, preset runs
-held cycles, ratio 20 / 10                      29 / 28        0 / 0          aborted  at least 20  loop, settling run
-settled skew fb - ref, ratio 20 / 10 (ps)       +15.8 / +15.9  +5.6 / +9.7    aborted  at most 10   loop, settling run
-reference spur at 5 GHz (dBc)                   -47.8          -59.7          aborted  at most -35  loop, settling run
-DAC travel, ratio 20 / 10 (LSB)                 11 / 11        18 / 18        aborted  none         loop, settling run
-every cycle N periods, ratio 20 / 10            yes / yes      yes / yes      aborted  none         loop, ten-cycle run
-correction of the right sign, ratio 20 / 10     yes / yes      yes / yes      aborted  none         loop, ten-cycle run
-power locked, ratio 20 / 10 (mW)                0.82 / 0.78    0.64 / 0.64    aborted  at most 12   loop, ten-cycle run
-Kv at the preset, ratio 20 / 10 (GHz/V)         1.24 / 0.59    0.86 / 0.47    aborted  none         loop, oscillator run
-standby draw (uW)                               16.3                                   at most 50   standby
-ring swing in standby (uV)                      0.3                                    under 50 mV  standby
-pbias and nbias held in standby (mV)            +10 / -7                               none         standby
-shortest clk_out pulse, gate toggled (%)        49.8           49.6           50.0     at least 40  outbuf
-=============================================== ============== ============== ======== ============ ==========================
-
-At ff both loop runs abort with "timestep too small" at a reference edge in
-their first preset run, so the ff loop figures do not exist. At ss the
-settling run still swings by 30 to 40 ps after 56 cycles: the lower Kv
-there leaves the bang-bang integral path too strong for the proportional
-path, which shows as the slow overshoot in doc/plots/lock.png (generated by
-doc/plots/make_plots.py from a scratch settling run at tt, ratio 20, preset
-at the searched code, design note "Settling runs with the preset 10 LSB off").
-At tt the settled skew of about 16 ps late misses the 10 ps row. The DAC
-code of the settling runs ends a few LSB from the preset, so the figures
-belong to a settled integral path and not to the preset's accuracy.
-
-6 Open items
+9 Open items
 ============
 
 The rows and parts not met or not built are in signoff/pending with their
-reasons. The main ones are the phase-domain model (bandwidth, phase margin,
-jitter and relock rows), the offset bench under mismatch, the control logic
-with its bench and flow, and the Kv shortfall named in section 3.
+reasons. The main ones are the jitter estimate and the relock model with its
+wake bench, the offset bench under mismatch, the logic's OpenROAD flow, and
+the DAC's coarse-carry glitch.

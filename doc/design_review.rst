@@ -195,3 +195,134 @@ exists to run. The cases and their state are listed in the following table.
        held codes invalid, and wake with invalid codes runs the full
        calibration. The logic bench runs both sequences.
      - Not built yet (control logic), listed as pending.
+
+3 Review of the first loop
+==========================
+
+The first transistor loop was read against its netlists and benches/loop.py,
+with hand calculations and runs of a few seconds on the sampler and the
+reference drivers. Each case was measured again before its fix. The cases,
+their fixes and the test or run that holds each are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3-1
+     - The integral path was stronger than the proportional path. The DAC
+       LSB was 0.59 to 0.83 MHz at 5 GHz, so one LSB of DAC error held 3.5
+       to 4.1 ps, the run started in the 1 LSB gear, and the accumulator
+       shifted gear at the limit cycle's extreme. After 56 cycles tt sat 10
+       to 16 ps late and ss still swung. The band plan missed 2.5 GHz at ff,
+       0.665 V, 125 C and failed its operating point at ss, 0.665 V, -40 C.
+     - serious
+     - DAC full scale 16 uA on a 28 uA base, bands by a switched second
+       head and tail and inverter-gate loads that follow the transistor
+       corners (design note "Ring loads and base current for the smaller
+       DAC"), so K_dac is 0.32 to 0.42 MHz at 5 GHz and one LSB holds 1.0
+       to 1.15 ps. The start gear follows the preset's accuracy and a gear
+       shift sets the accumulator to the midpoint of its last two extremes
+       (design note "Gear ladder residue and the start gear"). The settling
+       run goes on until its last two 10-cycle means differ by under 1 ps,
+       with a cap on cycles.
+     - Rows gear_settled_n10 and gear_settled_n20 (model bench, every
+       corner), settling_drift (loop bench, every corner and ratio), range
+       and band_overlap at every corner, and the vco bench at ss, 0.665 V,
+       -40 C, at ff, 0.665 V, 125 C and at ff, 0.735 V, 125 C (design note
+       "Ring loads and base current for the smaller DAC", make blocks).
+   * - R3-2
+     - The proportional gain missed 8 MHz at ss, because the OTA pair, the
+       vctrl-to-current pair and the constant-gm device were different
+       devices, and the loop bench never trimmed.
+     - serious
+     - OTA input devices and the vctrl-to-current pair on the constant-gm
+       unit device (nmos_lvt, 60 nm, 0.5 uA a fin) with degeneration of the
+       bias resistor's kind. Kv/N is 94 to 119 MHz/V in the bands in use.
+       The loop bench and the model set the trim from the fitted gains by
+       the logic's law.
+     - Rows bandwidth_n10, bandwidth_n20, phase_margin_n10 and
+       phase_margin_n20 (model bench, tt, ss and ff, also with wire loads
+       doubled). R x gm of the vctrl pair is within -2.6 to +4.4 % over the
+       corners (OTA bench, design note "Loop resistor not tracking the bias
+       resistor").
+   * - R3-3
+     - The OTA resistor was linear only for tens of picoseconds: its 1.6 uA
+       tail faced a 16 to 23 uA pump, so a 100 ps step compressed by 10 to
+       20 %.
+     - serious
+     - Degenerated pair on a 4 uA tail with 22 kOhm degeneration at the
+       same R (design note "OTA resistor linear over tens of millivolts
+       only").
+     - Row ota_pulse_area: the area under vctrl after a 2.3 fC pump pulse
+       is within 0.12, -0.77 and 0.47 % of Q x R at tt, ss and ff (model
+       bench).
+   * - R3-4
+     - Every ff loop run aborted with "timestep too small" at a reference
+       edge, whose crossing fell within 3.5 ps of the bridge and DAC events.
+     - serious
+     - The bridge is fed from a node whose crossing lies clear of the PWL
+       corners, breakpoints sit at the reference edges, method=gear where
+       trap rang, and the start shunt was checked against a run without it
+       (design note "ff edges and the start shunt").
+     - Loop bench at ff, ratios 10 and 20: @R34@
+   * - R3-5
+     - The settling run's oscillator was not the transistors' fit: its
+       frequency was measured at another vctrl, K_dac came from codes a few
+       LSB apart, and fb came from an ideal source, not the divider's output
+       stage.
+     - serious
+     - The oscillator search fits frequency, Kv and K_dac (a chord over
+       about 1024 codes) in the band in use, the preset is checked and
+       corrected on the whole core (design note "Oscillator fit against the
+       whole core"), and fb comes through the divider's output stage.
+     - Ten cycles with the pump and accumulator held, in which fb drifts
+       under 2 ps (fit_drift_ps, loop bench): @R35@
+   * - R3-6
+     - The ten-cycle run gated nothing, accepted 9 of 10 counts and passed
+       an overshoot.
+     - serious
+     - Rows of the project's own: exactly ten counts of N, the DAC and vctrl
+       moving the right way and the skew's magnitude falling, started from
+       the settling run's end state. The spur row is taken from the
+       ten-cycle edges and the settling run's spur is printed beside it.
+     - Rows ten_cycle_count and ten_cycle_correction at every corner and
+       ratio (loop bench): @R36@
+   * - R3-7
+     - The DAC was not monotonic under mismatch: 11 nA weak-inversion
+       sources gave a sigma(DNL) of about 11 LSB at each 256-code carry.
+     - serious
+     - Nested thermometer (16 coarse sources, 8 dividers, 32-tap string),
+       monotonic by construction.
+     - Rows dac_dnl, dac_monotonic and dac_full_scale (dac bench, every
+       corner). 32 mismatch seeds at tt: worst DNL 0.378 LSB, no seed
+       non-monotonic (make dac-mismatch, doc/results/dac_mismatch.log).
+       The coarse-carry glitch stays open (pending).
+   * - R3-8
+     - Records: a zero spur passed the spur row, the loop and standby
+       measurement code had no tests, figures in the documents did not match
+       their runs, the block benches had no make target and the wrdata cases
+       were not committed.
+     - minor
+     - measure.spur_dbc fails on a zero spur. The loop and standby code has
+       its short tests. The documents name the run of each figure. make
+       blocks records the block benches at the corners and crossings, and
+       the wrdata cases are committed with their decks. The proportional
+       path's capacitance and area and the mismatch sigma are in the
+       datasheet, and the passives-against-transistors crossing is pending.
+     - tests/test_measure.py, tests/test_loop.py, tests/test_standby.py,
+       make cases, make blocks (doc/results/blocks.md).
+   * - R3-9
+     - A clean-clone CI run took 264 CPU-minutes, more than a 2-core
+       machine can give in 120 minutes.
+     - serious
+     - The open-loop search runs ring, ring bias, DAC and bias alone with
+       every candidate code in one stepped run, the vco bench settles each
+       point for its own time, the model bench fits in about 3 minutes a
+       corner, and .ci/run prints its CPU at its end.
+     - .ci/run in a clean clone: @R39@
