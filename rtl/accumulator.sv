@@ -10,7 +10,7 @@ module accumulator #(
     parameter int FRACTION    = 6,
     parameter int LAST_GEAR   = 4,
     parameter int DWELL       = 16,
-    parameter int RETURN_GEAR = 2
+    parameter int RETURN_GEAR = 1
 ) (
     input  logic        clk,
     input  logic        rst_n,

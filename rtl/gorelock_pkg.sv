@@ -12,7 +12,9 @@ package gorelock_pkg;
     localparam int ACC_FRACTION    = 6;
     localparam int LAST_GEAR       = 4;
     localparam int DWELL           = 16;
-    localparam int RETURN_GEAR     = 2;
+    // The return gear steps 4 LSB a cycle. A 0.2 % ring step at ss needs
+    // 32 LSB, which the 1 LSB gear could not absorb within LOSS_RUN.
+    localparam int RETURN_GEAR     = 1;
     localparam int WAKE_GEAR       = 2;
 
     // -------------------------------------------------------------------------

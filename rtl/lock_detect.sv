@@ -120,10 +120,15 @@ module lock_detect
     // lost keeps lock from being declared again in the cycles before the
     // sequencer takes the loss and drops enable.
     logic lost;
+    logic held;
+
+    // locked falls with enable, not an edge later. Otherwise the gate
+    // reopened and status read locked for a cycle after a ratio write.
+    assign locked = held && enable;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            locked      <= 1'b0;
+            held        <= 1'b0;
             lost        <= 1'b0;
             loss        <= 1'b0;
             count_start <= 1'b0;
@@ -132,17 +137,17 @@ module lock_detect
             count_start <= 1'b0;
 
             if (!enable) begin
-                locked <= 1'b0;
-                lost   <= 1'b0;
+                held <= 1'b0;
+                lost <= 1'b0;
             end else if (lost) begin
-                locked <= 1'b0;
+                held <= 1'b0;
             end else if (rail || persisted || missed) begin
-                locked <= 1'b0;
-                lost   <= 1'b1;
-                loss   <= 1'b1;
+                held <= 1'b0;
+                lost <= 1'b1;
+                loss <= 1'b1;
             end else begin
                 if (armed)
-                    locked <= 1'b1;
+                    held <= 1'b1;
                 if (locked && !count_busy && !count_start && !count_done)
                     count_start <= 1'b1;
             end

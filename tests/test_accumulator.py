@@ -21,7 +21,7 @@ TOP         = (1 << 18) - 1
 STEPS       = (1024, 256, 64, 16, 4)
 LAST_GEAR   = 4
 DWELL       = 16
-RETURN_GEAR = 2
+RETURN_GEAR = 1
 OUTPUTS     = ("dac", "gear", "rail")
 
 

@@ -1,13 +1,14 @@
 # =============================================================================
 # harness.py    plant loop around gorelock_ctrl for the cocotb cases
 # =============================================================================
+import bisect
 import json
 import math
 import os
 
 from cocotb.triggers import RisingEdge, Timer
 
-from gorelock.model import Plant, rtl_constants
+from gorelock.model import Ota, Plant, rtl_constants
 
 # -----------------------------------------------------------------------------
 # Constants
@@ -44,6 +45,40 @@ class Failed(Exception):
     pass
 
 
+class ListOta(Ota):
+    """The model's OTA with its table looked up in plain Python lists.
+
+    NumPy's scalar interp and searchsorted took three quarters of the
+    plant's time a cycle. The arithmetic is np.interp's own, so every value
+    is the same to the bit.
+    """
+
+    def __init__(self, r_linear, r_ohm):
+        super().__init__(r_linear, r_ohm)
+        if self.table is not None:
+            self.voltages, self.currents, self.slopes = (list(map(float, part)) for part in self.table)
+
+    def current(self, dv):
+        if self.table is None:
+            return super().current(dv)
+        if dv <= self.voltages[0]:
+            return self.currents[0]
+        if dv >= self.voltages[-1]:
+            return self.currents[-1]
+        index = bisect.bisect_right(self.voltages, dv) - 1
+        slope = ((self.currents[index + 1] - self.currents[index])
+                 / (self.voltages[index + 1] - self.voltages[index]))
+        return slope * (dv - self.voltages[index]) + self.currents[index]
+
+    def conductance(self, dv):
+        if self.table is None:
+            return super().conductance(dv)
+        if dv < self.voltages[0] or dv > self.voltages[-1]:
+            return 0.0
+        index = min(max(bisect.bisect_left(self.voltages, dv) - 1, 0), len(self.slopes) - 1)
+        return self.slopes[index]
+
+
 def cocotb_name(function, **parameters):
     """The name cocotb gives a test and its parameters in results.xml."""
     return "/".join([function] + [f"{name}={value}" for name, value in parameters.items()])
@@ -74,6 +109,7 @@ class Bench:
         self.params = params
         fitted = ratio if ratio in params.band else min(params.band)
         self.plant = Plant(params, fitted, seed=seed, jitter_rms_s=jitter_rms_s)
+        self.plant.ota = ListOta(params.r_linear, params.r_ohm)
         self.plant.set_ratio(ratio)
         self.state = None
         self.previous = None

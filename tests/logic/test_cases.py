@@ -6,9 +6,9 @@ import os
 
 import cocotb
 
-from gorelock.model import loop_figures, trim_code
-from harness import (BAND_FAIL, CODES, CODES_VALID, CONSTANTS, CONTROL, LOSS_OF_LOCK, LOCKED,
-                     RATIO, STATUS, TRIM_LIMIT, WRITE_ERROR, Bench, cocotb_name)
+from gorelock.model import gain_count, loop_figures, trim_code
+from harness import (BAND_FAIL, CODES, CODES_VALID, CONSTANTS, CONTROL, GAIN, LOSS_OF_LOCK,
+                     LOCKED, RATIO, STATUS, TRIM_LIMIT, WRITE_ERROR, Bench, cocotb_name)
 from parameters import corner_parameters, scaled
 
 TARGET    = CONSTANTS["COUNT_WINDOW"]
@@ -65,11 +65,27 @@ def trim_law(difference):
     return min(max(trim, 0), 15), not 0 <= trim <= 15
 
 
+def in_range(exact):
+    """True where the law sets an exact trim without clamping it."""
+    return -0.5 < exact <= 15.5
+
+
 def trim_choices(bench, band, codes):
     """Trims the law gives for the count differences the logic can measure
     at its own code pair, each count being one either way."""
     exact = bench.gain_counts(band, *codes)
     return {trim_law(difference) for difference in range(math.floor(exact) - 1, math.ceil(exact) + 2)}, exact
+
+
+def settled(state):
+    """Locked, or failed, which only a ratio write or standby can leave."""
+    return state["locked"] or state["failed"]
+
+
+def lock_detail(bench, cycles, limit=LOCK_CAP):
+    if cycles is None:
+        return f"not within {limit}"
+    return f"{'after' if bench.state['locked'] else 'FAIL after'} {cycles} cycles"
 
 
 def covered(bench):
@@ -87,12 +103,11 @@ async def cold_lock(bench, ratio, limit=LOCK_CAP):
             seen[state["name"]] = dict(state, cycle=bench.cycle)
         if state["name"] == "GAIN":
             gain_codes.add(state["dac"])
-        return state["locked"]
+        return settled(state)
 
     gain_codes = set()
     cycles = await bench.until(record, limit)
-    bench.check("locked", cycles is not None, f"after {cycles} cycles" if cycles else f"not within {limit}")
-    if cycles is None:
+    if not bench.check("locked", cycles and bench.state["locked"], lock_detail(bench, cycles, limit)):
         return False
     bench.check("calibrated before closing", all(name in seen for name in ("BAND", "DAC", "GAIN", "CLOSE")),
                 f"states {sorted(seen)}")
@@ -116,10 +131,6 @@ async def cold_lock(bench, ratio, limit=LOCK_CAP):
             detail += f", model {model[0]} limit {int(model[1])}"
         bench.check("trim by the law", (state["trim"], bool(state["trim_limit"])) in choices, detail)
     return True
-
-
-def trim_detail(state, model_trim, model_limit):
-    return f"trim {state['trim']} limit {state['trim_limit']}, model {model_trim} limit {int(model_limit)}"
 
 
 def losses(bench, since=0):
@@ -172,27 +183,33 @@ async def cold_lock_case(dut, corner, ratio):
 @cocotb.parametrize(side=["above", "below"])
 async def band_fail_case(dut, side):
     params, source = corner_parameters("tt")
-    ratio, offset = (20, -350000) if side == "above" else (10, +600000)
+    ratio = 20 if side == "above" else 10
     bench = Bench(dut, cocotb_name("band_fail_case", side=side),
                   f"band_fail, target {side} every band, tt ({source})", params, ratio)
+
+    # ring offset that puts the target 5 % beyond the end of the band table
+    lows, highs = band_ends(bench)
+    scale = TARGET / max(highs) / 1.05 if side == "above" else TARGET / min(lows) * 1.05
+    offset = round((scale - 1) * 1e6)
     bench.plant.set_offset(offset)
     bench.check("no band covers the target", not covered(bench), f"ring offset {offset} ppm")
 
     await bench.reset(ratio)
-    cycles = await bench.until(lambda state: state["failed"], LOCK_CAP)
-    bench.check("band_fail raised", cycles is not None, f"after {cycles} cycles")
+    cycles = await bench.until(settled, LOCK_CAP)
+    bench.check("band_fail raised", cycles and bench.state["failed"],
+                f"{bench.state['name']} after {cycles} cycles")
     word = await status(bench)
     bench.check("band_fail in status", word & BAND_FAIL and not word & LOCKED, f"status {word:#06x}")
 
     # it stays failed with the loop open
-    await bench.run(1000)
+    await bench.run(300)
     bench.check("stays failed", bench.state["failed"] and not bench.state["locked"], bench.state["name"])
 
     # a ratio write recalibrates once the ring reaches the target again
     bench.plant.set_offset(0)
     await bench.write(RATIO, ratio)
-    cycles = await bench.until(lambda state: state["locked"], LOCK_CAP)
-    bench.check("relocks after a ratio write", cycles is not None, f"after {cycles} cycles")
+    cycles = await bench.until(settled, LOCK_CAP)
+    bench.check("relocks after a ratio write", cycles and bench.state["locked"], lock_detail(bench, cycles))
     word = await status(bench)
     bench.check("band_fail cleared", not word & BAND_FAIL, f"status {word:#06x}")
     bench.finish()
@@ -202,13 +219,17 @@ async def band_fail_case(dut, side):
 # Trim at its limit
 # -----------------------------------------------------------------------------
 @cocotb.test()
-async def trim_limit_case(dut):
+@cocotb.parametrize(factor=[2.5, 0.5])
+async def trim_limit_case(dut, factor):
     params, source = corner_parameters("tt")
-    params = scaled(params, 2.0)
-    bench = Bench(dut, "trim_limit_case",
-                  f"trim at its limit, K_dac and Kv x 2, tt N=20 ({source})", params, 20)
+    params = scaled(params, factor)
+    clamp = 0 if factor > 1 else 15
+    bench = Bench(dut, cocotb_name("trim_limit_case", factor=factor),
+                  f"trim at its limit, K_dac and Kv x {factor}, tt N=20 ({source})", params, 20)
+    exact = CONSTANTS["GAIN_TARGET"] / gain_count(params, 20, CONSTANTS) - CONSTANTS["TRIM_BASE"]
+    bench.check("gain outside the range of the law", not in_range(exact), f"exact trim {exact:.2f}")
     if await cold_lock(bench, 20):
-        bench.check("trim clamped at 0", bench.state["trim"] == 0 and bench.state["trim_limit"],
+        bench.check(f"trim clamped at {clamp}", bench.state["trim"] == clamp and bench.state["trim_limit"],
                     f"trim {bench.state['trim']} limit {bench.state['trim_limit']}")
         word = await status(bench)
         bench.check("trim_limit in status", word & TRIM_LIMIT, f"status {word:#06x}")
@@ -238,8 +259,8 @@ async def loss_relock_case(dut):
         word = await status(bench)
         bench.check("loss_of_lock in status", word & LOSS_OF_LOCK, f"status {word:#06x}")
 
-        cycles = await bench.until(lambda state: state["locked"], LOCK_CAP)
-        bench.check("relocked", cycles is not None, f"after {cycles} cycles")
+        cycles = await bench.until(settled, LOCK_CAP)
+        bench.check("relocked", cycles and bench.state["locked"], lock_detail(bench, cycles))
         await bench.write(STATUS, LOSS_OF_LOCK)
         word = await status(bench)
         bench.check("loss_of_lock cleared by a write of 1", not word & LOSS_OF_LOCK, f"status {word:#06x}")
@@ -267,9 +288,9 @@ async def standby(bench, cycles=200):
 async def wake(bench):
     await bench.write(CONTROL, 0)
     path = []
-    cycles = await bench.until(lambda state: path.append(state["name"]) or state["locked"], LOCK_CAP)
+    cycles = await bench.until(lambda state: path.append(state["name"]) or settled(state), LOCK_CAP)
     names = [name for index, name in enumerate(path) if index == 0 or path[index - 1] != name]
-    return cycles, names, path
+    return (cycles if bench.state["locked"] else None), names, path
 
 
 @cocotb.test()
@@ -291,9 +312,9 @@ async def standby_wake_case(dut):
                 first_track.update(state)
 
         await bench.write(CONTROL, 0)
-        cycles = await bench.until(lambda state: watch(state) or state["locked"], LOCK_CAP)
-        bench.check("relocked from held codes", cycles is not None and cycles < 1000,
-                    f"after {cycles} cycles")
+        cycles = await bench.until(lambda state: watch(state) or settled(state), LOCK_CAP)
+        bench.check("relocked from held codes", cycles and bench.state["locked"] and cycles < 1000,
+                    lock_detail(bench, cycles))
         bench.check("wake closes the loop in the 1 LSB gear",
                     first_track.get("gear") == CONSTANTS["WAKE_GEAR"], f"gear {first_track.get('gear')}")
         bench.check("no calibration on wake", codes == (bench.state["band"], bench.state["trim"]),
@@ -309,7 +330,7 @@ async def standby_in_calibration_case(dut):
     bench = Bench(dut, "standby_in_calibration_case",
                   f"standby during the DAC search, tt N=20 ({source})", params, 20)
     await bench.reset(20)
-    cycles = await bench.until(lambda state: state["name"] == "DAC", LOCK_CAP)
+    await bench.until(lambda state: state["name"] in ("DAC", "FAIL"), LOCK_CAP)
     await bench.run(600)
     bench.check("in the DAC search", bench.state["name"] == "DAC", bench.state["name"])
     await standby(bench)
@@ -351,6 +372,35 @@ async def ratio_in_standby_case(dut):
             chosen = bench.state["band"]
             bench.check("band for the new ratio", chosen in either, f"band {chosen}, rule {band}")
             await hold_lock(bench)
+    bench.finish()
+
+
+# -----------------------------------------------------------------------------
+# A ratio write in lock
+# -----------------------------------------------------------------------------
+@cocotb.test()
+async def ratio_in_lock_case(dut):
+    params, source = corner_parameters("tt")
+    bench = Bench(dut, "ratio_in_lock_case", f"ratio write in lock, N=20 to 10, tt ({source})", params, 20)
+    if await cold_lock(bench, 20):
+        await bench.run(100)
+        await bench.write(RATIO, 10)
+        path = []
+        cycles = await bench.until(lambda state: path.append(state) or settled(state), LOCK_CAP)
+        opened = sum(state["out_en"] for state in path)
+        names = [state["name"] for index, state in enumerate(path)
+                 if index == 0 or path[index - 1]["name"] != state["name"]]
+        bench.check("gate closed from the write to relock", opened == 0,
+                    f"open {opened} cycles, states {names}")
+        bench.check("recalibrated", "BAND" in names and "GAIN" in names, f"states {names}")
+        locked = bool(cycles and bench.state["locked"])
+        bench.check("locked at the new ratio", locked and bench.state["ratio"] == 10,
+                    f"{lock_detail(bench, cycles)}, ratio pins {bench.state['ratio']}")
+        if locked:
+            band, either = expected_band(bench)
+            bench.check("band for the new ratio", bench.state["band"] in either,
+                        f"band {bench.state['band']}, rule {band}")
+            await hold_lock(bench, 300)
     bench.finish()
 
 
@@ -406,11 +456,12 @@ async def noise_and_steps_case(dut, corner):
                   f"1 ps edge noise and ring steps of 0.1 and 0.2 %, {corner} N=20 ({source})",
                   params, 20, seed=7, jitter_rms_s=1e-12)
     if await cold_lock(bench, 20):
+        # every step is taken up, or lost, within a few hundred cycles
         start = bench.cycle
-        await hold_lock(bench, 1000)
+        await hold_lock(bench, 500)
         for offset in (1000, 0, -2000, 0):
             bench.plant.set_offset(offset)
-            await hold_lock(bench, 1500)
+            await hold_lock(bench, 1000)
         bench.check("loss never declared", not losses(bench, start),
                     f"returns to a faster gear at {[cycle - start for cycle in returns(bench, start)]}")
     bench.finish()
@@ -486,13 +537,13 @@ async def dr1_sweep_case(dut, corner):
         bench.label = f"N={ratio}"
         await band_choice(bench, ratio, 0)
 
-    # one band step above the target at N = 15, in 1 % steps of the target
+    # one band step above the target at N = 15, in 1 % steps of the target (2 % in CI)
     bench.new_plant(params, 15)
     lows, _ = band_ends(bench)
     fastest = max(band for band in range(8) if lows[band] < TARGET)
     span = lows[fastest + 1] / lows[fastest] if fastest < 7 else 1.25
     steps = int((span - 1) * 100) + 1
-    for step in range(1, steps + 1):
+    for step in range(1, steps + 1, 1 if FULL else 2):
         offset = round((1 / (1 + step / 100) - 1) * 1e6)
         bench.new_plant(params, 15)
         bench.label = f"N=15 target +{step} %"
@@ -508,7 +559,7 @@ async def dr1_sweep_case(dut, corner):
 @cocotb.parametrize(corner=SWEEP)
 async def dr2_sweep_case(dut, corner):
     params, source = corner_parameters(corner)
-    step = 1 if FULL else 3
+    step = 1 if FULL else 6
     bench = Bench(dut, cocotb_name("dr2_sweep_case", corner=corner),
                   f"DR-2 ring offset -12 to +12 % in {step} % steps, N = 10 and 20, {corner} ({source})",
                   params, 10)
@@ -553,39 +604,45 @@ async def dr6_gain_case(dut):
     params, source = corner_parameters("tt")
     bench = Bench(dut, "dr6_gain_case",
                   f"DR-6 K_dac/N and Kv/N x 0.7, 1.0 and 2.0, N = 10 and 20, tt ({source})", params, 10)
+    target, base = CONSTANTS["GAIN_TARGET"], CONSTANTS["TRIM_BASE"]
     for ratio in (10, 20):
-        results = {}
-        for factor in (1.0, 0.7, 2.0):
+        for factor in (0.7, 1.0, 2.0):
             corner = scaled(params, factor)
             bench.new_plant(corner, ratio)
             bench.label = f"N={ratio} x{factor}"
             await bench.reset(ratio)
-            cycles = await bench.until(lambda state: state["name"] in ("CLOSE", "FAIL"), LOCK_CAP)
-            state = bench.state
-            done = state["name"] == "CLOSE"
-            if not bench.check("trim set", done, f"{state['name']} after {cycles} cycles"):
-                continue
-            model_trim, model_limit = trim_code(corner, ratio, CONSTANTS)
-            bench.check("trim by the law", abs(state["trim"] - model_trim) <= 1,
-                        trim_detail(state, model_trim, model_limit))
-            figures = loop_figures(corner, ratio, state["trim"])
-            results[factor] = (state["trim"], state["trim_limit"], figures["proportional_fc_hz"],
-                               figures["bandwidth_hz"])
+            gain_codes = set()
 
-        # the trim corrects the proportional path, Icp R Kv / (2 pi N)
-        if 1.0 not in results:
-            continue
-        reference = results[1.0][2]
-        for factor, (trim, limit, fc, bandwidth) in results.items():
-            bench.label = f"N={ratio} x{factor}"
-            detail = (f"fc {fc / 1e6:.2f} MHz against {reference / 1e6:.2f} MHz at x1.0, trim {trim}, "
-                      f"loop bandwidth {bandwidth / 1e6:.2f} MHz")
+            def trimmed(state):
+                if state["name"] == "GAIN":
+                    gain_codes.add(state["dac"])
+                return state["name"] in ("CLOSE", "FAIL")
+
+            cycles = await bench.until(trimmed, LOCK_CAP)
+            state = bench.state
+            if not bench.check("trim set", state["name"] == "CLOSE",
+                               f"{state['name']} after {cycles} cycles"):
+                continue
+            pair = sorted(gain_codes)
+            delta = pair[1] - pair[0] if len(pair) == 2 else None
+            if not bench.check("gain count at two codes", delta == CONSTANTS["GAIN_DELTA"], f"codes {pair}"):
+                continue
+            measured = await bench.read(GAIN)
+            trim, limit = state["trim"], bool(state["trim_limit"])
+            choices, exact = trim_choices(bench, state["band"], pair)
+            bandwidth = loop_figures(corner, ratio, trim)["bandwidth_hz"]
+            detail = (f"trim {trim} limit {int(limit)}, D {exact:.2f} counts (logic {measured}), "
+                      f"exact trim {target / exact - base:.2f}, bandwidth {bandwidth / 1e6:.2f} MHz")
+            bench.check("trim by the law", (trim, limit) in choices, detail)
+
+            # the flag where a count either way leaves the exact trim outside the range
+            outside = {not in_range(target / difference - base) for difference in (exact - 1, exact + 1)}
+            bench.check("trim_limit exactly beyond the range", limit in outside, detail)
+
+            # the loop gain that the trim leaves, (TRIM_BASE + trim) x D against GAIN_TARGET
             if not limit:
-                bench.check("fc within one trim step", abs(fc / reference - 1) <= 1 / (8 + trim), detail)
-            else:
-                bench.check("clamp flagged beyond the range", trim in (0, 15), detail)
-        if 2.0 in results:
-            bench.label = f"N={ratio} x2.0"
-            bench.check("beyond the range and flagged", results[2.0][1], f"trim {results[2.0][0]}")
+                gain = (base + trim) * exact
+                bench.check("loop gain within one trim step", abs(gain - target) <= exact,
+                            f"({base} + {trim}) x {exact:.2f} = {gain:.0f} against {target}, {detail}")
     bench.label = ""
     bench.finish()

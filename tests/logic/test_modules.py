@@ -317,6 +317,18 @@ async def lock_rules(dut):
         assert len(events["loss"]) == losses + 1, name
         assert not int(dut.locked.value)
 
+    # locked falls with enable, without waiting for an edge
+    dut.enable.value = 0
+    await cycles(dut, 2)
+    dut.enable.value = 1
+    for count in range(K["LOSS_HOLDOFF"] + 4):
+        dut.early.value = count % 2
+        await cycles(dut)
+    assert int(dut.locked.value)
+    dut.enable.value = 0
+    await Timer(1, unit="ps")
+    assert not int(dut.locked.value)
+
 
 # -----------------------------------------------------------------------------
 # Standby controller
