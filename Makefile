@@ -66,7 +66,8 @@ vco-gains:
 	  for corner in tt ss ff; do echo "[$$corner]"; cat build/vco-gains/$$corner/spec/vco_full/$$corner/post.log; done; \
 	} > doc/results/vco_gains.log
 
-# The logic bench's DR-1, DR-2 and DR-3 sweeps in full (about 6 CPU-minutes).
+# The logic bench's DR-1, DR-2 and DR-3 sweeps in full (about 7 CPU-minutes),
+# recorded in doc/results/logic_sweeps.md.
 logic-sweeps:
 	$(PYTHON) benches/logic.py --sweeps full --cases "dr1|dr2|dr3"
 
