@@ -34,8 +34,10 @@ The findings of the first review are listed in the following table.
      - Count with the DAC at zero, keep the fastest band whose bottom is below
        the target, then one more window picks the band that leaves the target
        nearer mid-span.
-     - Logic bench sweep of N = 10 to 20 and the target across one band step.
-       Not built yet (band search logic).
+     - Logic bench case dr1_sweep_case at tt, ss and ff (the target across
+       one band step in 2 % steps, and in 1 % steps in make logic-sweeps,
+       recorded in doc/results/logic_sweeps.md), with band_fail_case for a
+       target that no band reaches.
    * - DR-2
      - Loop closed with the DAC at mid-scale starts up to 12 % off frequency;
        the OTA saturates, the sampler is no frequency detector and the
@@ -43,9 +45,10 @@ The findings of the first review are listed in the following table.
      - serious
      - Counted binary search of the DAC's upper bits before the loop closes,
        to one count of a 256-cycle window.
-     - Model and logic bench sweep of the closure error from -12 % to +12 %.
-       Not built yet. The transistor loop bench starts from an open-loop
-       search of its own (preset error printed as preset_error_ppm).
+     - Logic bench case dr2_sweep_case at tt, ss and ff (closure error from
+       -12 % to +12 % in 6 % steps, 1 % in make logic-sweeps). The transistor
+       loop bench starts from an open-loop search of its own, checked on the
+       whole core (row preset_accuracy).
    * - DR-3
      - A single gear shift from 16 LSB to 1/16 LSB leaves a residue that the
        last gear takes 256 decisions to clear, so the equal-decision rule
@@ -54,8 +57,9 @@ The findings of the first review are listed in the following table.
      - Gear ladder 16, 4, 1, 1/4, 1/16 LSB, shifting after 16 cycles and a
        sign change, the equal-decision rule armed only in the last gear.
      - Accumulator unit test (gear ladder never skips a gear, no shift before
-       16 cycles). The cold-lock run over every limit-cycle phase is not built
-       yet.
+       16 cycles), logic bench case dr3_long_run_case (10,000 cycles in lock at
+       every corner in make logic-sweeps, no loss declared), and the model
+       rows gear_settled_n10 and gear_settled_n20.
    * - DR-4
      - Wake from standby starts up to one oscillator period off with held
        codes that drift with temperature, so the lock gear cannot absorb it
@@ -84,8 +88,10 @@ The findings of the first review are listed in the following table.
        only half of a gain spread was corrected.
      - serious
      - (8 + trim) x D = T, clamped to 0 to 15 with trim_limit flagged.
-     - Logic bench and model with the gain scaled by 0.7, 1.0 and 2.0. Not
-       built yet.
+     - Logic bench case dr6_gain_case (gain scaled by 0.7, 1.0 and 2.0 at
+       both ratios, loop gain within one trim step of GAIN_TARGET) and
+       trim_limit_case (x0.5 and x2.5, flagged). The model bench applies the
+       same law at every corner.
    * - DR-7
      - A constant-gm current moves the ring to 0.6 and 2.0 of typical at the
        corner crossings and drift reaches a DAC rail after a few kelvin.
@@ -93,8 +99,9 @@ The findings of the first review are listed in the following table.
      - Band base, DAC and pump from one temperature-compensated reference,
        OTA and vctrl-to-current device on constant-gm, bands 1.9 to 7.0 GHz.
      - Bias bench (reference drift over temperature), vco bench at every
-       corner. The crossing runs and the temperature-ramp model case are not
-       built yet.
+       corner and at three crossings (design note "Ring loads and base
+       current for the smaller DAC"). The other blocks' crossing runs and the
+       temperature-ramp model case are not run yet (pending).
    * - DR-8
      - The ring current mirrored from a few microamps carries the bias's
        fractional noise unchanged, about 7 to 9 ps rms at the slow corner.
@@ -109,22 +116,26 @@ The findings of the first review are listed in the following table.
      - serious
      - Glitch-free output gate retimed on the ring's low phase.
      - out_buffer gate bench (gate toggled across one ring period, shortest
-       pulse at least 40 % of a period). The logic bench check of the gate
-       through band search, trim and standby is not built yet.
+       pulse at least 40 % of a period). The logic bench checks the gate
+       closed through calibration, loss and standby and open in lock (cold
+       lock, loss_relock_case, standby_wake_case, ratio_in_lock_case).
    * - DR-10
      - The integral zero at fc/6.4 leaves 66 deg, and below 0.6 ps of sampler
        jitter the slow corner falls under 55 deg.
      - minor
      - The model linearises the sampler at its own estimated jitter and
        reports the margin at half of it.
-     - Model phase margin rows. Not built yet.
+     - Model phase margin rows at every corner (62.2 to 64.7 deg). The
+       margin at half the sampler's estimated jitter is printed beside
+       them; the jitter estimate itself is not built yet (pending).
    * - DR-11
      - Binary DAC LSBs are not monotonic by construction, the first wake
        error can be a whole oscillator period, and the static phase error
        budget counted PFD offset.
      - minor
      - Claims corrected in the plan.
-     - DAC bench printing the worst DNL. Not built yet.
+     - DAC bench printing the worst DNL at the major carries (row dac_dnl,
+       every corner) and the mismatch run of R3-7.
 
 2 Second review
 ===============
@@ -151,7 +162,9 @@ exists to run. The cases and their state are listed in the following table.
      - A long equal run returns the accumulator to a faster gear, and loss
        of lock is declared only if the run persists there or a count window
        misses. The logic bench adds ring noise and supply steps.
-     - Not built yet (loss-of-lock logic and its bench), listed as pending.
+     - Logic bench case noise_and_steps_case at tt, ss and ff (ring noise
+       and supply steps in lock, no loss declared) and loss_relock_case (a
+       3 % ring step is declared lost and relocks).
    * - R2-2
      - The DAC end margin leaves out supply changes after calibration.
      - serious in the plan
@@ -163,9 +176,9 @@ exists to run. The cases and their state are listed in the following table.
        the step to its neighbour, so a target near mid-span keeps over
        1,000 LSB to either rail.
      - Scratch run of the loop bench's oscillator deck at three supplies
-       (recorded here). The case that calibrates at one supply extreme and
-       tracks to the other needs the model and logic, and is listed as
-       pending.
+       (recorded here), and logic bench case supply_tracking_case
+       (calibrated at one supply extreme, tracked to the other, both
+       directions).
    * - R2-3
      - Standby draw and relock assume opposite states of the ring bias.
      - serious
@@ -184,8 +197,8 @@ exists to run. The cases and their state are listed in the following table.
      - serious
      - A fine section dividing the next coarse element's current, so that
        the DAC is monotonic by construction.
-     - Still open. integral_dac is the first cut with binary LSBs, and no
-       mismatch run of the DAC exists. Listed as pending.
+     - Rows dac_dnl and dac_monotonic at every corner and 32 mismatch seeds
+       at tt with no seed non-monotonic (make dac-mismatch, see R3-7).
    * - R2-5
      - A ratio written during standby has no working outcome: calibration
        with the ring stopped fails, and a stored ratio wakes in the wrong
@@ -194,7 +207,8 @@ exists to run. The cases and their state are listed in the following table.
      - A ratio write in standby, or standby during calibration, marks the
        held codes invalid, and wake with invalid codes runs the full
        calibration. The logic bench runs both sequences.
-     - Not built yet (control logic), listed as pending.
+     - Logic bench cases ratio_in_standby_case and
+       standby_in_calibration_case (wake runs the whole calibration).
 
 3 Review of the first loop
 ==========================
