@@ -2,7 +2,6 @@ sampler testbench: timing offset and clock-to-output delay
 * =============================================================================
 * sampler.sp    decision threshold and clk-to-q of the sampler
 * =============================================================================
-.param vdd=0.7 res_scale=1 cap_scale=1 wire_cap=0.15e-15
 .param skew=0
 .options method=trap
 
@@ -77,9 +76,11 @@ repeat 9
   alterparam skew = $center
   reset
   tran 1p 10n 0 1p
+  * The low level can sit a few nV below ground, so the failed-measure mark
+  * is -1 V and only values below -0.5 V count as failed.
   let early_end = -1
   meas tran early_end find v(early) at=8n
-  if early_end < 0
+  if early_end < -0.5
     echo "sampler bench: decision measure failed"
     quit 1
   end
