@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# loop.py    transistor loop bench: preset search and closed loop
+# loop.py    transistor loop bench: preset, settling and ten-cycle runs
 # =============================================================================
 import argparse
 import math
@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gorelock import measure, spice                     # noqa: E402
+from gorelock import fit, measure, model, spice         # noqa: E402
 from gorelock.measure import MeasureError               # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -24,35 +24,33 @@ from gorelock.measure import MeasureError               # noqa: E402
 F_REF            = 250e6
 T_REF            = 1.0 / F_REF
 DAC_FULL         = 4095
-TRIM             = 8
-START_GEAR       = 2          # 1 LSB a cycle
-PHASE_STEP       = 100e-12    # feedback starts this much after the reference
-T_LOAD           = 1.0e-9     # first reference edge, loads the preset
-T_RELEASE        = 4.0e-9     # divider leaves reset
-T_SETTLED        = 3.0e-9     # ring settled at its preset code
-PRESET_STOP      = 12.0e-9
-SEGMENT_START    = 1.0e-9     # first code of a stepped search run
-SEGMENT_SETTLE   = 0.7e-9     # settling at each code of a stepped search run
-SEGMENT_PERIODS  = 10         # target periods measured at each code
+TEN_GEAR         = 2          # 1 LSB a cycle, so that the DAC moves within ten cycles
+PHASE_STEP       = 100e-12    # feedback late by this much when the settling run closes
+TEN_STEP         = 10e-12     # feedback moved off its settled skew when the ten-cycle run closes
+TEN_CYCLES       = 10
+
+T_RELEASE        = 0.8e-9     # divider leaves reset
+PRESET_FROM      = 0.6e-9     # preset frequency fitted from here to the first fb edge
+T_FIRST          = 1.0e-9     # first fb edge of the settling run
+FIT_CYCLES       = 10         # settling run cycles with pump and accumulator held
+WINDOW           = 10         # cycles of each window of the settling criterion
+DRIFT_LIMIT      = 1e-12      # settled once two windows' mean skews differ by less
+SETTLING_CAP     = 80         # most closed cycles of a settling run
+SETTLING_MARGIN  = 20         # cycles run past the model's settling point
+HELD_WINDOW      = 20e-12
+JUDGED           = 20         # reference cycles judged at the end
+
 STEPS_PER_PERIOD = 80
 MAX_STEP         = 2.5e-12    # a longer step at 5 GHz ends in "timestep too small"
 FIRST_STEP       = 0.1e-12
+SETTLING_STEP    = 2.5e-12    # longer steps end in "timestep too small" at the edges
 
 # Without minbreak, a reference edge's breakpoint beside the cosim events ends
 # the run in "timestep too small" once the loop is closed.
 OPTIONS          = ".options method=trap minbreak=1e-14"
-DV_CTRL          = 0.025      # V, vctrl step of the oscillator gain run
-TEN_STEP         = 20e-12     # feedback lateness at the start of the ten-cycle run
-TEN_CYCLES       = 10
-HELD_WINDOW      = 20e-12
-JUDGED           = 20         # reference cycles judged at the end
-PRESET_LIMIT     = 100.0      # ppm
-PRESET_RUNS      = 4
-KIT_CELLS        = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
-PARENTS          = ["ring.sp", "divider.sp", "pll_core.sp"]
 
-# Band middles of the typical schematic, only the first guess of the search.
-NOMINAL_MIDDLE   = [2.2e9, 2.45e9, 2.7e9, 3.0e9, 3.4e9, 3.95e9, 4.7e9, 5.7e9]
+KIT_CELLS        = sorted(set(fit.KIT_CELLS) | {"INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"})
+PARENTS          = ["ring.sp", "divider.sp", "pll_core.sp"]
 
 
 def bits(value, width):
@@ -65,42 +63,45 @@ def core_pins():
             + [f"ratio{n}" for n in (4, 3, 2, 1, 0)] + ["cp_en", "stby", "div_rst", "out_en", "vdd", "0"])
 
 
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def step_at(when, vdd, rising=True):
+    """A 20 ps step at `when`, or the level before it throughout if None."""
+    low, high = (0, vdd) if rising else (vdd, 0)
+    if when is None:
+        return f"{low:g}"
+    return pwl([(0.0, low), (when, low), (when + 20e-12, high)])
+
+
+def later(when, delay):
+    return None if when is None else when + delay
+
+
 # -----------------------------------------------------------------------------
-# Decks
+# Deck pieces
 # -----------------------------------------------------------------------------
 
 def reference_pwl(rising, stop, vdd):
-    """PWL of a reference clock with the given rising edges, 20 ps edges."""
+    """PWL of a reference clock with the given rising edges, 20 ps edges,
+    low before the first edge."""
     points = [(0.0, 0.0)]
     for index, edge in enumerate(rising):
         following = rising[index + 1] if index + 1 < len(rising) else edge + T_REF
         fall = edge + min(T_REF, following - edge) / 2
         points += [(edge - 10e-12, 0.0), (edge + 10e-12, vdd), (fall - 10e-12, vdd), (fall + 10e-12, 0.0)]
     points.append((max(stop, points[-1][0] + 1e-12), 0.0))
-    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+    return pwl(points)
 
 
-def segment_length(setup):
-    """Time at each code of a stepped run: settling, then about six periods
-    of a band bottom well below the target."""
-    return SEGMENT_SETTLE + SEGMENT_PERIODS / (setup["ratio"] * F_REF)
-
-
-def stepped(levels, segment):
-    """PWL holding each level for one search segment."""
-    points, last = [(0.0, levels[0])], levels[0]
-    for index, level in enumerate(levels):
-        edge = SEGMENT_START + index * segment
-        if index and level != last:
-            points += [(edge - 20e-12, last), (edge, level)]
-        last = level
-    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
-
-
-def frame(setup, title, reference):
+def frame(setup, title, reference, core=None):
     vdd = setup["vdd"]
     lines = [title, f'.include "{setup["header"]}"', f'.include "{setup["netlist"]}"']
-    lines += [f'.include "{ROOT / "cells" / name}"' for name in PARENTS]
+    if core is None:
+        lines += [f'.include "{ROOT / "cells" / name}"' for name in PARENTS]
+    else:
+        lines += [f'.include "{core}"']
     lines += ['.include "kit_cells.spice"', "",
               "* supplies", f"Vdd    vdd  0 {vdd}", f"Vlog   vlog 0 {vdd}", "",
               "* reference through a real driver", f"Vref   refsrc 0 {reference}",
@@ -114,11 +115,15 @@ def static_sources(setup, levels):
     return [f"V{name:<7} {name:<8} 0 {vdd * level:g}" for name, level in levels.items()]
 
 
-def tail(setup, stop, probes):
+def code_levels(band, trim, ratio):
+    levels = {f"band{n}": b for n, b in zip((2, 1, 0), bits(band, 3))}
+    levels |= {f"trim{n}": b for n, b in zip((3, 2, 1, 0), bits(trim, 4))}
+    levels |= {f"ratio{n}": b for n, b in zip((4, 3, 2, 1, 0), bits(ratio, 5))}
+    return levels
+
+
+def core_lines(setup):
     vdd = setup["vdd"]
-    analysis = [START_INCLUDE, "",
-                "* No control block, because ngspice hangs on exit after one with d_cosim.",
-                ".save " + " ".join(probes)] + transient(setup, stop)
     return ["* analog core and its loads", "Xcore  " + " ".join(core_pins()) + " pll_core",
             "Croot  clk_out 0 20f",
             "Xfbl   0 vlog fb    fbl    INVx1_ASAP7_75t_R",
@@ -126,123 +131,135 @@ def tail(setup, stop, probes):
             "Cfbl   fbl    0 0.5f",
             "Cerl   earlyl 0 0.5f", "",
             "* ring started from a kick",
-            f".ic v(xcore.outp)=0 v(xcore.outn)={vdd}", ""] + analysis
+            f".ic v(xcore.outp)=0 v(xcore.outn)={vdd}", ""]
 
 
-def transient(setup, stop):
-    """The transient from the start point. Its first step is short, because
-    the dynamic nodes left at zero by the start point settle within it."""
-    step = min(MAX_STEP, 1.0 / (setup["ratio"] * F_REF) / STEPS_PER_PERIOD)
-    return [OPTIONS, f".tran {FIRST_STEP:.3e} {stop:.6e} 0 {step:.3e} uic", ".end", ""]
+def analysis(probes, stop, step, options=OPTIONS):
+    """The transient from the start point."""
+    return [START_INCLUDE, "",
+            "* No run or measure in a control block, because ngspice hangs on exit",
+            "* after one with d_cosim.",
+            ".save " + " ".join(probes), options,
+            f".tran {FIRST_STEP:.3e} {stop:.6e} 0 {step:.3e}",
+            ".control", f"set xtrtol={XTRTOL}", ".endc", ".end", ""]
 
 
-def search_deck(setup, segments):
-    """Open loop on the whole core, band and DAC codes stepped through
-    `segments`, the DAC code driven through the same kit inverters as in the
-    closed loop."""
-    vdd, ratio = setup["vdd"], setup["ratio"]
-    segment = segment_length(setup)
-    stop = SEGMENT_START + segment * len(segments)
-    lines = frame(setup, f"gorelock loop ratio {ratio} code search", "0")
-    band_bits = [bits(segment[0], 3) for segment in segments]
-    dac_bits = [bits(segment[1], 12) for segment in segments]
-    lines.append("* stepped codes")
-    for position, name in enumerate(("band2", "band1", "band0")):
-        lines.append(f"V{name:<7} {name:<8} 0 {stepped([vdd * b[position] for b in band_bits], segment)}")
-    for position in range(12):
-        n = 11 - position
-        lines.append(f"Vdn{n:<5} dac_n{n:<4} 0 {stepped([vdd * (1 - b[position]) for b in dac_bits], segment)}")
-        lines.append(f"Xcode{n:<3}0 vlog dac_n{n} dac{n} INVx1_ASAP7_75t_R")
-    levels = {f"trim{n}": b for n, b in zip((3, 2, 1, 0), bits(TRIM, 4))}
-    levels |= {f"ratio{n}": b for n, b in zip((4, 3, 2, 1, 0), bits(ratio, 5))}
-    levels |= {"stby": 0, "out_en": 1, "cp_en": 0, "div_rst": 1}
-    lines += static_sources(setup, levels) + [""]
-    return "\n".join(lines + tail(setup, stop, ["v(xcore.outp)"])), stop
+def whole_core_step(setup):
+    return min(MAX_STEP, 1.0 / (setup["ratio"] * F_REF) / STEPS_PER_PERIOD)
 
 
-def accumulator_lines(setup, preset, closed, t_close):
-    """Accumulator RTL in d_cosim with its controls, the preset loaded on the
-    first reference edge, the code driven into the DAC through kit inverters."""
+# XSPICE lowers trtol from 7 to 1 in any deck with an A device. The steps of
+# these decks are held by their largest step and the edges, so the default
+# is kept, and the preset runs gave the same frequency within 1 ppm either way.
+XTRTOL = 7
+
+
+def accumulator_lines(setup, preset, gear, ladder, t_load, t_close, drivers=True):
+    """Accumulator RTL in d_cosim, clocked by a buffered copy of ref. The
+    accumulator loads `preset` and `gear` on the reference edge at t_load, and
+    runs from the edge at t_close (None for never). Until it has loaded, the DAC pins
+    hold `preset` through the bench's code gates, as the logic's preset
+    register would, so that every run starts with the DAC at its code."""
     vdd = setup["vdd"]
-    closing = f"pwl(0 0 {t_close:.6e} 0 {t_close + 20e-12:.6e} {vdd if closed else 0})"
-    controls = {"rst_n": f"pwl(0 0 0.3n 0 0.32n {vdd})",
-                "run": closing,
-                "ladder": f"{vdd if closed else 0}",
-                "load": f"pwl(0 {vdd} {T_LOAD + 0.5e-9:.6e} {vdd} {T_LOAD + 0.52e-9:.6e} 0)"}
+    controls = {"rst_n": pwl([(0, 0), (0.3e-9, 0), (0.32e-9, vdd)]),
+                "run": step_at(later(t_close, -0.2e-9), vdd),
+                "ladder": f"{vdd * ladder:g}",
+                "load": step_at(later(t_load, 0.1e-9), vdd, rising=False),
+                "live": step_at(later(t_load, 0.2e-9), vdd),
+                "faster": "0"}
     controls |= {f"preset{n}": f"{vdd * b:g}" for n, b in zip(range(11, -1, -1), bits(preset, 12))}
-    controls |= {f"gear_in{n}": f"{vdd * b:g}" for n, b in zip((2, 1, 0), bits(START_GEAR, 3))}
-    lines = ["* accumulator controls, preset loaded on the first reference edge"]
+    controls |= {f"gear_in{n}": f"{vdd * b:g}" for n, b in zip((2, 1, 0), bits(gear, 3))}
+    lines = ["* accumulator controls"]
     lines += [f"Vc_{name:<9} {name:<10} 0 {value}" for name, value in controls.items()]
-    lines += [f"Vcpen  cp_en 0 {closing}"]
-    dac = [f"dac_d{n}" for n in range(11, -1, -1)]
-    lines += ["", "* accumulator RTL",
-              "* Every bridge and the cosim model carry explicit delays, because the",
+    lines += [f"Vcpen  cp_en 0 {controls['run']}", ""]
+
+    acc = [f"acc{n}" for n in range(11, -1, -1)]
+    accumulator_inputs = ["rst_n", "run", "ladder", "load"] + [f"preset{n}" for n in range(11, -1, -1)]
+    accumulator_inputs += [f"gear_in{n}" for n in (2, 1, 0)] + ["faster"]
+    lines += ["* accumulator clock from a buffered copy of ref",
+              "* At ff the bridge event on ref itself fell within 3.5 ps of the corner of the",
+              "* source's PWL edge, and the run ended in \"timestep too small\". The logic's",
+              "* clock buffer moves it clear.",
+              "Xclka  0 vlog ref   refc   INVx1_ASAP7_75t_R",
+              "Xclkb  0 vlog refc  refclk INVx1_ASAP7_75t_R", "",
+              "* accumulator RTL",
+              "* Every bridge, gate and the cosim model carry explicit delays, because the",
               "* XSPICE default is 1 ns. The cosim delay is 1.5 ps, because Icarus counts",
               "* whole picoseconds and a 1 ps delay can land on the present time point.",
-              "Atodig [ref early " + " ".join(controls) + "]",
-              "+      [ref_d early_d " + " ".join(f"{name}_d" for name in controls) + "] todigital",
+              "Atodig [refclk early live " + " ".join(accumulator_inputs) + "]",
+              "+      [ref_d early_d live_d " + " ".join(f"{name}_d" for name in accumulator_inputs) + "] todigital",
               "Aaccum [ref_d rst_n_d early_d run_d ladder_d load_d "
               + " ".join(f"preset{n}_d" for n in range(11, -1, -1)) + " "
-              + " ".join(f"gear_in{n}_d" for n in (2, 1, 0)) + "]",
-              "+      [" + " ".join(dac) + " gear_d2 gear_d1 gear_d0 rail_d] accumulator_rtl",
-              "Atoana [" + " ".join(f"~{name}" for name in dac) + "]",
-              "+      [" + " ".join(f"dac_n{n}" for n in range(11, -1, -1)) + "] toanalog"]
-    lines += [f"Xcode{n:<3}0 vlog dac_n{n} dac{n} INVx1_ASAP7_75t_R" for n in range(11, -1, -1)]
+              + " ".join(f"gear_in{n}_d" for n in (2, 1, 0)) + " faster_d]",
+              "+      [" + " ".join(acc) + " gear_d2 gear_d1 gear_d0 rail_d] accumulator_rtl", "",
+              "* code gates: the preset until the accumulator is live",
+              "Ahold  live_d hold_d codeinv"]
+    for n, b in zip(range(11, -1, -1), bits(preset, 12)):
+        gate = f"[acc{n} hold_d] dac_m{n} codeor" if b else f"[acc{n} live_d] dac_m{n} codeand"
+        lines.append(f"Agate{n:<3}{gate}")
+    if drivers:
+        lines += ["Atoana [" + " ".join(f"~dac_m{n}" for n in range(11, -1, -1)) + "]",
+                  "+      [" + " ".join(f"dac_n{n}" for n in range(11, -1, -1)) + "] toanalog"]
+        lines += [f"Xcode{n:<3}0 vlog dac_n{n} dac{n} INVx1_ASAP7_75t_R" for n in range(11, -1, -1)]
+    else:
+        lines += ["* no DAC on these pins, so no drivers",
+                  "Atoana [" + " ".join(f"dac_m{n}" for n in range(11, -1, -1)) + "]",
+                  "+      [" + " ".join(f"dac{n}" for n in range(11, -1, -1)) + "] toanalog"]
     lines += [f".model todigital adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12)",
               f".model toanalog dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=10e-12 t_fall=10e-12)",
+              ".model codeand d_and(rise_delay=1e-12 fall_delay=1e-12)",
+              ".model codeor  d_or(rise_delay=1e-12 fall_delay=1e-12)",
+              ".model codeinv d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
               f'.model accumulator_rtl d_cosim(simulation="ivlng" sim_args=["{setup["vvp"]}"] delay=1.5e-12)', ""]
     return lines
 
 
-def loop_deck(setup, codes, rising, stop, closed, t_close):
-    """The loop: analog core, reference, codes, accumulator RTL in d_cosim."""
+def divider_release(setup):
+    vdd = setup["vdd"]
+    return [f"Vrsti  rsti  0 {step_at(T_RELEASE - 20e-12, vdd)}",
+            "Xrst   0 vlog rsti div_rst INVx1_ASAP7_75t_R", ""]
+
+
+def loop_deck(setup, title, band, trim, preset, gear, rising, stop, t_load, t_close, probes):
+    """The whole transistor core with the accumulator RTL in d_cosim."""
     vdd, ratio = setup["vdd"], setup["ratio"]
-    lines = frame(setup, f"gorelock loop ratio {ratio} {'closed' if closed else 'preset'}",
-                  reference_pwl(rising, stop, vdd))
-
-    levels = {f"band{n}": b for n, b in zip((2, 1, 0), bits(codes["band"], 3))}
-    levels |= {f"trim{n}": b for n, b in zip((3, 2, 1, 0), bits(TRIM, 4))}
-    levels |= {f"ratio{n}": b for n, b in zip((4, 3, 2, 1, 0), bits(ratio, 5))}
-    levels |= {"stby": 0, "out_en": 1}
-    lines += ["* static codes and controls"] + static_sources(setup, levels)
-    lines += [f"Vrsti  rsti  0 pwl(0 0 {T_RELEASE - 20e-12:.6e} 0 {T_RELEASE:.6e} {vdd})",
-              "Xrst   0 vlog rsti div_rst INVx1_ASAP7_75t_R", ""]
-
-    lines += accumulator_lines(setup, codes["dac"], closed, t_close)
-
-    probes = ["v(ref)", "v(fb)", "v(xcore.outp)", "v(clk_out)", "v(xcore.vctrl)", "i(vdd)"]
-    probes += [f"v(dac{n})" for n in range(11, -1, -1)]
-    return "\n".join(lines + tail(setup, stop, probes))
+    lines = frame(setup, f"gorelock loop ratio {ratio} {title}", reference_pwl(rising, stop, vdd))
+    levels = code_levels(band, trim, ratio) | {"stby": 0, "out_en": 1}
+    lines += ["* static codes and controls"] + static_sources(setup, levels) + divider_release(setup)
+    lines += accumulator_lines(setup, preset, gear, 0, t_load, t_close)
+    lines += core_lines(setup)
+    return "\n".join(lines + analysis(probes, stop, whole_core_step(setup)))
 
 
 # -----------------------------------------------------------------------------
-# Runs
+# Start points
 # -----------------------------------------------------------------------------
 
-# The dynamic flops of the PFD and the divider have several DC solutions, so
-# the whole core finds no operating point, and gmin stepping drops nodesets.
-# Each run therefore starts (uic) from the transient operating point of the
-# same deck with the PFD and the divider left out, with the PFD set to its
-# idle state (both flops reset). The divider starts from zero under reset.
+# Each run starts from the operating point of its own deck, found with a
+# 10 GOhm shunt on every node and the PFD held idle, because the dynamic flops
+# of the PFD and divider have several DC solutions and the OSDI devices, which
+# have no voltage limiting, leave the point unsolved at -40 C without it. The
+# run itself carries no shunt. It starts from that point held by .ic, not from
+# uic: under uic the OSDI devices start with no charge, and the first step
+# pumps their gate charge into the filter nodes of the DAC and ring bias,
+# which then hold the error for microseconds.
 START_INCLUDE = "* start point"
-START_DROPPED = ["Xpfd", "Xdiv"]
 START_SHUNT = 1e10
 PFD_IDLE = {"xr": 1, "yr": 1, "xf": 1, "yf": 1, "ra": 1, "fa": 1, "rstd": 1,
             "rst": 0, "qr": 0, "qf": 0, "nrst": 0}
 PUMP_IDLE = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
 
 
-def start_deck(text, core, start_core):
-    """The deck as the start point of its core less the PFD and divider."""
-    parent = f'.include "{core}"'
-    if parent not in text or START_INCLUDE not in text:
-        raise MeasureError("the deck has no core include or start point to replace")
-    text = text.replace(parent, f'.include "{start_core}"')
+def start_deck(text, vdd, idle=True):
+    """The deck as the search for its own operating point."""
+    if START_INCLUDE not in text:
+        raise MeasureError("the deck has no start point to replace")
     head = text[:text.index(START_INCLUDE)]
-    # At -40 C the OSDI devices, which have no voltage limiting, leave this
-    # operating point unsolved unless every node has a 10 GOhm path to ground.
-    # The shunt serves the start point only, never the run.
-    return head + f".options rshunt={START_SHUNT:g}\n.tran 1e-15 2e-15\n.end\n"
+    held = []
+    if idle:
+        held = [f".ic v(xcore.xpfd.{node})={vdd * level:g}" for node, level in PFD_IDLE.items()]
+        held += [f".ic v(xcore.{node})={vdd * level:g}" for node, level in PUMP_IDLE.items()]
+    return head + "\n".join(held + [f".options rshunt={START_SHUNT:g}", ".tran 1e-15 2e-15", ".end", ""])
 
 
 def core_copy(path, note, source, dropped, added=()):
@@ -270,186 +287,68 @@ class Bench:
         self.setup = setup
         self.folder = setup["folder"]
         self.runs = 0
-        source = (ROOT / "cells" / PARENTS[-1]).read_text()
-        self.core = ROOT / "cells" / PARENTS[-1]
-        self.start_core = core_copy(self.folder / "pll_core_start.sp",
-                                    "copy of pll_core less its PFD and divider, for start points only",
-                                    source, START_DROPPED)
 
-    def start_point(self, name, text, core, start_core):
-        """Initial conditions of the run NAME from its own deck less the PFD
-        and divider."""
-        spice.run(start_deck(text, core, start_core), self.folder, f"{name}_start",
+    def name(self, kind):
+        self.runs += 1
+        return f"{kind}{self.runs:02d}"
+
+    def start_point(self, name, text, extra=(), idle=True):
+        """The deck of the run NAME started from its own operating point."""
+        spice.run(start_deck(text, self.setup["vdd"], idle), self.folder, f"{name}_start",
                   minutes=self.setup["minutes"], raw=True)
         point = measure.read_raw(self.folder / f"{name}_start.raw", min_points=1)
-        vdd = self.setup["vdd"]
         nodes = [f".ic {node}={values[0]:.6g}" for node, values in point.items()
                  if node.startswith("v(") and "#" not in node]
         if not nodes:
             raise MeasureError(f"the start point of {name} holds no node voltage")
-        nodes += [f".ic v(xcore.xpfd.{node})={vdd * level:g}" for node, level in PFD_IDLE.items()]
-        nodes += [f".ic v(xcore.{node})={vdd * level:g}" for node, level in PUMP_IDLE.items()]
-        (self.folder / f"{name}.ic").write_text("\n".join(nodes) + "\n")
+        (self.folder / f"{name}.ic").write_text("\n".join(nodes + list(extra)) + "\n")
         return text.replace(START_INCLUDE, f'.include "{name}.ic"')
 
-    def wave(self, name, text, core=None, start_core=None):
-        text = self.start_point(name, text, core or self.core, start_core or self.start_core)
+    def wave(self, name, text, extra=(), idle=True):
+        text = self.start_point(name, text, extra, idle)
         spice.run(text, self.folder, name, minutes=self.setup["minutes"], raw=True)
         return measure.read_raw(self.folder / f"{name}.raw")
 
-    def segments(self, segments):
-        """Ring frequency at each (band, code) of one stepped open-loop run."""
-        self.runs += 1
-        text, _ = search_deck(self.setup, segments)
-        wave = self.wave(f"search{self.runs:02d}", text)
-        edges = measure.crossings(wave["time"], wave["v(xcore.outp)"], self.setup["vdd"] / 2, "rise")
-        found, segment = [], segment_length(self.setup)
-        for index in range(len(segments)):
-            start = SEGMENT_START + index * segment
-            window = edges[(edges > start + SEGMENT_SETTLE) & (edges < start + segment)]
-            found.append(measure.frequency(window))
-        return found
-
-    def loop(self, codes, rising, stop, closed, t_close):
-        self.runs += 1
-        name = f"{'closed' if closed else 'preset'}{self.runs:02d}"
-        return self.wave(name, loop_deck(self.setup, codes, rising, stop, closed, t_close))
-
-    def preset_run(self, code_set):
-        """Ring frequency and feedback edges at the preset, loop open, started
-        exactly as the closed run starts."""
-        rising = [T_LOAD + k * T_REF for k in range(int(PRESET_STOP / T_REF) + 1)]
-        wave = self.loop(code_set, rising, PRESET_STOP, False, PRESET_STOP)
-        vdd, t = self.setup["vdd"], wave["time"]
-        osc = measure.crossings(t, wave["v(xcore.outp)"], vdd / 2, "rise")
-        fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
-        settled = t > T_SETTLED
-        vctrl = float(np.trapezoid(wave["v(xcore.vctrl)"][settled], t[settled]) / (t[settled][-1] - t[settled][0]))
-        return measure.frequency(osc[osc > T_SETTLED]), fb[fb > T_RELEASE], vctrl
-
-
-def nominal_band(target):
-    return min(range(8), key=lambda band: abs(math.log(target / NOMINAL_MIDDLE[band])))
-
-
-def choose_band(bench, target):
-    """Of the bands that cover the target, the one that leaves it nearest
-    mid-span, measured from the design's nearest band outwards."""
-    guess = nominal_band(target)
-    tried = {}
-    for around in (guess, guess - 3, guess + 3):
-        bands = [band for band in (around - 1, around, around + 1) if 0 <= band <= 7 and band not in tried]
-        if not bands:
-            continue
-        found = bench.segments([(band, code) for band in bands for code in (0, DAC_FULL)])
-        for index, band in enumerate(bands):
-            tried[band] = (found[2 * index], found[2 * index + 1])
-        covering = [(abs(target - (low + top) / 2) / (top - low), band)
-                    for band, (low, top) in tried.items() if low <= target <= top]
-        if covering:
-            band = min(covering)[1]
-            return band, tried[band]
-    raise MeasureError(f"no band covers {target / 1e9:.4g} GHz: "
-                       + ", ".join(f"{b}: {l / 1e9:.3f}-{h / 1e9:.3f}" for b, (l, h) in sorted(tried.items())))
-
-
-def search_code(bench, band, ends, target):
-    """DAC code from a stepped run around the straight-line guess, then
-    preset runs on the whole loop as it will start, corrected until the error
-    is under half the limit. Returns the code, its frequency and feedback
-    edges, the DAC slope in Hz a LSB and the mean vctrl that the OTA holds
-    with the pump off."""
-    bottom, top = ends
-    guess = round(DAC_FULL * (target - bottom) / (top - bottom))
-    codes = sorted({min(max(guess + offset, 0), DAC_FULL) for offset in (-64, 0, 64)})
-    found = bench.segments([(band, code) for code in codes])
-    slope, intercept = np.polyfit(codes, found, 1)
-    if slope <= 0:
-        raise MeasureError(f"the ring does not speed up with the DAC code in band {band}")
-    code = min(max(round((target - intercept) / slope), 0), DAC_FULL)
-
-    # The stepped runs settle each code for under a nanosecond, so the preset
-    # run can differ from them by a few tenths of a percent. The correction
-    # takes the slope between preset runs once two exist.
-    tried = []
-    for _ in range(PRESET_RUNS):
-        frequency, fb, vctrl = bench.preset_run({"band": band, "dac": code})
-        tried.append((code, frequency, fb, vctrl))
-        error = frequency / target - 1
-        if abs(error) * 1e6 < PRESET_LIMIT / 2:
-            break
-        local = slope
-        if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
-            local = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
-            local = local if local > 0 else slope
-        following = min(max(code - round(error * target / local), 0), DAC_FULL)
-        if following == code:
-            break
-        code = following
-    codes_tried = sorted({run[0]: run[1] for run in tried}.items())
-    if len(codes_tried) > 1:
-        fitted = np.polyfit([c for c, _ in codes_tried], [f for _, f in codes_tried], 1)[0]
-        slope = fitted if fitted > 0 else slope
-    code, frequency, fb, vctrl = min(tried, key=lambda run: abs(run[1] - target))
-    return code, frequency, fb, slope, vctrl
-
 
 # -----------------------------------------------------------------------------
-# Oscillator fit for the settling run
+# Preset check on the whole core
 # -----------------------------------------------------------------------------
 
-def oscillator_deck(setup, band, code):
-    """Ring, ring bias, DAC and bias alone, vctrl stepped 25 mV either side of
-    vref, for the gain of the fitted oscillator."""
-    vdd, ratio = setup["vdd"], setup["ratio"]
-    step = 1.0 / (ratio * F_REF) / STEPS_PER_PERIOD
-    segment = segment_length(setup)
-    stop = SEGMENT_START + 2 * segment
-    lines = [f"gorelock loop ratio {ratio} oscillator gain", f'.include "{setup["header"]}"',
-             f'.include "{setup["netlist"]}"', f'.include "{ROOT / "cells" / "ring.sp"}"',
-             '.include "kit_cells.spice"', "",
-             f"Vdd    vdd  0 {vdd}", f"Vlog   vlog 0 {vdd}", "",
-             "* references, pump and OTA outputs ending in diodes like their consumers'",
-             "Xbias  stby vref ipump idac iband iota iv2i vlog 0 bias",
-             "Npumpd ipump ipump 0 0 nmos_lvt l=40n nfin=2",
-             "Notad  iota  iota  0 0 nmos_lvt l=40n nfin=2", "",
-             "* vctrl stepped about vref",
-             f"Vctrl  vctrl vref {stepped([-DV_CTRL, DV_CTRL], segment)}", ""]
-    levels = {f"band{n}": b for n, b in zip((2, 1, 0), bits(band, 3))}
-    levels |= {"stby": 0, "awake": 1}
-    lines += static_sources(setup, levels)
-    lines += [f"Vdn{n:<5} dac_n{n:<4} 0 {vdd * (1 - b):g}" for n, b in zip(range(11, -1, -1), bits(code, 12))]
-    lines += [f"Xcode{n:<3}0 vlog dac_n{n} dac{n} INVx1_ASAP7_75t_R" for n in range(11, -1, -1)]
-    lines += ["", "* oscillator with the divider and buffer inputs as loads",
-              "Xrbias vctrl vref isum iband iv2i stby pbias nbias vdd 0 ring_bias",
-              "Xdac   " + " ".join(f"dac{n}" for n in range(11, -1, -1)) + " awake idac isum vdd 0 integral_dac",
-              "Xring  outp outn band2 band1 band0 stby pbias nbias vdd 0 ring",
-              "Xloadp 0 vlog outp loadp INVx2_ASAP7_75t_R",
-              "Xloadn 0 vlog outn loadn INVx2_ASAP7_75t_R", "",
-              f".ic v(outp)=0 v(outn)={vdd}",
-              "* start near the bias levels, because the OSDI devices have no voltage limiting",
-              ".nodeset v(iband)=0.3 v(iv2i)=0.3 v(idac)=0.2 v(isum)=0.4 v(pbias)=0.4 v(nbias)=0.3",
-              ".save v(outp)", ".options method=trap",
-              f".tran {step:.3e} {stop:.6e} 0 {step:.3e}", ".end", ""]
-    return "\n".join(lines)
+def preset_stop(setup):
+    """Long enough for the divider's first fb edge after its release."""
+    return T_RELEASE + (setup["ratio"] + 3) / (setup["ratio"] * F_REF) + 0.2e-9
 
 
-def oscillator_gain(bench, band, code):
-    """Kv in Hz/V of the transistor oscillator at the preset."""
-    bench.runs += 1
-    name = f"gain{bench.runs:02d}"
-    spice.run(oscillator_deck(bench.setup, band, code), bench.folder, name,
-              minutes=bench.setup["minutes"], raw=True)
-    wave = measure.read_raw(bench.folder / f"{name}.raw")
-    edges = measure.crossings(wave["time"], wave["v(outp)"], bench.setup["vdd"] / 2, "rise")
-    found, segment = [], segment_length(bench.setup)
-    for index in range(2):
-        start = SEGMENT_START + index * segment
-        found.append(measure.frequency(edges[(edges > start + SEGMENT_SETTLE) & (edges < start + segment)]))
-    gain = (found[1] - found[0]) / (2 * DV_CTRL)
-    if gain <= 0:
-        raise MeasureError("the oscillator does not speed up with vctrl")
-    return gain
+def preset_run(bench, band, code, trim, tau):
+    """The whole core open loop at the preset, the reference held low so that
+    the PFD stays idle, until the divider's first fb edge."""
+    setup = bench.setup
+    stop = preset_stop(setup)
+    probes = ["v(fb)", "v(xcore.outp)", "v(xcore.vctrl)", "v(xcore.vref)"]
+    text = loop_deck(setup, "preset", band, trim, code, TEN_GEAR, [], stop, None, None, probes)
+    return preset_figures(setup, bench.wave(bench.name("preset"), text), tau)
+
+
+def preset_figures(setup, wave, tau):
+    """Settled frequency, mean vctrl and vref and first fb edge of a preset
+    run. The ring settles from its start like a code step, with the time
+    constant tau of the oscillator fit, so the frequency is the final value
+    of the same fit."""
+    vdd, t = setup["vdd"], wave["time"]
+    fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+    fb = fb[fb > T_RELEASE]
+    if fb.size == 0:
+        raise MeasureError("the divider gave no feedback edge in the preset run")
+    osc = fit.rising_edges(t, wave["v(xcore.outp)"], vdd / 2)
+    window = osc[(osc >= PRESET_FROM) & (osc <= fb[0])]
+    if window.size < 10:
+        raise MeasureError(f"{window.size} ring edges between the preset window's start and the first fb edge")
+    inside = (t >= window[0]) & (t <= window[-1])
+    span = t[inside][-1] - t[inside][0]
+    vctrl = float(np.trapezoid(wave["v(xcore.vctrl)"][inside], t[inside]) / span)
+    vref = float(np.trapezoid(wave["v(xcore.vref)"][inside], t[inside]) / span)
+    return {"frequency": fit.settled_frequency(window, 0.0, tau), "fb_first": float(fb[0]),
+            "vctrl": vctrl, "vref": vref}
 
 
 # -----------------------------------------------------------------------------
@@ -457,157 +356,237 @@ def oscillator_gain(bench, band, code):
 # -----------------------------------------------------------------------------
 
 SETTLING_REPLACED = ["Xdac", "Xrbias", "Xring", "Xdiv", "Xbuf"]
-SETTLING_STEP = MAX_STEP
 SETTLING_ADDED = [
-    "* fitted oscillator and divider (settling run only)",
-    "Xosc   vctrl vref dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 fbraw vdd vss oscillator_fit",
-    "Xfba   vss vdd fbraw fbb INVx1_ASAP7_75t_R",
-    "Xfbb   vss vdd fbb   fb  INVx1_ASAP7_75t_R",
+    "* fitted oscillator and divider, fb from the divider's own output stage (settling run only)",
+    "Xosc   vctrl vref dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 window vdd vss oscillator_fit",
+    "Xfx    vss vdd window fx INVx1_ASAP7_75t_R",
+    "Xfbout fx fb vdd vss div_ext_output",
     "Rroot  clk_out vss 1meg"]
 
-
-def settling_cores(folder):
-    """pll_core with ring, ring bias, DAC, divider and buffer replaced by the
-    fitted oscillator, and the same less its PFD for the start point."""
-    source = (ROOT / "cells" / PARENTS[-1]).read_text()
-    core = core_copy(folder / "pll_core_settling.sp", "copy of pll_core for the settling run",
-                     source, SETTLING_REPLACED, SETTLING_ADDED)
-    start = core_copy(folder / "pll_core_settling_start.sp", "the same less its PFD, for its start point",
-                      source, SETTLING_REPLACED + ["Xpfd"], SETTLING_ADDED)
-    return core, start
+# Devices of div_ext that set the fb rising edge: the last stage of the
+# feedback flop and the two output inverters, with their wire loads.
+OUTPUT_STAGE = ["Nfp6", "Nfn6", "Nfn7", "Nfn8", "Nop1", "Non1", "Nop2", "Non2"]
+OUTPUT_NETS = ["fx", "fbx", "fn4", "fbn", "fb"]
+FB_HIGH_CYCLES = 5            # fb = mod0 + t1 + t2 + t3 + t4, the divider's own high time
 
 
-def oscillator_model(setup, fit, t_on):
-    """Phase-domain oscillator and divider: the phase deviation in cycles
-    integrates the frequency error from t_on, and fb rises where the divided
-    phase passes a whole cycle. The frequency was measured with the OTA
-    holding vctrl at vctrl0, its own offset from vref included."""
+def output_stage(source):
+    """The fb output stage of div_ext as its own subcircuit. Its clock gate
+    is tied high and its reset gate low: the fb rising edge is made while the
+    clock is high in the divider too, and without a running clock the stage
+    is static, so the settling run needs no step at the ring's rate."""
+    devices, caps = {}, []
+    for line in source.splitlines():
+        fields = line.split()
+        if fields and fields[0] in OUTPUT_STAGE:
+            devices[fields[0]] = line.split("$")[0].rstrip()
+        elif len(fields) >= 3 and fields[0].startswith("Cw") and fields[1] in OUTPUT_NETS:
+            caps.append(line)
+    missing = [name for name in OUTPUT_STAGE if name not in devices]
+    if missing or len(caps) != len(OUTPUT_NETS):
+        raise MeasureError(f"div_ext lacks the output stage devices or loads: {', '.join(missing) or 'loads'}")
+    body = []
+    for name in OUTPUT_STAGE:
+        fields = devices[name].split()
+        fields[2] = {"ck": "vdd", "rs": "vss"}.get(fields[2], fields[2])
+        body.append(" ".join(fields))
+    return "\n".join([".subckt div_ext_output fx fb vdd vss"] + body + caps + [".ends div_ext_output", ""])
+
+
+def oscillator_model(setup, osc, offset):
+    """Phase-domain oscillator and divider. The ring phase in cycles is
+    f0 t + dev + offset, where dev integrates the frequency error from the
+    DAC code and from vctrl about vref, at which f0 was fitted, from time zero
+    on (the operating point would otherwise place dev at its DC limit). The
+    window is high for FB_HIGH_CYCLES ring cycles from each whole divided
+    phase."""
     vdd, ratio = setup["vdd"], setup["ratio"]
+    width = FB_HIGH_CYCLES / ratio
     # Smooth bit levels, because a hard compare stops the time step at a code edge.
     weights = " + ".join(f"(0.5 + 0.5 * tanh((v(d{n}) - {vdd / 2:g}) / 0.02)) * {2 ** n}" for n in range(11, -1, -1))
+    # A window edge takes about a tenth of a ring period.
+    sharpness = 3.0 / (2 * math.pi * math.sin(math.pi * width) * 0.1 / ratio)
+    phase = f"(({osc['frequency']:.9e} * time + v(dev)) / {ratio} + {offset:.9f} - {width / 2:.6f})"
     return "\n".join([
-        ".subckt oscillator_fit vctrl vref " + " ".join(f"d{n}" for n in range(11, -1, -1)) + " fbraw vdd vss",
-        f"Bcode  code  vss V = {weights}",
-        f"Gdev   vss   dev cur = (time > {t_on:.6e}) * 1e-9 * ({fit['kdac']:.6e} * (v(code) - {fit['code']})"
-        f" + {fit['kv']:.6e} * (v(vctrl) - v(vref)))",
-        "Cdev   dev   vss 1e-9",
-        "Rdev   dev   vss 1e15",
-        f"Bfb    fbraw vss V = {vdd / 2:g} * (1 + tanh(30 * sin(6.283185307 * "
-        f"(({fit['frequency']:.9e} * time + v(dev)) / {ratio} + {fit['offset']:.9f}))))",
+        ".subckt oscillator_fit vctrl vref " + " ".join(f"d{n}" for n in range(11, -1, -1)) + " window vdd vss",
+        f"Bcode  code   vss V = {weights}",
+        f"Bdev   vss    dev I = (time > 0) * 1e-9 * ({osc['kdac']:.6e} * (v(code) - {osc['code']})"
+        f" + {osc['kv']:.6e} * (v(vctrl) - v(vref)))",
+        "Cdev   dev    vss 1e-9",
+        "Rdev   dev    vss 1e15",
+        f"Bwin   window vss V = {vdd / 2:g} * (1 + tanh({sharpness:.4g} * "
+        f"(cos(6.283185307 * {phase}) - {math.cos(math.pi * width):.6f})))",
         ".ends oscillator_fit", ""])
 
 
-def settling_deck(setup, fit, rising, stop, t_close, core):
+def settling_core(folder):
+    """pll_core with ring, ring bias, DAC, divider and buffer replaced by the
+    fitted oscillator."""
+    source = (ROOT / "cells" / PARENTS[-1]).read_text()
+    return core_copy(folder / "pll_core_settling.sp", "copy of pll_core for the settling run",
+                     source, SETTLING_REPLACED, SETTLING_ADDED)
+
+
+def settling_edges(cycles):
+    """Reference edges of the settling run. The reference stays low for
+    FIT_CYCLES + 1 fb cycles from the first fb edge at T_FIRST, with the pump
+    disabled. One edge half a cycle before the loop closes clears the down
+    state that those fb edges left in the PFD, and the next edge comes
+    PHASE_STEP before an fb edge and closes the loop."""
+    t_close = T_FIRST + (FIT_CYCLES + 2) * T_REF - PHASE_STEP
+    return [t_close - T_REF / 2] + [t_close + k * T_REF for k in range(cycles + 1)], t_close
+
+
+def settled_oscillator(osc, preset):
+    """The fitted oscillator anchored on the whole core: its frequency at vref
+    is the preset check's, less Kv times the vctrl that the OTA held there
+    over vref, and its code the preset's."""
+    return dict(osc, code=preset["code"], frequency=preset["frequency"] - osc["kv"] * (preset["vctrl"] - preset["vref"]))
+
+
+def settling_run(bench, osc, preset, trim, gear, cycles, held):
+    """Closed loop from `preset` with the feedback PHASE_STEP late, after
+    FIT_CYCLES fb cycles with pump and accumulator held. `held` holds the
+    vctrl and vref levels of the preset check, which set where the first fb
+    edge falls."""
+    setup = bench.setup
     vdd, ratio = setup["vdd"], setup["ratio"]
-    lines = [f"gorelock loop ratio {ratio} settling run", f'.include "{setup["header"]}"',
-             f'.include "{setup["netlist"]}"', f'.include "{core}"', '.include "kit_cells.spice"',
-             '.include "oscillator_fit.spice"', "",
-             f"Vdd    vdd  0 {vdd}", f"Vlog   vlog 0 {vdd}", "",
-             f"Vref   refsrc 0 {reference_pwl(rising, stop, vdd)}",
-             "Xrefa  0 vlog refsrc refb INVx2_ASAP7_75t_R",
-             "Xrefb  0 vlog refb   ref  INVx2_ASAP7_75t_R", ""]
-    lines += accumulator_lines(setup, fit["code"], True, t_close)
-    levels = {f"trim{n}": b for n, b in zip((3, 2, 1, 0), bits(TRIM, 4))}
-    levels |= {"stby": 0}
-    lines += static_sources(setup, levels)
-    zero = ["band2", "band1", "band0", "ratio4", "ratio3", "ratio2", "ratio1", "ratio0", "div_rst", "out_en"]
-    lines += [f"V{name:<7} {name:<8} 0 0" for name in zero]
+    rising, t_close = settling_edges(cycles)
+    stop = rising[-1] + T_REF / 2
+    f_start = osc["frequency"] + osc["kdac"] * (preset - osc["code"]) + osc["kv"] * (held["vctrl"] - held["vref"])
+    offset = (-f_start * T_FIRST / ratio) % 1.0
+    (bench.folder / "oscillator_fit.spice").write_text(
+        oscillator_model(setup, osc, offset) + output_stage((ROOT / "cells" / "div_ext.sp").read_text()))
+    core = settling_core(bench.folder)
+
+    lines = frame(setup, f"gorelock loop ratio {ratio} settling run", reference_pwl(rising, stop, vdd), core)
+    lines.insert(lines.index('.include "kit_cells.spice"') + 1, '.include "oscillator_fit.spice"')
+    levels = code_levels(0, trim, 0) | {"stby": 0, "div_rst": 0, "out_en": 0}
+    lines += ["* static codes and controls"] + static_sources(setup, levels) + [""]
+    lines += accumulator_lines(setup, preset, gear, 1, t_close, t_close, drivers=False)
+    lines += core_lines(setup)[:-3]
     probes = ["v(ref)", "v(fb)", "v(xcore.vctrl)", "v(xcore.xosc.dev)"] + [f"v(dac{n})" for n in range(11, -1, -1)]
-    lines += ["", "Xcore  " + " ".join(core_pins()) + " pll_core",
-              "Xfbl   0 vlog fb    fbl    INVx1_ASAP7_75t_R",
-              "Xerl   0 vlog early earlyl INVx1_ASAP7_75t_R",
-              "Cfbl   fbl    0 0.5f", "Cerl   earlyl 0 0.5f", "",
-              START_INCLUDE, "", ".save " + " ".join(probes),
-              OPTIONS, f".tran {FIRST_STEP:.3e} {stop:.6e} 0 {SETTLING_STEP:.3e} uic", ".end", ""]
-    return "\n".join(lines)
+    text = "\n".join(lines + analysis(probes, stop, SETTLING_STEP))
+    return bench.wave(bench.name("settling"), text), t_close
 
 
 def oscillator_edges(t, deviation, frequency):
     """Rising edges of the fitted oscillator, where its phase passes whole cycles."""
-    phase = frequency * t + deviation
-    if np.any(np.diff(phase) <= 0):
+    t = np.asarray(t, dtype=float)
+    phase = frequency * t + np.asarray(deviation, dtype=float)
+    if t.size < 2 or np.any(np.diff(phase) <= 0):
         raise MeasureError("the fitted oscillator's phase does not advance")
     cycles = np.arange(math.ceil(phase[0]), math.floor(phase[-1]) + 1)
     return np.interp(cycles, phase, t)
 
 
-def settling_run(bench, fit, cycles):
-    """Closed loop from the preset with feedback PHASE_STEP late."""
-    setup = bench.setup
-    ratio = setup["ratio"]
-    t_fb = T_LOAD + 2 * T_REF + PHASE_STEP
-    period = ratio / fit["frequency"]
-    fit = dict(fit, offset=(-(fit["frequency"] * t_fb) / ratio) % 1.0)
-    stop = t_fb + cycles * T_REF + T_REF / 2
-    rising = [T_LOAD + k * T_REF for k in range(int(stop / T_REF) + 1)]
-    (bench.folder / "oscillator_fit.spice").write_text(oscillator_model(setup, fit, T_LOAD + 0.6e-9))
-    core, start_core = settling_cores(bench.folder)
-    bench.runs += 1
-    name = f"settling{bench.runs:02d}"
-    text = settling_deck(setup, fit, rising, stop, t_fb + 0.5e-9, core)
-    wave = bench.wave(name, text, core, start_core)
-    if abs(period * fit["frequency"] - ratio) > 1e-9:
-        raise MeasureError("fitted period and ratio disagree")
-    return wave, t_fb - PHASE_STEP
+def settle_point(skews, window=WINDOW, limit=DRIFT_LIMIT):
+    """First cycle count at which the mean skews of the last two windows
+    differ by less than `limit`, and that difference; the whole record and its
+    last difference when it never does."""
+    skews = np.asarray(skews, dtype=float)
+    if skews.ndim != 1 or skews.size < 2 * window or not np.all(np.isfinite(skews)):
+        raise MeasureError(f"{skews.size} skews, {2 * window} needed for the settling criterion")
+    for end in range(2 * window, skews.size + 1):
+        drift = abs(skews[end - window:end].mean() - skews[end - 2 * window:end - window].mean())
+        if drift < limit:
+            return end, float(drift)
+    return skews.size, float(drift)
 
 
-def settling_figures(setup, fit, wave, aligned):
+def settling_figures(setup, osc, wave, t_close, preset):
+    """Figures of a settling run, judged where the settling criterion first
+    holds."""
     vdd, ratio, t = setup["vdd"], setup["ratio"], wave["time"]
     ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
-    ref = ref[ref >= aligned - 50e-12]
     fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
-    osc = oscillator_edges(t, wave["v(xcore.xosc.dev)"], fit["frequency"])
-    if ref.size < JUDGED + 2:
-        raise MeasureError(f"only {ref.size} reference edges in the settling run")
-    held = measure.held_cycles(ref, fb, osc, ratio, HELD_WINDOW)
-    skew = measure.phase_error(ref, fb, JUDGED)
-    t0, t1 = ref[-JUDGED - 1], ref[-1]
-    spur = measure.spur_dbc(osc[(osc >= t0) & (osc <= t1)], F_REF)
-    samples = ref[:-1] + T_REF / 2
-    codes = measure.decode_code(t, [wave[f"v(dac{n})"] for n in range(11, -1, -1)], vdd / 2, samples)
-    skews = measure.skew_per_cycle(ref[:-1], fb)
-    return {"held_cycles": held, "phase_error_ps": abs(skew) * 1e12, "phase_skew_ps": skew * 1e12,
-            "spur_dbc": spur, "dac_travel_lsb": int(np.abs(codes - fit["code"]).max()),
-            "dac_final_code": int(codes[-1]), "first_skew_ps": skews[0] * 1e12}
+    ring = oscillator_edges(t, wave["v(xcore.xosc.dev)"], osc["frequency"])
+    # The first fb edge sets the PFD's down state, and the disabled pump
+    # still moves vctrl by a few millivolts for about 2 ns, so the drift is
+    # taken from the second fb edge.
+    held = fb[(fb > T_FIRST - T_REF / 2) & (fb < t_close - T_REF / 2)][1:]
+    closed = ref[ref >= t_close - 50e-12]
+    if held.size != FIT_CYCLES + 1 or closed.size < 2 * WINDOW + 1:
+        raise MeasureError(f"{held.size} held fb edges and {closed.size} reference edges in the settling run")
+
+    skews = measure.skew_per_cycle(closed[:-1], fb)
+    end, drift = settle_point(skews)
+    judged = closed[:end + 1]
+    t0, t1 = judged[-JUDGED - 1], judged[-1]
+    codes = measure.decode_code(t, [wave[f"v(dac{n})"] for n in range(11, -1, -1)], vdd / 2,
+                                judged[:-1] + T_REF / 2)
+    inside = (t >= t0) & (t <= t1)
+    return {"held_cycles": measure.held_cycles(judged, fb, ring, ratio, HELD_WINDOW),
+            "phase_error_ps": abs(measure.phase_error(judged, fb, JUDGED)) * 1e12,
+            "settled_skew_ps": measure.phase_error(judged, fb, JUDGED) * 1e12,
+            "settling_drift_ps": drift * 1e12, "settling_cycles": end,
+            "settling_run_cycles": skews.size,
+            "settling_spur_dbc": measure.spur_dbc(ring[(ring >= t0) & (ring <= t1)], F_REF),
+            "dac_travel_lsb": int(np.abs(codes - preset).max()), "dac_final_code": int(codes[-1]),
+            "settled_vctrl_v": float(wave["v(xcore.vctrl)"][inside].mean()),
+            "first_skew_ps": skews[0] * 1e12, "ref_delay_ps": (closed[0] - t_close) * 1e12,
+            "fit_drift_ps": (held[-1] - held[0] - FIT_CYCLES * T_REF) * 1e12,
+            "skews": skews[:end]}
 
 
 # -----------------------------------------------------------------------------
-# Ten reference cycles on transistors, started in lock
+# Ten reference cycles on transistors, started from the settled state
 # -----------------------------------------------------------------------------
 
-def ten_cycle_run(bench, band, code, fb_first):
-    """The whole transistor loop from the preset with feedback TEN_STEP late:
-    every cycle must hold exactly N periods, and the loop must pull the
-    feedback edge earlier."""
+def ten_cycle_run(bench, band, trim, code, fb_first, skew, vctrl, ref_delay):
+    """The whole transistor loop at the settled code, the reference placed so
+    that the feedback starts `skew` late at the pins, closed from the first
+    reference edge in the 1 LSB gear. ref_delay is the delay from the
+    reference source's edge to ref at the core."""
     setup = bench.setup
-    aligned = fb_first - TEN_STEP
-    while aligned - T_REF > T_RELEASE:
-        aligned -= T_REF
-    stop = fb_first + TEN_CYCLES * T_REF + T_REF / 2
-    loading = [edge for edge in (T_LOAD + k * T_REF for k in range(int(T_RELEASE / T_REF) + 1))
-               if edge < aligned - T_REF / 2]
-    rising = loading + [aligned + k * T_REF for k in range(int((stop - aligned) / T_REF) + 1)]
-    wave = bench.loop({"band": band, "dac": code}, rising, stop, True, fb_first + 0.5e-9)
+    first = fb_first - skew - ref_delay
+    rising = [first + k * T_REF for k in range(TEN_CYCLES + 2)]
+    stop = fb_first + TEN_CYCLES * T_REF + 0.3e-9
+    probes = ["v(ref)", "v(fb)", "v(xcore.outp)", "v(xcore.vctrl)", "i(vdd)"] + [f"v(dac{n})" for n in range(11, -1, -1)]
+    text = loop_deck(setup, "ten cycles", band, trim, code, TEN_GEAR, rising, stop, first, first, probes)
+    return bench.wave(bench.name("ten"), text, extra=[f".ic v(xcore.vctrl)={vctrl:.6g}"]), first
 
+
+def ten_cycle_figures(setup, wave, first, step):
+    """Counts, direction and power of the ten-cycle run. `step` is the signed
+    move from the settled skew at the start, away from zero. The correction
+    must move the DAC code and the mean vctrl against the step, and the
+    skew's magnitude must fall, without an overshoot past zero as large as
+    the skew it started from."""
     vdd, ratio, t = setup["vdd"], setup["ratio"], wave["time"]
     ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
-    ref = ref[ref >= fb_first - T_REF / 2]
+    ref = ref[ref >= first - 50e-12]
     fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
     osc = measure.crossings(t, wave["v(xcore.outp)"], vdd / 2, "rise")
-    skews = measure.skew_per_cycle(ref[:-1], fb)
-    if skews.size < TEN_CYCLES:
-        raise MeasureError(f"only {skews.size} cycles in the ten-cycle run")
-    fb = fb[fb >= fb_first - 1e-12]
+    if ref.size < TEN_CYCLES + 1:
+        raise MeasureError(f"only {ref.size} reference edges in the ten-cycle run")
+    ref = ref[:TEN_CYCLES + 1]
+    skews = measure.skew_per_cycle(ref, fb)
+    fb = fb[fb >= ref[0] + skews[0] - 1e-12]
     counts = [int(((osc > fb[k]) & (osc <= fb[k + 1])).sum()) for k in range(min(TEN_CYCLES, fb.size - 1))]
-    t0, t1 = ref[1], ref[-1]
+
+    sign = 1.0 if step >= 0 else -1.0
     vctrl = wave["v(xcore.vctrl)"]
-    start = float(np.interp(fb_first, t, vctrl))
-    later = float(np.interp(ref[2], t, vctrl))
-    power = measure.supply_power(t, wave["i(vdd)"], vdd, t0, t1)
-    return {"ten_count_ok": int(len(counts) >= TEN_CYCLES - 1 and all(c == ratio for c in counts)),
-            "ten_sign_ok": int(later > start and skews[-1] < skews[0]),
+
+    def mean_vctrl(k):
+        inside = (t >= ref[k]) & (t <= ref[k + 1])
+        return float(np.trapezoid(vctrl[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+    codes = measure.decode_code(t, [wave[f"v(dac{n})"] for n in range(11, -1, -1)], vdd / 2,
+                                [ref[0] - 0.1e-9, ref[-1] - 0.1e-9])
+    vctrl_move = mean_vctrl(0) - mean_vctrl(TEN_CYCLES - 1)
+    dac_move = int(codes[1] - codes[0])
+    overshoot = float(max(0.0, (-sign * skews).max()))
+    sign_ok = (sign * dac_move > 0 and sign * vctrl_move > 0 and abs(skews[-1]) < abs(skews[0])
+               and overshoot < abs(skews[0]))
+    return {"ten_count_ok": int(len(counts) == TEN_CYCLES and all(c == ratio for c in counts)),
+            "ten_sign_ok": int(sign_ok),
+            "ten_counts_min": min(counts) if counts else 0, "ten_counts_max": max(counts) if counts else 0,
             "ten_first_skew_ps": skews[0] * 1e12, "ten_last_skew_ps": skews[-1] * 1e12,
-            "ten_vctrl_rise_mv": (later - start) * 1e3, "power_mw": power * 1e3}
+            "ten_overshoot_ps": overshoot * 1e12,
+            "ten_vctrl_move_mv": vctrl_move * 1e3, "ten_dac_move_lsb": dac_move,
+            "spur_dbc": measure.spur_dbc(osc[(osc >= ref[1]) & (osc <= ref[-1])], F_REF, trend=3),
+            "power_mw": measure.supply_power(t, wave["i(vdd)"], vdd, ref[1], ref[-1]) * 1e3}
 
 
 # -----------------------------------------------------------------------------
@@ -625,15 +604,24 @@ def setup_from_environment(arguments, ratio_needed=True):
         vdd = float(os.environ["SIGNOFF_VDD"])
     except ValueError as error:
         raise MeasureError(f"garbled setting: {error}") from None
+    if not (math.isfinite(ratio_value) and math.isfinite(vdd)) or vdd <= 0:
+        raise MeasureError("garbled setting: ratio and vdd must be finite, vdd positive")
     if ratio_value != int(ratio_value):
         raise MeasureError(f"ratio {ratio_value} is not a whole number")
     ratio = int(ratio_value)
     if ratio_needed and not 10 <= ratio <= 20:
         raise MeasureError(f"ratio {ratio} is outside 10 to 20")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-            "folder": folder, "ratio": ratio, "vdd": vdd,
-            "vvp": folder / "accumulator.vvp", "minutes": arguments.minutes}
+    setup = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+             "folder": folder, "ratio": ratio, "vdd": vdd, "corner": os.environ.get("SIGNOFF_CORNER", ""),
+             "vvp": folder / "accumulator.vvp", "minutes": arguments.minutes}
+    for name, key in (("SIGNOFF_WIRE_CAP", "wire_cap"), ("SIGNOFF_CAP_SCALE", "cap_scale")):
+        if os.environ.get(name):
+            try:
+                setup[key] = float(os.environ[name])
+            except ValueError as error:
+                raise MeasureError(f"garbled setting: {error}") from None
+    return setup
 
 
 def build_rtl(setup):
@@ -644,10 +632,48 @@ def build_rtl(setup):
         raise MeasureError(f"iverilog could not build the accumulator: {error}") from None
 
 
+def report(figures):
+    for name, value in figures.items():
+        if isinstance(value, np.ndarray):
+            continue
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def model_error(transistor, modelled, step):
+    """Largest difference of two skew records over their common cycles, as
+    a share of the step, in percent."""
+    transistor, modelled = np.asarray(transistor, dtype=float), np.asarray(modelled, dtype=float)
+    count = min(transistor.size, modelled.size)
+    if count < 2 * WINDOW or not step or not math.isfinite(step):
+        raise MeasureError(f"a model comparison over {count} cycles with a step of {step!r} s")
+    return float(100 * np.abs(transistor[:count] - modelled[:count]).max() / abs(step))
+
+
+def preset_pick(osc, rest, target):
+    """DAC code for the target with vctrl where the OTA rests, rest volts
+    above vref, from the fit at vref. Returns the code and its frequency at
+    vref."""
+    if osc["kdac"] <= 0 or osc["kv"] <= 0 or not all(map(math.isfinite, (rest, target, osc["frequency"]))):
+        raise MeasureError("the oscillator fit or the OTA rest level is not usable for the preset")
+    resting = osc["frequency"] + osc["kv"] * rest
+    code = min(max(round(osc["code"] + (target - resting) / osc["kdac"]), 0), DAC_FULL)
+    return code, osc["frequency"] + osc["kdac"] * (code - osc["code"])
+
+
+def settling_length(params, ratio, trim, gear, offset, constants):
+    """Closed cycles of the settling run: the model's own settling point for
+    the same start, SETTLING_MARGIN more, at most SETTLING_CAP."""
+    skews = model.step_response(params, ratio, trim, PHASE_STEP, SETTLING_CAP, preset_offset_lsb=offset,
+                                start_gear=gear, constants=constants)
+    end, drift = settle_point(skews)
+    if drift >= DRIFT_LIMIT:
+        return SETTLING_CAP
+    return min(SETTLING_CAP, end + SETTLING_MARGIN)
+
+
 def main():
     parser = argparse.ArgumentParser(description="transistor loop bench")
     parser.add_argument("--preset-offset", type=int, default=0, help="LSB added to the searched preset")
-    parser.add_argument("--cycles", type=int, default=56, help="reference cycles of the settling run")
     parser.add_argument("--minutes", type=float, default=45, help="time-out of one ngspice run")
     arguments = parser.parse_args()
 
@@ -656,39 +682,65 @@ def main():
     build_rtl(setup)
     (setup["folder"] / "kit_cells.spice").write_text(spice.kit_cells(KIT_CELLS))
     bench = Bench(setup)
-    target = setup["ratio"] * F_REF
+    ratio = setup["ratio"]
+    target = ratio * F_REF
+    constants = model.rtl_constants()
 
-    # open-loop search on the transistor ring and divider
-    band, ends = choose_band(bench, target)
-    code, found, fb, slope, vctrl0 = search_code(bench, band, ends, target)
-    error_ppm = (found / target - 1) * 1e6
-    print(f"preset_band = {band}")
-    print(f"preset_code = {code}")
-    print(f"preset_error_ppm = {abs(error_ppm):.4g}")
-    print(f"preset_error_signed_ppm = {error_ppm:.4g}")
-    print(f"kdac_khz_per_lsb = {slope / 1e3:.5g}")
-    if fb.size == 0:
-        raise MeasureError("the divider gave no feedback edge in the preset run")
+    # model fit and trim
+    params = fit.fit_corner(setup, [ratio])
+    params.to_json(setup["folder"] / "parameters.json")
+    stages = {"fit": spice.cpu_seconds()}
+    osc = {name: getattr(params, name)[ratio] for name in ("band", "code", "frequency", "kdac", "kv")}
+    trim, trim_limit = model.trim_code(params, ratio, constants)
 
-    # ten reference cycles on transistors, started in lock
-    ten = ten_cycle_run(bench, band, code, fb[0])
-    transistor_cpu = spice.cpu_seconds()
+    # The search sets its code with vctrl at vref, and the OTA holds vctrl a
+    # few millivolts above it, several LSB at 5 GHz.
+    osc["code"], osc["frequency"] = preset_pick(osc, params.notes["ota_rest_v"], target)
+    band, code = osc["band"], osc["code"]
+    report({"preset_band": band, "preset_code": code, "kdac_khz_per_lsb": osc["kdac"] / 1e3,
+            "kv_ghz_per_v": osc["kv"] / 1e9, "trim": trim, "trim_limit": int(trim_limit)})
+
+    # preset check on the whole core
+    preset = preset_run(bench, band, code, trim, params.notes["oscillator_tau_s"])
+    error = preset["frequency"] / target - 1
+    f_fit = osc["frequency"] + osc["kv"] * (preset["vctrl"] - preset["vref"])
+    report({"preset_error_ppm": abs(error) * 1e6, "preset_error_signed_ppm": error * 1e6,
+            "preset_vctrl_v": preset["vctrl"], "fit_error_ppm": (f_fit / preset["frequency"] - 1) * 1e6})
+    stages["preset"] = spice.cpu_seconds()
 
     # settling run on the fitted oscillator
-    gain = oscillator_gain(bench, band, code)
-    preset = min(max(code + arguments.preset_offset, 0), DAC_FULL)
-    fit = {"frequency": found + slope * (preset - code), "kdac": slope, "kv": gain, "code": preset,
-           "vctrl0": vctrl0}
-    wave, aligned = settling_run(bench, fit, arguments.cycles)
-    results = settling_figures(setup, fit, wave, aligned)
-    print(f"kv_ghz_per_v = {gain / 1e9:.5g}")
+    offset = arguments.preset_offset
+    start = min(max(code + offset, 0), DAC_FULL)
+    accuracy = abs(error) * target / osc["kdac"] + abs(offset)
+    gear = model.start_gear(accuracy)
+    cycles = settling_length(params, ratio, trim, gear, offset, constants)
+    anchored = settled_oscillator(osc, preset | {"code": code})
+    wave, t_close = settling_run(bench, anchored, start, trim, gear, cycles, preset)
+    settled = settling_figures(setup, anchored, wave, t_close, start)
+    stages["settling"] = spice.cpu_seconds()
+    report({"start_gear": gear, "preset_accuracy_lsb": accuracy} | settled)
 
-    for name, value in (results | ten).items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"search_runs = {bench.runs}")
-    print(f"transistor_cpu_s = {transistor_cpu:.1f}")
-    print(f"cpu_s = {spice.cpu_seconds():.1f}")
-    print(f"wall_s = {time.time() - started:.1f}")
+    # the model after the same phase step
+    modelled = model.step_response(params, ratio, trim, settled["skews"][0], settled["skews"].size,
+                                   preset_offset_lsb=offset, start_gear=gear, constants=constants)
+    report({"model_error_pct": model_error(settled["skews"], modelled, settled["skews"][0]),
+            "model_settled_skew_ps": float(np.mean(modelled[-JUDGED:])) * 1e12})
+    for name, skews in (("transistor", settled["skews"]), ("model", modelled)):
+        print(f"{name} skews (ps): " + " ".join(f"{value * 1e12:.1f}" for value in skews))
+
+    # ten reference cycles on transistors from the settled state
+    skew = settled["settled_skew_ps"] * 1e-12
+    step = TEN_STEP if skew >= 0 else -TEN_STEP
+    f_settled = preset["frequency"] + osc["kdac"] * (settled["dac_final_code"] - code)
+    fb_first = preset["fb_first"] * preset["frequency"] / f_settled
+    ten, first = ten_cycle_run(bench, band, trim, settled["dac_final_code"], fb_first, skew + step,
+                               settled["settled_vctrl_v"], settled["ref_delay_ps"] * 1e-12)
+    report(ten_cycle_figures(setup, ten, first, step))
+    stages["ten"] = spice.cpu_seconds()
+
+    # CPU of each part, cumulative
+    report({f"{name}_cpu_s": value for name, value in stages.items()}
+           | {"cpu_s": spice.cpu_seconds(), "wall_s": time.time() - started})
 
 
 if __name__ == "__main__":

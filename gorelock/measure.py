@@ -9,6 +9,7 @@ import numpy as np
 
 BAND_COUNT        = 8
 SPUR_MIN_CYCLES   = 8
+SPUR_FLOOR_RAD    = 1e-9       # -186 dBc
 ABORT_MARKS       = ("simulation(s) aborted", "simulation aborted", "timestep too small")
 
 
@@ -308,15 +309,20 @@ def shortest_pulse_fraction(t, v, threshold, period):
 # Spur, power and band figures
 # -----------------------------------------------------------------------------
 
-def spur_dbc(osc_edges, f_ref):
+def spur_dbc(osc_edges, f_ref, trend=1):
     """Reference spur in dBc from oscillator edge times, by narrowband PM.
 
-    A line t0 + k T is fitted to the edges, the phase error 2 pi e_k / T is
-    taken over the last whole number of reference cycles, and its amplitude
-    beta at f_ref gives 20 log10(beta / 2).
+    A polynomial of degree `trend` in k (1 is the line t0 + k T) is fitted to
+    the edges over the last whole number of reference cycles, the phase error
+    2 pi e_k / T is taken from it, and its amplitude beta at f_ref gives
+    20 log10(beta / 2). A higher degree takes out a slow phase transient, such
+    as a loop still settling, while a whole number of reference cycles leaves
+    the tone at f_ref nearly untouched.
     """
     edges = _edges(osc_edges, "oscillator")
     f_ref = _positive(f_ref, "reference frequency")
+    if isinstance(trend, bool) or not isinstance(trend, (int, np.integer)) or not 1 <= trend <= 3:
+        raise MeasureError(f"trend must be a degree of 1 to 3, got {trend!r}")
     if edges.size < 3:
         raise MeasureError("fewer than 3 oscillator edges")
 
@@ -336,11 +342,15 @@ def spur_dbc(osc_edges, f_ref):
     # phase error and single-bin DFT
     edges = edges[-samples:]
     index = np.arange(samples)
-    period, start = np.polyfit(index, edges, 1)
-    phase = 2 * np.pi * (edges - (start + index * period)) / period
+    fitted = np.polyfit(index, edges, trend)
+    period = np.polyfit(index, edges, 1)[0]
+    phase = 2 * np.pi * (edges - np.polyval(fitted, index)) / period
     beta = abs(2.0 / samples * np.sum(phase * np.exp(-2j * np.pi * f_ref * period * index)))
-    if beta == 0:
-        return -math.inf
+
+    # Edges of an ideal clock read far below anything a transient resolves
+    # (-inf when exact), and such a figure would pass any spur limit, so it fails.
+    if beta < SPUR_FLOOR_RAD:
+        raise MeasureError(f"phase modulation of {beta:.3g} rad is below the floor of simulated edges")
     return float(20 * math.log10(beta / 2))
 
 

@@ -308,8 +308,30 @@ def test_spur_other_frequency_does_not_show():
     assert spur_dbc(both, FREF) == pytest.approx(-40.0, abs=0.3)
 
 
-def test_spur_clean_edges():
-    assert spur_dbc(modulated([]), FREF) < -120
+def test_spur_small_modulation():
+    assert spur_dbc(modulated([(2e-7, FREF, 0.3)]), FREF) == pytest.approx(-140.0, abs=0.1)
+
+
+def test_spur_trend_takes_out_a_settling_transient():
+    clean = modulated([(0.002, FREF, 0.7)], cycles=9)
+    settling = clean + 10 * PS * np.exp(-(clean - clean[0]) / (14 * NS))
+    assert spur_dbc(settling, FREF) > -58
+    assert spur_dbc(settling, FREF, trend=3) == pytest.approx(-60.0, abs=0.5)
+    assert spur_dbc(clean, FREF, trend=3) == pytest.approx(-60.0, abs=0.1)
+
+
+def test_spur_trend_bad_degree_fails():
+    edges = modulated([(0.02, FREF, 0.0)])
+    for trend in (0, 4, 1.0, True, "1"):
+        with pytest.raises(MeasureError, match="degree"):
+            spur_dbc(edges, FREF, trend=trend)
+
+
+def test_spur_zero_fails():
+    with pytest.raises(MeasureError, match="below the floor"):
+        spur_dbc(modulated([]), FREF)
+    with pytest.raises(MeasureError, match="below the floor"):
+        spur_dbc(np.arange(20 * 40, dtype=float) + 1.0, 1 / 20)
 
 
 def test_spur_bad_input_fails():

@@ -1,0 +1,398 @@
+# =============================================================================
+# test_loop.py    known-answer tests for the loop bench measurements
+# =============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import loop                                              # noqa: E402
+from gorelock.measure import MeasureError                # noqa: E402
+
+PS    = 1e-12
+NS    = 1e-9
+VDD   = 0.7
+RATIO = 20
+FOSC  = RATIO * loop.F_REF
+GRID  = 1 * PS
+
+
+# -----------------------------------------------------------------------------
+# Synthetic waveforms
+# -----------------------------------------------------------------------------
+
+def clock(t, rising, high, edge=10 * PS):
+    """PWL clock on the grid t with the given rising edges, each held high
+    for `high` seconds, 10 ps edges centred on the times given."""
+    points = [(t[0], 0.0)]
+    for start in rising:
+        points += [(start - edge / 2, 0.0), (start + edge / 2, VDD),
+                   (start + high - edge / 2, VDD), (start + high + edge / 2, 0.0)]
+    points.append((t[-1], 0.0))
+    times, levels = zip(*sorted(points))
+    return np.interp(t, times, levels)
+
+
+def code_bits(t, changes):
+    """Bit waveforms (MSB first) of a code that takes each value of
+    `changes` (time, code) from its time on."""
+    waves = {}
+    for n in range(11, -1, -1):
+        levels = np.zeros(t.size)
+        for when, code in changes:
+            levels[t >= when] = VDD * ((code >> n) & 1)
+        waves[f"v(dac{n})"] = levels
+    return waves
+
+
+def settling_wave(drift_held, skews_closed, code=2000, final=2005):
+    """A settling run: FIT_CYCLES + 1 fb edges with the reference low, moved
+    by `drift_held` from the fitted oscillator's grid, then fb on the grid
+    and reference edges that give the skews wanted."""
+    period = RATIO / FOSC
+    # the first held edge is skipped by the drift, so it carries a disturbance
+    drift_held = np.concatenate([[-3 * PS], drift_held])
+    held = [loop.T_FIRST + k * period + d for k, d in enumerate(drift_held)]
+    rising, t_close = loop.settling_edges(len(skews_closed) - 1)
+    first = round((t_close - loop.T_FIRST) / period)
+    grid = [loop.T_FIRST + (first + k) * period for k in range(len(skews_closed) + 2)]
+    ref = [fb - s for fb, s in zip(grid, skews_closed)]
+    stop = grid[-1] + 0.5 * NS
+    t = np.arange(0.0, stop, GRID)
+    # a small phase modulation at the reference rate gives a known spur
+    deviation = SPUR_CYCLES * np.sin(2 * np.pi * loop.F_REF * t)
+    wave = {"time": t, "v(ref)": clock(t, ref, 2 * NS), "v(fb)": clock(t, held + grid, 1 * NS),
+            "v(xcore.xosc.dev)": deviation, "v(xcore.vctrl)": np.full(t.size, 0.35)}
+    wave |= code_bits(t, [(0.0, code), (ref[len(ref) // 2], final)])
+    return wave, t_close
+
+
+SPUR_CYCLES = 1e-4                 # gives 20 log10(pi 1e-4) = -70.1 dBc
+
+
+FIT = {"frequency": FOSC, "code": 2000}
+SETUP = {"vdd": VDD, "ratio": RATIO}
+
+
+# -----------------------------------------------------------------------------
+# settle_point
+# -----------------------------------------------------------------------------
+
+def test_settle_point_known_answer():
+    skews = np.concatenate([np.full(10, 30.0), np.full(10, 10.0), np.full(30, 4.0)]) * PS
+    end, drift = loop.settle_point(skews)
+    assert end == 39
+    assert drift == pytest.approx(0.6 * PS)
+
+
+def test_settle_point_just_under_and_over_the_limit():
+    under = np.concatenate([np.full(10, 5.0), np.full(10, 4.1)]) * PS
+    assert loop.settle_point(under) == (20, pytest.approx(0.9 * PS))
+    over = np.concatenate([np.full(10, 5.0), np.full(10, 3.9)]) * PS
+    assert loop.settle_point(over) == (20, pytest.approx(1.1 * PS))
+
+
+def test_settle_point_drifting_never_settles():
+    skews = 0.15 * PS * np.arange(60)
+    assert loop.settle_point(skews) == (60, pytest.approx(1.5 * PS))
+    assert loop.settle_point(-skews) == (60, pytest.approx(1.5 * PS))
+
+
+@pytest.mark.parametrize("skews", [np.zeros(19), np.append(np.zeros(25), np.nan), np.zeros((2, 20))])
+def test_settle_point_bad_input_fails(skews):
+    with pytest.raises(MeasureError):
+        loop.settle_point(skews)
+
+
+# -----------------------------------------------------------------------------
+# oscillator_edges
+# -----------------------------------------------------------------------------
+
+def test_oscillator_edges_known_answer():
+    t = np.linspace(0, 10 * NS, 10001)
+    deviation = 0.3 + 1e6 * t
+    edges = loop.oscillator_edges(t, deviation, FOSC)
+    assert np.diff(edges) == pytest.approx(1 / (FOSC + 1e6), rel=1e-9)
+    assert FOSC * edges[0] + 0.3 + 1e6 * edges[0] == pytest.approx(1.0)
+
+
+def test_oscillator_edges_phase_must_advance():
+    t = np.linspace(0, 1 * NS, 101)
+    with pytest.raises(MeasureError, match="advance"):
+        loop.oscillator_edges(t, -FOSC * t, FOSC)
+    with pytest.raises(MeasureError):
+        loop.oscillator_edges(t[:1], t[:1], FOSC)
+
+
+# -----------------------------------------------------------------------------
+# Preset pick
+# -----------------------------------------------------------------------------
+
+OSC = {"band": 6, "code": 2347, "frequency": 5.0001e9, "kdac": 0.5e6, "kv": 1.3e9}
+
+
+def test_preset_pick_takes_the_ota_rest_off():
+    code, frequency = loop.preset_pick(OSC, 0.0023, 5e9)
+    assert code == 2347 + round((5e9 - 5.0001e9 - 1.3e9 * 0.0023) / 0.5e6)
+    assert code == 2341
+    assert frequency == pytest.approx(5.0001e9 - 6 * 0.5e6)
+
+
+def test_preset_pick_sign_of_the_rest():
+    assert loop.preset_pick(OSC, -0.0023, 5e9)[0] == 2353
+    assert loop.preset_pick(OSC, 0.0, 5e9)[0] == 2347
+
+
+def test_preset_pick_clamps_to_the_dac():
+    assert loop.preset_pick(OSC, 0.0, 9e9)[0] == loop.DAC_FULL
+    assert loop.preset_pick(OSC, 0.0, 1e9)[0] == 0
+
+
+@pytest.mark.parametrize("change", [{"kdac": 0.0}, {"kdac": -0.5e6}, {"kv": 0.0}, {"frequency": np.nan}])
+def test_preset_pick_bad_fit_fails(change):
+    with pytest.raises(MeasureError):
+        loop.preset_pick(OSC | change, 0.0023, 5e9)
+    with pytest.raises(MeasureError):
+        loop.preset_pick(OSC, np.nan, 5e9)
+
+
+# -----------------------------------------------------------------------------
+# Model comparison and step pacing
+# -----------------------------------------------------------------------------
+
+def test_model_error_known_answer_in_both_orders():
+    transistor = np.concatenate([[100.0, 60.0, 30.0], np.full(27, 5.0)]) * PS
+    modelled = np.concatenate([[100.0, 70.0, 24.0], np.full(30, 5.0)]) * PS
+    assert loop.model_error(transistor, modelled, 100 * PS) == pytest.approx(10.0)
+    assert loop.model_error(modelled, transistor, 100 * PS) == pytest.approx(10.0)
+    assert loop.model_error(transistor, modelled, -100 * PS) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("step", [0.0, np.nan])
+def test_model_error_bad_input_fails(step):
+    with pytest.raises(MeasureError):
+        loop.model_error(np.zeros(30), np.zeros(30), step)
+    with pytest.raises(MeasureError):
+        loop.model_error(np.zeros(30), np.zeros(15), 100 * PS)
+
+
+def test_settled_oscillator_takes_the_core_frequency():
+    preset = {"code": 2341, "frequency": 5.0004e9, "vctrl": 0.3523, "vref": 0.3500}
+    anchored = loop.settled_oscillator(OSC, preset)
+    assert anchored["code"] == 2341
+    assert anchored["frequency"] == pytest.approx(5.0004e9 - 1.3e9 * 0.0023)
+    assert (anchored["kdac"], anchored["kv"], anchored["band"]) == (OSC["kdac"], OSC["kv"], OSC["band"])
+
+
+# -----------------------------------------------------------------------------
+# Settings from the environment
+# -----------------------------------------------------------------------------
+
+ENVIRONMENT = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_DIR": "/tmp",
+               "SIGNOFF_VDD": "0.7", "SIGNOFF_RATIO": "20"}
+
+
+class Arguments:
+    minutes = 5
+
+
+def test_setup_known_answer(monkeypatch):
+    for name, value in ENVIRONMENT.items():
+        monkeypatch.setenv(name, value)
+    setup = loop.setup_from_environment(Arguments())
+    assert (setup["ratio"], setup["vdd"]) == (20, 0.7)
+
+
+@pytest.mark.parametrize("ratio", ["twenty", "20.5", "25", "9", "nan", "inf", ""])
+def test_setup_garbled_ratio_fails(monkeypatch, ratio):
+    for name, value in ENVIRONMENT.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv("SIGNOFF_RATIO", ratio)
+    with pytest.raises(MeasureError):
+        loop.setup_from_environment(Arguments())
+
+
+def test_setup_missing_ratio_fails(monkeypatch):
+    for name, value in ENVIRONMENT.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_RATIO")
+    with pytest.raises(MeasureError, match="SIGNOFF_RATIO"):
+        loop.setup_from_environment(Arguments())
+
+
+# -----------------------------------------------------------------------------
+# settling_figures
+# -----------------------------------------------------------------------------
+
+def test_settling_figures_known_answer():
+    held = np.linspace(0, 1.5, loop.FIT_CYCLES + 1) * PS
+    closed = np.concatenate([100 * PS * np.exp(-np.arange(30) / 3.0) + 3 * PS, np.full(30, 3 * PS)])
+    wave, t_close = settling_wave(held, closed)
+    figures = loop.settling_figures(SETUP, FIT, wave, t_close, 2000)
+    expected = loop.settle_point(closed[:-1])[0]
+    assert figures["settling_cycles"] == expected
+    mean = 3 + 100 * np.exp(-np.arange(expected - 20, expected) / 3.0).mean()
+    assert figures["phase_error_ps"] == pytest.approx(mean, abs=0.05)
+    assert figures["fit_drift_ps"] == pytest.approx(1.5, abs=0.05)
+    assert figures["held_cycles"] >= 20
+    assert figures["dac_final_code"] == 2005
+    assert figures["dac_travel_lsb"] == 5
+    assert figures["first_skew_ps"] == pytest.approx(103, abs=0.05)
+    assert figures["settling_spur_dbc"] == pytest.approx(20 * np.log10(np.pi * SPUR_CYCLES), abs=0.3)
+
+
+def test_settling_figures_sign_of_skew_and_drift():
+    late, t_close = settling_wave(np.linspace(0, -2, loop.FIT_CYCLES + 1) * PS, np.full(40, 6 * PS))
+    early, _ = settling_wave(np.linspace(0, 2, loop.FIT_CYCLES + 1) * PS, np.full(40, -6 * PS))
+    late = loop.settling_figures(SETUP, FIT, late, t_close, 2000)
+    early = loop.settling_figures(SETUP, FIT, early, t_close, 2000)
+    assert late["settled_skew_ps"] == pytest.approx(6, abs=0.05)
+    assert early["settled_skew_ps"] == pytest.approx(-6, abs=0.05)
+    assert late["phase_error_ps"] == early["phase_error_ps"] == pytest.approx(6, abs=0.05)
+    assert late["fit_drift_ps"] == pytest.approx(-2, abs=0.05)
+    assert early["fit_drift_ps"] == pytest.approx(2, abs=0.05)
+
+
+def test_settling_figures_too_short_fails():
+    wave, t_close = settling_wave(np.zeros(loop.FIT_CYCLES + 1), np.zeros(15))
+    with pytest.raises(MeasureError):
+        loop.settling_figures(SETUP, FIT, wave, t_close, 2000)
+
+
+def test_settling_figures_missing_held_fb_edge_fails():
+    wave, t_close = settling_wave(np.zeros(loop.FIT_CYCLES), np.zeros(40))
+    with pytest.raises(MeasureError, match="held fb edges"):
+        loop.settling_figures(SETUP, FIT, wave, t_close, 2000)
+
+
+def test_settling_figures_missing_probe_fails():
+    wave, t_close = settling_wave(np.zeros(loop.FIT_CYCLES + 1), np.zeros(40))
+    del wave["v(xcore.xosc.dev)"]
+    with pytest.raises(KeyError):
+        loop.settling_figures(SETUP, FIT, wave, t_close, 2000)
+
+
+# -----------------------------------------------------------------------------
+# ten_cycle_figures
+# -----------------------------------------------------------------------------
+
+def ten_wave(skews, codes=(1990, 1993), vctrl=(0.36, 0.35), drop=None, extra=None):
+    """A ten-cycle run: reference edges from `first`, fb edges `skews` later,
+    the ring 20 periods a cycle (one edge dropped or added on request)."""
+    first = 5 * NS
+    ref = [first + k * loop.T_REF for k in range(loop.TEN_CYCLES + 2)]
+    fb = [r + s for r, s in zip(ref, skews)]
+    osc = []
+    for k in range(len(fb) - 1):
+        osc += list(np.linspace(fb[k], fb[k + 1], RATIO + 1)[1:] - 30 * PS)
+    # a ring edge wobble at the reference rate, so that the spur is measurable
+    osc = [edge + 0.1 * PS * np.sin(2 * np.pi * index / RATIO) for index, edge in enumerate(osc) if index != drop]
+    if extra is not None:
+        osc = sorted(osc + [extra])
+    t = np.arange(0.0, fb[-1] + 0.5 * NS, GRID)
+    level = np.interp(t, [ref[0], ref[-1]], vctrl)
+    wave = {"time": t, "v(ref)": clock(t, ref, 2 * NS), "v(fb)": clock(t, fb, 1 * NS),
+            "v(xcore.outp)": clock(t, osc, 80 * PS, edge=5 * PS), "v(xcore.vctrl)": level,
+            "i(vdd)": np.full(t.size, -1e-3)}
+    wave |= code_bits(t, [(0.0, codes[0]), (ref[5], codes[1])])
+    return wave, first
+
+
+CORRECTING = list(13 * PS * np.exp(-np.arange(loop.TEN_CYCLES + 2) / 3.0) + 3 * PS)
+
+
+def test_ten_cycles_known_answer():
+    wave, first = ten_wave(CORRECTING)
+    figures = loop.ten_cycle_figures(SETUP, wave, first, 10 * PS)
+    assert figures["ten_count_ok"] == 1
+    assert figures["ten_sign_ok"] == 1
+    assert figures["ten_first_skew_ps"] == pytest.approx(16, abs=0.05)
+    assert figures["ten_dac_move_lsb"] == 3
+    assert figures["ten_vctrl_move_mv"] == pytest.approx(10 * 9 / 11, abs=0.05)
+    assert figures["power_mw"] == pytest.approx(VDD, rel=1e-6)
+
+
+def test_ten_cycles_early_step_moves_down():
+    skews = [-s for s in CORRECTING]
+    wave, first = ten_wave(skews, codes=(1990, 1987), vctrl=(0.34, 0.35))
+    figures = loop.ten_cycle_figures(SETUP, wave, first, -10 * PS)
+    assert (figures["ten_count_ok"], figures["ten_sign_ok"]) == (1, 1)
+    wave, first = ten_wave(skews, codes=(1990, 1993), vctrl=(0.34, 0.35))
+    assert loop.ten_cycle_figures(SETUP, wave, first, -10 * PS)["ten_sign_ok"] == 0
+
+
+def test_ten_cycles_a_missing_or_extra_ring_edge_fails():
+    for change in ({"drop": 57}, {"extra": 5 * NS + 2.5 * loop.T_REF}):
+        wave, first = ten_wave(CORRECTING, **change)
+        figures = loop.ten_cycle_figures(SETUP, wave, first, 10 * PS)
+        assert figures["ten_count_ok"] == 0
+
+
+def test_ten_cycles_nine_counts_fail():
+    wave, first = ten_wave(CORRECTING)
+    late = wave["time"] > first + (loop.TEN_CYCLES - 0.3) * loop.T_REF
+    wave["v(fb)"][late] = 0.0
+    wave["v(ref)"][wave["time"] > first + (loop.TEN_CYCLES + 0.7) * loop.T_REF] = 0.0
+    figures = loop.ten_cycle_figures(SETUP, wave, first, 10 * PS)
+    assert figures["ten_count_ok"] == 0
+
+
+def test_ten_cycles_overshoot_fails_either_way():
+    skews = [16 * PS, 9 * PS, 0.0, -17 * PS, -9 * PS] + [-2 * PS] * 7
+    wave, first = ten_wave(skews)
+    figures = loop.ten_cycle_figures(SETUP, wave, first, 10 * PS)
+    assert figures["ten_sign_ok"] == 0
+    assert figures["ten_overshoot_ps"] == pytest.approx(17, abs=0.05)
+    wave, first = ten_wave([-s for s in skews], codes=(1990, 1987), vctrl=(0.34, 0.35))
+    figures = loop.ten_cycle_figures(SETUP, wave, first, -10 * PS)
+    assert figures["ten_sign_ok"] == 0
+    assert figures["ten_overshoot_ps"] == pytest.approx(17, abs=0.05)
+
+
+def test_ten_cycles_small_overshoot_passes():
+    skews = [16 * PS, 9 * PS, 2 * PS, -4 * PS, -5 * PS] + [-3 * PS] * 7
+    wave, first = ten_wave(skews)
+    figures = loop.ten_cycle_figures(SETUP, wave, first, 10 * PS)
+    assert figures["ten_sign_ok"] == 1
+    assert figures["ten_overshoot_ps"] == pytest.approx(5, abs=0.05)
+
+
+@pytest.mark.parametrize("change", [{"codes": (1990, 1987)}, {"codes": (1990, 1990)}, {"vctrl": (0.35, 0.36)}])
+def test_ten_cycles_wrong_direction_fails(change):
+    wave, first = ten_wave(CORRECTING, **change)
+    assert loop.ten_cycle_figures(SETUP, wave, first, 10 * PS)["ten_sign_ok"] == 0
+
+
+def test_ten_cycles_growing_skew_fails():
+    skews = [16 * PS + k * 0.5 * PS for k in range(loop.TEN_CYCLES + 2)]
+    wave, first = ten_wave(skews)
+    assert loop.ten_cycle_figures(SETUP, wave, first, 10 * PS)["ten_sign_ok"] == 0
+
+
+def test_ten_cycles_too_few_reference_edges_fail():
+    wave, first = ten_wave(CORRECTING)
+    wave["v(ref)"][wave["time"] > first + 5.5 * loop.T_REF] = 0.0
+    with pytest.raises(MeasureError, match="reference edges"):
+        loop.ten_cycle_figures(SETUP, wave, first, 10 * PS)
+
+
+# -----------------------------------------------------------------------------
+# Output stage of the settling run
+# -----------------------------------------------------------------------------
+
+def test_output_stage_from_div_ext():
+    text = loop.output_stage((loop.ROOT / "cells" / "div_ext.sp").read_text())
+    assert text.startswith(".subckt div_ext_output fx fb vdd vss")
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("N")}
+    assert sorted(lines) == sorted(loop.OUTPUT_STAGE)
+    assert lines["Nfn6"][2] == "vdd" and lines["Nfn8"][2] == "vss"
+    assert text.count("{wire_cap}") == len(loop.OUTPUT_NETS)
+
+
+def test_output_stage_missing_device_fails():
+    source = (loop.ROOT / "cells" / "div_ext.sp").read_text().replace("Nop2 ", "Nxx2 ")
+    with pytest.raises(MeasureError, match="Nop2"):
+        loop.output_stage(source)
