@@ -5,6 +5,7 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -33,6 +34,7 @@ T_RELEASE        = 0.8e-9     # divider leaves reset
 PRESET_FROM      = 0.6e-9     # preset frequency fitted from here to the first fb edge
 T_FIRST          = 1.0e-9     # first fb edge of the settling run
 FIT_CYCLES       = 10         # settling run cycles with pump and accumulator held
+CLEAR_DELAY      = 0.3e-9     # early, so vctrl recovers from the disabled pump's kick before closing
 WINDOW           = 10         # cycles of each window of the settling criterion
 DRIFT_LIMIT      = 1e-12      # settled once two windows' mean skews differ by less
 SETTLING_CAP     = 80         # most closed cycles of a settling run
@@ -44,10 +46,16 @@ STEPS_PER_PERIOD = 80
 MAX_STEP         = 2.5e-12    # a longer step at 5 GHz ends in "timestep too small"
 FIRST_STEP       = 0.1e-12
 SETTLING_STEP    = 2.5e-12    # longer steps end in "timestep too small" at the edges
+PACE_STEP        = 5e-12
+PACE_WINDOW      = (-10e-12, 40e-12)
 
 # Without minbreak, a reference edge's breakpoint beside the cosim events ends
-# the run in "timestep too small" once the loop is closed.
+# the run in "timestep too small" once the loop is closed. In the settling run
+# trap rang through an fb edge at ff and ended the same way, while gear at
+# 2.5 ps gave the skews of trap at 1.5 ps within 0.5 ps. The whole-core runs
+# keep trap, as the oscillator fit does, so that their frequencies agree.
 OPTIONS          = ".options method=trap minbreak=1e-14"
+SETTLING_OPTIONS = ".options method=gear minbreak=1e-14"
 
 KIT_CELLS        = sorted(set(fit.KIT_CELLS) | {"INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"})
 PARENTS          = ["ring.sp", "divider.sp", "pll_core.sp"]
@@ -220,12 +228,26 @@ def divider_release(setup):
             "Xrst   0 vlog rsti div_rst INVx1_ASAP7_75t_R", ""]
 
 
+def pace_lines(edges):
+    """A dummy source whose breakpoints, every PACE_STEP over PACE_WINDOW of
+    each reference edge, hold the time steps there under about 1 ps. At ff
+    trap lost convergence where ref and fb rose within 2 ps of each other,
+    as they do in lock, and the run ended in "timestep too small"."""
+    before, after = PACE_WINDOW
+    count = int(round((after - before) / PACE_STEP))
+    times = sorted({round(edge + before + k * PACE_STEP, 15) for edge in edges for k in range(count + 1)})
+    points = " ".join(f"{t:.6e} {1e-3 * (index % 2):g}" for index, t in enumerate(times))
+    return ["* step pacing at the reference edges", f"Vpace  pace 0 pwl(0 0 {points})", "Rpace  pace 0 1meg", ""]
+
+
 def loop_deck(setup, title, band, trim, preset, gear, rising, stop, t_load, t_close, probes):
     """The whole transistor core with the accumulator RTL in d_cosim."""
     vdd, ratio = setup["vdd"], setup["ratio"]
     lines = frame(setup, f"gorelock loop ratio {ratio} {title}", reference_pwl(rising, stop, vdd))
     levels = code_levels(band, trim, ratio) | {"stby": 0, "out_en": 1}
     lines += ["* static codes and controls"] + static_sources(setup, levels) + divider_release(setup)
+    if rising:
+        lines += pace_lines(rising)
     lines += accumulator_lines(setup, preset, gear, 0, t_load, t_close)
     lines += core_lines(setup)
     return "\n".join(lines + analysis(probes, stop, whole_core_step(setup)))
@@ -260,6 +282,55 @@ def start_deck(text, vdd, idle=True):
         held = [f".ic v(xcore.xpfd.{node})={vdd * level:g}" for node, level in PFD_IDLE.items()]
         held += [f".ic v(xcore.{node})={vdd * level:g}" for node, level in PUMP_IDLE.items()]
     return head + "\n".join(held + [f".options rshunt={START_SHUNT:g}", ".tran 1e-15 2e-15", ".end", ""])
+
+
+RAILS = {"vdd", "vss", "0", "gnd"}
+
+
+def subcircuits(text):
+    """{name: (ports, element lines)} of a netlist, continuation lines joined."""
+    found, name = {}, None
+    for line in text.replace("\n+", " ").splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            name = fields[1].lower()
+            found[name] = ([port.lower() for port in fields[2:]], [])
+        elif keyword.startswith(".ends"):
+            name = None
+        elif name:
+            found[name][1].append([field.lower() for field in fields])
+    return found
+
+
+def filter_nodes(netlist, core):
+    """(filter node, driven end) pairs of the instances in `core`: a node
+    that a resistor feeds and that otherwise reaches only MOS gates and
+    capacitors, so that it carries no DC current."""
+    cells = subcircuits(netlist)
+    pairs = []
+    for fields in subcircuits(core).get("pll_core", ([], []))[1]:
+        if not fields[0].startswith("x") or fields[-1] not in cells:
+            continue
+        ports, elements = cells[fields[-1]]
+        for element in elements:
+            if not element[0].startswith("r"):
+                continue
+            for node, driver in ((element[2], element[1]), (element[1], element[2])):
+                if node in ports or node in RAILS:
+                    continue
+                uses = [(other[0][0], other.index(node)) for other in elements
+                        if other is not element and node in other[1:]]
+                if all(kind == "c" or (kind == "n" and position == 2) for kind, position in uses):
+                    if driver in ports:
+                        driver = fields[1 + ports.index(driver)]
+                        driver = driver if driver in RAILS else f"xcore.{driver}"
+                    elif driver not in RAILS:
+                        driver = f"xcore.{fields[0]}.{driver}"
+                    pairs.append((f"xcore.{fields[0]}.{node}", driver))
+    return pairs
 
 
 def core_copy(path, note, source, dropped, added=()):
@@ -297,8 +368,20 @@ class Bench:
         spice.run(start_deck(text, self.setup["vdd"], idle), self.folder, f"{name}_start",
                   minutes=self.setup["minutes"], raw=True)
         point = measure.read_raw(self.folder / f"{name}_start.raw", min_points=1)
-        nodes = [f".ic {node}={values[0]:.6g}" for node, values in point.items()
-                 if node.startswith("v(") and "#" not in node]
+        levels = {node: values[0] for node, values in point.items() if node.startswith("v(") and "#" not in node}
+
+        # The shunt draws its current through each filter resistor, and the
+        # filter holds that drop for microseconds (about 700 ppm of ring
+        # frequency at ff, -40 C). A filter node carries no DC current, so it
+        # starts at the level of the resistor's driven end.
+        core = re.search(r'(?m)^\.include "([^"]*pll_core[^"]*)"', text)
+        if core:
+            netlist = Path(self.setup["netlist"]).read_text(errors="replace")
+            for node, driver in filter_nodes(netlist, Path(self.folder / core.group(1)).read_text()):
+                if f"v({node})" not in levels or (f"v({driver})" not in levels and driver not in RAILS):
+                    raise MeasureError(f"the start point of {name} has no level for the filter node {node}")
+                levels[f"v({node})"] = 0.0 if driver in RAILS else levels[f"v({driver})"]
+        nodes = [f".ic {node}={value:.6g}" for node, value in levels.items()]
         if not nodes:
             raise MeasureError(f"the start point of {name} holds no node voltage")
         (self.folder / f"{name}.ic").write_text("\n".join(nodes + list(extra)) + "\n")
@@ -430,11 +513,12 @@ def settling_core(folder):
 def settling_edges(cycles):
     """Reference edges of the settling run. The reference stays low for
     FIT_CYCLES + 1 fb cycles from the first fb edge at T_FIRST, with the pump
-    disabled. One edge half a cycle before the loop closes clears the down
-    state that those fb edges left in the PFD, and the next edge comes
-    PHASE_STEP before an fb edge and closes the loop."""
+    disabled. One edge CLEAR_DELAY after the last of those fb edges clears
+    the down state that they left in the PFD, and one a cycle later, PHASE_STEP
+    before the next fb edge, closes the loop."""
     t_close = T_FIRST + (FIT_CYCLES + 2) * T_REF - PHASE_STEP
-    return [t_close - T_REF / 2] + [t_close + k * T_REF for k in range(cycles + 1)], t_close
+    t_clear = t_close + PHASE_STEP - T_REF + CLEAR_DELAY
+    return [t_clear] + [t_close + k * T_REF for k in range(cycles + 1)], t_close
 
 
 def settled_oscillator(osc, preset):
@@ -466,7 +550,7 @@ def settling_run(bench, osc, preset, trim, gear, cycles, held):
     lines += accumulator_lines(setup, preset, gear, 1, t_close, t_close, drivers=False)
     lines += core_lines(setup)[:-3]
     probes = ["v(ref)", "v(fb)", "v(xcore.vctrl)", "v(xcore.xosc.dev)"] + [f"v(dac{n})" for n in range(11, -1, -1)]
-    text = "\n".join(lines + analysis(probes, stop, SETTLING_STEP))
+    text = "\n".join(lines + analysis(probes, stop, SETTLING_STEP, SETTLING_OPTIONS))
     return bench.wave(bench.name("settling"), text), t_close
 
 
@@ -674,6 +758,7 @@ def settling_length(params, ratio, trim, gear, offset, constants):
 def main():
     parser = argparse.ArgumentParser(description="transistor loop bench")
     parser.add_argument("--preset-offset", type=int, default=0, help="LSB added to the searched preset")
+    parser.add_argument("--settling-only", action="store_true", help="stop after the settling run (DR-5 runs)")
     parser.add_argument("--minutes", type=float, default=45, help="time-out of one ngspice run")
     arguments = parser.parse_args()
 
@@ -729,6 +814,9 @@ def main():
         print(f"{name} skews (ps): " + " ".join(f"{value * 1e12:.1f}" for value in skews))
 
     # ten reference cycles on transistors from the settled state
+    if arguments.settling_only:
+        report({f"{name}_cpu_s": value for name, value in stages.items()} | {"cpu_s": spice.cpu_seconds()})
+        return
     skew = settled["settled_skew_ps"] * 1e-12
     step = TEN_STEP if skew >= 0 else -TEN_STEP
     f_settled = preset["frequency"] + osc["kdac"] * (settled["dac_final_code"] - code)

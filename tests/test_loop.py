@@ -187,6 +187,60 @@ def test_settled_oscillator_takes_the_core_frequency():
     assert (anchored["kdac"], anchored["kv"], anchored["band"]) == (OSC["kdac"], OSC["kv"], OSC["band"])
 
 
+def test_pace_covers_each_reference_edge():
+    lines = loop.pace_lines([10 * NS, 14 * NS])
+    source = lines[1].split("pwl(")[1].rstrip(")").split()
+    times = np.array([float(value) for value in source[0::2]])
+    assert np.all(np.diff(times) > 0)
+    before, after = loop.PACE_WINDOW
+    for centre in (10 * NS, 14 * NS):
+        inside = times[(times >= centre + before - 1e-15) & (times <= centre + after + 1e-15)]
+        assert np.diff(inside).max() == pytest.approx(loop.PACE_STEP, rel=1e-3)
+        assert inside[0] == pytest.approx(centre + before) and inside[-1] == pytest.approx(centre + after)
+    assert not np.any((times > 10.1 * NS) & (times < 13.9 * NS))
+
+
+# -----------------------------------------------------------------------------
+# Filter nodes of the start point
+# -----------------------------------------------------------------------------
+
+NETLIST = """* cells
+.subckt filt in out en vdd vss
+Nhold  in en mid vss nmos_lvt l=20n nfin=1
+Rfilt  mid gate {2meg*res_scale}
+Cfilt  gate vss {1p*cap_scale}
+Nsrc1  out gate vss vss nmos_lvt l=60n nfin=4
+Nsrc2  out gate vss vss nmos_lvt l=60n nfin=4
+Rload  out drain 1k
+Ndrn   drain en vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt base iref out vdd vss
+Rbase  iref gate 1meg
+Cbase  gate vss 2p
+Nm     out gate vss vss nmos_lvt l=100n nfin=2
+.ends
+"""
+
+CORE = """.subckt pll_core a b c vdd vss
+Xone   a b c vdd vss filt
+Xtwo   a gate2 vdd vss base
+.ends
+"""
+
+
+def test_filter_nodes_known_answer():
+    pairs = loop.filter_nodes(NETLIST, CORE)
+    assert sorted(pairs) == [("xcore.xone.gate", "xcore.xone.mid"), ("xcore.xtwo.gate", "xcore.a")]
+
+
+def test_filter_nodes_skip_driven_nodes_and_ports():
+    driven = NETLIST.replace("Nsrc2  out gate vss", "Nsrc2  gate gate vss")
+    assert loop.filter_nodes(driven, CORE) == [("xcore.xtwo.gate", "xcore.a")]
+    ported = NETLIST.replace(".subckt base iref out vdd vss", ".subckt base iref gate vdd vss")
+    assert loop.filter_nodes(ported, CORE.replace("Xtwo   a gate2", "Xtwo   a b")) == [("xcore.xone.gate", "xcore.xone.mid")]
+    assert loop.filter_nodes(NETLIST, ".subckt other a\n.ends\n") == []
+
+
 # -----------------------------------------------------------------------------
 # Settings from the environment
 # -----------------------------------------------------------------------------
