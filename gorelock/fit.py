@@ -60,24 +60,31 @@ def stepped(levels, starts, ramp=20e-12):
     return pwl(points)
 
 
-def code_sources(vdd, name, width, values, starts):
-    """Kit inverters driving the bits of a code that steps at `starts`."""
+def code_sources(vdd, name, width, values, starts, strong=()):
+    """Kit inverters driving the bits of a code that steps at `starts`, an
+    INVx2 for the bits in `strong`."""
     lines = []
     for position, n in enumerate(range(width - 1, -1, -1)):
         levels = [vdd * (1 - bits(value, width)[position]) for value in values]
         source = stepped(levels, starts) if len(set(levels)) > 1 else f"{levels[0]:g}"
+        cell = "INVx2_ASAP7_75t_R" if n in strong else "INVx1_ASAP7_75t_R"
         lines += [f"V{name}n{n:<4} {name}_n{n} 0 {source}",
-                  f"X{name}{n:<5} 0 vlog {name}_n{n} {name}{n} INVx1_ASAP7_75t_R"]
+                  f"X{name}{n:<5} 0 vlog {name}_n{n} {name}{n} {cell}"]
     return lines
 
 
-def oscillator_core(setup, dv_source):
-    """Bias, ring bias and DAC, with the ring's loads, around vctrl."""
+def oscillator_core(setup, dv_source=None):
+    """Bias, ring bias and DAC around vctrl, which a source sets against
+    vref, or without one is held at vref through the loop's R and C."""
+    if dv_source is None:
+        hold = ["* vctrl held at vref as the OTA resistor holds it",
+                "Rhold  vref vctrl {43k*res_scale}", "Chold  vctrl 0 {40f*cap_scale}"]
+    else:
+        hold = [f"Vctrl  vctrl vref {dv_source}"]
     return ["* references, pump and OTA outputs ending in diodes like their consumers'",
             "Xbias  0 vref ipump idac iband iota iv2i vlog 0 bias",
             "Npumpd ipump ipump 0 0 nmos_lvt l=40n nfin=2",
-            "Notad  iota  iota  0 0 nmos_lvt l=40n nfin=2", "",
-            f"Vctrl  vctrl vref {dv_source}",
+            "Notad  iota  iota  0 0 nmos_lvt l=40n nfin=2", ""] + hold + [
             f"Vawake awake 0 {setup['vdd']}", "Vstby  stby  0 0",
             "Xrbias vctrl vref isum iband iv2i stby pbias nbias vdd 0 ring_bias",
             "Xdac   " + " ".join(f"dac{n}" for n in range(11, -1, -1)) + " awake idac isum vdd 0 integral_dac", ""]
@@ -96,9 +103,12 @@ def oscillator_deck(setup, segments):
     initial = {"outp": 0.0, "outn": vdd, "lcb": vdd, "lck": 0.0, "lnand": 0.0, "lstk": 0.0}
     lines = header(setup, f"gorelock model oscillator, {len(segments)} segments", ["ring.sp"])
     lines += ["* supplies", f"Vdd    vdd  0 {vdd}", f"Vlog   vlog 0 {vdd}", ""]
-    lines += oscillator_core(setup, stepped([s[2] for s in segments], starts))
+    if any(segment[2] for segment in segments):
+        raise MeasureError("the oscillator runs hold vctrl at vref")
+    lines += oscillator_core(setup)
     lines += ["* codes through kit drivers"]
-    lines += code_sources(vdd, "band", 3, [s[0] for s in segments], starts)
+    # band2 switches the fast heads and tails of four stages, about 270 fins
+    lines += code_sources(vdd, "band", 3, [s[0] for s in segments], starts, strong=(2,))
     lines += code_sources(vdd, "dac", 12, [s[1] for s in segments], starts)
     lines += ["", "Xring  outp outn band2 band1 band0 stby pbias nbias vdd 0 ring", ""]
     lines += load_lines()
@@ -259,17 +269,20 @@ COMMON_CODE  = 2048
 # The running ring shifts its own bias by its gate charge, and the hold
 # capacitors on pbias and nbias let that settle with a time constant near
 # 0.5 ns. Each frequency is therefore the final value of a fit to the edges
-# of a window that starts about three time constants into its segment, with
-# the time constant fitted on the first segment of the first run.
+# of a window that starts 2.4 time constants into its segment, with the time
+# constant fitted on the first segment of the first run. A DAC code step
+# settles far more slowly, so every code has a run of its own and only the
+# band steps within a run.
 BIAS_NODES   = ("isum", "nbias")
 START_SKIP   = 0.6e-9
 GUESS        = (1.0e-9, 1.0e-9)
 FIRST        = (1.2e-9, 1.0e-9)
 BAND_SWITCH  = (0.4e-9, 1.0e-9)
-CODE_SWITCH  = (1.2e-9, 1.0e-9)
 MIN_PERIODS  = 5
 SETTLE_TAUS  = 2.4
 SPAN_MIN     = 256
+NEAR_LSB     = 160
+SEARCH_TRIES = 4
 CODE_STEP    = 256
 DV_BIAS      = 0.01
 
@@ -324,27 +337,54 @@ def oscillator_fit(setup, ratios):
     for ratio in ratios:
         target = targets[ratio]
         band_measured, _, value = measured[ratio]
+        known = {band_measured: [(COMMON_CODE, value)]}
         scale = value / nominal(band_measured, COMMON_CODE)
         ends = [(nominal(b, 0, scale), nominal(b, DAC_FULL, scale)) for b in range(BAND_COUNT)]
         band = dr1_band(ends, target)
         low, high = ends[band]
         guess = min(max(round(DAC_FULL * (target - low) / (high - low)), 0), DAC_FULL)
-
-        # the guess and a second code of the chosen band
         settle = max(FIRST[0], SETTLE_TAUS * tau)
-        points = [(band, guess, 0.0) + window_of((settle, FIRST[1]), target)]
-        if band != band_measured or abs(guess - COMMON_CODE) < SPAN_MIN:
-            other = guess + CODE_STEP if guess + CODE_STEP <= DAC_FULL else guess - CODE_STEP
-            points.append((band, other, 0.0) + window_of((settle, CODE_SWITCH[1]), target))
-        values, _ = segment_values(dict(setup, target=target), f"oscillator_{ratio}", points, tau)
-        pairs = [(guess, values[0])]
-        pairs.append((points[1][1], values[1]) if len(points) > 1 else (COMMON_CODE, value))
-        (code_a, f_a), (code_b, f_b) = pairs
-        kdac = (f_b - f_a) / (code_b - code_a)
-        if kdac <= 0:
-            raise MeasureError(f"ratio {ratio}: the ring does not speed up with the DAC code in band {band}")
-        code = min(max(round(guess + (target - f_a) / kdac), 0), DAC_FULL)
-        frequency = f_a + kdac * (code - guess)
+
+        # The guess and, unless this band already has a point far enough
+        # away, a second code. A target that the line puts outside the DAC
+        # moves the search to the neighbouring band, and one that it puts far
+        # from every measured code is measured there once more.
+        for attempt in range(SEARCH_TRIES):
+            codes = [guess]
+            far = [point for point in known.get(band, []) if abs(point[0] - guess) >= SPAN_MIN]
+            if not far:
+                codes.append(guess + CODE_STEP if guess + CODE_STEP <= DAC_FULL else guess - CODE_STEP)
+            measured_here = []
+            for index, code in enumerate(codes):
+                point = [(band, code, 0.0) + window_of((settle, FIRST[1]), target)]
+                values, _ = segment_values(dict(setup, target=target), f"oscillator_{ratio}_{attempt}{'ab'[index]}",
+                                           point, tau)
+                measured_here.append((code, values[0]))
+            known.setdefault(band, []).extend(measured_here)
+            (code_a, f_a) = measured_here[0]
+            (code_b, f_b) = measured_here[1] if len(measured_here) > 1 else min(
+                far, key=lambda point: abs(point[0] - code_a))
+            kdac = (f_b - f_a) / (code_b - code_a)
+            if kdac <= 0:
+                raise MeasureError(f"ratio {ratio}: the ring does not speed up with the DAC code in band {band}")
+            exact = code_a + (target - f_a) / kdac
+            if 0 <= exact <= DAC_FULL and abs(exact - code_a) <= NEAR_LSB:
+                break
+            if attempt == SEARCH_TRIES - 1:
+                raise MeasureError(f"ratio {ratio}: band {band} needs code {exact:.0f} after {SEARCH_TRIES} runs")
+            if 0 <= exact <= DAC_FULL:
+                guess = round(exact)
+                continue
+            step = -1 if exact < 0 else 1
+            if not 0 <= band + step < BAND_COUNT:
+                raise MeasureError(f"ratio {ratio}: band {band} needs code {exact:.0f} and no band is left to try")
+            scale = f_a / nominal(band, code_a)
+            band += step
+            low, high = nominal(band, 0, scale), nominal(band, DAC_FULL, scale)
+            guess = min(max(round(DAC_FULL * (target - low) / (high - low)), 0), DAC_FULL)
+        code = min(max(round(exact), 0), DAC_FULL)
+        frequency = f_a + kdac * (code - code_a)
+        pairs = [(code_a, f_a), (code_b, f_b)]
 
         # vctrl against code at the summing node
         levels = bias_levels(setup, f"oscillator_bias_{ratio}",
@@ -690,14 +730,18 @@ def divider_fit(setup):
 # Band table for the logic bench
 # -----------------------------------------------------------------------------
 
+RECORD_SLACK = 0.6
+
+
 def band_ends(setup, tau):
     """Frequencies of every band at DAC 0 and DAC 4095, vctrl at vref, each
     code in its own run with the bands stepped."""
     ends = {}
     for code in (0, DAC_FULL):
         order = list(range(BAND_COUNT - 1, -1, -1))
-        segments = [(band, code, 0.0) + window_of(FIRST if index == 0 else BAND_SWITCH, nominal(band, code))
-                    for index, band in enumerate(order)]
+        settle = max(BAND_SWITCH[0], SETTLE_TAUS * tau)
+        segments = [(band, code, 0.0) + window_of((settle, FIRST[1]), RECORD_SLACK * nominal(band, code))
+                    for band in order]
         found, _ = segment_values(dict(setup, target=nominal(order[0], code)), f"bands_{code}", segments, tau)
         ends[code] = dict(zip(order, found))
     return [ends[0][band] for band in range(BAND_COUNT)], [ends[DAC_FULL][band] for band in range(BAND_COUNT)]
