@@ -42,6 +42,11 @@ SETTLING_MARGIN  = 20         # cycles run past the model's settling point
 HELD_WINDOW      = 20e-12
 JUDGED           = 20         # reference cycles judged at the end
 
+# The pump delivered nothing on the first reference edge after its enable and
+# kicked vctrl down by 3.5 mV, so it is enabled with the PFD idle, about 4 ns
+# before the loop closes: this long after the clearing edge, or after time zero.
+PUMP_ON          = 0.5e-9
+
 STEPS_PER_PERIOD = 80
 MAX_STEP         = 2.5e-12    # a longer step at 5 GHz ends in "timestep too small"
 FIRST_STEP       = 0.1e-12
@@ -162,10 +167,11 @@ def whole_core_step(setup):
 XTRTOL = 7
 
 
-def accumulator_lines(setup, preset, gear, ladder, t_load, t_close, drivers=True):
+def accumulator_lines(setup, preset, gear, ladder, t_load, t_close, t_pump, drivers=True):
     """Accumulator RTL in d_cosim, clocked by a buffered copy of ref. The
     accumulator loads `preset` and `gear` on the reference edge at t_load, and
-    runs from the edge at t_close (None for never). Until it has loaded, the DAC pins
+    runs from the edge at t_close; the pump is enabled from t_pump (each None
+    for never). Until it has loaded, the DAC pins
     hold `preset` through the bench's code gates, as the logic's preset
     register would, so that every run starts with the DAC at its code."""
     vdd = setup["vdd"]
@@ -179,7 +185,7 @@ def accumulator_lines(setup, preset, gear, ladder, t_load, t_close, drivers=True
     controls |= {f"gear_in{n}": f"{vdd * b:g}" for n, b in zip((2, 1, 0), bits(gear, 3))}
     lines = ["* accumulator controls"]
     lines += [f"Vc_{name:<9} {name:<10} 0 {value}" for name, value in controls.items()]
-    lines += [f"Vcpen  cp_en 0 {controls['run']}", ""]
+    lines += [f"Vcpen  cp_en 0 {step_at(t_pump, vdd)}", ""]
 
     acc = [f"acc{n}" for n in range(11, -1, -1)]
     accumulator_inputs = ["rst_n", "run", "ladder", "load"] + [f"preset{n}" for n in range(11, -1, -1)]
@@ -240,7 +246,7 @@ def pace_lines(edges):
     return ["* step pacing at the reference edges", f"Vpace  pace 0 pwl(0 0 {points})", "Rpace  pace 0 1meg", ""]
 
 
-def loop_deck(setup, title, band, trim, preset, gear, rising, stop, t_load, t_close, probes):
+def loop_deck(setup, title, band, trim, preset, gear, rising, stop, t_load, t_close, t_pump, probes):
     """The whole transistor core with the accumulator RTL in d_cosim."""
     vdd, ratio = setup["vdd"], setup["ratio"]
     lines = frame(setup, f"gorelock loop ratio {ratio} {title}", reference_pwl(rising, stop, vdd))
@@ -248,7 +254,7 @@ def loop_deck(setup, title, band, trim, preset, gear, rising, stop, t_load, t_cl
     lines += ["* static codes and controls"] + static_sources(setup, levels) + divider_release(setup)
     if rising:
         lines += pace_lines(rising)
-    lines += accumulator_lines(setup, preset, gear, 0, t_load, t_close)
+    lines += accumulator_lines(setup, preset, gear, 0, t_load, t_close, t_pump)
     lines += core_lines(setup)
     return "\n".join(lines + analysis(probes, stop, whole_core_step(setup)))
 
@@ -408,7 +414,7 @@ def preset_run(bench, band, code, trim, tau):
     setup = bench.setup
     stop = preset_stop(setup)
     probes = ["v(fb)", "v(xcore.outp)", "v(xcore.vctrl)", "v(xcore.vref)"]
-    text = loop_deck(setup, "preset", band, trim, code, TEN_GEAR, [], stop, None, None, probes)
+    text = loop_deck(setup, "preset", band, trim, code, TEN_GEAR, [], stop, None, None, None, probes)
     return preset_figures(setup, bench.wave(bench.name("preset"), text), tau)
 
 
@@ -547,7 +553,7 @@ def settling_run(bench, osc, preset, trim, gear, cycles, held):
     lines.insert(lines.index('.include "kit_cells.spice"') + 1, '.include "oscillator_fit.spice"')
     levels = code_levels(0, trim, 0) | {"stby": 0, "div_rst": 0, "out_en": 0}
     lines += ["* static codes and controls"] + static_sources(setup, levels) + [""]
-    lines += accumulator_lines(setup, preset, gear, 1, t_close, t_close, drivers=False)
+    lines += accumulator_lines(setup, preset, gear, 1, t_close, t_close, rising[0] + PUMP_ON, drivers=False)
     lines += core_lines(setup)[:-3]
     probes = ["v(ref)", "v(fb)", "v(xcore.vctrl)", "v(xcore.xosc.dev)"] + [f"v(dac{n})" for n in range(11, -1, -1)]
     text = "\n".join(lines + analysis(probes, stop, SETTLING_STEP, SETTLING_OPTIONS))
@@ -627,7 +633,7 @@ def ten_cycle_run(bench, band, trim, code, fb_first, skew, vctrl, ref_delay):
     rising = [first + k * T_REF for k in range(TEN_CYCLES + 2)]
     stop = fb_first + TEN_CYCLES * T_REF + 0.3e-9
     probes = ["v(ref)", "v(fb)", "v(xcore.outp)", "v(xcore.vctrl)", "i(vdd)"] + [f"v(dac{n})" for n in range(11, -1, -1)]
-    text = loop_deck(setup, "ten cycles", band, trim, code, TEN_GEAR, rising, stop, first, first, probes)
+    text = loop_deck(setup, "ten cycles", band, trim, code, TEN_GEAR, rising, stop, first, first, PUMP_ON, probes)
     return bench.wave(bench.name("ten"), text, extra=[f".ic v(xcore.vctrl)={vctrl:.6g}"]), first
 
 

@@ -5,6 +5,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -20,11 +22,12 @@ BAND         = 6
 DAC_CODE     = 2048
 RATIO        = 20
 TRIM         = 8
-T_STANDBY    = 3.0e-9       # standby asserted
-T_ACTIVE     = (1.5e-9, 3.0e-9)
-T_HELD       = (8.0e-9, 14.0e-9)
-STOP         = 14.0e-9
-STEP         = 5e-12        # no frequency is measured here; 10 ps lost convergence in the reference driver
+T_STANDBY    = 2.0e-9       # standby asserted
+T_ACTIVE     = (1.0e-9, 2.0e-9)
+T_HELD       = (3.5e-9, 6.5e-9)
+STOP         = 6.5e-9
+SWING_SPAN   = 0.5e-9       # a running ring at 1.5 GHz or more swings fully within it
+STEP         = 2.5e-12      # longer steps lose convergence in the running ring
 STOPPED_PP   = 0.05         # V, largest ring swing that counts as stopped
 PROBES       = ["v(xcore.outp)", "v(xcore.outn)", "v(xcore.pbias)", "v(xcore.nbias)", "i(vdd)"]
 
@@ -49,6 +52,23 @@ def standby_deck(setup):
     return "\n".join(lines)
 
 
+def ring_swing(t, v):
+    """Largest peak-to-peak of v about its straight line within each
+    SWING_SPAN, so that a stopped stage node that still settles over
+    nanoseconds does not read as swing."""
+    starts = np.arange(t[0], t[-1] - SWING_SPAN / 2, SWING_SPAN)
+    if starts.size == 0:
+        raise MeasureError("the held window is shorter than one swing span")
+    largest = 0.0
+    for start in starts:
+        chosen = (t >= start) & (t <= start + SWING_SPAN)
+        if chosen.sum() < 3:
+            raise MeasureError(f"no points in the swing span from {start:.3g} s")
+        line = np.polyval(np.polyfit(t[chosen], v[chosen], 1), t[chosen])
+        largest = max(largest, float(np.ptp(v[chosen] - line)))
+    return largest
+
+
 def standby_figures(wave, vdd):
     """Draw held and active, ring swing held, and the bias shift."""
     missing = [name for name in ["time"] + PROBES if name not in wave]
@@ -63,7 +83,7 @@ def standby_figures(wave, vdd):
         return chosen
 
     held, active = inside(T_HELD), inside(T_ACTIVE)
-    swing = max(float(wave[name][held].max() - wave[name][held].min()) for name in PROBES[:2])
+    swing = max(ring_swing(t[held], wave[name][held]) for name in PROBES[:2])
     figures = {"power_uw": measure.supply_power(t, wave["i(vdd)"], vdd, *T_HELD) * 1e6,
                "power_active_mw": measure.supply_power(t, wave["i(vdd)"], vdd, *T_ACTIVE) * 1e3,
                "ring_swing_stopped_mv": swing * 1e3,

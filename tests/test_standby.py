@@ -48,8 +48,18 @@ def test_standby_larger_swing_on_either_side_is_running(swings):
 
 
 def test_standby_swing_at_the_limit_is_running():
-    assert standby.standby_figures(standby_wave(0.05, 0.0), VDD)["ring_stopped"] == 0
+    assert standby.standby_figures(standby_wave(0.0502, 0.0), VDD)["ring_stopped"] == 0
     assert standby.standby_figures(standby_wave(0.049, 0.0), VDD)["ring_stopped"] == 1
+
+
+def test_standby_settling_node_is_not_swing():
+    wave = standby_wave()
+    t = wave["time"]
+    drift = 0.3 * (1 - np.exp(-np.clip(t - standby.T_STANDBY, 0, None) / 3e-9))
+    wave["v(xcore.outn)"] = wave["v(xcore.outn)"] + np.where(t >= standby.T_STANDBY + 1 * NS, drift, 0.0)
+    figures = standby.standby_figures(wave, VDD)
+    assert figures["ring_stopped"] == 1
+    assert figures["ring_swing_stopped_mv"] < 12
 
 
 def test_standby_missing_probe_fails():
