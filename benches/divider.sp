@@ -4,7 +4,6 @@ divider bench, every ratio 10 to 20 at 5.0 and 8.4 GHz
 * =============================================================================
 .include ../cells/divider.sp
 
-.param wire_cap=0.15e-15 res_scale=1.0 cap_scale=1.0
 .param fin=5e9 nratio=20 trst=0.8n
 .param bit4={floor(nratio/16)}
 .param bit3={floor(nratio/8)-2*floor(nratio/16)}

@@ -41,6 +41,8 @@ SETTLING_CAP     = 80         # most closed cycles of a settling run
 SETTLING_MARGIN  = 20         # cycles run past the model's settling point
 HELD_WINDOW      = 20e-12
 JUDGED           = 20         # reference cycles judged at the end
+PRESET_AIM       = 50e-6      # a whole-core check this close is kept
+PRESET_CHECKS    = 3
 
 # The pump delivered nothing on the first reference edge after its enable and
 # kicked vctrl down by 3.5 mV, so it is enabled with the PFD idle, about 4 ns
@@ -175,6 +177,10 @@ def accumulator_lines(setup, preset, gear, ladder, t_load, t_close, t_pump, driv
     hold `preset` through the bench's code gates, as the logic's preset
     register would, so that every run starts with the DAC at its code."""
     vdd = setup["vdd"]
+
+    # faster is tied low. The lock detector asserts it only after LOSS_HOLDOFF
+    # cycles in the last gear and a run of LOSS_RUN equal decisions, and no
+    # run here lasts that long (see quiet_cycles).
     controls = {"rst_n": pwl([(0, 0), (0.3e-9, 0), (0.32e-9, vdd)]),
                 "run": step_at(later(t_close, -0.2e-9), vdd),
                 "ladder": f"{vdd * ladder:g}",
@@ -416,6 +422,45 @@ def preset_run(bench, band, code, trim, tau):
     probes = ["v(fb)", "v(xcore.outp)", "v(xcore.vctrl)", "v(xcore.vref)"]
     text = loop_deck(setup, "preset", band, trim, code, TEN_GEAR, [], stop, None, None, None, probes)
     return preset_figures(setup, bench.wave(bench.name("preset"), text), tau)
+
+
+def next_preset(checks, kdac, target):
+    """Code for the target from the whole-core checks so far, each (code,
+    frequency): the fit's K_dac after one check, the slope of the last two
+    after more, unless they give none that rises."""
+    code, frequency = checks[-1]
+    slope = kdac
+    if len(checks) > 1 and checks[-2][0] != code:
+        secant = (frequency - checks[-2][1]) / (code - checks[-2][0])
+        slope = secant if secant > 0 else kdac
+    if not slope > 0 or not math.isfinite(frequency):
+        raise MeasureError("no usable slope for the preset correction")
+    return min(max(round(code + (target - frequency) / slope), 0), DAC_FULL)
+
+
+def closest_check(checks, target):
+    """Code of the check whose frequency lies nearest the target."""
+    if not checks:
+        raise MeasureError("no whole-core preset check ran")
+    return min(checks, key=lambda code: abs(checks[code]["frequency"] - target))
+
+
+def preset_search(bench, osc, trim, tau, target):
+    """Whole-core checks from the fitted code, each moving the code by the
+    error it saw, until one lands within PRESET_AIM or PRESET_CHECKS have
+    run. The fit stands in loads for the divider and buffer and leaves out
+    the pump and OTA, which moved the ring by about 500 ppm at tt, so the
+    logic's own counted search on the core is what this follows. Returns
+    {code: check} in the order run."""
+    code, runs = osc["code"], {}
+    while True:
+        runs[code] = preset_run(bench, osc["band"], code, trim, tau)
+        if abs(runs[code]["frequency"] / target - 1) < PRESET_AIM or len(runs) == PRESET_CHECKS:
+            return runs
+        following = next_preset([(c, run["frequency"]) for c, run in runs.items()], osc["kdac"], target)
+        if following in runs:
+            return runs
+        code = following
 
 
 def preset_figures(setup, wave, tau):
@@ -750,9 +795,17 @@ def preset_pick(osc, rest, target):
     return code, osc["frequency"] + osc["kdac"] * (code - osc["code"])
 
 
+def quiet_cycles(gear, constants):
+    """Closed cycles before the lock detector can first assert faster: one
+    dwell in each gear down to the last, then the hold-off there."""
+    return constants["DWELL"] * (constants["LAST_GEAR"] - gear) + constants["LOSS_HOLDOFF"]
+
+
 def settling_length(params, ratio, trim, gear, offset, constants):
     """Closed cycles of the settling run: the model's own settling point for
     the same start, SETTLING_MARGIN more, at most SETTLING_CAP."""
+    if SETTLING_CAP > quiet_cycles(gear, constants):
+        raise MeasureError(f"a settling run of {SETTLING_CAP} cycles from gear {gear} would need the faster input")
     skews = model.step_response(params, ratio, trim, PHASE_STEP, SETTLING_CAP, preset_offset_lsb=offset,
                                 start_gear=gear, constants=constants)
     end, drift = settle_point(skews)
@@ -791,12 +844,16 @@ def main():
     report({"preset_band": band, "preset_code": code, "kdac_khz_per_lsb": osc["kdac"] / 1e3,
             "kv_ghz_per_v": osc["kv"] / 1e9, "trim": trim, "trim_limit": int(trim_limit)})
 
-    # preset check on the whole core
-    preset = preset_run(bench, band, code, trim, params.notes["oscillator_tau_s"])
+    # preset checks on the whole core
+    checks = preset_search(bench, osc, trim, params.notes["oscillator_tau_s"], target)
+    code = closest_check(checks, target)
+    preset, first = checks[code], checks[osc["code"]]
     error = preset["frequency"] / target - 1
-    f_fit = osc["frequency"] + osc["kv"] * (preset["vctrl"] - preset["vref"])
+    f_fit = osc["frequency"] + osc["kv"] * (first["vctrl"] - first["vref"])
     report({"preset_error_ppm": abs(error) * 1e6, "preset_error_signed_ppm": error * 1e6,
-            "preset_vctrl_v": preset["vctrl"], "fit_error_ppm": (f_fit / preset["frequency"] - 1) * 1e6})
+            "preset_vctrl_v": preset["vctrl"], "preset_checks": len(checks), "preset_final_code": code,
+            "first_check_error_ppm": (first["frequency"] / target - 1) * 1e6,
+            "fit_error_ppm": (f_fit / first["frequency"] - 1) * 1e6})
     stages["preset"] = spice.cpu_seconds()
 
     # settling run on the fitted oscillator

@@ -2,7 +2,6 @@ out_buffer testbench: gate swept across one period, edges and power
 * =============================================================================
 * out_buffer_gate.sp    gate timing sweep at 5 GHz
 * =============================================================================
-.param vdd=0.7 res_scale=1 cap_scale=1 wire_cap=0.15e-15
 .param shift=0
 .options method=trap
 

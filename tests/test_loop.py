@@ -450,3 +450,87 @@ def test_output_stage_missing_device_fails():
     source = (loop.ROOT / "cells" / "div_ext.sp").read_text().replace("Nop2 ", "Nxx2 ")
     with pytest.raises(MeasureError, match="Nop2"):
         loop.output_stage(source)
+
+
+# -----------------------------------------------------------------------------
+# Preset checks on the whole core
+# -----------------------------------------------------------------------------
+
+def test_next_preset_from_the_fitted_slope():
+    assert loop.next_preset([(2000, 5.001e9)], 0.25e6, 5e9) == 1996
+    assert loop.next_preset([(2000, 4.999e9)], 0.25e6, 5e9) == 2004
+
+
+def test_next_preset_from_the_last_two_checks():
+    checks = [(2000, 5.001e9), (1996, 5.0002e9)]
+    assert loop.next_preset(checks, 0.25e6, 5e9) == 1995
+    falling = [(2000, 5.001e9), (1996, 5.002e9)]
+    assert loop.next_preset(falling, 0.25e6, 5e9) == 1996 - 8
+
+
+def test_next_preset_clamps_to_the_dac():
+    assert loop.next_preset([(10, 5.1e9)], 0.25e6, 5e9) == 0
+    assert loop.next_preset([(4090, 4.9e9)], 0.25e6, 5e9) == loop.DAC_FULL
+
+
+@pytest.mark.parametrize("checks, kdac", [([(2000, 5.001e9)], 0.0), ([(2000, np.nan)], 0.25e6),
+                                          ([(2000, 5.001e9)], -0.25e6)])
+def test_next_preset_bad_input_fails(checks, kdac):
+    with pytest.raises(MeasureError):
+        loop.next_preset(checks, kdac, 5e9)
+
+
+def test_closest_check_in_either_order():
+    near, far = {"frequency": 5.0001e9}, {"frequency": 4.9990e9}
+    assert loop.closest_check({1990: far, 1992: near}, 5e9) == 1992
+    assert loop.closest_check({1992: near, 1990: far}, 5e9) == 1992
+    with pytest.raises(MeasureError):
+        loop.closest_check({}, 5e9)
+
+
+def core_checks(monkeypatch, frequency):
+    """preset_run replaced by a core whose frequency is frequency(code)."""
+    codes = []
+
+    def run(bench, band, code, trim, tau):
+        codes.append(code)
+        return {"frequency": frequency(code), "vctrl": 0.35, "vref": 0.35, "fb_first": 5e-9}
+
+    monkeypatch.setattr(loop, "preset_run", run)
+    return codes
+
+
+def test_preset_search_corrects_a_fit_error(monkeypatch):
+    codes = core_checks(monkeypatch, lambda code: 5.0025e9 + 0.3e6 * (code - 2000))
+    runs = loop.preset_search(None, {"band": 6, "code": 2000, "kdac": 0.25e6}, 8, 0.4e-9, 5e9)
+    assert codes == list(runs) == [2000, 1990, 1992]
+    assert loop.closest_check(runs, 5e9) == 1992
+
+
+def test_preset_search_keeps_a_close_first_check(monkeypatch):
+    codes = core_checks(monkeypatch, lambda code: 5.0002e9 + 0.3e6 * (code - 2000))
+    loop.preset_search(None, {"band": 6, "code": 2000, "kdac": 0.25e6}, 8, 0.4e-9, 5e9)
+    assert codes == [2000]
+
+
+def test_preset_search_stops_after_its_checks(monkeypatch):
+    codes = core_checks(monkeypatch, lambda code: 5.0025e9 + 0.03e6 * (code - 2000))
+    loop.preset_search(None, {"band": 6, "code": 2000, "kdac": 0.25e6}, 8, 0.4e-9, 5e9)
+    assert len(codes) == loop.PRESET_CHECKS
+
+
+# -----------------------------------------------------------------------------
+# Lock detector quiet time
+# -----------------------------------------------------------------------------
+
+CONSTANTS = {"DWELL": 16, "LAST_GEAR": 4, "LOSS_HOLDOFF": 64}
+
+
+def test_quiet_cycles_known_answer():
+    assert loop.quiet_cycles(3, CONSTANTS) == 80
+    assert loop.quiet_cycles(0, CONSTANTS) == 128
+
+
+def test_settling_run_longer_than_the_quiet_time_fails():
+    with pytest.raises(MeasureError, match="faster"):
+        loop.settling_length(None, 20, 8, 4, 0, CONSTANTS)
