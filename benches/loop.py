@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -801,6 +802,14 @@ def quiet_cycles(gear, constants):
     return constants["DWELL"] * (constants["LAST_GEAR"] - gear) + constants["LOSS_HOLDOFF"]
 
 
+def model_start(params, ratio, anchored, start):
+    """The fitted parameters with the settling run's own oscillator, and the
+    offset that starts the model's step response from the code `start`."""
+    shifted = replace(params, code=dict(params.code) | {ratio: anchored["code"]},
+                      frequency=dict(params.frequency) | {ratio: anchored["frequency"]})
+    return shifted, start - anchored["code"]
+
+
 def settling_length(params, ratio, trim, gear, offset, constants):
     """Closed cycles of the settling run: the model's own settling point for
     the same start, SETTLING_MARGIN more, at most SETTLING_CAP."""
@@ -861,16 +870,17 @@ def main():
     start = min(max(code + offset, 0), DAC_FULL)
     accuracy = abs(error) * target / osc["kdac"] + abs(offset)
     gear = model.start_gear(accuracy)
-    cycles = settling_length(params, ratio, trim, gear, offset, constants)
     anchored = settled_oscillator(osc, preset | {"code": code})
+    shifted, model_offset = model_start(params, ratio, anchored, start)
+    cycles = settling_length(shifted, ratio, trim, gear, model_offset, constants)
     wave, t_close = settling_run(bench, anchored, start, trim, gear, cycles, preset)
     settled = settling_figures(setup, anchored, wave, t_close, start)
     stages["settling"] = spice.cpu_seconds()
     report({"start_gear": gear, "preset_accuracy_lsb": accuracy} | settled)
 
-    # the model after the same phase step
-    modelled = model.step_response(params, ratio, trim, settled["skews"][0], settled["skews"].size,
-                                   preset_offset_lsb=offset, start_gear=gear, constants=constants)
+    # the model after the same phase step, from the same code and oscillator
+    modelled = model.step_response(shifted, ratio, trim, settled["skews"][0], settled["skews"].size,
+                                   preset_offset_lsb=model_offset, start_gear=gear, constants=constants)
     report({"model_error_pct": model_error(settled["skews"], modelled, settled["skews"][0]),
             "model_settled_skew_ps": float(np.mean(modelled[-JUDGED:])) * 1e12})
     for name, skews in (("transistor", settled["skews"]), ("model", modelled)):

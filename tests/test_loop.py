@@ -534,3 +534,19 @@ def test_quiet_cycles_known_answer():
 def test_settling_run_longer_than_the_quiet_time_fails():
     with pytest.raises(MeasureError, match="faster"):
         loop.settling_length(None, 20, 8, 4, 0, CONSTANTS)
+
+
+# -----------------------------------------------------------------------------
+# Model start
+# -----------------------------------------------------------------------------
+
+def test_model_start_takes_the_settling_oscillator():
+    from gorelock import model
+    params = model.Parameters.from_json(loop.ROOT / "tests" / "cases" / "model_design_point.json")
+    ratio = sorted(params.band)[-1]
+    anchored = {"code": params.code[ratio] - 7, "frequency": params.frequency[ratio] + 2e6}
+    shifted, offset = loop.model_start(params, ratio, anchored, params.code[ratio] - 4)
+    assert shifted.code[ratio] == params.code[ratio] - 7
+    assert shifted.frequency[ratio] == params.frequency[ratio] + 2e6
+    assert shifted.kdac == params.kdac and params.code[ratio] != shifted.code[ratio]
+    assert offset == 3
