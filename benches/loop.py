@@ -45,9 +45,10 @@ JUDGED           = 20         # reference cycles judged at the end
 PRESET_AIM       = 50e-6      # a whole-core check this close is kept
 PRESET_CHECKS    = 3
 
-# The pump delivered nothing on the first reference edge after its enable and
-# kicked vctrl down by 3.5 mV, so it is enabled with the PFD idle, about 4 ns
-# before the loop closes: this long after the clearing edge, or after time zero.
+# The pump is enabled with the PFD idle, this long after the clearing edge or
+# after time zero. Its first pulse after the enable delivers nothing and kicks
+# vctrl down by up to 13 mV, so the settling run gives it one reference edge
+# beside an fb edge (the priming edge) a cycle before the loop closes.
 PUMP_ON          = 0.5e-9
 
 STEPS_PER_PERIOD = 80
@@ -566,11 +567,13 @@ def settling_edges(cycles):
     """Reference edges of the settling run. The reference stays low for
     FIT_CYCLES + 1 fb cycles from the first fb edge at T_FIRST, with the pump
     disabled. One edge CLEAR_DELAY after the last of those fb edges clears
-    the down state that they left in the PFD, and one a cycle later, PHASE_STEP
-    before the next fb edge, closes the loop."""
-    t_close = T_FIRST + (FIT_CYCLES + 2) * T_REF - PHASE_STEP
-    t_clear = t_close + PHASE_STEP - T_REF + CLEAR_DELAY
-    return [t_clear] + [t_close + k * T_REF for k in range(cycles + 1)], t_close
+    the down state that they left in the PFD, one at the next fb edge primes
+    the pump, and one a cycle later, PHASE_STEP before the following fb
+    edge, closes the loop."""
+    t_close = T_FIRST + (FIT_CYCLES + 3) * T_REF - PHASE_STEP
+    t_prime = t_close + PHASE_STEP - T_REF
+    t_clear = t_prime - T_REF + CLEAR_DELAY
+    return [t_clear, t_prime] + [t_close + k * T_REF for k in range(cycles + 1)], t_close
 
 
 def settled_oscillator(osc, preset):
@@ -640,7 +643,7 @@ def settling_figures(setup, osc, wave, t_close, preset):
     # The first fb edge sets the PFD's down state, and the disabled pump
     # still moves vctrl by a few millivolts for about 2 ns, so the drift is
     # taken from the second fb edge.
-    held = fb[(fb > T_FIRST - T_REF / 2) & (fb < t_close - T_REF / 2)][1:]
+    held = fb[(fb > T_FIRST - T_REF / 2) & (fb < t_close - 1.5 * T_REF)][1:]
     closed = ref[ref >= t_close - 50e-12]
     if held.size != FIT_CYCLES + 1 or closed.size < 2 * WINDOW + 1:
         raise MeasureError(f"{held.size} held fb edges and {closed.size} reference edges in the settling run")

@@ -58,8 +58,9 @@ def settling_wave(drift_held, skews_closed, code=2000, final=2005):
     held = [loop.T_FIRST + k * period + d for k, d in enumerate(drift_held)]
     rising, t_close = loop.settling_edges(len(skews_closed) - 1)
     first = round((t_close - loop.T_FIRST) / period)
-    grid = [loop.T_FIRST + (first + k) * period for k in range(len(skews_closed) + 2)]
-    ref = [fb - s for fb, s in zip(grid, skews_closed)]
+    # the priming cycle, fb 5 ps after ref
+    grid = [loop.T_FIRST + (first + k) * period for k in range(-1, len(skews_closed) + 2)]
+    ref = [grid[0] - 5 * PS] + [fb - s for fb, s in zip(grid[1:], skews_closed)]
     stop = grid[-1] + 0.5 * NS
     t = np.arange(0.0, stop, GRID)
     # a small phase modulation at the reference rate gives a known spur
@@ -308,6 +309,15 @@ def test_settling_figures_sign_of_skew_and_drift():
     assert late["phase_error_ps"] == early["phase_error_ps"] == pytest.approx(6, abs=0.05)
     assert late["fit_drift_ps"] == pytest.approx(-2, abs=0.05)
     assert early["fit_drift_ps"] == pytest.approx(2, abs=0.05)
+
+
+def test_settling_edges_clear_prime_and_close():
+    rising, t_close = loop.settling_edges(5)
+    fb = [loop.T_FIRST + k * loop.T_REF for k in range(loop.FIT_CYCLES + 4)]
+    assert rising[0] == pytest.approx(fb[loop.FIT_CYCLES + 1] + loop.CLEAR_DELAY)
+    assert rising[1] == pytest.approx(fb[loop.FIT_CYCLES + 2])
+    assert rising[2] == pytest.approx(t_close) == pytest.approx(fb[loop.FIT_CYCLES + 3] - loop.PHASE_STEP)
+    assert np.diff(rising[2:]) == pytest.approx(np.full(5, loop.T_REF))
 
 
 def test_settling_figures_too_short_fails():
