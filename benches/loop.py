@@ -807,10 +807,11 @@ def quiet_cycles(gear, constants):
 
 def model_start(params, ratio, anchored, start):
     """The fitted parameters with the settling run's own oscillator, and the
-    offset that starts the model's step response from the code `start`."""
+    offset that starts the model's step response, which counts from the
+    code nearest lock, from the code `start`."""
     shifted = replace(params, code=dict(params.code) | {ratio: anchored["code"]},
                       frequency=dict(params.frequency) | {ratio: anchored["frequency"]})
-    return shifted, start - anchored["code"]
+    return shifted, start - round(model.lock_code(shifted, ratio))
 
 
 def settling_length(params, ratio, trim, gear, offset, constants):

@@ -554,9 +554,13 @@ def test_model_start_takes_the_settling_oscillator():
     from gorelock import model
     params = model.Parameters.from_json(loop.ROOT / "tests" / "cases" / "model_design_point.json")
     ratio = sorted(params.band)[-1]
-    anchored = {"code": params.code[ratio] - 7, "frequency": params.frequency[ratio] + 2e6}
+    # 3.4 LSB fast at the anchored code, vctrl at the OTA's rest
+    rest = model.Ota(params.r_linear, params.r_ohm).rest()
+    lock = ratio * params.f_ref - params.kv[ratio] * rest
+    anchored = {"code": params.code[ratio] - 7, "frequency": lock + 3.4 * params.kdac[ratio]}
     shifted, offset = loop.model_start(params, ratio, anchored, params.code[ratio] - 4)
     assert shifted.code[ratio] == params.code[ratio] - 7
-    assert shifted.frequency[ratio] == params.frequency[ratio] + 2e6
+    assert shifted.frequency[ratio] == anchored["frequency"]
     assert shifted.kdac == params.kdac and params.code[ratio] != shifted.code[ratio]
-    assert offset == 3
+    assert model.lock_code(shifted, ratio) == pytest.approx(params.code[ratio] - 10.4)
+    assert offset == 6
