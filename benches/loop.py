@@ -47,7 +47,7 @@ PRESET_CHECKS    = 3
 
 # The pump is enabled with the PFD idle, this long after the clearing edge or
 # after time zero. Its first pulse after the enable delivers nothing and kicks
-# vctrl down by up to 13 mV, so the settling run gives it one reference edge
+# vctrl down by up to 13 mV, so both closed runs give it one reference edge
 # beside an fb edge (the priming edge) a cycle before the loop closes.
 PUMP_ON          = 0.5e-9
 
@@ -673,14 +673,16 @@ def settling_figures(setup, osc, wave, t_close, preset):
 # -----------------------------------------------------------------------------
 
 def ten_cycle_run(bench, band, trim, code, fb_first, skew, vctrl, ref_delay):
-    """The whole transistor loop at the settled code, the reference placed so
-    that the feedback starts `skew` late at the pins, closed from the first
-    reference edge in the 1 LSB gear. ref_delay is the delay from the
-    reference source's edge to ref at the core."""
+    """The whole transistor loop at the settled code, closed in the 1 LSB
+    gear from the reference edge that finds the second fb edge `skew` late
+    at the pins. The first fb edge gets a reference edge of its own, which
+    takes the pump's first pulse after its enable (design note 97). ref_delay
+    is the delay from the reference source's edge to ref at the core."""
     setup = bench.setup
-    first = fb_first - skew - ref_delay
-    rising = [first + k * T_REF for k in range(TEN_CYCLES + 2)]
-    stop = fb_first + TEN_CYCLES * T_REF + 0.3e-9
+    prime = fb_first - ref_delay
+    first = fb_first + T_REF - skew - ref_delay
+    rising = [prime] + [first + k * T_REF for k in range(TEN_CYCLES + 2)]
+    stop = fb_first + (TEN_CYCLES + 1) * T_REF + 0.3e-9
     probes = ["v(ref)", "v(fb)", "v(xcore.outp)", "v(xcore.vctrl)", "i(vdd)"] + [f"v(dac{n})" for n in range(11, -1, -1)]
     text = loop_deck(setup, "ten cycles", band, trim, code, TEN_GEAR, rising, stop, first, first, PUMP_ON, probes)
     return bench.wave(bench.name("ten"), text, extra=[f".ic v(xcore.vctrl)={vctrl:.6g}"]), first

@@ -345,20 +345,23 @@ def test_settling_figures_missing_probe_fails():
 
 def ten_wave(skews, codes=(1990, 1993), vctrl=(0.36, 0.35), drop=None, extra=None):
     """A ten-cycle run: reference edges from `first`, fb edges `skews` later,
-    the ring 20 periods a cycle (one edge dropped or added on request)."""
+    the ring 20 periods a cycle (one edge dropped or added on request), and
+    a priming cycle before it with fb 3 ps late."""
     first = 5 * NS
     ref = [first + k * loop.T_REF for k in range(loop.TEN_CYCLES + 2)]
     fb = [r + s for r, s in zip(ref, skews)]
+    prime = [first - loop.T_REF, first - loop.T_REF + 3 * PS]
     osc = []
     for k in range(len(fb) - 1):
         osc += list(np.linspace(fb[k], fb[k + 1], RATIO + 1)[1:] - 30 * PS)
     # a ring edge wobble at the reference rate, so that the spur is measurable
     osc = [edge + 0.1 * PS * np.sin(2 * np.pi * index / RATIO) for index, edge in enumerate(osc) if index != drop]
+    osc = list(np.linspace(prime[1], fb[0], RATIO + 1)[1:-1] - 30 * PS) + [fb[0] - 30 * PS] + osc
     if extra is not None:
         osc = sorted(osc + [extra])
     t = np.arange(0.0, fb[-1] + 0.5 * NS, GRID)
     level = np.interp(t, [ref[0], ref[-1]], vctrl)
-    wave = {"time": t, "v(ref)": clock(t, ref, 2 * NS), "v(fb)": clock(t, fb, 1 * NS),
+    wave = {"time": t, "v(ref)": clock(t, [prime[0]] + ref, 2 * NS), "v(fb)": clock(t, [prime[1]] + fb, 1 * NS),
             "v(xcore.outp)": clock(t, osc, 80 * PS, edge=5 * PS), "v(xcore.vctrl)": level,
             "i(vdd)": np.full(t.size, -1e-3)}
     wave |= code_bits(t, [(0.0, codes[0]), (ref[5], codes[1])])
