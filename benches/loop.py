@@ -236,9 +236,9 @@ def accumulator_lines(setup, preset, gear, ladder, t_load, t_close, t_pump, driv
     return lines
 
 
-def divider_release(setup):
+def divider_release(setup, release=T_RELEASE):
     vdd = setup["vdd"]
-    return [f"Vrsti  rsti  0 {step_at(T_RELEASE - 20e-12, vdd)}",
+    return [f"Vrsti  rsti  0 {step_at(release - 20e-12, vdd)}",
             "Xrst   0 vlog rsti div_rst INVx1_ASAP7_75t_R", ""]
 
 
@@ -254,12 +254,13 @@ def pace_lines(edges):
     return ["* step pacing at the reference edges", f"Vpace  pace 0 pwl(0 0 {points})", "Rpace  pace 0 1meg", ""]
 
 
-def loop_deck(setup, title, band, trim, preset, gear, rising, stop, t_load, t_close, t_pump, probes):
+def loop_deck(setup, title, band, trim, preset, gear, rising, stop, t_load, t_close, t_pump, probes,
+              release=T_RELEASE):
     """The whole transistor core with the accumulator RTL in d_cosim."""
     vdd, ratio = setup["vdd"], setup["ratio"]
     lines = frame(setup, f"gorelock loop ratio {ratio} {title}", reference_pwl(rising, stop, vdd))
     levels = code_levels(band, trim, ratio) | {"stby": 0, "out_en": 1}
-    lines += ["* static codes and controls"] + static_sources(setup, levels) + divider_release(setup)
+    lines += ["* static codes and controls"] + static_sources(setup, levels) + divider_release(setup, release)
     if rising:
         lines += pace_lines(rising)
     lines += accumulator_lines(setup, preset, gear, 0, t_load, t_close, t_pump)
@@ -421,7 +422,7 @@ def preset_run(bench, band, code, trim, tau):
     the PFD stays idle, until the divider's first fb edge."""
     setup = bench.setup
     stop = preset_stop(setup)
-    probes = ["v(fb)", "v(xcore.outp)", "v(xcore.vctrl)", "v(xcore.vref)"]
+    probes = ["v(fb)", "v(xcore.outp)", "v(xcore.vctrl)", "v(xcore.vref)"] + RELEASE_PROBES
     text = loop_deck(setup, "preset", band, trim, code, TEN_GEAR, [], stop, None, None, None, probes)
     return preset_figures(setup, bench.wave(bench.name("preset"), text), tau)
 
@@ -465,6 +466,31 @@ def preset_search(bench, osc, trim, tau, target):
         code = following
 
 
+# The divider's synchronizer releases its reset on the second rising edge of
+# its clock (ck) after div_rst falls. At ff, div_rst fell 6 ps before a ck
+# edge, and the preset check and the ten-cycle run resolved that race one
+# ring period apart, so the ten-cycle run missed its first fb edge by 200 ps.
+# The ten-cycle run moves its release to mid-period before the edge that the
+# preset check used.
+RELEASE_PROBES = ["v(div_rst)", "v(xcore.xdiv.ck)", "v(xcore.xdiv.xext.rs)"]
+
+
+def release_move(reset_falls, clock_rises, rs_falls):
+    """Time to add to the divider's release so that div_rst falls half a ck
+    period before the edge that captured it, found from where the divider's
+    internal reset (rs) fell: one ck edge after the capture."""
+    reset_falls, clock_rises, rs_falls = (np.asarray(x, dtype=float) for x in (reset_falls, clock_rises, rs_falls))
+    if reset_falls.size != 1 or rs_falls.size != 1:
+        raise MeasureError(f"{reset_falls.size} div_rst and {rs_falls.size} rs falling edges in the preset run")
+    before = clock_rises[clock_rises < rs_falls[0]]
+    if before.size < 3:
+        raise MeasureError("too few ck edges before the divider's release in the preset run")
+    capture, period = before[-2], before[-1] - before[-2]
+    if not -period / 2 < capture - reset_falls[0] < 2 * period:
+        raise MeasureError("no ck edge in the preset run matches the divider's release")
+    return float(capture - period / 2 - reset_falls[0])
+
+
 def preset_figures(setup, wave, tau):
     """Settled frequency, mean vctrl and vref and first fb edge of a preset
     run. The ring settles from its start like a code step, with the time
@@ -483,8 +509,9 @@ def preset_figures(setup, wave, tau):
     span = t[inside][-1] - t[inside][0]
     vctrl = float(np.trapezoid(wave["v(xcore.vctrl)"][inside], t[inside]) / span)
     vref = float(np.trapezoid(wave["v(xcore.vref)"][inside], t[inside]) / span)
+    edges = [measure.crossings(t, wave[name], vdd / 2, kind) for name, kind in zip(RELEASE_PROBES, ("fall", "rise", "fall"))]
     return {"frequency": fit.settled_frequency(window, 0.0, tau), "fb_first": float(fb[0]),
-            "vctrl": vctrl, "vref": vref}
+            "vctrl": vctrl, "vref": vref, "release_move": release_move(*edges)}
 
 
 # -----------------------------------------------------------------------------
@@ -672,19 +699,21 @@ def settling_figures(setup, osc, wave, t_close, preset):
 # Ten reference cycles on transistors, started from the settled state
 # -----------------------------------------------------------------------------
 
-def ten_cycle_run(bench, band, trim, code, fb_first, skew, vctrl, ref_delay):
+def ten_cycle_run(bench, band, trim, code, fb_first, skew, vctrl, ref_delay, release):
     """The whole transistor loop at the settled code, closed in the 1 LSB
     gear from the reference edge that finds the second fb edge `skew` late
     at the pins. The first fb edge gets a reference edge of its own, which
     takes the pump's first pulse after its enable (design note 97). ref_delay
-    is the delay from the reference source's edge to ref at the core."""
+    is the delay from the reference source's edge to ref at the core, and
+    release the time of the divider's release."""
     setup = bench.setup
     prime = fb_first - ref_delay
     first = fb_first + T_REF - skew - ref_delay
     rising = [prime] + [first + k * T_REF for k in range(TEN_CYCLES + 2)]
     stop = fb_first + (TEN_CYCLES + 1) * T_REF + 0.3e-9
     probes = ["v(ref)", "v(fb)", "v(xcore.outp)", "v(xcore.vctrl)", "i(vdd)"] + [f"v(dac{n})" for n in range(11, -1, -1)]
-    text = loop_deck(setup, "ten cycles", band, trim, code, TEN_GEAR, rising, stop, first, first, PUMP_ON, probes)
+    text = loop_deck(setup, "ten cycles", band, trim, code, TEN_GEAR, rising, stop, first, first, PUMP_ON, probes,
+                     release)
     return bench.wave(bench.name("ten"), text, extra=[f".ic v(xcore.vctrl)={vctrl:.6g}"]), first
 
 
@@ -901,7 +930,8 @@ def main():
     f_settled = preset["frequency"] + osc["kdac"] * (settled["dac_final_code"] - code)
     fb_first = preset["fb_first"] * preset["frequency"] / f_settled
     ten, first = ten_cycle_run(bench, band, trim, settled["dac_final_code"], fb_first, skew + step,
-                               settled["settled_vctrl_v"], settled["ref_delay_ps"] * 1e-12)
+                               settled["settled_vctrl_v"], settled["ref_delay_ps"] * 1e-12,
+                               T_RELEASE + preset["release_move"])
     report(ten_cycle_figures(setup, ten, first, step))
     stages["ten"] = spice.cpu_seconds()
 

@@ -567,3 +567,29 @@ def test_model_start_takes_the_settling_oscillator():
     assert shifted.kdac == params.kdac and params.code[ratio] != shifted.code[ratio]
     assert model.lock_code(shifted, ratio) == pytest.approx(params.code[ratio] - 10.4)
     assert offset == 6
+
+
+# -----------------------------------------------------------------------------
+# Divider release
+# -----------------------------------------------------------------------------
+
+CK = 0.6059 * NS + 0.1985 * NS * np.arange(8)
+
+
+@pytest.mark.parametrize("reset", [0.7959 * NS, 0.8100 * NS, 0.9500 * NS])
+def test_release_move_lands_half_a_period_before_the_capture(reset):
+    rs = CK[3] + 15 * PS
+    move = loop.release_move([reset], CK, [rs])
+    assert reset + move == pytest.approx(CK[2] - 0.1985 * NS / 2)
+
+
+def test_release_move_of_the_ff_preset_check():
+    ck = np.array([0.6059, 0.8020, 1.0004, 1.1994, 1.3988]) * NS
+    assert loop.release_move([0.79593 * NS], ck, [1.21479 * NS]) == pytest.approx(0.10497 * NS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("reset, rs", [([], [1.2 * NS]), ([0.8 * NS], []), ([0.8 * NS, 0.9 * NS], [1.2 * NS]),
+                                       ([0.3 * NS], [1.2 * NS]), ([0.8 * NS], [0.7 * NS])])
+def test_release_move_without_a_matching_edge_fails(reset, rs):
+    with pytest.raises(MeasureError):
+        loop.release_move(reset, CK, rs)
