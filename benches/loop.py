@@ -691,6 +691,8 @@ def settling_figures(setup, osc, wave, t_close, preset):
             "dac_travel_lsb": int(np.abs(codes - preset).max()), "dac_final_code": int(codes[-1]),
             "settled_vctrl_v": float(wave["v(xcore.vctrl)"][inside].mean()),
             "first_skew_ps": skews[0] * 1e12, "ref_delay_ps": (closed[0] - t_close) * 1e12,
+            "final_skew_ps": float(np.mean(skews[-JUDGED:])) * 1e12,
+            "final_swing_ps": float(np.ptp(skews[-JUDGED:])) * 1e12,
             "fit_drift_ps": (held[-1] - held[0] - FIT_CYCLES * T_REF) * 1e12,
             "skews": skews[:end]}
 
@@ -862,6 +864,8 @@ def main():
     parser = argparse.ArgumentParser(description="transistor loop bench")
     parser.add_argument("--preset-offset", type=int, default=0, help="LSB added to the searched preset")
     parser.add_argument("--settling-only", action="store_true", help="stop after the settling run (DR-5 runs)")
+    parser.add_argument("--settling-cycles", type=int, default=0,
+                        help="closed cycles of the settling run in place of the model's estimate")
     parser.add_argument("--minutes", type=float, default=45, help="time-out of one ngspice run")
     arguments = parser.parse_args()
 
@@ -908,6 +912,10 @@ def main():
     anchored = settled_oscillator(osc, preset | {"code": code})
     shifted, model_offset = model_start(params, ratio, anchored, start)
     cycles = settling_length(shifted, ratio, trim, gear, model_offset, constants)
+    if arguments.settling_cycles:
+        if not 2 * WINDOW < arguments.settling_cycles <= quiet_cycles(gear, constants):
+            raise MeasureError(f"{arguments.settling_cycles} settling cycles from gear {gear}")
+        cycles = arguments.settling_cycles
     wave, t_close = settling_run(bench, anchored, start, trim, gear, cycles, preset)
     settled = settling_figures(setup, anchored, wave, t_close, start)
     stages["settling"] = spice.cpu_seconds()

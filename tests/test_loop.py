@@ -296,6 +296,8 @@ def test_settling_figures_known_answer():
     assert figures["dac_final_code"] == 2005
     assert figures["dac_travel_lsb"] == 5
     assert figures["first_skew_ps"] == pytest.approx(103, abs=0.05)
+    assert figures["final_skew_ps"] == pytest.approx(3, abs=0.05)
+    assert figures["final_swing_ps"] == pytest.approx(0, abs=0.05)
     assert figures["settling_spur_dbc"] == pytest.approx(20 * np.log10(np.pi * SPUR_CYCLES), abs=0.3)
 
 
