@@ -1,0 +1,597 @@
+# =============================================================================
+# test_loop.py    known-answer tests for the loop bench measurements
+# =============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import loop                                              # noqa: E402
+from gorelock.measure import MeasureError                # noqa: E402
+
+PS    = 1e-12
+NS    = 1e-9
+VDD   = 0.7
+RATIO = 20
+FOSC  = RATIO * loop.F_REF
+GRID  = 1 * PS
+
+
+# -----------------------------------------------------------------------------
+# Synthetic waveforms
+# -----------------------------------------------------------------------------
+
+def clock(t, rising, high, edge=10 * PS):
+    """PWL clock on the grid t with the given rising edges, each held high
+    for `high` seconds, 10 ps edges centred on the times given."""
+    points = [(t[0], 0.0)]
+    for start in rising:
+        points += [(start - edge / 2, 0.0), (start + edge / 2, VDD),
+                   (start + high - edge / 2, VDD), (start + high + edge / 2, 0.0)]
+    points.append((t[-1], 0.0))
+    times, levels = zip(*sorted(points))
+    return np.interp(t, times, levels)
+
+
+def code_bits(t, changes):
+    """Bit waveforms (MSB first) of a code that takes each value of
+    `changes` (time, code) from its time on."""
+    waves = {}
+    for n in range(11, -1, -1):
+        levels = np.zeros(t.size)
+        for when, code in changes:
+            levels[t >= when] = VDD * ((code >> n) & 1)
+        waves[f"v(dac{n})"] = levels
+    return waves
+
+
+def settling_wave(drift_held, skews_closed, code=2000, final=2005):
+    """A settling run: FIT_CYCLES + 1 fb edges with the reference low, moved
+    by `drift_held` from the fitted oscillator's grid, then fb on the grid
+    and reference edges that give the skews wanted."""
+    period = RATIO / FOSC
+    # the first held edge is skipped by the drift, so it carries a disturbance
+    drift_held = np.concatenate([[-3 * PS], drift_held])
+    held = [loop.T_FIRST + k * period + d for k, d in enumerate(drift_held)]
+    rising, t_close = loop.settling_edges(len(skews_closed) - 1)
+    first = round((t_close - loop.T_FIRST) / period)
+    # the priming cycle, fb 5 ps after ref
+    grid = [loop.T_FIRST + (first + k) * period for k in range(-1, len(skews_closed) + 2)]
+    ref = [grid[0] - 5 * PS] + [fb - s for fb, s in zip(grid[1:], skews_closed)]
+    stop = grid[-1] + 0.5 * NS
+    t = np.arange(0.0, stop, GRID)
+    # a small phase modulation at the reference rate gives a known spur
+    deviation = SPUR_CYCLES * np.sin(2 * np.pi * loop.F_REF * t)
+    wave = {"time": t, "v(ref)": clock(t, ref, 2 * NS), "v(fb)": clock(t, held + grid, 1 * NS),
+            "v(xcore.xosc.dev)": deviation, "v(xcore.vctrl)": np.full(t.size, 0.35)}
+    wave |= code_bits(t, [(0.0, code), (ref[len(ref) // 2], final)])
+    return wave, t_close
+
+
+SPUR_CYCLES = 1e-4                 # gives 20 log10(pi 1e-4) = -70.1 dBc
+
+
+FIT = {"frequency": FOSC, "code": 2000}
+SETUP = {"vdd": VDD, "ratio": RATIO}
+
+
+# -----------------------------------------------------------------------------
+# settle_point
+# -----------------------------------------------------------------------------
+
+def test_settle_point_known_answer():
+    skews = np.concatenate([np.full(10, 30.0), np.full(10, 10.0), np.full(30, 4.0)]) * PS
+    end, drift = loop.settle_point(skews)
+    assert end == 39
+    assert drift == pytest.approx(0.6 * PS)
+
+
+def test_settle_point_just_under_and_over_the_limit():
+    under = np.concatenate([np.full(10, 5.0), np.full(10, 4.1)]) * PS
+    assert loop.settle_point(under) == (20, pytest.approx(0.9 * PS))
+    over = np.concatenate([np.full(10, 5.0), np.full(10, 3.9)]) * PS
+    assert loop.settle_point(over) == (20, pytest.approx(1.1 * PS))
+
+
+def test_settle_point_drifting_never_settles():
+    skews = 0.15 * PS * np.arange(60)
+    assert loop.settle_point(skews) == (60, pytest.approx(1.5 * PS))
+    assert loop.settle_point(-skews) == (60, pytest.approx(1.5 * PS))
+
+
+@pytest.mark.parametrize("skews", [np.zeros(19), np.append(np.zeros(25), np.nan), np.zeros((2, 20))])
+def test_settle_point_bad_input_fails(skews):
+    with pytest.raises(MeasureError):
+        loop.settle_point(skews)
+
+
+# -----------------------------------------------------------------------------
+# oscillator_edges
+# -----------------------------------------------------------------------------
+
+def test_oscillator_edges_known_answer():
+    t = np.linspace(0, 10 * NS, 10001)
+    deviation = 0.3 + 1e6 * t
+    edges = loop.oscillator_edges(t, deviation, FOSC)
+    assert np.diff(edges) == pytest.approx(1 / (FOSC + 1e6), rel=1e-9)
+    assert FOSC * edges[0] + 0.3 + 1e6 * edges[0] == pytest.approx(1.0)
+
+
+def test_oscillator_edges_phase_must_advance():
+    t = np.linspace(0, 1 * NS, 101)
+    with pytest.raises(MeasureError, match="advance"):
+        loop.oscillator_edges(t, -FOSC * t, FOSC)
+    with pytest.raises(MeasureError):
+        loop.oscillator_edges(t[:1], t[:1], FOSC)
+
+
+# -----------------------------------------------------------------------------
+# Preset pick
+# -----------------------------------------------------------------------------
+
+OSC = {"band": 6, "code": 2347, "frequency": 5.0001e9, "kdac": 0.5e6, "kv": 1.3e9}
+
+
+def test_preset_pick_takes_the_ota_rest_off():
+    code, frequency = loop.preset_pick(OSC, 0.0023, 5e9)
+    assert code == 2347 + round((5e9 - 5.0001e9 - 1.3e9 * 0.0023) / 0.5e6)
+    assert code == 2341
+    assert frequency == pytest.approx(5.0001e9 - 6 * 0.5e6)
+
+
+def test_preset_pick_sign_of_the_rest():
+    assert loop.preset_pick(OSC, -0.0023, 5e9)[0] == 2353
+    assert loop.preset_pick(OSC, 0.0, 5e9)[0] == 2347
+
+
+def test_preset_pick_clamps_to_the_dac():
+    assert loop.preset_pick(OSC, 0.0, 9e9)[0] == loop.DAC_FULL
+    assert loop.preset_pick(OSC, 0.0, 1e9)[0] == 0
+
+
+@pytest.mark.parametrize("change", [{"kdac": 0.0}, {"kdac": -0.5e6}, {"kv": 0.0}, {"frequency": np.nan}])
+def test_preset_pick_bad_fit_fails(change):
+    with pytest.raises(MeasureError):
+        loop.preset_pick(OSC | change, 0.0023, 5e9)
+    with pytest.raises(MeasureError):
+        loop.preset_pick(OSC, np.nan, 5e9)
+
+
+# -----------------------------------------------------------------------------
+# Model comparison and step pacing
+# -----------------------------------------------------------------------------
+
+def test_model_error_known_answer_in_both_orders():
+    transistor = np.concatenate([[100.0, 60.0, 30.0], np.full(27, 5.0)]) * PS
+    modelled = np.concatenate([[100.0, 70.0, 24.0], np.full(30, 5.0)]) * PS
+    assert loop.model_error(transistor, modelled, 100 * PS) == pytest.approx(10.0)
+    assert loop.model_error(modelled, transistor, 100 * PS) == pytest.approx(10.0)
+    assert loop.model_error(transistor, modelled, -100 * PS) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("step", [0.0, np.nan])
+def test_model_error_bad_input_fails(step):
+    with pytest.raises(MeasureError):
+        loop.model_error(np.zeros(30), np.zeros(30), step)
+    with pytest.raises(MeasureError):
+        loop.model_error(np.zeros(30), np.zeros(15), 100 * PS)
+
+
+def test_settled_oscillator_takes_the_core_frequency():
+    preset = {"code": 2341, "frequency": 5.0004e9, "vctrl": 0.3523, "vref": 0.3500}
+    anchored = loop.settled_oscillator(OSC, preset)
+    assert anchored["code"] == 2341
+    assert anchored["frequency"] == pytest.approx(5.0004e9 - 1.3e9 * 0.0023)
+    assert (anchored["kdac"], anchored["kv"], anchored["band"]) == (OSC["kdac"], OSC["kv"], OSC["band"])
+
+
+def test_pace_covers_each_reference_edge():
+    lines = loop.pace_lines([10 * NS, 14 * NS])
+    source = lines[1].split("pwl(")[1].rstrip(")").split()
+    times = np.array([float(value) for value in source[0::2]])
+    assert np.all(np.diff(times) > 0)
+    before, after = loop.PACE_WINDOW
+    for centre in (10 * NS, 14 * NS):
+        inside = times[(times >= centre + before - 1e-15) & (times <= centre + after + 1e-15)]
+        assert np.diff(inside).max() == pytest.approx(loop.PACE_STEP, rel=1e-3)
+        assert inside[0] == pytest.approx(centre + before) and inside[-1] == pytest.approx(centre + after)
+    assert not np.any((times > 10.1 * NS) & (times < 13.9 * NS))
+
+
+# -----------------------------------------------------------------------------
+# Filter nodes of the start point
+# -----------------------------------------------------------------------------
+
+NETLIST = """* cells
+.subckt filt in out en vdd vss
+Nhold  in en mid vss nmos_lvt l=20n nfin=1
+Rfilt  mid gate {2meg*res_scale}
+Cfilt  gate vss {1p*cap_scale}
+Nsrc1  out gate vss vss nmos_lvt l=60n nfin=4
+Nsrc2  out gate vss vss nmos_lvt l=60n nfin=4
+Rload  out drain 1k
+Ndrn   drain en vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt base iref out vdd vss
+Rbase  iref gate 1meg
+Cbase  gate vss 2p
+Nm     out gate vss vss nmos_lvt l=100n nfin=2
+.ends
+"""
+
+CORE = """.subckt pll_core a b c vdd vss
+Xone   a b c vdd vss filt
+Xtwo   a gate2 vdd vss base
+.ends
+"""
+
+
+def test_filter_nodes_known_answer():
+    pairs = loop.filter_nodes(NETLIST, CORE)
+    assert sorted(pairs) == [("xcore.xone.gate", "xcore.xone.mid"), ("xcore.xtwo.gate", "xcore.a")]
+
+
+def test_filter_nodes_skip_driven_nodes_and_ports():
+    driven = NETLIST.replace("Nsrc2  out gate vss", "Nsrc2  gate gate vss")
+    assert loop.filter_nodes(driven, CORE) == [("xcore.xtwo.gate", "xcore.a")]
+    ported = NETLIST.replace(".subckt base iref out vdd vss", ".subckt base iref gate vdd vss")
+    assert loop.filter_nodes(ported, CORE.replace("Xtwo   a gate2", "Xtwo   a b")) == [("xcore.xone.gate", "xcore.xone.mid")]
+    assert loop.filter_nodes(NETLIST, ".subckt other a\n.ends\n") == []
+
+
+# -----------------------------------------------------------------------------
+# Settings from the environment
+# -----------------------------------------------------------------------------
+
+ENVIRONMENT = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_DIR": "/tmp",
+               "SIGNOFF_VDD": "0.7", "SIGNOFF_RATIO": "20"}
+
+
+class Arguments:
+    minutes = 5
+
+
+def test_setup_known_answer(monkeypatch):
+    for name, value in ENVIRONMENT.items():
+        monkeypatch.setenv(name, value)
+    setup = loop.setup_from_environment(Arguments())
+    assert (setup["ratio"], setup["vdd"]) == (20, 0.7)
+
+
+@pytest.mark.parametrize("ratio", ["twenty", "20.5", "25", "9", "nan", "inf", ""])
+def test_setup_garbled_ratio_fails(monkeypatch, ratio):
+    for name, value in ENVIRONMENT.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv("SIGNOFF_RATIO", ratio)
+    with pytest.raises(MeasureError):
+        loop.setup_from_environment(Arguments())
+
+
+def test_setup_missing_ratio_fails(monkeypatch):
+    for name, value in ENVIRONMENT.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_RATIO")
+    with pytest.raises(MeasureError, match="SIGNOFF_RATIO"):
+        loop.setup_from_environment(Arguments())
+
+
+# -----------------------------------------------------------------------------
+# settling_figures
+# -----------------------------------------------------------------------------
+
+def test_settling_figures_known_answer():
+    held = np.linspace(0, 1.5, loop.FIT_CYCLES + 1) * PS
+    closed = np.concatenate([100 * PS * np.exp(-np.arange(30) / 3.0) + 3 * PS, np.full(30, 3 * PS)])
+    wave, t_close = settling_wave(held, closed)
+    figures = loop.settling_figures(SETUP, FIT, wave, t_close, 2000)
+    expected = loop.settle_point(closed[:-1])[0]
+    assert figures["settling_cycles"] == expected
+    mean = 3 + 100 * np.exp(-np.arange(expected - 20, expected) / 3.0).mean()
+    assert figures["phase_error_ps"] == pytest.approx(mean, abs=0.05)
+    assert figures["fit_drift_ps"] == pytest.approx(1.5, abs=0.05)
+    assert figures["held_cycles"] >= 20
+    assert figures["dac_final_code"] == 2005
+    assert figures["dac_travel_lsb"] == 5
+    assert figures["first_skew_ps"] == pytest.approx(103, abs=0.05)
+    assert figures["final_skew_ps"] == pytest.approx(3, abs=0.05)
+    assert figures["final_swing_ps"] == pytest.approx(0, abs=0.05)
+    assert figures["settling_spur_dbc"] == pytest.approx(20 * np.log10(np.pi * SPUR_CYCLES), abs=0.3)
+
+
+def test_settling_figures_sign_of_skew_and_drift():
+    late, t_close = settling_wave(np.linspace(0, -2, loop.FIT_CYCLES + 1) * PS, np.full(40, 6 * PS))
+    early, _ = settling_wave(np.linspace(0, 2, loop.FIT_CYCLES + 1) * PS, np.full(40, -6 * PS))
+    late = loop.settling_figures(SETUP, FIT, late, t_close, 2000)
+    early = loop.settling_figures(SETUP, FIT, early, t_close, 2000)
+    assert late["settled_skew_ps"] == pytest.approx(6, abs=0.05)
+    assert early["settled_skew_ps"] == pytest.approx(-6, abs=0.05)
+    assert late["phase_error_ps"] == early["phase_error_ps"] == pytest.approx(6, abs=0.05)
+    assert late["fit_drift_ps"] == pytest.approx(-2, abs=0.05)
+    assert early["fit_drift_ps"] == pytest.approx(2, abs=0.05)
+
+
+def test_settling_edges_clear_prime_and_close():
+    rising, t_close = loop.settling_edges(5)
+    fb = [loop.T_FIRST + k * loop.T_REF for k in range(loop.FIT_CYCLES + 4)]
+    assert rising[0] == pytest.approx(fb[loop.FIT_CYCLES + 1] + loop.CLEAR_DELAY)
+    assert rising[1] == pytest.approx(fb[loop.FIT_CYCLES + 2])
+    assert rising[2] == pytest.approx(t_close) == pytest.approx(fb[loop.FIT_CYCLES + 3] - loop.PHASE_STEP)
+    assert np.diff(rising[2:]) == pytest.approx(np.full(5, loop.T_REF))
+
+
+def test_settling_figures_too_short_fails():
+    wave, t_close = settling_wave(np.zeros(loop.FIT_CYCLES + 1), np.zeros(15))
+    with pytest.raises(MeasureError):
+        loop.settling_figures(SETUP, FIT, wave, t_close, 2000)
+
+
+def test_settling_figures_missing_held_fb_edge_fails():
+    wave, t_close = settling_wave(np.zeros(loop.FIT_CYCLES), np.zeros(40))
+    with pytest.raises(MeasureError, match="held fb edges"):
+        loop.settling_figures(SETUP, FIT, wave, t_close, 2000)
+
+
+def test_settling_figures_missing_probe_fails():
+    wave, t_close = settling_wave(np.zeros(loop.FIT_CYCLES + 1), np.zeros(40))
+    del wave["v(xcore.xosc.dev)"]
+    with pytest.raises(KeyError):
+        loop.settling_figures(SETUP, FIT, wave, t_close, 2000)
+
+
+# -----------------------------------------------------------------------------
+# ten_cycle_figures
+# -----------------------------------------------------------------------------
+
+def ten_wave(skews, codes=(1990, 1993), vctrl=(0.36, 0.35), drop=None, extra=None):
+    """A ten-cycle run: reference edges from `first`, fb edges `skews` later,
+    the ring 20 periods a cycle (one edge dropped or added on request), and
+    a priming cycle before it with fb 3 ps late."""
+    first = 5 * NS
+    ref = [first + k * loop.T_REF for k in range(loop.TEN_CYCLES + 2)]
+    fb = [r + s for r, s in zip(ref, skews)]
+    prime = [first - loop.T_REF, first - loop.T_REF + 3 * PS]
+    osc = []
+    for k in range(len(fb) - 1):
+        osc += list(np.linspace(fb[k], fb[k + 1], RATIO + 1)[1:] - 30 * PS)
+    # a ring edge wobble at the reference rate, so that the spur is measurable
+    osc = [edge + 0.1 * PS * np.sin(2 * np.pi * index / RATIO) for index, edge in enumerate(osc) if index != drop]
+    osc = list(np.linspace(prime[1], fb[0], RATIO + 1)[1:-1] - 30 * PS) + [fb[0] - 30 * PS] + osc
+    if extra is not None:
+        osc = sorted(osc + [extra])
+    t = np.arange(0.0, fb[-1] + 0.5 * NS, GRID)
+    level = np.interp(t, [ref[0], ref[-1]], vctrl)
+    wave = {"time": t, "v(ref)": clock(t, [prime[0]] + ref, 2 * NS), "v(fb)": clock(t, [prime[1]] + fb, 1 * NS),
+            "v(xcore.outp)": clock(t, osc, 80 * PS, edge=5 * PS), "v(xcore.vctrl)": level,
+            "i(vdd)": np.full(t.size, -1e-3)}
+    wave |= code_bits(t, [(0.0, codes[0]), (ref[5], codes[1])])
+    return wave, first
+
+
+CORRECTING = list(13 * PS * np.exp(-np.arange(loop.TEN_CYCLES + 2) / 3.0) + 3 * PS)
+
+
+def test_ten_cycles_known_answer():
+    wave, first = ten_wave(CORRECTING)
+    figures = loop.ten_cycle_figures(SETUP, wave, first, 10 * PS)
+    assert figures["ten_count_ok"] == 1
+    assert figures["ten_sign_ok"] == 1
+    assert figures["ten_first_skew_ps"] == pytest.approx(16, abs=0.05)
+    assert figures["ten_dac_move_lsb"] == 3
+    assert figures["ten_vctrl_move_mv"] == pytest.approx(10 * 9 / 11, abs=0.05)
+    assert figures["power_mw"] == pytest.approx(VDD, rel=1e-6)
+
+
+def test_ten_cycles_early_step_moves_down():
+    skews = [-s for s in CORRECTING]
+    wave, first = ten_wave(skews, codes=(1990, 1987), vctrl=(0.34, 0.35))
+    figures = loop.ten_cycle_figures(SETUP, wave, first, -10 * PS)
+    assert (figures["ten_count_ok"], figures["ten_sign_ok"]) == (1, 1)
+    wave, first = ten_wave(skews, codes=(1990, 1993), vctrl=(0.34, 0.35))
+    assert loop.ten_cycle_figures(SETUP, wave, first, -10 * PS)["ten_sign_ok"] == 0
+
+
+def test_ten_cycles_a_missing_or_extra_ring_edge_fails():
+    for change in ({"drop": 57}, {"extra": 5 * NS + 2.5 * loop.T_REF}):
+        wave, first = ten_wave(CORRECTING, **change)
+        figures = loop.ten_cycle_figures(SETUP, wave, first, 10 * PS)
+        assert figures["ten_count_ok"] == 0
+
+
+def test_ten_cycles_nine_counts_fail():
+    wave, first = ten_wave(CORRECTING)
+    late = wave["time"] > first + (loop.TEN_CYCLES - 0.3) * loop.T_REF
+    wave["v(fb)"][late] = 0.0
+    wave["v(ref)"][wave["time"] > first + (loop.TEN_CYCLES + 0.7) * loop.T_REF] = 0.0
+    figures = loop.ten_cycle_figures(SETUP, wave, first, 10 * PS)
+    assert figures["ten_count_ok"] == 0
+
+
+def test_ten_cycles_overshoot_fails_either_way():
+    skews = [16 * PS, 9 * PS, 0.0, -17 * PS, -9 * PS] + [-2 * PS] * 7
+    wave, first = ten_wave(skews)
+    figures = loop.ten_cycle_figures(SETUP, wave, first, 10 * PS)
+    assert figures["ten_sign_ok"] == 0
+    assert figures["ten_overshoot_ps"] == pytest.approx(17, abs=0.05)
+    wave, first = ten_wave([-s for s in skews], codes=(1990, 1987), vctrl=(0.34, 0.35))
+    figures = loop.ten_cycle_figures(SETUP, wave, first, -10 * PS)
+    assert figures["ten_sign_ok"] == 0
+    assert figures["ten_overshoot_ps"] == pytest.approx(17, abs=0.05)
+
+
+def test_ten_cycles_small_overshoot_passes():
+    skews = [16 * PS, 9 * PS, 2 * PS, -4 * PS, -5 * PS] + [-3 * PS] * 7
+    wave, first = ten_wave(skews)
+    figures = loop.ten_cycle_figures(SETUP, wave, first, 10 * PS)
+    assert figures["ten_sign_ok"] == 1
+    assert figures["ten_overshoot_ps"] == pytest.approx(5, abs=0.05)
+
+
+@pytest.mark.parametrize("change", [{"codes": (1990, 1987)}, {"codes": (1990, 1990)}, {"vctrl": (0.35, 0.36)}])
+def test_ten_cycles_wrong_direction_fails(change):
+    wave, first = ten_wave(CORRECTING, **change)
+    assert loop.ten_cycle_figures(SETUP, wave, first, 10 * PS)["ten_sign_ok"] == 0
+
+
+def test_ten_cycles_growing_skew_fails():
+    skews = [16 * PS + k * 0.5 * PS for k in range(loop.TEN_CYCLES + 2)]
+    wave, first = ten_wave(skews)
+    assert loop.ten_cycle_figures(SETUP, wave, first, 10 * PS)["ten_sign_ok"] == 0
+
+
+def test_ten_cycles_too_few_reference_edges_fail():
+    wave, first = ten_wave(CORRECTING)
+    wave["v(ref)"][wave["time"] > first + 5.5 * loop.T_REF] = 0.0
+    with pytest.raises(MeasureError, match="reference edges"):
+        loop.ten_cycle_figures(SETUP, wave, first, 10 * PS)
+
+
+# -----------------------------------------------------------------------------
+# Output stage of the settling run
+# -----------------------------------------------------------------------------
+
+def test_output_stage_from_div_ext():
+    text = loop.output_stage((loop.ROOT / "cells" / "div_ext.sp").read_text())
+    assert text.startswith(".subckt div_ext_output fx fb vdd vss")
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("N")}
+    assert sorted(lines) == sorted(loop.OUTPUT_STAGE)
+    assert lines["Nfn6"][2] == "vdd" and lines["Nfn8"][2] == "vss"
+    assert text.count("{wire_cap}") == len(loop.OUTPUT_NETS)
+
+
+def test_output_stage_missing_device_fails():
+    source = (loop.ROOT / "cells" / "div_ext.sp").read_text().replace("Nop2 ", "Nxx2 ")
+    with pytest.raises(MeasureError, match="Nop2"):
+        loop.output_stage(source)
+
+
+# -----------------------------------------------------------------------------
+# Preset checks on the whole core
+# -----------------------------------------------------------------------------
+
+def test_next_preset_from_the_fitted_slope():
+    assert loop.next_preset([(2000, 5.001e9)], 0.25e6, 5e9) == 1996
+    assert loop.next_preset([(2000, 4.999e9)], 0.25e6, 5e9) == 2004
+
+
+def test_next_preset_from_the_last_two_checks():
+    checks = [(2000, 5.001e9), (1996, 5.0002e9)]
+    assert loop.next_preset(checks, 0.25e6, 5e9) == 1995
+    falling = [(2000, 5.001e9), (1996, 5.002e9)]
+    assert loop.next_preset(falling, 0.25e6, 5e9) == 1996 - 8
+
+
+def test_next_preset_clamps_to_the_dac():
+    assert loop.next_preset([(10, 5.1e9)], 0.25e6, 5e9) == 0
+    assert loop.next_preset([(4090, 4.9e9)], 0.25e6, 5e9) == loop.DAC_FULL
+
+
+@pytest.mark.parametrize("checks, kdac", [([(2000, 5.001e9)], 0.0), ([(2000, np.nan)], 0.25e6),
+                                          ([(2000, 5.001e9)], -0.25e6)])
+def test_next_preset_bad_input_fails(checks, kdac):
+    with pytest.raises(MeasureError):
+        loop.next_preset(checks, kdac, 5e9)
+
+
+def test_closest_check_in_either_order():
+    near, far = {"frequency": 5.0001e9}, {"frequency": 4.9990e9}
+    assert loop.closest_check({1990: far, 1992: near}, 5e9) == 1992
+    assert loop.closest_check({1992: near, 1990: far}, 5e9) == 1992
+    with pytest.raises(MeasureError):
+        loop.closest_check({}, 5e9)
+
+
+def core_checks(monkeypatch, frequency):
+    """preset_run replaced by a core whose frequency is frequency(code)."""
+    codes = []
+
+    def run(bench, band, code, trim, tau):
+        codes.append(code)
+        return {"frequency": frequency(code), "vctrl": 0.35, "vref": 0.35, "fb_first": 5e-9}
+
+    monkeypatch.setattr(loop, "preset_run", run)
+    return codes
+
+
+def test_preset_search_corrects_a_fit_error(monkeypatch):
+    codes = core_checks(monkeypatch, lambda code: 5.0025e9 + 0.3e6 * (code - 2000))
+    runs = loop.preset_search(None, {"band": 6, "code": 2000, "kdac": 0.25e6}, 8, 0.4e-9, 5e9)
+    assert codes == list(runs) == [2000, 1990, 1992]
+    assert loop.closest_check(runs, 5e9) == 1992
+
+
+def test_preset_search_keeps_a_close_first_check(monkeypatch):
+    codes = core_checks(monkeypatch, lambda code: 5.0002e9 + 0.3e6 * (code - 2000))
+    loop.preset_search(None, {"band": 6, "code": 2000, "kdac": 0.25e6}, 8, 0.4e-9, 5e9)
+    assert codes == [2000]
+
+
+def test_preset_search_stops_after_its_checks(monkeypatch):
+    codes = core_checks(monkeypatch, lambda code: 5.0025e9 + 0.03e6 * (code - 2000))
+    loop.preset_search(None, {"band": 6, "code": 2000, "kdac": 0.25e6}, 8, 0.4e-9, 5e9)
+    assert len(codes) == loop.PRESET_CHECKS
+
+
+# -----------------------------------------------------------------------------
+# Lock detector quiet time
+# -----------------------------------------------------------------------------
+
+CONSTANTS = {"DWELL": 16, "LAST_GEAR": 4, "LOSS_HOLDOFF": 64}
+
+
+def test_quiet_cycles_known_answer():
+    assert loop.quiet_cycles(3, CONSTANTS) == 80
+    assert loop.quiet_cycles(0, CONSTANTS) == 128
+
+
+def test_settling_run_longer_than_the_quiet_time_fails():
+    with pytest.raises(MeasureError, match="faster"):
+        loop.settling_length(None, 20, 8, 4, 0, CONSTANTS)
+
+
+# -----------------------------------------------------------------------------
+# Model start
+# -----------------------------------------------------------------------------
+
+def test_model_start_takes_the_settling_oscillator():
+    from gorelock import model
+    params = model.Parameters.from_json(loop.ROOT / "tests" / "cases" / "model_design_point.json")
+    ratio = sorted(params.band)[-1]
+    # 3.4 LSB fast at the anchored code, vctrl at the OTA's rest
+    rest = model.Ota(params.r_linear, params.r_ohm).rest()
+    lock = ratio * params.f_ref - params.kv[ratio] * rest
+    anchored = {"code": params.code[ratio] - 7, "frequency": lock + 3.4 * params.kdac[ratio]}
+    shifted, offset = loop.model_start(params, ratio, anchored, params.code[ratio] - 4)
+    assert shifted.code[ratio] == params.code[ratio] - 7
+    assert shifted.frequency[ratio] == anchored["frequency"]
+    assert shifted.kdac == params.kdac and params.code[ratio] != shifted.code[ratio]
+    assert model.lock_code(shifted, ratio) == pytest.approx(params.code[ratio] - 10.4)
+    assert offset == 6
+
+
+# -----------------------------------------------------------------------------
+# Divider release
+# -----------------------------------------------------------------------------
+
+CK = 0.6059 * NS + 0.1985 * NS * np.arange(8)
+
+
+@pytest.mark.parametrize("reset", [0.7959 * NS, 0.8100 * NS, 0.9500 * NS])
+def test_release_move_lands_half_a_period_before_the_capture(reset):
+    rs = CK[3] + 15 * PS
+    move = loop.release_move([reset], CK, [rs])
+    assert reset + move == pytest.approx(CK[2] - 0.1985 * NS / 2)
+
+
+def test_release_move_of_the_ff_preset_check():
+    ck = np.array([0.6059, 0.8020, 1.0004, 1.1994, 1.3988]) * NS
+    assert loop.release_move([0.79593 * NS], ck, [1.21479 * NS]) == pytest.approx(0.10497 * NS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("reset, rs", [([], [1.2 * NS]), ([0.8 * NS], []), ([0.8 * NS, 0.9 * NS], [1.2 * NS]),
+                                       ([0.3 * NS], [1.2 * NS]), ([0.8 * NS], [0.7 * NS])])
+def test_release_move_without_a_matching_edge_fails(reset, rs):
+    with pytest.raises(MeasureError):
+        loop.release_move(reset, CK, rs)
