@@ -183,6 +183,19 @@ def parse_figures(text, names=None):
     return figures
 
 
+def figure_values(text):
+    """Every value printed on the `name = number` lines of a log, by name and
+    in order, for decks that print a figure once a run of a control loop."""
+    if not isinstance(text, str):
+        raise MeasureError("log text is not a string")
+    values = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if match:
+            values.setdefault(match.group(1), []).append(float(match.group(2)))
+    return values
+
+
 def require_figures(text, names):
     """Finite values of the named figures in a log, or an error naming each fault."""
     figures = parse_figures(text, set(names))

@@ -30,6 +30,16 @@ def test_figures_without_post(tmp_path):
     assert figures_of(run_folder(tmp_path, "iq_ua = 12\n")) == {"iq_ua": 12.0}
 
 
+def test_figure_printed_once_a_run_kept_as_range(tmp_path):
+    folder = run_folder(tmp_path, "early_end = 0.7\nearly_end = 2.3e-7\nearly_end = 0.7\nr_kohm = 4\nr_kohm = 4\n")
+    assert figures_of(folder) == {"early_end": (2.3e-7, 0.7), "r_kohm": 4.0}
+
+
+def test_table_range_cell():
+    text = table("sampler", {"tt": {"early_end": (0.1, 0.7)}, "ss": {"early_end": 0.5}})
+    assert text.splitlines()[2] == "| early_end | 0.1 to 0.7 | 0.5 |"
+
+
 @pytest.mark.parametrize("log", ["", "doAnalyses: TRAN:  Timestep too small\nr_kohm = 1\n"])
 def test_empty_or_aborted_run_fails(tmp_path, log):
     with pytest.raises(MeasureError):

@@ -724,3 +724,13 @@ def test_require_figures_reads_only_the_named():
         require_figures(text, ["f", "ta"])
     with pytest.raises(MeasureError, match="twice"):
         require_figures("f = 2.5\nf = 2.6\n", ["f"])
+
+
+def test_figure_values_in_order():
+    text = "gain = 2\nnoise\ngain = 3.5e-1\noffset_ps = -1.2\n"
+    assert measure.figure_values(text) == {"gain": [2.0, 0.35], "offset_ps": [-1.2]}
+
+
+def test_figure_values_not_text_fails():
+    with pytest.raises(MeasureError):
+        measure.figure_values(None)
