@@ -79,10 +79,10 @@ The findings of the first review are listed in the following table.
      - Loop bench prints preset_error_ppm (row preset_accuracy) and
        dac_travel_lsb. Because one whole transistor run passes 30 minutes,
        the bench uses the two-run scheme (design note "Transistor loop run
-       over 30 minutes a corner"). Settling runs with the preset 10 LSB high
-       and low were run outside CI at tt, ratio 20: both held lock, but they
-       end 5.5 ps apart against 2 ps (design note "Settling runs with the
-       preset 10 LSB off"), so this check is open and listed as pending.
+       over 30 minutes a corner"). Settling runs of 80 cycles with the preset
+       10 LSB high and low at tt, ratio 20, end with mean skews of -0.26 and
+       -0.05 ps, 0.21 ps apart against 2 ps (make preset-offsets,
+       doc/results/preset_offsets.log).
    * - DR-6
      - The trim set trim x D to a constant while Icp = (8 + trim) x 1 uA, so
        only half of a gain spread was corrected.
@@ -284,7 +284,7 @@ table.
        corners, breakpoints sit at the reference edges, method=gear where
        trap rang, and the start shunt was checked against a run without it
        (design note "ff edges and the start shunt").
-     - Loop bench at ff, ratios 10 and 20: @R34@
+     - Loop bench at ff, ratios 10 and 20: lock held 26 cycles at both ratios with no abort.
    * - R3-5
      - The settling run's oscillator was not the transistors' fit: its
        frequency was measured at another vctrl, K_dac came from codes a few
@@ -296,7 +296,9 @@ table.
        corrected on the whole core (design note "Oscillator fit against the
        whole core"), and fb comes through the divider's output stage.
      - Ten cycles with the pump and accumulator held, in which fb drifts
-       under 2 ps (fit_drift_ps, loop bench): @R35@
+       under 2 ps (fit_drift_ps, loop bench): -1.1 to +1.6 ps over the six runs (row fit_drift). The fit alone still
+       lands 0.9 to 1.4 thousand ppm from the whole core, which the preset
+       checks correct.
    * - R3-6
      - The ten-cycle run gated nothing, accepted 9 of 10 counts and passed
        an overshoot.
@@ -306,7 +308,9 @@ table.
        the settling run's end state. The spur row is taken from the
        ten-cycle edges and the settling run's spur is printed beside it.
      - Rows ten_cycle_count and ten_cycle_correction at every corner and
-       ratio (loop bench): @R36@
+       ratio (loop bench): met in five of the six runs. At ss, ratio 10, the correction row
+       misses because the loop locked beside a DAC middle-level carry
+       (design note "Ten-cycle run across a DAC middle carry"), pending.
    * - R3-7
      - The DAC was not monotonic under mismatch: 11 nA weak-inversion
        sources gave a sigma(DNL) of about 11 LSB at each 256-code carry.

@@ -48,7 +48,7 @@ def lock(raw, vdd, out):
     upper.plot(ref * 1e9, skew * 1e12, ".-", markersize=3)
     upper.axhspan(-20, 20, color="0.9")
     upper.set_ylabel("fb - ref (ps)")
-    upper.set_title("lock from a 100 ps step, loop settling run, schematic with fitted oscillator", fontsize=9)
+    upper.set_title("lock from a 100 ps step, loop settling run,\nschematic with fitted oscillator", fontsize=9)
     lower.plot(t * 1e9, wave["v(xcore.vctrl)"] * 1e3, linewidth=0.6)
     lower.set_ylabel("vctrl (mV)")
     lower.set_xlabel("time (ns)")

@@ -4,56 +4,69 @@ gorelock is a per-tile clock PLL for a many-core accelerator. It multiplies a
 250 MHz reference by an integer ratio of 10 to 20 and drives a 20 fF tile clock
 root at 2.5 to 5.0 GHz from 0.7 V (plus or minus 5 %) over -40 to 125 C. It is a
 pre-layout design on the ASAP7 predictive FinFET kit. The loop is a hybrid: the
-proportional path is a tri-state PFD and a microamp pump into a unity-gain OTA
-whose small Gm is the loop resistor, with a 40 fF ripple capacitor and no
-integrating capacitor, and the integral path is a bang-bang sampler, an
-accumulator in SystemVerilog and a 12-bit current DAC on the ring bias.
+proportional path is a tri-state PFD and a microamp pump into a degenerated
+unity-gain OTA whose small Gm is the loop resistor, with a 40 fF ripple
+capacitor and no integrating capacitor, and the integral path is a bang-bang
+sampler, an accumulator with a gear ladder and a 12-bit nested-thermometer
+current DAC on the ring bias. Start-up, band search, DAC search, pump trim,
+lock detection, registers and standby are synchronous SystemVerilog.
 
 ## Block diagram
 
 ```
  ref --+--------> pfd --up/dn--> charge_pump --icp--> ota_resistor --+-- vctrl --> ring_bias --> ring ----+--> out_buffer --> clk_out
        |           ^               ^ trim               (R = 1/Gm)   |                ^    ^    (4 stages, |     (gated)
-       |           |                                           C ripple               |    |     3-bit band)
-       +--> sampler --early--> accumulator (RTL) --dac--> integral_dac ---------------+    |              |
-                   ^                                                                        | bias         |
+       |           |               |                           C ripple               |    |     3-bit band)
+       +--> sampler --early--> gorelock_ctrl (RTL) --dac--> integral_dac -------------+    |              |
+                   ^             band, trim, cp_en, stby,                                  | bias         |
+                   |             div_rst, out_en, registers                                |              |
                    +-------------- fb <------ divider (div23 x 4, div_ext) <----------------|--------------+
                                                                    bias: constant-gm and temperature-compensated references
 ```
 
 ## Results
 
-Every figure below was simulated on the schematic (no layout exists). The
-runs are the sign-off benches at the typical corner (tt, 0.7 V, 25 C) unless a
-corner is named, and each names its bench. The loop figures come from the
-two-run scheme of the specification, because one whole transistor loop run
-takes over 30 minutes (design note "Transistor loop run over 30 minutes a
-corner"): the settling run has
-the transistor PFD, pump, OTA resistor, sampler and bias with an oscillator
-fitted at that corner, and the ten-cycle run is the whole transistor loop.
+Every figure below was simulated on the schematic (no layout exists) and
+comes from the sign-off benches of this version at tt (0.7 V, 25 C), ss
+(0.665 V, 125 C) and ff (0.735 V, -40 C). Each figure names its bench. The
+loop figures come from the two runs of the specification, because one whole
+transistor loop run takes over 30 minutes a corner: the settling run has the
+transistor PFD, pump, OTA resistor, sampler, bias and the accumulator RTL
+with an oscillator fitted at that corner ("schematic with fitted
+oscillator"), and the ten-cycle run is the whole transistor loop. Bandwidth
+and margin come from the model fitted to that corner's block benches.
+Jitter is not estimated yet.
 
 | Figure | tt | ss | ff | Limit | Bench and run |
 |---|---|---|---|---|---|
-| lowest frequency (GHz) | 1.645 | 1.479 | 1.995 | at most 2.5 | vco, schematic |
-| highest frequency (GHz) | 7.218 | 5.958 | 8.880 | at least 5.0 | vco, schematic |
-| smallest band overlap (%) | 62.3 | 56.1 | 65.3 | at least 10 | vco, schematic |
-| held cycles, ratio 20 / 10 | 29 / 28 | 0 / 0 | aborted | at least 20 | loop, settling run |
-| static phase error, ratio 20 / 10 (ps) | 15.8 / 15.9 | 5.6 / 9.7 | aborted | at most 10 | loop, settling run |
-| reference spur at 5 GHz (dBc) | -47.8 | -59.7 | aborted | at most -35 | loop, settling run |
-| power at 5 GHz into 20 fF (mW) | 0.82 | | | at most 12 | loop, ten-cycle run |
-| preset error, ratio 20 / 10 (ppm) | 49 / 15 | 57 / 49 | aborted | under 100 | loop, preset runs |
-| standby draw (uW) | 16.3 | | | at most 50 | standby, schematic |
-| shortest clk_out pulse, gate toggled (% of period) | 49.8 | 49.6 | 50.0 | at least 40 | outbuf, schematic |
+| lowest frequency (GHz) | 1.461 | 1.888 | 1.253 | at most 2.5 | vco, schematic |
+| highest frequency (GHz) | 6.433 | 6.471 | 6.435 | at least 5.0 | vco, schematic |
+| smallest band overlap (%) | 44.8 | 44.0 | 36.8 | at least 10 | vco, schematic |
+| bandwidth, ratio 10 / 20 (MHz) | 10.9 / 10.4 | 12.9 / 12.7 | 11.2 / 9.8 | 8 to 16 | model, fitted to the schematic |
+| phase margin, ratio 10 / 20 (deg) | 63.0 / 63.8 | 62.2 / 63.1 | 63.3 / 64.7 | at least 55 | model, fitted to the schematic |
+| held cycles, ratio 10 / 20 | 24 / 24 | 23 / 23 | 26 / 26 | at least 20 | loop, settling run |
+| static phase error, ratio 10 / 20 (ps) | 1.5 / 1.7 | 2.1 / 2.5 | 0.3 / 0.8 | at most 10 | loop, settling run |
+| reference spur, ratio 10 / 20 (dBc) | -82.5 / -66.1 | -42.9 / -53.9 | -59.2 / -62.9 | at most -35 | loop, ten-cycle run |
+| model against settling run, ratio 10 / 20 (%) | 5.7 / 5.4 | 6.4 / 6.3 | 6.9 / 6.3 | at most 20 | loop, model and settling run |
+| preset error, ratio 10 / 20 (ppm) | 22 / 16 | 33 / 48 | 32 / 29 | at most 100 | loop, preset checks on the whole core |
+| ten cycles of exactly N periods, ratio 10 / 20 | yes / yes | yes / yes | yes / yes | every cycle | loop, ten-cycle run |
+| correction of the right sign, ratio 10 / 20 | yes / yes | no / yes | yes / yes | both | loop, ten-cycle run |
+| power locked at 5 GHz into 20 fF (mW) | 1.18 | 0.95 | 1.52 | at most 12 | loop, ten-cycle run |
+| logic bench failures / cases | 0 / 28 | | | 0 | logic, RTL on the recorded model |
+| DAC worst DNL at the carries (LSB) | 0.25 | | | at most 0.5 | dac, schematic |
 
-The figures come from the whole sign-off run of this version (`signoff run
-signoff/gorelock.toml`). Jitter is not estimated yet. At ff the loop bench
-aborts with "timestep too small" in its first preset run, so the ff loop
-figures do not exist. At ss the settling run is still swinging by 30 to 40 ps
-after 56 reference cycles, so it holds no cycle, and at tt the settled skew
-is about 16 ps late against the 10 ps row. Both are open (signoff/pending).
-The ten-cycle runs on the whole transistor loop held exactly N periods in
-every cycle and corrected with the right sign at tt and ss, both ratios. Rows not met yet, and parts not built yet, are listed with their reasons in
-signoff/pending, which CI prints.
+The loop figures are from `signoff sim` runs of this version's loop bench
+(benches/loop.py) at each corner and ratio. One row misses and is open. At
+ss, ratio 10, the loop locked at DAC code 1729, beside a carry of the DAC's
+middle level, and in the ten-cycle run each step of the code across 1727/1728
+moved the ring by about 0.5 % for a cycle, so the skew passed zero by more
+than it started from (design note "Ten-cycle run across a DAC middle carry").
+It belongs to the DAC's carry glitch. A whole .ci/run takes more CPU than its
+200-minute budget, because each loop bench run takes about 37 to 41
+CPU-minutes (design note "Loop bench over its CPU share").
+Rows not met yet, and parts not built yet, are listed with their reasons in
+signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the
+band table, the loop dynamics, the DAC, the logic and its registers.
 
 ## Sign-off
 
@@ -73,6 +86,10 @@ the command that .ci/run calls:
 
     make test
 
+Longer sweeps with recorded results are make targets: `make blocks` (block
+benches at the corners and crossings, doc/results/blocks.md), `make
+vco-gains`, `make dac-mismatch` and `make logic-sweeps`.
+
 The tools are those of the machine: ngspice 45 with the BSIM-CMG OSDI model,
 Icarus Verilog 13, the ASAP7 kit under PDK_ROOT and `signoff`. The Python
 packages (NumPy, SciPy, Matplotlib, cocotb, pytest) are installed by .ci/run.
@@ -82,9 +99,9 @@ packages (NumPy, SciPy, Matplotlib, cocotb, pytest) are installed by .ci/run.
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block, and the parents ring, divider and pll_core |
-| rtl | the accumulator with its gear ladder |
-| benches | sign-off decks and command benches, block benches, the behavioural loop |
-| gorelock | measurement code for the benches |
-| tests | unit tests, test cases and the planted fault |
+| rtl | gorelock_ctrl and its modules, one a file |
+| benches | sign-off decks and command benches, block benches, the logic bench |
+| gorelock | the loop model, its fits to the block benches, and measurement code |
+| tests | unit tests, the cocotb logic bench, test cases, recorded model sets and the planted faults |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | datasheet, design review record and design notes |
+| doc | datasheet, design review record, design notes, recorded sweeps and plots |
