@@ -343,4 +343,7 @@ table.
        every candidate code in one stepped run, the vco bench settles each
        point for its own time, the model bench fits in about 3 minutes a
        corner, and .ci/run prints its CPU at its end.
-     - .ci/run in a clean clone: @R39@
+     - .ci/run in a clean clone: 293.5 CPU-minutes and 60 minutes on 8
+       cores, over the 200 CPU-minute budget. The six loop bench runs take
+       37 to 39 CPU-minutes each (design note "Loop bench over its CPU
+       share"), so this case stays open (pending).

@@ -55,15 +55,17 @@ Jitter is not estimated yet.
 | logic bench failures / cases | 0 / 28 | | | 0 | logic, RTL on the recorded model |
 | DAC worst DNL at the carries (LSB) | 0.25 | | | at most 0.5 | dac, schematic |
 
-The loop figures are from `signoff sim` runs of this version's loop bench
-(benches/loop.py) at each corner and ratio. One row misses and is open. At
+The figures are those of the whole sign-off run of this version (.ci/run in
+a clean clone, SIGNOFF OPEN), whose loop bench runs gave the same figures as
+the separate runs of the loop bench at each corner and ratio. One row misses and is open. At
 ss, ratio 10, the loop locked at DAC code 1729, beside a carry of the DAC's
 middle level, and in the ten-cycle run each step of the code across 1727/1728
 moved the ring by about 0.5 % for a cycle, so the skew passed zero by more
 than it started from (design note "Ten-cycle run across a DAC middle carry").
-It belongs to the DAC's carry glitch. A whole .ci/run takes more CPU than its
-200-minute budget, because each loop bench run takes about 37 to 41
-CPU-minutes (design note "Loop bench over its CPU share").
+It belongs to the DAC's carry glitch. That run took 293.5 CPU-minutes (user plus
+sys) and 60 minutes on 8 cores, over the 200 CPU-minute budget of .ci/run,
+because each of the six loop bench runs takes 37 to 39 CPU-minutes (design
+note "Loop bench over its CPU share"). This is open.
 Rows not met yet, and parts not built yet, are listed with their reasons in
 signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the
 band table, the loop dynamics, the DAC, the logic and its registers.
