@@ -166,7 +166,7 @@ The 12-bit DAC is a nested thermometer. Sixteen coarse 1 uA sources are
 switched in order by the upper four bits, the next coarse source feeds eight
 dividers for bits 7 to 5, and the next divider feeds a 32-tap string for the
 lower five bits, so every carry hands on current that the lower section has
-just divided and the DAC is monotonic by construction. Full scale is 15.3 to
+just divided and the DAC is monotonic by construction. Full scale is 15.4 to
 15.5 times its 1 uA reference (dac bench, schematic, tt, ss and ff).
 
 Mismatch is a per-device threshold offset (delvtrand) with a sigma of

@@ -41,7 +41,7 @@ Jitter is not estimated yet.
 |---|---|---|---|---|---|
 | lowest frequency (GHz) | 1.461 | 1.888 | 1.253 | at most 2.5 | vco, schematic |
 | highest frequency (GHz) | 6.433 | 6.471 | 6.435 | at least 5.0 | vco, schematic |
-| smallest band overlap (%) | 44.8 | 44.0 | 36.8 | at least 10 | vco, schematic |
+| smallest band overlap (%) | 44.8 | 43.9 | 36.8 | at least 10 | vco, schematic |
 | bandwidth, ratio 10 / 20 (MHz) | 10.9 / 10.4 | 12.9 / 12.7 | 11.2 / 9.8 | 8 to 16 | model, fitted to the schematic |
 | phase margin, ratio 10 / 20 (deg) | 63.0 / 63.8 | 62.2 / 63.1 | 63.3 / 64.7 | at least 55 | model, fitted to the schematic |
 | held cycles, ratio 10 / 20 | 24 / 24 | 23 / 23 | 26 / 26 | at least 20 | loop, settling run |
@@ -53,7 +53,7 @@ Jitter is not estimated yet.
 | correction of the right sign, ratio 10 / 20 | yes / yes | no / yes | yes / yes | both | loop, ten-cycle run |
 | power locked at 5 GHz into 20 fF (mW) | 1.18 | 0.95 | 1.52 | at most 12 | loop, ten-cycle run |
 | logic bench failures / cases | 0 / 28 | | | 0 | logic, RTL on the recorded model |
-| DAC worst DNL at the carries (LSB) | 0.25 | | | at most 0.5 | dac, schematic |
+| DAC worst DNL at the carries (LSB) | 0.11 | 0.20 | 0.09 | at most 0.5 | dac, schematic |
 
 The figures are those of the whole sign-off run of this version (.ci/run in
 a clean clone, SIGNOFF OPEN), whose loop bench runs gave the same figures as
