@@ -20,14 +20,6 @@ module band_search
 );
 
     localparam logic [COUNT_BITS-1:0] TARGET = COUNT_BITS'(COUNT_WINDOW);
-    localparam logic [3:0]            SETTLE = 4'(CODE_SETTLE);
-
-    typedef enum logic [1:0] {
-        IDLE,
-        SETTLING,
-        COUNTING,
-        DECIDE
-    } state_t;
 
     typedef enum logic [1:0] {
         BOTTOM,
@@ -35,14 +27,35 @@ module band_search
         TOP
     } window_t;
 
-    state_t                state;
     window_t               window;
-    logic [3:0]            timer;
     logic [1:0]            bit_index;
     logic [2:0]            candidate;
     logic                  found;
     logic [COUNT_BITS-1:0] bottom;
+
+    // -------------------------------------------------------------------------
+    // Count windows
+    // -------------------------------------------------------------------------
+    // A window's result is decided one cycle after it arrives. Only a
+    // decision on a band bottom asks for another window.
+    logic                  step_start;
+    logic                  step_done;
+    logic                  deciding;
     logic [COUNT_BITS-1:0] measured;
+
+    assign step_start = start || (deciding && !abort && window == BOTTOM);
+
+    count_step step (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .start       (step_start),
+        .abort       (abort),
+        .count_done  (count_done),
+        .count       (count),
+        .count_start (count_start),
+        .done        (step_done),
+        .measured    (measured)
+    );
 
     // -------------------------------------------------------------------------
     // Decisions
@@ -64,26 +77,23 @@ module band_search
     assign slower      = reaches && margin_high > margin_low;
 
     // -------------------------------------------------------------------------
-    // Sequence
+    // Search
     // -------------------------------------------------------------------------
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state       <= IDLE;
-            window      <= BOTTOM;
-            timer       <= '0;
-            bit_index   <= '0;
-            candidate   <= '0;
-            found       <= 1'b0;
-            bottom      <= '0;
-            measured    <= '0;
-            band        <= '0;
-            dac_top     <= 1'b0;
-            count_start <= 1'b0;
-            done        <= 1'b0;
-            fail        <= 1'b0;
+            window    <= BOTTOM;
+            bit_index <= '0;
+            candidate <= '0;
+            found     <= 1'b0;
+            bottom    <= '0;
+            deciding  <= 1'b0;
+            band      <= '0;
+            dac_top   <= 1'b0;
+            done      <= 1'b0;
+            fail      <= 1'b0;
         end else begin
-            count_start <= 1'b0;
-            done        <= 1'b0;
+            deciding <= step_done && !start;
+            done     <= 1'b0;
 
             if (start) begin
                 window    <= BOTTOM;
@@ -93,71 +103,41 @@ module band_search
                 band      <= 3'b100;
                 dac_top   <= 1'b0;
                 fail      <= 1'b0;
-                timer     <= SETTLE;
-                state     <= SETTLING;
             end else if (abort) begin
-                state   <= IDLE;
                 dac_top <= 1'b0;
-            end else begin
-                case (state)
-                    IDLE: ;
-
-                    SETTLING: begin
-                        if (timer == '0) begin
-                            count_start <= 1'b1;
-                            state       <= COUNTING;
+            end else if (deciding) begin
+                case (window)
+                    // binary search from band 4 down to band 1
+                    BOTTOM: begin
+                        if (below) begin
+                            candidate <= band;
+                            bottom    <= measured;
+                            found     <= 1'b1;
+                        end
+                        if (bit_index != 2'd0) begin
+                            band      <= (below ? band : candidate) | (3'b001 << (bit_index - 2'd1));
+                            bit_index <= bit_index - 2'd1;
+                        end else if (below || found) begin
+                            band    <= (below ? band : candidate) - 3'd1;
+                            dac_top <= 1'b1;
+                            window  <= TOP;
                         end else begin
-                            timer <= timer - 4'd1;
+                            band   <= 3'd0;
+                            window <= ZERO;
                         end
                     end
 
-                    COUNTING: begin
-                        if (count_done) begin
-                            measured <= count;
-                            state    <= DECIDE;
-                        end
+                    // nothing qualified above band 0, which the search never counts
+                    ZERO: begin
+                        fail <= !below;
+                        done <= 1'b1;
                     end
 
-                    DECIDE: begin
-                        timer <= SETTLE;
-                        state <= SETTLING;
-
-                        case (window)
-                            // binary search from band 4 down to band 1
-                            BOTTOM: begin
-                                if (below) begin
-                                    candidate <= band;
-                                    bottom    <= measured;
-                                    found     <= 1'b1;
-                                end
-                                if (bit_index != 2'd0) begin
-                                    band      <= (below ? band : candidate) | (3'b001 << (bit_index - 2'd1));
-                                    bit_index <= bit_index - 2'd1;
-                                end else if (below || found) begin
-                                    band    <= (below ? band : candidate) - 3'd1;
-                                    dac_top <= 1'b1;
-                                    window  <= TOP;
-                                end else begin
-                                    band   <= 3'd0;
-                                    window <= ZERO;
-                                end
-                            end
-
-                            // nothing qualified above band 0, which the search never counts
-                            ZERO: begin
-                                fail  <= !below;
-                                done  <= 1'b1;
-                                state <= IDLE;
-                            end
-
-                            // top of the slower neighbour
-                            TOP: begin
-                                band    <= slower ? candidate - 3'd1 : candidate;
-                                dac_top <= 1'b0;
-                                done    <= 1'b1;
-                                state   <= IDLE;
-                            end
-                        endcase
+                    // top of the slower neighbour
+                    TOP: begin
+                        band    <= slower ? candidate - 3'd1 : candidate;
+                        dac_top <= 1'b0;
+                        done    <= 1'b1;
                     end
                 endcase
             end

@@ -21,27 +21,45 @@ module pump_trim
     output logic                  done
 );
 
-    localparam logic [3:0]  SETTLE  = 4'(CODE_SETTLE);
     localparam logic [11:0] HALF    = 12'(GAIN_DELTA / 2);
     localparam logic [11:0] DELTA   = 12'(GAIN_DELTA);
     localparam logic [11:0] HIGHEST = 12'(4095 - GAIN_DELTA);
     localparam int          PRODUCT = COUNT_BITS + 6;
     localparam logic [PRODUCT-1:0] TWICE_TARGET = PRODUCT'(2 * GAIN_TARGET);
 
-    typedef enum logic [2:0] {
+    typedef enum logic [1:0] {
         IDLE,
-        SETTLING,
-        COUNTING,
         LOAD,
         SOLVE
     } state_t;
 
-    state_t                state;
-    logic [3:0]            timer;
-    logic                  second;
+    state_t             state;
+    logic               second;
+    logic [4:0]         index;
+    logic [PRODUCT-1:0] product;
+
+    // -------------------------------------------------------------------------
+    // Count windows
+    // -------------------------------------------------------------------------
+    // The high code is loaded, and its settling started, on the edge that
+    // ends the low code's window.
+    logic                  step_start;
+    logic                  step_done;
     logic [COUNT_BITS-1:0] low_count;
-    logic [4:0]            index;
-    logic [PRODUCT-1:0]    product;
+
+    assign step_start = start || (step_done && !second);
+
+    count_step step (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .start       (step_start),
+        .abort       (abort),
+        .count_done  (count_done),
+        .count       (count),
+        .count_start (count_start),
+        .done        (step_done),
+        .measured    (low_count)
+    );
 
     // -------------------------------------------------------------------------
     // Code pair
@@ -75,59 +93,36 @@ module pump_trim
     // -------------------------------------------------------------------------
     // Sequence
     // -------------------------------------------------------------------------
+    // low_count still holds the low code's result on the edge that ends the
+    // second window, while count holds the high code's.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state       <= IDLE;
-            timer       <= '0;
-            second      <= 1'b0;
-            low_count   <= '0;
-            index       <= '0;
-            product     <= '0;
-            dac         <= '0;
-            gain        <= '0;
-            trim        <= 4'(TRIM_RESET);
-            trim_limit  <= 1'b0;
-            count_start <= 1'b0;
-            done        <= 1'b0;
+            state      <= IDLE;
+            second     <= 1'b0;
+            index      <= '0;
+            product    <= '0;
+            dac        <= '0;
+            gain       <= '0;
+            trim       <= 4'(TRIM_RESET);
+            trim_limit <= 1'b0;
+            done       <= 1'b0;
         end else begin
-            count_start <= 1'b0;
-            done        <= 1'b0;
+            done <= 1'b0;
 
             if (start) begin
                 dac    <= low_code;
                 second <= 1'b0;
-                timer  <= SETTLE;
-                state  <= SETTLING;
+                state  <= IDLE;
             end else if (abort) begin
                 state <= IDLE;
+            end else if (step_done && !second) begin
+                dac    <= dac + DELTA;
+                second <= 1'b1;
+            end else if (step_done) begin
+                gain  <= count > low_count ? count - low_count : '0;
+                state <= LOAD;
             end else begin
                 case (state)
-                    IDLE: ;
-
-                    SETTLING: begin
-                        if (timer == '0) begin
-                            count_start <= 1'b1;
-                            state       <= COUNTING;
-                        end else begin
-                            timer <= timer - 4'd1;
-                        end
-                    end
-
-                    COUNTING: begin
-                        if (count_done) begin
-                            if (!second) begin
-                                low_count <= count;
-                                dac       <= dac + DELTA;
-                                second    <= 1'b1;
-                                timer     <= SETTLE;
-                                state     <= SETTLING;
-                            end else begin
-                                gain  <= count > low_count ? count - low_count : '0;
-                                state <= LOAD;
-                            end
-                        end
-                    end
-
                     LOAD: begin
                         product <= first_product;
                         index   <= '0;
@@ -150,6 +145,8 @@ module pump_trim
                             state      <= IDLE;
                         end
                     end
+
+                    default: ;
                 endcase
             end
         end

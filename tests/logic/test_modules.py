@@ -119,6 +119,90 @@ async def counter_wraps(dut):
 
 
 # -----------------------------------------------------------------------------
+# Count step
+# -----------------------------------------------------------------------------
+async def settle_cycles(dut, limit=100):
+    """Cycles from the end of a start pulse to the count request."""
+    for waited in range(1, limit):
+        await cycles(dut)
+        if int(dut.count_start.value):
+            await cycles(dut)
+            assert not int(dut.count_start.value), "count_start longer than a cycle"
+            return waited
+    raise AssertionError("no count_start")
+
+
+async def pulse(dut, **inputs):
+    for name, value in inputs.items():
+        getattr(dut, name).value = value
+    await cycles(dut)
+    for name in inputs:
+        getattr(dut, name).value = 0
+
+
+@cocotb.test()
+async def count_step_timing(dut):
+    await start(dut, start=0, abort=0, count_done=0, count=0)
+    settle = K["CODE_SETTLE"] + 1
+
+    # settle, request, and the result on done
+    await pulse(dut, start=1)
+    assert await settle_cycles(dut) == settle
+    await cycles(dut, 5)
+    assert not int(dut.done.value)
+    dut.count.value = 300
+    dut.count_done.value = 1
+    await Timer(1, unit="ps")
+    assert int(dut.done.value)
+    await pulse(dut)
+    dut.count_done.value = 0
+    await Timer(1, unit="ps")
+    assert int(dut.measured.value) == 300 and not int(dut.done.value)
+    for _ in range(3 * settle):
+        await cycles(dut)
+        assert not int(dut.count_start.value), "request without a start"
+
+    # a count_done outside a window is ignored
+    await pulse(dut, count=77, count_done=1)
+    await cycles(dut)
+    assert int(dut.measured.value) == 300
+
+    # a restart on done starts the next settle on the same edge
+    await pulse(dut, start=1)
+    assert await settle_cycles(dut) == settle
+    dut.count.value = 412
+    dut.count_done.value = 1
+    await Timer(1, unit="ps")
+    dut.start.value = int(dut.done.value)
+    await pulse(dut)
+    dut.count_done.value = 0
+    dut.start.value = 0
+    assert int(dut.measured.value) == 412
+    assert await settle_cycles(dut) == settle
+
+    # abort drops a window, also on the cycle of its result
+    dut.count.value = 500
+    dut.count_done.value = 1
+    dut.abort.value = 1
+    await Timer(1, unit="ps")
+    assert not int(dut.done.value)
+    await pulse(dut)
+    dut.count_done.value = 0
+    dut.abort.value = 0
+    assert int(dut.measured.value) == 412
+    await pulse(dut, start=1)
+    await cycles(dut, 4)
+    await pulse(dut, abort=1)
+    for _ in range(3 * settle):
+        await cycles(dut)
+        assert not int(dut.count_start.value), "request after abort"
+
+    # start wins over abort
+    await pulse(dut, start=1, abort=1)
+    assert await settle_cycles(dut) == settle
+
+
+# -----------------------------------------------------------------------------
 # Band search
 # -----------------------------------------------------------------------------
 async def band_case(dut, bottoms, tops):
@@ -447,6 +531,7 @@ async def registers(dut):
 # -----------------------------------------------------------------------------
 TOPLEVELS = {
     "feedback_counter": ["counter_windows", "counter_wraps"],
+    "count_step":       ["count_step_timing"],
     "band_search":      ["band_choice"],
     "dac_search":       ["dac_binary_search"],
     "pump_trim":        ["trim_law_and_codes"],
@@ -455,15 +540,22 @@ TOPLEVELS = {
     "register_block":   ["registers"],
 }
 
+SUBMODULES = {
+    "band_search": ["count_step"],
+    "dac_search":  ["count_step"],
+    "pump_trim":   ["count_step"],
+}
+
 
 @pytest.mark.parametrize("toplevel", sorted(TOPLEVELS))
 def test_module(toplevel):
     from cocotb_tools.runner import get_runner
 
     package = ROOT / "rtl" / "gorelock_pkg.sv"
+    modules = [ROOT / "rtl" / f"{name}.sv" for name in [toplevel] + SUBMODULES.get(toplevel, [])]
     build = ROOT / "build" / "cocotb" / toplevel
     runner = get_runner("icarus")
-    runner.build(sources=[package, ROOT / "rtl" / f"{toplevel}.sv"], hdl_toplevel=toplevel,
+    runner.build(sources=[package, *modules], hdl_toplevel=toplevel,
                  build_dir=build, timescale=("1ps", "1ps"), build_args=["-g2012"], always=True)
     runner.test(hdl_toplevel=toplevel, test_module="test_modules", testcase=TOPLEVELS[toplevel],
                 test_dir=Path(__file__).resolve().parent, build_dir=build,
