@@ -37,7 +37,7 @@ MAX_JOBS   = 3
 COST       = {"divider": 0, "vco": 1, "sampler": 2, "bias": 3, "pfd": 4, "ota": 5, "pump": 6}
 
 ROW_LINE   = re.compile(r"^row (\w+), ([^:]+): (.*)$")
-SUMMARY    = re.compile(r"^\w+ [^:]*: \w+=\S+(, \w+=\S+)*$")
+SUMMARY    = re.compile(r"^\w+ [^:]*: \w+=\S+(, \w+=\S+)*( and \d+ more)?$")
 
 
 @dataclass

@@ -60,6 +60,8 @@ Xlf3  0 vdd fb    fbld3  INVx1_ASAP7_75t_R
 * Each run releases rst, waits for the first fb edge and one full fb period. The settling
 * allowance is 11 input cycles below ratio 16 and 19 from there on, one more than the
 * reset latency.
+* The step is capped at 2 ps. At 4 ps the run stopped on a too-small time step inside the
+* kit clock driver during the first clock edges at ff, -40 C, and at 2.5 ps it ran.
 .control
 let errors = 0
 foreach freq 5e9 8.4e9
@@ -70,8 +72,8 @@ foreach freq 5e9 8.4e9
     let fin = $freq
     let nratio = $ratio
     let settle = 11 + 8*(nratio gt 15)
-    let tstop = 0.8e-9 + (settle + nratio + 4)/fin
-    tran 0.5p $&tstop 0 1p
+    let tstop = 0.8e-9 + (settle + nratio + 2)/fin
+    tran 0.5p $&tstop 0 2p
 
     let half = v(vdd)[length(v(vdd))-1]/2
     let tclk = -1
@@ -79,9 +81,11 @@ foreach freq 5e9 8.4e9
     let tfb2 = -1
     let tlow = -1
     meas tran tclk when v(clk)=$&half rise=1 from=0.8e-9
-    meas tran tfb1 when v(fb)=$&half rise=1
-    meas tran tfb2 when v(fb)=$&half rise=2
-    meas tran tlow when v(fb)=$&half fall=1
+    * fb is measured from the rst release. At ss and 125 C it rises for 9 ps during the supply
+    * ramp, with the divider in reset.
+    meas tran tfb1 when v(fb)=$&half rise=1 from=0.8e-9
+    meas tran tfb2 when v(fb)=$&half rise=2 from=0.8e-9
+    meas tran tlow when v(fb)=$&half fall=1 from=0.8e-9
     let measured = (tfb2 - tfb1)*fin
     if tfb1 lt 0 or tfb2 lt 0 or tlow lt 0 or tclk lt 0
       let measured = 0

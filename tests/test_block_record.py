@@ -77,6 +77,11 @@ def test_output_rows_and_summary():
     assert errors == []
 
 
+def test_output_long_summary_is_no_error():
+    line = "divider ss: ratio10_meas=10, tfb1=2.1e-09..4.5e-09, fb_delay_ps=31 and 22 more"
+    assert read_output(line + "\n") == ({}, [])
+
+
 def test_output_bench_error_is_kept():
     line = "ota ss temp=-40.0 vdd=0.665: the deck of bench ota exited with 1: see run.log"
     rows, errors = read_output(line + "\n" + UNSIGNED)
