@@ -38,8 +38,9 @@ FIT_CYCLES       = 10         # settling run cycles with pump and accumulator he
 CLEAR_DELAY      = 0.3e-9     # early, so vctrl recovers from the disabled pump's kick before closing
 WINDOW           = 10         # cycles of each window of the settling criterion
 DRIFT_LIMIT      = 1e-12      # settled once two windows' mean skews differ by less
+SWING_LIMIT      = 4e-12      # and neither window's skews span this much
 SETTLING_CAP     = 80         # most closed cycles of a settling run
-SETTLING_MARGIN  = 20         # cycles run past the model's settling point
+SETTLING_MARGIN  = 10         # cycles run past the model's settling point
 HELD_WINDOW      = 20e-12
 JUDGED           = 20         # reference cycles judged at the end
 PRESET_AIM       = 50e-6      # a whole-core check this close is kept
@@ -58,12 +59,18 @@ SETTLING_STEP    = 2.5e-12    # longer steps end in "timestep too small" at the 
 PACE_STEP        = 5e-12
 PACE_WINDOW      = (-10e-12, 40e-12)
 
+# On the whole core KLU gives the edges of the default solver within 0.01 ps
+# for 7 % less CPU. It cannot add the .ic element of a node that only a
+# source and XSPICE inputs reach, so the start point leaves out the nodes
+# that a source sets (source_nodes). The settling run keeps the default
+# solver, under which it ran at least four times faster than under KLU.
+#
 # Without minbreak, a reference edge's breakpoint beside the cosim events ends
 # the run in "timestep too small" once the loop is closed. In the settling run
 # trap rang through an fb edge at ff and ended the same way, while gear at
 # 2.5 ps gave the skews of trap at 1.5 ps within 0.5 ps. The whole-core runs
 # keep trap, as the oscillator fit does, so that their frequencies agree.
-OPTIONS          = ".options method=trap minbreak=1e-14"
+OPTIONS          = ".options method=trap minbreak=1e-14 klu"
 SETTLING_OPTIONS = ".options method=gear minbreak=1e-14"
 
 KIT_CELLS        = sorted(set(fit.KIT_CELLS) | {"INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"})
@@ -302,6 +309,23 @@ def start_deck(text, vdd, idle=True):
 RAILS = {"vdd", "vss", "0", "gnd"}
 
 
+def source_nodes(text):
+    """Nodes that a voltage source to ground or a dac_bridge output sets at
+    the top level of a deck."""
+    lines = text.replace("\n+", " ").splitlines()
+    bridges = {fields[1].lower() for fields in map(str.split, lines)
+               if len(fields) >= 3 and fields[0].lower() == ".model" and fields[2].lower().startswith("dac_bridge")}
+    nodes = set()
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 4 and fields[0][0] in "Vv" and fields[2] in RAILS:
+            nodes.add(f"v({fields[1].lower()})")
+        elif fields and fields[0][0] in "Aa" and fields[-1].lower() in bridges and "[" in line:
+            outputs = line[line.rindex("[") + 1:line.rindex("]")]
+            nodes |= {f"v({node.lower()})" for node in outputs.split()}
+    return nodes
+
+
 def subcircuits(text):
     """{name: (ports, element lines)} of a netlist, continuation lines joined."""
     found, name = {}, None
@@ -396,7 +420,8 @@ class Bench:
                 if f"v({node})" not in levels or (f"v({driver})" not in levels and driver not in RAILS):
                     raise MeasureError(f"the start point of {name} has no level for the filter node {node}")
                 levels[f"v({node})"] = 0.0 if driver in RAILS else levels[f"v({driver})"]
-        nodes = [f".ic {node}={value:.6g}" for node, value in levels.items()]
+        driven = source_nodes(text)
+        nodes = [f".ic {node}={value:.6g}" for node, value in levels.items() if node.lower() not in driven]
         if not nodes:
             raise MeasureError(f"the start point of {name} holds no node voltage")
         (self.folder / f"{name}.ic").write_text("\n".join(nodes + list(extra)) + "\n")
@@ -413,8 +438,10 @@ class Bench:
 # -----------------------------------------------------------------------------
 
 def preset_stop(setup):
-    """Long enough for the divider's first fb edge after its release."""
-    return T_RELEASE + (setup["ratio"] + 3) / (setup["ratio"] * F_REF) + 0.2e-9
+    """Long enough for the divider's first fb edge after its release, which
+    came 10.1 to 10.2 ring periods after it at ratio 10 and 18.1 to 19.1 at
+    ratio 20 in the preset checks at tt, ss and ff."""
+    return T_RELEASE + (setup["ratio"] + 2) / (setup["ratio"] * F_REF) + 0.1e-9
 
 
 def preset_run(bench, band, code, trim, tau):
@@ -646,18 +673,24 @@ def oscillator_edges(t, deviation, frequency):
     return np.interp(cycles, phase, t)
 
 
-def settle_point(skews, window=WINDOW, limit=DRIFT_LIMIT):
+def settle_point(skews, window=WINDOW, limit=DRIFT_LIMIT, swing=SWING_LIMIT):
     """First cycle count at which the mean skews of the last two windows
-    differ by less than `limit`, and that difference; the whole record and its
-    last difference when it never does."""
+    differ by less than `limit` and the skews of each window span less than
+    `swing`, with that difference and the larger span; the whole record and
+    its last difference and span when it never settles.
+
+    The span bound is there because a symmetric limit cycle of the 16 LSB
+    gear gave two window means within 1 ps while it still swung by 25 ps."""
     skews = np.asarray(skews, dtype=float)
     if skews.ndim != 1 or skews.size < 2 * window or not np.all(np.isfinite(skews)):
         raise MeasureError(f"{skews.size} skews, {2 * window} needed for the settling criterion")
     for end in range(2 * window, skews.size + 1):
-        drift = abs(skews[end - window:end].mean() - skews[end - 2 * window:end - window].mean())
-        if drift < limit:
-            return end, float(drift)
-    return skews.size, float(drift)
+        last, before = skews[end - window:end], skews[end - 2 * window:end - window]
+        drift = abs(last.mean() - before.mean())
+        span = max(np.ptp(last), np.ptp(before))
+        if drift < limit and span < swing:
+            return end, float(drift), float(span)
+    return skews.size, float(drift), float(span)
 
 
 def settling_figures(setup, osc, wave, t_close, preset):
@@ -676,7 +709,7 @@ def settling_figures(setup, osc, wave, t_close, preset):
         raise MeasureError(f"{held.size} held fb edges and {closed.size} reference edges in the settling run")
 
     skews = measure.skew_per_cycle(closed[:-1], fb)
-    end, drift = settle_point(skews)
+    end, drift, span = settle_point(skews)
     judged = closed[:end + 1]
     t0, t1 = judged[-JUDGED - 1], judged[-1]
     codes = measure.decode_code(t, [wave[f"v(dac{n})"] for n in range(11, -1, -1)], vdd / 2,
@@ -685,7 +718,7 @@ def settling_figures(setup, osc, wave, t_close, preset):
     return {"held_cycles": measure.held_cycles(judged, fb, ring, ratio, HELD_WINDOW),
             "phase_error_ps": abs(measure.phase_error(judged, fb, JUDGED)) * 1e12,
             "settled_skew_ps": measure.phase_error(judged, fb, JUDGED) * 1e12,
-            "settling_drift_ps": drift * 1e12, "settling_cycles": end,
+            "settling_drift_ps": drift * 1e12, "settling_swing_ps": span * 1e12, "settling_cycles": end,
             "settling_run_cycles": skews.size,
             "settling_spur_dbc": measure.spur_dbc(ring[(ring >= t0) & (ring <= t1)], F_REF),
             "dac_travel_lsb": int(np.abs(codes - preset).max()), "dac_final_code": int(codes[-1]),
@@ -854,8 +887,8 @@ def settling_length(params, ratio, trim, gear, offset, constants):
         raise MeasureError(f"a settling run of {SETTLING_CAP} cycles from gear {gear} would need the faster input")
     skews = model.step_response(params, ratio, trim, PHASE_STEP, SETTLING_CAP, preset_offset_lsb=offset,
                                 start_gear=gear, constants=constants)
-    end, drift = settle_point(skews)
-    if drift >= DRIFT_LIMIT:
+    end, drift, span = settle_point(skews)
+    if drift >= DRIFT_LIMIT or span >= SWING_LIMIT:
         return SETTLING_CAP
     return min(SETTLING_CAP, end + SETTLING_MARGIN)
 

@@ -84,22 +84,64 @@ SETUP = {"vdd": VDD, "ratio": RATIO}
 
 def test_settle_point_known_answer():
     skews = np.concatenate([np.full(10, 30.0), np.full(10, 10.0), np.full(30, 4.0)]) * PS
-    end, drift = loop.settle_point(skews)
-    assert end == 39
-    assert drift == pytest.approx(0.6 * PS)
+    end, drift, span = loop.settle_point(skews)
+    # At 39 the means differ by 0.6 ps, but the older window still holds the
+    # 10 ps cycle and spans 6 ps.
+    assert end == 40
+    assert drift == pytest.approx(0)
+    assert span == pytest.approx(0)
 
 
 def test_settle_point_just_under_and_over_the_limit():
     under = np.concatenate([np.full(10, 5.0), np.full(10, 4.1)]) * PS
-    assert loop.settle_point(under) == (20, pytest.approx(0.9 * PS))
+    assert loop.settle_point(under) == (20, pytest.approx(0.9 * PS), pytest.approx(0))
     over = np.concatenate([np.full(10, 5.0), np.full(10, 3.9)]) * PS
-    assert loop.settle_point(over) == (20, pytest.approx(1.1 * PS))
+    assert loop.settle_point(over) == (20, pytest.approx(1.1 * PS), pytest.approx(0))
 
 
 def test_settle_point_drifting_never_settles():
     skews = 0.15 * PS * np.arange(60)
-    assert loop.settle_point(skews) == (60, pytest.approx(1.5 * PS))
-    assert loop.settle_point(-skews) == (60, pytest.approx(1.5 * PS))
+    assert loop.settle_point(skews) == (60, pytest.approx(1.5 * PS), pytest.approx(1.35 * PS))
+    assert loop.settle_point(-skews) == (60, pytest.approx(1.5 * PS), pytest.approx(1.35 * PS))
+
+
+def swing(cycles, amplitude):
+    """A symmetric limit cycle of period 10, so that every window mean is zero."""
+    return amplitude * PS * np.sin(2 * np.pi * np.arange(cycles) / 10)
+
+
+def test_settle_point_symmetric_swing_never_settles():
+    skews = swing(60, 12.0)
+    end, drift, span = loop.settle_point(skews)
+    assert end == 60
+    assert drift < 1e-15
+    assert span == pytest.approx(2 * 12.0 * np.sin(0.4 * np.pi) * PS)
+
+
+def test_settle_point_after_the_swing_dies():
+    skews = np.concatenate([swing(30, 12.0), np.full(30, 2.0 * PS)])
+    end, drift, span = loop.settle_point(skews)
+    assert end == 50
+    assert drift == pytest.approx(0)
+    assert span == pytest.approx(0)
+
+
+@pytest.mark.parametrize("order", ["swing first", "swing last"])
+def test_settle_point_swing_in_either_window(order):
+    parts = [swing(10, 3.0), np.zeros(10)]
+    skews = np.concatenate(parts if order == "swing first" else parts[::-1])
+    end, drift, span = loop.settle_point(skews)
+    assert (end, drift) == (20, pytest.approx(0, abs=1e-15))
+    assert span == pytest.approx(2 * 3.0 * np.sin(0.4 * np.pi) * PS)
+    assert span > loop.SWING_LIMIT
+
+
+def test_settle_point_swing_just_under_and_over_the_limit():
+    under = np.concatenate([np.tile([1.95, -1.95], 10), np.zeros(20)]) * PS
+    assert loop.settle_point(under)[0] == 20
+    # over the limit it settles once a single swinging cycle is left in the older window
+    over = np.concatenate([np.tile([2.05, -2.05], 10), np.zeros(20)]) * PS
+    assert loop.settle_point(over)[:2] == (39, pytest.approx(0.205 * PS))
 
 
 @pytest.mark.parametrize("skews", [np.zeros(19), np.append(np.zeros(25), np.nan), np.zeros((2, 20))])
@@ -242,6 +284,28 @@ def test_filter_nodes_skip_driven_nodes_and_ports():
     assert loop.filter_nodes(NETLIST, ".subckt other a\n.ends\n") == []
 
 
+DECK = """gorelock test deck
+Vdd    vdd  0 0.7
+Vband2   band2    0 0.7
+Vc_rst_n     rst_n      0 pwl(0 0 3e-10 0.7)
+Vsense a b 0
+Atoana [dac_m1 dac_m0]
++      [Dac1 dac0] toanalog
+Aother [x] [y] codeinv
+Xcore  band2 dac1 vdd 0 pll_core
+.model toanalog dac_bridge(out_low=0 out_high=0.7)
+.model codeinv d_inverter(rise_delay=1e-12)
+"""
+
+
+def test_source_nodes_known_answer():
+    assert loop.source_nodes(DECK) == {"v(vdd)", "v(band2)", "v(rst_n)", "v(dac1)", "v(dac0)"}
+
+
+def test_source_nodes_without_sources():
+    assert loop.source_nodes("title\nXcore a b pll_core\nRload a 0 1k\n") == set()
+
+
 # -----------------------------------------------------------------------------
 # Settings from the environment
 # -----------------------------------------------------------------------------
@@ -298,6 +362,7 @@ def test_settling_figures_known_answer():
     assert figures["first_skew_ps"] == pytest.approx(103, abs=0.05)
     assert figures["final_skew_ps"] == pytest.approx(3, abs=0.05)
     assert figures["final_swing_ps"] == pytest.approx(0, abs=0.05)
+    assert figures["settling_swing_ps"] < loop.SWING_LIMIT * 1e12
     assert figures["settling_spur_dbc"] == pytest.approx(20 * np.log10(np.pi * SPUR_CYCLES), abs=0.3)
 
 
@@ -549,6 +614,15 @@ def test_quiet_cycles_known_answer():
 def test_settling_run_longer_than_the_quiet_time_fails():
     with pytest.raises(MeasureError, match="faster"):
         loop.settling_length(None, 20, 8, 4, 0, CONSTANTS)
+
+
+@pytest.mark.parametrize("record, expected", [
+    (np.concatenate([np.linspace(100, 2, 20), np.full(60, 2.0)]), 39 + loop.SETTLING_MARGIN),
+    (np.concatenate([np.linspace(100, 0, 20), 12.0 * np.sin(2 * np.pi * np.arange(60) / 10)]), loop.SETTLING_CAP),
+])
+def test_settling_length_follows_the_model(monkeypatch, record, expected):
+    monkeypatch.setattr(loop.model, "step_response", lambda *arguments, **keywords: record * PS)
+    assert loop.settling_length(None, 20, 8, 3, 0, CONSTANTS) == expected
 
 
 # -----------------------------------------------------------------------------
