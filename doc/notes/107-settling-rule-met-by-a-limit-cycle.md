@@ -13,7 +13,7 @@
 | model, tt, ratio 20, start in gear 1 (4 LSB), 5 LSB off, cycles 20 to 40 | 4.4 to 6.6 |
 | model, tt, ratio 20, start in gear 0 (16 LSB), 10 LSB off, cycles 10 to 40 | 14 to 57 |
 
-The larger span of the two windows at the judged point is printed as settling_swing_ps. A run that never meets the rule is judged over its whole record and prints its last drift and span, so its settling_drift_ps can lie under 1 ps while it still swings. The row settling_swing (at most 4 ps) catches that case. The sign-off runs, which start in the 1/4 LSB gear, now settle two to three cycles later than before.
+The larger span of the two windows at the judged point is printed as settling_swing_ps. A run that never meets the rule is judged over its whole record and prints its last drift and span, so its settling_drift_ps can lie under 1 ps while it still swings. The row settling_swing (at most 4 ps) catches that case. The six loop bench runs, which start in the 1/4 LSB gear, now settle 1 to 10 cycles later than before (10 at ss, ratio 10, where the slow tail after the undershoot kept the older window's span over 4 ps).
 
 The preset-offset runs with the new rule settled at cycles 74 and 76 of their 80, and both ended at DAC code 2601. From cycle 31 of the high run on, the low run repeats its skews two cycles later within 0.15 ps, so the settled skews agree within 0.01 ps against the 2 ps of design review check DR-5.
 
