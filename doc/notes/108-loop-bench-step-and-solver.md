@@ -29,7 +29,7 @@ A short first preset check was also ruled out. Windows ending at 2.0, 2.5 and 3.
 
 KLU cannot add the matrix element that `.ic` needs on a node with no diagonal entry, such as the accumulator's control nodes (set by sources alone) and the DAC pins of the settling run (set by dac_bridge outputs). The start point now leaves out every node that a source or a dac_bridge sets, which changed no edge of the settling deck under the default solver by more than 0.1 fs over 60 ns. The settling run keeps the default solver, because under KLU its first 60 ns had not finished after 456 s, against 119 s.
 
-The first fb edge of the preset checks came 10.1 to 10.2 ring periods after the divider's release at ratio 10 and 18.1 to 19.1 at ratio 20 in all six sign-off runs, which leaves at least 0.9 ring periods and 0.1 ns before the new stop. The transistor settled 1 to 8 cycles after the model's settling point in the six runs below (8 at ss, ratio 10), so the 10 cycles of margin hold, though narrowly at ss, ratio 10.
+The first fb edge of the preset checks came 10.1 to 10.2 ring periods after the divider's release at ratio 10 and 18.1 to 19.1 at ratio 20 in all six sign-off runs, which leaves at least 1.8 ring periods and 0.1 ns before the new stop. The transistor settled 1 to 8 cycles after the model's settling point in the six runs below (8 at ss, ratio 10), so the 10 cycles of margin hold, though narrowly at ss, ratio 10.
 
 **Comparison.** The table compares the figures of the six runs with those of the last sign-off run at the same corner and ratio. Every preset check ran at the same code. The settling runs agree cycle by cycle over the cycles both hold. The settled state and the ten-cycle run moved because the settling rule of design note "Settling rule met by a limit cycle" judges the run 1 to 10 cycles later.
 
