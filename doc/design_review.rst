@@ -243,10 +243,12 @@ table.
        to 1.15 ps. The start gear follows the preset's accuracy and a gear
        shift sets the accumulator to the midpoint of its last two extremes
        (design note "Gear ladder residue and the start gear"). The settling
-       run goes on until its last two 10-cycle means differ by under 1 ps,
-       with a cap on cycles.
+       run goes on until its last two 10-cycle means differ by under 1 ps
+       and each window spans under 4 ps, with a cap on cycles (design note
+       "Settling rule met by a limit cycle").
      - Rows gear_settled_n10 and gear_settled_n20 (model bench, every
-       corner), settling_drift (loop bench, every corner and ratio), range
+       corner), settling_drift and settling_swing (loop bench, every corner
+       and ratio), the DR-5 runs (make preset-offsets), range
        and band_overlap at every corner, and the vco bench at ss, 0.665 V,
        -40 C, at ff, 0.665 V, 125 C and at ff, 0.735 V, 125 C (design note
        "Ring loads and base current for the smaller DAC", make blocks).
@@ -307,10 +309,13 @@ table.
        moving the right way and the skew's magnitude falling, started from
        the settling run's end state. The spur row is taken from the
        ten-cycle edges and the settling run's spur is printed beside it.
-     - Rows ten_cycle_count and ten_cycle_correction at every corner and
-       ratio (loop bench): met in five of the six runs. At ss, ratio 10, the correction row
-       misses because the loop locked beside a DAC middle-level carry
-       (design note "Ten-cycle run across a DAC middle carry"), pending.
+     - Rows ten_cycle_count and ten_cycle_correction at ratio 20 and every
+       corner (loop bench, sign-off run), and the same rows at ratio 10 and
+       every corner (make ten-cycles, doc/results/ten_cycles.log). A
+       ten-cycle run costs about 1000 s of CPU on the whole core, which
+       the CPU budget of R3-9 does not allow six times. The DAC carry
+       glitch that made the ss, ratio 10 run overshoot (design note
+       "Ten-cycle run across a DAC middle carry") stays open (pending).
    * - R3-7
      - The DAC was not monotonic under mismatch: 11 nA weak-inversion
        sources gave a sigma(DNL) of about 11 LSB at each 256-code carry.
@@ -334,7 +339,8 @@ table.
        path's capacitance and area and the mismatch sigma are in the
        datasheet, and the passives-against-transistors crossing is pending.
      - tests/test_measure.py, tests/test_loop.py, tests/test_standby.py,
-       make cases, make blocks (doc/results/blocks.md).
+       make cases, make blocks (doc/results/blocks.md, every bench at tt,
+       ss, ff and both crossings, every run finished and every row met).
    * - R3-9
      - A clean-clone CI run took 264 CPU-minutes, more than a 2-core
        machine can give in 120 minutes.
