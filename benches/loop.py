@@ -865,6 +865,20 @@ def preset_pick(osc, rest, target):
     return code, osc["frequency"] + osc["kdac"] * (code - osc["code"])
 
 
+def ten_cycle_ratios(text):
+    """Ratios of a comma list, such as "10,20", each a whole number from 10
+    to 20."""
+    ratios = set()
+    for field in str(text).split(","):
+        field = field.strip()
+        if not re.fullmatch(r"[0-9]+", field):
+            raise MeasureError(f"--ten-cycles-at {text!r}: {field!r} is not a whole ratio")
+        if not 10 <= int(field) <= 20:
+            raise MeasureError(f"--ten-cycles-at {text!r}: ratio {field} is outside 10 to 20")
+        ratios.add(int(field))
+    return ratios
+
+
 def quiet_cycles(gear, constants):
     """Closed cycles before the lock detector can first assert faster: one
     dwell in each gear down to the last, then the hold-off there."""
@@ -899,10 +913,13 @@ def main():
     parser.add_argument("--settling-only", action="store_true", help="stop after the settling run (DR-5 runs)")
     parser.add_argument("--settling-cycles", type=int, default=0,
                         help="closed cycles of the settling run in place of the model's estimate")
+    parser.add_argument("--ten-cycles-at", default="10,20",
+                        help="comma list of ratios that get the ten-cycle run (default 10,20)")
     parser.add_argument("--minutes", type=float, default=45, help="time-out of one ngspice run")
     arguments = parser.parse_args()
 
     started = time.time()
+    ten_ratios = ten_cycle_ratios(arguments.ten_cycles_at)
     setup = setup_from_environment(arguments)
     build_rtl(setup)
     (setup["folder"] / "kit_cells.spice").write_text(spice.kit_cells(KIT_CELLS))
@@ -963,8 +980,11 @@ def main():
         print(f"{name} skews (ps): " + " ".join(f"{value * 1e12:.1f}" for value in skews))
 
     # ten reference cycles on transistors from the settled state
-    if arguments.settling_only:
-        report({f"{name}_cpu_s": value for name, value in stages.items()} | {"cpu_s": spice.cpu_seconds()})
+    if arguments.settling_only or ratio not in ten_ratios:
+        if not arguments.settling_only:
+            print(f"no ten-cycle run at ratio {ratio} (--ten-cycles-at {arguments.ten_cycles_at})")
+        report({f"{name}_cpu_s": value for name, value in stages.items()}
+               | {"cpu_s": spice.cpu_seconds(), "wall_s": time.time() - started})
         return
     skew = settled["settled_skew_ps"] * 1e-12
     step = TEN_STEP if skew >= 0 else -TEN_STEP

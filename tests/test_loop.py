@@ -669,3 +669,74 @@ def test_release_move_of_the_ff_preset_check():
 def test_release_move_without_a_matching_edge_fails(reset, rs):
     with pytest.raises(MeasureError):
         loop.release_move(reset, CK, rs)
+
+
+# -----------------------------------------------------------------------------
+# Ratios of the ten-cycle run
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, expected", [("10,20", {10, 20}), ("20", {20}), (" 20 , 10", {10, 20}),
+                                            ("15,15", {15})])
+def test_ten_cycle_ratios_known_answer(text, expected):
+    assert loop.ten_cycle_ratios(text) == expected
+
+
+@pytest.mark.parametrize("text", ["7", "21", "x", "", ",", "20,", "10;20", "20.0", "-10", "1e1", "10,x"])
+def test_ten_cycle_ratios_garbled_fail(text):
+    with pytest.raises(MeasureError, match="--ten-cycles-at"):
+        loop.ten_cycle_ratios(text)
+
+
+@pytest.mark.parametrize("value", ["7", "x", ""])
+def test_garbled_ten_cycle_ratios_stop_the_bench(value):
+    import subprocess
+    done = subprocess.run([sys.executable, str(loop.ROOT / "benches" / "loop.py"), "--ten-cycles-at", value],
+                          capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"}, timeout=60)
+    assert done.returncode != 0
+    assert "--ten-cycles-at" in done.stderr and done.stdout == ""
+
+
+class FakeParams:
+    band, code, frequency = {20: 6, 10: 1}, {20: 2600, 10: 1730}, {20: 5e9, 10: 2.5e9}
+    kdac, kv = {20: 364e3, 10: 186e3}, {20: 1.9e9, 10: 1.0e9}
+    notes = {"ota_rest_v": 0.005, "oscillator_tau_s": 1e-9}
+
+    def to_json(self, path):
+        pass
+
+
+def bench_outputs(monkeypatch, capsys, tmp_path, ratio, arguments):
+    """Lines printed by the bench's main with every simulation stood in."""
+    for name, value in ENVIRONMENT.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv("SIGNOFF_RATIO", str(ratio))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["loop.py"] + arguments)
+    check = {"frequency": ratio * loop.F_REF, "vctrl": 0.35, "vref": 0.345, "fb_first": 4 * NS, "release_move": 0.0}
+    settled = {"settled_skew_ps": -2.0, "dac_final_code": 2600, "settled_vctrl_v": 0.35, "ref_delay_ps": 15.0,
+               "skews": np.linspace(100, 0, 40) * PS}
+    ten = {"ten_count_ok": 1, "ten_sign_ok": 1, "spur_dbc": -60.0, "power_mw": 1.0}
+    monkeypatch.setattr(loop, "build_rtl", lambda setup: None)
+    monkeypatch.setattr(loop.spice, "kit_cells", lambda cells: "")
+    monkeypatch.setattr(loop.fit, "fit_corner", lambda setup, ratios: FakeParams())
+    monkeypatch.setattr(loop.model, "trim_code", lambda *arguments: (8, False))
+    monkeypatch.setattr(loop, "preset_search", lambda bench, osc, *rest: {osc["code"]: check})
+    monkeypatch.setattr(loop, "model_start", lambda params, ratio, anchored, start: (params, 0))
+    monkeypatch.setattr(loop, "settling_length", lambda *arguments: 40)
+    monkeypatch.setattr(loop, "settling_run", lambda *arguments: ({}, 53 * NS))
+    monkeypatch.setattr(loop, "settling_figures", lambda *arguments: dict(settled))
+    monkeypatch.setattr(loop.model, "step_response", lambda *arguments, **keywords: np.linspace(100, 0, 40) * PS)
+    monkeypatch.setattr(loop, "ten_cycle_run", lambda *arguments: ({}, 60 * NS))
+    monkeypatch.setattr(loop, "ten_cycle_figures", lambda *arguments: dict(ten))
+    loop.main()
+    return {line.split(" = ")[0] for line in capsys.readouterr().out.splitlines() if " = " in line}
+
+
+@pytest.mark.parametrize("ratio, arguments, runs", [(20, [], True), (10, [], True), (20, ["--ten-cycles-at", "20"], True),
+                                                    (10, ["--ten-cycles-at", "20"], False),
+                                                    (20, ["--ten-cycles-at", "10"], False)])
+def test_ten_cycle_run_only_at_the_listed_ratios(monkeypatch, capsys, tmp_path, ratio, arguments, runs):
+    names = bench_outputs(monkeypatch, capsys, tmp_path, ratio, arguments)
+    assert ("ten_count_ok" in names) == runs and ("spur_dbc" in names) == runs and ("power_mw" in names) == runs
+    assert ("ten_cpu_s" in names) == runs
+    assert "settling_cpu_s" in names and "model_error_pct" in names and "cpu_s" in names
