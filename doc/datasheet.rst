@@ -238,14 +238,17 @@ specification serve in its place, and each figure names its run.
   bias and the accumulator RTL in d_cosim, with an oscillator fitted at the
   same corner and the divider's own output stage on fb. It starts with the
   feedback about 100 ps late, in the start gear that the preset's accuracy
-  allows, and runs until the mean skew of the last two 10-cycle windows
-  differs by under 1 ps (settling_drift) or a cap on cycles is reached. Its
-  figures are "schematic with fitted oscillator".
+  allows, and runs until the mean skews of the last two 10-cycle windows
+  differ by under 1 ps (settling_drift) and each window spans under 4 ps
+  (settling_swing), or a cap on cycles is reached. Its figures are
+  "schematic with fitted oscillator".
 * The ten-cycle run is the whole transistor loop with the accumulator RTL,
   started from the settling run's end state (codes, vctrl and phase). It
   requires exactly N ring periods in each of ten cycles, the DAC and vctrl to
   move the right way and the skew's magnitude to fall, and it gives the spur
-  and the power.
+  and the power. It costs about 1000 s of CPU, so the sign-off run makes it
+  at ratio 20, where the spur and power rows are set, and make ten-cycles
+  makes it at ratio 10 (doc/results/ten_cycles.log).
 * The model is applied to the same phase step as the settling run and its
   skew is compared with the settling run's (model_error_pct).
 

@@ -90,7 +90,9 @@ the command that .ci/run calls:
 
 Longer sweeps with recorded results are make targets: `make blocks` (block
 benches at the corners and crossings, doc/results/blocks.md), `make
-vco-gains`, `make dac-mismatch` and `make logic-sweeps`.
+ten-cycles` (the loop at ratio 10 with its ten-cycle run, which the sign-off
+run makes at ratio 20 only), `make preset-offsets`, `make vco-gains`, `make
+dac-mismatch` and `make logic-sweeps`.
 
 The tools are those of the machine: ngspice 45 with the BSIM-CMG OSDI model,
 Icarus Verilog 13, the ASAP7 kit under PDK_ROOT and `signoff`. The Python
