@@ -349,7 +349,10 @@ table.
        every candidate code in one stepped run, the vco bench settles each
        point for its own time, the model bench fits in about 3 minutes a
        corner, and .ci/run prints its CPU at its end.
-     - .ci/run in a clean clone: 293.5 CPU-minutes and 60 minutes on 8
-       cores, over the 200 CPU-minute budget. The six loop bench runs take
-       37 to 39 CPU-minutes each (design note "Loop bench over its CPU
-       share"), so this case stays open (pending).
+     - .ci/run in a clean clone: 222.8 CPU-minutes and 49 minutes on 8
+       cores, over the 200 CPU-minute budget. The loop bench runs use KLU on
+       the whole core, shorter preset checks and a settling run 10 cycles
+       past the model's point, and the sign-off run makes the ten-cycle run
+       at ratio 20 only (design note "Loop bench CPU: whole-core step and
+       solver"). The three ratio 20 runs still take 34 to 37 CPU-minutes
+       each, so this case stays open (pending).

@@ -44,28 +44,29 @@ Jitter is not estimated yet.
 | smallest band overlap (%) | 44.8 | 43.9 | 36.8 | at least 10 | vco, schematic |
 | bandwidth, ratio 10 / 20 (MHz) | 10.9 / 10.4 | 12.9 / 12.7 | 11.2 / 9.8 | 8 to 16 | model, fitted to the schematic |
 | phase margin, ratio 10 / 20 (deg) | 63.0 / 63.8 | 62.2 / 63.1 | 63.3 / 64.7 | at least 55 | model, fitted to the schematic |
-| held cycles, ratio 10 / 20 | 24 / 24 | 23 / 23 | 26 / 26 | at least 20 | loop, settling run |
-| static phase error, ratio 10 / 20 (ps) | 1.5 / 1.7 | 2.1 / 2.5 | 0.3 / 0.8 | at most 10 | loop, settling run |
-| reference spur, ratio 10 / 20 (dBc) | -82.5 / -66.1 | -42.9 / -53.9 | -59.2 / -62.9 | at most -35 | loop, ten-cycle run |
+| held cycles, ratio 10 / 20 | 26 / 26 | 33 / 25 | 27 / 27 | at least 20 | loop, settling run |
+| static phase error, ratio 10 / 20 (ps) | 1.8 / 2.0 | 1.8 / 2.8 | 0.5 / 0.9 | at most 10 | loop, settling run |
+| reference spur at 5 GHz (dBc) | -70.0 | -53.8 | -63.8 | at most -35 | loop, ten-cycle run at ratio 20 |
 | model against settling run, ratio 10 / 20 (%) | 5.7 / 5.4 | 6.4 / 6.3 | 6.9 / 6.3 | at most 20 | loop, model and settling run |
-| preset error, ratio 10 / 20 (ppm) | 22 / 16 | 33 / 48 | 32 / 29 | at most 100 | loop, preset checks on the whole core |
-| ten cycles of exactly N periods, ratio 10 / 20 | yes / yes | yes / yes | yes / yes | every cycle | loop, ten-cycle run |
-| correction of the right sign, ratio 10 / 20 | yes / yes | no / yes | yes / yes | both | loop, ten-cycle run |
-| power locked at 5 GHz into 20 fF (mW) | 1.18 | 0.95 | 1.52 | at most 12 | loop, ten-cycle run |
+| preset error, ratio 10 / 20 (ppm) | 22 / 16 | 33 / 48 | 33 / 29 | at most 100 | loop, preset checks on the whole core |
+| ten cycles of exactly N periods, ratio 10 / 20 | yes / yes | yes / yes | yes / yes | every cycle | ratio 10: make ten-cycles; ratio 20: loop, ten-cycle run |
+| correction of the right sign, ratio 10 / 20 | yes / yes | yes / yes | yes / yes | both | ratio 10: make ten-cycles; ratio 20: loop, ten-cycle run |
+| power locked at 5 GHz into 20 fF (mW) | 1.18 | 0.95 | 1.53 | at most 12 | loop, ten-cycle run |
 | logic bench failures / cases | 0 / 28 | | | 0 | logic, RTL on the recorded model |
 | DAC worst DNL at the carries (LSB) | 0.11 | 0.20 | 0.09 | at most 0.5 | dac, schematic |
 
 The figures are those of the whole sign-off run of this version (.ci/run in
-a clean clone, SIGNOFF OPEN), whose loop bench runs gave the same figures as
-the separate runs of the loop bench at each corner and ratio. One row misses and is open. At
-ss, ratio 10, the loop locked at DAC code 1729, beside a carry of the DAC's
-middle level, and in the ten-cycle run each step of the code across 1727/1728
-moved the ring by about 0.5 % for a cycle, so the skew passed zero by more
-than it started from (design note "Ten-cycle run across a DAC middle carry").
-It belongs to the DAC's carry glitch. That run took 293.5 CPU-minutes (user plus
-sys) and 60 minutes on 8 cores, over the 200 CPU-minute budget of .ci/run,
-because each of the six loop bench runs takes 37 to 39 CPU-minutes (design
-note "Loop bench over its CPU share"). This is open.
+a clean clone, SIGNOFF OPEN), except the ratio 10 ten-cycle rows, which come
+from make ten-cycles (doc/results/ten_cycles.log) on the same version. At ss,
+ratio 10, the ten-cycle run passed zero by 11.4 ps after starting 12.1 ps
+early, close to its limit, with the code at the DAC middle carry 1727/1728,
+whose glitch is open (design note "Ten-cycle run across a DAC middle
+carry"). The sign-off
+run took 222.8 CPU-minutes (user plus sys) and 49 minutes on 8 cores, over
+the 200 CPU-minute budget of .ci/run, because the three ten-cycle runs at
+ratio 20 take about 1000 s each on the whole transistor core (design notes
+"Loop bench over its CPU share" and "Loop bench CPU: whole-core step and
+solver"). This is open.
 Rows not met yet, and parts not built yet, are listed with their reasons in
 signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the
 band table, the loop dynamics, the DAC, the logic and its registers.
