@@ -20,6 +20,15 @@ KIT_CELLS        = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R
 STEPS_PER_PERIOD = 80
 MAX_STEP         = 2.5e-12
 
+# The plain Newton attempt at the operating point failed in every run of
+# the oscillator, so it is skipped and gmin stepping starts at once. Other
+# solvers were tried and left out. KLU diverged at ff and -40 C. Source
+# stepping stopped 83 uV from the gmin-stepping point in the ring bias
+# (vmir), inside Newton's tolerance, and the settled frequency moved by
+# 15 ppm. On the bias points at ff it did not finish.
+OSCILLATOR_OPTIONS = ".options method=trap noopiter"
+BIAS_OPTIONS       = ".options noopiter"
+
 
 def bits(value, width):
     return [(value >> position) & 1 for position in reversed(range(width))]
@@ -117,7 +126,7 @@ def oscillator_deck(setup, segments):
               ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()),
               "* start near the bias levels, because the OSDI devices have no voltage limiting",
               ".nodeset v(iband)=0.3 v(iv2i)=0.3 v(idac)=0.2 v(isum)=0.4 v(pbias)=0.4 v(nbias)=0.3",
-              ".save v(outp) v(outn)", ".options method=trap",
+              ".save v(outp) v(outn)", OSCILLATOR_OPTIONS,
               f".tran {step:.3e} {time:.6e} 0 {step:.3e}", ".end", ""]
     return "\n".join(lines), starts
 
@@ -247,7 +256,7 @@ def bias_deck(setup, points):
     lines += oscillator_core(setup, "0")
     lines += code_sources(vdd, "dac", 12, [0], [0.0])
     lines += ["", ".nodeset v(iband)=0.3 v(iv2i)=0.3 v(idac)=0.2 v(isum)=0.4 v(pbias)=0.4 v(nbias)=0.3",
-              ".control"]
+              BIAS_OPTIONS, ".control"]
     for index, (code, dv) in enumerate(points):
         for position, n in enumerate(range(11, -1, -1)):
             lines.append(f"alter vdacn{n} = {vdd * (1 - bits(code, 12)[position]):g}")

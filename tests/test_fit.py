@@ -226,6 +226,24 @@ def test_code_sources_drive_each_bit_through_an_inverter():
     assert lines[-1].split()[1:5] == ["0", "vlog", "dac_n0", "dac0"]
 
 
+def deck_setup(tmp_path):
+    (tmp_path / "kit_cells.spice").write_text("")
+    return {"vdd": 0.7, "folder": tmp_path, "header": "header.spice", "netlist": "cells.spice", "target": 5 * GHZ}
+
+
+def test_oscillator_deck_skips_the_plain_newton_attempt(tmp_path):
+    text, starts = fit.oscillator_deck(deck_setup(tmp_path), [(6, 2620, 0.0, 0.8 * NS, 1.0 * NS)])
+    options = [line.split()[1:] for line in text.splitlines() if line.startswith(".options")]
+    assert options == [["method=trap", "noopiter"]]
+    assert starts == [0.0] and ".tran 2.500e-12 1.800000e-09" in text
+
+
+def test_bias_points_skip_the_plain_newton_attempt(tmp_path):
+    lines = fit.bias_deck(deck_setup(tmp_path), [(2620, 0.0), (2620, 0.01)]).splitlines()
+    assert lines.index(".options noopiter") < lines.index(".control")
+    assert lines.count("op") == 2
+
+
 def test_window_holds_enough_periods():
     assert fit.window_of((1.0 * NS, 2.0 * NS), 5 * GHZ) == (1.0 * NS, 2.0 * NS)
     assert fit.window_of((1.0 * NS, 1.0 * NS), 2.5 * GHZ)[1] == pytest.approx(3.5 / (2.5 * GHZ))
