@@ -126,7 +126,7 @@ def oscillator_deck(setup, segments):
               ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()),
               "* start near the bias levels, because the OSDI devices have no voltage limiting",
               ".nodeset v(iband)=0.3 v(iv2i)=0.3 v(idac)=0.2 v(isum)=0.4 v(pbias)=0.4 v(nbias)=0.3",
-              ".save v(outp) v(outn)", OSCILLATOR_OPTIONS,
+              ".save v(outp) v(outn) v(isum)", OSCILLATOR_OPTIONS,
               f".tran {step:.3e} {time:.6e} 0 {step:.3e}", ".end", ""]
     return "\n".join(lines), starts
 
@@ -234,11 +234,15 @@ def segment_frequencies(edges, starts, segments, tau=None):
 
 
 def segment_values(setup, name, segments, tau=None):
-    """Settled frequency of each segment of one oscillator run, and tau."""
+    """Settled frequency of each segment of one oscillator run, tau, and the
+    level of the summing node at the run's operating point."""
     text, starts = oscillator_deck(setup, segments)
     wave = run(setup, name, text)
     edges = [rising_edges(wave["time"], wave[node], setup["vdd"] / 2) for node in ("v(outp)", "v(outn)")]
-    return segment_frequencies(edges, starts, segments, tau)
+    found, tau = segment_frequencies(edges, starts, segments, tau)
+    if "v(isum)" not in wave:
+        raise MeasureError(f"{name}: no summing node level in the raw file")
+    return found, tau, float(wave["v(isum)"][0])
 
 
 # -----------------------------------------------------------------------------
@@ -387,14 +391,14 @@ def oscillator_fit(setup, ratios):
     order = sorted(ratios, key=lambda r: -targets[r])
     segments = [(guesses[ratio], start, 0.0) + window_of(GUESS if index == 0 else BAND_SWITCH, targets[ratio])
                 for index, ratio in enumerate(order)]
-    found, tau = segment_values(dict(setup, target=max(targets.values())), "oscillator_guess", segments)
+    found, tau, level = segment_values(dict(setup, target=max(targets.values())), "oscillator_guess", segments)
     measured = {ratio: (guesses[ratio], start, value) for ratio, value in zip(order, found)}
 
     results = {}
     for ratio in ratios:
         target = targets[ratio]
         band_measured, _, value = measured[ratio]
-        known = {band_measured: [(start, value)]}
+        known = {band_measured: [(start, value, level)]}
         scale = value / nominal(band_measured, start, corner=corner)
         ends = [(nominal(b, 0, scale, corner), nominal(b, DAC_FULL, scale, corner)) for b in range(BAND_COUNT)]
         band = predicted_band(ends, target)
@@ -404,9 +408,9 @@ def oscillator_fit(setup, ratios):
 
         def run_code(code, name):
             point = [(band, code, 0.0) + window_of((settle, FIRST[1]), target)]
-            values, _ = segment_values(dict(setup, target=target), f"oscillator_{ratio}_{name}", point, tau)
-            known.setdefault(band, []).append((code, values[0]))
-            return code, values[0]
+            values, _, isum = segment_values(dict(setup, target=target), f"oscillator_{ratio}_{name}", point, tau)
+            known.setdefault(band, []).append((code, values[0], isum))
+            return code, values[0], isum
 
         # The guess and, unless this band already has a point SPAN_MIN away,
         # a second code where the scaled nominal slope puts the target. A
@@ -414,16 +418,16 @@ def oscillator_fit(setup, ratios):
         # neighbouring band, and one that it puts far from both codes is
         # measured there once more.
         for attempt in range(SEARCH_TRIES):
-            code_a, f_a = run_code(guess, f"{attempt}a")
+            code_a, f_a, isum_a = run_code(guess, f"{attempt}a")
             far = [point for point in known[band] if abs(point[0] - code_a) >= SPAN_MIN]
             if far:
-                code_b, f_b = min(far, key=lambda point: abs(point[0] - code_a))
+                code_b, f_b, isum_b = min(far, key=lambda point: abs(point[0] - code_a))
             else:
                 aim = min(max(code_a + (target - f_a) * DAC_FULL / (high - low), 0), DAC_FULL)
                 second = round(aim) if abs(aim - code_a) >= SPAN_MIN else code_a + math.copysign(SPAN_MIN, aim - code_a)
                 if not 0 <= second <= DAC_FULL:
                     second = code_a - math.copysign(SPAN_MIN, second - code_a)
-                code_b, f_b = run_code(int(second), f"{attempt}b")
+                code_b, f_b, isum_b = run_code(int(second), f"{attempt}b")
             kdac = (f_b - f_a) / (code_b - code_a)
             if kdac <= 0:
                 raise MeasureError(f"ratio {ratio}: the ring does not speed up with the DAC code in band {band}")
@@ -446,11 +450,11 @@ def oscillator_fit(setup, ratios):
         frequency = f_a + kdac * (code - code_a)
         pairs = [(code_a, f_a), (code_b, f_b)]
 
-        # vctrl against code at the summing node
-        levels = bias_levels(setup, f"oscillator_bias_{ratio}",
-                             [(code_a, 0.0), (code_b, 0.0), (code, -DV_BIAS), (code, DV_BIAS)])
-        per_code = (levels[1]["isum"] - levels[0]["isum"]) / (code_b - code_a)
-        per_volt = (levels[3]["isum"] - levels[2]["isum"]) / (2 * DV_BIAS)
+        # vctrl against code at the summing node, the code points from the
+        # operating points of their own runs, where vctrl sits at vref
+        levels = bias_levels(setup, f"oscillator_bias_{ratio}", [(code, -DV_BIAS), (code, DV_BIAS)])
+        per_code = (isum_b - isum_a) / (code_b - code_a)
+        per_volt = (levels[1]["isum"] - levels[0]["isum"]) / (2 * DV_BIAS)
         if per_code == 0:
             raise MeasureError(f"ratio {ratio}: the summing node does not move with the DAC code")
         kv = kdac * per_volt / per_code
@@ -846,7 +850,7 @@ def band_ends(setup, tau):
         corner = setup.get("corner", "tt")
         segments = [(band, code, 0.0) + window_of((settle, FIRST[1]), RECORD_SLACK * nominal(band, code, corner=corner))
                     for band in order]
-        found, _ = segment_values(dict(setup, target=nominal(order[0], code, corner=corner)), f"bands_{code}",
+        found, _, _ = segment_values(dict(setup, target=nominal(order[0], code, corner=corner)), f"bands_{code}",
                                   segments, tau)
         ends[code] = dict(zip(order, found))
     return [ends[0][band] for band in range(BAND_COUNT)], [ends[DAC_FULL][band] for band in range(BAND_COUNT)]

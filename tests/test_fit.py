@@ -157,10 +157,15 @@ class FakeRing:
 
     def segment_values(self, setup, name, segments, tau=None):
         self.runs.append(name)
-        return [self.frequency(segment[0], segment[1]) for segment in segments], tau or 0.45 * NS
+        found = [self.frequency(segment[0], segment[1]) for segment in segments]
+        return found, tau or 0.45 * NS, self.level(segments[0][1], 0.0)
+
+    def level(self, code, dv):
+        return 0.4 + 1e-5 * code + 2e-3 * dv
 
     def bias_levels(self, setup, name, points):
-        return [{"isum": 0.4 + 1e-5 * code + 2e-3 * dv, "nbias": 0.3} for code, dv in points]
+        self.bias_points = list(points)
+        return [{"isum": self.level(code, dv), "nbias": 0.3} for code, dv in points]
 
 
 @pytest.mark.parametrize("scale", [1.0, 0.86, 1.12])
@@ -179,8 +184,9 @@ def test_oscillator_search_finds_band_and_code(monkeypatch, scale):
         # K_dac is the chord to a code at least SPAN_MIN away, which the bow tilts
         assert result["kdac"] == pytest.approx(local, rel=0.05)
         assert result["kv"] == pytest.approx(result["kdac"] * 200, rel=1e-9)
-    # the guess run and at most two runs a ratio
+    # the guess run and at most two runs a ratio, and two bias points a ratio
     assert ring.runs[0] == "oscillator_guess" and len(ring.runs) <= 5
+    assert [dv for _, dv in ring.bias_points] == [-fit.DV_BIAS, fit.DV_BIAS]
 
 
 def test_common_code_keeps_clear_of_the_predicted_codes():
