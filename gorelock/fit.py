@@ -20,12 +20,11 @@ KIT_CELLS        = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R
 STEPS_PER_PERIOD = 80
 MAX_STEP         = 2.5e-12
 
-# The plain Newton attempt at the operating point failed in every run of
-# the oscillator, so it is skipped and gmin stepping starts at once. Other
-# solvers were tried and left out. KLU diverged at ff and -40 C. Source
-# stepping stopped 83 uV from the gmin-stepping point in the ring bias
-# (vmir), inside Newton's tolerance, and the settled frequency moved by
-# 15 ppm. On the bias points at ff it did not finish.
+# The plain Newton attempt at each operating point never converged on these
+# decks, so it is skipped and gmin stepping starts at once. KLU diverged at
+# ff and -40 C. Source stepping stopped 83 uV from the gmin point in the ring
+# bias (vmir), inside Newton's tolerance, which moved the settled frequency
+# by 15 ppm, and it did not finish the bias points at ff.
 OSCILLATOR_OPTIONS = ".options method=trap noopiter"
 BIAS_OPTIONS       = ".options noopiter"
 
@@ -851,7 +850,7 @@ def band_ends(setup, tau):
         segments = [(band, code, 0.0) + window_of((settle, FIRST[1]), RECORD_SLACK * nominal(band, code, corner=corner))
                     for band in order]
         found, _, _ = segment_values(dict(setup, target=nominal(order[0], code, corner=corner)), f"bands_{code}",
-                                  segments, tau)
+                                     segments, tau)
         ends[code] = dict(zip(order, found))
     return [ends[0][band] for band in range(BAND_COUNT)], [ends[DAC_FULL][band] for band in range(BAND_COUNT)]
 

@@ -244,6 +244,23 @@ def test_oscillator_deck_skips_the_plain_newton_attempt(tmp_path):
     assert starts == [0.0] and ".tran 2.500e-12 1.800000e-09" in text
 
 
+@pytest.mark.parametrize("saved", [True, False])
+def test_segment_values_read_the_summing_node_at_time_zero(monkeypatch, tmp_path, saved):
+    t, outp = sine(5 * GHZ, 1.8 * NS)
+    wave = {"time": t, "v(outp)": outp, "v(outn)": 0.7 - outp}
+    if saved:
+        wave["v(isum)"] = 0.43 + 0.01 * t / t[-1]
+    monkeypatch.setattr(fit, "run", lambda setup, name, text: wave)
+    segments = [(6, 2620, 0.0, 0.8 * NS, 1.0 * NS)]
+    if not saved:
+        with pytest.raises(MeasureError, match="summing node"):
+            fit.segment_values(deck_setup(tmp_path), "run", segments, 0.5 * NS)
+        return
+    found, tau, level = fit.segment_values(deck_setup(tmp_path), "run", segments, 0.5 * NS)
+    assert found == pytest.approx([5 * GHZ], rel=1e-5) and tau == 0.5 * NS
+    assert level == pytest.approx(0.43)
+
+
 def test_bias_points_skip_the_plain_newton_attempt(tmp_path):
     lines = fit.bias_deck(deck_setup(tmp_path), [(2620, 0.0), (2620, 0.01)]).splitlines()
     assert lines.index(".options noopiter") < lines.index(".control")
