@@ -49,4 +49,4 @@ The fit of the loop bench at each corner and ratio of the sign-off run was run a
 
 The six fits took 440.6 s against 472.4 s, 6.7 % less. The fit of the model bench at tt (both ratios, from the header and netlist of its run at 218ed79) took 111.0 s against 128.2 s, 13.4 % less, because it saves four bias points and makes three runs. Its bands and codes were unchanged, its frequencies moved by +0.21 and +0.23 ppm, and K_dac and Kv by under 0.001 %. Both fall well short of the 35 % sought. With the run lengths and the operating point method fixed by the tolerances, what is left to cut is under 10 %. A larger cut needs a looser tolerance on the fitted frequency, which at present moves by 15 ppm with the operating point's own convergence, or a fit whose result depends less on the time constant.
 
-**Run.** `acct` runs of the kept decks of 218ed79 (model, tt, ratio 20 code deck and the loop decks at tt and ff, ratio 20) with each setting, operating points alone with every node saved, and `gorelock.fit.oscillator_fit` on the header and netlist of each loop run and of the tt model run of 218ed79, once as committed at bc4b3f2 and once with the fix, two at a time.
+**Run.** `acct` runs of the kept decks of 218ed79 (model, tt, ratio 20 code deck and the loop decks at tt and ff, ratio 20) with each setting, operating points alone with every node saved, and `gorelock.fit.oscillator_fit` on the header and netlist of each loop run and of the tt model run of 218ed79, once as committed at bc4b3f2 and once with the fix, two at a time. `signoff sim signoff/dev-model.toml model --corner tt` with the fix gave cpu_oscillator_s of 118.8 s, and 122.8 s at wire_cap 3e-16, against 147.3 and 138.4 s in the sign-off run at 218ed79 under another load, with the same bands and codes, and its bandwidth, margin, pulse-area and settling rows met.
