@@ -55,9 +55,28 @@ PUMP_ON          = 0.5e-9
 STEPS_PER_PERIOD = 80
 MAX_STEP         = 2.5e-12    # a longer step at 5 GHz ends in "timestep too small"
 FIRST_STEP       = 0.1e-12
-SETTLING_STEP    = 2.5e-12    # longer steps end in "timestep too small" at the edges
+SETTLING_STEP    = 20e-12     # largest step, held short inside the edge windows only
 PACE_STEP        = 5e-12
 PACE_WINDOW      = (-10e-12, 40e-12)
+
+# Edge windows of the settling run, (before, after) each edge
+EDGE_PACE        = 6e-12      # breakpoint spacing inside a window
+RISE_WINDOW      = (-180e-12, 300e-12)
+FALL_WINDOW      = (-30e-12, 120e-12)
+CONTROL_WINDOW   = (-30e-12, 150e-12)
+START_WINDOW     = 500e-12
+
+# With the 6 ps breakpoints alone the run ended in "timestep too small" at ff,
+# at a reference or fb rising edge, so the spans where the PFD and sampler
+# switch get 3 ps breakpoints (design note 120).
+FINE_PACE        = 3e-12
+FINE_REFERENCE   = (-20e-12, 130e-12)
+FINE_FB          = (-20e-12, 60e-12)
+
+# Accumulator control edges about the closing reference edge
+RUN_LEAD         = 0.2e-9
+LOAD_FALL        = 0.1e-9
+LIVE_RISE        = 0.2e-9
 
 # On the whole core KLU gives the edges of the default solver within 0.01 ps
 # for 7 % less CPU. It cannot add the .ic element of a node that only a
@@ -107,13 +126,21 @@ def later(when, delay):
 # Deck pieces
 # -----------------------------------------------------------------------------
 
+def reference_falls(rising):
+    """Falling edges of the reference, midway to the next rising edge or half
+    a period after the last."""
+    falls = []
+    for index, edge in enumerate(rising):
+        following = rising[index + 1] if index + 1 < len(rising) else edge + T_REF
+        falls.append(edge + min(T_REF, following - edge) / 2)
+    return falls
+
+
 def reference_pwl(rising, stop, vdd):
     """PWL of a reference clock with the given rising edges, 20 ps edges,
     low before the first edge."""
     points = [(0.0, 0.0)]
-    for index, edge in enumerate(rising):
-        following = rising[index + 1] if index + 1 < len(rising) else edge + T_REF
-        fall = edge + min(T_REF, following - edge) / 2
+    for edge, fall in zip(rising, reference_falls(rising)):
         points += [(edge - 10e-12, 0.0), (edge + 10e-12, vdd), (fall - 10e-12, vdd), (fall + 10e-12, 0.0)]
     points.append((max(stop, points[-1][0] + 1e-12), 0.0))
     return pwl(points)
@@ -191,10 +218,10 @@ def accumulator_lines(setup, preset, gear, ladder, t_load, t_close, t_pump, driv
     # cycles in the last gear and a run of LOSS_RUN equal decisions, and no
     # run here lasts that long (see quiet_cycles).
     controls = {"rst_n": pwl([(0, 0), (0.3e-9, 0), (0.32e-9, vdd)]),
-                "run": step_at(later(t_close, -0.2e-9), vdd),
+                "run": step_at(later(t_close, -RUN_LEAD), vdd),
                 "ladder": f"{vdd * ladder:g}",
-                "load": step_at(later(t_load, 0.1e-9), vdd, rising=False),
-                "live": step_at(later(t_load, 0.2e-9), vdd),
+                "load": step_at(later(t_load, LOAD_FALL), vdd, rising=False),
+                "live": step_at(later(t_load, LIVE_RISE), vdd),
                 "faster": "0"}
     controls |= {f"preset{n}": f"{vdd * b:g}" for n, b in zip(range(11, -1, -1), bits(preset, 12))}
     controls |= {f"gear_in{n}": f"{vdd * b:g}" for n, b in zip((2, 1, 0), bits(gear, 3))}
@@ -656,11 +683,98 @@ def settling_run(bench, osc, preset, trim, gear, cycles, held):
     lines.insert(lines.index('.include "kit_cells.spice"') + 1, '.include "oscillator_fit.spice"')
     levels = code_levels(0, trim, 0) | {"stby": 0, "div_rst": 0, "out_en": 0}
     lines += ["* static codes and controls"] + static_sources(setup, levels) + [""]
-    lines += accumulator_lines(setup, preset, gear, 1, t_close, t_close, rising[0] + PUMP_ON, drivers=False)
+    t_pump = rising[0] + PUMP_ON
+    lines += accumulator_lines(setup, preset, gear, 1, t_close, t_close, t_pump, drivers=False)
     lines += core_lines(setup)[:-3]
+    windows = settling_windows(rising, t_close, t_pump, stop, ratio)
+    lines += window_lines(windows, fine_windows(rising, stop))
     probes = ["v(ref)", "v(fb)", "v(xcore.vctrl)", "v(xcore.xosc.dev)"] + [f"v(dac{n})" for n in range(11, -1, -1)]
+    probes += [probe for probe, _ in WINDOW_PROBES if probe not in probes]
     text = "\n".join(lines + analysis(probes, stop, SETTLING_STEP, SETTLING_OPTIONS))
-    return bench.wave(bench.name("settling"), text), t_close
+    wave = bench.wave(bench.name("settling"), text)
+
+    # every measured edge inside a window
+    for probe, name in WINDOW_PROBES:
+        for kind in ("rise", "fall"):
+            edges = measure.crossings(wave["time"], wave[probe], vdd / 2, kind)
+            check_windows(edges, windows, f"{name} {kind}")
+    return wave, t_close
+
+
+# Every edge of these must fall where the settling run's step is held short.
+WINDOW_PROBES = [("v(ref)", "reference"), ("v(fb)", "fb"), ("v(xcore.xpfd.rst)", "PFD reset"),
+                 ("v(xcore.up)", "pump up"), ("v(xcore.dn)", "pump down")]
+
+
+def settling_windows(rising, t_close, t_pump, stop, ratio):
+    """Merged (start, end) spans of the settling run in which its step is
+    held short: around the reference edges, the fb edges on the grid of the
+    held cycles, the accumulator controls and the start. The loop keeps fb
+    within the phase step of that grid."""
+    fb_high = FB_HIGH_CYCLES / ratio * T_REF
+    grid = [T_FIRST + k * T_REF for k in range(math.floor((stop - T_FIRST) / T_REF) + 1)]
+    edges = [(edge, RISE_WINDOW) for edge in list(rising) + grid + [edge + fb_high for edge in grid]]
+    edges += [(edge, FALL_WINDOW) for edge in reference_falls(rising)]
+    controls = [t_close - RUN_LEAD, t_close + LOAD_FALL, t_close + LIVE_RISE, t_pump]
+    edges += [(edge, CONTROL_WINDOW) for edge in controls]
+    return merged_spans([(0.0, START_WINDOW)] + [(edge + before, edge + after) for edge, (before, after) in edges], stop)
+
+
+def fine_windows(rising, stop):
+    """Spans of FINE_PACE breakpoints about the reference rising edges and
+    the fb rising edges of the held grid, which cover fb as the loop pulls
+    it from the grid to the reference."""
+    grid = [T_FIRST + k * T_REF for k in range(math.floor((stop - T_FIRST) / T_REF) + 1)]
+    spans = [(edge + FINE_REFERENCE[0], edge + FINE_REFERENCE[1]) for edge in rising]
+    spans += [(edge + FINE_FB[0], edge + FINE_FB[1]) for edge in grid]
+    return merged_spans(spans, stop)
+
+
+def merged_spans(spans, stop):
+    merged = []
+    for start, end in sorted(spans):
+        start, end = max(start, 0.0), min(end, stop)
+        if start >= end:
+            continue
+        if merged and start <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], end)
+        else:
+            merged.append([start, end])
+    return [tuple(span) for span in merged]
+
+
+def pace_times(spans, spacing):
+    times = []
+    for start, end in spans:
+        count = max(1, math.ceil((end - start) / spacing - 1e-6))
+        times += [start + k * (end - start) / count for k in range(count + 1)]
+    return times
+
+
+def window_lines(windows, fine=()):
+    """A dummy source with a breakpoint about every EDGE_PACE inside each
+    window and every FINE_PACE inside the fine spans, so that no step there
+    is longer than the spacing. ngspice restarts at about a tenth of the
+    spacing after each breakpoint."""
+    near = [(start - FINE_PACE, end + FINE_PACE) for start, end in fine]
+    times = [time for time in pace_times(windows, EDGE_PACE) if not any(a <= time <= b for a, b in near)]
+    times = sorted(time for time in times + pace_times(fine, FINE_PACE) if time > 0)
+    points = " ".join(f"{time:.9e} {1e-3 * (index % 2):g}" for index, time in enumerate(times, 1))
+    return ["* edge windows", f"Vpace  pace 0 pwl(0 0 {points})", "Rpace  pace 0 1meg", ""]
+
+
+def check_windows(edges, windows, name):
+    """Fails unless there are edges and each lies inside one of the windows."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise MeasureError(f"no {name} edge in the settling run")
+    starts, ends = (np.array([span[k] for span in windows], dtype=float) for k in (0, 1))
+    if starts.size == 0:
+        raise MeasureError("the settling run has no edge windows")
+    index = np.clip(np.searchsorted(starts, edges, side="right") - 1, 0, None)
+    outside = (edges < starts[index]) | (edges > ends[index])
+    if outside.any():
+        raise MeasureError(f"{name} edge at {edges[outside][0] * 1e9:.4f} ns lies outside the settling run's edge windows")
 
 
 def oscillator_edges(t, deviation, frequency):

@@ -244,6 +244,93 @@ def test_pace_covers_each_reference_edge():
 
 
 # -----------------------------------------------------------------------------
+# Edge windows of the settling run
+# -----------------------------------------------------------------------------
+
+WINDOWS = [(0.0, 0.5 * NS), (0.82 * NS, 1.3 * NS), (4.82 * NS, 5.3 * NS)]
+
+
+def test_check_windows_known_answer():
+    loop.check_windows([0.1 * NS, 1.0 * NS, 1.3 * NS, 4.82 * NS, 5.0 * NS], WINDOWS, "fb rise")
+
+
+@pytest.mark.parametrize("edges", [[1.0 * NS, 2.0 * NS], [1.31 * NS], [4.81 * NS, 5.0 * NS], [6.0 * NS]])
+def test_check_windows_edge_outside_fails(edges):
+    with pytest.raises(MeasureError, match="outside"):
+        loop.check_windows(edges, WINDOWS, "fb rise")
+
+
+def test_check_windows_without_edges_fails():
+    with pytest.raises(MeasureError, match="no fb rise edge"):
+        loop.check_windows([], WINDOWS, "fb rise")
+    with pytest.raises(MeasureError):
+        loop.check_windows([1.0 * NS], [], "fb rise")
+
+
+def inside(time, windows):
+    return any(start - 1e-15 <= time <= end + 1e-15 for start, end in windows)
+
+
+def test_settling_windows_cover_the_edges():
+    rising, t_close = loop.settling_edges(25)
+    stop = rising[-1] + loop.T_REF / 2
+    windows = loop.settling_windows(rising, t_close, rising[0] + loop.PUMP_ON, stop, RATIO)
+    starts, ends = np.array(windows).T
+    assert starts[0] == 0.0 and ends[-1] <= stop
+    assert np.all(ends > starts) and np.all(starts[1:] > ends[:-1])
+    fb = [loop.T_FIRST + k * loop.T_REF for k in range(loop.FIT_CYCLES + 28)]
+    high = loop.FB_HIGH_CYCLES / RATIO * loop.T_REF
+    for edge in rising + fb + [edge + high for edge in fb]:
+        if edge < stop - 0.3 * NS:
+            assert inside(edge - 180 * PS, windows) and inside(edge + 300 * PS, windows)
+    for edge in loop.reference_falls(rising):
+        assert inside(edge - 30 * PS, windows) and inside(min(edge + 120 * PS, stop), windows)
+    # nothing between the edges, where the loop filter alone moves
+    assert not inside(loop.T_FIRST + 2.5 * NS, windows)
+    assert not inside(t_close + 2.5 * NS, windows)
+
+
+def pace_points(lines):
+    source = lines[1].split("pwl(")[1].rstrip(")").split()
+    return np.array([float(value) for value in source[0::2]])
+
+
+def test_window_lines_pace_each_window():
+    times = pace_points(loop.window_lines(WINDOWS))
+    assert times[0] == 0.0 and np.all(np.diff(times) > 0)
+    for start, end in WINDOWS:
+        within = times[(times >= start - 1e-15) & (times <= end + 1e-15)]
+        assert within[-1] == pytest.approx(end)
+        assert np.diff(within).max() <= loop.EDGE_PACE * (1 + 1e-6)
+    assert all(inside(time, WINDOWS) for time in times)
+
+
+def test_window_lines_fine_spans():
+    fine = [(0.98 * NS, 1.06 * NS)]
+    times = pace_points(loop.window_lines(WINDOWS, fine))
+    assert np.all(np.diff(times) > 0)
+    within = times[(times >= 0.98 * NS - 1e-15) & (times <= 1.06 * NS + 1e-15)]
+    assert within[0] == pytest.approx(0.98 * NS) and within[-1] == pytest.approx(1.06 * NS)
+    assert np.diff(within).max() <= loop.FINE_PACE * (1 + 1e-6)
+    # no coarse point crowds the fine span's ends
+    assert np.diff(times).min() >= loop.FINE_PACE * 0.9
+    assert all(inside(time, WINDOWS) for time in times)
+
+
+def test_fine_windows_follow_fb_to_the_reference():
+    rising, t_close = loop.settling_edges(25)
+    stop = rising[-1] + loop.T_REF / 2
+    fine = loop.fine_windows(rising, stop)
+    coarse = loop.settling_windows(rising, t_close, rising[0] + loop.PUMP_ON, stop, RATIO)
+    # from the closing reference edge to 60 ps past the held grid, every 10 ps
+    for edge in rising[2:-1]:
+        for offset in np.arange(-20, loop.PHASE_STEP * 1e12 + 61, 10) * PS:
+            assert inside(edge + offset, fine)
+    assert all(inside(start, coarse) and inside(end, coarse) for start, end in fine)
+    assert not inside(t_close + 1 * NS, fine)
+
+
+# -----------------------------------------------------------------------------
 # Filter nodes of the start point
 # -----------------------------------------------------------------------------
 
