@@ -45,6 +45,7 @@ HELD_WINDOW      = 20e-12
 JUDGED           = 20         # reference cycles judged at the end
 PRESET_AIM       = 50e-6      # a whole-core check this close is kept
 PRESET_CHECKS    = 3
+PRESET_TAIL      = 20e-12     # a later check runs this far past its expected fb edge
 
 # The pump is enabled with the PFD idle, this long after the clearing edge or
 # after time zero. Its first pulse after the enable delivers nothing and kicks
@@ -471,14 +472,31 @@ def preset_stop(setup):
     return T_RELEASE + (setup["ratio"] + 2) / (setup["ratio"] * F_REF) + 0.1e-9
 
 
-def preset_run(bench, band, code, trim, tau):
+def preset_run(bench, band, code, trim, tau, first=None, aim=None):
     """The whole core open loop at the preset, the reference held low so that
-    the PFD stays idle, until the divider's first fb edge."""
+    the PFD stays idle, until the divider's first fb edge.
+
+    A check after the `first` stops PRESET_TAIL after the first check's fb
+    edge scaled to the frequency `aim`, and its window ends there. It takes
+    its fb_first (scaled by its own frequency) and release_move from the
+    first check."""
     setup = bench.setup
-    stop = preset_stop(setup)
+    end = None if first is None else first["fb_first"] * first["frequency"] / aim
+    stop = preset_stop(setup) if end is None else end + PRESET_TAIL
     probes = ["v(fb)", "v(xcore.outp)", "v(xcore.vctrl)", "v(xcore.vref)"] + RELEASE_PROBES
     text = loop_deck(setup, "preset", band, trim, code, TEN_GEAR, [], stop, None, None, None, probes)
-    return preset_figures(setup, bench.wave(bench.name("preset"), text), tau)
+    figures = preset_figures(setup, bench.wave(bench.name("preset"), text), tau, end)
+    if end is None:
+        return figures
+
+    # The last ring edge of the window came 31 to 63 ps before the fb edge
+    # and the next 146 to 366 ps after it in the checks at tt, ss and ff, so
+    # a window end within PRESET_TAIL / 2 of the scaled edge holds the same
+    # ring edges. A check further off its aim is run again to its fb edge.
+    fb_first = first["fb_first"] * first["frequency"] / figures["frequency"]
+    if abs(fb_first - end) >= PRESET_TAIL / 2:
+        return preset_run(bench, band, code, trim, tau)
+    return figures | {"fb_first": fb_first, "release_move": first["release_move"]}
 
 
 def next_preset(checks, kdac, target):
@@ -511,7 +529,8 @@ def preset_search(bench, osc, trim, tau, target):
     {code: check} in the order run."""
     code, runs = osc["code"], {}
     while True:
-        runs[code] = preset_run(bench, osc["band"], code, trim, tau)
+        first = next(iter(runs.values()), None)
+        runs[code] = preset_run(bench, osc["band"], code, trim, tau, first, target)
         if abs(runs[code]["frequency"] / target - 1) < PRESET_AIM or len(runs) == PRESET_CHECKS:
             return runs
         following = next_preset([(c, run["frequency"]) for c, run in runs.items()], osc["kdac"], target)
@@ -545,27 +564,37 @@ def release_move(reset_falls, clock_rises, rs_falls):
     return float(capture - period / 2 - reset_falls[0])
 
 
-def preset_figures(setup, wave, tau):
-    """Settled frequency, mean vctrl and vref and first fb edge of a preset
-    run. The ring settles from its start like a code step, with the time
+def preset_figures(setup, wave, tau, end=None):
+    """Settled frequency, mean vctrl and vref, first fb edge and release move
+    of a preset run, over the ring edges from PRESET_FROM to the first fb
+    edge. The ring settles from its start like a code step, with the time
     constant tau of the oscillator fit, so the frequency is the final value
-    of the same fit."""
+    of the same fit. Given an `end`, the window ends there instead, and the
+    fb edge and release are not measured."""
     vdd, t = setup["vdd"], wave["time"]
-    fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
-    fb = fb[fb > T_RELEASE]
-    if fb.size == 0:
-        raise MeasureError("the divider gave no feedback edge in the preset run")
+    if end is None:
+        fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+        fb = fb[fb > T_RELEASE]
+        if fb.size == 0:
+            raise MeasureError("the divider gave no feedback edge in the preset run")
+        end = fb[0]
+    elif not t[-1] > end:
+        raise MeasureError(f"the preset run stopped at {t[-1] * 1e9:.4f} ns, before its window's end")
+    else:
+        fb = None
     osc = fit.rising_edges(t, wave["v(xcore.outp)"], vdd / 2)
-    window = osc[(osc >= PRESET_FROM) & (osc <= fb[0])]
+    window = osc[(osc >= PRESET_FROM) & (osc <= end)]
     if window.size < 10:
         raise MeasureError(f"{window.size} ring edges between the preset window's start and the first fb edge")
     inside = (t >= window[0]) & (t <= window[-1])
     span = t[inside][-1] - t[inside][0]
     vctrl = float(np.trapezoid(wave["v(xcore.vctrl)"][inside], t[inside]) / span)
     vref = float(np.trapezoid(wave["v(xcore.vref)"][inside], t[inside]) / span)
+    figures = {"frequency": fit.settled_frequency(window, 0.0, tau), "vctrl": vctrl, "vref": vref}
+    if fb is None:
+        return figures
     edges = [measure.crossings(t, wave[name], vdd / 2, kind) for name, kind in zip(RELEASE_PROBES, ("fall", "rise", "fall"))]
-    return {"frequency": fit.settled_frequency(window, 0.0, tau), "fb_first": float(fb[0]),
-            "vctrl": vctrl, "vref": vref, "release_move": release_move(*edges)}
+    return figures | {"fb_first": float(fb[0]), "release_move": release_move(*edges)}
 
 
 # -----------------------------------------------------------------------------

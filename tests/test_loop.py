@@ -655,12 +655,14 @@ def test_closest_check_in_either_order():
         loop.closest_check({}, 5e9)
 
 
-def core_checks(monkeypatch, frequency):
+def core_checks(monkeypatch, frequency, firsts=None):
     """preset_run replaced by a core whose frequency is frequency(code)."""
     codes = []
 
-    def run(bench, band, code, trim, tau):
+    def run(bench, band, code, trim, tau, first=None, aim=None):
         codes.append(code)
+        if firsts is not None:
+            firsts.append((first, aim))
         return {"frequency": frequency(code), "vctrl": 0.35, "vref": 0.35, "fb_first": 5e-9}
 
     monkeypatch.setattr(loop, "preset_run", run)
@@ -674,6 +676,15 @@ def test_preset_search_corrects_a_fit_error(monkeypatch):
     assert loop.closest_check(runs, 5e9) == 1992
 
 
+def test_preset_search_passes_the_first_check_on(monkeypatch):
+    firsts = []
+    core_checks(monkeypatch, lambda code: 5.0025e9 + 0.3e6 * (code - 2000), firsts)
+    runs = loop.preset_search(None, {"band": 6, "code": 2000, "kdac": 0.25e6}, 8, 0.4e-9, 5e9)
+    assert firsts[0] == (None, 5e9)
+    assert [first for first, _ in firsts[1:]] == [runs[2000], runs[2000]]
+    assert all(aim == 5e9 for _, aim in firsts)
+
+
 def test_preset_search_keeps_a_close_first_check(monkeypatch):
     codes = core_checks(monkeypatch, lambda code: 5.0002e9 + 0.3e6 * (code - 2000))
     loop.preset_search(None, {"band": 6, "code": 2000, "kdac": 0.25e6}, 8, 0.4e-9, 5e9)
@@ -684,6 +695,98 @@ def test_preset_search_stops_after_its_checks(monkeypatch):
     codes = core_checks(monkeypatch, lambda code: 5.0025e9 + 0.03e6 * (code - 2000))
     loop.preset_search(None, {"band": 6, "code": 2000, "kdac": 0.25e6}, 8, 0.4e-9, 5e9)
     assert len(codes) == loop.PRESET_CHECKS
+
+
+RING_FIRST = 4.4 * NS
+
+
+def preset_wave(frequency, stop, fb_first=RING_FIRST, change=None):
+    """A preset check: the ring at `frequency` from 0.05 ns, or at `change`
+    (time, frequency) from that time on, fb rising at fb_first and the
+    divider's release as in the ff check."""
+    edges, time, period = [], 0.05 * NS, 1 / frequency
+    while time < stop:
+        edges.append(time)
+        if change and time >= change[0]:
+            period = 1 / change[1]
+        time += period
+    t = np.arange(0.0, stop, GRID)
+    ring = np.array(edges)
+    return {"time": t, "v(xcore.outp)": clock(t, ring, period / 2, edge=5 * PS),
+            "v(fb)": clock(t, [fb_first], 1 * NS), "v(xcore.vctrl)": np.full(t.size, 0.36),
+            "v(xcore.vref)": np.full(t.size, 0.35), "v(div_rst)": falling(t, 0.78 * NS),
+            "v(xcore.xdiv.ck)": clock(t, ring, period / 2, edge=5 * PS),
+            "v(xcore.xdiv.xext.rs)": falling(t, ring[ring > 0.78 * NS][1] + 15 * PS)}
+
+
+def falling(t, when):
+    return np.interp(t, [when - 5 * PS, when + 5 * PS], [VDD, 0.0])
+
+
+def test_preset_figures_whole_window():
+    figures = loop.preset_figures(SETUP, preset_wave(5.001e9, 5.3 * NS), 0.4 * NS)
+    assert figures["frequency"] == pytest.approx(5.001e9, rel=1e-6)
+    assert figures["fb_first"] == pytest.approx(RING_FIRST, abs=0.1 * PS)
+    assert (figures["vctrl"], figures["vref"]) == (pytest.approx(0.36), pytest.approx(0.35))
+    # captured by the ring edge after div_rst falls, the fifth from 0.05 ns
+    period = 1 / 5.001e9
+    assert figures["release_move"] == pytest.approx(0.05 * NS + 3.5 * period - 0.78 * NS, abs=0.1 * PS)
+
+
+def test_preset_figures_window_ends_at_the_end_given():
+    # the ring speeds up after 3 ns, which only a window past 3 ns sees
+    wave = preset_wave(5.0e9, 4.42 * NS, change=(3.0 * NS, 5.1e9))
+    early = loop.preset_figures(SETUP, wave, 0.4 * NS, 2.9 * NS)
+    assert early["frequency"] == pytest.approx(5.0e9, rel=1e-6)
+    assert "fb_first" not in early and "release_move" not in early
+    assert loop.preset_figures(SETUP, wave, 0.4 * NS, 4.4 * NS)["frequency"] > 5.02e9
+
+
+def test_preset_figures_run_shorter_than_its_window_fails():
+    with pytest.raises(MeasureError, match="before its window"):
+        loop.preset_figures(SETUP, preset_wave(5.0e9, 4.0 * NS), 0.4 * NS, 4.4 * NS)
+
+
+class FakeBench:
+    def __init__(self, waves):
+        self.setup, self.waves, self.stops = SETUP, list(waves), []
+
+    def name(self, kind):
+        return kind
+
+    def wave(self, name, text):
+        return self.waves.pop(0)
+
+
+def later_check(monkeypatch, frequencies, aim):
+    """preset_run after a first check at 5.0013 GHz, with the ring of each
+    run at the frequency given; returns the figures and the stops asked for."""
+    bench = FakeBench([])
+    first = {"frequency": 5.0013e9, "fb_first": RING_FIRST, "release_move": 0.105 * NS}
+
+    def deck(setup, title, band, trim, code, gear, rising, stop, *rest):
+        bench.stops.append(stop)
+        bench.waves.append(preset_wave(frequencies[len(bench.stops) - 1], stop,
+                                       fb_first=RING_FIRST * first["frequency"] / frequencies[len(bench.stops) - 1]))
+        return ""
+
+    monkeypatch.setattr(loop, "loop_deck", deck)
+    return loop.preset_run(bench, 6, 2000, 8, 0.4 * NS, first, aim), bench.stops, first
+
+
+def test_later_check_stops_past_the_scaled_fb_edge(monkeypatch):
+    figures, stops, first = later_check(monkeypatch, [5.0001e9], 5.0e9)
+    end = RING_FIRST * 5.0013e9 / 5.0e9
+    assert stops == [pytest.approx(end + loop.PRESET_TAIL)]
+    assert figures["frequency"] == pytest.approx(5.0001e9, rel=1e-6)
+    assert figures["fb_first"] == pytest.approx(RING_FIRST * 5.0013e9 / 5.0001e9)
+    assert figures["release_move"] == first["release_move"]
+
+
+def test_later_check_far_off_its_aim_runs_again_whole(monkeypatch):
+    figures, stops, first = later_check(monkeypatch, [5.02e9, 5.02e9], 5.0e9)
+    assert stops == [pytest.approx(RING_FIRST * 5.0013e9 / 5.0e9 + loop.PRESET_TAIL), loop.preset_stop(SETUP)]
+    assert figures["fb_first"] == pytest.approx(RING_FIRST * 5.0013e9 / 5.02e9, abs=0.1 * PS)
 
 
 # -----------------------------------------------------------------------------
