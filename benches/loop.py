@@ -786,7 +786,7 @@ def window_lines(windows, fine=()):
     is longer than the spacing. ngspice restarts at about a tenth of the
     spacing after each breakpoint."""
     near = [(start - FINE_PACE, end + FINE_PACE) for start, end in fine]
-    times = [time for time in pace_times(windows, EDGE_PACE) if not any(a <= time <= b for a, b in near)]
+    times = [time for time in pace_times(windows, EDGE_PACE) if not any(low <= time <= high for low, high in near)]
     times = sorted(time for time in times + pace_times(fine, FINE_PACE) if time > 0)
     points = " ".join(f"{time:.9e} {1e-3 * (index % 2):g}" for index, time in enumerate(times, 1))
     return ["* edge windows", f"Vpace  pace 0 pwl(0 0 {points})", "Rpace  pace 0 1meg", ""]
