@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/gorelock.toml
 
-.PHONY: all main test unit signoff rtl cases logic-sweeps blocks dac-mismatch vco-gains preset-offsets ten-cycles clean
+.PHONY: all main test unit signoff rtl cases logic-sweeps blocks dac-mismatch vco-gains preset-offsets ten-cycles wire-blocks wire-table clean
 
 all: main
 
@@ -99,6 +99,16 @@ vco-gains:
 # recorded in doc/results/logic_sweeps.md.
 logic-sweeps:
 	$(PYTHON) benches/logic.py --sweeps full --cases "dr1|dr2|dr3"
+
+# Wire loads of the OTA resistor and the pump doubled at tt, each block and
+# then each node alone (about 10 CPU-minutes), recorded in
+# doc/results/wire_blocks.md.
+wire-blocks:
+	$(PYTHON) benches/wire_blocks.py
+
+# The wire-load table of the datasheet from the last sign-off run's tree.
+wire-table:
+	$(PYTHON) doc/tables/wire_table.py --tree build/signoff/gorelock --out build/wire_table.rst
 
 # -----------------------------------------------------------------------------
 # Test inputs written by ngspice
