@@ -174,6 +174,16 @@ def main():
         print(f"settled_skew_n{ratio}_ps = {study['final_skew_s'] * 1e12:.3f}")
     print(f"gain_target_here = {model.gain_target(params, constants, ratios)}")
 
+    # wake and relock
+    # The relock row holds at the default wire load only, so the wake runs
+    # are left out at any other to save their CPU.
+    from gorelock import relock
+    if abs(setup.get("wire_cap", 0.15e-15) - 0.15e-15) > 1e-20:
+        print("relock_skipped = 1")
+    else:
+        for name, value in relock.bench_figures(setup, params, constants, ratios).items():
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
     # fitted blocks
     notes = params.notes
     print(f"icp_trim0_ua = {params.icp[0] * 1e6:.4f}")
