@@ -12,11 +12,11 @@ from .measure import MeasureError
 # -----------------------------------------------------------------------------
 # Wake run
 # -----------------------------------------------------------------------------
-# The ring starts from a kick and runs long enough for its bias to come
-# within about 0.2 % of its settled level before standby. Settling the run
-# far enough to read its own frequency to 20 ppm would cost several
-# nanoseconds, so the error after wake is taken against the frequency that
-# the oscillator fit measured at the same band and code on the same circuit.
+# The ring starts from a kick and runs for about 1 ns before standby, when
+# it is still about 1.5 % fast and settling. Settling the run far enough to
+# read its own frequency to 20 ppm would cost several nanoseconds, so the
+# error after wake is taken against the frequency that the oscillator fit
+# measured at the same band and code on the same circuit.
 PRE_SPAN       = 1.0e-9       # run before standby, at least
 PRE_PERIODS    = 3            # and at least these ring periods
 HOLD           = 0.6e-9       # standby span
