@@ -1,6 +1,6 @@
 # 130 Ring off by hundreds of ppm 5 ns after wake
 
-**Symptom.** The wake runs of the model bench at tt restart the ring within 20 ps of stby falling, but the second period after wake is 5.8 % fast at ratio 10 (band 2) and 8.2 % fast at ratio 20 (band 6). Five nanoseconds after wake the ring is still above the frequency that the oscillator fit measured at the same band and code, as the next table gives. DR-4 asks for 100 ppm at 5 ns.
+**Symptom.** The wake runs of the model bench at tt restart the ring within 20 ps of stby falling, but the second period after wake is 5.8 % fast at ratio 10 (band 2) and 8.2 % fast at ratio 20 (band 6). Five nanoseconds after wake the ring is still off the frequency that the oscillator fit measured at the same band and code, as the next table gives. DR-4 asks for 100 ppm at 5 ns.
 
 | Wake run | Error 5 ns after wake (ppm) | Largest error later (ppm) |
 |---|---|---|
@@ -8,6 +8,8 @@
 | tt, ratio 20 | 708 | 663 |
 | ss, ratio 10 | 575 | 294 |
 | ss, ratio 20 | 827 | 785 |
+| ff, ratio 10 | 530 | 467 |
+| ff, ratio 20 | -320 | -286 |
 
 **Cause.** A scratch copy of the ratio 20 wake deck, with a 0 V source between the DAC output and the summing node and the internal nodes saved, gave the values below (tt, band 6, code 2632, 0.6 ns of standby).
 
@@ -23,4 +25,4 @@ The base mirror, its filter node and the vctrl pair are back within 1 mV in 1 ns
 
 **Fix.** None was made in the circuits. The loop closes seven reference cycles (28 ns) after wake, so the relock model takes the largest error after 5 ns as a constant ring offset, added to each held-code offset. Candidates for a change of the DAC are to keep its cascode bias running in standby and gate only the output, or to hold cgate through a larger and lower-impedance path. Either must be weighed against the standby draw (40.5 uW of 50 uW at tt).
 
-**Run.** Model bench through `signoff sim -j 1 signoff/dev-wake.toml model --corner tt` and `--corner ss` at 68a15cc (runs wake_n10 and wake_n20), and a scratch copy of the ratio 20 wake deck with the DAC current source and extra saves.
+**Run.** Model bench through `signoff sim -j 1 signoff/dev-wake.toml model --corner tt`, `--corner ss` and `--corner ff` at 68a15cc (runs wake_n10 and wake_n20), and a scratch copy of the ratio 20 wake deck with the DAC current source and extra saves.
