@@ -194,6 +194,14 @@ def main():
     print(f"fb_high_periods = {params.fb_high_periods:.3f}")
     print(f"oscillator_tau_ns = {notes['oscillator_tau_s'] * 1e9:.4f}")
 
+    # jitter estimate
+    from gorelock import noise
+    if noise.runs_at(setup):
+        for name, value in noise.bench_figures(setup, params, constants):
+            print(f"{name} = {value:.4f}")
+    else:
+        print("jitter_skipped = 1")
+
     # proportional path
     wire = setup.get("wire_cap", 0.15e-15)
     scale = setup.get("cap_scale", 1.0)

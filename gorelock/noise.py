@@ -48,6 +48,7 @@ KICK_CHARGE         = 0.5e-15
 KICK_HALF_WIDTH     = 3e-12
 KICK_SETTLE         = 1.5e-9
 KICK_GUARD          = 1.0       # periods after a kick left out of the fit
+KICK_STRIDE         = 7         # phase order, coprime with KICKS
 DRIFT_ORDER         = 3
 STEPS_PER_PERIOD    = 80
 
@@ -276,18 +277,27 @@ def _codes(vdd, params, ratio):
     return lines + [""]
 
 
+def kick_schedule(period):
+    """Kick times and signs. A uniform shift from every kick would look like
+    a change of period, and a shift that grows with phase like a drift, so
+    the signs alternate and the phases are visited out of order."""
+    index = np.arange(KICKS)
+    phases = ((index * KICK_STRIDE) % KICKS + 0.5) / KICKS
+    return KICK_SETTLE + period * (KICK_SPACING * index + phases), np.where(index % 2, -1.0, 1.0)
+
+
 def kick_deck(setup, params, ratio):
     """The ring with bias, ring bias and DAC at the lock codes, and KICKS
     charge kicks into outp spread over one period."""
     vdd = setup["vdd"]
     period = 1.0 / params.frequency[ratio]
     step = period / STEPS_PER_PERIOD
-    kicks = KICK_SETTLE + period * (KICK_SPACING * np.arange(KICKS) + (np.arange(KICKS) + 0.5) / KICKS)
+    kicks, signs = kick_schedule(period)
     stop = kicks[-1] + (KICK_SPACING + 1) * period
     height = KICK_CHARGE / KICK_HALF_WIDTH
     points = [(0.0, 0.0)]
-    for kick in kicks:
-        points += [(kick - KICK_HALF_WIDTH, 0.0), (kick, height), (kick + KICK_HALF_WIDTH, 0.0)]
+    for kick, sign in zip(kicks, signs):
+        points += [(kick - KICK_HALF_WIDTH, 0.0), (kick, sign * height), (kick + KICK_HALF_WIDTH, 0.0)]
     initial = {"outp": 0.0, "outn": vdd, "lcb": vdd, "lck": 0.0, "lnand": 0.0, "lstk": 0.0}
     lines = fit.header(setup, f"gorelock ring impulse sensitivity, {KICKS} kicks", ["ring.sp"])
     lines += ["* supplies", f"Vdd    vdd  0 {vdd}", f"Vlog   vlog 0 {vdd}", ""]
@@ -299,13 +309,13 @@ def kick_deck(setup, params, ratio):
               ".nodeset v(iband)=0.3 v(iv2i)=0.3 v(idac)=0.2 v(isum)=0.4 v(pbias)=0.4 v(nbias)=0.3",
               ".save " + " ".join(f"v({node})" for node in RING_NODES) + " v(pbias) v(nbias)",
               fit.OSCILLATOR_OPTIONS, f".tran {step:.3e} {stop:.6e} 0 {step:.3e}", ".end", ""]
-    return "\n".join(lines), kicks
+    return "\n".join(lines), kicks, signs
 
 
 def ring_isf(setup, params, ratio):
     """ISF of outp (s of edge shift per C), snapshots of the output stage
     at NOISE_PHASES phases, and the levels of pbias and nbias."""
-    text, kicks = kick_deck(setup, params, ratio)
+    text, kicks, signs = kick_deck(setup, params, ratio)
     wave = fit.run(setup, "noise_kicks", text)
     missing = [f"v({node})" for node in RING_NODES + ("pbias", "nbias") if f"v({node})" not in wave]
     if missing:
@@ -333,7 +343,7 @@ def ring_isf(setup, params, ratio):
     snapshots = [{node: float(np.interp(time, t, wave[f"v({node})"])) for node in STAGE_NODES} for time in at]
     quiet = (t > start) & (t < before[-1])
     levels = {node: float(np.mean(wave[f"v({node})"][quiet])) for node in ("pbias", "nbias")}
-    return {"phases": phases, "isf": shifts / KICK_CHARGE, "period": measured,
+    return {"phases": phases, "isf": shifts / (signs * KICK_CHARGE), "period": measured,
             "snapshot_phases": np.arange(NOISE_PHASES) / NOISE_PHASES, "snapshots": snapshots, "levels": levels}
 
 

@@ -114,6 +114,23 @@ def test_kick_shifts_of_synthetic_edges():
     assert found == pytest.approx(shifts, abs=0.002 * PS)
 
 
+def test_kick_schedule_visits_every_phase_once():
+    period = 200 * PS
+    kicks, signs = noise.kick_schedule(period)
+    phases = np.round(((kicks - noise.KICK_SETTLE) / period) % 1 * noise.KICKS - 0.5).astype(int)
+    assert sorted(phases) == list(range(noise.KICKS))
+    assert np.all(np.diff(kicks) > period)
+    assert list(signs[:4]) == [1.0, -1.0, 1.0, -1.0]
+
+
+def test_uniform_sensitivity_is_not_taken_for_a_period_change():
+    period = 200 * PS
+    kicks, signs = noise.kick_schedule(period)
+    shifts = 0.3 * PS * signs
+    found = noise.kick_shifts(kicked_edges(shifts, kicks), kicks, period, tau=0.5e-9)
+    assert found / signs == pytest.approx(np.full(noise.KICKS, 0.3 * PS), abs=0.002 * PS)
+
+
 def test_kick_shift_sign():
     period = 200 * PS
     kicks = np.array([2.03e-9, 2.47e-9, 2.91e-9])
