@@ -1,30 +1,6 @@
 # =============================================================================
 # noise.py    jitter estimate by source at the lock point
 # =============================================================================
-"""Integrated jitter of the locked loop, estimated source by source.
-
-The estimate rests on these approximations:
-
-1. The ring's impulse sensitivity (ISF) is read from small charge kicks into
-   outp, and outn has the same ISF half a period later. Every stage sees the
-   same ISF and noise as the output stage, shifted by its place in the ring.
-2. Device noise at each phase is the stationary .noise of the output stage
-   with its inputs and outputs held at their levels at that phase. The ISF
-   squared times that noise, averaged over the cycle, is exact for white
-   noise and an upper bound for flicker noise (the mean of a square is never
-   below the square of the mean).
-3. Ring bias, DAC and bias noise reach the ring as a slow modulation of
-   pbias and nbias, which set the period in equal halves, with the gain of
-   the fitted Kv.
-4. The loop is the linear phase-domain model (model.open_loop), with the
-   bang-bang gain set by the timing noise that the sampler sees, which the
-   estimate finds for itself. The limit cycle comes from the per-cycle
-   model (model.Plant) at that noise, as the difference between runs with
-   and without the integral path.
-5. The divider, PFD and sampler edges carry the white timing noise of the
-   ring's own stages for the same delay.
-6. The reference has a flat floor of REFERENCE_FLOOR_DBC.
-"""
 import json
 import math
 import resource
@@ -621,7 +597,34 @@ def combine(params, ratio, trim, spectra, edge_sigma, sampler_sigma=0.0, sigma_s
 
 def estimate(setup, params, ratio, trim, constants):
     """Jitter by source (s), the sampler's timing noise, the output phase
-    noise by source and the intermediate figures, at the corner of setup."""
+    noise by source and the intermediate figures, at the corner of setup.
+
+    The estimate rests on these approximations:
+
+    1. The ISF of outp is read from small charge kicks, and outn has the
+       same ISF half a period later. Every stage is taken as the output
+       stage, whose buffer loads make its ISF slightly smaller.
+    2. Device noise at each phase is the stationary .noise of the output
+       stage with its inputs and outputs held at their levels at that phase.
+       The ISF squared times that noise, averaged over the cycle, is exact
+       for white noise and an upper bound for flicker noise, since the mean
+       of a square is never below the square of the mean.
+    3. Ring bias, DAC and bias noise reach the ring as a slow modulation of
+       pbias and nbias, which set the period in equal halves, with the
+       fitted Kv as the gain.
+    4. The pump adds its own noise only while both halves conduct, for the
+       PFD reset pulse of every reference cycle.
+    5. The loop is the linear phase-domain model (model.open_loop), with the
+       bang-bang gain set by the timing noise that the sampler sees, which
+       the estimate finds for itself. The limit cycle comes from the
+       per-cycle model (model.Plant) at that noise, as the difference between
+       runs with the integral path running and held.
+    6. The divider and PFD edges (divider delay plus reset pulse) and the
+       sampler (its clock-to-q) carry the white timing noise of the ring's
+       stages over the same delay, the ring's density at 125 MHz taken as
+       white.
+    7. The reference has a flat floor of REFERENCE_FLOOR_DBC.
+    """
     isf = ring_isf(setup, params, ratio)
     spectra = {"ring": ring_noise(setup, params, ratio, isf)}
     frequency, density, gains = bias_noise(setup, params, ratio, isf)
@@ -633,7 +636,9 @@ def estimate(setup, params, ratio, trim, constants):
     white = float(resample(ring_f, ring_y, [F_HIGH])[0])
     path = params.divider_delay_s + PFD_RESET_S[setup.get("corner", "tt")]
     edge_sigma = math.sqrt(white * path / 2)
-    sampler_sigma = math.sqrt(white * params.notes.get("sampler_clk_to_q_s", 0.0) / 2)
+    if "sampler_clk_to_q_s" not in params.notes:
+        raise MeasureError("the fit gave no sampler clock-to-q")
+    sampler_sigma = math.sqrt(white * params.notes["sampler_clk_to_q_s"] / 2)
 
     wide, output, sigma = combine(params, ratio, trim, spectra, edge_sigma, sampler_sigma)
     cycle_f, cycle_density = limit_cycle(params, ratio, trim, sigma, constants)
