@@ -25,6 +25,7 @@ KICK_HALF_WIDTH     = 3e-12
 KICK_SETTLE         = 1.5e-9
 KICK_GUARD          = 1.0       # periods after a kick left out of the fit
 KICK_STRIDE         = 7         # phase order, coprime with KICKS
+KICK_RESIDUAL       = 1e-3      # periods rms, largest fit residual taken
 DRIFT_ORDER         = 3
 STEPS_PER_PERIOD    = 80
 
@@ -213,6 +214,9 @@ def kick_shifts(edge_sets, kicks, period, guard=KICK_GUARD, order=DRIFT_ORDER, t
     solution, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
     if rank < matrix.shape[1]:
         raise MeasureError("the kicks cannot be told apart from the edges")
+    residual = math.sqrt(float(np.mean((matrix @ solution - target) ** 2)))
+    if residual > KICK_RESIDUAL:
+        raise MeasureError(f"the kicked edges fit to {residual:.2g} periods rms, over {KICK_RESIDUAL:g}")
     return solution[-kicks.size:] * period
 
 

@@ -152,6 +152,16 @@ def test_kick_shifts_raise_on_bad_input():
         noise.kick_shifts([series[0][::-1]], [2e-9], period)
 
 
+def test_kick_shifts_raise_on_edges_that_do_not_fit():
+    period = 200 * PS
+    kicks, _ = noise.kick_schedule(period)
+    series = kicked_edges(np.zeros(noise.KICKS), kicks)
+    scatter = np.random.default_rng(3)
+    series = [edges + scatter.normal(0.0, 2 * PS, edges.size) for edges in series]
+    with pytest.raises(MeasureError, match="fit"):
+        noise.kick_shifts(series, kicks, period, tau=0.5e-9)
+
+
 def test_kick_phases():
     reference = np.arange(10) * 200 * PS
     phases = noise.kick_phases(reference, [250 * PS, 1.15e-9])
