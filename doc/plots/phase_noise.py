@@ -2,6 +2,7 @@
 # =============================================================================
 # phase_noise.py    phase noise by source from a model bench run
 # =============================================================================
+# signoff sim signoff/gorelock.toml model --corner ss --out build/model_ss
 # python3 doc/plots/phase_noise.py build/model_ss/spec/model/ss/jitter.json
 import argparse
 import sys
