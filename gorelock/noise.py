@@ -38,9 +38,13 @@ STAGES              = 4
 
 # edges outside the ring
 REFERENCE_FLOOR_DBC = -150.0
-# PFD reset pulse from the PFD bench (doc/results/blocks.md), the time for
-# which both pump halves conduct in every reference cycle at lock.
-PFD_RESET_S         = {"tt": 25.5e-12, "ss": 34.2e-12, "ff": 19.7e-12}
+
+# PFD reset pulse
+RESET_SKEWS         = (0.0, -3e-12, 3e-12)     # fb - ref at the sources
+RESET_CYCLE         = 0.4e-9
+RESET_START         = 0.2e-9
+RESET_STEP          = 2e-12
+RESET_RAMP          = 20e-12
 
 # limit cycle
 LIMIT_CYCLES        = 1280
@@ -489,14 +493,74 @@ def pump_ota_current(off, on, duty):
     return off + duty * np.maximum(on - off, 0.0)
 
 
-def pump_ota_noise(setup, params, trim):
+def pump_ota_noise(setup, params, trim, reset_s):
     spice.run(ripple_deck(setup, trim), setup["folder"], "noise_ripple", minutes=setup.get("minutes", 20))
     frequency, _, on = read_noise(setup["folder"], "ripple_on")
     _, _, off = read_noise(setup["folder"], "ripple_off")
-    corner = setup.get("corner", "tt")
-    if corner not in PFD_RESET_S:
-        raise MeasureError(f"no PFD reset pulse for corner {corner!r}")
-    return frequency, pump_ota_current(off, on, PFD_RESET_S[corner] * params.f_ref)
+    return frequency, pump_ota_current(off, on, reset_s * params.f_ref)
+
+
+# -----------------------------------------------------------------------------
+# PFD reset pulse
+# -----------------------------------------------------------------------------
+
+def reset_deck(setup, trim):
+    """The PFD with ref and fb through their drivers, one cycle at each of
+    RESET_SKEWS, its outputs on the pump switches of the ripple node."""
+    vdd = setup["vdd"]
+    edges = [RESET_START + index * RESET_CYCLE for index in range(len(RESET_SKEWS))]
+    stop = edges[-1] + RESET_CYCLE
+
+    # inverted, because the drivers invert
+    def clock(shifts):
+        points = [(0.0, vdd)]
+        for edge, shift in zip(edges, shifts):
+            rise = edge + shift
+            points += [(rise - RESET_RAMP, vdd), (rise, 0.0), (rise + RESET_CYCLE / 2 - RESET_RAMP, 0.0),
+                       (rise + RESET_CYCLE / 2, vdd)]
+        return fit.pwl(points)
+
+    lines = fit.header(setup, f"gorelock PFD reset pulse, {len(RESET_SKEWS)} cycles") + fit.supplies(setup)
+    lines += ["* ref through the reference driver",
+              f"Vref   ref_n 0 {clock([0.0] * len(edges))}",
+              "Xrefa  0 vlog ref_n refb INVx2_ASAP7_75t_R",
+              "Xrefb  0 vlog refb ref_m INVx2_ASAP7_75t_R",
+              "Xrefc  0 vlog ref_m ref INVx2_ASAP7_75t_R",
+              f"Vfb    fb_n 0 {clock(RESET_SKEWS)}"] + fit.fb_stage()
+    lines += ["", "Xpfd   ref fb up upb dn dnb vdd 0 pfd", ""]
+    lines += fit.ripple_node(setup, "up upb dn dnb", trim)
+    # The flop nodes have no unique operating point with the clocks low, so
+    # they start idle.
+    lines += [".ic v(xpfd.xr)={0} v(xpfd.yr)={0} v(xpfd.xf)={0} v(xpfd.yf)={0}".format(vdd), fit.NODESET,
+              ".save v(ref) v(up) v(dn)", ".options method=trap",
+              f".tran {RESET_STEP:.3e} {stop:.6e} 0 {RESET_STEP:.3e}", ".end", ""]
+    return "\n".join(lines)
+
+
+def reset_overlaps(t, up, dn, level, count):
+    """Time (s) for which up and dn are both above level, in each of the
+    `count` pulses of the run."""
+    rises = [measure.crossings(t, wave, level, "rise") for wave in (up, dn)]
+    falls = [measure.crossings(t, wave, level, "fall") for wave in (up, dn)]
+    for name, rise, fall in zip(("up", "dn"), rises, falls):
+        if rise.size != count or fall.size != count:
+            raise MeasureError(f"{rise.size} rising and {fall.size} falling {name} edges, {count} pulses expected")
+        if np.any(fall <= rise) or np.any(rise[1:] <= fall[:-1]):
+            raise MeasureError(f"the {name} edges do not pair into pulses")
+    overlaps = np.minimum(falls[0], falls[1]) - np.maximum(rises[0], rises[1])
+    if np.any(overlaps <= 0):
+        raise MeasureError("up and dn do not overlap in every pulse")
+    return overlaps
+
+
+def reset_pulse(setup, trim):
+    """Mean overlap of up and dn over the cycles of RESET_SKEWS (s)."""
+    wave = fit.run(setup, "noise_reset", reset_deck(setup, trim))
+    missing = [name for name in ("v(up)", "v(dn)") if name not in wave]
+    if missing:
+        raise MeasureError("noise_reset: no " + ", ".join(missing) + " in the raw file")
+    overlaps = reset_overlaps(wave["time"], wave["v(up)"], wave["v(dn)"], setup["vdd"] / 2, len(RESET_SKEWS))
+    return float(np.mean(overlaps))
 
 
 # -----------------------------------------------------------------------------
@@ -617,7 +681,9 @@ def estimate(setup, params, ratio, trim, constants):
        pbias and nbias, which set the period in equal halves, with the
        fitted Kv as the gain.
     4. The pump adds its own noise only while both halves conduct, for the
-       PFD reset pulse of every reference cycle.
+       PFD reset pulse of every reference cycle. That pulse is simulated
+       here on the transistor PFD loaded by the pump, as the mean overlap of
+       up and dn over cycles with fb at RESET_SKEWS from ref.
     5. The loop is the linear phase-domain model (model.open_loop), with the
        bang-bang gain set by the timing noise that the sampler sees, which
        the estimate finds for itself. The limit cycle comes from the
@@ -633,12 +699,13 @@ def estimate(setup, params, ratio, trim, constants):
     spectra = {"ring": ring_noise(setup, params, ratio, isf)}
     frequency, density, gains = bias_noise(setup, params, ratio, isf)
     spectra["ring_bias_dac"] = (frequency, density)
-    spectra["pump_ota"] = pump_ota_noise(setup, params, trim)
+    reset_s = reset_pulse(setup, trim)
+    spectra["pump_ota"] = pump_ota_noise(setup, params, trim, reset_s)
 
     # ring white timing noise for the delay of the other edge paths
     ring_f, ring_y = spectra["ring"]
     white = float(resample(ring_f, ring_y, [F_HIGH])[0])
-    path = params.divider_delay_s + PFD_RESET_S[setup.get("corner", "tt")]
+    path = params.divider_delay_s + reset_s
     edge_sigma = math.sqrt(white * path / 2)
     if "sampler_clk_to_q_s" not in params.notes:
         raise MeasureError("the fit gave no sampler clock-to-q")
@@ -658,7 +725,7 @@ def estimate(setup, params, ratio, trim, constants):
     inside = (cycle_f >= F_LOW) & (cycle_f <= F_HIGH)
     return {"jitter_s": {name: jitter[name] for name in SOURCES},
             "total_s": total({name: jitter[name] for name in SOURCES}),
-            "sampler_sigma_s": sigma, "edge_sigma_s": edge_sigma,
+            "sampler_sigma_s": sigma, "edge_sigma_s": edge_sigma, "pfd_reset_s": reset_s,
             "frequency_hz": band.tolist(), "phase_noise_dbc": phase_noise,
             "limit_cycle_hz": cycle_f[inside].tolist(),
             "limit_cycle_dbc": timing_to_dbc(cycle_density[inside], carrier).tolist(),

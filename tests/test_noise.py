@@ -81,6 +81,75 @@ def test_pump_current_counts_only_its_duty():
 
 
 # -----------------------------------------------------------------------------
+# PFD reset pulse
+# -----------------------------------------------------------------------------
+
+def trapezoid_pulses(t, rises, widths, vdd=0.7, edge=8 * PS):
+    """Pulses whose rising and falling ramps cross vdd/2 at rise and rise + width."""
+    wave = np.zeros_like(t)
+    for rise, width in zip(rises, widths):
+        up = np.clip((t - rise) / edge + 0.5, 0, 1)
+        down = np.clip((t - rise - width) / edge + 0.5, 0, 1)
+        wave += vdd * (up - down)
+    return wave
+
+
+def reset_waves(up_widths, dn_widths, dn_lead=0.0):
+    t = np.arange(0, 1.2e-9, 0.5 * PS)
+    rises = np.array([0.2e-9, 0.6e-9, 1.0e-9])
+    up = trapezoid_pulses(t, rises, up_widths)
+    dn = trapezoid_pulses(t, rises - dn_lead, dn_widths)
+    return t, up, dn
+
+
+def test_reset_overlap_of_known_pulses():
+    t, up, dn = reset_waves([30 * PS] * 3, [30 * PS] * 3)
+    assert noise.reset_overlaps(t, up, dn, 0.35, 3) == pytest.approx([30 * PS] * 3, abs=0.01 * PS)
+
+
+def test_reset_overlap_takes_the_later_edge_in_either_order():
+    t, up, dn = reset_waves([32 * PS] * 3, [45 * PS] * 3, dn_lead=13 * PS)
+    assert noise.reset_overlaps(t, up, dn, 0.35, 3) == pytest.approx([32 * PS] * 3, abs=0.01 * PS)
+    t, up, dn = reset_waves([45 * PS] * 3, [32 * PS] * 3, dn_lead=-13 * PS)
+    assert noise.reset_overlaps(t, dn, up, 0.35, 3) == pytest.approx([32 * PS] * 3, abs=0.01 * PS)
+
+
+def test_reset_overlap_catches_a_doubled_pulse():
+    t, up, dn = reset_waves([60 * PS, 30 * PS, 30 * PS], [60 * PS, 30 * PS, 30 * PS])
+    found = noise.reset_overlaps(t, up, dn, 0.35, 3)
+    assert found[0] == pytest.approx(2 * found[1], rel=1e-3)
+    assert np.mean(found) == pytest.approx(40 * PS, abs=0.01 * PS)
+
+
+def test_reset_overlap_raises_on_a_missing_pulse():
+    t, up, dn = reset_waves([30 * PS] * 3, [30 * PS] * 3)
+    dn[(t > 0.5e-9) & (t < 0.7e-9)] = 0.0
+    with pytest.raises(MeasureError, match="dn"):
+        noise.reset_overlaps(t, up, dn, 0.35, 3)
+    with pytest.raises(MeasureError):
+        noise.reset_overlaps(t, up, np.zeros_like(t), 0.35, 3)
+
+
+def test_reset_overlap_raises_on_pulses_apart():
+    t, up, dn = reset_waves([30 * PS] * 3, [30 * PS] * 3, dn_lead=40 * PS)
+    with pytest.raises(MeasureError, match="overlap"):
+        noise.reset_overlaps(t, up, dn, 0.35, 3)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "text"])
+def test_reset_overlap_raises_on_garbled_input(garble):
+    t, up, dn = reset_waves([30 * PS] * 3, [30 * PS] * 3)
+    if garble == "nan":
+        up[100] = np.nan
+    elif garble == "short":
+        dn = dn[:-10]
+    else:
+        up = ["high"] * t.size
+    with pytest.raises(MeasureError):
+        noise.reset_overlaps(t, up, dn, 0.35, 3)
+
+
+# -----------------------------------------------------------------------------
 # Impulse sensitivity
 # -----------------------------------------------------------------------------
 
