@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gorelock import fit, model, spice                  # noqa: E402
+from gorelock import fit, model, noise, relock, spice   # noqa: E402
 from gorelock.measure import MeasureError               # noqa: E402
 
 PROP_CELLS    = ("charge_pump", "ota_resistor")
@@ -177,7 +177,6 @@ def main():
     # wake and relock
     # The relock row holds at the default wire load only, so the wake runs
     # are left out at any other to save their CPU.
-    from gorelock import relock
     if abs(setup.get("wire_cap", 0.15e-15) - 0.15e-15) > 1e-20:
         print("relock_skipped = 1")
     else:
@@ -205,7 +204,6 @@ def main():
     print(f"oscillator_tau_ns = {notes['oscillator_tau_s'] * 1e9:.4f}")
 
     # jitter estimate
-    from gorelock import noise
     if noise.runs_at(setup):
         for name, value in noise.bench_figures(setup, params, constants):
             print(f"{name} = {value:.4f}")
