@@ -50,7 +50,7 @@ def plot(data, out):
 def main():
     parser = argparse.ArgumentParser(description="phase noise plot")
     parser.add_argument("estimate", help="jitter.json written by the model bench")
-    parser.add_argument("--out", default=str(Path(__file__).resolve().parents[1] / "phase_noise.png"))
+    parser.add_argument("--out", default=str(Path(__file__).resolve().parent / "phase_noise.png"))
     arguments = parser.parse_args()
     plot(noise.read_json(arguments.estimate), arguments.out)
 
