@@ -2,7 +2,6 @@
 # =============================================================================
 # dac.py    integral DAC transfer, carries, glitch and mismatch
 # =============================================================================
-import math
 import os
 import re
 import sys
@@ -17,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from gorelock import measure, spice                     # noqa: E402
 from gorelock.measure import MeasureError               # noqa: E402
+from gorelock.mismatch import threshold_sigma, with_mismatch  # noqa: E402,F401
 
 # -----------------------------------------------------------------------------
 # Bench constants
@@ -32,8 +32,6 @@ LARGEST       = (2**(BITS - 1) - 1, 2**(BITS - 1))
 # an LSB up and back first, because the largest carry leaves a tail of several ns
 GLITCH_CODES  = [LARGEST[1], LARGEST[1] + 1, LARGEST[1], LARGEST[0], LARGEST[1], LARGEST[0]]
 DV_CTRL       = 0.01          # V, vctrl offset of the gain run
-VT_SIGMA      = 29e-3         # V, threshold sigma of one fin at 20 nm
-SIGMA_LENGTH  = 20e-9
 KIT_CELLS     = ["INVx1_ASAP7_75t_R"]
 DAC_PINS      = " ".join(f"dac{n}" for n in range(BITS - 1, -1, -1))
 
@@ -167,7 +165,6 @@ def vctrl_equivalent(charge, gain, period=T_REF):
 # -----------------------------------------------------------------------------
 
 _SUBCKT = re.compile(r"(?ims)^\.subckt\s+integral_dac\b.*?^\.ends\b[^\n]*")
-_DEVICE = re.compile(r"(?im)^(N\S*\s.*?\bnfin\s*=\s*(\d+).*)$")
 
 
 def dac_subckt(netlist):
@@ -180,38 +177,6 @@ def dac_subckt(netlist):
 def device_count(netlist):
     body = dac_subckt(netlist)
     return sum(1 for line in body.splitlines() if re.match(r"(?i)N\S*\s", line))
-
-
-def length(line):
-    match = re.search(r"(?i)\bl\s*=\s*([\d.]+)\s*(n|u)?\b", line)
-    if not match:
-        raise MeasureError(f"no length on device line: {line.strip()}")
-    scale = {"n": 1e-9, "u": 1e-6, None: 1.0}[match.group(2) and match.group(2).lower()]
-    return float(match.group(1)) * scale
-
-
-def threshold_sigma(nfin, channel):
-    """Threshold sigma of a device from the Pelgrom coefficient over 70 nm of
-    effective width a fin (Gorelock architecture, section 7)."""
-    return VT_SIGMA / math.sqrt(nfin * channel / SIGMA_LENGTH)
-
-
-def with_mismatch(netlist, seed):
-    """The netlist with a delvtrand drawn for every transistor of the DAC.
-
-    A positive delvtrand lowers the threshold of both types in this model
-    version, which does not matter for a symmetric distribution.
-    """
-    body = dac_subckt(netlist)
-    generator = np.random.default_rng(seed)
-    lines = []
-    for line in body.splitlines():
-        match = _DEVICE.match(line)
-        if match and re.match(r"(?i)N\S*\s", line):
-            sigma = threshold_sigma(int(match.group(2)), length(line))
-            line = f"{line} delvtrand={generator.normal(0.0, sigma):.6e}"
-        lines.append(line)
-    return netlist.replace(body, "\n".join(lines))
 
 
 # -----------------------------------------------------------------------------
