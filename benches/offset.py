@@ -34,9 +34,9 @@ NOMINAL_STOP  = 110e-12
 MAX_STEP      = 2e-12         # 5 ps steps wrecked the StrongARM regeneration at tt
 RESOLUTION    = 0.25e-12      # largest accepted gap between the two decisions at the flip
 DECISIONS     = 10
-FIRST_JUMP    = 0.96e-12      # pin skew, halved twice to 0.24 ps
+FIRST_JUMP    = 0.48e-12      # pin skew, halved to 0.24 ps once both calls are seen
 DECIDED       = 0.5           # |op - on| at the stop, as a share of vdd
-WAIT_MARGIN   = 1.5
+WAIT_MARGIN   = 1.2
 LARGEST_CARRY = 2**(dac.BITS - 1)     # upper code of the largest binary carry
 
 # Plain Newton never reached the first point of the carry sweep, and took
