@@ -28,15 +28,22 @@ BLOCKS        = ("sampler", "pfd", "charge_pump", "ota_resistor", "bias", "div_e
 KIT_CELLS     = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 TRIM          = 8
 
-T_EDGE        = 20e-12        # source edge of ref, fb moved by the source skew
+# search decks
+T_EDGE        = 30e-12        # ref source edge, fb moved by the source skew
 RAMP          = 10e-12
 NOMINAL_STOP  = 110e-12
 MAX_STEP      = 2e-12         # 5 ps steps wrecked the StrongARM regeneration at tt
-RESOLUTION    = 0.25e-12      # largest accepted gap between the two decisions at the flip
-DECISIONS     = 10
+RESOLUTION    = 0.25e-12      # largest accepted gap between the two calls at the flip
+DECISIONS     = 14
 FIRST_JUMP    = 0.48e-12      # pin skew, halved to 0.24 ps once both calls are seen
 DECIDED       = 0.5           # |op - on| at the stop, as a share of vdd
 WAIT_MARGIN   = 1.2
+
+# The nominal run starts with fb 6 ps early at the sources, about the extra
+# delay of the divider's output stage over the reference driver at tt.
+NOMINAL_START = -6e-12
+
+# DAC carries
 LARGEST_CARRY = 2**(dac.BITS - 1)     # upper code of the largest binary carry
 
 # Plain Newton never reached the first point of the carry sweep, and took
@@ -44,10 +51,6 @@ LARGEST_CARRY = 2**(dac.BITS - 1)     # upper code of the largest binary carry
 # Newton failed at the 1824, 1888, 2016 and 2048 steps with any iteration
 # limit up to 400, so a short limit hands them to gmin stepping at once.
 CARRY_OPTIONS = ".options method=trap itl1=300 itl2=20 rshunt=1e12 noopiter"
-
-# The nominal run starts with fb 6 ps early at the sources, about the extra
-# delay of the divider's output stage over the reference driver at tt.
-NOMINAL_START = -6e-12
 
 OPTIONS       = ".options method=trap"
 DECISION_LINE = re.compile(r"^decision\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
@@ -87,9 +90,7 @@ def circuit_lines(setup, netlist_path):
             "Xawake 0 vdd stby awake INVx1_ASAP7_75t_R",
             "Xbias  stby vref ipump idac iband iota iv2i vdd 0 bias",
             "Xpfd   ref fb up upb dn dnb vdd 0 pfd",
-            "Xpump  up upb dn dnb trim3 trim2 trim1 trim0 cp_en ipump pout vdd 0 charge_pump",
-            "* zero-volt ammeter on the pump output",
-            "Vpump  pout  vctrl 0",
+            "Xpump  up upb dn dnb trim3 trim2 trim1 trim0 cp_en ipump vctrl vdd 0 charge_pump",
             "Xota   vref vctrl awake iota vdd 0 ota_resistor",
             "Xsamp  ref fb early vdd 0 sampler", "",
             "* DAC and ring bias inputs ending in diodes like their own",
@@ -125,12 +126,13 @@ def nodesets(wave):
     return [".nodeset " + " ".join(values[index:index + 6]) for index in range(0, len(values), 6)]
 
 
-def search_deck(setup, netlist_path, title, start, stop):
+def search_deck(setup, netlist_path, title, start, stop, aim=False):
     """The decisions of a search for the flip, one short transient each.
 
     The search steps FIRST_JUMP in pin skew from the first decision, and
     twice as far each time, until both calls are seen, then halves the
-    bracket until it is RESOLUTION or less. Each decision prints its source
+    bracket until it is RESOLUTION or less. With `aim`, the first step goes
+    at least to zero pin skew, for a start far from the flip. Each decision prints its source
     skew, ref pin edge, pin skew fb - ref and op - on at the stop, and
     writes op and on.
     """
@@ -171,6 +173,8 @@ def search_deck(setup, netlist_path, title, start, stop):
         "  end",
         "",
         "  * next pin skew",
+        *([f"  if $k = 0", "    let reach = abs($pnow)", "    if reach > $jump", "      set jump = \"$&reach\"",
+            "    end", "  end"] if aim else []),
         f"  let target = $pnow + {RESOLUTION / 4:.4e}",
         "  if $haslo = 1",
         "    let target = $lo + $jump",
@@ -220,10 +224,10 @@ def start_point(setup, text):
     return nodesets(measure.read_raw(folder / "start.raw"))
 
 
-def search(setup, name, netlist, start_lines, start, stop):
+def search(setup, name, netlist, start_lines, start, stop, aim=False):
     """Decisions of one search, with the time each took to decide."""
     folder = prepared(setup, name, netlist, start_lines)
-    deck = search_deck(setup, "cells_offset.spice", f"gorelock offset search, {name}", start, stop)
+    deck = search_deck(setup, "cells_offset.spice", f"gorelock offset search, {name}", start, stop, aim)
     log = spice.run(deck, folder, "search", minutes=10)
     decisions = parse_decisions(log, setup["vdd"])
     for index, decision in enumerate(decisions):
@@ -427,8 +431,17 @@ def setup_from_environment():
 
 
 def offset_figures(setup, text, seeds):
+    """Static phase error from the sampler's balance skew at each seed.
+
+    The integral path settles where the sampler's calls balance, so that
+    skew is the static phase error. The PFD and pump only move vctrl there,
+    which the DAC absorbs: at tt the nominal search with the pump disabled
+    made the same two calls about the flip as with it enabled. Both stay
+    in the deck as the loads of ref, fb and the detector outputs.
+    """
     start_lines = start_point(setup, text)
-    nominal = balance_skew(search(setup, "nominal", text, start_lines, NOMINAL_START, NOMINAL_STOP))
+    nominal = balance_skew(search(setup, "nominal", text, start_lines, NOMINAL_START, NOMINAL_STOP,
+                                   aim=True))
     start = seed_start(nominal)
     stop = seed_stop([nominal["low"], nominal["high"]])
     offsets, counts = {}, []
