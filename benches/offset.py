@@ -132,9 +132,9 @@ def search_deck(setup, netlist_path, title, start, stop, aim=False):
     The search steps FIRST_JUMP in pin skew from the first decision, and
     twice as far each time, until both calls are seen, then halves the
     bracket until it is RESOLUTION or less. With `aim`, the first step goes
-    at least to zero pin skew, for a start far from the flip. Each decision prints its source
-    skew, ref pin edge, pin skew fb - ref and op - on at the stop, and
-    writes op and on.
+    at least to zero pin skew, for a start far from the flip. Each decision
+    prints its source skew, ref pin edge, pin skew fb - ref and op - on at
+    the stop, and writes op and on.
     """
     vdd = setup["vdd"]
     level, decided = vdd / 2, DECIDED * vdd
@@ -243,8 +243,8 @@ def search(setup, name, netlist, start_lines, start, stop, aim=False):
 
 def parse_decisions(log, vdd):
     """Decision lines of a search log in order, each with its source skew,
-    ref pin edge, pin skew fb - ref and op - on at the stop, and whether it decided (|op - on| over DECIDED x vdd) and called
-    fb early (op low)."""
+    ref pin edge, pin skew fb - ref and op - on at the stop, and whether
+    it decided (|op - on| over DECIDED x vdd) and called fb early (op low)."""
     vdd = measure._positive(vdd, "vdd")
     if not isinstance(log, str):
         raise MeasureError("log text is not a string")
