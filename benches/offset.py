@@ -163,6 +163,11 @@ def search_deck(setup, netlist_path, title, start, stop, aim=False):
         "  set dnow = \"$&d\"",
         "  destroy all",
         "",
+        "  * a transient without an operating point leaves op - on at exactly zero",
+        "  if abs($dnow) < 1e-9",
+        "    break",
+        "  end",
+        "",
         "  * sides seen so far",
         f"  if abs($dnow) > {decided:g}",
         "    if $dnow < 0",
@@ -218,8 +223,8 @@ def prepared(setup, name, netlist, start_lines=None):
     return folder
 
 
-def start_point(setup, text):
-    folder = prepared(setup, "start", text)
+def start_point(setup, text, name="start"):
+    folder = prepared(setup, name, text)
     spice.run(start_deck(setup, "cells_offset.spice"), folder, "start", minutes=5)
     return nodesets(measure.read_raw(folder / "start.raw"))
 
@@ -447,7 +452,16 @@ def offset_figures(setup, text, seeds):
     offsets, counts = {}, []
     for seed in seeds:
         netlist = mismatch.with_mismatch(text, seed, BLOCKS)
-        decisions = search(setup, f"seed{seed:02d}", netlist, start_lines, start, stop)
+        try:
+            decisions = search(setup, f"seed{seed:02d}", netlist, start_lines, start, stop)
+        except MeasureError as error:
+            # At ff seed 10 found no operating point from the nominal nodesets,
+            # so a seed that aborts gets a start point of its own.
+            if "aborted" not in str(error):
+                raise
+            print(f"seed {seed:2d}: no operating point from the nominal start, searched from its own", flush=True)
+            own = start_point(setup, netlist, f"start{seed:02d}")
+            decisions = search(setup, f"seed{seed:02d}", netlist, own, start, stop)
         balance = balance_skew(decisions)
         offsets[seed] = balance["offset"]
         counts.append(len(decisions))
