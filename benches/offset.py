@@ -452,16 +452,11 @@ def offset_figures(setup, text, seeds):
     offsets, counts = {}, []
     for seed in seeds:
         netlist = mismatch.with_mismatch(text, seed, BLOCKS)
-        try:
-            decisions = search(setup, f"seed{seed:02d}", netlist, start_lines, start, stop)
-        except MeasureError as error:
-            # At ff seed 10 found no operating point from the nominal nodesets,
-            # so a seed that aborts gets a start point of its own.
-            if "aborted" not in str(error):
-                raise
-            print(f"seed {seed:2d}: no operating point from the nominal start, searched from its own", flush=True)
-            own = start_point(setup, netlist, f"start{seed:02d}")
-            decisions = search(setup, f"seed{seed:02d}", netlist, own, start, stop)
+        # At ff seeds 10 and 27 found no operating point from the nominal
+        # nodesets, and each failed attempt cost about 120 s, so every seed
+        # takes a start point of its own (about 1 s).
+        own = start_point(setup, netlist, f"start{seed:02d}")
+        decisions = search(setup, f"seed{seed:02d}", netlist, own, start, stop)
         balance = balance_skew(decisions)
         offsets[seed] = balance["offset"]
         counts.append(len(decisions))
