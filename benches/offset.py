@@ -105,15 +105,17 @@ def circuit_lines(setup, netlist_path):
             OPTIONS, ""]
 
 
-def start_deck(setup, netlist_path):
-    """Operating point with the detector idle and early low, written for
-    the nodesets of the search decks."""
-    vdd = setup["vdd"]
+def idle(vdd):
+    """.ic line holding the detector idle and early low at the start."""
     held = [f"v(xpfd.{node})={vdd * value:g}" for node, value in loop.PFD_IDLE.items()]
     held += [f"v({node})={vdd * value:g}" for node, value in loop.PUMP_IDLE.items()]
-    held += ["v(early)=0", f"v(xsamp.earlyb)={vdd:g}"]
+    return ".ic " + " ".join(held + ["v(early)=0", f"v(xsamp.earlyb)={vdd:g}"])
+
+
+def start_deck(setup, netlist_path):
+    """Operating point of the search deck, written for its nodesets."""
     return "\n".join(["gorelock offset start point"] + circuit_lines(setup, netlist_path)
-                      + [".ic " + " ".join(held), ".control", "set num_threads=1", "tran 1e-15 2e-15",
+                      + [idle(setup["vdd"]), ".control", "set num_threads=1", "tran 1e-15 2e-15",
                          "write start.raw", ".endc", ".end", ""])
 
 
@@ -163,11 +165,6 @@ def search_deck(setup, netlist_path, title, start, stop, aim=False):
         "  set dnow = \"$&d\"",
         "  destroy all",
         "",
-        "  * a transient without an operating point leaves op - on at exactly zero",
-        "  if abs($dnow) < 1e-9",
-        "    break",
-        "  end",
-        "",
         "  * sides seen so far",
         f"  if abs($dnow) > {decided:g}",
         "    if $dnow < 0",
@@ -208,7 +205,10 @@ def search_deck(setup, netlist_path, title, start, stop, aim=False):
         "  let n = $k + 1",
         "end",
         ".endc", ".end", ""]
-    return "\n".join([title] + circuit_lines(setup, netlist_path) + ['.include "nodeset.inc"', ""] + control)
+    # The .ic stays with the nodesets: at ff seed 20 failed to find its
+    # operating point from its own nodesets alone at two of six calls.
+    lines = circuit_lines(setup, netlist_path) + [idle(vdd), '.include "nodeset.inc"', ""]
+    return "\n".join([title] + lines + control)
 
 
 def prepared(setup, name, netlist, start_lines=None):
