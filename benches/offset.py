@@ -205,8 +205,8 @@ def search_deck(setup, netlist_path, title, start, stop, aim=False):
         "  let n = $k + 1",
         "end",
         ".endc", ".end", ""]
-    # The .ic stays with the nodesets: at ff seed 20 failed to find its
-    # operating point from its own nodesets alone at two of six calls.
+    # The .ic stays with the nodesets, because at ff seed 20 found no
+    # operating point from its own nodesets alone at two of its seven calls.
     lines = circuit_lines(setup, netlist_path) + [idle(vdd), '.include "nodeset.inc"', ""]
     return "\n".join([title] + lines + control)
 
