@@ -173,7 +173,9 @@ Mismatch is a per-device threshold offset (delvtrand) with a sigma of
 29 mV / sqrt(nfin x L / 20 nm), drawn at fixed seeds by the bench. Over 32
 seeds at tt the worst DNL at the 127 carries of 32 and 256 codes was 0.378 LSB
 and no seed was non-monotonic (`make dac-mismatch`, recorded in
-doc/results/dac_mismatch.log). A coarse carry settles with a glitch of 2.5 to
+doc/results/dac_mismatch.log). Every sign-off run repeats the same 32 seeds at
+tt at the seven middle carries below code 2048 and at 2047 to 2048 (offset_dac
+bench, rows dac_mismatch_dnl and dac_mismatch_monotonic). A coarse carry settles with a glitch of 2.5 to
 3.7 fC over about 8 ns (design note "DAC glitch at coarse carries"), which is
 open.
 
@@ -414,7 +416,38 @@ blocks. Doubling the loads of the OTA resistor alone moves the bandwidth by
 doubled comes from Kv, which falls by 0.6 to 0.8 % at tt, so from the ring,
 ring bias and DAC (make wire-blocks, doc/results/wire_blocks.md, schematic).
 
-12 Open items
+12 Static phase error under mismatch
+===================================
+
+The offset bench holds the sampler, PFD, pump at trim 8, OTA resistor and
+bias, wired as in pll_core, with fb from the divider's own output stage and
+ref through the loop's reference driver. Every transistor of those blocks,
+the kit gates inside the sampler included, carries a threshold offset drawn
+at seeds 1 to 32 with sigma = 29 mV / sqrt(nfin x L / 20 nm), a Pelgrom
+coefficient of 1.1 mV um over 70 nm of effective width a fin. For each seed
+a search moves the fb edge until the sampler's decisions flip, to 0.25 ps at
+the core's pins. That skew is where the integral path settles, because the
+PFD and pump only move vctrl there, which the DAC absorbs. The figure is the
+larger of the worst seed and the magnitude of the mean plus three sigma.
+
+The results are listed in the following table (transistors, schematic,
+offset bench at each corner and wire load on commit 280a1c3; negative
+means fb leads).
+
+================ =========== ========= ========== ============= ============
+Corner, wire     Figure (ps) Mean (ps) Sigma (ps) Worst seed    Nominal (ps)
+================ =========== ========= ========== ============= ============
+tt, 0.15 fF      2.68        -0.60     0.70       -2.16 (18)    -0.29
+tt, 0.3 fF       3.20        -0.91     0.77       -2.41 (18)    -0.70
+ss, 0.15 fF      4.37        -1.10     1.09       -3.48 (18)    -0.82
+ss, 0.3 fF       5.17        -1.62     1.18       -4.15 (18)    -1.27
+ff, 0.15 fF      1.51        -0.22     0.43       -1.09 (18)    -0.15
+ff, 0.3 fF       1.98        -0.46     0.51       -1.49 (18)    -0.32
+================ =========== ========= ========== ============= ============
+
+Every figure meets the 10 ps row with its wire loads doubled.
+
+13 Open items
 =============
 
 The rows and parts not met or not built are in signoff/pending with their

@@ -67,8 +67,12 @@ The findings of the first review are listed in the following table.
      - serious
      - Wake into the 1 LSB gear, hold off the equal-decision rule, stop the
        ring inside its stages so that the ring bias stays charged.
-     - Standby bench (ring stopped inside its stages, bias kept). The relock
-       model sweep and the transistor wake bench are not built yet.
+     - Standby bench (ring stopped inside its stages, bias kept). The model
+       bench wakes the ring, ring bias, DAC and bias on transistors at each
+       corner and sweeps the per-cycle model over ratios 10 and 20, 17 wake
+       phases and held-code offsets of 0, +-0.1 % and +-0.5 % (row relock).
+       Both miss: the ring is 288 to 827 ppm off 5 ns after wake (row
+       wake_error_5ns) and relock exceeds 1 us in some cases (pending).
    * - DR-5
      - A 250 ns transistor loop run moves the DAC by only a few LSB, so its
        figures would report the preset's accuracy rather than a settled loop.
@@ -108,8 +112,11 @@ The findings of the first review are listed in the following table.
      - serious
      - Ring bias from a filtered node or a large, low gm/Id reference, DAC
        bias filtered, a jitter line of its own.
-     - Ring bias structure in ring_bias. The ring .noise estimate by source
-       and the jitter row are not built yet.
+     - Ring bias structure in ring_bias. The model bench's jitter estimate
+       at ss (impulse sensitivity from kicks, .noise of every block, row
+       jitter) gives 5.63 ps, 5.23 ps of it from the ring bias and DAC, so
+       the ring bias still misses its line (pending, design note "Ring bias
+       noise over its jitter share").
    * - DR-9
      - clk_out was never gated, so band search, standby and restart reach the
        tile clock root as wrong frequencies and runt pulses.
@@ -127,7 +134,9 @@ The findings of the first review are listed in the following table.
        reports the margin at half of it.
      - Model phase margin rows at every corner (62.2 to 64.7 deg). The
        margin at half the sampler's estimated jitter is printed beside
-       them; the jitter estimate itself is not built yet (pending).
+       them. The jitter estimate at ss puts the sampler's noise at 5.9 ps,
+       at which the margin at ratio 20 would be 68.9 deg; the rows still use
+       1 ps.
    * - DR-11
      - Binary DAC LSBs are not monotonic by construction, the first wake
        error can be a whole oscillator period, and the static phase error
@@ -135,7 +144,9 @@ The findings of the first review are listed in the following table.
      - minor
      - Claims corrected in the plan.
      - DAC bench printing the worst DNL at the major carries (row dac_dnl,
-       every corner) and the mismatch run of R3-7.
+       every corner), the mismatch run of R3-7, and the offset_dac bench
+       with 32 seeds at tt (rows dac_mismatch_dnl, dac_mismatch_monotonic).
+       The relock sweep starts from a wake error of a whole period.
 
 2 Second review
 ===============
@@ -188,9 +199,12 @@ exists to run. The cases and their state are listed in the following table.
        charge. The standby bench draws 16.3 uW at tt with the ring stopped,
        pbias held within 10 mV and nbias within 7 mV of their running
        levels after 34 ns.
-     - Standby bench (tt). The wake bench whose settling feeds the relock
-       model is not built yet, and a hold over a long standby (leakage of
-       the hold capacitors) has not been simulated. Both are pending.
+     - Standby bench (tt) and the model bench's wake runs, which feed the
+       relock model. The held pbias drifts 10.8 mV/us at tt and 307 mV/us
+       at ss through leakage, and after a long standby the ring wakes 20 %
+       slow at tt (design notes "Held bias drifts out within a microsecond
+       of standby" and "Ring 20 % slow after a long standby"). Open and
+       pending.
    * - R2-4
      - The segmented DAC is not monotonic under mismatch, and no bench
        checks its code transitions.
@@ -198,7 +212,10 @@ exists to run. The cases and their state are listed in the following table.
      - A fine section dividing the next coarse element's current, so that
        the DAC is monotonic by construction.
      - Rows dac_dnl and dac_monotonic at every corner and 32 mismatch seeds
-       at tt with no seed non-monotonic (make dac-mismatch, see R3-7).
+       at tt with no seed non-monotonic (make dac-mismatch, see R3-7), and
+       in every sign-off run the offset_dac bench over the same 32 seeds at
+       the middle and largest carries (rows dac_mismatch_dnl and
+       dac_mismatch_monotonic).
    * - R2-5
      - A ratio written during standby has no working outcome: calibration
        with the ring stopped fails, and a stored ratio wakes in the wrong
