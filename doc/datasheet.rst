@@ -417,7 +417,7 @@ doubled comes from Kv, which falls by 0.6 to 0.8 % at tt, so from the ring,
 ring bias and DAC (make wire-blocks, doc/results/wire_blocks.md, schematic).
 
 12 Static phase error under mismatch
-===================================
+====================================
 
 The offset bench holds the sampler, PFD, pump at trim 8, OTA resistor and
 bias, wired as in pll_core, with fb from the divider's own output stage and
