@@ -259,7 +259,7 @@ specification serve in its place, and each figure names its run.
 
 The loop results of this version are listed in the following table. Each
 comes from the loop bench at that corner and ratio in the whole sign-off run
-of this version (schematic, and schematic with fitted oscillator for the
+of commit 7985e94 (schematic, and schematic with fitted oscillator for the
 settling run), and the standby figure from the standby bench at tt in the
 same run. No figure in it is a jitter figure.
 
@@ -268,21 +268,21 @@ Figure, ratio 10 / 20                           tt            ss            ff  
 =============================================== ============= ============= ============= ============ ==========================
 trim set from the fitted gains                  8 / 9         9 / 10        5 / 9         0 to 15      loop, fit
 preset error (ppm)                              22 / 16       33 / 48       33 / 29       at most 100  loop, preset checks
-held cycles                                     26 / 26       33 / 25       27 / 27       at least 20  loop, settling run
-static phase error (ps)                         1.8 / 2.0     1.8 / 2.8     0.5 / 0.9     at most 10   loop, settling run
-settling drift (ps)                             0.98 / 0.86   0.95 / 0.94   0.16 / 0.28   at most 1    loop, settling run
-settling swing (ps)                             2.7 / 2.5     2.0 / 2.6     3.6 / 3.2     at most 4    loop, settling run
-model against settling run (%)                  5.7 / 5.4     6.4 / 6.3     6.9 / 6.3     at most 20   loop, model
-reference spur (dBc)                            -83.7 / -70.0 -60.0 / -53.8 -60.2 / -63.8 at most -35  ten-cycle runs
-reference spur, settling run (dBc)              -68.1 / -62.3 -71.1 / -65.3 -58.8 / -56.3 none         loop, settling run
+held cycles                                     34 / 26       34 / 25       28 / 27       at least 20  loop, settling run
+static phase error (ps)                         1.4 / 2.4     1.7 / 2.8     0.9 / 1.6     at most 10   loop, settling run
+settling drift (ps)                             0.71 / 0.63   0.76 / 0.97   0.47 / 0.16   at most 1    loop, settling run
+settling swing (ps)                             2.5 / 3.2     2.0 / 2.5     3.7 / 3.7     at most 4    loop, settling run
+model against settling run (%)                  5.6 / 5.2     6.3 / 5.9     7.0 / 5.8     at most 20   loop, model
+reference spur (dBc)                            -83.7 / -64.8 -60.0 / -53.8 -60.2 / -62.9 at most -35  ten-cycle runs
+reference spur, settling run (dBc)              -78.5 / -60.4 -69.6 / -65.3 -59.0 / -56.2 none         loop, settling run
 ten cycles of exactly N periods                 yes / yes     yes / yes     yes / yes     every cycle  ten-cycle runs
 correction of the right sign                    yes / yes     yes / yes     yes / yes     both         ten-cycle runs
 power locked (mW)                               0.65 / 1.18   0.58 / 0.95   0.70 / 1.53   at most 12   ten-cycle runs
 =============================================== ============= ============= ============= ============ ==========================
 
 The ten-cycle runs at ratio 20 are those of the sign-off run, and those at
-ratio 10 come from make ten-cycles on the same version
-(doc/results/ten_cycles.log). The spur limit is set at 5 GHz (ratio 20). At
+ratio 10 come from make ten-cycles on commit 218ed79, before the settling
+run's edge windows (doc/results/ten_cycles.log). The spur limit is set at 5 GHz (ratio 20). At
 ss, ratio 10, the loop settled at DAC code 1731, and its ten-cycle run
 passed zero by 11.4 ps after starting 12.1 ps early, close to the row's
 limit, with the code at the middle carry 1727/1728. An earlier run that
@@ -297,10 +297,12 @@ cycles with the preset 10 LSB high and low at tt, ratio 20, settle at cycles
 draws 40.5 uW at tt with the ring stopped (3.9 mV of swing), against 50 uW, and holds pbias 17 mV above and
 nbias 12 mV below their running levels.
 
-A loop bench run takes 15 to 18 CPU-minutes at ratio 10 and 34 to 37 at
-ratio 20, about 17 of them in the ten-cycle run of the whole transistor core
-at about 25 s of CPU a simulated nanosecond (design notes "Loop bench over
-its CPU share" and "Loop bench CPU: whole-core step and solver").
+A loop bench run took 10 to 13 CPU-minutes at ratio 10 and 24 to 26 at ratio
+20 in that run, about 16 of them in the ten-cycle run of the whole transistor
+core at about 20 s of CPU a simulated nanosecond. The settling run takes
+20 ps steps between windows around its edges (design notes "Settling run
+with a longer step between edge windows" and "Settling run windows at ff").
+The whole .ci/run took 198.6 CPU-minutes, within its 200 CPU-minute budget.
 
 9 Jitter estimate
 =================
@@ -322,7 +324,7 @@ and no transient run here gives random jitter.
 
 The shares by source are listed in the following table against the jitter
 budget of the Gorelock architecture, section 5 (model estimate, model bench
-at ss on commit 5f8cf06).
+at ss in the sign-off run of commit 7985e94).
 
 =============================== ============= ===========
 Source                          Estimate (ps) Budget (ps)
@@ -344,7 +346,8 @@ noise over its jitter share"). Without that source the estimate is 2.07 ps.
 The sampler sees 5.9 ps rms of timing noise in this estimate, at which the
 phase margin at ratio 20 would be 68.9 deg (the margin rows use 1 ps). The
 plot doc/plots/phase_noise.png shows the phase noise by source (generated by
-doc/plots/phase_noise.py from that run).
+doc/plots/phase_noise.py from a model bench run at ss on commit 5f8cf06,
+whose figures equal those of the sign-off run).
 
 10 Wake and relock
 ==================
@@ -354,7 +357,8 @@ transistors at the band and code of each ratio, then sweeps the per-cycle
 model from wake over ratios 10 and 20, 17 wake phases across two oscillator
 periods and held-code offsets of 0, plus and minus 0.1 % and 0.5 %. The
 figures are listed in the following table (transistors, schematic, for the
-wake; model for relock; model bench on commit d6d08d2 at each corner).
+wake; model for relock; model bench at each corner in the sign-off run of
+commit 7985e94).
 
 ====================================== ========== ========== ========== ===========
 Figure                                 tt         ss         ff         Limit
@@ -383,31 +387,31 @@ microsecond of standby").
 On ASAP7 no analog block is drawn, so every wire load doubled from 0.15 fF to
 0.3 fF stands in for layout. The figures with every wire load at 0.15 fF and at 0.3 fF are listed in the
 following table, from the sign-off build tree
-/work/ci_s5/build/signoff/gorelock at commit e950fd6. The run column names the
+/work/ci_s6/build/signoff/gorelock at commit 7985e94. The run column names the
 bench folders of that tree, or the values.csv rows where a folder is missing.
 
-========================== ====== ======= ======= ======= ===========================================
-Figure                     Corner 0.15 fF 0.3 fF  Change  Run
-========================== ====== ======= ======= ======= ===========================================
-bandwidth, N = 10 (MHz)    tt     10.938  10.878  -0.060  spec/model/tt, spec/model/tt_wire_cap_3e-16
-bandwidth, N = 10 (MHz)    ss     12.911  12.880  -0.032  spec/model/ss, spec/model/ss_wire_cap_3e-16
-bandwidth, N = 10 (MHz)    ff     11.205  11.240  +0.035  spec/model/ff, spec/model/ff_wire_cap_3e-16
-bandwidth, N = 20 (MHz)    tt     10.437  10.361  -0.076  spec/model/tt, spec/model/tt_wire_cap_3e-16
-bandwidth, N = 20 (MHz)    ss     12.702  12.556  -0.147  spec/model/ss, spec/model/ss_wire_cap_3e-16
-bandwidth, N = 20 (MHz)    ff     9.793   9.751   -0.042  spec/model/ff, spec/model/ff_wire_cap_3e-16
-phase margin, N = 10 (deg) tt     63.040  63.007  -0.033  spec/model/tt, spec/model/tt_wire_cap_3e-16
-phase margin, N = 10 (deg) ss     62.186  62.131  -0.055  spec/model/ss, spec/model/ss_wire_cap_3e-16
-phase margin, N = 10 (deg) ff     63.292  63.250  -0.042  spec/model/ff, spec/model/ff_wire_cap_3e-16
-phase margin, N = 20 (deg) tt     63.772  63.720  -0.052  spec/model/tt, spec/model/tt_wire_cap_3e-16
-phase margin, N = 20 (deg) ss     63.147  63.207  +0.060  spec/model/ss, spec/model/ss_wire_cap_3e-16
-phase margin, N = 20 (deg) ff     64.720  64.671  -0.049  spec/model/ff, spec/model/ff_wire_cap_3e-16
-static phase error (ps)    tt     not run not run not run not run
-static phase error (ps)    ss     not run not run not run not run
-static phase error (ps)    ff     not run not run not run not run
-========================== ====== ======= ======= ======= ===========================================
+========================== ====== ======= ====== ====== =============================================
+Figure                     Corner 0.15 fF 0.3 fF Change Run
+========================== ====== ======= ====== ====== =============================================
+bandwidth, N = 10 (MHz)    tt     10.938  10.878 -0.060 spec/model/tt, spec/model/tt_wire_cap_3e-16
+bandwidth, N = 10 (MHz)    ss     12.911  12.880 -0.032 spec/model/ss, spec/model/ss_wire_cap_3e-16
+bandwidth, N = 10 (MHz)    ff     11.205  11.240 +0.035 spec/model/ff, spec/model/ff_wire_cap_3e-16
+bandwidth, N = 20 (MHz)    tt     10.437  10.361 -0.076 spec/model/tt, spec/model/tt_wire_cap_3e-16
+bandwidth, N = 20 (MHz)    ss     12.702  12.556 -0.147 spec/model/ss, spec/model/ss_wire_cap_3e-16
+bandwidth, N = 20 (MHz)    ff     9.793   9.751  -0.042 spec/model/ff, spec/model/ff_wire_cap_3e-16
+phase margin, N = 10 (deg) tt     63.040  63.007 -0.033 spec/model/tt, spec/model/tt_wire_cap_3e-16
+phase margin, N = 10 (deg) ss     62.186  62.131 -0.055 spec/model/ss, spec/model/ss_wire_cap_3e-16
+phase margin, N = 10 (deg) ff     63.292  63.250 -0.042 spec/model/ff, spec/model/ff_wire_cap_3e-16
+phase margin, N = 20 (deg) tt     63.772  63.720 -0.052 spec/model/tt, spec/model/tt_wire_cap_3e-16
+phase margin, N = 20 (deg) ss     63.147  63.207 +0.060 spec/model/ss, spec/model/ss_wire_cap_3e-16
+phase margin, N = 20 (deg) ff     64.720  64.671 -0.049 spec/model/ff, spec/model/ff_wire_cap_3e-16
+static phase error (ps)    tt     2.68    3.20   +0.52  spec/offset/tt, spec/offset/tt_wire_cap_3e-16
+static phase error (ps)    ss     4.37    5.17   +0.80  spec/offset/ss, spec/offset/ss_wire_cap_3e-16
+static phase error (ps)    ff     1.51    1.98   +0.47  spec/offset/ff, spec/offset/ff_wire_cap_3e-16
+========================== ====== ======= ====== ====== =============================================
 
-
-The OTA resistor and the charge pump move the figures least of the loop's
+The table was generated by doc/tables/wire_table.py (make wire-table) from
+that run. The OTA resistor and the charge pump move the figures least of the loop's
 blocks. Doubling the loads of the OTA resistor alone moves the bandwidth by
 +0.6 kHz and the margin by -12 mdeg at tt, mostly through its output node
 (out, -25 mdeg), while its mirror node moves the margin the other way
@@ -431,8 +435,8 @@ PFD and pump only move vctrl there, which the DAC absorbs. The figure is the
 larger of the worst seed and the magnitude of the mean plus three sigma.
 
 The results are listed in the following table (transistors, schematic,
-offset bench at each corner and wire load on commit 280a1c3; negative
-means fb leads).
+offset bench at each corner and wire load in the sign-off run of commit
+7985e94; negative means fb leads).
 
 ================ =========== ========= ========== ============= ============
 Corner, wire     Figure (ps) Mean (ps) Sigma (ps) Worst seed    Nominal (ps)
@@ -452,5 +456,5 @@ Every figure meets the 10 ps row with its wire loads doubled.
 
 The rows and parts not met or not built are in signoff/pending with their
 reasons. The main ones are the ring bias noise in the jitter estimate, the
-relock after wake and the held bias in standby, the DAC's carry glitch, the
-logic's OpenROAD flow, and the CPU of the sign-off run.
+relock after wake and the held bias in standby, the DAC's carry glitch and
+the logic's OpenROAD flow.

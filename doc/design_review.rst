@@ -366,10 +366,14 @@ table.
        every candidate code in one stepped run, the vco bench settles each
        point for its own time, the model bench fits in about 3 minutes a
        corner, and .ci/run prints its CPU at its end.
-     - .ci/run in a clean clone: 222.8 CPU-minutes and 49 minutes on 8
-       cores, over the 200 CPU-minute budget. The loop bench runs use KLU on
-       the whole core, shorter preset checks and a settling run 10 cycles
-       past the model's point, and the sign-off run makes the ten-cycle run
-       at ratio 20 only (design note "Loop bench CPU: whole-core step and
-       solver"). The three ratio 20 runs still take 34 to 37 CPU-minutes
-       each, so this case stays open (pending).
+     - .ci/run in a clean clone of commit 7985e94, the machine otherwise
+       idle: 198.6 CPU-minutes and 42 minutes on 8 cores, within the 200
+       CPU-minute budget by 1.4 minutes, with the offset, offset_dac, jitter
+       and wake parts included. The loop bench runs use KLU on the whole
+       core, a settling run with 20 ps steps between edge windows, later
+       preset checks stopped at the first check's fb edge, and the ten-cycle
+       run at ratio 20 only (design notes "Loop bench CPU: whole-core step
+       and solver" and "Loop bench CPU after the edge windows and short
+       later checks"). An earlier clean-clone run beside other simulations
+       took 232.3 CPU-minutes, so the margin depends on the machine's
+       load.

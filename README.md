@@ -34,8 +34,9 @@ transistor loop run takes over 30 minutes a corner: the settling run has the
 transistor PFD, pump, OTA resistor, sampler, bias and the accumulator RTL
 with an oscillator fitted at that corner ("schematic with fitted
 oscillator"), and the ten-cycle run is the whole transistor loop. Bandwidth
-and margin come from the model fitted to that corner's block benches.
-Jitter is not estimated yet.
+and margin come from the model fitted to that corner's block benches. The
+jitter figure is an estimate from the ring's impulse sensitivity and the
+.noise of every block, not a measured jitter.
 
 | Figure | tt | ss | ff | Limit | Bench and run |
 |---|---|---|---|---|---|
@@ -44,29 +45,35 @@ Jitter is not estimated yet.
 | smallest band overlap (%) | 44.8 | 43.9 | 36.8 | at least 10 | vco, schematic |
 | bandwidth, ratio 10 / 20 (MHz) | 10.9 / 10.4 | 12.9 / 12.7 | 11.2 / 9.8 | 8 to 16 | model, fitted to the schematic |
 | phase margin, ratio 10 / 20 (deg) | 63.0 / 63.8 | 62.2 / 63.1 | 63.3 / 64.7 | at least 55 | model, fitted to the schematic |
-| held cycles, ratio 10 / 20 | 26 / 26 | 33 / 25 | 27 / 27 | at least 20 | loop, settling run |
-| static phase error, ratio 10 / 20 (ps) | 1.8 / 2.0 | 1.8 / 2.8 | 0.5 / 0.9 | at most 10 | loop, settling run |
-| reference spur at 5 GHz (dBc) | -70.0 | -53.8 | -63.8 | at most -35 | loop, ten-cycle run at ratio 20 |
-| model against settling run, ratio 10 / 20 (%) | 5.7 / 5.4 | 6.4 / 6.3 | 6.9 / 6.3 | at most 20 | loop, model and settling run |
+| held cycles, ratio 10 / 20 | 34 / 26 | 34 / 25 | 28 / 27 | at least 20 | loop, settling run |
+| static phase error, nominal devices, ratio 10 / 20 (ps) | 1.4 / 2.4 | 1.7 / 2.8 | 0.9 / 1.6 | at most 10 | loop, settling run |
+| static phase error under mismatch, 32 seeds (ps) | 2.7 | 4.4 | 1.5 | at most 10 | offset, schematic |
+| static phase error under mismatch, wire loads doubled (ps) | 3.2 | 5.2 | 2.0 | at most 10 | offset, schematic |
+| reference spur at 5 GHz (dBc) | -64.8 | -53.8 | -62.9 | at most -35 | loop, ten-cycle run at ratio 20 |
+| model against settling run, ratio 10 / 20 (%) | 5.6 / 5.2 | 6.3 / 5.9 | 7.0 / 5.8 | at most 20 | loop, model and settling run |
 | preset error, ratio 10 / 20 (ppm) | 22 / 16 | 33 / 48 | 33 / 29 | at most 100 | loop, preset checks on the whole core |
 | ten cycles of exactly N periods, ratio 10 / 20 | yes / yes | yes / yes | yes / yes | every cycle | ratio 10: make ten-cycles; ratio 20: loop, ten-cycle run |
 | correction of the right sign, ratio 10 / 20 | yes / yes | yes / yes | yes / yes | both | ratio 10: make ten-cycles; ratio 20: loop, ten-cycle run |
 | power locked at 5 GHz into 20 fF (mW) | 1.18 | 0.95 | 1.53 | at most 12 | loop, ten-cycle run |
 | logic bench failures / cases | 0 / 28 | | | 0 | logic, RTL on the recorded model |
 | DAC worst DNL at the carries (LSB) | 0.11 | 0.20 | 0.09 | at most 0.5 | dac, schematic |
+| DAC worst DNL over 32 mismatch seeds (LSB) | 0.30 | | | at most 0.5 | offset_dac, schematic |
+| integrated jitter 1 to 125 MHz at 5 GHz (ps rms) | | 5.63 (missed) | | at most 5 | model, estimate |
+| relock from standby (us) | over 1.03 (missed) | over 1.03 (missed) | over 1.03 (missed) | at most 0.5 | model, from the wake runs |
+| ring error 5 ns after wake (ppm) | 708 (missed) | 827 (missed) | 530 (missed) | within 100 | model bench, wake runs on transistors |
+| standby draw (uW) | 40.5 | | | at most 50 | standby, schematic |
 
-The figures are those of the whole sign-off run of this version (.ci/run in
-a clean clone, SIGNOFF OPEN), except the ratio 10 ten-cycle rows, which come
-from make ten-cycles (doc/results/ten_cycles.log) on the same version. At ss,
-ratio 10, the ten-cycle run passed zero by 11.4 ps after starting 12.1 ps
-early, close to its limit, with the code at the DAC middle carry 1727/1728,
-whose glitch is open (design note "Ten-cycle run across a DAC middle
-carry"). The sign-off
-run took 222.8 CPU-minutes (user plus sys) and 49 minutes on 8 cores, over
-the 200 CPU-minute budget of .ci/run, because the three ten-cycle runs at
-ratio 20 take about 1000 s each on the whole transistor core (design notes
-"Loop bench over its CPU share" and "Loop bench CPU: whole-core step and
-solver"). This is open.
+The figures are those of the whole sign-off run of commit 7985e94 (.ci/run
+in a clean clone with an empty HOME, SIGNOFF OPEN, 45 of 53 specification
+items passed, 3 of 4 faults caught), except the ratio 10 ten-cycle rows, which
+come from make ten-cycles (doc/results/ten_cycles.log) on commit 218ed79,
+before the settling run's edge windows. That run took 198.6 CPU-minutes (user plus sys) and
+42 minutes on 8 cores on an otherwise idle machine, within the 200 CPU-minute
+budget of .ci/run by 1.4 minutes. The jitter estimate misses its row because
+of the ring bias noise, and relock and the ring's error after wake miss
+theirs (datasheet, sections 9 and 10). The logic's OpenROAD flow is not built
+yet, and the planted OTA tail fault is a listed miss, because the degenerated
+OTA resistor moves only 15 % under it.
 Rows not met yet, and parts not built yet, are listed with their reasons in
 signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the
 band table, the loop dynamics, the DAC, the logic and its registers.
@@ -93,7 +100,10 @@ Longer sweeps with recorded results are make targets: `make blocks` (block
 benches at the corners and crossings, doc/results/blocks.md), `make
 ten-cycles` (the loop at ratio 10 with its ten-cycle run, which the sign-off
 run makes at ratio 20 only), `make preset-offsets`, `make vco-gains`, `make
-dac-mismatch` and `make logic-sweeps`.
+dac-mismatch`, `make logic-sweeps`, `make wire-blocks` (the OTA resistor's and
+the pump's wire loads doubled node by node, doc/results/wire_blocks.md) and
+`make wire-table` (the datasheet's wire-load table from a sign-off build
+tree).
 
 The tools are those of the machine: ngspice 45 with the BSIM-CMG OSDI model,
 Icarus Verilog 13, the ASAP7 kit under PDK_ROOT and `signoff`. The Python
