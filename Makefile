@@ -6,9 +6,21 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/gorelock.toml
 
-.PHONY: all main test unit signoff rtl cases logic-sweeps blocks dac-mismatch vco-gains preset-offsets ten-cycles wire-blocks wire-table clean
+.PHONY: all setup main test unit signoff rtl cases logic-sweeps blocks dac-mismatch vco-gains preset-offsets ten-cycles wire-blocks wire-table clean
 
 all: main
+
+# -----------------------------------------------------------------------------
+# Python packages, pinned in requirements.txt
+# -----------------------------------------------------------------------------
+PACKAGES := build/python-packages.stamp
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	mkdir -p build
+	touch $@
+
+setup: $(PACKAGES)
 
 # -----------------------------------------------------------------------------
 # RTL for the d_cosim runs
@@ -22,7 +34,7 @@ rtl: build/rtl/accumulator.vvp
 # -----------------------------------------------------------------------------
 # Main job: characterise and lock at the typical corner
 # -----------------------------------------------------------------------------
-main:
+main: setup
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt
 	$(SIGNOFF) sim $(CONFIG) standby --corner tt
 	$(SIGNOFF) sim $(CONFIG) outbuf --corner tt
@@ -32,10 +44,10 @@ main:
 # -----------------------------------------------------------------------------
 # Tests: unit tests, then the whole sign-off run
 # -----------------------------------------------------------------------------
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: setup
 	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
