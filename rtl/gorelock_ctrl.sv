@@ -43,12 +43,30 @@ module gorelock_ctrl
     assign reset_n = reset_sync[1];
 
     // -------------------------------------------------------------------------
+    // Sampler decision, captured on the falling reference edge
+    // -------------------------------------------------------------------------
+    // The sampler makes its next decision on the rising edge at which the
+    // logic takes the present one, only 20.7 ps later at ff. The clock
+    // insertion plus hold of its 65 users could exceed that and split the
+    // accumulator's bits between two decisions. Half a period later the
+    // decision has settled, so every user takes it from this flop, with the
+    // same latency and a half-cycle path.
+    logic decision;
+
+    always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n)
+            decision <= 1'b0;
+        else
+            decision <= early;
+    end
+
+    // -------------------------------------------------------------------------
     // Wires
     // -------------------------------------------------------------------------
     logic [3:0]            state;
     logic                  band_start, dac_start, trim_start, cancel;
     logic                  band_phase, dac_phase, gain_phase;
-    logic                  acc_load, acc_wake, track, sequence_div_rst;
+    logic                  acc_load, acc_wake, track;
     logic                  calibrating, calibrated, failed;
 
     logic                  count_start, count_busy, count_done;
@@ -126,7 +144,7 @@ module gorelock_ctrl
         .dac_phase    (dac_phase),
         .gain_phase   (gain_phase),
         .track        (track),
-        .div_rst      (sequence_div_rst),
+        .div_rst      (div_rst),
         .cp_en        (cp_en),
         .calibrating  (calibrating),
         .calibrated   (calibrated),
@@ -219,7 +237,7 @@ module gorelock_ctrl
     ) integral (
         .clk        (ref_clk),
         .rst_n      (reset_n),
-        .early      (early),
+        .early      (decision),
         .run        (track),
         .ladder     (track),
         .load       (acc_load),
@@ -235,7 +253,7 @@ module gorelock_ctrl
         .clk         (ref_clk),
         .rst_n       (reset_n),
         .enable      (track),
-        .early       (early),
+        .early       (decision),
         .gear        (gear),
         .rail        (rail),
         .count_busy  (count_busy),
@@ -254,10 +272,5 @@ module gorelock_ctrl
         .close  (hold | ratio_write | loss),
         .out_en (out_en)
     );
-
-    // -------------------------------------------------------------------------
-    // Divider reset
-    // -------------------------------------------------------------------------
-    assign div_rst = sequence_div_rst | hold;
 
 endmodule

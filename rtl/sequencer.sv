@@ -86,11 +86,9 @@ module sequencer
     assign dac_phase   = state == DAC;
     assign gain_phase  = state == GAIN;
     assign track       = state == TRACK;
-    assign cp_en       = state == TRACK;
     assign failed      = state == FAIL;
     assign calibrating = state == BIAS || state == RESTART || state == BAND || state == DAC
                          || state == GAIN || state == FAIL;
-    assign div_rst     = state == BIAS || state == RESTART || state == CLOSE || state == HOLD;
 
     // -------------------------------------------------------------------------
     // DAC code to the core
@@ -112,6 +110,122 @@ module sequencer
     // Standby wins over everything. A ratio write restarts calibration from
     // any other state, and in the cycle that leaves standby it wins over a
     // wake with the old codes.
+    logic [3:0] next_state;
+    logic [6:0] next_timer;
+    logic [1:0] next_select;
+    logic       next_cancel, next_load, next_wake, next_calibrated;
+
+    always_comb begin
+        next_state      = state;
+        next_timer      = timer;
+        next_select     = code_select;
+        next_cancel     = 1'b0;
+        next_load       = 1'b0;
+        next_wake       = acc_wake;
+        next_calibrated = 1'b0;
+
+        if (hold) begin
+            if (state != HOLD) begin
+                next_state  = HOLD;
+                next_cancel = 1'b1;
+            end
+        end else if (ratio_write || (state == HOLD && recalibrate)) begin
+            next_state  = state == HOLD ? BIAS : RESTART;
+            next_timer  = state == HOLD ? BIAS_CYCLES : DIVIDER_CYCLES;
+            next_cancel = 1'b1;
+        end else begin
+            case (state)
+                BIAS, RESTART: begin
+                    if (timer == '0) begin
+                        next_state  = BAND;
+                        next_select = FROM_BAND_SEARCH;
+                        next_cancel = 1'b1;
+                    end else begin
+                        next_timer = timer - 7'd1;
+                    end
+                end
+
+                BAND: begin
+                    if (band_done) begin
+                        next_state  = band_fail ? FAIL : DAC;
+                        next_select = FROM_DAC_SEARCH;
+                        next_cancel = 1'b1;
+                    end
+                end
+
+                DAC: begin
+                    if (dac_done) begin
+                        next_state  = dac_fail ? FAIL : GAIN;
+                        next_select = dac_fail ? FROM_DAC_SEARCH : FROM_PUMP_TRIM;
+                        next_cancel = 1'b1;
+                    end
+                end
+
+                // the accumulator takes the searched code at the first edge of CLOSE
+                GAIN: begin
+                    if (trim_done) begin
+                        next_state      = CLOSE;
+                        next_timer      = DIVIDER_CYCLES;
+                        next_select     = FROM_DAC_SEARCH;
+                        next_load       = 1'b1;
+                        next_wake       = 1'b0;
+                        next_calibrated = 1'b1;
+                        next_cancel     = 1'b1;
+                    end
+                end
+
+                CLOSE: begin
+                    if (timer == '0) begin
+                        next_state  = TRACK;
+                        next_select = FROM_ACCUMULATOR;
+                        next_cancel = 1'b1;
+                    end else begin
+                        next_timer = timer - 7'd1;
+                    end
+                end
+
+                // FAIL holds the loop open until a ratio write or standby
+                FAIL: ;
+
+                TRACK: begin
+                    if (loss) begin
+                        next_state  = RESTART;
+                        next_timer  = DIVIDER_CYCLES;
+                        next_cancel = 1'b1;
+                    end
+                end
+
+                HOLD: begin
+                    if (wake) begin
+                        next_state  = WAKE;
+                        next_select = FROM_ACCUMULATOR;
+                        next_load   = 1'b1;
+                        next_wake   = 1'b1;
+                    end
+                end
+
+                // divider released at the edge that entered WAKE, loop closed at the next
+                WAKE: begin
+                    next_state  = TRACK;
+                    next_cancel = 1'b1;
+                end
+
+                default: begin
+                    next_state = RESTART;
+                    next_timer = DIVIDER_CYCLES;
+                end
+            endcase
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // State and core controls
+    // -------------------------------------------------------------------------
+    // div_rst and cp_en are flops decoded from the next state, because a
+    // decode of the state bits can glitch while they switch (WAKE to TRACK
+    // passes RESTART's code). CLOSE releases the divider on its last edge,
+    // one cycle before TRACK enables the pump, so that the first feedback
+    // edge comes before the pump can run on the reference edge alone.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state       <= BIAS;
@@ -121,103 +235,19 @@ module sequencer
             acc_load    <= 1'b0;
             acc_wake    <= 1'b0;
             calibrated  <= 1'b0;
+            div_rst     <= 1'b1;
+            cp_en       <= 1'b0;
         end else begin
-            cancel     <= 1'b0;
-            acc_load   <= 1'b0;
-            calibrated <= 1'b0;
-
-            if (hold) begin
-                if (state != HOLD) begin
-                    state  <= HOLD;
-                    cancel <= 1'b1;
-                end
-            end else if (ratio_write || (state == HOLD && recalibrate)) begin
-                state  <= state == HOLD ? BIAS : RESTART;
-                timer  <= state == HOLD ? BIAS_CYCLES : DIVIDER_CYCLES;
-                cancel <= 1'b1;
-            end else begin
-                case (state)
-                    BIAS, RESTART: begin
-                        if (timer == '0) begin
-                            state       <= BAND;
-                            code_select <= FROM_BAND_SEARCH;
-                            cancel      <= 1'b1;
-                        end else begin
-                            timer <= timer - 7'd1;
-                        end
-                    end
-
-                    BAND: begin
-                        if (band_done) begin
-                            state       <= band_fail ? FAIL : DAC;
-                            code_select <= FROM_DAC_SEARCH;
-                            cancel      <= 1'b1;
-                        end
-                    end
-
-                    DAC: begin
-                        if (dac_done) begin
-                            state       <= dac_fail ? FAIL : GAIN;
-                            code_select <= dac_fail ? FROM_DAC_SEARCH : FROM_PUMP_TRIM;
-                            cancel      <= 1'b1;
-                        end
-                    end
-
-                    // the accumulator takes the searched code at the first edge of CLOSE
-                    GAIN: begin
-                        if (trim_done) begin
-                            state       <= CLOSE;
-                            timer       <= DIVIDER_CYCLES;
-                            code_select <= FROM_DAC_SEARCH;
-                            acc_load    <= 1'b1;
-                            acc_wake    <= 1'b0;
-                            calibrated  <= 1'b1;
-                            cancel      <= 1'b1;
-                        end
-                    end
-
-                    CLOSE: begin
-                        if (timer == '0) begin
-                            state       <= TRACK;
-                            code_select <= FROM_ACCUMULATOR;
-                            cancel      <= 1'b1;
-                        end else begin
-                            timer <= timer - 7'd1;
-                        end
-                    end
-
-                    // FAIL holds the loop open until a ratio write or standby
-                    FAIL: ;
-
-                    TRACK: begin
-                        if (loss) begin
-                            state  <= RESTART;
-                            timer  <= DIVIDER_CYCLES;
-                            cancel <= 1'b1;
-                        end
-                    end
-
-                    HOLD: begin
-                        if (wake) begin
-                            state       <= WAKE;
-                            code_select <= FROM_ACCUMULATOR;
-                            acc_load    <= 1'b1;
-                            acc_wake    <= 1'b1;
-                        end
-                    end
-
-                    // divider released at the edge that entered WAKE, loop closed at the next
-                    WAKE: begin
-                        state  <= TRACK;
-                        cancel <= 1'b1;
-                    end
-
-                    default: begin
-                        state <= RESTART;
-                        timer <= DIVIDER_CYCLES;
-                    end
-                endcase
-            end
+            state       <= next_state;
+            timer       <= next_timer;
+            code_select <= next_select;
+            cancel      <= next_cancel;
+            acc_load    <= next_load;
+            acc_wake    <= next_wake;
+            calibrated  <= next_calibrated;
+            div_rst     <= next_state == BIAS || next_state == RESTART || next_state == HOLD
+                           || (next_state == CLOSE && next_timer != '0);
+            cp_en       <= next_state == TRACK;
         end
     end
 

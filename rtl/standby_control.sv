@@ -92,10 +92,13 @@ module standby_control
                 end
 
                 WAKING: begin
+                    // A ratio write on this edge clears codes_valid only at
+                    // the edge itself, so it must send the wake through
+                    // calibration here, or the loop wakes with the old codes.
                     if (timer == '0) begin
                         hold        <= 1'b0;
-                        wake        <= codes_valid;
-                        recalibrate <= !codes_valid;
+                        wake        <= codes_valid && !ratio_write;
+                        recalibrate <= !codes_valid || ratio_write;
                         state       <= AWAKE;
                     end else begin
                         timer <= timer - 3'd1;

@@ -101,6 +101,8 @@ class Bench:
         self.toggle = 0
         self.events = []
         self.violations = {}
+        self.closures = []
+        self.late_decision = None
         self.new_plant(params, ratio, seed, jitter_rms_s)
 
     def new_plant(self, params, ratio, seed=0, jitter_rms_s=0.0):
@@ -117,6 +119,7 @@ class Bench:
         self.skews = []
         self.gate_low_cycles = 0
         self.held_codes = None
+        self.released = None
 
     # -------------------------------------------------------------------------
     # Records
@@ -132,6 +135,11 @@ class Bench:
         self.violations[rule] = (count + 1, first)
 
     def finish(self):
+        leads = sorted({lead for _, lead in self.closures if lead is not None})
+        count, first = self.violations.get("divider released a cycle before the pump", (0, ""))
+        self.check("divider released a cycle before the pump", count == 0,
+                   f"{count} of {len(self.closures)} closures, first: {first}" if count
+                   else f"{len(self.closures)} closures, leads {leads} cycles")
         for rule in ("gate closed outside lock", "pump only in tracking", "gate closed before standby",
                      "codes held in standby", "plant edges fit the drive word"):
             count, first = self.violations.get(rule, (0, ""))
@@ -191,6 +199,9 @@ class Bench:
         word |= len(times) << (EDGES * TIME_BITS)
         word |= early << (EDGES * TIME_BITS + 3)
         word |= self.toggle << (EDGES * TIME_BITS + 4)
+        if self.late_decision is not None:
+            word |= 1 << (EDGES * TIME_BITS + 5)
+            word |= int(self.late_decision) << (EDGES * TIME_BITS + 6)
         self.dut.drive.value = word
 
         self.previous, self.state = self.state, state
@@ -257,6 +268,19 @@ class Bench:
             self.violate("gate closed before standby",
                          f"stby rose {self.gate_low_cycles} cycles after out_en fell")
         self.gate_low_cycles = 0 if state["out_en"] else self.gate_low_cycles + 1
+
+        # divider released at least a cycle before the pump on every closure
+        if state["div_rst"]:
+            self.released = None
+        elif self.released is None:
+            self.released = self.cycle
+        if state["cp_en"] and self.state is not None and not self.state["cp_en"]:
+            lead = None if self.released is None else self.cycle - self.released
+            self.closures.append((self.cycle, lead))
+            if lead is None or lead < 1:
+                self.violate("divider released a cycle before the pump",
+                             f"cp_en rose {lead} cycles after the release, from {self.state['name']} "
+                             f"at cycle {self.cycle}")
 
         # codes in standby
         codes = (state["band"], state["dac"], state["trim"])

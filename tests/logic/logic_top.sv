@@ -11,16 +11,19 @@ module logic_top;
     localparam int PERIOD_PS    = 4000;
     localparam int EARLY_PS     = 20;
     localparam int PULSE_PS     = 200;
+    localparam int LATE_PS      = 3000;
     localparam int EDGES        = 6;
     localparam int TIME_BITS    = 12;
 
     // -------------------------------------------------------------------------
     // Stimulus from the plant, written once a cycle just after the ref edge
     // -------------------------------------------------------------------------
-    // drive = {toggle, early, count[2:0], time5 .. time0}, times in ps after
-    // the write. Each write schedules its own fb pulses and decision, so no
-    // Python call waits on a single edge.
-    logic [EDGES*TIME_BITS+4:0] drive = '0;
+    // drive = {late value, late, toggle, early, count[2:0], time5 .. time0},
+    // times in ps after the write. Each write schedules its own fb pulses and
+    // decision, so no Python call waits on a single edge. With late set, early
+    // is forced to the late value from LATE_PS after the write to the next
+    // decision, after the falling edge at which the logic takes it.
+    logic [EDGES*TIME_BITS+6:0] drive = '0;
     logic                       ref_clk = 1'b0;
     logic                       fb = 1'b0;
     logic                       early = 1'b0;
@@ -33,6 +36,8 @@ module logic_top;
 
     always @(drive) begin
         early <= #(EARLY_PS) drive[EDGES*TIME_BITS+3];
+        if (drive[EDGES*TIME_BITS+5])
+            early <= #(LATE_PS) drive[EDGES*TIME_BITS+6];
         for (int k = 0; k < EDGES; k++) begin
             if (k < drive[EDGES*TIME_BITS +: 3]) begin
                 fb <= #(drive[k*TIME_BITS +: TIME_BITS]) 1'b1;

@@ -376,6 +376,51 @@ async def ratio_in_standby_case(dut):
 
 
 # -----------------------------------------------------------------------------
+# A ratio write in the last cycles of the wake sequence
+# -----------------------------------------------------------------------------
+# Delays in cycles from the edge that takes the wake write to the edge that
+# takes the ratio write. The standby controller wakes the sequencer at 6.
+WAKE_WRITE_DELAYS = range(3, 10)
+
+
+@cocotb.test()
+async def wake_write_case(dut):
+    params, source = corner_parameters("tt")
+    bench = Bench(dut, "wake_write_case",
+                  f"ratio write 3 to 9 cycles after the wake write, N = 20 and 10 in turn, tt ({source})",
+                  params, 20)
+    if await cold_lock(bench, 20):
+        for delay in WAKE_WRITE_DELAYS:
+            ratio = 20 if delay % 2 == 0 else 10
+            bench.label = f"write after {delay} cycles, N={ratio}"
+            await bench.run(100)
+            await standby(bench, 50)
+            start = bench.cycle
+            await bench.write(CONTROL, 0)
+            await bench.run(delay - 1)
+            await bench.write(RATIO, ratio)
+            path = []
+            cycles = await bench.until(lambda state: path.append(state) or settled(state), LOCK_CAP)
+            names = [state["name"] for index, state in enumerate(path)
+                     if index == 0 or path[index - 1]["name"] != state["name"]]
+            railed = sum(state["name"] == "TRACK" and state["dac"] in (0, 4095) for state in path)
+            locked = bool(cycles and bench.state["locked"])
+            bench.check("locked at the new ratio", locked and bench.state["ratio"] == ratio,
+                        f"{lock_detail(bench, cycles)}, ratio pins {bench.state['ratio']}")
+            bench.check("recalibrated", "BAND" in names and "GAIN" in names, f"states {names}")
+            bench.check("no rail or loss", not railed and not losses(bench, start),
+                        f"{railed} cycles at a rail, losses at {losses(bench, start)}")
+            if not locked:
+                break
+            band, either = expected_band(bench)
+            bench.check("band for the new ratio", bench.state["band"] in either,
+                        f"band {bench.state['band']}, rule {band}")
+        bench.label = ""
+        await hold_lock(bench, 300)
+    bench.finish()
+
+
+# -----------------------------------------------------------------------------
 # A ratio write in lock
 # -----------------------------------------------------------------------------
 @cocotb.test()
@@ -442,6 +487,25 @@ async def out_of_range_case(dut):
         bench.check("wake without calibration", "BAND" not in names and cycles is not None,
                     f"states {names}, {cycles} cycles")
         await hold_lock(bench)
+    bench.finish()
+
+
+# -----------------------------------------------------------------------------
+# A sampler output that changes late in the cycle
+# -----------------------------------------------------------------------------
+@cocotb.test()
+@cocotb.parametrize(value=[1, 0])
+async def late_decision_case(dut, value):
+    params, source = corner_parameters("tt")
+    bench = Bench(dut, cocotb_name("late_decision_case", value=value),
+                  f"early forced to {value} from 3 ns after each reference edge to the next decision, "
+                  f"tt N=20 ({source})", params, 20)
+    bench.late_decision = value
+    if await cold_lock(bench, 20):
+        codes = []
+        await hold_lock(bench, 500, hook=lambda state: codes.append(state["dac"]))
+        bench.check("DAC clear of its rails", 0 < min(codes) and max(codes) < 4095,
+                    f"range {min(codes)} to {max(codes)}")
     bench.finish()
 
 

@@ -415,6 +415,104 @@ async def lock_rules(dut):
 
 
 # -----------------------------------------------------------------------------
+# Sequencer controls to the core
+# -----------------------------------------------------------------------------
+STATE_NAMES = ("BIAS", "RESTART", "BAND", "DAC", "GAIN", "CLOSE", "TRACK", "FAIL", "HOLD", "WAKE")
+
+
+async def sequence(dut, limit=400, until="TRACK"):
+    """States, div_rst and cp_en of each cycle until `until`, answering
+    every search at once. In every cycle each other state code is laid on
+    the state register for 10 ps and taken off again, as a state bit that
+    switches late would, and div_rst and cp_en must not move."""
+    trace = []
+    for _ in range(limit):
+        await FallingEdge(dut.clk)
+        state = int(dut.state.value)
+        controls = (int(dut.div_rst.value), int(dut.cp_en.value))
+        trace.append((STATE_NAMES[state], *controls))
+        for code in range(16):
+            if code == state:
+                continue
+            dut.state.value = code
+            await Timer(10, unit="ps")
+            assert (int(dut.div_rst.value), int(dut.cp_en.value)) == controls, \
+                f"div_rst, cp_en moved with state {code} in {STATE_NAMES[state]}"
+        dut.state.value = state
+        await Timer(10, unit="ps")
+        if trace[-1][0] == until or (until is None and len(trace) == limit):
+            return trace
+        dut.band_done.value = int(STATE_NAMES[state] == "BAND")
+        dut.dac_done.value = int(STATE_NAMES[state] == "DAC")
+        dut.trim_done.value = int(STATE_NAMES[state] == "GAIN")
+    raise AssertionError(f"no {until} within {limit} cycles: {trace[-5:]}")
+
+
+def check_closure(trace, path):
+    """The divider released at least a cycle before the pump is enabled,
+    exactly one on the path through CLOSE, and cp_en only in TRACK."""
+    for name, div_rst, cp_en in trace:
+        assert cp_en == (name == "TRACK"), (path, name, cp_en)
+    names = [entry[0] for entry in trace]
+    released = max(index for index, entry in enumerate(trace) if entry[1])
+    lead = names.index("TRACK") - released - 1
+    assert trace[-1][2] and not trace[-2][2], path
+    assert lead >= 1, f"{path}: divider released {lead} cycles before the pump"
+    if "CLOSE" in names:
+        close = [entry for entry in trace if entry[0] == "CLOSE"]
+        assert [entry[1] for entry in close] == [1] * K["DIVIDER_RESET"] + [0], (path, close)
+        assert lead == 1, path
+    return lead
+
+
+@cocotb.test()
+async def sequencer_controls(dut):
+    inputs = dict(ratio_write=0, hold=0, wake=0, recalibrate=0, band_done=0, band_fail=0, dac_done=0,
+                  dac_fail=0, trim_done=0, loss=0, band_dac_top=0, search_dac=0x800, trim_dac=0x600,
+                  acc_dac=0x700)
+    dut.state.value = 0
+    await start(dut, **inputs)
+    leads = {}
+
+    # cold start
+    trace = await sequence(dut)
+    assert trace[0][:2] == ("BIAS", 1)
+    leads["cold start"] = check_closure(trace, "cold start")
+
+    # loss of lock, ratio write in lock, ratio write in FAIL
+    await pulse(dut, loss=1)
+    leads["loss of lock"] = check_closure(await sequence(dut), "loss of lock")
+    await pulse(dut, ratio_write=1)
+    leads["ratio write"] = check_closure(await sequence(dut), "ratio write")
+    dut.band_fail.value = 1
+    await pulse(dut, ratio_write=1)
+    await sequence(dut, until="FAIL")
+    dut.band_fail.value = 0
+    await pulse(dut, ratio_write=1)
+    leads["ratio write in FAIL"] = check_closure(await sequence(dut), "ratio write in FAIL")
+
+    # standby, pump off and divider reset on the same edge, then wake with held codes
+    dut.hold.value = 1
+    trace = await sequence(dut, until="HOLD")
+    assert trace == [("HOLD", 1, 0)], trace
+    held = await sequence(dut, 4, until=None)
+    dut.hold.value = 0
+    dut.wake.value = 1
+    await Timer(1, unit="ps")
+    trace = await sequence(dut)
+    dut.wake.value = 0
+    leads["wake"] = check_closure(held + trace, "wake")
+
+    # wake with invalid codes recalibrates
+    dut.hold.value = 1
+    await cycles(dut, 5)
+    dut.hold.value = 0
+    await pulse(dut, recalibrate=1)
+    leads["recalibration on wake"] = check_closure(await sequence(dut), "recalibration on wake")
+    dut._log.info("divider release ahead of the pump (cycles): %s", leads)
+
+
+# -----------------------------------------------------------------------------
 # Standby controller
 # -----------------------------------------------------------------------------
 @cocotb.test()
@@ -537,6 +635,7 @@ TOPLEVELS = {
     "pump_trim":        ["trim_law_and_codes"],
     "lock_detect":      ["lock_rules"],
     "standby_control":  ["standby_sequence"],
+    "sequencer":        ["sequencer_controls"],
     "register_block":   ["registers"],
 }
 
