@@ -120,6 +120,9 @@ Vgear2   gear_in2  0  0
 Vgear1   gear_in1  0  {vdd}
 Vgear0   gear_in0  0  0
 
+* faster is tied low, as in the transistor loop bench
+Vfaster  faster    0  0
+
 * -----------------------------------------------------------------------------
 * Accumulator RTL
 * -----------------------------------------------------------------------------
@@ -129,13 +132,13 @@ Vgear0   gear_in0  0  0
 * to keep every output after its cause.
 Atodig   [ref early rst_n run ladder load
 +         preset11 preset10 preset9 preset8 preset7 preset6 preset5 preset4 preset3 preset2 preset1 preset0
-+         gear_in2 gear_in1 gear_in0]
++         gear_in2 gear_in1 gear_in0 faster]
 +        [ref_d early_d rst_n_d run_d ladder_d load_d
 +         preset_d11 preset_d10 preset_d9 preset_d8 preset_d7 preset_d6 preset_d5 preset_d4 preset_d3 preset_d2 preset_d1 preset_d0
-+         gear_in_d2 gear_in_d1 gear_in_d0]  todigital
++         gear_in_d2 gear_in_d1 gear_in_d0 faster_d]  todigital
 Aaccum   [ref_d rst_n_d early_d run_d ladder_d load_d
 +         preset_d11 preset_d10 preset_d9 preset_d8 preset_d7 preset_d6 preset_d5 preset_d4 preset_d3 preset_d2 preset_d1 preset_d0
-+         gear_in_d2 gear_in_d1 gear_in_d0]
++         gear_in_d2 gear_in_d1 gear_in_d0 faster_d]
 +        [dac_d11 dac_d10 dac_d9 dac_d8 dac_d7 dac_d6 dac_d5 dac_d4 dac_d3 dac_d2 dac_d1 dac_d0
 +         gear_d2 gear_d1 gear_d0 rail_d]  accumulator_rtl
 

@@ -1,0 +1,438 @@
+#!/usr/bin/env python3
+# =============================================================================
+# swaps.py    behavioural loop with one block group on transistors
+# =============================================================================
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from gorelock import measure, spice                                  # noqa: E402
+from gorelock.measure import MeasureError                            # noqa: E402
+from loop import DRIFT_LIMIT, HELD_WINDOW, JUDGED, SWING_LIMIT, WINDOW, settle_point  # noqa: E402
+
+# -----------------------------------------------------------------------------
+# Run conditions
+# -----------------------------------------------------------------------------
+CORNER      = "tt"
+RATIO       = 20
+F_REF       = 250e6
+PERIOD      = 1.0 / F_REF
+STEP        = 100e-12
+TWAKE       = 8e-9          # the deck's wake
+T_CLOSED    = TWAKE + 5e-9  # pump and accumulator start
+KSTEP       = 6             # closed cycles before the step, less one
+AFTER       = 40            # reference cycles after the step
+NEAR        = 5e-12         # band of the "cycles to 5 ps" figure
+PROBE_STOP  = TWAKE + PERIOD + 2e-9
+PROBE_FROM  = TWAKE + 2e-9  # ring frequency of a probe taken from here
+
+DECK        = ROOT / "benches" / "loop_behavioural.sp"
+FOLDER      = ROOT / "build" / "swaps"
+CONFIG      = FOLDER / "swaps.toml"
+RESULT      = ROOT / "doc" / "results" / "swaps.md"
+RECORD      = "swap.json"
+LEAF_CELLS  = ["bias", "pfd", "charge_pump", "ota_resistor", "ring_stage", "ring_bias",
+               "integral_dac", "sampler", "div23", "div_ext", "out_buffer"]
+KIT_CELLS   = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
+BITS        = [f"v(dac{n})" for n in range(11, -1, -1)]
+
+# Band 6 and code 2620 are the sign-off preset of the whole core at tt,
+# ratio 20, and K_dac is the slope of band 6 in the datasheet's band table.
+RING_BAND   = 6
+RING_CODE   = 2620
+RING_KDAC   = (5.473e9 - 3.981e9) / 4095
+
+# -----------------------------------------------------------------------------
+# Block groups
+# -----------------------------------------------------------------------------
+# cells: behavioural subcircuit -> transistor subcircuit
+# edits: (old, new) text of the deck, each found exactly once
+# extra: lines added to the deck
+# probe: an open-loop run first aligns the reference with the first fb edge
+#        (and, with a transistor ring, sets the preset)
+RING_EDITS = [("Xbias    stby vref", "Xbias    bias_stby vref"),
+              ("Xrbias   vctrl vref isum iband iv2i stby pbias nbias",
+               "Xrbias   vctrl vref isum iband iv2i bias_stby pbias nbias")]
+RING_EXTRA = ["* The bias and the ring bias are kept out of standby, so that their filter",
+              "* and hold nodes start settled from the operating point.",
+              "Vbstby   bias_stby  0  0",
+              "* loads of the divider's clock input and of the buffer's input",
+              "Xloadp   0 vdd outp outp_load INVx1_ASAP7_75t_R",
+              "Xloadn   0 vdd outn outn_load INVx1_ASAP7_75t_R",
+              "Cloadp   outp_load  0  0.5f",
+              "Cloadn   outn_load  0  0.5f"]
+
+GROUPS = {
+    "behavioural": {"title": "none (all behavioural)", "cells": {}, "interface": "none"},
+    "pfd":         {"title": "PFD", "cells": {"pfd_bhv": "pfd"}, "interface": "none"},
+    "pump":        {"title": "charge pump", "cells": {"charge_pump_bhv": "charge_pump"}, "interface": "none"},
+    "ota":         {"title": "OTA resistor and ripple capacitor", "cells": {"ota_resistor_bhv": "ota_resistor"},
+                    "edits": [("Cripple  vctrl  0  {40f * cap_scale}\n", "")],
+                    "interface": "none (the deck's ripple capacitor is removed, the cell holds its own)"},
+    "sampler":     {"title": "sampler", "cells": {"sampler_bhv": "sampler"}, "interface": "none"},
+    "dac":         {"title": "integral DAC, ring bias and ring",
+                    "cells": {"integral_dac_bhv": "integral_dac", "ring_bias_bhv": "ring_bias", "ring_bhv": "ring"},
+                    "edits": RING_EDITS, "extra": RING_EXTRA, "probe": True, "band": RING_BAND,
+                    "interface": "bias and ring bias out of standby, kit inverters on outp and outn"},
+    "ring":        {"title": "ring bias and ring (4 ring stages)",
+                    "cells": {"ring_bias_bhv": "ring_bias", "ring_bhv": "ring", "integral_dac_bhv": "integral_dac_scaled"},
+                    "edits": RING_EDITS, "extra": RING_EXTRA, "probe": True, "band": RING_BAND,
+                    "interface": "behavioural DAC at the transistor DAC's LSB, bias and ring bias out of standby, "
+                                 "kit inverters on outp and outn"},
+    "divider":     {"title": "divider (div23 chain and div_ext)", "cells": {"divider_bhv": "divider"}, "probe": True,
+                    "interface": "none"},
+    "buffer":      {"title": "out_buffer", "cells": {"out_buffer_bhv": "out_buffer"}, "interface": "none"},
+}
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def replace_once(text, old, new, what):
+    if text.count(old) != 1:
+        raise MeasureError(f"the deck holds {text.count(old)} copies of {what}, not one")
+    return text.replace(old, new)
+
+
+def set_param(text, name, value):
+    pattern = rf"(?m)^\.param\s+{name}\s*=.*$"
+    if len(re.findall(pattern, text)) != 1:
+        raise MeasureError(f"the deck does not set .param {name} exactly once")
+    return re.sub(pattern, f".param {name} = {value}", text)
+
+
+def swap_deck(source, group, setup, stop, preset=None, ref_shift=0.0, probe=False):
+    """loop_behavioural.sp with the group's blocks on transistors, the step
+    after KSTEP cycles and the reference moved by ref_shift. A probe keeps
+    the pump and the accumulator off."""
+    spec = GROUPS[group]
+    includes = [f'.include "{setup["header"]}"', f'.include "{setup["netlist"]}"', '.include "kit_cells.spice"',
+                f'.include "{ROOT / "benches" / "behavioural.sp"}"', f'.include "{ROOT / "benches" / "swaps_blocks.sp"}"',
+                f'.include "{ROOT / "cells" / "ring.sp"}"', f'.include "{ROOT / "cells" / "divider.sp"}"']
+    text = replace_once(source, ".include behavioural.sp", "\n".join(includes), "the behavioural include")
+    text = replace_once(text, "$ROOT/build/rtl/accumulator.vvp", str(setup["vvp"]), "the accumulator path")
+    text = set_param(text, "ratio", RATIO)
+    text = set_param(text, "kstep", KSTEP)
+    text = set_param(text, "tstop", f"{stop:.6e}")
+    text = set_param(text, "band", spec.get("band", 4))
+    if preset is not None:
+        text = set_param(text, "preset", int(preset))
+    text = replace_once(text, "- 2 * period}", f"- 2 * period + {ref_shift:.6e}}}", "the reference delay")
+
+    for behavioural, cell in spec["cells"].items():
+        text, count = re.subn(rf"\b{behavioural}\b", cell, text)
+        if count != 1:
+            raise MeasureError(f"{behavioural} is instantiated {count} times in the deck, not once")
+    for old, new in spec.get("edits", []):
+        text = replace_once(text, old, new, old.split()[0])
+    extra = spec.get("extra", [])
+    if probe:
+        text = replace_once(text, "PWL(0 {vdd} {twake + 5n - 10p} {vdd} {twake + 5n} 0)", "{vdd}", "the pump enable")
+        text = replace_once(text, "PWL(0 0 {twake + 5n} 0 {twake + 5n + 10p} {vdd})", "0", "the run control")
+    if extra:
+        text = replace_once(text, ".options method=trap", "\n".join(extra + ["", ".options method=trap"]), "the options")
+    return f"gorelock loop swap {group}\n" + text.split("\n", 1)[1]
+
+
+def step_time(ref_shift):
+    """Time of the deck's switch to the late train. The first reference edge
+    after it is the first late one."""
+    tdelay = TWAKE + 0.25 / (RATIO * F_REF) + 11.5e-12 - 2 * PERIOD + ref_shift
+    return tdelay + KSTEP * PERIOD + 3e-9
+
+
+# -----------------------------------------------------------------------------
+# Measurements
+# -----------------------------------------------------------------------------
+
+def probe_figures(t, ref, fb, ring, vdd, start=PROBE_FROM):
+    """First fb edge after wake less its nearest reference edge, and the ring
+    frequency from its rising edges after `start`, of an open-loop probe."""
+    ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
+    fb_edges = measure.crossings(t, fb, vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > TWAKE]
+    if fb_edges.size == 0 or ref_edges.size == 0:
+        raise MeasureError("the probe has no fb edge after wake or no reference edge")
+    ring_edges = measure.crossings(t, ring, vdd / 2, "rise")
+    ring_edges = ring_edges[ring_edges > start]
+    if ring_edges.size < 10:
+        raise MeasureError(f"{ring_edges.size} ring edges in the probe's window")
+    skew = float(measure.skew_per_cycle(fb_edges[:1], ref_edges)[0])
+    return {"first_skew": -skew, "frequency": measure.frequency(ring_edges)}
+
+
+def aligned_start(probe, preset, kdac, ratio=RATIO):
+    """Preset for the target frequency and the reference shift that meets
+    the first fb edge at that frequency."""
+    target = ratio * F_REF
+    code = int(round(preset + (target - probe["frequency"]) / kdac))
+    if not 0 <= code <= 4095:
+        raise MeasureError(f"the probe's frequency {probe['frequency'] / 1e9:.4f} GHz needs code {code}")
+    return code, probe["first_skew"] + ratio * (1.0 / target - 1.0 / probe["frequency"])
+
+
+def step_figures(t, ref, fb, ring, bits, vdd, t_step, preset, ratio=RATIO):
+    """Lock, settling and code figures of a run with a phase step at t_step."""
+    ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
+    fb_edges = measure.crossings(t, fb, vdd / 2, "rise")
+    ring_edges = measure.crossings(t, ring, vdd / 2, "rise")
+    before = ref_edges[(ref_edges > T_CLOSED) & (ref_edges < t_step)]
+    after = ref_edges[ref_edges > t_step]
+    if before.size == 0 or after.size < 2 * WINDOW + 1 or fb_edges.size == 0:
+        raise MeasureError(f"{before.size} reference edges before the step and {after.size} after it, "
+                           f"{fb_edges.size} fb edges")
+
+    # The last reference edge is left out, as its fb edge can fall after the end.
+    skews = measure.skew_per_cycle(after[:-1], fb_edges)
+    end, drift, span = settle_point(skews)
+    far = np.flatnonzero(np.abs(skews - skews[-JUDGED:].mean()) > NEAR)
+    codes = measure.decode_code(t, bits, vdd / 2, np.concatenate([before, after[:-1]]) + PERIOD / 2)
+    at_step = codes[before.size - 1]
+    codes = codes[before.size:]
+    held = measure.held_cycles(after, fb_edges, ring_edges, ratio, HELD_WINDOW)
+    return {"skew_before_ps": float(np.mean(measure.skew_per_cycle(before, fb_edges))) * 1e12,
+            "first_skew_ps": float(skews[0]) * 1e12,
+            "phase_error_ps": float(skews[-JUDGED:].mean()) * 1e12,
+            "final_swing_ps": float(np.ptp(skews[-JUDGED:])) * 1e12,
+            "settled": bool(drift < DRIFT_LIMIT and span < SWING_LIMIT),
+            "settling_cycles": int(end),
+            "cycles_to_5ps": int(far[-1] + 1) if far.size else 0,
+            "held_cycles": int(held),
+            "locked": bool(held >= JUDGED),
+            "code_at_step": int(at_step),
+            "code_travel_lsb": int(np.abs(codes - at_step).max()),
+            "code_end": int(codes[-1]),
+            "preset": int(preset),
+            "cycles_after_step": int(skews.size)}
+
+
+# -----------------------------------------------------------------------------
+# One group (run by signoff sim)
+# -----------------------------------------------------------------------------
+
+def setup_from_environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError("not set: " + ", ".join(missing))
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]), "folder": folder, "vvp": folder / "accumulator.vvp"}
+
+
+def timed_run(setup, text, name, minutes):
+    before = spice.cpu_seconds()
+    spice.run(text, setup["folder"], name, minutes=minutes, raw=True)
+    wave = measure.read_raw(setup["folder"] / f"{name}.raw", ["time", "v(ref)", "v(fb)", "v(outp)"] + BITS)
+    return wave, spice.cpu_seconds() - before
+
+
+def run_group(group, minutes):
+    setup = setup_from_environment()
+    folder, vdd = setup["folder"], setup["vdd"]
+    try:
+        subprocess.run(["iverilog", "-g2012", "-o", str(setup["vvp"]), str(ROOT / "rtl" / "accumulator.sv")], check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise MeasureError(f"iverilog could not build the accumulator: {error}") from None
+    netlist = Path(setup["netlist"]).read_text(errors="replace").lower()
+    missing = [name for name in KIT_CELLS if f".subckt {name.lower()} " not in netlist]
+    (folder / "kit_cells.spice").write_text(spice.kit_cells(missing) if missing else "")
+
+    source, spec = DECK.read_text(), GROUPS[group]
+    record = {"group": group, "cpu": {}, "commit": commit_of("HEAD"), "cells_commit": commit_of("HEAD", "cells"),
+              "cells_clean": clean("cells", "benches/behavioural.sp", "benches/loop_behavioural.sp",
+                                   "benches/swaps_blocks.sp", "rtl/accumulator.sv")}
+    preset, shift = None, 0.0
+    if spec.get("probe"):
+        first = RING_CODE if "ring" in spec["cells"].values() else None
+        text = swap_deck(source, group, setup, PROBE_STOP, preset=first, probe=True)
+        wave, record["cpu"]["probe"] = timed_run(setup, text, "probe", minutes)
+        probe = probe_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(outp)"], vdd)
+        record["probe"] = probe
+        if first is None:
+            shift = probe["first_skew"]
+        else:
+            preset, shift = aligned_start(probe, first, RING_KDAC)
+        record["ref_shift_ps"] = shift * 1e12
+    if preset is None:
+        band = spec.get("band", 4)
+        preset = int(np.floor((RATIO * F_REF / (1.9e9 * 1.2 ** band) - 1) / 1e-4 + 0.5))
+
+    t_step = step_time(shift)
+    stop = t_step + (AFTER + 0.5) * PERIOD + 1e-9
+    text = swap_deck(source, group, setup, stop, preset=preset, ref_shift=shift)
+    try:
+        wave, record["cpu"]["loop"] = timed_run(setup, text, "loop", minutes)
+        record |= step_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(outp)"],
+                               [wave[name] for name in BITS], vdd, t_step, preset)
+    except MeasureError as error:
+        record["failure"] = str(error)
+        record["preset"] = int(preset)
+    record["stop_ns"] = stop * 1e9
+    (folder / RECORD).write_text(json.dumps(record, indent=1) + "\n")
+    for name, value in record.items():
+        if not isinstance(value, dict):
+            print(f"{name} = {value}")
+    if "failure" in record:
+        raise MeasureError(record["failure"])
+
+
+# -----------------------------------------------------------------------------
+# Sequence and report
+# -----------------------------------------------------------------------------
+
+def commit_of(revision, path=None):
+    command = ["git", "log", "-1", "--format=%h", revision] + (["--", path] if path else [])
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        raise MeasureError(f"git gave no commit for {path or revision}")
+    return done.stdout.strip()
+
+
+def clean(*paths):
+    done = subprocess.run(["git", "status", "--porcelain", "--", *paths], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise MeasureError("git status failed")
+    return not done.stdout.strip()
+
+
+def write_config(groups, minutes):
+    cells = ", ".join(f'"{name}"' for name in LEAF_CELLS)
+    lines = ['include = "signoff/gorelock.limits.toml"', 'name = "swaps"', "",
+             "[library]", f"cells     = [{cells}]", 'schematic = "cells/{cell}.sp"', ""]
+    for group in groups:
+        lines += ["[[bench]]", f'name    = "{group}"', f'command = "python3 benches/swaps.py --group {group}"',
+                  f"cell    = [{cells}]", f"minutes = {2 * minutes}", ""]
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    CONFIG.write_text("\n".join(lines))
+
+
+def simulate(group):
+    """One group in its own output folder, because signoff sim empties the
+    folder that it is given."""
+    out = (FOLDER / "sim" / group).relative_to(ROOT)
+    return subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), group, "--corner", CORNER,
+                           "-j", "1", "--out", str(out)], cwd=ROOT).returncode
+
+
+def record_path(group):
+    return FOLDER / "sim" / group / "spec" / group / CORNER / RECORD
+
+
+def load_records():
+    records = {}
+    for group in GROUPS:
+        path = record_path(group)
+        if path.exists():
+            try:
+                records[group] = json.loads(path.read_text())
+            except json.JSONDecodeError as error:
+                raise MeasureError(f"{path}: {error}") from None
+    return records
+
+
+def yes(flag):
+    return "yes" if flag else "no"
+
+
+def report(records, command):
+    base = records.get("behavioural")
+    if base is None or "failure" in base:
+        raise MeasureError("the all-behavioural run has no figures, so nothing can be compared")
+    commits = sorted({(r["commit"], r["cells_commit"], r["cells_clean"]) for r in records.values()})
+    lines = ["# Block swaps of the loop at tt", "",
+             f"Generated by {command} (benches/swaps.py), from runs on the schematic.", "",
+             "The behavioural loop of benches/loop_behavioural.sp is run first with every block behavioural,",
+             "then once for each block group with that group alone on transistors (the cells of cells/)",
+             "and the others behavioural. The accumulator is the RTL in d_cosim throughout.", "",
+             "## 1 Run conditions", "",
+             "Every run uses the conditions below.", "",
+             "| Condition | Value |", "|---|---|",
+             f"| corner | {CORNER} (0.7 V, 25 C) |",
+             f"| ratio | {RATIO} (5.0 GHz from 250 MHz) |",
+             f"| phase step | {STEP * 1e12:.0f} ps on the reference, after {KSTEP - 2} closed cycles |",
+             f"| record after the step | {AFTER} reference cycles |",
+             "| solver | trap, 1 ps largest step, one thread, seed 1 |", ""]
+    for commit, cells, tidy in commits:
+        lines.append(f"The runs were made at commit {commit}, with the cells of commit {cells}"
+                     + ("." if tidy else " and uncommitted edits to the cells or decks."))
+    lines += ["", "## 2 Results", "",
+              "The table gives one row for each run. Settled means that two successive windows of "
+              f"{WINDOW} cycles agree within {DRIFT_LIMIT * 1e12:g} ps and span under {SWING_LIMIT * 1e12:g} ps, "
+              "and settling is the cycle count after the step at which that first holds. Holds lock means "
+              f"at least {JUDGED} final cycles within {HELD_WINDOW * 1e12:g} ps with exactly {RATIO} ring cycles each. "
+              f"The phase error is the mean skew (fb late positive) of the last {JUDGED} cycles. "
+              "Code travel is the largest move of the DAC code from its value at the step. "
+              "The differences are against the all-behavioural run.", "",
+              "| Transistor group | Holds lock | Settled | Phase error (ps) | Settling (cycles) | To 5 ps (cycles) "
+              "| Code travel (LSB) | Travel against behavioural (LSB) | Preset | CPU (s) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    total = 0.0
+    for group, spec in GROUPS.items():
+        record = records.get(group)
+        if record is None:
+            lines.append(f"| {spec['title']} | not run | | | | | | | | |")
+            continue
+        cpu = sum(record["cpu"].values())
+        total += cpu
+        if "failure" in record:
+            lines.append(f"| {spec['title']} | failed: {record['failure']} | | | | | | | {record['preset']} | {cpu:.0f} |")
+            continue
+        lines.append(f"| {spec['title']} | {yes(record['locked'])} ({record['held_cycles']}) | {yes(record['settled'])} "
+                     f"| {record['phase_error_ps']:+.1f} | {record['settling_cycles']} | {record['cycles_to_5ps']} "
+                     f"| {record['code_travel_lsb']} | {record['code_travel_lsb'] - base['code_travel_lsb']:+d} "
+                     f"| {record['preset']} | {cpu:.0f} |")
+    lines += ["", f"The runs took {total:.0f} CPU seconds in all.", "",
+              "## 3 Interfaces and starts", "",
+              "Each group met its behavioural neighbours as listed below. A probe is an open-loop run "
+              "(pump and accumulator off) that places the reference on the group's first fb edge.", "",
+              "| Transistor group | Added interface | Probe | Reference shift (ps) | Skew before the step (ps) |",
+              "|---|---|---|---|---|"]
+    for group, spec in GROUPS.items():
+        record = records.get(group, {})
+        probe = record.get("probe")
+        probe_text = (f"{probe['frequency'] / 1e9:.4f} GHz, first fb {probe['first_skew'] * 1e12:+.1f} ps"
+                      if probe else "none")
+        shift = f"{record['ref_shift_ps']:+.1f}" if "ref_shift_ps" in record else "0"
+        before = f"{record['skew_before_ps']:+.1f}" if "skew_before_ps" in record else ""
+        lines.append(f"| {spec['title']} | {spec['interface']} | {probe_text} | {shift} | {before} |")
+    RESULT.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--group", choices=list(GROUPS), help="run one group (called by signoff sim)")
+    parser.add_argument("--groups", nargs="*", default=list(GROUPS), help="groups of the sequence")
+    parser.add_argument("--report", action="store_true", help="write the report from the runs in build/swaps")
+    parser.add_argument("--minutes", type=float, default=45, help="guard on one ngspice run")
+    parser.add_argument("--jobs", type=int, default=3)
+    arguments = parser.parse_args()
+    try:
+        if arguments.group:
+            run_group(arguments.group, arguments.minutes)
+            return 0
+        if not arguments.report:
+            write_config(arguments.groups, arguments.minutes)
+            with ThreadPoolExecutor(arguments.jobs) as pool:
+                list(pool.map(simulate, arguments.groups))
+        report(load_records(), "make swaps")
+    except MeasureError as error:
+        print(f"swaps: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
