@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from gorelock import measure, spice                                  # noqa: E402
 from gorelock.measure import MeasureError                            # noqa: E402
-from loop import DRIFT_LIMIT, HELD_WINDOW, JUDGED, SWING_LIMIT, WINDOW, settle_point  # noqa: E402
+from loop import DRIFT_LIMIT, HELD_WINDOW, JUDGED, PFD_IDLE, SWING_LIMIT, WINDOW, settle_point  # noqa: E402
 
 # -----------------------------------------------------------------------------
 # Run conditions
@@ -32,7 +32,7 @@ STEP        = 100e-12
 TWAKE       = 8e-9          # the deck's wake
 T_CLOSED    = TWAKE + 5e-9  # pump and accumulator start
 KSTEP       = 6             # closed cycles before the step, less one
-AFTER       = 40            # reference cycles after the step
+AFTER       = 24            # reference cycles after the step
 NEAR        = 5e-12         # band of the "cycles to 5 ps" figure
 PROBE_STOP  = TWAKE + PERIOD + 2e-9
 PROBE_FROM  = TWAKE + 2e-9  # ring frequency of a probe taken from here
@@ -73,9 +73,14 @@ RING_EXTRA = ["* The bias and the ring bias are kept out of standby, so that the
               "Cloadp   outp_load  0  0.5f",
               "Cloadn   outn_load  0  0.5f"]
 
+# The PFD's dynamic nodes have several DC solutions, and the operating point
+# failed without a guess, so the idle state is given as nodesets.
+PFD_GUESS = ["* PFD operating point guess: idle"] + [
+    f".nodeset v(xpfd.{node})={{vdd * {level}}}" for node, level in PFD_IDLE.items()]
+
 GROUPS = {
     "behavioural": {"title": "none (all behavioural)", "cells": {}, "interface": "none"},
-    "pfd":         {"title": "PFD", "cells": {"pfd_bhv": "pfd"}, "interface": "none"},
+    "pfd":         {"title": "PFD", "cells": {"pfd_bhv": "pfd"}, "extra": PFD_GUESS, "interface": "none"},
     "pump":        {"title": "charge pump", "cells": {"charge_pump_bhv": "charge_pump"}, "interface": "none"},
     "ota":         {"title": "OTA resistor and ripple capacitor", "cells": {"ota_resistor_bhv": "ota_resistor"},
                     "edits": [("Cripple  vctrl  0  {40f * cap_scale}\n", "")],
@@ -137,12 +142,15 @@ def swap_deck(source, group, setup, stop, preset=None, ref_shift=0.0, probe=Fals
             raise MeasureError(f"{behavioural} is instantiated {count} times in the deck, not once")
     for old, new in spec.get("edits", []):
         text = replace_once(text, old, new, old.split()[0])
+    # Without minbreak the runs with a transistor block ended in "timestep too
+    # small" at the first fb edge, as the transistor loop bench did.
+    text = replace_once(text, ".options method=trap", ".options method=trap minbreak=1e-14", "the options")
     extra = spec.get("extra", [])
     if probe:
         text = replace_once(text, "PWL(0 {vdd} {twake + 5n - 10p} {vdd} {twake + 5n} 0)", "{vdd}", "the pump enable")
         text = replace_once(text, "PWL(0 0 {twake + 5n} 0 {twake + 5n + 10p} {vdd})", "0", "the run control")
     if extra:
-        text = replace_once(text, ".options method=trap", "\n".join(extra + ["", ".options method=trap"]), "the options")
+        text = replace_once(text, ".options method", "\n".join(extra + ["", ".options method"]), "the options")
     return f"gorelock loop swap {group}\n" + text.split("\n", 1)[1]
 
 
@@ -233,10 +241,8 @@ def setup_from_environment():
 
 
 def timed_run(setup, text, name, minutes):
-    before = spice.cpu_seconds()
     spice.run(text, setup["folder"], name, minutes=minutes, raw=True)
-    wave = measure.read_raw(setup["folder"] / f"{name}.raw", ["time", "v(ref)", "v(fb)", "v(outp)"] + BITS)
-    return wave, spice.cpu_seconds() - before
+    return measure.read_raw(setup["folder"] / f"{name}.raw", ["time", "v(ref)", "v(fb)", "v(outp)"] + BITS)
 
 
 def run_group(group, minutes):
@@ -251,35 +257,36 @@ def run_group(group, minutes):
     (folder / "kit_cells.spice").write_text(spice.kit_cells(missing) if missing else "")
 
     source, spec = DECK.read_text(), GROUPS[group]
-    record = {"group": group, "cpu": {}, "commit": commit_of("HEAD"), "cells_commit": commit_of("HEAD", "cells"),
+    record = {"group": group, "commit": commit_of("HEAD"), "cells_commit": commit_of("HEAD", "cells"),
               "cells_clean": clean("cells", "benches/behavioural.sp", "benches/loop_behavioural.sp",
                                    "benches/swaps_blocks.sp", "rtl/accumulator.sv")}
-    preset, shift = None, 0.0
-    if spec.get("probe"):
-        first = RING_CODE if "ring" in spec["cells"].values() else None
-        text = swap_deck(source, group, setup, PROBE_STOP, preset=first, probe=True)
-        wave, record["cpu"]["probe"] = timed_run(setup, text, "probe", minutes)
-        probe = probe_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(outp)"], vdd)
-        record["probe"] = probe
-        if first is None:
-            shift = probe["first_skew"]
-        else:
-            preset, shift = aligned_start(probe, first, RING_KDAC)
-        record["ref_shift_ps"] = shift * 1e12
-    if preset is None:
-        band = spec.get("band", 4)
-        preset = int(np.floor((RATIO * F_REF / (1.9e9 * 1.2 ** band) - 1) / 1e-4 + 0.5))
-
-    t_step = step_time(shift)
-    stop = t_step + (AFTER + 0.5) * PERIOD + 1e-9
-    text = swap_deck(source, group, setup, stop, preset=preset, ref_shift=shift)
+    band = spec.get("band", 4)
+    preset = int(np.floor((RATIO * F_REF / (1.9e9 * 1.2 ** band) - 1) / 1e-4 + 0.5))
+    shift = 0.0
+    stop = step_time(shift) + (spec.get("after", AFTER) + 0.5) * PERIOD + 1e-9
     try:
-        wave, record["cpu"]["loop"] = timed_run(setup, text, "loop", minutes)
+        if spec.get("probe"):
+            first = RING_CODE if "ring" in spec["cells"].values() else None
+            text = swap_deck(source, group, setup, PROBE_STOP, preset=first, probe=True)
+            wave = timed_run(setup, text, "probe", minutes)
+            probe = probe_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(outp)"], vdd)
+            record["probe"] = probe
+            if first is None:
+                shift = probe["first_skew"]
+            else:
+                preset, shift = aligned_start(probe, first, RING_KDAC)
+            record["ref_shift_ps"] = shift * 1e12
+
+        t_step = step_time(shift)
+        stop = t_step + (spec.get("after", AFTER) + 0.5) * PERIOD + 1e-9
+        text = swap_deck(source, group, setup, stop, preset=preset, ref_shift=shift)
+        wave = timed_run(setup, text, "loop", minutes)
         record |= step_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(outp)"],
                                [wave[name] for name in BITS], vdd, t_step, preset)
     except MeasureError as error:
         record["failure"] = str(error)
         record["preset"] = int(preset)
+    record["cpu_s"] = spice.cpu_seconds()
     record["stop_ns"] = stop * 1e9
     (folder / RECORD).write_text(json.dumps(record, indent=1) + "\n")
     for name, value in record.items():
@@ -364,7 +371,7 @@ def report(records, command):
              f"| ratio | {RATIO} (5.0 GHz from 250 MHz) |",
              f"| phase step | {STEP * 1e12:.0f} ps on the reference, after {KSTEP - 2} closed cycles |",
              f"| record after the step | {AFTER} reference cycles |",
-             "| solver | trap, 1 ps largest step, one thread, seed 1 |", ""]
+             "| solver | trap, 1 ps largest step, minbreak 0.01 ps, one thread, seed 1 |", ""]
     for commit, cells, tidy in commits:
         lines.append(f"The runs were made at commit {commit}, with the cells of commit {cells}"
                      + ("." if tidy else " and uncommitted edits to the cells or decks."))
@@ -385,7 +392,7 @@ def report(records, command):
         if record is None:
             lines.append(f"| {spec['title']} | not run | | | | | | | | |")
             continue
-        cpu = sum(record["cpu"].values())
+        cpu = record["cpu_s"]
         total += cpu
         if "failure" in record:
             lines.append(f"| {spec['title']} | failed: {record['failure']} | | | | | | | {record['preset']} | {cpu:.0f} |")
