@@ -259,7 +259,7 @@ def run_group(group, minutes):
     source, spec = DECK.read_text(), GROUPS[group]
     record = {"group": group, "commit": commit_of("HEAD"), "cells_commit": commit_of("HEAD", "cells"),
               "cells_clean": clean("cells", "benches/behavioural.sp", "benches/loop_behavioural.sp",
-                                   "benches/swaps_blocks.sp", "rtl/accumulator.sv")}
+                                   "benches/swaps.py", "benches/swaps_blocks.sp", "rtl/accumulator.sv")}
     band = spec.get("band", 4)
     preset = int(np.floor((RATIO * F_REF / (1.9e9 * 1.2 ** band) - 1) / 1e-4 + 0.5))
     shift = 0.0
