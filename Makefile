@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/gorelock.toml
 
-.PHONY: all setup main test unit signoff rtl cases logic-sweeps blocks dac-mismatch vco-gains preset-offsets ten-cycles wire-blocks wire-table clean
+.PHONY: all setup main test unit signoff rtl cases logic-sweeps blocks dac-mismatch vco-gains preset-offsets ten-cycles wire-blocks wire-table results-table clean
 
 all: main
 
@@ -121,6 +121,10 @@ wire-blocks:
 # The wire-load table of the datasheet from the last sign-off run's tree.
 wire-table:
 	$(PYTHON) doc/tables/wire_table.py --tree build/signoff/gorelock --out build/wire_table.rst
+
+# The datasheet's table of every sign-off row from the last sign-off run's tree.
+results-table:
+	$(PYTHON) doc/tables/results_table.py --tree build/signoff/gorelock --datasheet doc/datasheet.rst
 
 # -----------------------------------------------------------------------------
 # Test inputs written by ngspice
