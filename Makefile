@@ -122,9 +122,11 @@ wire-blocks:
 wire-table:
 	$(PYTHON) doc/tables/wire_table.py --tree build/signoff/gorelock --out build/wire_table.rst
 
-# The datasheet's table of every sign-off row from the last sign-off run's tree.
+# The datasheet's tables of every sign-off row and of the bands at each
+# corner, from the last sign-off run's tree.
 results-table:
 	$(PYTHON) doc/tables/results_table.py --tree build/signoff/gorelock --datasheet doc/datasheet.rst
+	$(PYTHON) doc/tables/band_table.py --tree build/signoff/gorelock --datasheet doc/datasheet.rst
 
 # -----------------------------------------------------------------------------
 # Test inputs written by ngspice

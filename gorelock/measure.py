@@ -397,7 +397,13 @@ REVERSED_OVERLAP_PCT = -100.0
 
 
 def band_figures(lo, hi):
-    """(fmin, fmax, overlap_min_pct) from band edges by band code, code 0 slowest.
+    """(fmin, fmax, overlap_min_pct) from band edges by band code, code 0 slowest."""
+    overlap = band_overlaps(lo, hi)
+    return float(min(lo)), float(max(hi)), float(min(overlap))
+
+
+def band_overlaps(lo, hi):
+    """Overlap of each band b with band b+1 in percent.
 
     Overlap of bands b and b+1 is hi[b] - lo[b+1] as a percentage of the
     narrower span. A gap gives a negative overlap, and a pair out of code
@@ -422,7 +428,7 @@ def band_figures(lo, hi):
             overlap.append(REVERSED_OVERLAP_PCT)
         else:
             overlap.append(100.0 * (hi[band] - lo[band + 1]) / min(span[band], span[band + 1]))
-    return float(lo.min()), float(hi.max()), float(min(overlap))
+    return [float(value) for value in overlap]
 
 
 # -----------------------------------------------------------------------------

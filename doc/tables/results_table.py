@@ -148,11 +148,7 @@ def render(tree, commit, config=CONFIG):
 
 
 def replace_block(document, block):
-    """The document with the text between the markers replaced by block."""
-    start, end = document.find(BEGIN), document.find(END)
-    if start < 0 or end < start:
-        raise MeasureError("the document has no results table markers")
-    return document[:start] + block + document[end + len(END) + 1:]
+    return wire_table.replace_block(document, block, BEGIN, END)
 
 
 def main():

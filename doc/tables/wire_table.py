@@ -149,6 +149,15 @@ def rst_table(header, body):
     return [rule, line(header), rule] + [line(item) for item in body] + [rule]
 
 
+def replace_block(document, block, begin, end):
+    """The document with the text from the line begin to the line end
+    replaced by block."""
+    start, stop = document.find(begin), document.find(end)
+    if start < 0 or stop < start:
+        raise MeasureError(f"the document has no {begin!r} and {end!r} markers")
+    return document[:start] + block + document[stop + len(end) + 1:]
+
+
 def render(tree, commit):
     header = ("Figure", "Corner", "0.15 fF", "0.3 fF", "Change", "Run")
     text = (f"The figures with every wire load at 0.15 fF and at 0.3 fF are listed in the following table, "
