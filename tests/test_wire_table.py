@@ -55,7 +55,7 @@ def test_missing_figure_not_run():
 
 def test_render_names_run():
     text = wire_table.render(CASE, "abc1234")
-    assert "abc1234" in text and str(CASE) in text
+    assert "abc1234" in text and str(CASE) not in text
     assert text.count("static phase error") == 3
 
 
