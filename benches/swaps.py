@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from gorelock import measure, spice                                  # noqa: E402
 from gorelock.measure import MeasureError                            # noqa: E402
-from loop import DRIFT_LIMIT, HELD_WINDOW, JUDGED, PFD_IDLE, SWING_LIMIT, WINDOW, settle_point  # noqa: E402
+from loop import HELD_WINDOW, PFD_IDLE                                 # noqa: E402
 
 # -----------------------------------------------------------------------------
 # Run conditions
@@ -33,8 +33,10 @@ TWAKE       = 8e-9          # the deck's wake
 T_CLOSED    = TWAKE + 5e-9  # pump and accumulator start
 KSTEP       = 6             # closed cycles before the step, less one
 AFTER       = 24            # reference cycles after the step
-NEAR        = 5e-12         # band of the "cycles to 5 ps" figure
-PROBE_STOP  = TWAKE + PERIOD + 2e-9
+FINAL       = 10            # cycles judged at the end of a run
+NEAR        = 5e-12         # settled within this of the final mean
+# Both probes ending at 14.0 ns stopped there with "timestep too small".
+PROBE_STOP  = TWAKE + PERIOD + 2.5e-9
 PROBE_FROM  = TWAKE + 2e-9  # ring frequency of a probe taken from here
 
 DECK        = ROOT / "benches" / "loop_behavioural.sp"
@@ -198,27 +200,27 @@ def step_figures(t, ref, fb, ring, bits, vdd, t_step, preset, ratio=RATIO):
     ring_edges = measure.crossings(t, ring, vdd / 2, "rise")
     before = ref_edges[(ref_edges > T_CLOSED) & (ref_edges < t_step)]
     after = ref_edges[ref_edges > t_step]
-    if before.size == 0 or after.size < 2 * WINDOW + 1 or fb_edges.size == 0:
+    if before.size == 0 or after.size < 2 * FINAL + 1 or fb_edges.size == 0:
         raise MeasureError(f"{before.size} reference edges before the step and {after.size} after it, "
                            f"{fb_edges.size} fb edges")
 
     # The last reference edge is left out, as its fb edge can fall after the end.
     skews = measure.skew_per_cycle(after[:-1], fb_edges)
-    end, drift, span = settle_point(skews)
-    far = np.flatnonzero(np.abs(skews - skews[-JUDGED:].mean()) > NEAR)
+    final = skews[-FINAL:].mean()
+    far = np.flatnonzero(np.abs(skews - final) > NEAR)
+    settling = int(far[-1] + 1) if far.size else 0
     codes = measure.decode_code(t, bits, vdd / 2, np.concatenate([before, after[:-1]]) + PERIOD / 2)
     at_step = codes[before.size - 1]
     codes = codes[before.size:]
     held = measure.held_cycles(after, fb_edges, ring_edges, ratio, HELD_WINDOW)
     return {"skew_before_ps": float(np.mean(measure.skew_per_cycle(before, fb_edges))) * 1e12,
             "first_skew_ps": float(skews[0]) * 1e12,
-            "phase_error_ps": float(skews[-JUDGED:].mean()) * 1e12,
-            "final_swing_ps": float(np.ptp(skews[-JUDGED:])) * 1e12,
-            "settled": bool(drift < DRIFT_LIMIT and span < SWING_LIMIT),
-            "settling_cycles": int(end),
-            "cycles_to_5ps": int(far[-1] + 1) if far.size else 0,
+            "phase_error_ps": float(final) * 1e12,
+            "final_swing_ps": float(np.ptp(skews[-FINAL:])) * 1e12,
+            "settled": bool(settling <= skews.size - FINAL),
+            "settling_cycles": settling,
             "held_cycles": int(held),
-            "locked": bool(held >= JUDGED),
+            "locked": bool(held >= FINAL),
             "code_at_step": int(at_step),
             "code_travel_lsb": int(np.abs(codes - at_step).max()),
             "code_end": int(codes[-1]),
@@ -338,6 +340,24 @@ def record_path(group):
     return FOLDER / "sim" / group / "spec" / group / CORNER / RECORD
 
 
+def header_vdd(folder):
+    found = re.findall(r"(?m)^\.param vdd=(\S+)", (folder / "header.spice").read_text())
+    if len(found) != 1:
+        raise MeasureError(f"{folder / 'header.spice'} sets no single vdd")
+    return float(found[0])
+
+
+def remeasure(group):
+    """The figures of a finished run measured again from its raw file."""
+    path = record_path(group)
+    record = json.loads(path.read_text())
+    wave = measure.read_raw(path.parent / "loop.raw", ["time", "v(ref)", "v(fb)", "v(outp)"] + BITS)
+    t_step = step_time(record.get("ref_shift_ps", 0.0) * 1e-12)
+    record |= step_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(outp)"],
+                           [wave[name] for name in BITS], header_vdd(path.parent), t_step, record["preset"])
+    path.write_text(json.dumps(record, indent=1) + "\n")
+
+
 def load_records():
     records = {}
     for group in GROUPS:
@@ -376,29 +396,29 @@ def report(records, command):
         lines.append(f"The runs were made at commit {commit}, with the cells of commit {cells}"
                      + ("." if tidy else " and uncommitted edits to the cells or decks."))
     lines += ["", "## 2 Results", "",
-              "The table gives one row for each run. Settled means that two successive windows of "
-              f"{WINDOW} cycles agree within {DRIFT_LIMIT * 1e12:g} ps and span under {SWING_LIMIT * 1e12:g} ps, "
-              "and settling is the cycle count after the step at which that first holds. Holds lock means "
-              f"at least {JUDGED} final cycles within {HELD_WINDOW * 1e12:g} ps with exactly {RATIO} ring cycles each. "
-              f"The phase error is the mean skew (fb late positive) of the last {JUDGED} cycles. "
+              f"The table gives one row for each run. The phase error is the mean skew (fb late positive) of the "
+              f"last {FINAL} cycles. Settling is the count of cycles after the step until every later skew lies "
+              f"within {NEAR * 1e12:g} ps of that mean, and the run has settled if at least {FINAL} cycles "
+              f"remain after it. Holds lock means at least {FINAL} final cycles (the count is given) within "
+              f"{HELD_WINDOW * 1e12:g} ps with exactly {RATIO} ring cycles each. "
               "Code travel is the largest move of the DAC code from its value at the step. "
               "The differences are against the all-behavioural run.", "",
-              "| Transistor group | Holds lock | Settled | Phase error (ps) | Settling (cycles) | To 5 ps (cycles) "
+              "| Transistor group | Holds lock | Settled | Phase error (ps) | Settling (cycles) "
               "| Code travel (LSB) | Travel against behavioural (LSB) | Preset | CPU (s) |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|"]
     total = 0.0
     for group, spec in GROUPS.items():
         record = records.get(group)
         if record is None:
-            lines.append(f"| {spec['title']} | not run | | | | | | | | |")
+            lines.append(f"| {spec['title']} | not run | | | | | | | |")
             continue
         cpu = record["cpu_s"]
         total += cpu
         if "failure" in record:
-            lines.append(f"| {spec['title']} | failed: {record['failure']} | | | | | | | {record['preset']} | {cpu:.0f} |")
+            lines.append(f"| {spec['title']} | failed: {record['failure']} | | | | | | {record['preset']} | {cpu:.0f} |")
             continue
         lines.append(f"| {spec['title']} | {yes(record['locked'])} ({record['held_cycles']}) | {yes(record['settled'])} "
-                     f"| {record['phase_error_ps']:+.1f} | {record['settling_cycles']} | {record['cycles_to_5ps']} "
+                     f"| {record['phase_error_ps']:+.1f} | {record['settling_cycles']} "
                      f"| {record['code_travel_lsb']} | {record['code_travel_lsb'] - base['code_travel_lsb']:+d} "
                      f"| {record['preset']} | {cpu:.0f} |")
     lines += ["", f"The runs took {total:.0f} CPU seconds in all.", "",
@@ -423,6 +443,7 @@ def main():
     parser.add_argument("--group", choices=list(GROUPS), help="run one group (called by signoff sim)")
     parser.add_argument("--groups", nargs="*", default=list(GROUPS), help="groups of the sequence")
     parser.add_argument("--report", action="store_true", help="write the report from the runs in build/swaps")
+    parser.add_argument("--remeasure", nargs="*", default=[], help="measure these finished runs again")
     parser.add_argument("--minutes", type=float, default=45, help="guard on one ngspice run")
     parser.add_argument("--jobs", type=int, default=3)
     arguments = parser.parse_args()
@@ -430,6 +451,8 @@ def main():
         if arguments.group:
             run_group(arguments.group, arguments.minutes)
             return 0
+        for group in arguments.remeasure:
+            remeasure(group)
         if not arguments.report:
             write_config(arguments.groups, arguments.minutes)
             with ThreadPoolExecutor(arguments.jobs) as pool:

@@ -74,8 +74,7 @@ def test_settled_run_known_answer():
     assert figures["skew_before_ps"] == pytest.approx(1, abs=0.1)
     assert figures["settled"] and figures["locked"]
     assert figures["held_cycles"] == 37         # the first three skews exceed 20 ps
-    assert figures["cycles_to_5ps"] == 5
-    assert figures["settling_cycles"] == 25     # both windows span under 4 ps from cycle 5
+    assert figures["settling_cycles"] == 5      # -100 ps halved each cycle, under 5 ps from cycle 5
     assert figures["code_at_step"] == 2000
     assert figures["code_travel_lsb"] == 6
     assert figures["code_end"] == 2004
@@ -101,7 +100,6 @@ def test_limit_cycle_is_not_settled():
     assert not figures["settled"]
     assert figures["locked"]
     assert figures["settling_cycles"] == 40
-    assert figures["cycles_to_5ps"] == 40
 
 
 def test_lost_lock_is_not_held():
@@ -109,6 +107,13 @@ def test_lost_lock_is_not_held():
     figures = swaps.step_figures(*run(skews, [2000] * 40), VDD, T_STEP, preset=2000)
     assert not figures["locked"]
     assert figures["held_cycles"] == 0
+
+
+def test_late_settling_is_not_settled():
+    skews = np.concatenate([decay(-100 * PS, 24), [8 * PS] * 8, [0.0] * 8])
+    figures = swaps.step_figures(*run(skews, [2000] * 40), VDD, T_STEP, preset=2000)
+    assert figures["settling_cycles"] == 32
+    assert not figures["settled"]
 
 
 def test_short_record_raises():
