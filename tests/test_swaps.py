@@ -212,3 +212,11 @@ def test_deck_without_the_block_raises():
 def test_report_needs_the_behavioural_run():
     with pytest.raises(MeasureError):
         swaps.report({}, "make swaps")
+
+
+def test_header_vdd(tmp_path):
+    (tmp_path / "header.spice").write_text("* tt\n.temp 25\n.param vdd=0.7\n")
+    assert swaps.header_vdd(tmp_path) == 0.7
+    (tmp_path / "header.spice").write_text("* tt\n.temp 25\n")
+    with pytest.raises(MeasureError):
+        swaps.header_vdd(tmp_path)
