@@ -3,6 +3,7 @@
 # swaps.py    behavioural loop with one block group on transistors
 # =============================================================================
 import argparse
+import hashlib
 import json
 import os
 import re
@@ -44,6 +45,7 @@ FOLDER      = ROOT / "build" / "swaps"
 CONFIG      = FOLDER / "swaps.toml"
 RESULT      = ROOT / "doc" / "results" / "swaps.md"
 RECORD      = "swap.json"
+PROBES      = FOLDER / "probes"
 LEAF_CELLS  = ["bias", "pfd", "charge_pump", "ota_resistor", "ring_stage", "ring_bias",
                "integral_dac", "sampler", "div23", "div_ext", "out_buffer"]
 KIT_CELLS   = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
@@ -80,8 +82,16 @@ RING_EXTRA = ["* The bias and the ring bias are kept out of standby, so that the
 PFD_GUESS = ["* PFD operating point guess: idle"] + [
     f".nodeset v(xpfd.{node})={{vdd * {level}}}" for node, level in PFD_IDLE.items()]
 
+# A transistor ring or divider costs 16 to 27 CPU-s per simulated ns at the
+# deck's 1 ps step, so their closed runs take the 2.5 ps step of the
+# transistor loop bench, and the behavioural loop is run at that step too
+# for their comparison.
+COARSE = 2.5e-12
+
 GROUPS = {
     "behavioural": {"title": "none (all behavioural)", "cells": {}, "interface": "none"},
+    "behavioural_coarse": {"title": "none (all behavioural), 2.5 ps step", "cells": {}, "interface": "none",
+                           "loop_step": COARSE},
     "pfd":         {"title": "PFD", "cells": {"pfd_bhv": "pfd"}, "extra": PFD_GUESS, "interface": "none"},
     "pump":        {"title": "charge pump", "cells": {"charge_pump_bhv": "charge_pump"}, "interface": "none"},
     "ota":         {"title": "OTA resistor and ripple capacitor", "cells": {"ota_resistor_bhv": "ota_resistor"},
@@ -97,10 +107,10 @@ GROUPS = {
                             "sequence's 90 CPU-minute budget"},
     "ring":        {"title": "ring bias and ring (4 ring stages)",
                     "cells": {"ring_bias_bhv": "ring_bias", "ring_bhv": "ring", "integral_dac_bhv": "integral_dac_scaled"},
-                    "edits": RING_EDITS, "extra": RING_EXTRA, "probe": True, "band": RING_BAND,
+                    "edits": RING_EDITS, "extra": RING_EXTRA, "probe": True, "band": RING_BAND, "loop_step": COARSE,
                     "interface": "behavioural DAC at the transistor DAC's LSB, bias and ring bias out of standby, "
                                  "kit inverters on outp and outn"},
-    "divider":     {"title": "divider (div23 chain and div_ext)", "cells": {"divider_bhv": "divider"}, "probe": True,
+    "divider":     {"title": "divider (div23 chain and div_ext)", "cells": {"divider_bhv": "divider"}, "probe": True, "loop_step": COARSE,
                     "interface": "none"},
     "buffer":      {"title": "out_buffer", "cells": {"out_buffer_bhv": "out_buffer"}, "interface": "none"},
 }
@@ -123,7 +133,7 @@ def set_param(text, name, value):
     return re.sub(pattern, f".param {name} = {value}", text)
 
 
-def swap_deck(source, group, setup, stop, preset=None, ref_shift=0.0, probe=False):
+def swap_deck(source, group, setup, stop, preset=None, ref_shift=0.0, probe=False, step=None):
     """loop_behavioural.sp with the group's blocks on transistors, the step
     after KSTEP cycles and the reference moved by ref_shift. A probe keeps
     the pump and the accumulator off."""
@@ -140,6 +150,8 @@ def swap_deck(source, group, setup, stop, preset=None, ref_shift=0.0, probe=Fals
     if preset is not None:
         text = set_param(text, "preset", int(preset))
     text = replace_once(text, "- 2 * period}", f"- 2 * period + {ref_shift:.6e}}}", "the reference delay")
+    if step is not None:
+        text = replace_once(text, ".tran 10p {tstop} 0 1p", f".tran 10p {{tstop}} 0 {step:.3e}", "the transient")
 
     for behavioural, cell in spec["cells"].items():
         text, count = re.subn(rf"\b{behavioural}\b", cell, text)
@@ -250,6 +262,43 @@ def timed_run(setup, text, name, minutes):
     return measure.read_raw(setup["folder"] / f"{name}.raw", ["time", "v(ref)", "v(fb)", "v(outp)"] + BITS)
 
 
+# A probe is kept outside the run folder, which signoff sim empties, so that
+# a group run again on the same probe deck need not repeat it.
+def deck_digest(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def keep_probe(group, text, probe):
+    PROBES.mkdir(parents=True, exist_ok=True)
+    (PROBES / f"{group}.json").write_text(json.dumps({"deck": deck_digest(text), "probe": probe}) + "\n")
+
+
+def cached_probe(group, text):
+    path = PROBES / f"{group}.json"
+    if not path.exists():
+        return None
+    kept = json.loads(path.read_text())
+    return kept["probe"] if kept.get("deck") == deck_digest(text) else None
+
+
+# The divider probe twice stopped with "timestep too small" at its stop time,
+# after its last point had been written. Such a probe is kept, because its
+# figures need no later point, and the report says so. A loop run never is.
+def ended_at_stop(folder, name, stop, error):
+    """The wave of a run that aborted at its stop time, or `error` again."""
+    try:
+        log = (Path(folder) / f"{name}.log").read_text(errors="replace")
+    except OSError:
+        raise error from None
+    found = re.findall(r"Timestep too small; time = (\S+?),", log)
+    if len(found) != 1 or abs(float(found[0]) - stop) > 1e-12:
+        raise error
+    wave = measure.read_raw(Path(folder) / f"{name}.raw", ["time", "v(ref)", "v(fb)", "v(outp)"] + BITS)
+    if wave["time"][-1] < stop - 1e-12:
+        raise error
+    return wave
+
+
 def run_group(group, minutes):
     setup = setup_from_environment()
     folder, vdd = setup["folder"], setup["vdd"]
@@ -273,8 +322,20 @@ def run_group(group, minutes):
         if spec.get("probe"):
             first = RING_CODE if "ring" in spec["cells"].values() else None
             text = swap_deck(source, group, setup, PROBE_STOP, preset=first, probe=True)
-            wave = timed_run(setup, text, "probe", minutes)
-            probe = probe_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(outp)"], vdd)
+            probe = cached_probe(group, text)
+            if probe is None:
+                try:
+                    wave = timed_run(setup, text, "probe", minutes)
+                except MeasureError as error:
+                    wave = ended_at_stop(folder, "probe", PROBE_STOP, error)
+                    stopped = True
+                else:
+                    stopped = False
+                probe = probe_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(outp)"], vdd)
+                probe["ended_at_stop"] = stopped
+                keep_probe(group, text, probe)
+            else:
+                record["probe_reused"] = True
             record["probe"] = probe
             if first is None:
                 shift = probe["first_skew"]
@@ -284,7 +345,7 @@ def run_group(group, minutes):
 
         t_step = step_time(shift)
         stop = t_step + (spec.get("after", AFTER) + 0.5) * PERIOD + 1e-9
-        text = swap_deck(source, group, setup, stop, preset=preset, ref_shift=shift)
+        text = swap_deck(source, group, setup, stop, preset=preset, ref_shift=shift, step=spec.get("loop_step"))
         wave = timed_run(setup, text, "loop", minutes)
         record |= step_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(outp)"],
                                [wave[name] for name in BITS], vdd, t_step, preset)
@@ -379,8 +440,11 @@ def yes(flag):
 
 
 def report(records, command):
-    base = records.get("behavioural")
-    if base is None or "failure" in base:
+    bases = {}
+    for name in ("behavioural", "behavioural_coarse"):
+        if name in records and "failure" not in records[name]:
+            bases[GROUPS[name].get("loop_step")] = records[name]
+    if None not in bases:
         raise MeasureError("the all-behavioural run has no figures, so nothing can be compared")
     cells = sorted({record["cells_commit"] for record in records.values()})
     tidy = all(record["cells_clean"] for record in records.values())
@@ -396,7 +460,7 @@ def report(records, command):
              f"| ratio | {RATIO} (5.0 GHz from 250 MHz) |",
              f"| phase step | {STEP * 1e12:.0f} ps on the reference, after {KSTEP - 3} closed cycles |",
              f"| record after the step | {AFTER} reference cycles |",
-             "| solver | trap, 1 ps largest step, minbreak 0.01 ps, one thread, seed 1 |", ""]
+             "| solver | trap, minbreak 0.01 ps, one thread, seed 1, largest step as in the table |", ""]
     lines.append(f"Ratio 10 was not run, for CPU. Every run used the cells of commit {', '.join(cells)}"
                  + (", with no uncommitted edit to the cells, the decks or this script." if tidy
                     else ", and at least one ran with uncommitted edits to the cells, the decks or this script."))
@@ -407,25 +471,30 @@ def report(records, command):
               f"remain after it. Holds lock means at least {FINAL} final cycles (the count is given) within "
               f"{HELD_WINDOW * 1e12:g} ps with exactly {RATIO} ring cycles each. "
               "Code travel is the largest move of the DAC code from its value at the step. "
-              "The differences are against the all-behavioural run.", "",
-              "| Transistor group | Holds lock | Settled | Phase error (ps) | Settling (cycles) "
+              "The differences are against the all-behavioural run at the same largest step.", "",
+              "| Transistor group | Largest step (ps) | Holds lock | Settled | Phase error (ps) | Settling (cycles) "
               "| Code travel (LSB) | Travel against behavioural (LSB) | Preset | CPU (s) |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|---|"]
     total = 0.0
     for group, spec in GROUPS.items():
         record = records.get(group)
+        step = f"{spec.get('loop_step', 1e-12) * 1e12:g}"
         if record is None:
             reason = f": {spec['skip']}" if "skip" in spec else ""
-            lines.append(f"| {spec['title']} | not run{reason} | | | | | | | |")
+            lines.append(f"| {spec['title']} | {step} | not run{reason} | | | | | | | |")
             continue
         cpu = record["cpu_s"]
         total += cpu
         if "failure" in record:
-            lines.append(f"| {spec['title']} | failed: {record['failure']} | | | | | | {record['preset']} | {cpu:.0f} |")
+            lines.append(f"| {spec['title']} | {step} | failed: {record['failure']} | | | | | | {record['preset']} "
+                         f"| {cpu:.0f} |")
             continue
-        lines.append(f"| {spec['title']} | {yes(record['locked'])} ({record['held_cycles']}) | {yes(record['settled'])} "
+        base = bases.get(spec.get("loop_step"))
+        against = f"{record['code_travel_lsb'] - base['code_travel_lsb']:+d}" if base else "no reference"
+        lines.append(f"| {spec['title']} | {step} | {yes(record['locked'])} ({record['held_cycles']}) "
+                     f"| {yes(record['settled'])} "
                      f"| {record['phase_error_ps']:+.1f} | {record['settling_cycles']} "
-                     f"| {record['code_travel_lsb']} | {record['code_travel_lsb'] - base['code_travel_lsb']:+d} "
+                     f"| {record['code_travel_lsb']} | {against} "
                      f"| {record['preset']} | {cpu:.0f} |")
     lines += ["", f"The runs took {total:.0f} CPU seconds in all.", "",
               "## 3 Interfaces and starts", "",
@@ -441,6 +510,8 @@ def report(records, command):
         probe = record.get("probe")
         probe_text = (f"{probe['frequency'] / 1e9:.4f} GHz, first fb {probe['first_skew'] * 1e12:+.1f} ps"
                       if probe else "none")
+        if probe and probe.get("ended_at_stop"):
+            probe_text += " (timestep too small at its stop time, after its last point)"
         shift = f"{record['ref_shift_ps']:+.1f}" if "ref_shift_ps" in record else "0"
         before = f"{record['skew_before_ps']:+.1f}" if "skew_before_ps" in record else ""
         lines.append(f"| {spec['title']} | {spec['interface']} | {probe_text} | {shift} | {before} "

@@ -220,3 +220,40 @@ def test_header_vdd(tmp_path):
     (tmp_path / "header.spice").write_text("* tt\n.temp 25\n")
     with pytest.raises(MeasureError):
         swaps.header_vdd(tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# Probe ended at its stop time
+# -----------------------------------------------------------------------------
+
+def write_probe(folder, end, abort_at):
+    t = np.arange(0, end + 0.5 * PS, 1 * PS)
+    names = ["time", "v(ref)", "v(fb)", "v(outp)"] + swaps.BITS
+    lines = ["Title: probe", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {t.size}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, when in enumerate(t):
+        lines.append(f" {index}\t{when:.6e}")
+        lines += [f"\t{0.0:g}"] * (len(names) - 1)
+    (folder / "probe.raw").write_text("\n".join(lines) + "\n")
+    (folder / "probe.log").write_text(
+        f"doAnalyses: TRAN:  Timestep too small; time = {abort_at:.6g}, timestep = 1.25e-24: trouble\n")
+
+
+def test_probe_aborted_at_its_stop_is_kept(tmp_path):
+    write_probe(tmp_path, 2 * NS, 2 * NS)
+    wave = swaps.ended_at_stop(tmp_path, "probe", 2 * NS, MeasureError("aborted"))
+    assert wave["time"][-1] == pytest.approx(2 * NS)
+
+
+@pytest.mark.parametrize("end, abort_at", [(1.2 * NS, 1.2 * NS), (2 * NS, 1.2 * NS)])
+def test_probe_aborted_before_its_stop_raises(tmp_path, end, abort_at):
+    write_probe(tmp_path, end, abort_at)
+    with pytest.raises(MeasureError, match="aborted"):
+        swaps.ended_at_stop(tmp_path, "probe", 2 * NS, MeasureError("aborted"))
+
+
+def test_probe_without_log_raises(tmp_path):
+    with pytest.raises(MeasureError, match="aborted"):
+        swaps.ended_at_stop(tmp_path, "probe", 2 * NS, MeasureError("aborted"))
