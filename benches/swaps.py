@@ -341,6 +341,10 @@ def run_group(group, minutes):
                 shift = probe["first_skew"]
             else:
                 preset, shift = aligned_start(probe, first, RING_KDAC)
+            # A shift that would start the reference before time zero takes a
+            # period more, so that the PULSE delay stays positive.
+            if step_time(shift) - KSTEP * PERIOD - 3e-9 < 0:
+                shift += PERIOD
             record["ref_shift_ps"] = shift * 1e12
 
         t_step = step_time(shift)
