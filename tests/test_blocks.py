@@ -177,3 +177,141 @@ def test_script_fails_on_garbled_supply(tmp_path, vdd):
 def test_script_fails_without_folder(tmp_path):
     write_run(tmp_path)
     assert run(tmp_path, drop=("SIGNOFF_DIR",)).returncode != 0
+
+
+# =============================================================================
+# Block record: crossings, reuse of the earlier record and the gain chain
+# =============================================================================
+sys.path.insert(0, str(ROOT / "benches"))
+
+import blocks                                                                # noqa: E402
+
+MET_ROW    = "row pump_match, met on the schematic: 1.3 % (at most 5) at tt\n"
+MISSED_ROW = "row pump_match, missed on the schematic: 7.9 % (at most 5) at ss_rc_low\n"
+
+
+def made_up(bench, where, figures=None, rows="", problems=None):
+    result = blocks.Run(bench, where, ["signoff", "sim", bench], cpu=12.0, figures=figures or {},
+                        problems=problems or [], commit="abc1234")
+    result.rows, _ = blocks.read_output(rows)
+    return result
+
+
+def test_passives_crossings_are_corners_of_their_own():
+    assert blocks.command_of("pump", "ss_rc_low", Path("x")) == [
+        "signoff", "sim", "benches/blocks.toml", "pump", "--corner", "ss_rc_low", "--out", "x"]
+    lines = blocks.conditions_table().splitlines()
+    assert lines[7] == "| ss, passives 0.85 | ss | 0.665 | 125 | 0.85 | 0.15 |"
+    assert lines[8] == "| ff, passives 1.15 | ff | 0.735 | -40 | 1.15 | 0.15 |"
+
+
+def test_gain_command_carries_its_codes():
+    command = blocks.command_of("vco_kv", "ff_hot", Path("x"), {"kv_low_band": 0, "kv_low_code": 2804})
+    assert command[4:] == ["--corner", "ff", "--at", "temp=125", "--at", "vdd=0.665",
+                           "--at", "kv_low_band=0", "--at", "kv_low_code=2804", "--out", "x"]
+
+
+def test_every_leaf_block_at_every_crossing():
+    for bench in ["bias", "pfd", "sampler", "divider", "ota", "pump", "vco", "vco_kv", "dac", "outbuf"]:
+        assert set(blocks.CROSSINGS) <= set(blocks.PLAN[bench]), bench
+    assert blocks.CROSSINGS == ["ss_cold", "ff_hot", "ss_rc_low", "ff_rc_high"]
+
+
+# -----------------------------------------------------------------------------
+# Earlier record
+# -----------------------------------------------------------------------------
+
+def round_trip(runs):
+    return blocks.parse_record(blocks.record(runs, "abc1234"), "abc1234")
+
+
+def full_plan(override=None):
+    override = override or {}
+    runs = []
+    for bench in blocks.BENCHES:
+        for where in blocks.PLAN[bench]:
+            runs.append(override.get((bench, where)) or made_up(bench, where, {"x_ua": 1.0}))
+    return runs
+
+
+def test_record_read_back():
+    pump = made_up("pump", "ss_rc_low", {"x_ua": (7.03, 9.219)}, MISSED_ROW)
+    failed = made_up("ota", "ff_hot", {}, problems=["run.log: aborted"])
+    read = round_trip(full_plan({("pump", "ss_rc_low"): pump, ("ota", "ff_hot"): failed}))
+    again = read[("pump", "ss_rc_low")]
+    assert again.reused and again.commit == "abc1234"
+    assert again.figures == {"x_ua": (7.03, 9.219)}
+    assert again.rows == {"pump_match": ("missed", "7.9 % (at most 5)")}
+    assert again.missed == ["pump_match"]
+    assert again.cpu == 12 and again.command == ["signoff", "sim", "pump"]
+    assert read[("ota", "ff_hot")].failed
+    assert read[("bias", "tt")].figures == {"x_ua": 1.0} and not read[("bias", "tt")].missed
+
+
+def test_record_of_the_earlier_commit_reads_whole(monkeypatch):
+    monkeypatch.setattr(blocks, "changed_since", lambda commit, paths: [])
+    kept, stale = blocks.reused_runs()
+    assert stale == []
+    assert len(kept) == 6 * 5 + 3
+    vco = kept[("vco", "ss")]
+    assert vco.figures["fmin_ghz"] == pytest.approx(1.889)
+    assert vco.rows["range_low"][0] == "met"
+    assert kept[("pump", "ss_cold")].figures["mismatch_pct"] == pytest.approx(1.213)
+
+
+def test_changed_bench_files_are_not_reused(monkeypatch):
+    monkeypatch.setattr(blocks, "changed_since",
+                        lambda commit, paths: ["benches/vco.sp"] if "benches/vco.sp" in paths else [])
+    kept, stale = blocks.reused_runs()
+    assert sorted(stale) == [("vco", "ff"), ("vco", "ss"), ("vco", "tt")]
+    assert ("vco", "tt") not in kept and ("pump", "tt") in kept
+
+
+@pytest.mark.parametrize("cell", ["4.2 GHz", "1.0 to", "abc"])
+def test_garbled_record_cell_fails(cell):
+    text = blocks.record(full_plan(), "abc1234")
+    text = text.replace("| x_ua | 1 |", f"| x_ua | {cell} |", 1)
+    with pytest.raises(MeasureError, match="unread cell"):
+        blocks.parse_record(text, "abc1234")
+
+
+def test_unknown_condition_in_record_fails():
+    text = blocks.record(full_plan(), "abc1234").replace("| Figure | tt |", "| Figure | sf |", 1)
+    with pytest.raises(MeasureError, match="unknown condition"):
+        blocks.parse_record(text, "abc1234")
+
+
+# -----------------------------------------------------------------------------
+# Gain chain and saved runs
+# -----------------------------------------------------------------------------
+
+EDGES = {f"fband{band}_{edge}_ghz": value for band in range(8)
+         for edge, value in (("lo", 1.5 + 0.5 * band), ("hi", 2.3 + 0.7 * band))}
+
+
+def test_gain_run_takes_its_codes_from_the_vco_run(tmp_path):
+    calls = []
+
+    def runner(bench, where, out, settings=None):
+        calls.append((bench, where, settings))
+        return made_up(bench, where, EDGES if bench == "vco" else {"kv_low_ghz_per_v": 1.0})
+
+    ring, gains = blocks.vco_chain("ss_rc_low", tmp_path, runner)
+    assert [call[0] for call in calls] == ["vco", "vco_kv"]
+    assert calls[1][2]["kv_low_band"] in range(8) and calls[1][2]["kv_high_code"] in range(4096)
+    assert not gains.failed
+
+
+def test_gain_run_without_band_edges_fails(tmp_path):
+    def runner(bench, where, out, settings=None):
+        return made_up(bench, where, {}, problems=["run.log: aborted"])
+
+    ring, gains = blocks.vco_chain("ff_hot", tmp_path, runner)
+    assert ring.failed and gains.failed
+    assert "no gain run" in gains.problems[0]
+    assert any("vco_kv" in line and "no gain run" in line for line in blocks.misses([ring, gains]))
+
+
+def test_run_not_made_reads_as_failed(tmp_path):
+    result = blocks.load("dac", "ss_cold", tmp_path)
+    assert result.failed and "not run" in result.problems[0]
