@@ -377,3 +377,151 @@ table.
        later checks"). An earlier clean-clone run beside other simulations
        took 232.3 CPU-minutes, so the margin depends on the machine's
        load.
+
+4 Review of the signed-off loop
+===============================
+
+The loop locked at every corner was read again as a design review: the cells,
+the loop, wake and noise benches, the logic, the measurement code and its
+tests, and a clean-clone sign-off run, with short runs on copies of the cells
+behind the analog findings. The findings are listed in the following table.
+R4-4 to R4-7 concern the logic and its flow. The others concern the ring
+bias, the integral DAC, standby and the benches, are not built yet, and stand
+in the pending list under r4-analog.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R4-1
+     - vctrl floats in standby: 23 nA into 167 fF at ss, 0.665 V, 125 C
+       (+140 mV/us), about 1,800 ppm after 1 us at tt, ratio 20. The wake
+       bench holds vctrl with a passive stand-in for the OTA.
+     - serious
+     - vctrl parked at vref in standby, and the wake runs on the real OTA and
+       pump.
+     - Not built yet (pending r4-analog).
+   * - R4-2
+     - A held node lasts about 5 ns at ss. After a long standby the DAC
+       source gate leaks from 0.280 to 0.095 V and the ring wakes 20 % slow;
+       the cascode gate drops 87 mV from 119 fC of gate charge.
+     - serious
+     - Standby holds codes only: the DAC stopped at its common source rail
+       with its reference running, a ring bias without hold gates, and wake
+       runs from the short and the long standby.
+     - Not built yet (pending r4-analog, wake_error_5ns, relock).
+   * - R4-3
+     - Ring bias and DAC current noise gives 5.23 ps of the 5.63 ps jitter
+       estimate, with every source within 30 mV of vdssat.
+     - serious
+     - Ring bias branches and the DAC unit scaled by k at the same ratios,
+       hold gates removed.
+     - Not built yet (pending jitter).
+   * - R4-4
+     - The sampler's decision early reached 65 flip-flops, the accumulator's
+       18 among them, on the reference edge that makes the next decision.
+       A clock insertion plus hold longer than the sampler's clock-to-output
+       (20.7 ps at ff) could split the accumulator between two candidates,
+       for example 0x20004 and 0x1FFFC into 0x3FFFC (DAC 4095).
+     - serious
+     - early is captured in one flip-flop on the falling reference edge, and
+       the accumulator and the lock detector use that flop. The latency is
+       unchanged (design note "Sampler decision without a capture
+       flop").
+     - Logic bench case late_decision_case, which moves early 3 ns after
+       each edge until the next decision: both runs lock, where the logic
+       before the fix failed to lock in 8,000 cycles. The flow times early
+       against the reference with the sampler's delay (flow bench, rows
+       setup_slack_slow to hold_slack_fast).
+   * - R4-5
+     - A ratio write in the last cycle of the wake sequence woke the loop
+       with the old codes.
+     - medium
+     - wake is taken only with valid codes and no write on the same edge, and
+       a write there recalibrates (design note "Ratio write at the wake
+       edge").
+     - Logic bench case wake_write_case, writes 3 to 9 cycles after the wake
+       request at ratios 10 and 20: all seven lock at the new ratio with no
+       rail and no loss of lock.
+   * - R4-6
+     - After a cold start, a loss of lock or a ratio write, the pump was
+       enabled on the edge that released the divider, so up was on for most
+       of a reference period.
+     - medium
+     - The divider is released one reference cycle before the pump on every
+       closure, as on wake (design note "Pump enabled on the edge that
+       releases the divider").
+     - Module test sequencer_controls (cold start, loss, ratio write in lock
+       and in FAIL, wake, recalibration) and a logic bench rule on every
+       closure of every case (52 closures, each released a cycle ahead).
+       benches/closure.py on the whole transistor core at tt (design note
+       "Closure order on the transistor core").
+   * - R4-7
+     - div_rst and cp_en were decoded from the state bits, so the WAKE to
+       TRACK change could pass a code that decodes div_rst high.
+     - medium
+     - Both are flip-flops decoded from the next state, as out_en and stby
+       are (design note "Divider reset and pump enable decoded from the
+       state bits").
+     - Module test sequencer_controls puts every other state code on the
+       state register for a cycle and requires div_rst and cp_en not to move.
+       Yosys maps both pins to flip-flop outputs.
+   * - R4-8
+     - The sequencer waits 64 cycles (256 ns) for bias filters with time
+       constants of about 2 us, so the band search counts an unsettled ring.
+     - medium
+     - Fast charge of the filters in the bias phase, and a power-up run of
+       the bias, ring bias and DAC on transistors at tt, ss and ff.
+     - Not built yet (pending r4-analog).
+   * - R4-9
+     - The stopped ring draws 46 uA at tt, 32 of the 40.5 uW of standby
+       draw, mostly load-inverter crowbar current.
+     - medium
+     - Load inverters' supply gated in standby.
+     - Not built yet (pending r4-analog).
+   * - R4-10
+     - The V2I input pair has no level shift: at ss, 0.665 V, -40 C its tail
+       runs at 52 mV against 101 mV of vdssat.
+     - medium
+     - Level shift or lower-threshold inputs, and Kv at plus and minus 60 mV
+       at the crossings.
+     - Not built yet (pending r4-analog). Kv at plus and minus 60 mV at the
+       crossings is recorded by make blocks (doc/results/blocks.md).
+   * - R4-11
+     - The loop bench drives cp_en and stby from ideal steps, and awake and
+       ref carry no wire load.
+     - medium
+     - Kit inverters on the controls and wire loads on both nets.
+     - Not built yet (pending r4-analog).
+   * - R4-12
+     - The model's settled flag reads 1 for NaN skews and for a plus and
+       minus 25 ps alternation.
+     - medium
+     - The loop bench's drift and swing rule, with tests.
+     - Not built yet (pending r4-analog).
+   * - R4-13
+     - The output pulse figure cannot see a runt that stays under vdd/2.
+     - medium
+     - Largest excursion between crossings, with tests.
+     - Not built yet (pending r4-analog).
+   * - R4-14
+     - ring_stopped reads 1 for a ring that never ran.
+     - medium
+     - Swing and edges required while active, with tests.
+     - Not built yet (pending r4-analog).
+   * - R4-15
+     - The ratio 10 ten-cycle figures come from an old commit, and ss at
+       ratio 10 is a known near miss.
+     - medium
+     - make ten-cycles run again on the final commit and recorded.
+     - Not run yet (pending r4-analog).
+   * - R4-16
+     - A (2 pi)^2 slip in the noise referral passes every noise test.
+     - medium
+     - Known-answer tests of the noise scale.
+     - Not built yet (pending r4-analog).
