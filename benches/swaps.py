@@ -239,6 +239,7 @@ def step_figures(t, ref, fb, ring, bits, vdd, t_step, preset, ratio=RATIO):
             "code_at_step": int(at_step),
             "code_travel_lsb": int(np.abs(codes - at_step).max()),
             "code_end": int(codes[-1]),
+            "code_final_move_lsb": int(codes[-1] - codes[-FINAL - 1]),
             "preset": int(preset),
             "cycles_after_step": int(skews.size)}
 
@@ -474,23 +475,24 @@ def report(records, command):
               f"within {NEAR * 1e12:g} ps of that mean, and the run has settled if at least {FINAL} cycles "
               f"remain after it. Holds lock means at least {FINAL} final cycles (the count is given) within "
               f"{HELD_WINDOW * 1e12:g} ps with exactly {RATIO} ring cycles each. "
-              "Code travel is the largest move of the DAC code from its value at the step. "
+              "Code travel is the largest move of the DAC code from its value at the step, and the last "
+              f"move is its net change over the last {FINAL} cycles. "
               "The differences are against the all-behavioural run at the same largest step.", "",
               "| Transistor group | Largest step (ps) | Holds lock | Settled | Phase error (ps) | Settling (cycles) "
-              "| Code travel (LSB) | Travel against behavioural (LSB) | Preset | CPU (s) |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "| Code travel (LSB) | Travel against behavioural (LSB) | Code move, last 10 cycles (LSB) | Preset | CPU (s) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     total = 0.0
     for group, spec in GROUPS.items():
         record = records.get(group)
         step = f"{spec.get('loop_step', 1e-12) * 1e12:g}"
         if record is None:
             reason = f": {spec['skip']}" if "skip" in spec else ""
-            lines.append(f"| {spec['title']} | {step} | not run{reason} | | | | | | | |")
+            lines.append(f"| {spec['title']} | {'' if 'skip' in spec else step} | not run{reason} | | | | | | | | |")
             continue
         cpu = record["cpu_s"]
         total += cpu
         if "failure" in record:
-            lines.append(f"| {spec['title']} | {step} | failed: {record['failure']} | | | | | | {record['preset']} "
+            lines.append(f"| {spec['title']} | {step} | failed: {record['failure']} | | | | | | | {record['preset']} "
                          f"| {cpu:.0f} |")
             continue
         base = bases.get(spec.get("loop_step"))
@@ -498,7 +500,7 @@ def report(records, command):
         lines.append(f"| {spec['title']} | {step} | {yes(record['locked'])} ({record['held_cycles']}) "
                      f"| {yes(record['settled'])} "
                      f"| {record['phase_error_ps']:+.1f} | {record['settling_cycles']} "
-                     f"| {record['code_travel_lsb']} | {against} "
+                     f"| {record['code_travel_lsb']} | {against} | {record['code_final_move_lsb']:+d} "
                      f"| {record['preset']} | {cpu:.0f} |")
     lines += ["", f"The runs took {total:.0f} CPU seconds in all.", "",
               "## 3 Interfaces and starts", "",

@@ -78,6 +78,14 @@ def test_settled_run_known_answer():
     assert figures["code_at_step"] == 2000
     assert figures["code_travel_lsb"] == 6
     assert figures["code_end"] == 2004
+    assert figures["code_final_move_lsb"] == 0
+
+
+def test_final_code_move_keeps_its_sign():
+    rising = swaps.step_figures(*run(decay(-100 * PS, 40), list(range(2000, 2040))), VDD, T_STEP, preset=2000)
+    falling = swaps.step_figures(*run(decay(-100 * PS, 40), list(range(2040, 2000, -1))), VDD, T_STEP, preset=2040)
+    assert rising["code_final_move_lsb"] == 10
+    assert falling["code_final_move_lsb"] == -10
 
 
 def test_late_feedback_gives_positive_error():
