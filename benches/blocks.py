@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gorelock.measure import MeasureError, check_run, figure_values   # noqa: E402
-from gorelock.vco_gain import kv_points                               # noqa: E402
+from gorelock.vco_gain import kv_points, rescaled_points              # noqa: E402
 
 CONFIG     = "benches/blocks.toml"
 LIMITS     = "signoff/gorelock.limits.toml"
@@ -80,6 +80,7 @@ class Run:
     problems:   list  = field(default_factory=list)
     commit:     str   = ""
     reused:     bool  = False
+    note:       str   = ""
 
     @property
     def failed(self):
@@ -97,11 +98,12 @@ class Run:
 def printed_figures(folder):
     """Every `name = number` figure that a bench's deck and post script
     printed in the signoff output folder `folder`, with the faults of the
-    logs. A deck that loops over runs prints a figure once a run, kept as
-    its range."""
-    logs = sorted(Path(folder).glob("spec/*/*/run.log"))
+    logs. A deck's run leaves run.log, a command bench's command.log. A
+    deck that loops over runs prints a figure once a run, kept as its
+    range."""
+    logs = sorted(Path(folder).glob("spec/*/*/run.log")) + sorted(Path(folder).glob("spec/*/*/command.log"))
     if len(logs) != 1:
-        return {}, [f"{folder}: expected one run.log, found {len(logs)}"]
+        return {}, [f"{folder}: expected one run.log or command.log, found {len(logs)}"]
 
     values = {}
     problems = []
@@ -109,14 +111,16 @@ def printed_figures(folder):
         if log.name == "post.log" and not log.exists():
             continue
         text = log.read_text(errors="replace")
+        shown = log.relative_to(ROOT) if log.is_relative_to(ROOT) else log
         try:
             check_run(text)
         except MeasureError as error:
-            problems.append(f"{log}: {error}")
+            problems.append(f"{shown}: {error}")
         for name, printed in figure_values(text).items():
             values.setdefault(name, []).extend(printed)
     if not values:
-        problems.append(f"{logs[0]}: no figure printed")
+        first = logs[0].relative_to(ROOT) if logs[0].is_relative_to(ROOT) else logs[0]
+        problems.append(f"{first}: no figure printed")
 
     figures = {}
     for name, printed in values.items():
@@ -257,11 +261,11 @@ def changed_since(commit, paths):
     return done.stdout.split()
 
 
-def run(bench, where, out, settings=None):
-    folder = out / f"{bench}_{where}"
+def run(bench, where, out, settings=None, tag=""):
+    folder = out / f"{bench}_{where}{tag}"
     shown = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
     command = command_of(bench, where, shown, settings)
-    log = out / f"{bench}_{where}.txt"
+    log = out / f"{bench}_{where}{tag}.txt"
     commit = head_commit() if (ROOT / ".git").exists() else ""
     with open(log, "w") as sink:
         process = subprocess.Popen(command, cwd=ROOT, stdout=sink, stderr=subprocess.STDOUT, text=True)
@@ -270,14 +274,14 @@ def run(bench, where, out, settings=None):
         process.returncode = os.waitstatus_to_exitcode(status)
     result = Run(bench, where, command, cpu=usage.ru_utime + usage.ru_stime,
                  returncode=process.returncode, commit=commit)
-    (out / f"{bench}_{where}.json").write_text(json.dumps(
+    (out / f"{bench}_{where}{tag}.json").write_text(json.dumps(
         {"command": command, "cpu": result.cpu, "returncode": result.returncode, "commit": commit}))
     return judge(result, log.read_text(errors="replace"), folder)
 
 
-def load(bench, where, out, settings=None):
+def load(bench, where, out, settings=None, tag=""):
     """A run made earlier into `out`, judged again from its files."""
-    side = out / f"{bench}_{where}.json"
+    side = out / f"{bench}_{where}{tag}.json"
     if not side.exists():
         result = Run(bench, where, [])
         result.problems.append(f"not run: no {side.name} in {out}")
@@ -285,20 +289,42 @@ def load(bench, where, out, settings=None):
     saved = json.loads(side.read_text())
     result = Run(bench, where, saved["command"], cpu=saved["cpu"], returncode=saved["returncode"],
                  commit=saved["commit"])
-    return judge(result, (out / f"{bench}_{where}.txt").read_text(errors="replace"), out / f"{bench}_{where}")
+    return judge(result, (out / f"{bench}_{where}{tag}.txt").read_text(errors="replace"),
+                 out / f"{bench}_{where}{tag}")
 
 
-def vco_chain(where, out, runner):
+def vco_chain(where, out, runner, ring_runner=None, fallback=None):
     """The vco bench at a crossing, then its gains at the codes nearest
-    2.5 and 5.0 GHz that the vco run found."""
-    ring = runner("vco", where, out)
+    2.5 and 5.0 GHz that the vco run found. Where the vco run gave no band
+    edges, a first gain run takes its codes from the `fallback` run of the
+    same process, and a second one from those edges scaled by what the
+    first run measured."""
+    ring = (ring_runner or runner)("vco", where, out)
     try:
         settings = kv_points(ring.figures)
     except MeasureError as error:
+        reason = error
+    else:
+        return [ring, runner("vco_kv", where, out, settings)]
+    try:
+        guess = kv_points(fallback.figures if fallback else {})
+    except MeasureError:
         gains = Run("vco_kv", where, [])
-        gains.problems.append(f"no gain run: {error}")
+        gains.problems.append(f"no gain run: {reason}")
         return [ring, gains]
-    return [ring, runner("vco_kv", where, out, settings)]
+    first = runner("vco_kv", where, out, guess, "_first")
+    try:
+        settings = rescaled_points(fallback.figures, first.figures)
+    except MeasureError as error:
+        first.problems.append(f"no second gain run: {error}")
+        return [ring, first]
+    gains = runner("vco_kv", where, out, settings)
+    found = " and ".join(f"{first.figures[f'kv_{name}_f_ghz']:.4g} GHz at band {first.figures[f'kv_{name}_band']:.0f} "
+                         f"and code {first.figures[f'kv_{name}_code']:.0f}" for name in ("low", "high"))
+    gains.note = (f"The vco run at {title(where)} gave no band edges. A first gain run at the codes that the "
+                  f"vco run at {title(fallback.where)} gives for 2.5 and 5.0 GHz measured {found}, and the "
+                  f"gain run in the table took its codes from those edges scaled by these frequencies.")
+    return [ring, first, gains]
 
 
 # -----------------------------------------------------------------------------
@@ -428,7 +454,9 @@ def record(runs, commit):
             f"Runs at tt, ss and ff and at the two temperature crossings were taken from the",
             f"record of commit {RECORD_COMMIT} wherever the cells and the bench's deck and post",
             "script are unchanged since, and the runs table names them. Every other run was",
-            "made for this record.", "",
+            "made for this record. The ring bias is simulated inside the vco, vco_kv and dac",
+            "benches, and the vco_kv bench gives the gain about vref at the band and code",
+            "nearest 2.5 and 5.0 GHz that the vco run of the same condition found.", "",
             "## 1 Conditions", "",
             "The benches run at the three corners and at the four crossings in the following table.",
             "The passives crossings hold res_scale and cap_scale against the process, and are",
@@ -450,12 +478,17 @@ def record(runs, commit):
         rows = row_table(bench_runs)
         if rows:
             text += ["signoff judged the following rows on these runs.", "", rows, ""]
+        for result in bench_runs.values():
+            if result.note:
+                text += [result.note, ""]
 
     total = sum(result.cpu for result in runs if not result.reused)
     text += [f"## {len(BENCHES) + 3} Runs", "",
-             "Each run is listed in the following table with its command, the commit it ran",
-             "at and its CPU time (signoff and ngspice, user and system). The runs made for",
-             f"this record took {total / 60:.1f} CPU-minutes.", "",
+             "Each run is listed in the following table with its command, the commit that was",
+             "checked out when it started and its CPU time (signoff and ngspice, user and",
+             "system). Files of the sweep itself that were not committed yet at a run's start",
+             "are those of the record's commit. The runs made for this record took",
+             f"{total / 60:.1f} CPU-minutes.", "",
              "| Bench | Condition | Command | Commit | CPU (s) | Result |", "|---|---|---|---|---|---|"]
     for result in runs:
         outcome = "failed" if result.failed else ("row missed" if result.missed else "passed")
@@ -499,7 +532,10 @@ def main():
 
     def work(chain):
         if len(chain) == 2:
-            return vco_chain(chain[0][1], out, runner)
+            where = chain[0][1]
+            fallback = kept.get(("vco", CONDITIONS[where][0].split("_")[0]))
+            ring_runner = runner if ("vco", where) in wanted else load
+            return vco_chain(where, out, runner, ring_runner, fallback)
         return [runner(*chain[0], out)]
 
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:

@@ -80,3 +80,25 @@ def kv_figures(name, below, rest, above, swing=KV_SWING):
         f"kv_{name}_down_ghz_per_v": (rest - below) / swing,
         f"kv_{name}_up_ghz_per_v": (above - rest) / swing,
     }
+
+
+def rescaled_points(figures, measured):
+    """--at settings for a second gain run, from the band edges that chose
+    the first run's codes, each target's edges scaled by the frequency that
+    the first run measured over the one that those edges gave."""
+    lo, hi = band_edges(figures)
+    settings = {}
+    for name, ghz in TARGETS.items():
+        try:
+            band = int(measured[f"kv_{name}_band"])
+            code = int(measured[f"kv_{name}_code"])
+            found = float(measured[f"kv_{name}_f_ghz"])
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"the first gain run gave no band, code or frequency for {name}") from None
+        if not 0 <= band < len(lo) or not 0 <= code <= DAC_FULL or not found > 0:
+            raise MeasureError(f"first gain run, {name}: band {band}, code {code}, {found} GHz out of range")
+        scale = found / (lo[band] + code / DAC_FULL * (hi[band] - lo[band]))
+        band, code = nearest_code([value * scale for value in lo], [value * scale for value in hi], ghz)
+        settings[f"kv_{name}_band"] = band
+        settings[f"kv_{name}_code"] = code
+    return settings

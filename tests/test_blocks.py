@@ -315,3 +315,55 @@ def test_gain_run_without_band_edges_fails(tmp_path):
 def test_run_not_made_reads_as_failed(tmp_path):
     result = blocks.load("dac", "ss_cold", tmp_path)
     assert result.failed and "not run" in result.problems[0]
+
+
+def test_gain_runs_from_the_fallback_when_the_vco_run_failed(tmp_path):
+    calls = []
+    # the ring at this condition runs at 0.8 times the fallback's edges
+    scale = 0.8
+
+    def runner(bench, where, out, settings=None, tag=""):
+        calls.append((bench, settings, tag))
+        if bench == "vco":
+            return made_up(bench, where, {}, problems=["run.log: aborted"])
+        figures = {}
+        lo, hi = blocks_edges()
+        for name in ("low", "high"):
+            band, code = settings[f"kv_{name}_band"], settings[f"kv_{name}_code"]
+            figures[f"kv_{name}_band"] = band
+            figures[f"kv_{name}_code"] = code
+            figures[f"kv_{name}_f_ghz"] = scale * (lo[band] + code / 4095 * (hi[band] - lo[band]))
+        return made_up(bench, where, figures)
+
+    corner = made_up("vco", "ff", EDGES)
+    results = blocks.vco_chain("ff_rc_high", tmp_path, runner, fallback=corner)
+    ring, first, gains = results
+    assert ring.failed and not first.failed and not gains.failed
+    assert calls[1] == ("vco_kv", blocks.kv_points(EDGES), "_first")
+    assert calls[2][2] == ""
+    assert gains.figures["kv_low_f_ghz"] == pytest.approx(2.5, rel=2e-3)
+    assert gains.figures["kv_high_f_ghz"] == pytest.approx(5.0, rel=2e-3)
+    assert "vco run at ff" in gains.note
+
+
+def blocks_edges():
+    return ([EDGES[f"fband{band}_lo_ghz"] for band in range(8)],
+            [EDGES[f"fband{band}_hi_ghz"] for band in range(8)])
+
+
+def test_no_gain_run_without_fallback(tmp_path):
+    def runner(bench, where, out, settings=None, tag=""):
+        return made_up(bench, where, {}, problems=["run.log: aborted"])
+
+    ring, gains = blocks.vco_chain("ff_rc_high", tmp_path, runner)
+    assert gains.failed and "no gain run" in gains.problems[0]
+
+
+def test_command_bench_figures_from_its_log(tmp_path):
+    folder = tmp_path / "dac_ss_cold" / "spec" / "dac" / "ss_temp_-40.0_vdd_0.665"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("dnl_worst_lsb = 0.14\nmonotonic = 1\n")
+    assert blocks.figures_of(tmp_path / "dac_ss_cold") == {"dnl_worst_lsb": 0.14, "monotonic": 1.0}
+    (folder / "run.log").write_text("dnl_worst_lsb = 0.2\n")
+    with pytest.raises(MeasureError, match="found 2"):
+        blocks.figures_of(tmp_path / "dac_ss_cold")

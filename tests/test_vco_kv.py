@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from gorelock.measure import MeasureError
-from gorelock.vco_gain import band_edges, kv_figures, kv_points, nearest_code
+from gorelock.vco_gain import band_edges, kv_figures, kv_points, nearest_code, rescaled_points
 
 ROOT    = Path(__file__).resolve().parent.parent
 KV_POST = ROOT / "benches" / "vco_kv_post.py"
@@ -208,3 +208,29 @@ def test_post_without_setting_fails(tmp_path, drop):
 def test_post_garbled_band_fails(tmp_path, value):
     result = run_post(kv_folder(tmp_path), settings={**SETTINGS, "SIGNOFF_KV_LOW_BAND": value})
     assert result.returncode != 0 and "SIGNOFF_KV_LOW_BAND" in result.stderr
+
+
+# -----------------------------------------------------------------------------
+# Second choice after a first gain run
+# -----------------------------------------------------------------------------
+
+def test_rescaled_points_reach_the_targets():
+    first = {"kv_low_band": 2, "kv_low_code": 1820, "kv_low_f_ghz": 0.8 * (2.1 + 1820 / 4095 * 0.9),
+             "kv_high_band": 6, "kv_high_code": 1820, "kv_high_f_ghz": 0.9 * (4.2 + 1820 / 4095 * 1.8)}
+    settings = rescaled_points(band_figures(), first)
+    lo, hi = LO, HI
+    low = 0.8 * (lo[settings["kv_low_band"]] + settings["kv_low_code"] / 4095
+                 * (hi[settings["kv_low_band"]] - lo[settings["kv_low_band"]]))
+    high = 0.9 * (lo[settings["kv_high_band"]] + settings["kv_high_code"] / 4095
+                  * (hi[settings["kv_high_band"]] - lo[settings["kv_high_band"]]))
+    assert low == pytest.approx(2.5, rel=1e-3)
+    assert high == pytest.approx(5.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("drop", ["kv_low_f_ghz", "kv_high_band"])
+def test_rescaled_points_without_a_first_figure_fail(drop):
+    first = {"kv_low_band": 2, "kv_low_code": 100, "kv_low_f_ghz": 2.0,
+             "kv_high_band": 6, "kv_high_code": 100, "kv_high_f_ghz": 4.0}
+    del first[drop]
+    with pytest.raises(MeasureError, match="first gain run"):
+        rescaled_points(band_figures(), first)
