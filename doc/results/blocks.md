@@ -5,11 +5,21 @@ benches/blocks.toml. Every figure is from the schematic, with the kit's
 transistors, ideal resistors and capacitors at the condition's own scale and
 the estimated wire loads. A figure that a deck prints once a run of its
 control loop is given as its range. The run of a figure is the folder
-build/blocks/BENCH_CONDITION, whose command and CPU time section 10 lists.
+build/blocks/BENCH_CONDITION, whose command, commit and CPU time the last
+section lists. The record was written at commit a0bd16c.
+
+Runs at tt, ss and ff and at the two temperature crossings were taken from the
+record of commit 9051aeb wherever the cells and the bench's deck and post
+script are unchanged since, and the runs table names them. Every other run was
+made for this record. The ring bias is simulated inside the vco, vco_kv and dac
+benches, and the vco_kv bench gives the gain about vref at the band and code
+nearest 2.5 and 5.0 GHz that the vco run of the same condition found.
 
 ## 1 Conditions
 
-The benches run at the three corners and at the two crossings in the following table.
+The benches run at the three corners and at the four crossings in the following table.
+The passives crossings hold res_scale and cap_scale against the process, and are
+corners of benches/blocks.toml.
 
 | Condition | Process | Supply (V) | Temperature (C) | res_scale, cap_scale | wire_cap (fF) |
 |---|---|---|---|---|---|
@@ -18,310 +28,438 @@ The benches run at the three corners and at the two crossings in the following t
 | ff | ff | 0.735 | -40 | 0.85 | 0.15 |
 | ss, 0.665 V, -40 C | ss | 0.665 | -40 | 1.15 | 0.15 |
 | ff, 0.665 V, 125 C | ff | 0.665 | 125 | 0.85 | 0.15 |
+| ss, passives 0.85 | ss | 0.665 | 125 | 0.85 | 0.15 |
+| ff, passives 1.15 | ff | 0.735 | -40 | 1.15 | 0.15 |
 
 ## 2 Failures and misses
 
-Every run finished and every row was met.
+Each failed run and each missed row is listed in the following table.
+
+| Bench | Condition | Failure or miss |
+|---|---|---|
+| pump | ss, passives 0.85 | row pump_match missed on the schematic: 7.877848 % (at most 5) at ss_rc_low |
+| vco | ff, passives 1.15 | run failed: vco ff_rc_high: ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.22565e-09, timestep = 7.125e-24: trouble with node "xbias.gng", run simulation(s) aborted; see build/blocks/vco_ff_rc_high/spec/vco/ff_rc_high/run.log |
+| vco | ff, passives 1.15 | run failed: build/blocks/vco_ff_rc_high/spec/vco/ff_rc_high/run.log: the log shows an aborted run (simulation(s) aborted) |
+| vco | ff, passives 1.15 | run failed: build/blocks/vco_ff_rc_high/spec/vco/ff_rc_high/run.log: no figure printed |
 
 ## 3 bias
 
 The bias bench printed the following figures.
 
-| Figure | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C |
-|---|---|---|---|---|---|
-| iband_stby_ua | 2.026 | 1.83 | 2.344 | 1.785 | 2.327 |
-| iband_ua | 2.026 | 1.83 | 2.344 | 1.785 | 2.327 |
-| idac_stby_ua | 0.0003441 | 0.0114 | 8.381e-06 | 3.858e-06 | 0.01968 |
-| idac_ua | 1.009 | 0.9116 | 1.167 | 0.8888 | 1.159 |
-| iota_1us | 1.002e-06 | 1.208e-06 | 9.225e-07 | 6.665e-07 | 1.618e-06 |
-| iota_stby_ua | 1.002 | 1.208 | 0.9225 | 0.6665 | 1.618 |
-| iota_ua | 1.002 | 1.208 | 0.9225 | 0.6665 | 1.618 |
-| ipump_stby_ua | 0.0003441 | 0.0114 | 8.381e-06 | 3.865e-06 | 0.01968 |
-| ipump_ua | 1.009 | 0.9116 | 1.167 | 0.8888 | 1.159 |
-| iv2i_stby_ua | 0.9985 | 1.201 | 0.9196 | 0.6643 | 1.61 |
-| iv2i_ua | 0.9985 | 1.201 | 0.9196 | 0.6643 | 1.61 |
-| pbias_stby_uw | 6.012 | 5.838 | 6.721 | 4.477 | 7.667 |
-| pbias_uw | 7.425 | 7.035 | 8.436 | 5.66 | 9.183 |
-| settle | 7.372e-08 | 7.61e-08 | 7.443e-08 | 7.533e-08 | 7.417e-08 |
-| startup_error_pct | 0.0003991 | 0.0001656 | 3.252e-05 | 0.000105 | 0.0001854 |
-| startup_ok | 1 | 1 | 1 | 1 | 1 |
-| startup_settle_ns | 73.72 | 76.1 | 74.43 | 75.33 | 74.17 |
-| unit_gm_r1 | 1.303 | 1.314 | 1.318 | 1.248 | 1.348 |
-| unit_gm_us | 27.15 | 23.81 | 32.3 | 22.61 | 33.03 |
-| unit_ua_fin | 0.4986 | 0.5995 | 0.4592 | 0.3318 | 0.8038 |
-| vref_stby_v | 0.35 | 0.3325 | 0.3675 | 0.3325 | 0.3325 |
-| vref_v | 0.35 | 0.3325 | 0.3675 | 0.3325 | 0.3325 |
+| Figure | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss, passives 0.85 | ff, passives 1.15 |
+|---|---|---|---|---|---|---|---|
+| iband_stby_ua | 2.026 | 1.83 | 2.344 | 1.785 | 2.327 | 2.612 | 1.684 |
+| iband_ua | 2.026 | 1.83 | 2.344 | 1.785 | 2.327 | 2.612 | 1.684 |
+| idac_stby_ua | 0.0003441 | 0.0114 | 8.381e-06 | 3.858e-06 | 0.01968 | 0.01145 | 8.381e-06 |
+| idac_ua | 1.009 | 0.9116 | 1.167 | 0.8888 | 1.159 | 1.3 | 0.8381 |
+| iota_1us | 1.002e-06 | 1.208e-06 | 9.225e-07 | 6.665e-07 | 1.618e-06 | 1.713e-06 | 6.587e-07 |
+| iota_stby_ua | 1.002 | 1.208 | 0.9225 | 0.6665 | 1.618 | 1.713 | 0.6587 |
+| iota_ua | 1.002 | 1.208 | 0.9225 | 0.6665 | 1.618 | 1.713 | 0.6587 |
+| ipump_stby_ua | 0.0003441 | 0.0114 | 8.381e-06 | 3.865e-06 | 0.01968 | 0.01145 | 8.381e-06 |
+| ipump_ua | 1.009 | 0.9116 | 1.167 | 0.8888 | 1.159 | 1.3 | 0.8381 |
+| iv2i_stby_ua | 0.9985 | 1.201 | 0.9196 | 0.6643 | 1.61 | 1.701 | 0.6566 |
+| iv2i_ua | 0.9985 | 1.201 | 0.9196 | 0.6643 | 1.61 | 1.701 | 0.6566 |
+| pbias_stby_uw | 6.012 | 5.838 | 6.721 | 4.477 | 7.667 | 8.264 | 4.828 |
+| pbias_uw | 7.425 | 7.035 | 8.436 | 5.66 | 9.183 | 9.977 | 6.06 |
+| settle | 7.372e-08 | 7.61e-08 | 7.443e-08 | 7.533e-08 | 7.417e-08 | 7.949e-08 | 7.369e-08 |
+| startup_error_pct | 0.0003991 | 0.0001656 | 3.252e-05 | 0.000105 | 0.0001854 | 0.0002335 | 6.072e-05 |
+| startup_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| startup_settle_ns | 73.72 | 76.1 | 74.43 | 75.33 | 74.17 | 79.49 | 73.69 |
+| unit_gm_r1 | 1.303 | 1.314 | 1.318 | 1.248 | 1.348 | 1.249 | 1.368 |
+| unit_gm_us | 27.15 | 23.81 | 32.3 | 22.61 | 33.03 | 30.62 | 24.79 |
+| unit_ua_fin | 0.4986 | 0.5995 | 0.4592 | 0.3318 | 0.8038 | 0.8487 | 0.3278 |
+| vref_stby_v | 0.35 | 0.3325 | 0.3675 | 0.3325 | 0.3325 | 0.3325 | 0.3675 |
+| vref_v | 0.35 | 0.3325 | 0.3675 | 0.3325 | 0.3325 | 0.3325 | 0.3675 |
 
 signoff judged the following rows on these runs.
 
-| Row | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C |
-|---|---|---|---|---|---|
-| bias_startup | met, 1 flag (at least 1) | met, 1 flag (at least 1) | met, 1 flag (at least 1) | met, 1 flag (at least 1) | met, 1 flag (at least 1) |
+| Row | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss, passives 0.85 | ff, passives 1.15 |
+|---|---|---|---|---|---|---|---|
+| bias_startup | met, 1 flag (at least 1) | met, 1 flag (at least 1) | met, 1 flag (at least 1) | met, 1 flag (at least 1) | met, 1 flag (at least 1) | met, 1 flag (at least 1) | met, 1 flag (at least 1) |
 
 ## 4 pfd
 
 The pfd bench printed the following figures.
 
-| Figure | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C |
-|---|---|---|---|---|---|
-| q1 | -1.632e-16 | -1.367e-16 | -2.099e-16 | -1.232e-16 | -1.871e-16 |
-| q2 | -2.125e-17 | -7.009e-18 | -6.331e-17 | 1.719e-17 | -5.243e-17 |
-| q3 | 9.957e-18 | 2.497e-17 | -3.233e-17 | 4.496e-17 | -1.574e-17 |
-| q4 | 3.697e-17 | 5.363e-17 | -5.904e-18 | 7.186e-17 | 1.38e-17 |
-| q5 | 1.385e-16 | 1.522e-16 | 9.492e-17 | 1.703e-16 | 1.109e-16 |
-| qnet_0_fc | 0.009957 | 0.02497 | -0.03233 | 0.04496 | -0.01574 |
-| qnet_m10_fc | -0.1632 | -0.1367 | -0.2099 | -0.1232 | -0.1871 |
-| qnet_m2_fc | -0.02125 | -0.007009 | -0.06331 | 0.01719 | -0.05243 |
-| qnet_p10_fc | 0.1385 | 0.1522 | 0.09492 | 0.1703 | 0.1109 |
-| qnet_p2_fc | 0.03697 | 0.05363 | -0.005904 | 0.07186 | 0.0138 |
-| reset_pulse_ps | 25.53 | 34.18 | 19.7 | 29.29 | 24.89 |
-| upnet_0_ps | -1.027 | -1.659 | -0.7643 | -0.5422 | -1.607 |
-| upnet_m10_ps | -11.86 | -12.58 | -11.55 | -11.32 | -12.58 |
-| upnet_m2_ps | -3.482 | -4.078 | -3.247 | -3.016 | -4.049 |
-| upnet_p10_ps | 10.18 | 9.98 | 10.23 | 10.59 | 9.924 |
-| upnet_p2_ps | 1.481 | 0.8645 | 1.727 | 1.931 | 0.9685 |
-| wdn1 | 3.581e-11 | 4.439e-11 | 3.015e-11 | 3.954e-11 | 3.531e-11 |
-| wdn2 | 2.759e-11 | 3.645e-11 | 2.178e-11 | 3.112e-11 | 2.721e-11 |
-| wdn3 | 2.604e-11 | 3.501e-11 | 2.008e-11 | 2.956e-11 | 2.57e-11 |
-| wdn4 | 2.513e-11 | 3.398e-11 | 1.932e-11 | 2.87e-11 | 2.47e-11 |
-| wdn5 | 2.472e-11 | 3.294e-11 | 1.917e-11 | 2.848e-11 | 2.397e-11 |
-| wup1 | 2.395e-11 | 3.18e-11 | 1.86e-11 | 2.822e-11 | 2.273e-11 |
-| wup2 | 2.411e-11 | 3.237e-11 | 1.853e-11 | 2.81e-11 | 2.316e-11 |
-| wup3 | 2.501e-11 | 3.335e-11 | 1.932e-11 | 2.902e-11 | 2.409e-11 |
-| wup4 | 2.661e-11 | 3.484e-11 | 2.104e-11 | 3.063e-11 | 2.567e-11 |
-| wup5 | 3.49e-11 | 4.292e-11 | 2.94e-11 | 3.908e-11 | 3.389e-11 |
+| Figure | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss, passives 0.85 | ff, passives 1.15 |
+|---|---|---|---|---|---|---|---|
+| q1 | -1.632e-16 | -1.367e-16 | -2.099e-16 | -1.232e-16 | -1.871e-16 | -1.181e-16 | -2.133e-16 |
+| q2 | -2.125e-17 | -7.009e-18 | -6.331e-17 | 1.719e-17 | -5.243e-17 | 1.074e-17 | -6.646e-17 |
+| q3 | 9.957e-18 | 2.497e-17 | -3.233e-17 | 4.496e-17 | -1.574e-17 | 4.316e-17 | -3.555e-17 |
+| q4 | 3.697e-17 | 5.363e-17 | -5.904e-18 | 7.186e-17 | 1.38e-17 | 7.236e-17 | -9.255e-18 |
+| q5 | 1.385e-16 | 1.522e-16 | 9.492e-17 | 1.703e-16 | 1.109e-16 | 1.734e-16 | 9.09e-17 |
+| qnet_0_fc | 0.009957 | 0.02497 | -0.03233 | 0.04496 | -0.01574 | 0.04316 | -0.03555 |
+| qnet_m10_fc | -0.1632 | -0.1367 | -0.2099 | -0.1232 | -0.1871 | -0.1181 | -0.2133 |
+| qnet_m2_fc | -0.02125 | -0.007009 | -0.06331 | 0.01719 | -0.05243 | 0.01074 | -0.06646 |
+| qnet_p10_fc | 0.1385 | 0.1522 | 0.09492 | 0.1703 | 0.1109 | 0.1734 | 0.0909 |
+| qnet_p2_fc | 0.03697 | 0.05363 | -0.005904 | 0.07186 | 0.0138 | 0.07236 | -0.009255 |
+| reset_pulse_ps | 25.53 | 34.18 | 19.7 | 29.29 | 24.89 | 34.16 | 19.7 |
+| upnet_0_ps | -1.027 | -1.659 | -0.7643 | -0.5422 | -1.607 | -1.695 | -0.7602 |
+| upnet_m10_ps | -11.86 | -12.58 | -11.55 | -11.32 | -12.58 | -12.62 | -11.55 |
+| upnet_m2_ps | -3.482 | -4.078 | -3.247 | -3.016 | -4.049 | -4.108 | -3.243 |
+| upnet_p10_ps | 10.18 | 9.98 | 10.23 | 10.59 | 9.924 | 9.952 | 10.24 |
+| upnet_p2_ps | 1.481 | 0.8645 | 1.727 | 1.931 | 0.9685 | 0.8289 | 1.73 |
+| wdn1 | 3.581e-11 | 4.439e-11 | 3.015e-11 | 3.954e-11 | 3.531e-11 | 4.438e-11 | 3.015e-11 |
+| wdn2 | 2.759e-11 | 3.645e-11 | 2.178e-11 | 3.112e-11 | 2.721e-11 | 3.645e-11 | 2.178e-11 |
+| wdn3 | 2.604e-11 | 3.501e-11 | 2.008e-11 | 2.956e-11 | 2.57e-11 | 3.501e-11 | 2.008e-11 |
+| wdn4 | 2.513e-11 | 3.398e-11 | 1.932e-11 | 2.87e-11 | 2.47e-11 | 3.398e-11 | 1.932e-11 |
+| wdn5 | 2.472e-11 | 3.294e-11 | 1.917e-11 | 2.848e-11 | 2.397e-11 | 3.294e-11 | 1.917e-11 |
+| wup1 | 2.395e-11 | 3.18e-11 | 1.86e-11 | 2.822e-11 | 2.273e-11 | 3.177e-11 | 1.86e-11 |
+| wup2 | 2.411e-11 | 3.237e-11 | 1.853e-11 | 2.81e-11 | 2.316e-11 | 3.234e-11 | 1.854e-11 |
+| wup3 | 2.501e-11 | 3.335e-11 | 1.932e-11 | 2.902e-11 | 2.409e-11 | 3.332e-11 | 1.932e-11 |
+| wup4 | 2.661e-11 | 3.484e-11 | 2.104e-11 | 3.063e-11 | 2.567e-11 | 3.481e-11 | 2.105e-11 |
+| wup5 | 3.49e-11 | 4.292e-11 | 2.94e-11 | 3.908e-11 | 3.389e-11 | 4.289e-11 | 2.94e-11 |
 
 ## 5 sampler
 
 The sampler bench printed the following figures.
 
-| Figure | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C |
-|---|---|---|---|---|---|
-| clk_to_q_fall_ps | 40.87 | 57.64 | 29.88 | 49.91 | 39.51 |
-| clk_to_q_ps | 40.87 | 57.64 | 29.88 | 49.91 | 39.51 |
-| clk_to_q_rise_ps | 27.87 | 38.82 | 20.74 | 32.94 | 27.41 |
-| early_end | 2.278e-07 to 0.7 | 1.86e-05 to 0.665 | -1.243e-09 to 0.735 | 1.322e-08 to 0.665 | 2.244e-05 to 0.665 |
-| fall_out | 9.064e-09 | 9.084e-09 | 9.05e-09 | 9.075e-09 | 9.062e-09 |
-| offset_ps | -0.024 | -0.296 | 0.176 | -0.461 | 0.35 |
-| offset_resolution_ps | 0.07812 | 0.07812 | 0.07812 | 0.07812 | 0.07812 |
-| rise_out | 5.051e-09 | 5.065e-09 | 5.041e-09 | 5.058e-09 | 5.05e-09 |
-| tfb | 5.023e-09 | 5.025e-09 | 5.021e-09 | 5.025e-09 | 5.023e-09 |
-| tref | 5.023e-09 | 5.026e-09 | 5.02e-09 | 5.025e-09 | 5.022e-09 |
-| trigger | 5.023e-09 | 5.026e-09 | 5.02e-09 | 5.025e-09 | 5.022e-09 |
-| trigger3 | 9.023e-09 | 9.026e-09 | 9.02e-09 | 9.025e-09 | 9.022e-09 |
+| Figure | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss, passives 0.85 | ff, passives 1.15 |
+|---|---|---|---|---|---|---|---|
+| clk_to_q_fall_ps | 40.87 | 57.64 | 29.88 | 49.91 | 39.51 | 57.64 | 29.88 |
+| clk_to_q_ps | 40.87 | 57.64 | 29.88 | 49.91 | 39.51 | 57.64 | 29.88 |
+| clk_to_q_rise_ps | 27.87 | 38.82 | 20.74 | 32.94 | 27.41 | 38.91 | 20.72 |
+| early_end | 2.278e-07 to 0.7 | 1.86e-05 to 0.665 | -1.243e-09 to 0.735 | 1.322e-08 to 0.665 | 2.244e-05 to 0.665 | 1.86e-05 to 0.665 | 5.605e-09 to 0.735 |
+| fall_out | 9.064e-09 | 9.084e-09 | 9.05e-09 | 9.075e-09 | 9.062e-09 | 9.084e-09 | 9.05e-09 |
+| offset_ps | -0.024 | -0.296 | 0.176 | -0.461 | 0.35 | 0.142 | 0.055 |
+| offset_resolution_ps | 0.07812 | 0.07812 | 0.07812 | 0.07812 | 0.07812 | 0.07812 | 0.07812 |
+| rise_out | 5.051e-09 | 5.065e-09 | 5.041e-09 | 5.058e-09 | 5.05e-09 | 5.065e-09 | 5.041e-09 |
+| tfb | 5.023e-09 | 5.025e-09 | 5.021e-09 | 5.025e-09 | 5.023e-09 | 5.026e-09 | 5.02e-09 |
+| tref | 5.023e-09 | 5.026e-09 | 5.02e-09 | 5.025e-09 | 5.022e-09 | 5.026e-09 | 5.02e-09 |
+| trigger | 5.023e-09 | 5.026e-09 | 5.02e-09 | 5.025e-09 | 5.022e-09 | 5.026e-09 | 5.02e-09 |
+| trigger3 | 9.023e-09 | 9.026e-09 | 9.02e-09 | 9.025e-09 | 9.022e-09 | 9.026e-09 | 9.02e-09 |
 
 ## 6 divider
 
 The divider bench printed the following figures.
 
-| Figure | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C |
-|---|---|---|---|---|---|
-| fb_delay_ps | 29.93 | 39.86 | 23.53 | 34.17 | 29.64 |
-| fbhigh10_ns | 1.007 | 1.009 | 1.006 | 1.008 | 1.007 |
-| fbhigh11_ns | 1.007 | 1.009 | 1.005 | 1.008 | 1.007 |
-| fbhigh12_ns | 1.007 | 1.009 | 1.006 | 1.008 | 1.007 |
-| fbhigh13_ns | 1.007 | 1.009 | 1.005 | 1.008 | 1.007 |
-| fbhigh14_ns | 1.007 | 1.009 | 1.006 | 1.008 | 1.007 |
-| fbhigh15_ns | 1.007 | 1.009 | 1.005 | 1.008 | 1.007 |
-| fbhigh16_ns | 1.007 | 1.009 | 1.006 | 1.008 | 1.007 |
-| fbhigh17_ns | 1.007 | 1.009 | 1.005 | 1.008 | 1.007 |
-| fbhigh18_ns | 1.007 | 1.009 | 1.006 | 1.008 | 1.007 |
-| fbhigh19_ns | 1.007 | 1.009 | 1.005 | 1.008 | 1.007 |
-| fbhigh20_ns | 1.007 | 1.009 | 1.006 | 1.008 | 1.007 |
-| iavg | -6.289e-05 | -5.717e-05 | -7.425e-05 | -5.222e-05 | -7.087e-05 |
-| lat10_cycles | 10 | 10 | 10 | 10 | 10 |
-| lat11_cycles | 10 | 10 | 10 | 10 | 10 |
-| lat12_cycles | 10 | 10 | 10 | 10 | 10 |
-| lat13_cycles | 10 | 10 | 10 | 10 | 10 |
-| lat14_cycles | 10 | 10 | 10 | 10 | 10 |
-| lat15_cycles | 10 | 10 | 10 | 10 | 10 |
-| lat16_cycles | 18 | 18 | 18 | 18 | 18 |
-| lat17_cycles | 18 | 18 | 18 | 18 | 18 |
-| lat18_cycles | 18 | 18 | 18 | 18 | 18 |
-| lat19_cycles | 18 | 18 | 18 | 18 | 18 |
-| lat20_cycles | 18 | 18 | 18 | 18 | 18 |
-| pdiv_uw | 44.02 | 38.02 | 54.58 | 34.72 | 47.13 |
-| ratio10_meas | 10 | 10 | 10 | 10 | 10 |
-| ratio10_meas_8g4 | 10 | 10 | 10 | 10 | 10 |
-| ratio11_meas | 11 | 11 | 11 | 11 | 11 |
-| ratio11_meas_8g4 | 11 | 11 | 11 | 11 | 11 |
-| ratio12_meas | 12 | 12 | 12 | 12 | 12 |
-| ratio12_meas_8g4 | 12 | 12 | 12 | 12 | 12 |
-| ratio13_meas | 13 | 13 | 13 | 13 | 13 |
-| ratio13_meas_8g4 | 13 | 13 | 13 | 13 | 13 |
-| ratio14_meas | 14 | 14 | 14 | 14 | 14 |
-| ratio14_meas_8g4 | 14 | 14 | 14 | 14 | 14 |
-| ratio15_meas | 15 | 15 | 15 | 15 | 15 |
-| ratio15_meas_8g4 | 15 | 15 | 15 | 15 | 15 |
-| ratio16_meas | 16 | 16 | 16 | 16 | 16 |
-| ratio16_meas_8g4 | 16 | 16 | 16 | 16 | 16 |
-| ratio17_meas | 17 | 17 | 17 | 17 | 17 |
-| ratio17_meas_8g4 | 17 | 17 | 17 | 17 | 17 |
-| ratio18_meas | 18 | 18 | 18 | 18 | 18 |
-| ratio18_meas_8g4 | 18 | 18 | 18 | 18 | 18 |
-| ratio19_meas | 19 | 19 | 19 | 19 | 19 |
-| ratio19_meas_8g4 | 19 | 19 | 19 | 19 | 19 |
-| ratio20_meas | 20 | 20 | 20 | 20 | 20 |
-| ratio20_meas_8g4 | 20 | 20 | 20 | 20 | 20 |
-| ratio_errors | 0 | 0 | 0 | 0 | 0 |
-| tclk | 8.77e-10 to 9.175e-10 | 8.804e-10 to 9.208e-10 | 8.744e-10 to 9.149e-10 | 8.794e-10 to 9.199e-10 | 8.764e-10 to 9.169e-10 |
-| tfb1 | 2.097e-09 to 4.548e-09 | 2.111e-09 to 4.561e-09 | 2.088e-09 to 4.539e-09 | 2.104e-09 to 4.554e-09 | 2.096e-09 to 4.547e-09 |
-| tfb2 | 3.288e-09 to 8.547e-09 | 3.301e-09 to 8.561e-09 | 3.279e-09 to 8.538e-09 | 3.294e-09 to 8.554e-09 | 3.287e-09 to 8.546e-09 |
-| tlow | 2.7e-09 to 5.555e-09 | 2.715e-09 to 5.57e-09 | 2.689e-09 to 5.544e-09 | 2.707e-09 to 5.562e-09 | 2.699e-09 to 5.554e-09 |
+| Figure | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss, passives 0.85 | ff, passives 1.15 |
+|---|---|---|---|---|---|---|---|
+| fb_delay_ps | 29.93 | 39.86 | 23.53 | 34.17 | 29.64 | 39.86 | 23.53 |
+| fbhigh10_ns | 1.007 | 1.009 | 1.006 | 1.008 | 1.007 | 1.009 | 1.006 |
+| fbhigh11_ns | 1.007 | 1.009 | 1.005 | 1.008 | 1.007 | 1.009 | 1.005 |
+| fbhigh12_ns | 1.007 | 1.009 | 1.006 | 1.008 | 1.007 | 1.009 | 1.006 |
+| fbhigh13_ns | 1.007 | 1.009 | 1.005 | 1.008 | 1.007 | 1.009 | 1.005 |
+| fbhigh14_ns | 1.007 | 1.009 | 1.006 | 1.008 | 1.007 | 1.009 | 1.006 |
+| fbhigh15_ns | 1.007 | 1.009 | 1.005 | 1.008 | 1.007 | 1.009 | 1.005 |
+| fbhigh16_ns | 1.007 | 1.009 | 1.006 | 1.008 | 1.007 | 1.009 | 1.006 |
+| fbhigh17_ns | 1.007 | 1.009 | 1.005 | 1.008 | 1.007 | 1.009 | 1.005 |
+| fbhigh18_ns | 1.007 | 1.009 | 1.006 | 1.008 | 1.007 | 1.009 | 1.006 |
+| fbhigh19_ns | 1.007 | 1.009 | 1.005 | 1.008 | 1.007 | 1.009 | 1.005 |
+| fbhigh20_ns | 1.007 | 1.009 | 1.006 | 1.008 | 1.007 | 1.009 | 1.006 |
+| iavg | -6.289e-05 | -5.717e-05 | -7.425e-05 | -5.222e-05 | -7.087e-05 | -5.717e-05 | -7.425e-05 |
+| lat10_cycles | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
+| lat11_cycles | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
+| lat12_cycles | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
+| lat13_cycles | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
+| lat14_cycles | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
+| lat15_cycles | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
+| lat16_cycles | 18 | 18 | 18 | 18 | 18 | 18 | 18 |
+| lat17_cycles | 18 | 18 | 18 | 18 | 18 | 18 | 18 |
+| lat18_cycles | 18 | 18 | 18 | 18 | 18 | 18 | 18 |
+| lat19_cycles | 18 | 18 | 18 | 18 | 18 | 18 | 18 |
+| lat20_cycles | 18 | 18 | 18 | 18 | 18 | 18 | 18 |
+| pdiv_uw | 44.02 | 38.02 | 54.58 | 34.72 | 47.13 | 38.02 | 54.58 |
+| ratio10_meas | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
+| ratio10_meas_8g4 | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
+| ratio11_meas | 11 | 11 | 11 | 11 | 11 | 11 | 11 |
+| ratio11_meas_8g4 | 11 | 11 | 11 | 11 | 11 | 11 | 11 |
+| ratio12_meas | 12 | 12 | 12 | 12 | 12 | 12 | 12 |
+| ratio12_meas_8g4 | 12 | 12 | 12 | 12 | 12 | 12 | 12 |
+| ratio13_meas | 13 | 13 | 13 | 13 | 13 | 13 | 13 |
+| ratio13_meas_8g4 | 13 | 13 | 13 | 13 | 13 | 13 | 13 |
+| ratio14_meas | 14 | 14 | 14 | 14 | 14 | 14 | 14 |
+| ratio14_meas_8g4 | 14 | 14 | 14 | 14 | 14 | 14 | 14 |
+| ratio15_meas | 15 | 15 | 15 | 15 | 15 | 15 | 15 |
+| ratio15_meas_8g4 | 15 | 15 | 15 | 15 | 15 | 15 | 15 |
+| ratio16_meas | 16 | 16 | 16 | 16 | 16 | 16 | 16 |
+| ratio16_meas_8g4 | 16 | 16 | 16 | 16 | 16 | 16 | 16 |
+| ratio17_meas | 17 | 17 | 17 | 17 | 17 | 17 | 17 |
+| ratio17_meas_8g4 | 17 | 17 | 17 | 17 | 17 | 17 | 17 |
+| ratio18_meas | 18 | 18 | 18 | 18 | 18 | 18 | 18 |
+| ratio18_meas_8g4 | 18 | 18 | 18 | 18 | 18 | 18 | 18 |
+| ratio19_meas | 19 | 19 | 19 | 19 | 19 | 19 | 19 |
+| ratio19_meas_8g4 | 19 | 19 | 19 | 19 | 19 | 19 | 19 |
+| ratio20_meas | 20 | 20 | 20 | 20 | 20 | 20 | 20 |
+| ratio20_meas_8g4 | 20 | 20 | 20 | 20 | 20 | 20 | 20 |
+| ratio_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| tclk | 8.77e-10 to 9.175e-10 | 8.804e-10 to 9.208e-10 | 8.744e-10 to 9.149e-10 | 8.794e-10 to 9.199e-10 | 8.764e-10 to 9.169e-10 | 8.804e-10 to 9.208e-10 | 8.744e-10 to 9.149e-10 |
+| tfb1 | 2.097e-09 to 4.548e-09 | 2.111e-09 to 4.561e-09 | 2.088e-09 to 4.539e-09 | 2.104e-09 to 4.554e-09 | 2.096e-09 to 4.547e-09 | 2.111e-09 to 4.561e-09 | 2.088e-09 to 4.539e-09 |
+| tfb2 | 3.288e-09 to 8.547e-09 | 3.301e-09 to 8.561e-09 | 3.279e-09 to 8.538e-09 | 3.294e-09 to 8.554e-09 | 3.287e-09 to 8.546e-09 | 3.301e-09 to 8.561e-09 | 3.279e-09 to 8.538e-09 |
+| tlow | 2.7e-09 to 5.555e-09 | 2.715e-09 to 5.57e-09 | 2.689e-09 to 5.544e-09 | 2.707e-09 to 5.562e-09 | 2.699e-09 to 5.554e-09 | 2.715e-09 to 5.57e-09 | 2.689e-09 to 5.544e-09 |
 
 signoff judged the following rows on these runs.
 
-| Row | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C |
-|---|---|---|---|---|---|
-| divider_ratios | met, 0 ratios (at most 0) | met, 0 ratios (at most 0) | met, 0 ratios (at most 0) | met, 0 ratios (at most 0) | met, 0 ratios (at most 0) |
+| Row | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss, passives 0.85 | ff, passives 1.15 |
+|---|---|---|---|---|---|---|---|
+| divider_ratios | met, 0 ratios (at most 0) | met, 0 ratios (at most 0) | met, 0 ratios (at most 0) | met, 0 ratios (at most 0) | met, 0 ratios (at most 0) | met, 0 ratios (at most 0) | met, 0 ratios (at most 0) |
 
 ## 7 ota
 
 The ota bench printed the following figures.
 
-| Figure | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C |
-|---|---|---|---|---|---|
-| area_dn | -1.03e-10 | -1.063e-10 | -1.015e-10 | -1.076e-10 | -9.818e-11 |
-| area_dn_err_pct | 0.9841 | 0.6739 | 0.2514 | 0.2809 | 0.8682 |
-| area_up | 1.015e-10 | 1.049e-10 | 9.943e-11 | 1.062e-10 | 9.564e-11 |
-| area_up_err_pct | 0.4369 | -0.2359 | 0.9067 | 0.1611 | -0.00471 |
-| gm_unit_us | 27.84 | 24.44 | 33.23 | 22.93 | 34.17 |
-| ibase | -3.992e-12 | 2.797e-11 | -6.914e-12 | -1.945e-12 | 8.786e-12 |
-| ihigh | 2.185e-06 | 1.911e-06 | 2.533e-06 | 1.787e-06 | 2.614e-06 |
-| ilow | -2.271e-06 | -1.94e-06 | -2.623e-06 | -1.84e-06 | -2.702e-06 |
-| iq_off_na | 1.642 | 46.25 | 0.1357 | 0.05821 | 76.92 |
-| iq_ua | 12.02 | 14.21 | 11.15 | 7.795 | 19.4 |
-| isink_ua | 2.185 | 1.911 | 2.533 | 1.787 | 2.614 |
-| isource_ua | 2.271 | 1.94 | 2.623 | 1.84 | 2.702 |
-| noise_nv | 48.61 | 59.74 | 39.93 | 46.67 | 51.8 |
-| pulse_err_pct | 0.9841 | 0.6739 | 0.9067 | 0.2809 | 0.8682 |
-| pulse_match_pct | 0.9832 | 0.4178 | 2.688 | 1.099 | 1.75 |
-| q_dn | -2.384e-15 | -2.108e-15 | -2.816e-15 | -2.119e-15 | -2.677e-15 |
-| q_dn_fc | 2.384 | 2.108 | 2.816 | 2.119 | 2.677 |
-| q_up | 2.361e-15 | 2.099e-15 | 2.741e-15 | 2.096e-15 | 2.63e-15 |
-| q_up_fc | 2.361 | 2.099 | 2.741 | 2.096 | 2.63 |
-| r60_dn_pct | 5.735 | 6.257 | 8.792 | 8.856 | 5.73 |
-| r60_up_pct | 4.497 | 1.596 | 7.316 | 9.028 | 1.664 |
-| r60d | 4.524e+04 | 5.325e+04 | 3.911e+04 | 5.508e+04 | 3.845e+04 |
-| r60u | 4.472e+04 | 5.091e+04 | 3.858e+04 | 5.517e+04 | 3.697e+04 |
-| r_ac_kohm | 42.71 | 50 | 35.87 | 50.36 | 36.33 |
-| r_gm_unit | 1.191 | 1.224 | 1.195 | 1.16 | 1.243 |
-| r_kohm | 42.79 | 50.11 | 35.95 | 50.6 | 36.36 |
-| vbase | 0.002282 | 0.002565 | 0.002254 | 0.001112 | 0.003221 |
-| vm1 | -0.01912 | -0.02258 | -0.01572 | -0.02418 | -0.015 |
-| vout_offset_mv | 2.282 | 2.565 | 2.254 | 1.112 | 3.221 |
-| vp1 | 0.02367 | 0.02753 | 0.02023 | 0.02642 | 0.02136 |
-| zfreq | 4.46e+07 | 3.315e+07 | 6.234e+07 | 3.295e+07 | 6.149e+07 |
-| zfreq_mhz | 44.6 | 33.15 | 62.34 | 32.95 | 61.49 |
+| Figure | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss, passives 0.85 | ff, passives 1.15 |
+|---|---|---|---|---|---|---|---|
+| area_dn | -1.03e-10 | -1.063e-10 | -1.015e-10 | -1.076e-10 | -9.818e-11 | -1.157e-10 | -9.726e-11 |
+| area_dn_err_pct | 0.9841 | 0.6739 | 0.2514 | 0.2809 | 0.8682 | 1.558 | -1.515 |
+| area_up | 1.015e-10 | 1.049e-10 | 9.943e-11 | 1.062e-10 | 9.564e-11 | 1.099e-10 | 9.527e-11 |
+| area_up_err_pct | 0.4369 | -0.2359 | 0.9067 | 0.1611 | -0.00471 | 0.1435 | -0.08244 |
+| gm_unit_us | 27.84 | 24.44 | 33.23 | 22.93 | 34.17 | 31.23 | 25.58 |
+| ibase | -3.992e-12 | 2.797e-11 | -6.914e-12 | -1.945e-12 | 8.786e-12 | 4.373e-11 | -6.812e-12 |
+| ihigh | 2.185e-06 | 1.911e-06 | 2.533e-06 | 1.787e-06 | 2.614e-06 | 2.515e-06 | 1.892e-06 |
+| ilow | -2.271e-06 | -1.94e-06 | -2.623e-06 | -1.84e-06 | -2.702e-06 | -2.464e-06 | -1.957e-06 |
+| iq_off_na | 1.642 | 46.25 | 0.1357 | 0.05821 | 76.92 | 47.06 | 0.136 |
+| iq_ua | 12.02 | 14.21 | 11.15 | 7.795 | 19.4 | 19.6 | 8.023 |
+| isink_ua | 2.185 | 1.911 | 2.533 | 1.787 | 2.614 | 2.515 | 1.892 |
+| isource_ua | 2.271 | 1.94 | 2.623 | 1.84 | 2.702 | 2.464 | 1.957 |
+| noise_nv | 48.61 | 59.74 | 39.93 | 46.67 | 51.8 | 53.01 | 46.03 |
+| pulse_err_pct | 0.9841 | 0.6739 | 0.9067 | 0.2809 | 0.8682 | 1.558 | 1.515 |
+| pulse_match_pct | 0.9832 | 0.4178 | 2.688 | 1.099 | 1.75 | 3.772 | 3.508 |
+| q_dn | -2.384e-15 | -2.108e-15 | -2.816e-15 | -2.119e-15 | -2.677e-15 | -2.941e-15 | -2.07e-15 |
+| q_dn_fc | 2.384 | 2.108 | 2.816 | 2.119 | 2.677 | 2.941 | 2.07 |
+| q_up | 2.361e-15 | 2.099e-15 | 2.741e-15 | 2.096e-15 | 2.63e-15 | 2.832e-15 | 1.999e-15 |
+| q_up_fc | 2.361 | 2.099 | 2.741 | 2.096 | 2.63 | 2.832 | 1.999 |
+| r60_dn_pct | 5.735 | 6.257 | 8.792 | 8.856 | 5.73 | 5.955 | 10.08 |
+| r60_up_pct | 4.497 | 1.596 | 7.316 | 9.028 | 1.664 | 1.934 | 7.997 |
+| r60d | 4.524e+04 | 5.325e+04 | 3.911e+04 | 5.508e+04 | 3.845e+04 | 4.104e+04 | 5.251e+04 |
+| r60u | 4.472e+04 | 5.091e+04 | 3.858e+04 | 5.517e+04 | 3.697e+04 | 3.949e+04 | 5.152e+04 |
+| r_ac_kohm | 42.71 | 50 | 35.87 | 50.36 | 36.33 | 38.69 | 47.5 |
+| r_gm_unit | 1.191 | 1.224 | 1.195 | 1.16 | 1.243 | 1.21 | 1.22 |
+| r_kohm | 42.79 | 50.11 | 35.95 | 50.6 | 36.36 | 38.74 | 47.7 |
+| vbase | 0.002282 | 0.002565 | 0.002254 | 0.001112 | 0.003221 | 0.0005701 | 0.002371 |
+| vm1 | -0.01912 | -0.02258 | -0.01572 | -0.02418 | -0.015 | -0.01885 | -0.02149 |
+| vout_offset_mv | 2.282 | 2.565 | 2.254 | 1.112 | 3.221 | 0.5701 | 2.371 |
+| vp1 | 0.02367 | 0.02753 | 0.02023 | 0.02642 | 0.02136 | 0.01988 | 0.02622 |
+| zfreq | 4.46e+07 | 3.315e+07 | 6.234e+07 | 3.295e+07 | 6.149e+07 | 5.775e+07 | 3.49e+07 |
+| zfreq_mhz | 44.6 | 33.15 | 62.34 | 32.95 | 61.49 | 57.75 | 34.9 |
 
 signoff judged the following rows on these runs.
 
-| Row | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C |
-|---|---|---|---|---|---|
-| ota_pulse | met, 0.984053 % (at most 5) | met, 0.673915 % (at most 5) | met, 0.906696 % (at most 5) | met, 0.280891 % (at most 5) | met, 0.868183 % (at most 5) |
+| Row | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss, passives 0.85 | ff, passives 1.15 |
+|---|---|---|---|---|---|---|---|
+| ota_pulse | met, 0.984053 % (at most 5) | met, 0.673915 % (at most 5) | met, 0.906696 % (at most 5) | met, 0.280891 % (at most 5) | met, 0.868183 % (at most 5) | met, 1.558 % (at most 5) | met, 1.51545 % (at most 5) |
 
 ## 8 pump
 
 The pump bench printed the following figures.
 
-| Figure | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C |
-|---|---|---|---|---|---|
-| gain_err_pct | 3.204 | 5.323 | 2.234 | 2.546 | 5.026 |
-| idn0_ua | 8 | 7.226 | 9.249 | 7.03 | 9.219 |
-| idn15_ua | 22.27 | 19.65 | 26 | 19.73 | 25.07 |
-| idn8_ua | 15.71 | 14.01 | 18.26 | 13.87 | 17.86 |
-| iref_ua | 0.9997 | 0.9017 | 1.156 | 0.8791 | 1.148 |
-| iup0_ua | 8.007 | 7.258 | 9.253 | 7.025 | 9.267 |
-| iup15_ua | 22.24 | 19.62 | 25.98 | 19.68 | 25.09 |
-| iup8_ua | 15.71 | 14.03 | 18.25 | 13.84 | 17.91 |
-| match0_pct | 0.5208 | 1.424 | 0.3601 | 0.3888 | 1.488 |
-| match15_pct | 1.299 | 4.526 | 0.5792 | 1.213 | 3.087 |
-| match8_pct | 0.769 | 2.613 | 0.419 | 0.7343 | 1.823 |
-| mismatch_pct | 1.299 | 4.526 | 0.5792 | 1.213 | 3.087 |
+| Figure | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss, passives 0.85 | ff, passives 1.15 |
+|---|---|---|---|---|---|---|---|
+| gain_err_pct | 3.204 | 5.323 | 2.234 | 2.546 | 5.026 | 6.438 | 2.008 |
+| idn0_ua | 8 | 7.226 | 9.249 | 7.03 | 9.219 | 10.27 | 6.642 |
+| idn15_ua | 22.27 | 19.65 | 26 | 19.73 | 25.07 | 27.75 | 18.71 |
+| idn8_ua | 15.71 | 14.01 | 18.26 | 13.87 | 17.86 | 19.86 | 13.12 |
+| iref_ua | 0.9997 | 0.9017 | 1.156 | 0.8791 | 1.148 | 1.283 | 0.8299 |
+| iup0_ua | 8.007 | 7.258 | 9.253 | 7.025 | 9.267 | 10.3 | 6.647 |
+| iup15_ua | 22.24 | 19.62 | 25.98 | 19.68 | 25.09 | 27.46 | 18.7 |
+| iup8_ua | 15.71 | 14.03 | 18.25 | 13.84 | 17.91 | 19.82 | 13.12 |
+| match0_pct | 0.5208 | 1.424 | 0.3601 | 0.3888 | 1.488 | 1.589 | 0.3872 |
+| match15_pct | 1.299 | 4.526 | 0.5792 | 1.213 | 3.087 | 7.878 | 0.4433 |
+| match8_pct | 0.769 | 2.613 | 0.419 | 0.7343 | 1.823 | 4.556 | 0.3555 |
+| mismatch_pct | 1.299 | 4.526 | 0.5792 | 1.213 | 3.087 | 7.878 | 0.4433 |
 
 signoff judged the following rows on these runs.
 
-| Row | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C |
-|---|---|---|---|---|---|
-| pump_match | met, 1.298898 % (at most 5) | met, 4.525561 % (at most 5) | met, 0.5791929 % (at most 5) | met, 1.213398 % (at most 5) | met, 3.087015 % (at most 5) |
+| Row | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss, passives 0.85 | ff, passives 1.15 |
+|---|---|---|---|---|---|---|---|
+| pump_match | met, 1.298898 % (at most 5) | met, 4.525561 % (at most 5) | met, 0.5791929 % (at most 5) | met, 1.213398 % (at most 5) | met, 3.087015 % (at most 5) | missed, 7.877848 % (at most 5) | met, 0.4433136 % (at most 5) |
 
 ## 9 vco
 
 The vco bench printed the following figures.
 
-| Figure | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C |
-|---|---|---|---|---|---|
-| fband0_hi_ghz | 2.101 | 2.549 | 1.829 | 2.005 | 2.715 |
-| fband0_lo_ghz | 1.461 | 1.889 | 1.253 | 1.36 | 2.033 |
-| fband1_hi_ghz | 2.418 | 2.888 | 2.138 | 2.268 | 3.138 |
-| fband1_lo_ghz | 1.693 | 2.157 | 1.468 | 1.55 | 2.369 |
-| fband2_hi_ghz | 2.827 | 3.303 | 2.565 | 2.593 | 3.682 |
-| fband2_lo_ghz | 2.002 | 2.495 | 1.774 | 1.789 | 2.814 |
-| fband3_hi_ghz | 3.388 | 3.829 | 3.203 | 3.03 | 4.403 |
-| fband3_lo_ghz | 2.433 | 2.93 | 2.245 | 2.11 | 3.422 |
-| fband4_hi_ghz | 4.153 | 4.534 | 3.788 | 4.03 | 4.853 |
-| fband4_lo_ghz | 2.961 | 3.434 | 2.635 | 2.854 | 3.647 |
-| fband5_hi_ghz | 4.74 | 5.076 | 4.41 | 4.531 | 5.548 |
-| fband5_lo_ghz | 3.407 | 3.871 | 3.09 | 3.229 | 4.206 |
-| fband6_hi_ghz | 5.473 | 5.712 | 5.243 | 5.14 | 6.394 |
-| fband6_lo_ghz | 3.981 | 4.406 | 3.717 | 3.697 | 4.914 |
-| fband7_hi_ghz | 6.433 | 6.471 | 6.435 | 5.932 | 7.425 |
-| fband7_lo_ghz | 4.778 | 5.078 | 4.682 | 4.337 | 5.836 |
-| fmax_ghz | 6.433 | 6.471 | 6.435 | 5.932 | 7.425 |
-| fmin_ghz | 1.461 | 1.889 | 1.253 | 1.36 | 2.033 |
-| overlap_min_pct | 44.77 | 43.93 | 36.8 | 19.11 | 29.91 |
-| pring_ghz | 4.778 | 5.076 | 5.243 | 5.14 | 4.914 |
-| pring_mw | 0.8018 | 0.9237 | 1.39 | 0.8071 | 0.979 |
-| sum_dac0_min_v | 0.4522 | 0.4508 | 0.4659 | 0.389 | 0.4648 |
-| sum_full_min_v | 0.4264 | 0.4164 | 0.4456 | 0.3665 | 0.4342 |
+| Figure | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss, passives 0.85 | ff, passives 1.15 |
+|---|---|---|---|---|---|---|---|
+| fband0_hi_ghz | 2.101 | 2.549 | 1.829 | 2.005 | 2.715 | 3.188 | no value |
+| fband0_lo_ghz | 1.461 | 1.889 | 1.253 | 1.36 | 2.033 | 2.374 | no value |
+| fband1_hi_ghz | 2.418 | 2.888 | 2.138 | 2.268 | 3.138 | 3.592 | no value |
+| fband1_lo_ghz | 1.693 | 2.157 | 1.468 | 1.55 | 2.369 | 2.696 | no value |
+| fband2_hi_ghz | 2.827 | 3.303 | 2.565 | 2.593 | 3.682 | 4.075 | no value |
+| fband2_lo_ghz | 2.002 | 2.495 | 1.774 | 1.789 | 2.814 | 3.09 | no value |
+| fband3_hi_ghz | 3.388 | 3.829 | 3.203 | 3.03 | 4.403 | 4.677 | no value |
+| fband3_lo_ghz | 2.433 | 2.93 | 2.245 | 2.11 | 3.422 | 3.593 | no value |
+| fband4_hi_ghz | 4.153 | 4.534 | 3.788 | 4.03 | 4.853 | 5.448 | no value |
+| fband4_lo_ghz | 2.961 | 3.434 | 2.635 | 2.854 | 3.647 | 4.251 | no value |
+| fband5_hi_ghz | 4.74 | 5.076 | 4.41 | 4.531 | 5.548 | 6.064 | no value |
+| fband5_lo_ghz | 3.407 | 3.871 | 3.09 | 3.229 | 4.206 | 4.77 | no value |
+| fband6_hi_ghz | 5.473 | 5.712 | 5.243 | 5.14 | 6.394 | 6.765 | no value |
+| fband6_lo_ghz | 3.981 | 4.406 | 3.717 | 3.697 | 4.914 | 5.384 | no value |
+| fband7_hi_ghz | 6.433 | 6.471 | 6.435 | 5.932 | 7.425 | 7.567 | no value |
+| fband7_lo_ghz | 4.778 | 5.078 | 4.682 | 4.337 | 5.836 | 6.125 | no value |
+| fmax_ghz | 6.433 | 6.471 | 6.435 | 5.932 | 7.425 | 7.567 | no value |
+| fmin_ghz | 1.461 | 1.889 | 1.253 | 1.36 | 2.033 | 2.374 | no value |
+| overlap_min_pct | 44.77 | 43.93 | 36.8 | 19.11 | 29.91 | 39.32 | no value |
+| pring_ghz | 4.778 | 5.076 | 5.243 | 5.14 | 4.914 | 4.77 | no value |
+| pring_mw | 0.8018 | 0.9237 | 1.39 | 0.8071 | 0.979 | 0.8874 | no value |
+| sum_dac0_min_v | 0.4522 | 0.4508 | 0.4659 | 0.389 | 0.4648 | 0.4251 | no value |
+| sum_full_min_v | 0.4264 | 0.4164 | 0.4456 | 0.3665 | 0.4342 | 0.3856 | no value |
 
 signoff judged the following rows on these runs.
 
-| Row | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C |
-|---|---|---|---|---|---|
-| band_overlap | met, 44.76734 % (at least 10) | met, 43.92579 % (at least 10) | met, 36.79972 % (at least 10) | met, 19.10684 % (at least 10) | met, 29.91308 % (at least 10) |
-| range_high | met, 6.433032 GHz (at least 5) | met, 6.471383 GHz (at least 5) | met, 6.435254 GHz (at least 5) | met, 5.931638 GHz (at least 5) | met, 7.424811 GHz (at least 5) |
-| range_low | met, 1.461085 GHz (at most 2.5) | met, 1.888506 GHz (at most 2.5) | met, 1.252569 GHz (at most 2.5) | met, 1.360312 GHz (at most 2.5) | met, 2.033221 GHz (at most 2.5) |
+| Row | tt | ss | ff | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss, passives 0.85 | ff, passives 1.15 |
+|---|---|---|---|---|---|---|---|
+| band_overlap | met, 44.76734 % (at least 10) | met, 43.92579 % (at least 10) | met, 36.79972 % (at least 10) | met, 19.10684 % (at least 10) | met, 29.91308 % (at least 10) | met, 39.3193 % (at least 10) | not measured |
+| range_high | met, 6.433032 GHz (at least 5) | met, 6.471383 GHz (at least 5) | met, 6.435254 GHz (at least 5) | met, 5.931638 GHz (at least 5) | met, 7.424811 GHz (at least 5) | met, 7.566832 GHz (at least 5) | not measured |
+| range_low | met, 1.461085 GHz (at most 2.5) | met, 1.888506 GHz (at most 2.5) | met, 1.252569 GHz (at most 2.5) | met, 1.360312 GHz (at most 2.5) | met, 2.033221 GHz (at most 2.5) | met, 2.374332 GHz (at most 2.5) | not measured |
 
-## 10 Runs
+## 10 vco_kv
 
-Each run is listed in the following table with its command and CPU time
-(signoff and ngspice, user and system).
+The vco_kv bench printed the following figures.
 
-| Bench | Condition | Command | CPU (s) | Result |
+| Figure | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss, passives 0.85 | ff, passives 1.15 |
 |---|---|---|---|---|
-| bias | tt | `signoff sim benches/blocks.toml bias --corner tt --out build/blocks/bias_tt` | 33 | passed |
-| bias | ss | `signoff sim benches/blocks.toml bias --corner ss --out build/blocks/bias_ss` | 36 | passed |
-| bias | ff | `signoff sim benches/blocks.toml bias --corner ff --out build/blocks/bias_ff` | 36 | passed |
-| bias | ss, 0.665 V, -40 C | `signoff sim benches/blocks.toml bias --corner ss --at temp=-40 --at vdd=0.665 --out build/blocks/bias_ss_cold` | 36 | passed |
-| bias | ff, 0.665 V, 125 C | `signoff sim benches/blocks.toml bias --corner ff --at temp=125 --at vdd=0.665 --out build/blocks/bias_ff_hot` | 44 | passed |
-| pfd | tt | `signoff sim benches/blocks.toml pfd --corner tt --out build/blocks/pfd_tt` | 135 | passed |
-| pfd | ss | `signoff sim benches/blocks.toml pfd --corner ss --out build/blocks/pfd_ss` | 129 | passed |
-| pfd | ff | `signoff sim benches/blocks.toml pfd --corner ff --out build/blocks/pfd_ff` | 143 | passed |
-| pfd | ss, 0.665 V, -40 C | `signoff sim benches/blocks.toml pfd --corner ss --at temp=-40 --at vdd=0.665 --out build/blocks/pfd_ss_cold` | 154 | passed |
-| pfd | ff, 0.665 V, 125 C | `signoff sim benches/blocks.toml pfd --corner ff --at temp=125 --at vdd=0.665 --out build/blocks/pfd_ff_hot` | 153 | passed |
-| sampler | tt | `signoff sim benches/blocks.toml sampler --corner tt --out build/blocks/sampler_tt` | 103 | passed |
-| sampler | ss | `signoff sim benches/blocks.toml sampler --corner ss --out build/blocks/sampler_ss` | 132 | passed |
-| sampler | ff | `signoff sim benches/blocks.toml sampler --corner ff --out build/blocks/sampler_ff` | 116 | passed |
-| sampler | ss, 0.665 V, -40 C | `signoff sim benches/blocks.toml sampler --corner ss --at temp=-40 --at vdd=0.665 --out build/blocks/sampler_ss_cold` | 110 | passed |
-| sampler | ff, 0.665 V, 125 C | `signoff sim benches/blocks.toml sampler --corner ff --at temp=125 --at vdd=0.665 --out build/blocks/sampler_ff_hot` | 112 | passed |
-| divider | tt | `signoff sim benches/blocks.toml divider --corner tt --out build/blocks/divider_tt` | 1008 | passed |
-| divider | ss | `signoff sim benches/blocks.toml divider --corner ss --out build/blocks/divider_ss` | 1037 | passed |
-| divider | ff | `signoff sim benches/blocks.toml divider --corner ff --out build/blocks/divider_ff` | 1034 | passed |
-| divider | ss, 0.665 V, -40 C | `signoff sim benches/blocks.toml divider --corner ss --at temp=-40 --at vdd=0.665 --out build/blocks/divider_ss_cold` | 1117 | passed |
-| divider | ff, 0.665 V, 125 C | `signoff sim benches/blocks.toml divider --corner ff --at temp=125 --at vdd=0.665 --out build/blocks/divider_ff_hot` | 1130 | passed |
-| ota | tt | `signoff sim benches/blocks.toml ota --corner tt --out build/blocks/ota_tt` | 78 | passed |
-| ota | ss | `signoff sim benches/blocks.toml ota --corner ss --out build/blocks/ota_ss` | 82 | passed |
-| ota | ff | `signoff sim benches/blocks.toml ota --corner ff --out build/blocks/ota_ff` | 78 | passed |
-| ota | ss, 0.665 V, -40 C | `signoff sim benches/blocks.toml ota --corner ss --at temp=-40 --at vdd=0.665 --out build/blocks/ota_ss_cold` | 73 | passed |
-| ota | ff, 0.665 V, 125 C | `signoff sim benches/blocks.toml ota --corner ff --at temp=125 --at vdd=0.665 --out build/blocks/ota_ff_hot` | 62 | passed |
-| pump | tt | `signoff sim benches/blocks.toml pump --corner tt --out build/blocks/pump_tt` | 8 | passed |
-| pump | ss | `signoff sim benches/blocks.toml pump --corner ss --out build/blocks/pump_ss` | 7 | passed |
-| pump | ff | `signoff sim benches/blocks.toml pump --corner ff --out build/blocks/pump_ff` | 7 | passed |
-| pump | ss, 0.665 V, -40 C | `signoff sim benches/blocks.toml pump --corner ss --at temp=-40 --at vdd=0.665 --out build/blocks/pump_ss_cold` | 8 | passed |
-| pump | ff, 0.665 V, 125 C | `signoff sim benches/blocks.toml pump --corner ff --at temp=125 --at vdd=0.665 --out build/blocks/pump_ff_hot` | 5 | passed |
-| vco | tt | `signoff sim benches/blocks.toml vco --corner tt --out build/blocks/vco_tt` | 247 | passed |
-| vco | ss | `signoff sim benches/blocks.toml vco --corner ss --out build/blocks/vco_ss` | 240 | passed |
-| vco | ff | `signoff sim benches/blocks.toml vco --corner ff --out build/blocks/vco_ff` | 264 | passed |
-| vco | ss, 0.665 V, -40 C | `signoff sim benches/blocks.toml vco --corner ss --at temp=-40 --at vdd=0.665 --out build/blocks/vco_ss_cold` | 225 | passed |
-| vco | ff, 0.665 V, 125 C | `signoff sim benches/blocks.toml vco --corner ff --at temp=125 --at vdd=0.665 --out build/blocks/vco_ff_hot` | 239 | passed |
+| kv_high_band | 7 | 5 | 4 | 7 |
+| kv_high_code | 1702 | 2422 | 2563 | 4032 |
+| kv_high_down_ghz_per_v | 2.216 | 1.983 | 1.569 | 1.732 |
+| kv_high_f_ghz | 5.04 | 5.025 | 5.048 | 5.031 |
+| kv_high_ghz_per_v | 2.098 | 1.854 | 1.509 | 1.695 |
+| kv_high_per_v | 0.4163 | 0.369 | 0.299 | 0.3369 |
+| kv_high_pring_mw | 0.6833 | 1.195 | 1.054 | 1.069 |
+| kv_high_up_ghz_per_v | 1.981 | 1.725 | 1.45 | 1.658 |
+| kv_high_vref_v | 0.3325 | 0.3325 | 0.3325 | 0.3675 |
+| kv_low_band | 3 | 0 | 0 | 4 |
+| kv_low_code | 1736 | 2805 | 632 | 2277 |
+| kv_low_down_ghz_per_v | 1.299 | 1.01 | 1.214 | 1.163 |
+| kv_low_f_ghz | 2.514 | 2.508 | 2.509 | 2.491 |
+| kv_low_ghz_per_v | 1.216 | 0.9408 | 1.164 | 1.133 |
+| kv_low_per_v | 0.4838 | 0.3751 | 0.464 | 0.455 |
+| kv_low_pring_mw | 0.3715 | 0.735 | 0.573 | 0.9283 |
+| kv_low_up_ghz_per_v | 1.134 | 0.8715 | 1.115 | 1.104 |
+| kv_low_vref_v | 0.3325 | 0.3325 | 0.3325 | 0.3675 |
+
+The vco run at ff, passives 1.15 gave no band edges. A first gain run at the codes that the vco run at ff gives for 2.5 and 5.0 GHz measured 1.908 GHz at band 3 and code 1090 and 3.901 GHz at band 7 and code 743, and the gain run in the table took its codes from those edges scaled by these frequencies.
+
+## 11 dac
+
+The dac bench printed the following figures.
+
+| Figure | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss, passives 0.85 | ff, passives 1.15 |
+|---|---|---|---|---|
+| carries | 127 | 127 | 127 | 127 |
+| cpu_s | 70 | 65.7 | 58.7 | 83.3 |
+| dac_devices | 298 | 298 | 298 | 298 |
+| dnl_max_lsb | 0.1407 | 0.2455 | 0.2211 | 0.07515 |
+| dnl_min_lsb | 0.03681 | -0.07743 | 0.05515 | -0.08934 |
+| dnl_worst_code | 128 | 3968 | 3904 | 2304 |
+| dnl_worst_lsb | 0.1407 | 0.2455 | 0.2211 | 0.08934 |
+| fs_per_ibias | 15.51 | 15.3 | 15.37 | 15.52 |
+| fs_ua | 13.04 | 17.32 | 19.09 | 12.56 |
+| glitch_down_fc | -2.451 | -3.662 | -2.956 | -3.368 |
+| glitch_fc | 2.451 | 3.662 | 2.956 | 3.404 |
+| glitch_lsb_fc | 0.004538 | 0.009167 | 0.00654 | 0.008174 |
+| glitch_lsb_vctrl_mv | 0.125 | 0.1862 | 0.1215 | 0.2544 |
+| glitch_residue_na | 91.06 | 177.3 | 113.1 | 169.9 |
+| glitch_up_fc | 1.588 | 2.125 | 1.766 | 2.04 |
+| glitch_vctrl_mv | 67.5 | 74.37 | 54.91 | 105.9 |
+| ibias_ua | 0.8403 | 1.132 | 1.242 | 0.8089 |
+| inl_worst_lsb | 1.033 | 0.8556 | 1.386 | 0.6381 |
+| lsb_na | 3.184 | 4.23 | 4.661 | 3.067 |
+| monotonic | 1 | 1 | 1 | 1 |
+| vctrl_gain_us | 18.16 | 24.62 | 26.92 | 16.07 |
+| wall_s | 76.5 | 72.5 | 59.1 | 84.2 |
+| zero_na | 20.43 | 38.64 | 51.38 | 16.86 |
+
+signoff judged the following rows on these runs.
+
+| Row | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss, passives 0.85 | ff, passives 1.15 |
+|---|---|---|---|---|
+| dac_dnl | met, 0.1407 LSB (at most 0.5) | met, 0.2455 LSB (at most 0.5) | met, 0.2211 LSB (at most 0.5) | met, 0.08934 LSB (at most 0.5) |
+| dac_full_scale | met, 15.51 ratio (at least 14.4, at most 17.6) | met, 15.3 ratio (at least 14.4, at most 17.6) | met, 15.37 ratio (at least 14.4, at most 17.6) | met, 15.52 ratio (at least 14.4, at most 17.6) |
+| dac_monotonic | met, 1 flag (at least 1) | met, 1 flag (at least 1) | met, 1 flag (at least 1) | met, 1 flag (at least 1) |
+
+## 12 outbuf
+
+The outbuf bench printed the following figures.
+
+| Figure | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss, passives 0.85 | ff, passives 1.15 |
+|---|---|---|---|---|
+| buffer_current | -0.0001134 | -0.0001243 | -0.0001151 | -0.0001363 |
+| fall_time | 1.026e-11 | 8.208e-12 | 1.213e-11 | 6.456e-12 |
+| min_pulse_pct | 49.79 | 49.22 | 49.58 | 49.98 |
+| pbuf_uw | 75.41 | 82.67 | 76.56 | 100.2 |
+| period_ps | 200 | 200 | 200 | 200 |
+| pulses_checked | 208 | 210 | 208 | 190 |
+| rise_time | 1.231e-11 | 9.84e-12 | 1.571e-11 | 7.218e-12 |
+| tfall_ps | 10.26 | 8.208 | 12.13 | 6.456 |
+| trise_ps | 12.31 | 9.84 | 15.71 | 7.218 |
+
+signoff judged the following rows on these runs.
+
+| Row | ss, 0.665 V, -40 C | ff, 0.665 V, 125 C | ss, passives 0.85 | ff, passives 1.15 |
+|---|---|---|---|---|
+| out_edge_fall | met, 10.2626 ps (at most 30) | met, 8.20828 ps (at most 30) | met, 12.1315 ps (at most 30) | met, 6.45554 ps (at most 30) |
+| out_edge_rise | met, 12.3142 ps (at most 30) | met, 9.83989 ps (at most 30) | met, 15.7108 ps (at most 30) | met, 7.21842 ps (at most 30) |
+| out_gate_pulse | met, 49.78802 % (at least 40) | met, 49.21732 % (at least 40) | met, 49.58045 % (at least 40) | met, 49.97545 % (at least 40) |
+
+## 13 Runs
+
+Each run is listed in the following table with its command, the commit that was
+checked out when it started and its CPU time (signoff and ngspice, user and
+system). Files of the sweep itself that were not committed yet at a run's start
+are those of the record's commit. The runs made for this record took
+73.5 CPU-minutes.
+
+| Bench | Condition | Command | Commit | CPU (s) | Result |
+|---|---|---|---|---|---|
+| bias | tt | `signoff sim benches/blocks.toml bias --corner tt --out build/blocks/bias_tt` | record of 9051aeb | 33 | passed |
+| bias | ss | `signoff sim benches/blocks.toml bias --corner ss --out build/blocks/bias_ss` | record of 9051aeb | 36 | passed |
+| bias | ff | `signoff sim benches/blocks.toml bias --corner ff --out build/blocks/bias_ff` | record of 9051aeb | 36 | passed |
+| bias | ss, 0.665 V, -40 C | `signoff sim benches/blocks.toml bias --corner ss --at temp=-40 --at vdd=0.665 --out build/blocks/bias_ss_cold` | record of 9051aeb | 36 | passed |
+| bias | ff, 0.665 V, 125 C | `signoff sim benches/blocks.toml bias --corner ff --at temp=125 --at vdd=0.665 --out build/blocks/bias_ff_hot` | record of 9051aeb | 44 | passed |
+| bias | ss, passives 0.85 | `signoff sim benches/blocks.toml bias --corner ss_rc_low --out build/blocks/bias_ss_rc_low` | 0442143 | 28 | passed |
+| bias | ff, passives 1.15 | `signoff sim benches/blocks.toml bias --corner ff_rc_high --out build/blocks/bias_ff_rc_high` | d0bc275 | 26 | passed |
+| pfd | tt | `signoff sim benches/blocks.toml pfd --corner tt --out build/blocks/pfd_tt` | record of 9051aeb | 135 | passed |
+| pfd | ss | `signoff sim benches/blocks.toml pfd --corner ss --out build/blocks/pfd_ss` | record of 9051aeb | 129 | passed |
+| pfd | ff | `signoff sim benches/blocks.toml pfd --corner ff --out build/blocks/pfd_ff` | record of 9051aeb | 143 | passed |
+| pfd | ss, 0.665 V, -40 C | `signoff sim benches/blocks.toml pfd --corner ss --at temp=-40 --at vdd=0.665 --out build/blocks/pfd_ss_cold` | record of 9051aeb | 154 | passed |
+| pfd | ff, 0.665 V, 125 C | `signoff sim benches/blocks.toml pfd --corner ff --at temp=125 --at vdd=0.665 --out build/blocks/pfd_ff_hot` | record of 9051aeb | 153 | passed |
+| pfd | ss, passives 0.85 | `signoff sim benches/blocks.toml pfd --corner ss_rc_low --out build/blocks/pfd_ss_rc_low` | 313dd83 | 92 | passed |
+| pfd | ff, passives 1.15 | `signoff sim benches/blocks.toml pfd --corner ff_rc_high --out build/blocks/pfd_ff_rc_high` | 0442143 | 105 | passed |
+| sampler | tt | `signoff sim benches/blocks.toml sampler --corner tt --out build/blocks/sampler_tt` | record of 9051aeb | 103 | passed |
+| sampler | ss | `signoff sim benches/blocks.toml sampler --corner ss --out build/blocks/sampler_ss` | record of 9051aeb | 132 | passed |
+| sampler | ff | `signoff sim benches/blocks.toml sampler --corner ff --out build/blocks/sampler_ff` | record of 9051aeb | 116 | passed |
+| sampler | ss, 0.665 V, -40 C | `signoff sim benches/blocks.toml sampler --corner ss --at temp=-40 --at vdd=0.665 --out build/blocks/sampler_ss_cold` | record of 9051aeb | 110 | passed |
+| sampler | ff, 0.665 V, 125 C | `signoff sim benches/blocks.toml sampler --corner ff --at temp=125 --at vdd=0.665 --out build/blocks/sampler_ff_hot` | record of 9051aeb | 112 | passed |
+| sampler | ss, passives 0.85 | `signoff sim benches/blocks.toml sampler --corner ss_rc_low --out build/blocks/sampler_ss_rc_low` | 313dd83 | 122 | passed |
+| sampler | ff, passives 1.15 | `signoff sim benches/blocks.toml sampler --corner ff_rc_high --out build/blocks/sampler_ff_rc_high` | 313dd83 | 101 | passed |
+| divider | tt | `signoff sim benches/blocks.toml divider --corner tt --out build/blocks/divider_tt` | record of 9051aeb | 1008 | passed |
+| divider | ss | `signoff sim benches/blocks.toml divider --corner ss --out build/blocks/divider_ss` | record of 9051aeb | 1037 | passed |
+| divider | ff | `signoff sim benches/blocks.toml divider --corner ff --out build/blocks/divider_ff` | record of 9051aeb | 1034 | passed |
+| divider | ss, 0.665 V, -40 C | `signoff sim benches/blocks.toml divider --corner ss --at temp=-40 --at vdd=0.665 --out build/blocks/divider_ss_cold` | record of 9051aeb | 1117 | passed |
+| divider | ff, 0.665 V, 125 C | `signoff sim benches/blocks.toml divider --corner ff --at temp=125 --at vdd=0.665 --out build/blocks/divider_ff_hot` | record of 9051aeb | 1130 | passed |
+| divider | ss, passives 0.85 | `signoff sim benches/blocks.toml divider --corner ss_rc_low --out build/blocks/divider_ss_rc_low` | 313dd83 | 721 | passed |
+| divider | ff, passives 1.15 | `signoff sim benches/blocks.toml divider --corner ff_rc_high --out build/blocks/divider_ff_rc_high` | 313dd83 | 699 | passed |
+| ota | tt | `signoff sim benches/blocks.toml ota --corner tt --out build/blocks/ota_tt` | record of 9051aeb | 78 | passed |
+| ota | ss | `signoff sim benches/blocks.toml ota --corner ss --out build/blocks/ota_ss` | record of 9051aeb | 82 | passed |
+| ota | ff | `signoff sim benches/blocks.toml ota --corner ff --out build/blocks/ota_ff` | record of 9051aeb | 78 | passed |
+| ota | ss, 0.665 V, -40 C | `signoff sim benches/blocks.toml ota --corner ss --at temp=-40 --at vdd=0.665 --out build/blocks/ota_ss_cold` | record of 9051aeb | 73 | passed |
+| ota | ff, 0.665 V, 125 C | `signoff sim benches/blocks.toml ota --corner ff --at temp=125 --at vdd=0.665 --out build/blocks/ota_ff_hot` | record of 9051aeb | 62 | passed |
+| ota | ss, passives 0.85 | `signoff sim benches/blocks.toml ota --corner ss_rc_low --out build/blocks/ota_ss_rc_low` | a1f3de3 | 47 | passed |
+| ota | ff, passives 1.15 | `signoff sim benches/blocks.toml ota --corner ff_rc_high --out build/blocks/ota_ff_rc_high` | a1f3de3 | 57 | passed |
+| pump | tt | `signoff sim benches/blocks.toml pump --corner tt --out build/blocks/pump_tt` | record of 9051aeb | 8 | passed |
+| pump | ss | `signoff sim benches/blocks.toml pump --corner ss --out build/blocks/pump_ss` | record of 9051aeb | 7 | passed |
+| pump | ff | `signoff sim benches/blocks.toml pump --corner ff --out build/blocks/pump_ff` | record of 9051aeb | 7 | passed |
+| pump | ss, 0.665 V, -40 C | `signoff sim benches/blocks.toml pump --corner ss --at temp=-40 --at vdd=0.665 --out build/blocks/pump_ss_cold` | record of 9051aeb | 8 | passed |
+| pump | ff, 0.665 V, 125 C | `signoff sim benches/blocks.toml pump --corner ff --at temp=125 --at vdd=0.665 --out build/blocks/pump_ff_hot` | record of 9051aeb | 5 | passed |
+| pump | ss, passives 0.85 | `signoff sim benches/blocks.toml pump --corner ss_rc_low --out build/blocks/pump_ss_rc_low` | a1f3de3 | 6 | row missed |
+| pump | ff, passives 1.15 | `signoff sim benches/blocks.toml pump --corner ff_rc_high --out build/blocks/pump_ff_rc_high` | a1f3de3 | 6 | passed |
+| vco | tt | `signoff sim benches/blocks.toml vco --corner tt --out build/blocks/vco_tt` | record of 9051aeb | 247 | passed |
+| vco | ss | `signoff sim benches/blocks.toml vco --corner ss --out build/blocks/vco_ss` | record of 9051aeb | 240 | passed |
+| vco | ff | `signoff sim benches/blocks.toml vco --corner ff --out build/blocks/vco_ff` | record of 9051aeb | 264 | passed |
+| vco | ss, 0.665 V, -40 C | `signoff sim benches/blocks.toml vco --corner ss --at temp=-40 --at vdd=0.665 --out build/blocks/vco_ss_cold` | 3225dea | 235 | passed |
+| vco | ff, 0.665 V, 125 C | `signoff sim benches/blocks.toml vco --corner ff --at temp=125 --at vdd=0.665 --out build/blocks/vco_ff_hot` | 3225dea | 230 | passed |
+| vco | ss, passives 0.85 | `signoff sim benches/blocks.toml vco --corner ss_rc_low --out build/blocks/vco_ss_rc_low` | 3225dea | 235 | passed |
+| vco | ff, passives 1.15 | `signoff sim benches/blocks.toml vco --corner ff_rc_high --out build/blocks/vco_ff_rc_high` | 69d40d7 | 216 | failed |
+| vco_kv | ss, 0.665 V, -40 C | `signoff sim benches/blocks.toml vco_kv --corner ss --at temp=-40 --at vdd=0.665 --at kv_low_band=3 --at kv_low_code=1736 --at kv_high_band=7 --at kv_high_code=1702 --out build/blocks/vco_kv_ss_cold` | fe07a86 | 141 | passed |
+| vco_kv | ff, 0.665 V, 125 C | `signoff sim benches/blocks.toml vco_kv --corner ff --at temp=125 --at vdd=0.665 --at kv_low_band=0 --at kv_low_code=2805 --at kv_high_band=5 --at kv_high_code=2422 --out build/blocks/vco_kv_ff_hot` | fe07a86 | 148 | passed |
+| vco_kv | ss, passives 0.85 | `signoff sim benches/blocks.toml vco_kv --corner ss_rc_low --at kv_low_band=0 --at kv_low_code=632 --at kv_high_band=4 --at kv_high_code=2563 --out build/blocks/vco_kv_ss_rc_low` | fe07a86 | 139 | passed |
+| vco_kv | ff, passives 1.15 | `signoff sim benches/blocks.toml vco_kv --corner ff_rc_high --at kv_low_band=3 --at kv_low_code=1090 --at kv_high_band=7 --at kv_high_code=743 --out build/blocks/vco_kv_ff_rc_high_first` | e5312bc | 107 | passed |
+| vco_kv | ff, passives 1.15 | `signoff sim benches/blocks.toml vco_kv --corner ff_rc_high --at kv_low_band=4 --at kv_low_code=2277 --at kv_high_band=7 --at kv_high_code=4032 --out build/blocks/vco_kv_ff_rc_high` | e013206 | 101 | passed |
+| dac | ss, 0.665 V, -40 C | `signoff sim benches/blocks.toml dac --corner ss --at temp=-40 --at vdd=0.665 --out build/blocks/dac_ss_cold` | 69d40d7 | 72 | passed |
+| dac | ff, 0.665 V, 125 C | `signoff sim benches/blocks.toml dac --corner ff --at temp=125 --at vdd=0.665 --out build/blocks/dac_ff_hot` | 69d40d7 | 68 | passed |
+| dac | ss, passives 0.85 | `signoff sim benches/blocks.toml dac --corner ss_rc_low --out build/blocks/dac_ss_rc_low` | 6426c21 | 61 | passed |
+| dac | ff, passives 1.15 | `signoff sim benches/blocks.toml dac --corner ff_rc_high --out build/blocks/dac_ff_rc_high` | 6426c21 | 86 | passed |
+| outbuf | ss, 0.665 V, -40 C | `signoff sim benches/blocks.toml outbuf --corner ss --at temp=-40 --at vdd=0.665 --out build/blocks/outbuf_ss_cold` | 6426c21 | 142 | passed |
+| outbuf | ff, 0.665 V, 125 C | `signoff sim benches/blocks.toml outbuf --corner ff --at temp=125 --at vdd=0.665 --out build/blocks/outbuf_ff_hot` | e5312bc | 142 | passed |
+| outbuf | ss, passives 0.85 | `signoff sim benches/blocks.toml outbuf --corner ss_rc_low --out build/blocks/outbuf_ss_rc_low` | e5312bc | 145 | passed |
+| outbuf | ff, passives 1.15 | `signoff sim benches/blocks.toml outbuf --corner ff_rc_high --out build/blocks/outbuf_ff_rc_high` | e5312bc | 132 | passed |
