@@ -36,7 +36,6 @@ KSTEP       = 6             # closed cycles before the step, less one
 AFTER       = 24            # reference cycles after the step
 FINAL       = 10            # cycles judged at the end of a run
 NEAR        = 5e-12         # settled within this of the final mean
-# Both probes ending at 14.0 ns stopped there with "timestep too small".
 PROBE_STOP  = TWAKE + PERIOD + 2.5e-9
 PROBE_FROM  = TWAKE + 2e-9  # ring frequency of a probe taken from here
 
@@ -103,15 +102,15 @@ GROUPS = {
                     "edits": RING_EDITS, "extra": RING_EXTRA, "probe": True, "band": RING_BAND,
                     "interface": "bias and ring bias out of standby, kit inverters on outp and outn",
                     "skip": "the behavioural ring cannot read a transistor ring bias, so this group carries the "
-                            "transistor ring too, and a second ring run (about 30 CPU-minutes) was past the "
-                            "sequence's 90 CPU-minute budget"},
+                            "transistor ring too, and a second ring run with its probe (about 15 CPU-minutes) "
+                            "was past the 90 CPU-minute budget of the sequence"},
     "ring":        {"title": "ring bias and ring (4 ring stages)",
                     "cells": {"ring_bias_bhv": "ring_bias", "ring_bhv": "ring", "integral_dac_bhv": "integral_dac_scaled"},
                     "edits": RING_EDITS, "extra": RING_EXTRA, "probe": True, "band": RING_BAND, "loop_step": COARSE,
                     "interface": "behavioural DAC at the transistor DAC's LSB, bias and ring bias out of standby, "
                                  "kit inverters on outp and outn"},
-    "divider":     {"title": "divider (div23 chain and div_ext)", "cells": {"divider_bhv": "divider"}, "probe": True, "loop_step": COARSE,
-                    "interface": "none"},
+    "divider":     {"title": "divider (div23 chain and div_ext)", "cells": {"divider_bhv": "divider"},
+                    "probe": True, "loop_step": COARSE, "interface": "none"},
     "buffer":      {"title": "out_buffer", "cells": {"out_buffer_bhv": "out_buffer"}, "interface": "none"},
 }
 
