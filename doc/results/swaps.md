@@ -18,7 +18,7 @@ Every run uses the conditions below.
 | record after the step | 24 reference cycles |
 | solver | trap, minbreak 0.01 ps, one thread, seed 1, largest step as in the table |
 
-Ratio 10 was not run, for CPU. Every run used the cells of commit 4805dc4. The deck of every run is the one that this script makes at its commit 1331ed4, and the figures are measured by that script.
+Ratio 10 was not run, for CPU. Every run used the cells of commit 4805dc4. The deck of every run is the one that this script makes at its commit d703659, and the figures are measured by that script.
 
 ## 2 Results
 
@@ -32,7 +32,7 @@ The table gives one row for each run. The phase error is the mean skew (fb late 
 | charge pump | 1 | yes (18) | yes | +4.2 | 11 | 10 | -1 | +10 | 2691 | 332 |
 | OTA resistor and ripple capacitor | 1 | yes (18) | yes | +1.5 | 11 | 14 | +3 | +4 | 2691 | 238 |
 | sampler | 1 | yes (19) | yes | +2.5 | 8 | 8 | -3 | +2 | 2691 | 339 |
-| integral DAC, ring bias and ring |  | not run: the behavioural ring cannot read a transistor ring bias, so this group carries the transistor ring too, and a second ring run (about 30 CPU-minutes) was past the sequence's 90 CPU-minute budget | | | | | | | | |
+| integral DAC, ring bias and ring |  | not run: the behavioural ring cannot read a transistor ring bias, so this group carries the transistor ring too, and a second ring run with its probe (about 15 CPU-minutes) was past the 90 CPU-minute budget of the sequence | | | | | | | | |
 | ring bias and ring (4 ring stages) | 2.5 | yes (20) | yes | +6.5 | 14 | 10 | -1 | +10 | 2443 | 659 |
 | divider (div23 chain and div_ext) | 2.5 | yes (19) | yes | +3.3 | 9 | 9 | -2 | +3 | 2691 | 678 |
 | out_buffer | 1 | yes (19) | yes | +2.3 | 9 | 11 | +0 | +2 | 2691 | 785 |
