@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/gorelock.toml
 
-.PHONY: all setup main test unit signoff rtl cases logic-sweeps blocks dac-mismatch vco-gains preset-offsets ten-cycles wire-blocks wire-table results-table clean
+.PHONY: all setup main test unit signoff rtl cases logic-sweeps blocks swaps dac-mismatch vco-gains preset-offsets ten-cycles wire-blocks wire-table results-table clean
 
 all: main
 
@@ -56,10 +56,15 @@ test: unit signoff
 # -----------------------------------------------------------------------------
 # Longer sweeps, outside CI
 # -----------------------------------------------------------------------------
-# Bias, PFD, sampler, divider, OTA and pump benches at tt, ss, ff and the two
-# crossings, recorded in doc/results/blocks.md.
+# Every leaf block's shortest bench at the four crossings, and bias to vco at
+# tt, ss and ff, recorded in doc/results/blocks.md.
 blocks:
 	$(PYTHON) benches/blocks.py
+
+# Behavioural loop at tt, ratio 20, then each block group alone on
+# transistors, recorded in doc/results/swaps.md (about 60 CPU-minutes).
+swaps:
+	$(PYTHON) benches/swaps.py
 
 # The integral DAC's carries over 32 fixed delvtrand seeds at tt.
 dac-mismatch:
