@@ -89,7 +89,7 @@ def circuit_lines(setup, netlist_path):
             "* blocks as wired in pll_core",
             "Xawake 0 vdd stby awake INVx1_ASAP7_75t_R",
             "Xbias  stby vref ipump idac iband iota iv2i vdd 0 bias",
-            "Xpfd   ref fb up upb dn dnb vdd 0 pfd",
+            "Xpfd   ref fb 0 up upb dn dnb vdd 0 pfd",
             "Xpump  up upb dn dnb trim3 trim2 trim1 trim0 cp_en ipump vctrl vdd 0 charge_pump",
             "Xota   vref vctrl awake iota vdd 0 ota_resistor",
             "Xsamp  ref fb early vdd 0 sampler", "",

@@ -56,11 +56,11 @@ Xf5    0 vdd  fsrc5  fb5   INVx2_ASAP7_75t_R
 * -----------------------------------------------------------------------------
 * Detectors loaded by pumps
 * -----------------------------------------------------------------------------
-Xp1    ref1 fb1 up1 upb1 dn1 dnb1  vdd 0  pfd
-Xp2    ref2 fb2 up2 upb2 dn2 dnb2  vdd 0  pfd
-Xp3    ref3 fb3 up3 upb3 dn3 dnb3  vdd 0  pfd
-Xp4    ref4 fb4 up4 upb4 dn4 dnb4  vdd 0  pfd
-Xp5    ref5 fb5 up5 upb5 dn5 dnb5  vdd 0  pfd
+Xp1    ref1 fb1 0 up1 upb1 dn1 dnb1  vdd 0  pfd
+Xp2    ref2 fb2 0 up2 upb2 dn2 dnb2  vdd 0  pfd
+Xp3    ref3 fb3 0 up3 upb3 dn3 dnb3  vdd 0  pfd
+Xp4    ref4 fb4 0 up4 upb4 dn4 dnb4  vdd 0  pfd
+Xp5    ref5 fb5 0 up5 upb5 dn5 dnb5  vdd 0  pfd
 Xc1    up1 upb1 dn1 dnb1  hi lo lo lo  hi ib1 vctl1  vdd 0  charge_pump
 Xc2    up2 upb2 dn2 dnb2  hi lo lo lo  hi ib2 vctl2  vdd 0  charge_pump
 Xc3    up3 upb3 dn3 dnb3  hi lo lo lo  hi ib3 vctl3  vdd 0  charge_pump

@@ -1,7 +1,7 @@
 * =============================================================================
 * pfd.sp    tri-state phase-frequency detector with delayed reset
 * =============================================================================
-.subckt pfd ref fb up upb dn dnb vdd vss
+.subckt pfd ref fb clr up upb dn dnb vdd vss
 
 * -----------------------------------------------------------------------------
 * Reference flop
@@ -36,10 +36,11 @@ Nfqn   qf     yf     vss    vss  nmos_lvt  l=20n nfin=3    $ drives the output p
 * -----------------------------------------------------------------------------
 * Reset
 * -----------------------------------------------------------------------------
-* rst is the NOR of the two y nodes (up and dn both high) behind two inverters.
-* The inverters stretch the overlap past the pump switch turn-on, which removes
-* the dead zone. The series PMOS are split into two stacks in opposite order,
-* so that yr and yf see the same load and the same place in the stack.
+* rst is the NOR of the two y nodes (up and dn both high) behind an inverter
+* and a NAND with the inverted clear. The two stages stretch the overlap past
+* the pump switch turn-on, which removes the dead zone. The series PMOS are
+* split into two stacks in opposite order, so that yr and yf see the same load
+* and the same place in the stack.
 Nrn1   nor1   yr     vdd    vdd  pmos_lvt  l=20n nfin=2    $ half of the series pair
 Nrn2   nrst   yf     nor1   vdd  pmos_lvt  l=20n nfin=2    $ half of the series pair
 Nrn5   nor2   yf     vdd    vdd  pmos_lvt  l=20n nfin=2    $ mirror stack of Nrn1
@@ -49,7 +50,18 @@ Nrn4   nrst   yf     vss    vss  nmos_lvt  l=20n nfin=1    $ parallel NMOS, mini
 Nd1p   rstd   nrst   vdd    vdd  pmos_lvt  l=20n nfin=1    $ delay stage
 Nd1n   rstd   nrst   vss    vss  nmos_lvt  l=20n nfin=1    $ delay stage
 Nd2p   rst    rstd   vdd    vdd  pmos_lvt  l=20n nfin=2    $ drives four reset gates
-Nd2n   rst    rstd   vss    vss  nmos_lvt  l=20n nfin=2    $ drives four reset gates
+Nd2n   rst    rstd   nand1  vss  nmos_lvt  l=20n nfin=3    $ stacked, 3 and 6 fins match the former 2
+Nd2s   nand1  clrb   vss    vss  nmos_lvt  l=20n nfin=6    $ stacked, always on while clr is low
+
+* -----------------------------------------------------------------------------
+* Clear
+* -----------------------------------------------------------------------------
+* clr holds rst high and both flops reset. It is released while ref is high
+* after a divider release, so the reference flop waits for the next ref edge
+* and the first fb edge sets dn.
+Ncip   clrb   clr    vdd    vdd  pmos_lvt  l=20n nfin=1    $ static control, minimum
+Ncin   clrb   clr    vss    vss  nmos_lvt  l=20n nfin=1    $ static control, minimum
+Nd2c   rst    clrb   vdd    vdd  pmos_lvt  l=20n nfin=1    $ holds rst only, minimum
 
 * -----------------------------------------------------------------------------
 * Outputs
@@ -85,4 +97,6 @@ Cw15   up     vss  {wire_cap}
 Cw16   upb    vss  {wire_cap}
 Cw17   dn     vss  {wire_cap}
 Cw18   dnb    vss  {wire_cap}
+Cw20   clrb   vss  {wire_cap}
+Cw21   nand1  vss  {wire_cap}
 .ends

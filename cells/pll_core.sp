@@ -11,7 +11,7 @@ Xbias    stby vref ipump idac iband iota iv2i vdd vss  bias
 Xawake   vss vdd stby awake  INVx1_ASAP7_75t_R
 
 * proportional path
-Xpfd     ref fb up upb dn dnb vdd vss  pfd
+Xpfd     ref fb div_rst up upb dn dnb vdd vss  pfd
 Xpump    up upb dn dnb trim3 trim2 trim1 trim0 cp_en ipump vctrl vdd vss  charge_pump
 Xota     vref vctrl awake iota vdd vss  ota_resistor
 

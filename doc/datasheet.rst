@@ -49,7 +49,7 @@ table with their ports besides vdd and vss.
 Block          Ports                                                      Function
 ============== ========================================================== ==========================================
 bias           stby vref ipump idac iband iota iv2i                       constant-gm and compensated references
-pfd            ref fb up upb dn dnb                                       tri-state PFD, delayed reset
+pfd            ref fb clr up upb dn dnb                                   tri-state PFD, delayed reset
 charge_pump    up upb dn dnb trim3..trim0 en ibias out                    (8 + trim) x 1 uA, steered
 ota_resistor   vref out en ibias                                          degenerated OTA, R = 1/Gm, 40 fF ripple cap
 ring_stage     inp inn outp outn band2..band0 stop pbias nbias            starved delay cell, band current and loads
@@ -63,15 +63,15 @@ out_buffer     in gate out                                                retime
 
 The analog top pll_core has the ports in the next table.
 
-================================================ ========= =======================================
+================================================ ========= =============================================
 Port                                             Direction Meaning
-================================================ ========= =======================================
+================================================ ========= =============================================
 ref                                              in        250 MHz reference
 clk_out                                          out       tile clock root
 fb, early                                        out       feedback clock and sampler decision
 band[2:0], dac[11:0], trim[3:0], ratio[4:0]      in        codes from the logic
-cp_en, stby, div_rst, out_en                     in        pump on, standby, divider reset, gate
-================================================ ========= =======================================
+cp_en, stby, div_rst, out_en                     in        pump on, standby, divider and PFD reset, gate
+================================================ ========= =============================================
 
 3 Frequency plan
 ================

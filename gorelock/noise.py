@@ -527,7 +527,7 @@ def reset_deck(setup, trim):
               "Xrefb  0 vlog refb ref_m INVx2_ASAP7_75t_R",
               "Xrefc  0 vlog ref_m ref INVx2_ASAP7_75t_R",
               f"Vfb    fb_n 0 {clock(RESET_SKEWS)}"] + fit.fb_stage()
-    lines += ["", "Xpfd   ref fb up upb dn dnb vdd 0 pfd", ""]
+    lines += ["", "Xpfd   ref fb 0 up upb dn dnb vdd 0 pfd", ""]
     lines += fit.ripple_node(setup, "up upb dn dnb", trim)
     # The flop nodes have no unique operating point with the clocks low, so
     # they start idle.

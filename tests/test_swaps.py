@@ -197,6 +197,12 @@ def test_ota_group_drops_the_deck_ripple_capacitor():
     assert "Cripple" in swaps.swap_deck(swaps.DECK.read_text(), "pump", SETUP, 100 * NS)
 
 
+def test_pfd_group_ties_the_clear_low():
+    text = swaps.swap_deck(swaps.DECK.read_text(), "pfd", SETUP, 100 * NS)
+    assert "Xpfd     ref fb 0 up upb dn dnb vdd 0  pfd\n" in text
+    assert "pfd_bhv\n" in swaps.swap_deck(swaps.DECK.read_text(), "pump", SETUP, 100 * NS)
+
+
 def test_probe_deck_keeps_pump_and_accumulator_off():
     text = swaps.swap_deck(swaps.DECK.read_text(), "divider", SETUP, 14 * NS, probe=True)
     assert "Vcpenin  cp_en_in  0  {vdd}" in text
