@@ -44,3 +44,10 @@ The closure bench gave the pulses in the following table, in each reference cycl
 | 10 | 4.0583 | 64.1 / 26.9 | 70.6 / 26.6 | 57.2 / 26.5 | +2.3, +1.5, +3.3, +10.6 |
 
 At ratio 20 the first fb edge now set dn for 171.7 ps in cycle 0 while the pump was still off, and from then on the PFD saw fb early by 0.19 ns, which is the phase the release leaves at that ratio. The proportional path pulled vctrl 65 mV below vref and the lead shrank to 59 ps in cycle 3. The former cell pumped up for 3809.7 and 3536.0 ps and took vctrl 148 and 276 mV above vref. At ratio 10 the first fb edge comes after the next reference edge, and the pulses stayed within 5 ps of the former 69.0 and 70.4 ps. The runs took 285.4 and 262.8 CPU-s.
+
+The offset bench (`signoff sim signoff/gorelock.toml offset --corner tt -j 1`, schematic, tree of 9fd71f9) gave the figures of the following table against those of the datasheet's section "Static phase error under mismatch" (before / after, negative means fb leads). The five new transistors draw offsets of their own and shift the draws of every later device of the seed, which accounts for the small rise. The two runs took 267.5 CPU-s.
+
+| Wire load | Figure (ps) | Mean (ps) | Sigma (ps) | Worst seed (ps) | Nominal (ps) |
+|---|---|---|---|---|---|
+| 0.15 fF | 2.68 / 2.814 | -0.60 / -0.623 | 0.70 / 0.730 | -2.16 / -2.246 (18) | -0.29 / -0.290 |
+| 0.3 fF | 3.20 / 3.341 | -0.91 / -0.984 | 0.77 / 0.785 | -2.41 / -2.773 (18) | -0.70 / -0.696 |
