@@ -51,3 +51,18 @@ The offset bench (`signoff sim signoff/gorelock.toml offset --corner tt -j 1`, s
 |---|---|---|---|---|---|
 | 0.15 fF | 2.68 / 2.814 | -0.60 / -0.623 | 0.70 / 0.730 | -2.16 / -2.246 (18) | -0.29 / -0.290 |
 | 0.3 fF | 3.20 / 3.341 | -0.91 / -0.984 | 0.77 / 0.785 | -2.41 / -2.773 (18) | -0.70 / -0.696 |
+
+The loop bench's settling run at tt, ratio 20 (`python3 benches/loop.py --settling-only` as the one bench of a development configuration with the loop bench's cells, `signoff sim CONFIG settling --corner tt --at ratio=20 -j 1`, schematic with fitted oscillator, tree of 9fd71f9) gave the figures of the following table against those of design note "Loop bench CPU after the edge windows and short later checks". Its divider is released while the reference is low, so the clear changes nothing there. The run took 596.7 CPU-s.
+
+| Figure | Before | After |
+|---|---|---|
+| preset_final_code | 2602 | 2602 |
+| held_cycles | 26 | 26 |
+| settling_cycles | 33 | 33 |
+| settled_skew_ps | -2.41 | -2.40 |
+| settling_drift_ps | 0.63 | 0.61 |
+| settling_swing_ps | 3.22 | 3.27 |
+| model_error_pct | 5.16 | 5.28 |
+| fit_drift_ps | 0.01 | 0.01 |
+| dac_final_code | 2601 | 2601 |
+
