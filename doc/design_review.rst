@@ -455,12 +455,19 @@ in the pending list under r4-analog.
      - medium
      - The divider is released one reference cycle before the pump on every
        closure, as on wake (design note "Pump enabled on the edge that
-       releases the divider").
+       releases the divider"). The first run on the transistor core showed
+       that at ratio 20 the first fb edge still met a PFD in its up state,
+       set by the release edge, so the PFD now has a clear that div_rst holds
+       across the release (design note "PFD cleared across the divider
+       release").
      - Module test sequencer_controls (cold start, loss, ratio write in lock
        and in FAIL, wake, recalibration) and a logic bench rule on every
        closure of every case (52 closures, each released a cycle ahead).
-       benches/closure.py on the whole transistor core at tt (design note
-       "Closure order on the transistor core").
+       benches/closure.py on the whole transistor core at tt: at ratio 20
+       the first fb edge now sets dn for 172 ps with the pump off, and the
+       pumped up pulses fall from 3810 and 3536 ps to 18 and 25 ps; at ratio
+       10 they stay under 71 ps (design notes "Closure order on the
+       transistor core" and "PFD cleared across the divider release").
    * - R4-7
      - div_rst and cp_en were decoded from the state bits, so the WAKE to
        TRACK change could pass a code that decodes div_rst high.
