@@ -184,11 +184,19 @@ open.
 
 gorelock_ctrl is clocked by the reference, with the feedback counter in the
 feedback domain and its Gray-coded count synchronised into the reference
-domain. After reset
+domain. The sampler's decision (early) is captured in one flip-flop on the
+falling reference edge, about 2 ns after the rising edge that made it, and
+the accumulator and the lock detector read that flip-flop on the next rising
+edge, so the decision never races the logic's clock tree. The controls
+div_rst, cp_en, stby and out_en are flip-flops decoded from the next state.
+After reset
 or wake the sequencer lets the bias settle for 64 cycles, resets the divider,
 runs the band search, the counted DAC search (binary search of the upper eight
 DAC bits to one count of a 256-cycle window) and the two-code gain count with
-the pump trim, then closes the loop and tracks. The accumulator starts in the
+the pump trim, then closes the loop and tracks. On every closure and on wake the divider
+is released one reference cycle before the pump is enabled, and div_rst also
+holds the PFD cleared, so that the first feedback edge finds the PFD idle
+whichever side of the next reference edge it falls. The accumulator starts in the
 gear that the preset's accuracy allows and shifts to the next slower gear
 after 16 cycles and two sign changes, at the midpoint of its last two
 extremes. In the last gear a run of 32 equal decisions returns it to a faster
@@ -217,10 +225,12 @@ Address Name    Access Fields
 6       STATE   r      sequencer state [3:0], gear [6:4]
 ======= ======= ====== ==============================================================
 
-The logic synthesises with Yosys to 2,455 cells with no latch. Its
-self-checking cocotb bench closes the logic's loops around the per-cycle
+The logic synthesises with Yosys (read_slang) to 2,475 cells with no latch.
+Its self-checking cocotb bench closes the logic's loops around the per-cycle
 model with the tt, ss and ff parameter sets of a recorded model-bench run
-(tests/cases/model_tt.json and the others, each naming its command).
+(tests/cases/model_tt.json and the others, each naming its command), in 31
+cases, and checks on every closure that the divider is released a cycle
+before the pump.
 
 7 Loop bench
 ============
@@ -451,7 +461,37 @@ ff, 0.3 fF       1.98        -0.46     0.51       -1.49 (18)    -0.32
 
 Every figure meets the 10 ps row with its wire loads doubled.
 
-13 Open items
+13 Power-up and standby timing
+==============================
+
+The sequence after reset and on wake is given in reference cycles of 4 ns in
+the following table, from the logic's constants (rtl/gorelock_pkg.sv) and
+the logic bench.
+
+================================ ======================= ========================================
+Phase                            Cycles                  Note
+================================ ======================= ========================================
+bias settle after reset          64 (256 ns)             BIAS_SETTLE
+band search                      4 windows of 256        DAC at zero, CODE_SETTLE of 8 a code
+DAC search                       8 windows of 256        upper 8 DAC bits
+gain count and trim              2 windows of 512        codes GAIN_DELTA (1024) apart
+divider release to pump enable   1                       PFD held clear until the release
+gear ladder to lock              rest of the cold start  16, 4, 1, 1/4, 1/16 LSB, DWELL of 16
+standby entry                    GATE_CLOSE (2), then    output gate closed before the ring stops
+                                 stby
+wake                             WAKE_SETTLE (4), then   ring running before the divider release
+                                 release, then 1
+================================ ======================= ========================================
+
+Calibration starts 256 ns after reset. The bias filters of the ring bias
+and the DAC have time constants of about 2 us (2.6 us at ss), so at that
+time they hold about an eighth of their final voltage, and a fast charge of
+those filters during the bias phase is not built yet (finding R4-8 of the
+design review record, pending). A cold start to lock takes 4,697 cycles
+(18.8 us) at tt, ratio 20, in the logic bench on the recorded tt model
+(cold_lock_case), and relock from standby is the model figure of section 10.
+
+14 Open items
 =============
 
 The rows and parts not met or not built are in signoff/pending with their
