@@ -28,7 +28,7 @@ export SLOW_LIB_FILES                     = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES                     = $(BC_NLDM_LIB_FILES)
 
 # -----------------------------------------------------------------------------
-# Floorplan and placement
+# Floorplan, placement and routing
 # -----------------------------------------------------------------------------
 export DIE_AREA                           = 0 0 30 30
 export CORE_AREA                          = 1.08 1.08 28.92 28.92
@@ -39,6 +39,10 @@ export GPL_ROUTABILITY_DRIVEN             = 0
 # One free site beside every cell: pin access ran about four times faster.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Global routing left M6 and M7 unused, and the detailed router runs a
+# fifth faster without them.
+export MAX_ROUTING_LAYER                  = M5
 
 # -----------------------------------------------------------------------------
 # Timing repair

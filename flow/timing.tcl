@@ -1,10 +1,6 @@
 # =============================================================================
 # timing.tcl    routed logic timed at one library corner
 # =============================================================================
-# Inputs from the environment: GORELOCK_RESULTS (the flow's results folder),
-# GORELOCK_SDC, GORELOCK_CORNER (slow or fast) and GORELOCK_LIBS (its Liberty
-# files).
-
 proc fail {message} {
     puts "timing error: $message"
     exit 1
