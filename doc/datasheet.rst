@@ -95,23 +95,31 @@ Band DAC 0 (GHz)    DAC 4095 (GHz)
 7    4.778          6.433
 ==== ============== ==============
 
-The range and the smallest overlap of adjacent bands hold at the corners and
-at the crossings of process, supply and temperature, as the next table gives
+The range and the smallest overlap of adjacent bands at the corners and at
+the crossings of the specification's ranges are listed in the next table
 (vco bench, schematic, each condition with its own resistor and capacitor
-scale, in the runs of design note "Ring loads and base current for the
-smaller DAC" with the two-transient bench, whose band ends the four-run bench
-of the sign-off run repeats within 0.2 %).
+scale, from make blocks, doc/results/blocks.md). The passives crossings hold
+the resistor and capacitor scale against the process.
 
-==================== ============== ===========
-Condition            Range (GHz)    Overlap (%)
-==================== ============== ===========
-tt, 0.7 V, 25 C      1.46 to 6.43   44.6
-ss, 0.665 V, 125 C   1.89 to 6.48   44.4
-ff, 0.735 V, -40 C   1.25 to 6.44   36.8
-ss, 0.665 V, -40 C   1.36 to 5.94   18.9
-ff, 0.665 V, 125 C   2.03 to 7.43   29.9
-ff, 0.735 V, 125 C   1.92 to 7.35   23.5
-==================== ============== ===========
+================================= ============ ============ ===========================
+Condition                         Range (GHz)  Overlap (%)  Kv at 2.5 / 5.0 GHz (GHz/V)
+================================= ============ ============ ===========================
+tt, 0.7 V, 25 C                   1.46 to 6.43 44.8
+ss, 0.665 V, 125 C                1.89 to 6.47 43.9
+ff, 0.735 V, -40 C                1.25 to 6.44 36.8
+ss, 0.665 V, -40 C                1.36 to 5.93 19.1         1.22 / 2.10
+ff, 0.665 V, 125 C                2.03 to 7.43 29.9         0.94 / 1.85
+ss, 0.665 V, 125 C, passives 0.85 2.37 to 7.57 39.3         1.16 / 1.51
+ff, 0.735 V, -40 C, passives 1.15 not measured not measured 1.13 / 1.70
+================================= ============ ============ ===========================
+
+Kv is taken over plus and minus 60 mV of vctrl about vref, at the band and
+code nearest 2.5 and 5.0 GHz (vco_kv bench). At ff with passives 1.15 the
+vco bench stops on a time step and its segments are too short for the slower
+ring (design note "vco bench at ff with high passives"), which the pending
+list carries. The gain runs there bound the range: band 3 at code 1090 runs
+at 1.908 GHz and band 7 at code 4032 at 5.031 GHz, so the top of the range
+is at least 0.6 % above 5.0 GHz, the thinnest range margin at any condition.
 
 The band search of the logic counts with the DAC at zero and keeps the
 fastest band whose bottom lies below the target, then picks whichever of it
