@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -134,8 +135,11 @@ def run_timing(values, corner, variable, folder):
 # Main
 # -----------------------------------------------------------------------------
 def main():
+    # The flow skips a stage whose results look newer than its inputs, so an
+    # earlier run in the folder is removed first.
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve() / "orfs"
-    folder.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
 
     try:
         values = run_flow(folder)
