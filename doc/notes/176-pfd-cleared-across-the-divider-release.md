@@ -66,3 +66,15 @@ The loop bench's settling run at tt, ratio 20 (`python3 benches/loop.py --settli
 | fit_drift_ps | 0.01 | 0.01 |
 | dac_final_code | 2601 | 2601 |
 
+
+**Crossings.** The PFD bench was run again with the clear at the four crossings and at the three corners (`python3 benches/blocks.py --bench pfd`, at f8e8d4c, schematic, build/blocks/pfd_*). The record doc/results/blocks.md keeps the runs of the cell before the clear, and the following table compares them (before / after). The bench has no row of its own, and every run finished.
+
+| Condition | reset_pulse_ps | upnet_0_ps |
+|---|---|---|
+| tt | 25.53 / 26.73 | -1.027 / -1.048 |
+| ss | 34.18 / 35.69 | -1.659 / -1.671 |
+| ff | 19.70 / 20.73 | -0.764 / -0.784 |
+| ss, 0.665 V, -40 C | 29.29 / 30.57 | -0.542 / -0.558 |
+| ff, 0.665 V, 125 C | 24.89 / 26.15 | -1.607 / -1.624 |
+| ss, passives 0.85 | 34.16 / 35.67 | -1.695 / -1.706 |
+| ff, passives 1.15 | 19.70 / 20.73 | -0.760 / -0.780 |
