@@ -48,8 +48,8 @@ The inputs are driven by BUFx2_ASAP7_75t_R and the outputs load 2 fF. `early` is
 
 The half-cycle path from `decision` to the accumulator has 1.286 ns of setup slack at the slow corner. The flow inserted 25 hold buffers after the tree, on the register bus inputs, whose 50 ps of minimum input delay lie below the clock insertion.
 
-**CPU.** The bench took 1024.8 CPU-s (user plus sys of every child, 1106 s wall) on one thread, 784 s of it in detailed routing, whose first two iterations took 316 and 308 s. Four other single-thread ORFS runs and several ngspice runs shared the eight cores at the time (load 7 to 9). The same first iteration took 225 s in a run with a lighter load (exp6 of note 161), so the load raised the figure by up to 40 %. Under that load the bench exceeds the 15 CPU-minutes at most, and a figure on an idle machine for the final settings was not measured.
+**CPU.** A repeat of the bench at 609fe9f, with the same figures, took 845.6 CPU-s (user plus sys of every child, 845 s wall, 14.1 CPU-minutes) on one thread, 9 minutes of it in detailed routing, whose first two iterations took 224 and 233 s. The sign-off run above took 1024.8 CPU-s (1106 s wall) while four other single-thread ORFS runs and several ngspice runs shared the eight cores (load 7 to 9), and its first two iterations took 316 and 308 s. The bench is therefore under the 15 CPU-minutes at most by less than a minute, over the 6 aimed at, and over the limit on a heavily loaded machine.
 
 **Fault.** tests/cases/flow_hold_repair_dropped.patch sets HOLD_SLACK_MARGIN to -200 ps, an exploration setting left in the sign-off settings, and repair then finds no hold violation to mend. On a copy of the project the bench gave 0 route violations, setup slack 0.4554 and 0.9031 ns, and hold slack -0.0601 ns at the slow and -0.0161 ns at the fast corner (write_data[4] to registers.ratio[4]), so the fault fails spec:hold_slack_fast, and hold_slack_slow as well. Dropping only the fast corner from the flow's corners is not caught in this logic (note 162).
 
-**Run.** `signoff sim signoff/gorelock.toml flow --out build/flow-dev/sim` at 79b9fab, on the RTL of 0442143, and `python3 benches/flow.py` with SIGNOFF_DIR under build/flow-dev on a worktree of 79b9fab with the fault patch applied.
+**Run.** `signoff sim signoff/gorelock.toml flow --out build/flow-dev/sim` at 79b9fab and `python3 benches/flow.py` at 609fe9f, both on the RTL of 0442143, and `python3 benches/flow.py` with SIGNOFF_DIR under build/flow-dev on a worktree of 79b9fab with the fault patch applied.

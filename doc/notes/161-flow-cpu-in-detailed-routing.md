@@ -15,9 +15,10 @@
 | exp5 | 30 | 0.60 | 2 | M7 | 1 | 39 + not read | 302 / stopped | 641 | stopped |
 | exp6 | 30 | 0.60 | 1 | M5 | 1 | 25 + not read | 225 / stopped | 602 | stopped |
 | final, 79b9fab, loaded machine | 30 | 0.60 | 1 | M5 | 1 | 29 + 37 | 316 / 308 | 602 | 1025 |
+| final, 609fe9f | 30 | 0.60 | 1 | M5 | 1 | 23 + 24 | 224 / 233 | 602 | 846 |
 
 A bottom routing layer of M3 (MIN_ROUTING_LAYER) was tried to keep signal wires off M2, where most markers lay (eolKeepOut and spacing). The detailed router then stopped with DRT-0255 on many nets, because it could not reach the M1 pins from M3, so M2 stays the bottom layer.
 
-Two cells of padding (exp5) gave more markers after the first iteration, not fewer. The final run shared the machine with four other ORFS runs, which raised its CPU by up to 40 % (note 160), so the bench still exceeds the 15 CPU-minutes at most under such a load, and its CPU on an idle machine was not measured.
+Two cells of padding (exp5) gave more markers after the first iteration, not fewer. The final settings took 846 CPU-s, under the 15 CPU-minutes at most by less than a minute. A run that shared the machine with four other ORFS runs took 1025 s, so a heavily loaded CI machine can put the bench over the limit.
 
-**Run.** `make -f $FLOW_HOME/Makefile -C $FLOW_HOME DESIGN_CONFIG=<config> WORK_HOME=build/flow-dev/<run> NUM_CORES=<threads> finish` under /usr/bin/time, on the RTL of 0442143, with the settings of the table in flow/config.mk or in a configuration that includes it and overrides them (stopped runs were ended after their first iteration), and `signoff sim signoff/gorelock.toml flow` at 6e76941 and 79b9fab.
+**Run.** `make -f $FLOW_HOME/Makefile -C $FLOW_HOME DESIGN_CONFIG=<config> WORK_HOME=build/flow-dev/<run> NUM_CORES=<threads> finish` under /usr/bin/time, on the RTL of 0442143, with the settings of the table in flow/config.mk or in a configuration that includes it and overrides them (stopped runs were ended after their first iteration), `signoff sim signoff/gorelock.toml flow` at 6e76941 and 79b9fab, and `python3 benches/flow.py` at 609fe9f.
