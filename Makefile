@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/gorelock.toml
 
-.PHONY: all setup main test unit signoff rtl cases logic-sweeps blocks swaps dac-mismatch vco-gains preset-offsets ten-cycles wire-blocks wire-table results-table clean
+.PHONY: all setup main test unit signoff rtl cases logic-sweeps blocks swaps flow dac-mismatch vco-gains preset-offsets ten-cycles wire-blocks wire-table results-table clean
 
 all: main
 
@@ -65,6 +65,12 @@ blocks:
 # transistors, recorded in doc/results/swaps.md (about 60 CPU-minutes).
 swaps:
 	$(PYTHON) benches/swaps.py
+
+# The control logic through the stock OpenROAD flow on one thread (about
+# 14 CPU-minutes), and the picture of its routed metals.
+flow:
+	SIGNOFF_DIR=build/flow $(PYTHON) benches/flow.py
+	$${PYTHON_EXE:-python3} flow/picture.py build/flow/orfs/results/asap7/gorelock_ctrl/base/6_final.gds
 
 # The integral DAC's carries over 32 fixed delvtrand seeds at tt.
 dac-mismatch:
