@@ -101,11 +101,9 @@ GROUPS = {
     "sampler":     {"title": "sampler", "cells": {"sampler_bhv": "sampler"}, "interface": "none"},
     "dac":         {"title": "integral DAC, ring bias and ring",
                     "cells": {"integral_dac_bhv": "integral_dac", "ring_bias_bhv": "ring_bias", "ring_bhv": "ring"},
-                    "edits": RING_EDITS, "extra": RING_EXTRA, "probe": True, "band": RING_BAND,
-                    "interface": "bias and ring bias out of standby, kit inverters on outp and outn",
-                    "skip": "the behavioural ring cannot read a transistor ring bias, so this group carries the "
-                            "transistor ring too, and a second ring run with its probe (about 15 CPU-minutes) "
-                            "was past the 90 CPU-minute budget of the sequence"},
+                    "edits": RING_EDITS, "extra": RING_EXTRA, "probe": True, "band": RING_BAND, "loop_step": COARSE,
+                    "interface": "bias and ring bias out of standby, kit inverters on outp and outn; the behavioural "
+                                 "ring cannot read a transistor ring bias, so this group carries the transistor ring"},
     "ring":        {"title": "ring bias and ring (4 ring stages)",
                     "cells": {"ring_bias_bhv": "ring_bias", "ring_bhv": "ring", "integral_dac_bhv": "integral_dac_scaled"},
                     "edits": RING_EDITS, "extra": RING_EXTRA, "probe": True, "band": RING_BAND, "loop_step": COARSE,

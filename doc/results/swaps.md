@@ -18,7 +18,7 @@ Every run uses the conditions below.
 | record after the step | 24 reference cycles |
 | solver | trap, minbreak 0.01 ps, one thread, seed 1, largest step as in the table |
 
-Ratio 10 was not run, for CPU. Every run used the cells of commit 4805dc4. The deck of every run is the one that this script makes at its commit d703659, and the figures are measured by that script.
+Ratio 10 was not run, for CPU. Every run used the cells of commit 4805dc4, 9fd71f9. The decks of these runs differ from those of this script at 36f5b33: PFD.
 
 ## 2 Results
 
@@ -32,12 +32,12 @@ The table gives one row for each run. The phase error is the mean skew (fb late 
 | charge pump | 1 | yes (18) | yes | +4.2 | 11 | 10 | -1 | +10 | 2691 | 332 |
 | OTA resistor and ripple capacitor | 1 | yes (18) | yes | +1.5 | 11 | 14 | +3 | +4 | 2691 | 238 |
 | sampler | 1 | yes (19) | yes | +2.5 | 8 | 8 | -3 | +2 | 2691 | 339 |
-| integral DAC, ring bias and ring |  | not run: the behavioural ring cannot read a transistor ring bias, so this group carries the transistor ring too, and a second ring run with its probe (about 15 CPU-minutes) was past the 90 CPU-minute budget of the sequence | | | | | | | | |
+| integral DAC, ring bias and ring | 2.5 | yes (19) | yes | +8.8 | 9 | 8 | -3 | +10 | 2519 | 1105 |
 | ring bias and ring (4 ring stages) | 2.5 | yes (20) | yes | +6.5 | 14 | 10 | -1 | +10 | 2443 | 659 |
 | divider (div23 chain and div_ext) | 2.5 | yes (19) | yes | +3.3 | 9 | 9 | -2 | +3 | 2691 | 678 |
 | out_buffer | 1 | yes (19) | yes | +2.3 | 9 | 11 | +0 | +2 | 2691 | 785 |
 
-The runs in the table took 3576 CPU seconds in all, not counting the probes of these groups, which were kept from earlier runs of the same probe deck: ring bias and ring (4 ring stages), divider (div23 chain and div_ext).
+The runs in the table took 4681 CPU seconds in all, not counting the probes of these groups, which were kept from earlier runs of the same probe deck: integral DAC, ring bias and ring, ring bias and ring (4 ring stages), divider (div23 chain and div_ext).
 
 ## 3 Interfaces and starts
 
@@ -47,11 +47,11 @@ Each group met its behavioural neighbours as listed below. A probe is an open-lo
 |---|---|---|---|---|---|
 | none (all behavioural) | none | none | 0 | +0.5 | 300503c |
 | none (all behavioural), 2.5 ps step | none | none | 0 | +1.1 | e5312bc |
-| PFD | none | none | 0 | -0.0 | 300503c |
+| PFD | clear tied low, as the behavioural PFD has none | none | 0 | -0.0 | 300503c |
 | charge pump | none | none | 0 | +3.9 | 300503c |
 | OTA resistor and ripple capacitor | none (the deck's ripple capacitor is removed, the cell holds its own) | none | 0 | -7.8 | c1d3c54 |
 | sampler | none | none | 0 | +0.2 | 3225dea |
-| integral DAC, ring bias and ring | bias and ring bias out of standby, kit inverters on outp and outn | | | | |
+| integral DAC, ring bias and ring | bias and ring bias out of standby, kit inverters on outp and outn; the behavioural ring cannot read a transistor ring bias, so this group carries the transistor ring | 5.0368 GHz, first fb +7.7 ps | +37.0 | +6.2 | 79b9fab |
 | ring bias and ring (4 ring stages) | behavioural DAC at the transistor DAC's LSB, bias and ring bias out of standby, kit inverters on outp and outn | 5.0645 GHz, first fb -15.3 ps | +35.6 | +7.9 | 10c73d2 |
 | divider (div23 chain and div_ext) | none | 5.0001 GHz, first fb -593.6 ps (timestep too small at its stop time, after its last point) | +3406.4 | +0.6 | 6426c21 |
 | out_buffer | none | none | 0 | +0.5 | fe07a86 |
