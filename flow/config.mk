@@ -30,9 +30,9 @@ export FAST_LIB_FILES                     = $(BC_NLDM_LIB_FILES)
 # -----------------------------------------------------------------------------
 # Floorplan, placement and routing
 # -----------------------------------------------------------------------------
-export DIE_AREA                           = 0 0 30 30
-export CORE_AREA                          = 1.08 1.08 28.92 28.92
-export PLACE_DENSITY                      = 0.60
+export DIE_AREA                           = 0 0 28 28
+export CORE_AREA                          = 1.08 1.08 26.92 26.92
+export PLACE_DENSITY                      = 0.72
 export GPL_TIMING_DRIVEN                  = 0
 export GPL_ROUTABILITY_DRIVEN             = 0
 
@@ -56,5 +56,6 @@ export POST_CTS_TCL                       = $(GORELOCK_FLOW)/post_cts.tcl
 # -----------------------------------------------------------------------------
 export NUM_CORES                          ?= 1
 export SKIP_LAST_GASP                     = 1
+export SKIP_REPORT_METRICS                = 1
 export PWR_NETS_VOLTAGES                  =
 export GND_NETS_VOLTAGES                  =

@@ -22,3 +22,5 @@ A bottom routing layer of M3 (MIN_ROUTING_LAYER) was tried to keep signal wires 
 Two cells of padding (exp5) gave more markers after the first iteration, not fewer. The final settings took 846 CPU-s, under the 15 CPU-minutes at most by less than a minute. A run that shared the machine with four other ORFS runs took 1025 s, so a heavily loaded CI machine can put the bench over the limit.
 
 **Run.** `make -f $FLOW_HOME/Makefile -C $FLOW_HOME DESIGN_CONFIG=<config> WORK_HOME=build/flow-dev/<run> NUM_CORES=<threads> finish` under /usr/bin/time, on the RTL of 0442143, with the settings of the table in flow/config.mk or in a configuration that includes it and overrides them (stopped runs were ended after their first iteration), `signoff sim signoff/gorelock.toml flow` at 6e76941 and 79b9fab, and `python3 benches/flow.py` at 609fe9f.
+
+**Later settings.** Runs of the whole flow beside the sign-off settings, each with its own work folder and on one thread, gave the following (total CPU-s, detailed routing CPU-s, all with zero violations at the end and slack met at both corners when timed by flow/timing.tcl): skipped report metrics 939 and 698; a 28 um die at PLACE_DENSITY 0.72 with the skipped metrics and the other skips below 685 and 499; one TIEHI for all the set pins (SKIP_REPAIR_TIE_FANOUT) slower, with 677 markers after the first iteration; ABC_AREA no fewer cells. Unzipped Liberty copies saved about 40 s before routing, and skipped fill cells and antenna repair about 12 s, and none of these three is kept, because the first needs a copy step of its own and the others leave a layout that a sign-off would not take. The settings kept are the 28 um die at 0.72 and SKIP_REPORT_METRICS, which the bench does not read. The bench then took 962 CPU-s with the sign-off run of the whole project beside it (flow figures 0 violations, setup 0.4226 and 0.8888 ns, hold 0.0143 and 0.0115 ns at the slow and fast corner). The first two routing iterations route every net whatever the settings, and stay the floor of about 8 CPU-minutes.
