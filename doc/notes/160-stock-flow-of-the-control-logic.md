@@ -12,12 +12,13 @@
 | SLOW_LIB_FILES, FAST_LIB_FILES | WC and BC NLDM lists | |
 | HOLD_SLACK_MARGIN | 10 ps | |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the SDC is read again after the tree is built, then repair and legalisation |
-| DIE_AREA, CORE_AREA | 30 um square, 1.08 um margin | |
-| PLACE_DENSITY | 0.60 | |
+| DIE_AREA, CORE_AREA | 28 um square, 1.08 um margin | CPU (note 161) |
+| PLACE_DENSITY | 0.72 | CPU (note 161) |
 | MAX_ROUTING_LAYER | M5 | global routing left M6 and M7 unused, CPU (note 161) |
 | CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1, 1 | pin access (note 161) |
 | GPL_TIMING_DRIVEN, GPL_ROUTABILITY_DRIVEN | 0, 0 | CPU (note 161) |
 | NUM_CORES | 1 | CPU (note 161) |
+| SKIP_REPORT_METRICS | 1 | CPU; the bench reads no metrics report |
 | PWR_NETS_VOLTAGES, GND_NETS_VOLTAGES | empty | no drop analysis in the bench |
 
 Synthesis gives 2,708 cells, 411 of them flip-flops (DFFASRHQNx1, because the kit has no flop with a reset alone), and the floorplan adds a TIEHI cell for the unused set pin of each of them.
