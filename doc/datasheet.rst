@@ -556,7 +556,10 @@ step and settled within 14 cycles, with a settled phase error of 1.5 to
 8.8 ps against 2.3 ps on behavioural blocks. The integral DAC and the ring
 bias can only be swapped together with the transistor ring, because the
 behavioural ring reads a current that only the behavioural ring bias makes.
-The PFD group ran before the PFD's clear was added.
+The record of 24 cycles after the step is short, and in the pump, DAC and
+ring runs the code still moved by 10 LSB over the last 10 cycles, so their
+phase errors are not settled static errors. The PFD group ran before the
+PFD's clear was added.
 
 16 Open items
 =============
