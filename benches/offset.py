@@ -29,9 +29,11 @@ KIT_CELLS     = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 TRIM          = 8
 
 # search decks
-T_EDGE        = 30e-12        # ref source edge, fb moved by the source skew
+# The fb source can lead the ref source by T_EDGE - RAMP at most, which
+# reaches a pin skew of about -14 ps at ss with doubled wire loads.
+T_EDGE        = 40e-12        # ref source edge, fb moved by the source skew
 RAMP          = 10e-12
-NOMINAL_STOP  = 110e-12
+NOMINAL_STOP  = 120e-12
 MAX_STEP      = 2e-12         # 5 ps steps wrecked the StrongARM regeneration at tt
 RESOLUTION    = 0.25e-12      # largest accepted gap between the two calls at the flip
 DECISIONS     = 14
@@ -52,7 +54,9 @@ LARGEST_CARRY = 2**(dac.BITS - 1)     # upper code of the largest binary carry
 # limit up to 400, so a short limit hands them to gmin stepping at once.
 CARRY_OPTIONS = ".options method=trap itl1=300 itl2=20 rshunt=1e12 noopiter"
 
-OPTIONS       = ".options method=trap"
+# A 1 TOhm shunt on every node: with mismatch drawn at ff, seed 18 found no
+# start point without it.
+OPTIONS       = ".options method=trap rshunt=1e12"
 DECISION_LINE = re.compile(r"^decision\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 
 
@@ -109,14 +113,21 @@ def idle(vdd):
     """.ic line holding the detector idle and early low at the start."""
     held = [f"v(xpfd.{node})={vdd * value:g}" for node, value in loop.PFD_IDLE.items()]
     held += [f"v({node})={vdd * value:g}" for node, value in loop.PUMP_IDLE.items()]
+
+    # clr is tied low here. Without the clear's nodes the start point at ff
+    # found no operating point, and without the NOR's inner nodes every
+    # other search call at ff lost its operating point.
+    held += [f"v(xpfd.clrb)={vdd:g}", "v(xpfd.nand1)=0", f"v(xpfd.nor1)={vdd:g}", f"v(xpfd.nor2)={vdd:g}"]
     return ".ic " + " ".join(held + ["v(early)=0", f"v(xsamp.earlyb)={vdd:g}"])
 
 
-def start_deck(setup, netlist_path):
-    """Operating point of the search deck, written for its nodesets."""
+def start_deck(setup, netlist_path, guided=False):
+    """Operating point of the search deck, written for its nodesets, from
+    the nodesets of nodeset.inc when guided."""
+    guide = ['.include "nodeset.inc"'] if guided else []
     return "\n".join(["gorelock offset start point"] + circuit_lines(setup, netlist_path)
-                      + [idle(setup["vdd"]), ".control", "set num_threads=1", "tran 1e-15 2e-15",
-                         "write start.raw", ".endc", ".end", ""])
+                      + [idle(setup["vdd"])] + guide + [".control", "set num_threads=1", "tran 1e-15 2e-15",
+                                                         "write start.raw", ".endc", ".end", ""])
 
 
 def nodesets(wave):
@@ -223,9 +234,9 @@ def prepared(setup, name, netlist, start_lines=None):
     return folder
 
 
-def start_point(setup, text, name="start"):
-    folder = prepared(setup, name, text)
-    spice.run(start_deck(setup, "cells_offset.spice"), folder, "start", minutes=5)
+def start_point(setup, text, name="start", guide=None):
+    folder = prepared(setup, name, text, guide)
+    spice.run(start_deck(setup, "cells_offset.spice", guide is not None), folder, "start", minutes=5)
     return nodesets(measure.read_raw(folder / "start.raw"))
 
 
@@ -455,7 +466,13 @@ def offset_figures(setup, text, seeds):
         # At ff seeds 10 and 27 found no operating point from the nominal
         # nodesets, and each failed attempt cost about 120 s, so every seed
         # takes a start point of its own (about 1 s).
-        own = start_point(setup, netlist, f"start{seed:02d}")
+        # At ff seed 32 found no start point of its own, and then takes the
+        # nominal start point as its nodesets.
+        try:
+            own = start_point(setup, netlist, f"start{seed:02d}")
+        except MeasureError:
+            print(f"seed {seed:2d}: start point guided by the nominal one", flush=True)
+            own = start_point(setup, netlist, f"start{seed:02d}_guided", start_lines)
         decisions = search(setup, f"seed{seed:02d}", netlist, own, start, stop)
         balance = balance_skew(decisions)
         offsets[seed] = balance["offset"]
