@@ -96,18 +96,27 @@ the command that .ci/run calls:
 
     make test
 
-Longer sweeps with recorded results are make targets: `make blocks` (block
-benches at the corners and crossings, doc/results/blocks.md), `make
-ten-cycles` (the loop at ratio 10 with its ten-cycle run, which the sign-off
-run makes at ratio 20 only), `make preset-offsets`, `make vco-gains`, `make
-dac-mismatch`, `make logic-sweeps`, `make wire-blocks` (the OTA resistor's and
-the pump's wire loads doubled node by node, doc/results/wire_blocks.md) and
-`make wire-table` (the datasheet's wire-load table from a sign-off build
-tree).
+Both first run `make setup`, which installs the Python packages pinned in
+requirements.txt (NumPy, SciPy, Matplotlib, cocotb, pytest) into the Python
+on the path, so they run first on a fresh machine or in a fresh virtual
+environment.
+
+Longer sweeps with recorded results are make targets: `make blocks` (every
+leaf block's shortest bench at the corners and at the four crossings,
+doc/results/blocks.md), `make swaps` (the loop at tt with behavioural blocks,
+then each block group on transistors in turn, doc/results/swaps.md), `make
+flow` (the logic through the stock OpenROAD flow, and the picture of its
+routed metals), `make ten-cycles` (the loop at ratio 10 with its ten-cycle
+run, which the sign-off run makes at ratio 20 only), `make preset-offsets`,
+`make vco-gains`, `make dac-mismatch`, `make logic-sweeps`, `make
+wire-blocks` (the OTA resistor's and the pump's wire loads doubled node by
+node, doc/results/wire_blocks.md), and `make wire-table` and `make
+results-table` (the datasheet's tables from a sign-off build tree).
 
 The tools are those of the machine: ngspice 45 with the BSIM-CMG OSDI model,
-Icarus Verilog 13, the ASAP7 kit under PDK_ROOT and `signoff`. The Python
-packages (NumPy, SciPy, Matplotlib, cocotb, pytest) are installed by .ci/run.
+Icarus Verilog 13, Yosys with its slang front end and OpenROAD in the stock
+OpenROAD flow scripts under FLOW_HOME, the ASAP7 kit under PDK_ROOT and
+`signoff`.
 
 ## Contents
 
@@ -116,6 +125,7 @@ packages (NumPy, SciPy, Matplotlib, cocotb, pytest) are installed by .ci/run.
 | cells | one SPICE subcircuit a block, and the parents ring, divider and pll_core |
 | rtl | gorelock_ctrl and its modules, one a file |
 | benches | sign-off decks and command benches, block benches, the logic bench |
+| flow | the logic's flow settings, constraints, timing script and layout picture |
 | gorelock | the loop model, its fits to the block benches, and measurement code |
 | tests | unit tests, the cocotb logic bench, test cases, recorded model sets and the planted faults |
 | signoff | the sign-off configuration, the locked limits and the pending list |
