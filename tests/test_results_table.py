@@ -61,7 +61,10 @@ def test_limits_and_sources():
     table = by_name(CASE)
     assert table["bandwidth_n10 (MHz)"][3:] == ("8 to 16", "model", "model")
     assert table["range_low (GHz)"][3:] == ("at most 2.5", "schematic", "vco")
-    assert table["settling_drift (ps)"][4] == "schematic, fitted oscillator"
+    assert table["settling_drift (ps)"][4] == "schematic, fitted oscillator (settling run)"
+    assert table["spur (dBc)"][4] == "schematic (ten-cycle run)"
+    assert table["lock (cycles)"][4] == "schematic, fitted oscillator (settling run)"
+    assert table["range_high (GHz)"][4] == "schematic"
     assert table["jitter (ps)"][4] == "model estimate"
     assert table["hold_slack_fast (ns)"][3:] == ("at least 0", "routed logic", "flow")
     assert table["relock_stretch (us)"][3] == "at most 0.25 (stretch)"

@@ -21,6 +21,16 @@ spec.loader.exec_module(wire_table)
 
 CORNERS = ("tt", "ss", "ff")
 LOGIC   = {"logic": "RTL", "flow": "routed logic"}
+
+# The loop bench makes its figures in three runs of its own, whose names the
+# rows' about texts do not carry.
+SETTLING = "schematic, fitted oscillator (settling run)"
+RUNS    = {"lock": SETTLING, "lock_tt": SETTLING, "static_phase_error_loop": SETTLING,
+           "settling_drift": SETTLING, "settling_swing": SETTLING, "fit_drift": SETTLING,
+           "model_agreement": "model against the settling run",
+           "spur": "schematic (ten-cycle run)", "power": "schematic (ten-cycle run)",
+           "ten_cycle_count": "schematic (ten-cycle run)", "ten_cycle_correction": "schematic (ten-cycle run)",
+           "preset_accuracy": "schematic (preset checks)"}
 CONFIG  = ROOT / "signoff" / "gorelock.toml"
 BEGIN   = ".. results table begin"
 END     = ".. results table end"
@@ -51,6 +61,8 @@ def rows_of(config):
 def source(row):
     """model, schematic or schematic with fitted oscillator, from the row's
     closing parenthesis."""
+    if row["name"] in RUNS:
+        return RUNS[row["name"]]
     match = SOURCE.search(row.get("about", ""))
     bench = row["figure"].split(".")[0]
     if not match and bench in LOGIC:
