@@ -43,7 +43,7 @@ The closure bench gave the pulses in the following table, in each reference cycl
 | 20 | 3.8103 | 18.0 / 189.9 | 25.1 / 185.9 | 25.0 / 59.2 | -2.6, -65.4, -53.8, -50.5 |
 | 10 | 4.0583 | 64.1 / 26.9 | 70.6 / 26.6 | 57.2 / 26.5 | +2.3, +1.5, +3.3, +10.6 |
 
-At ratio 20 the first fb edge now set dn for 171.7 ps in cycle 0 while the pump was still off, and from then on the PFD saw fb early by 0.19 ns, which is the phase the release leaves at that ratio. The proportional path pulled vctrl 65 mV below vref and the lead shrank to 59 ps in cycle 3. The former cell pumped up for 3809.7 and 3536.0 ps and took vctrl 148 and 276 mV above vref. At ratio 10 the first fb edge comes after the next reference edge, and the pulses stayed within 5 ps of the former 69.0 and 70.4 ps. The runs took 285.4 and 262.8 CPU-s.
+At ratio 20 the first fb edge now set dn for 171.7 ps in cycle 0 while the pump was still off, and from then on the PFD saw fb early by 0.19 ns, which is the phase the release leaves at that ratio. The proportional path pulled vctrl 65 mV below vref and the phase lead shrank to 59 ps in cycle 3. The former cell pumped up for 3809.7 and 3536.0 ps and took vctrl 148 and 276 mV above vref. At ratio 10 the first fb edge comes after the next reference edge, and the pulses stayed within 5 ps of the former 69.0 and 70.4 ps. The runs took 285.4 and 262.8 CPU-s.
 
 The offset bench (`signoff sim signoff/gorelock.toml offset --corner tt -j 1`, schematic, tree of 9fd71f9) gave the figures of the following table against those of the datasheet's section "Static phase error under mismatch" (before / after, negative means fb leads). The five new transistors draw offsets of their own and shift the draws of every later device of the seed, which accounts for the small rise. The two runs took 267.5 CPU-s.
 
