@@ -9,7 +9,8 @@ unity-gain OTA whose small Gm is the loop resistor, with a 40 fF ripple
 capacitor and no integrating capacitor, and the integral path is a bang-bang
 sampler, an accumulator with a gear ladder and a 12-bit nested-thermometer
 current DAC on the ring bias. Start-up, band search, DAC search, pump trim,
-lock detection, registers and standby are synchronous SystemVerilog.
+lock detection, registers and standby are synchronous SystemVerilog, taken
+through the kit's stock OpenROAD flow.
 
 ## Block diagram
 
@@ -26,57 +27,65 @@ lock detection, registers and standby are synchronous SystemVerilog.
 
 ## Results
 
-Every figure below was simulated on the schematic (no layout exists) and
-comes from the sign-off benches of this version at tt (0.7 V, 25 C), ss
-(0.665 V, 125 C) and ff (0.735 V, -40 C). Each figure names its bench. The
-loop figures come from the two runs of the specification, because one whole
-transistor loop run takes over 30 minutes a corner: the settling run has the
-transistor PFD, pump, OTA resistor, sampler, bias and the accumulator RTL
-with an oscillator fitted at that corner ("schematic with fitted
-oscillator"), and the ten-cycle run is the whole transistor loop. Bandwidth
-and margin come from the model fitted to that corner's block benches. The
-jitter figure is an estimate from the ring's impulse sensitivity and the
-.noise of every block, not a measured jitter.
+Every analog figure below was simulated on the schematic (no analog layout
+exists), and the logic figures come from its RTL and from its routed layout
+with the parasitics that the flow extracts. Each figure comes from the
+sign-off run of commit 9e2a146 (.ci/run in a clean clone with an empty HOME)
+at tt (0.7 V, 25 C), ss (0.665 V, 125 C) and ff (0.735 V, -40 C), and names
+its bench. The loop figures come from the two runs of the specification,
+because one whole transistor loop run takes over 30 minutes a corner: the
+settling run has the transistor PFD, pump, OTA resistor, sampler, bias and
+the accumulator RTL with an oscillator fitted at that corner ("schematic with
+fitted oscillator"), and the ten-cycle run is the whole transistor loop.
+Bandwidth and margin come from the model fitted to that corner's block
+benches. The jitter figure is an estimate from the ring's impulse sensitivity
+and the .noise of every block, not a measured jitter.
 
 | Figure | tt | ss | ff | Limit | Bench and run |
 |---|---|---|---|---|---|
-| lowest frequency (GHz) | 1.461 | 1.888 | 1.253 | at most 2.5 | vco, schematic |
+| lowest frequency (GHz) | 1.461 | 1.889 | 1.253 | at most 2.5 | vco, schematic |
 | highest frequency (GHz) | 6.433 | 6.471 | 6.435 | at least 5.0 | vco, schematic |
 | smallest band overlap (%) | 44.8 | 43.9 | 36.8 | at least 10 | vco, schematic |
 | bandwidth, ratio 10 / 20 (MHz) | 10.9 / 10.4 | 12.9 / 12.7 | 11.2 / 9.8 | 8 to 16 | model, fitted to the schematic |
 | phase margin, ratio 10 / 20 (deg) | 63.0 / 63.8 | 62.2 / 63.1 | 63.3 / 64.7 | at least 55 | model, fitted to the schematic |
-| held cycles, ratio 10 / 20 | 34 / 26 | 34 / 25 | 28 / 27 | at least 20 | loop, settling run |
-| static phase error, nominal devices, ratio 10 / 20 (ps) | 1.4 / 2.4 | 1.7 / 2.8 | 0.9 / 1.6 | at most 10 | loop, settling run |
-| static phase error under mismatch, 32 seeds (ps) | 2.7 | 4.4 | 1.5 | at most 10 | offset, schematic |
-| static phase error under mismatch, wire loads doubled (ps) | 3.2 | 5.2 | 2.0 | at most 10 | offset, schematic |
-| reference spur at 5 GHz (dBc) | -64.8 | -53.8 | -62.9 | at most -35 | loop, ten-cycle run at ratio 20 |
-| model against settling run, ratio 10 / 20 (%) | 5.6 / 5.2 | 6.3 / 5.9 | 7.0 / 5.8 | at most 20 | loop, model and settling run |
-| preset error, ratio 10 / 20 (ppm) | 22 / 16 | 33 / 48 | 33 / 29 | at most 100 | loop, preset checks on the whole core |
-| ten cycles of exactly N periods, ratio 10 / 20 | yes / yes | yes / yes | yes / yes | every cycle | ratio 10: make ten-cycles; ratio 20: loop, ten-cycle run |
-| correction of the right sign, ratio 10 / 20 | yes / yes | yes / yes | yes / yes | both | ratio 10: make ten-cycles; ratio 20: loop, ten-cycle run |
+| held cycles, ratio 10 / 20 | 26 / 26 | 33 / 25 | 28 / 27 | at least 20 | loop, settling run |
+| static phase error, nominal devices, ratio 10 / 20 (ps) | 1.9 / 2.4 | 1.8 / 2.8 | 0.8 / 1.5 | at most 10 | loop, settling run |
+| static phase error under mismatch, 32 seeds (ps) | 2.8 | 4.5 | 1.6 | at most 10 | offset, schematic |
+| static phase error under mismatch, wire loads doubled (ps) | 3.3 | 5.4 | 2.1 | at most 10 | offset, schematic |
+| reference spur at 5 GHz (dBc) | -64.2 | -53.9 | -62.7 | at most -35 | loop, ten-cycle run at ratio 20 |
+| model against settling run, ratio 10 / 20 (%) | 5.7 / 5.3 | 6.4 / 6.1 | 7.2 / 6.2 | at most 20 | loop, model and settling run |
+| preset error, ratio 10 / 20 (ppm) | 21 / 16 | 33 / 48 | 32 / 29 | at most 100 | loop, preset checks on the whole core |
+| ten cycles of exactly N periods, ratio 20 | yes | yes | yes | every cycle | loop, ten-cycle run |
+| correction of the right sign, ratio 20 | yes | yes | yes | yes | loop, ten-cycle run |
 | power locked at 5 GHz into 20 fF (mW) | 1.18 | 0.95 | 1.53 | at most 12 | loop, ten-cycle run |
-| logic bench failures / cases | 0 / 28 | | | 0 | logic, RTL on the recorded model |
+| logic bench failures / cases | 0 / 31 | | | 0 | logic, RTL on the recorded model |
+| reset test, unknown outputs | 0 | | | 0 | logic, RTL in Icarus |
+| detailed-route violations of the logic | 0 | | | 0 | flow, routed layout |
+| setup slack, slow / fast library (ns) | 0.423 / 0.889 | | | at least 0 | flow, extracted layout, 5 % derate |
+| hold slack, slow / fast library (ns) | 0.014 / 0.012 | | | at least 0 | flow, extracted layout, 5 % derate |
 | DAC worst DNL at the carries (LSB) | 0.11 | 0.20 | 0.09 | at most 0.5 | dac, schematic |
 | DAC worst DNL over 32 mismatch seeds (LSB) | 0.30 | | | at most 0.5 | offset_dac, schematic |
+| standby draw (uW) | 40.5 | | | at most 50 | standby, schematic |
 | integrated jitter 1 to 125 MHz at 5 GHz (ps rms) | | 5.63 (missed) | | at most 5 | model, estimate |
 | relock from standby (us) | over 1.03 (missed) | over 1.03 (missed) | over 1.03 (missed) | at most 0.5 | model, from the wake runs |
 | ring error 5 ns after wake (ppm) | 708 (missed) | 827 (missed) | 530 (missed) | within 100 | model bench, wake runs on transistors |
-| standby draw (uW) | 40.5 | | | at most 50 | standby, schematic |
 
-The figures are those of the whole sign-off run of commit 7985e94 (.ci/run
-in a clean clone with an empty HOME, SIGNOFF OPEN, 45 of 53 specification
-items passed, 3 of 4 faults caught), except the ratio 10 ten-cycle rows, which
-come from make ten-cycles (doc/results/ten_cycles.log) on commit 218ed79,
-before the settling run's edge windows. That run took 198.6 CPU-minutes (user plus sys) and
-42 minutes on 8 cores on an otherwise idle machine, within the 200 CPU-minute
-budget of .ci/run by 1.4 minutes. The jitter estimate misses its row because
-of the ring bias noise, and relock and the ring's error after wake miss
-theirs (datasheet, sections 9 and 10). The logic's OpenROAD flow is not built
-yet, and the planted OTA tail fault is a listed miss, because the degenerated
-OTA resistor moves only 15 % under it.
-Rows not met yet, and parts not built yet, are listed with their reasons in
-signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives the
-band table, the loop dynamics, the DAC, the logic and its registers.
+That run ended SIGNOFF OPEN (50 of 53 specification items passed, every
+failure on the pending list) with 4 of 5 planted faults caught
+(band_weights_swapped, band_search_inverted, ota_degeneration_decade and
+flow_hold_repair_dropped). It took 191.0 CPU-minutes (user plus sys, faults
+and the flow included) and 46 minutes on 8 cores on an otherwise idle
+machine, within the 200 CPU-minute budget of .ci/run. The jitter
+estimate misses its row because of the ring bias noise, and relock and the
+ring's error after wake miss theirs (datasheet, sections 9 and 10); the ring
+bias, DAC and standby work that they need is listed with the other findings
+of the last design review in doc/design_review.rst. The planted OTA tail
+fault is a listed miss, because the degenerated OTA resistor moves only 15 %
+under it. Rows not met yet, and parts not built yet, are listed with their
+reasons in signoff/pending, which CI prints. The datasheet (doc/datasheet.rst)
+gives every sign-off row at each corner, the band table, the loop dynamics,
+the DAC, the logic, its registers and layout, and the power-up and standby
+timing.
 
 ## Sign-off
 
