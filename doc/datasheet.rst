@@ -670,5 +670,7 @@ bandwidth_n20_tt (MHz), wire_cap=3e-16         10.36                            
 
 The rows and parts not met or not built are in signoff/pending with their
 reasons. The main ones are the ring bias noise in the jitter estimate, the
-relock after wake and the held bias in standby, the DAC's carry glitch and
-the logic's OpenROAD flow.
+relock after wake and the held bias in standby, and the DAC's carry glitch,
+which the findings R4-1 to R4-3 and R4-8 to R4-16 of the design review
+record address. The pump's match at ss with the passives at 0.85 and the
+vco bench at ff with the passives at 1.15 are listed there too.

@@ -366,10 +366,13 @@ table.
        every candidate code in one stepped run, the vco bench settles each
        point for its own time, the model bench fits in about 3 minutes a
        corner, and .ci/run prints its CPU at its end.
-     - .ci/run in a clean clone of commit 7985e94, the machine otherwise
-       idle: 198.6 CPU-minutes and 42 minutes on 8 cores, within the 200
-       CPU-minute budget by 1.4 minutes, with the offset, offset_dac, jitter
-       and wake parts included. The loop bench runs use KLU on the whole
+     - .ci/run in a clean clone of commit 9e2a146, the machine otherwise
+       idle: 191.0 CPU-minutes and 46 minutes on 8 cores, within the 200
+       CPU-minute budget, with the offset, offset_dac, jitter and wake parts
+       and the logic's flow and its fault (856 CPU-s a flow run) included.
+       The output buffer bench takes a 2 ps step and the OTA faults are
+       judged on the doubled-wire model run, which leaves out the wake runs.
+       An earlier run of 7985e94, without the flow, took 198.6. The loop bench runs use KLU on the whole
        core, a settling run with 20 ps steps between edge windows, later
        preset checks stopped at the first check's fb edge, and the ten-cycle
        run at ratio 20 only (design notes "Loop bench CPU: whole-core step
