@@ -38,8 +38,7 @@ main: setup
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt
 	$(SIGNOFF) sim $(CONFIG) standby --corner tt
 	$(SIGNOFF) sim $(CONFIG) outbuf --corner tt
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --at ratio=20
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --at ratio=10
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 # -----------------------------------------------------------------------------
 # Tests: unit tests, then the whole sign-off run
