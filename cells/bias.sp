@@ -37,7 +37,8 @@ Noa   iota  gpg   vdd   vdd  pmos_lvt  l=60n nfin=2    $ 1:1 with Nga2
 Nov   iv2i  gpg   vdd   vdd  pmos_lvt  l=60n nfin=2    $ 1:1 with Nga2
 
 * compensated outputs, each a CTAT unit in parallel with a quarter PTAT unit
-* (two single-fin devices in series) that cancels its slope
+* (two single-fin devices in series) that cancels its slope. The DAC output
+* is four such units, for a 4 uA reference.
 Nbc1  iband cpg   vdd   vdd  pmos_lvt  l=60n nfin=2    $ CTAT unit
 Nbc2  iband cpg   vdd   vdd  pmos_lvt  l=60n nfin=2    $ CTAT unit, second
 Nbt1  bt1   gpg   vdd   vdd  pmos_lvt  l=60n nfin=1    $ quarter PTAT, upper
@@ -47,13 +48,13 @@ Nbt4  iband gpg   bt3   vdd  pmos_lvt  l=60n nfin=1    $ second quarter PTAT, lo
 Npc   pmir  cpg   vdd   vdd  pmos_lvt  l=60n nfin=2    $ CTAT unit
 Npt1  pt1   gpg   vdd   vdd  pmos_lvt  l=60n nfin=1    $ quarter PTAT, upper
 Npt2  pmir  gpg   pt1   vdd  pmos_lvt  l=60n nfin=1    $ quarter PTAT, lower
-Ndc   dmir  cpg   vdd   vdd  pmos_lvt  l=60n nfin=2    $ CTAT unit
-Ndt1  dt1   gpg   vdd   vdd  pmos_lvt  l=60n nfin=1    $ quarter PTAT, upper
-Ndt2  dmir  gpg   dt1   vdd  pmos_lvt  l=60n nfin=1    $ quarter PTAT, lower
+Ndc   dmir  cpg   vdd   vdd  pmos_lvt  l=60n nfin=8    $ four CTAT units
+Ndt1  dt1   gpg   vdd   vdd  pmos_lvt  l=60n nfin=4    $ four quarter PTAT units, upper
+Ndt2  dmir  gpg   dt1   vdd  pmos_lvt  l=60n nfin=4    $ four quarter PTAT units, lower
 
 * standby switches in the drains, so the mirror gate-source voltage is untouched
 Nsp   ipump stby  pmir  vdd  pmos_lvt  l=20n nfin=2    $ few mV drop at 1 uA
-Nsd   idac  stby  dmir  vdd  pmos_lvt  l=20n nfin=2    $ few mV drop at 1 uA
+Nsd   idac  stby  dmir  vdd  pmos_lvt  l=20n nfin=8    $ few mV drop at 4 uA
 
 * -----------------------------------------------------------------------------
 * vref divider

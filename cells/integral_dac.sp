@@ -7,19 +7,19 @@
 * -----------------------------------------------------------------------------
 * bias and standby
 * -----------------------------------------------------------------------------
-* The 1 uA reference runs through two stacked diodes. The lower one copies a
+* The 4 uA reference runs through two stacked diodes. The lower one copies a
 * coarse source and sets ngate, the upper one sets cgate for the cascodes and
 * the middle dividers. Both gates are held while en is low, because cgate
 * carries about 1 pF of cascode gates and would take microseconds to recharge.
-Nkg      ibias   ibias   nraw    vss   nmos_slvt l=100n  nfin=8     $ low threshold, puts the coarse drains near 0.2 V
-Nref     nraw    nraw    vss     vss   nmos_lvt  l=600n  nfin=12    $ replica of one coarse source
+Nkg      ibias   ibias   nraw    vss   nmos_slvt l=100n  nfin=32    $ low threshold, puts the coarse drains near 0.2 V
+Nref     nraw    nraw    vss     vss   nmos_lvt  l=600n  nfin=48    $ replica of one coarse source
 Nhold    nraw    en      nfilt   vss   nmos_lvt  l=20n   nfin=1     $ carries no DC current
 Nholdc   ibias   enb     cgate   vdd   pmos_lvt  l=20n   nfin=1     $ passes 0.45 V, where an NMOS pass is too weak
 Rfilt    nfilt   ngate   {2meg*res_scale}
 Cfilt    ngate   vss     {1p*cap_scale}
 
 * code complements
-Nip11    dac11b  dac11   vdd     vdd   pmos_lvt  l=20n   nfin=1       $ drives 8 tree gates of 16 fins
+Nip11    dac11b  dac11   vdd     vdd   pmos_lvt  l=20n   nfin=1       $ drives 8 tree gates of 64 fins
 Nin11    dac11b  dac11   vss     vss   nmos_lvt  l=20n   nfin=1
 Nip10    dac10b  dac10   vdd     vdd   pmos_lvt  l=20n   nfin=1
 Nin10    dac10b  dac10   vss     vss   nmos_lvt  l=20n   nfin=1
@@ -44,220 +44,220 @@ Nenn     enb     en      vss     vss   nmos_lvt  l=20n   nfin=1
 * after it the whole element, so every carry step is positive. The steps
 * inside a level are positive for the same reason one level down, and the
 * string of the fine level ends the chain.
-Ns0      da0     ngate   vss     vss   nmos_lvt  l=600n  nfin=12      $ 1 uA, 1.5 mV threshold sigma
-Ns1      da1     ngate   vss     vss   nmos_lvt  l=600n  nfin=12
-Ns2      da2     ngate   vss     vss   nmos_lvt  l=600n  nfin=12
-Ns3      da3     ngate   vss     vss   nmos_lvt  l=600n  nfin=12
-Ns4      da4     ngate   vss     vss   nmos_lvt  l=600n  nfin=12
-Ns5      da5     ngate   vss     vss   nmos_lvt  l=600n  nfin=12
-Ns6      da6     ngate   vss     vss   nmos_lvt  l=600n  nfin=12
-Ns7      da7     ngate   vss     vss   nmos_lvt  l=600n  nfin=12
-Ns8      da8     ngate   vss     vss   nmos_lvt  l=600n  nfin=12
-Ns9      da9     ngate   vss     vss   nmos_lvt  l=600n  nfin=12
-Ns10     da10    ngate   vss     vss   nmos_lvt  l=600n  nfin=12
-Ns11     da11    ngate   vss     vss   nmos_lvt  l=600n  nfin=12
-Ns12     da12    ngate   vss     vss   nmos_lvt  l=600n  nfin=12
-Ns13     da13    ngate   vss     vss   nmos_lvt  l=600n  nfin=12
-Ns14     da14    ngate   vss     vss   nmos_lvt  l=600n  nfin=12
-Ns15     da15    ngate   vss     vss   nmos_lvt  l=600n  nfin=12
+Ns0      da0     ngate   vss     vss   nmos_lvt  l=600n  nfin=48      $ 4 uA, 0.75 mV threshold sigma
+Ns1      da1     ngate   vss     vss   nmos_lvt  l=600n  nfin=48
+Ns2      da2     ngate   vss     vss   nmos_lvt  l=600n  nfin=48
+Ns3      da3     ngate   vss     vss   nmos_lvt  l=600n  nfin=48
+Ns4      da4     ngate   vss     vss   nmos_lvt  l=600n  nfin=48
+Ns5      da5     ngate   vss     vss   nmos_lvt  l=600n  nfin=48
+Ns6      da6     ngate   vss     vss   nmos_lvt  l=600n  nfin=48
+Ns7      da7     ngate   vss     vss   nmos_lvt  l=600n  nfin=48
+Ns8      da8     ngate   vss     vss   nmos_lvt  l=600n  nfin=48
+Ns9      da9     ngate   vss     vss   nmos_lvt  l=600n  nfin=48
+Ns10     da10    ngate   vss     vss   nmos_lvt  l=600n  nfin=48
+Ns11     da11    ngate   vss     vss   nmos_lvt  l=600n  nfin=48
+Ns12     da12    ngate   vss     vss   nmos_lvt  l=600n  nfin=48
+Ns13     da13    ngate   vss     vss   nmos_lvt  l=600n  nfin=48
+Ns14     da14    ngate   vss     vss   nmos_lvt  l=600n  nfin=48
+Ns15     da15    ngate   vss     vss   nmos_lvt  l=600n  nfin=48
 
-Nk0      ca0     cgate   da0     vss   nmos_lvt  l=800n  nfin=30      $ eight dividers less 6 %, which offsets the select tree drop
-Nk1      ca1     cgate   da1     vss   nmos_lvt  l=800n  nfin=30
-Nk2      ca2     cgate   da2     vss   nmos_lvt  l=800n  nfin=30
-Nk3      ca3     cgate   da3     vss   nmos_lvt  l=800n  nfin=30
-Nk4      ca4     cgate   da4     vss   nmos_lvt  l=800n  nfin=30
-Nk5      ca5     cgate   da5     vss   nmos_lvt  l=800n  nfin=30
-Nk6      ca6     cgate   da6     vss   nmos_lvt  l=800n  nfin=30
-Nk7      ca7     cgate   da7     vss   nmos_lvt  l=800n  nfin=30
-Nk8      ca8     cgate   da8     vss   nmos_lvt  l=800n  nfin=30
-Nk9      ca9     cgate   da9     vss   nmos_lvt  l=800n  nfin=30
-Nk10     ca10    cgate   da10    vss   nmos_lvt  l=800n  nfin=30
-Nk11     ca11    cgate   da11    vss   nmos_lvt  l=800n  nfin=30
-Nk12     ca12    cgate   da12    vss   nmos_lvt  l=800n  nfin=30
-Nk13     ca13    cgate   da13    vss   nmos_lvt  l=800n  nfin=30
-Nk14     ca14    cgate   da14    vss   nmos_lvt  l=800n  nfin=30
-Nk15     ca15    cgate   da15    vss   nmos_lvt  l=800n  nfin=30
+Nk0      ca0     cgate   da0     vss   nmos_lvt  l=800n  nfin=120     $ eight dividers less 6 %, which offsets the select tree drop
+Nk1      ca1     cgate   da1     vss   nmos_lvt  l=800n  nfin=120
+Nk2      ca2     cgate   da2     vss   nmos_lvt  l=800n  nfin=120
+Nk3      ca3     cgate   da3     vss   nmos_lvt  l=800n  nfin=120
+Nk4      ca4     cgate   da4     vss   nmos_lvt  l=800n  nfin=120
+Nk5      ca5     cgate   da5     vss   nmos_lvt  l=800n  nfin=120
+Nk6      ca6     cgate   da6     vss   nmos_lvt  l=800n  nfin=120
+Nk7      ca7     cgate   da7     vss   nmos_lvt  l=800n  nfin=120
+Nk8      ca8     cgate   da8     vss   nmos_lvt  l=800n  nfin=120
+Nk9      ca9     cgate   da9     vss   nmos_lvt  l=800n  nfin=120
+Nk10     ca10    cgate   da10    vss   nmos_lvt  l=800n  nfin=120
+Nk11     ca11    cgate   da11    vss   nmos_lvt  l=800n  nfin=120
+Nk12     ca12    cgate   da12    vss   nmos_lvt  l=800n  nfin=120
+Nk13     ca13    cgate   da13    vss   nmos_lvt  l=800n  nfin=120
+Nk14     ca14    cgate   da14    vss   nmos_lvt  l=800n  nfin=120
+Nk15     ca15    cgate   da15    vss   nmos_lvt  l=800n  nfin=120
 
 * coarse output, cascode i to obus when a > i
 * The output and dump switches are lvt. With slvt switches the off leakage
 * at 125 C between dump, obus and the divided cascode drain gave 1 LSB of DNL
 * at the coarse carries.
-Noa1     ca0     dac11   obus    vss   nmos_lvt  l=20n   nfin=2       $ drain side of the cascode, 80 mV left at ss and -40 C
-Noa2     ca1     dac11   obus    vss   nmos_lvt  l=20n   nfin=2
-Noa3     ca2     dac11   obus    vss   nmos_lvt  l=20n   nfin=2
-Noa4     ca3     dac11   obus    vss   nmos_lvt  l=20n   nfin=2
-Noa5     ca4     dac11   obus    vss   nmos_lvt  l=20n   nfin=2
-Noa6     ca5     dac11   obus    vss   nmos_lvt  l=20n   nfin=2
-Noa7     ca6     dac11   obus    vss   nmos_lvt  l=20n   nfin=2
-Noa8     ca7     dac11   obus    vss   nmos_lvt  l=20n   nfin=2
-Noa9     oa      dac11   obus    vss   nmos_lvt  l=20n   nfin=14
-Noa10    ca8     dac10   oa      vss   nmos_lvt  l=20n   nfin=2
-Noa11    ca9     dac10   oa      vss   nmos_lvt  l=20n   nfin=2
-Noa12    ca10    dac10   oa      vss   nmos_lvt  l=20n   nfin=2
-Noa13    ca11    dac10   oa      vss   nmos_lvt  l=20n   nfin=2
-Noa14    oar     dac10   oa      vss   nmos_lvt  l=20n   nfin=6
-Noa15    ca12    dac9    oar     vss   nmos_lvt  l=20n   nfin=2
-Noa16    ca13    dac9    oar     vss   nmos_lvt  l=20n   nfin=2
-Noa17    oarr    dac9    oar     vss   nmos_lvt  l=20n   nfin=2
-Noa18    ca14    dac8    oarr    vss   nmos_lvt  l=20n   nfin=2
-Noa19    ca12    dac8    oar     vss   nmos_lvt  l=20n   nfin=2
-Noa20    ca8     dac9    oa      vss   nmos_lvt  l=20n   nfin=2
-Noa21    ca9     dac9    oa      vss   nmos_lvt  l=20n   nfin=2
-Noa22    oarl    dac9    oa      vss   nmos_lvt  l=20n   nfin=2
-Noa23    ca10    dac8    oarl    vss   nmos_lvt  l=20n   nfin=2
-Noa24    ca8     dac8    oa      vss   nmos_lvt  l=20n   nfin=2
-Noa25    ca0     dac10   obus    vss   nmos_lvt  l=20n   nfin=2
-Noa26    ca1     dac10   obus    vss   nmos_lvt  l=20n   nfin=2
-Noa27    ca2     dac10   obus    vss   nmos_lvt  l=20n   nfin=2
-Noa28    ca3     dac10   obus    vss   nmos_lvt  l=20n   nfin=2
-Noa29    oal     dac10   obus    vss   nmos_lvt  l=20n   nfin=6
-Noa30    ca4     dac9    oal     vss   nmos_lvt  l=20n   nfin=2
-Noa31    ca5     dac9    oal     vss   nmos_lvt  l=20n   nfin=2
-Noa32    oalr    dac9    oal     vss   nmos_lvt  l=20n   nfin=2
-Noa33    ca6     dac8    oalr    vss   nmos_lvt  l=20n   nfin=2
-Noa34    ca4     dac8    oal     vss   nmos_lvt  l=20n   nfin=2
-Noa35    ca0     dac9    obus    vss   nmos_lvt  l=20n   nfin=2
-Noa36    ca1     dac9    obus    vss   nmos_lvt  l=20n   nfin=2
-Noa37    oall    dac9    obus    vss   nmos_lvt  l=20n   nfin=2
-Noa38    ca2     dac8    oall    vss   nmos_lvt  l=20n   nfin=2
-Noa39    ca0     dac8    obus    vss   nmos_lvt  l=20n   nfin=2
+Noa1     ca0     dac11   obus    vss   nmos_lvt  l=20n   nfin=8       $ drain side of the cascode, 80 mV left at ss and -40 C
+Noa2     ca1     dac11   obus    vss   nmos_lvt  l=20n   nfin=8
+Noa3     ca2     dac11   obus    vss   nmos_lvt  l=20n   nfin=8
+Noa4     ca3     dac11   obus    vss   nmos_lvt  l=20n   nfin=8
+Noa5     ca4     dac11   obus    vss   nmos_lvt  l=20n   nfin=8
+Noa6     ca5     dac11   obus    vss   nmos_lvt  l=20n   nfin=8
+Noa7     ca6     dac11   obus    vss   nmos_lvt  l=20n   nfin=8
+Noa8     ca7     dac11   obus    vss   nmos_lvt  l=20n   nfin=8
+Noa9     oa      dac11   obus    vss   nmos_lvt  l=20n   nfin=56
+Noa10    ca8     dac10   oa      vss   nmos_lvt  l=20n   nfin=8
+Noa11    ca9     dac10   oa      vss   nmos_lvt  l=20n   nfin=8
+Noa12    ca10    dac10   oa      vss   nmos_lvt  l=20n   nfin=8
+Noa13    ca11    dac10   oa      vss   nmos_lvt  l=20n   nfin=8
+Noa14    oar     dac10   oa      vss   nmos_lvt  l=20n   nfin=24
+Noa15    ca12    dac9    oar     vss   nmos_lvt  l=20n   nfin=8
+Noa16    ca13    dac9    oar     vss   nmos_lvt  l=20n   nfin=8
+Noa17    oarr    dac9    oar     vss   nmos_lvt  l=20n   nfin=8
+Noa18    ca14    dac8    oarr    vss   nmos_lvt  l=20n   nfin=8
+Noa19    ca12    dac8    oar     vss   nmos_lvt  l=20n   nfin=8
+Noa20    ca8     dac9    oa      vss   nmos_lvt  l=20n   nfin=8
+Noa21    ca9     dac9    oa      vss   nmos_lvt  l=20n   nfin=8
+Noa22    oarl    dac9    oa      vss   nmos_lvt  l=20n   nfin=8
+Noa23    ca10    dac8    oarl    vss   nmos_lvt  l=20n   nfin=8
+Noa24    ca8     dac8    oa      vss   nmos_lvt  l=20n   nfin=8
+Noa25    ca0     dac10   obus    vss   nmos_lvt  l=20n   nfin=8
+Noa26    ca1     dac10   obus    vss   nmos_lvt  l=20n   nfin=8
+Noa27    ca2     dac10   obus    vss   nmos_lvt  l=20n   nfin=8
+Noa28    ca3     dac10   obus    vss   nmos_lvt  l=20n   nfin=8
+Noa29    oal     dac10   obus    vss   nmos_lvt  l=20n   nfin=24
+Noa30    ca4     dac9    oal     vss   nmos_lvt  l=20n   nfin=8
+Noa31    ca5     dac9    oal     vss   nmos_lvt  l=20n   nfin=8
+Noa32    oalr    dac9    oal     vss   nmos_lvt  l=20n   nfin=8
+Noa33    ca6     dac8    oalr    vss   nmos_lvt  l=20n   nfin=8
+Noa34    ca4     dac8    oal     vss   nmos_lvt  l=20n   nfin=8
+Noa35    ca0     dac9    obus    vss   nmos_lvt  l=20n   nfin=8
+Noa36    ca1     dac9    obus    vss   nmos_lvt  l=20n   nfin=8
+Noa37    oall    dac9    obus    vss   nmos_lvt  l=20n   nfin=8
+Noa38    ca2     dac8    oall    vss   nmos_lvt  l=20n   nfin=8
+Noa39    ca0     dac8    obus    vss   nmos_lvt  l=20n   nfin=8
 
 * coarse dump, cascode i to dump when a < i
-Nua1     ca15    dac11   dump    vdd   pmos_lvt  l=20n   nfin=2       $ 0.45 V source, off with the gate at vdd
-Nua2     ca14    dac11   dump    vdd   pmos_lvt  l=20n   nfin=2
-Nua3     ca13    dac11   dump    vdd   pmos_lvt  l=20n   nfin=2
-Nua4     ca12    dac11   dump    vdd   pmos_lvt  l=20n   nfin=2
-Nua5     ca11    dac11   dump    vdd   pmos_lvt  l=20n   nfin=2
-Nua6     ca10    dac11   dump    vdd   pmos_lvt  l=20n   nfin=2
-Nua7     ca9     dac11   dump    vdd   pmos_lvt  l=20n   nfin=2
-Nua8     ca8     dac11   dump    vdd   pmos_lvt  l=20n   nfin=2
-Nua9     ua      dac11   dump    vdd   pmos_lvt  l=20n   nfin=14
-Nua10    ca7     dac10   ua      vdd   pmos_lvt  l=20n   nfin=2
-Nua11    ca6     dac10   ua      vdd   pmos_lvt  l=20n   nfin=2
-Nua12    ca5     dac10   ua      vdd   pmos_lvt  l=20n   nfin=2
-Nua13    ca4     dac10   ua      vdd   pmos_lvt  l=20n   nfin=2
-Nua14    uar     dac10   ua      vdd   pmos_lvt  l=20n   nfin=6
-Nua15    ca3     dac9    uar     vdd   pmos_lvt  l=20n   nfin=2
-Nua16    ca2     dac9    uar     vdd   pmos_lvt  l=20n   nfin=2
-Nua17    uarr    dac9    uar     vdd   pmos_lvt  l=20n   nfin=2
-Nua18    ca1     dac8    uarr    vdd   pmos_lvt  l=20n   nfin=2
-Nua19    ca3     dac8    uar     vdd   pmos_lvt  l=20n   nfin=2
-Nua20    ca7     dac9    ua      vdd   pmos_lvt  l=20n   nfin=2
-Nua21    ca6     dac9    ua      vdd   pmos_lvt  l=20n   nfin=2
-Nua22    uarl    dac9    ua      vdd   pmos_lvt  l=20n   nfin=2
-Nua23    ca5     dac8    uarl    vdd   pmos_lvt  l=20n   nfin=2
-Nua24    ca7     dac8    ua      vdd   pmos_lvt  l=20n   nfin=2
-Nua25    ca15    dac10   dump    vdd   pmos_lvt  l=20n   nfin=2
-Nua26    ca14    dac10   dump    vdd   pmos_lvt  l=20n   nfin=2
-Nua27    ca13    dac10   dump    vdd   pmos_lvt  l=20n   nfin=2
-Nua28    ca12    dac10   dump    vdd   pmos_lvt  l=20n   nfin=2
-Nua29    ual     dac10   dump    vdd   pmos_lvt  l=20n   nfin=6
-Nua30    ca11    dac9    ual     vdd   pmos_lvt  l=20n   nfin=2
-Nua31    ca10    dac9    ual     vdd   pmos_lvt  l=20n   nfin=2
-Nua32    ualr    dac9    ual     vdd   pmos_lvt  l=20n   nfin=2
-Nua33    ca9     dac8    ualr    vdd   pmos_lvt  l=20n   nfin=2
-Nua34    ca11    dac8    ual     vdd   pmos_lvt  l=20n   nfin=2
-Nua35    ca15    dac9    dump    vdd   pmos_lvt  l=20n   nfin=2
-Nua36    ca14    dac9    dump    vdd   pmos_lvt  l=20n   nfin=2
-Nua37    uall    dac9    dump    vdd   pmos_lvt  l=20n   nfin=2
-Nua38    ca13    dac8    uall    vdd   pmos_lvt  l=20n   nfin=2
-Nua39    ca15    dac8    dump    vdd   pmos_lvt  l=20n   nfin=2
+Nua1     ca15    dac11   dump    vdd   pmos_lvt  l=20n   nfin=8       $ 0.45 V source, off with the gate at vdd
+Nua2     ca14    dac11   dump    vdd   pmos_lvt  l=20n   nfin=8
+Nua3     ca13    dac11   dump    vdd   pmos_lvt  l=20n   nfin=8
+Nua4     ca12    dac11   dump    vdd   pmos_lvt  l=20n   nfin=8
+Nua5     ca11    dac11   dump    vdd   pmos_lvt  l=20n   nfin=8
+Nua6     ca10    dac11   dump    vdd   pmos_lvt  l=20n   nfin=8
+Nua7     ca9     dac11   dump    vdd   pmos_lvt  l=20n   nfin=8
+Nua8     ca8     dac11   dump    vdd   pmos_lvt  l=20n   nfin=8
+Nua9     ua      dac11   dump    vdd   pmos_lvt  l=20n   nfin=56
+Nua10    ca7     dac10   ua      vdd   pmos_lvt  l=20n   nfin=8
+Nua11    ca6     dac10   ua      vdd   pmos_lvt  l=20n   nfin=8
+Nua12    ca5     dac10   ua      vdd   pmos_lvt  l=20n   nfin=8
+Nua13    ca4     dac10   ua      vdd   pmos_lvt  l=20n   nfin=8
+Nua14    uar     dac10   ua      vdd   pmos_lvt  l=20n   nfin=24
+Nua15    ca3     dac9    uar     vdd   pmos_lvt  l=20n   nfin=8
+Nua16    ca2     dac9    uar     vdd   pmos_lvt  l=20n   nfin=8
+Nua17    uarr    dac9    uar     vdd   pmos_lvt  l=20n   nfin=8
+Nua18    ca1     dac8    uarr    vdd   pmos_lvt  l=20n   nfin=8
+Nua19    ca3     dac8    uar     vdd   pmos_lvt  l=20n   nfin=8
+Nua20    ca7     dac9    ua      vdd   pmos_lvt  l=20n   nfin=8
+Nua21    ca6     dac9    ua      vdd   pmos_lvt  l=20n   nfin=8
+Nua22    uarl    dac9    ua      vdd   pmos_lvt  l=20n   nfin=8
+Nua23    ca5     dac8    uarl    vdd   pmos_lvt  l=20n   nfin=8
+Nua24    ca7     dac8    ua      vdd   pmos_lvt  l=20n   nfin=8
+Nua25    ca15    dac10   dump    vdd   pmos_lvt  l=20n   nfin=8
+Nua26    ca14    dac10   dump    vdd   pmos_lvt  l=20n   nfin=8
+Nua27    ca13    dac10   dump    vdd   pmos_lvt  l=20n   nfin=8
+Nua28    ca12    dac10   dump    vdd   pmos_lvt  l=20n   nfin=8
+Nua29    ual     dac10   dump    vdd   pmos_lvt  l=20n   nfin=24
+Nua30    ca11    dac9    ual     vdd   pmos_lvt  l=20n   nfin=8
+Nua31    ca10    dac9    ual     vdd   pmos_lvt  l=20n   nfin=8
+Nua32    ualr    dac9    ual     vdd   pmos_lvt  l=20n   nfin=8
+Nua33    ca9     dac8    ualr    vdd   pmos_lvt  l=20n   nfin=8
+Nua34    ca11    dac8    ual     vdd   pmos_lvt  l=20n   nfin=8
+Nua35    ca15    dac9    dump    vdd   pmos_lvt  l=20n   nfin=8
+Nua36    ca14    dac9    dump    vdd   pmos_lvt  l=20n   nfin=8
+Nua37    uall    dac9    dump    vdd   pmos_lvt  l=20n   nfin=8
+Nua38    ca13    dac8    uall    vdd   pmos_lvt  l=20n   nfin=8
+Nua39    ca15    dac8    dump    vdd   pmos_lvt  l=20n   nfin=8
 
 * coarse select tree, source a to the middle dividers
-Nta1     da0     dac8b   ta00    vss   nmos_rvt  l=20n   nfin=16      $ high threshold, leaks under 1 nA at 125 C
-Nta2     da1     dac8    ta00    vss   nmos_rvt  l=20n   nfin=16
-Nta3     da2     dac8b   ta01    vss   nmos_rvt  l=20n   nfin=16
-Nta4     da3     dac8    ta01    vss   nmos_rvt  l=20n   nfin=16
-Nta5     da4     dac8b   ta02    vss   nmos_rvt  l=20n   nfin=16
-Nta6     da5     dac8    ta02    vss   nmos_rvt  l=20n   nfin=16
-Nta7     da6     dac8b   ta03    vss   nmos_rvt  l=20n   nfin=16
-Nta8     da7     dac8    ta03    vss   nmos_rvt  l=20n   nfin=16
-Nta9     da8     dac8b   ta04    vss   nmos_rvt  l=20n   nfin=16
-Nta10    da9     dac8    ta04    vss   nmos_rvt  l=20n   nfin=16
-Nta11    da10    dac8b   ta05    vss   nmos_rvt  l=20n   nfin=16
-Nta12    da11    dac8    ta05    vss   nmos_rvt  l=20n   nfin=16
-Nta13    da12    dac8b   ta06    vss   nmos_rvt  l=20n   nfin=16
-Nta14    da13    dac8    ta06    vss   nmos_rvt  l=20n   nfin=16
-Nta15    da14    dac8b   ta07    vss   nmos_rvt  l=20n   nfin=16
-Nta16    da15    dac8    ta07    vss   nmos_rvt  l=20n   nfin=16
-Nta17    ta00    dac9b   ta10    vss   nmos_rvt  l=20n   nfin=16
-Nta18    ta01    dac9    ta10    vss   nmos_rvt  l=20n   nfin=16
-Nta19    ta02    dac9b   ta11    vss   nmos_rvt  l=20n   nfin=16
-Nta20    ta03    dac9    ta11    vss   nmos_rvt  l=20n   nfin=16
-Nta21    ta04    dac9b   ta12    vss   nmos_rvt  l=20n   nfin=16
-Nta22    ta05    dac9    ta12    vss   nmos_rvt  l=20n   nfin=16
-Nta23    ta06    dac9b   ta13    vss   nmos_rvt  l=20n   nfin=16
-Nta24    ta07    dac9    ta13    vss   nmos_rvt  l=20n   nfin=16
-Nta25    ta10    dac10b  ta20    vss   nmos_rvt  l=20n   nfin=16
-Nta26    ta11    dac10   ta20    vss   nmos_rvt  l=20n   nfin=16
-Nta27    ta12    dac10b  ta21    vss   nmos_rvt  l=20n   nfin=16
-Nta28    ta13    dac10   ta21    vss   nmos_rvt  l=20n   nfin=16
-Nta29    ta20    dac11b  sb      vss   nmos_rvt  l=20n   nfin=16
-Nta30    ta21    dac11   sb      vss   nmos_rvt  l=20n   nfin=16
+Nta1     da0     dac8b   ta00    vss   nmos_rvt  l=20n   nfin=64      $ high threshold, leaks under 1 nA at 125 C
+Nta2     da1     dac8    ta00    vss   nmos_rvt  l=20n   nfin=64
+Nta3     da2     dac8b   ta01    vss   nmos_rvt  l=20n   nfin=64
+Nta4     da3     dac8    ta01    vss   nmos_rvt  l=20n   nfin=64
+Nta5     da4     dac8b   ta02    vss   nmos_rvt  l=20n   nfin=64
+Nta6     da5     dac8    ta02    vss   nmos_rvt  l=20n   nfin=64
+Nta7     da6     dac8b   ta03    vss   nmos_rvt  l=20n   nfin=64
+Nta8     da7     dac8    ta03    vss   nmos_rvt  l=20n   nfin=64
+Nta9     da8     dac8b   ta04    vss   nmos_rvt  l=20n   nfin=64
+Nta10    da9     dac8    ta04    vss   nmos_rvt  l=20n   nfin=64
+Nta11    da10    dac8b   ta05    vss   nmos_rvt  l=20n   nfin=64
+Nta12    da11    dac8    ta05    vss   nmos_rvt  l=20n   nfin=64
+Nta13    da12    dac8b   ta06    vss   nmos_rvt  l=20n   nfin=64
+Nta14    da13    dac8    ta06    vss   nmos_rvt  l=20n   nfin=64
+Nta15    da14    dac8b   ta07    vss   nmos_rvt  l=20n   nfin=64
+Nta16    da15    dac8    ta07    vss   nmos_rvt  l=20n   nfin=64
+Nta17    ta00    dac9b   ta10    vss   nmos_rvt  l=20n   nfin=64
+Nta18    ta01    dac9    ta10    vss   nmos_rvt  l=20n   nfin=64
+Nta19    ta02    dac9b   ta11    vss   nmos_rvt  l=20n   nfin=64
+Nta20    ta03    dac9    ta11    vss   nmos_rvt  l=20n   nfin=64
+Nta21    ta04    dac9b   ta12    vss   nmos_rvt  l=20n   nfin=64
+Nta22    ta05    dac9    ta12    vss   nmos_rvt  l=20n   nfin=64
+Nta23    ta06    dac9b   ta13    vss   nmos_rvt  l=20n   nfin=64
+Nta24    ta07    dac9    ta13    vss   nmos_rvt  l=20n   nfin=64
+Nta25    ta10    dac10b  ta20    vss   nmos_rvt  l=20n   nfin=64
+Nta26    ta11    dac10   ta20    vss   nmos_rvt  l=20n   nfin=64
+Nta27    ta12    dac10b  ta21    vss   nmos_rvt  l=20n   nfin=64
+Nta28    ta13    dac10   ta21    vss   nmos_rvt  l=20n   nfin=64
+Nta29    ta20    dac11b  sb      vss   nmos_rvt  l=20n   nfin=64
+Nta30    ta21    dac11   sb      vss   nmos_rvt  l=20n   nfin=64
 
 * -----------------------------------------------------------------------------
 * middle level, dac7..dac5
 * -----------------------------------------------------------------------------
 * The eight dividers share the current of coarse source a. Dividers below b
 * go to the output, divider b feeds the fine string, and the others dump.
-Nd0      db0     cgate   sb      vss   nmos_lvt  l=800n  nfin=4       $ 125 nA each, 2.3 mV threshold sigma
-Nd1      db1     cgate   sb      vss   nmos_lvt  l=800n  nfin=4
-Nd2      db2     cgate   sb      vss   nmos_lvt  l=800n  nfin=4
-Nd3      db3     cgate   sb      vss   nmos_lvt  l=800n  nfin=4
-Nd4      db4     cgate   sb      vss   nmos_lvt  l=800n  nfin=4
-Nd5      db5     cgate   sb      vss   nmos_lvt  l=800n  nfin=4
-Nd6      db6     cgate   sb      vss   nmos_lvt  l=800n  nfin=4
-Nd7      db7     cgate   sb      vss   nmos_lvt  l=800n  nfin=4
+Nd0      db0     cgate   sb      vss   nmos_lvt  l=800n  nfin=16      $ 500 nA each, 1.15 mV threshold sigma
+Nd1      db1     cgate   sb      vss   nmos_lvt  l=800n  nfin=16
+Nd2      db2     cgate   sb      vss   nmos_lvt  l=800n  nfin=16
+Nd3      db3     cgate   sb      vss   nmos_lvt  l=800n  nfin=16
+Nd4      db4     cgate   sb      vss   nmos_lvt  l=800n  nfin=16
+Nd5      db5     cgate   sb      vss   nmos_lvt  l=800n  nfin=16
+Nd6      db6     cgate   sb      vss   nmos_lvt  l=800n  nfin=16
+Nd7      db7     cgate   sb      vss   nmos_lvt  l=800n  nfin=16
 
 * middle output, divider j to obus when b > j
-Nob1     db0     dac7    obus    vss   nmos_lvt  l=20n   nfin=1       $ 125 nA at most in a path
-Nob2     db1     dac7    obus    vss   nmos_lvt  l=20n   nfin=1
-Nob3     db2     dac7    obus    vss   nmos_lvt  l=20n   nfin=1
-Nob4     db3     dac7    obus    vss   nmos_lvt  l=20n   nfin=1
-Nob5     ob      dac7    obus    vss   nmos_lvt  l=20n   nfin=1
-Nob6     db4     dac6    ob      vss   nmos_lvt  l=20n   nfin=1
-Nob7     db5     dac6    ob      vss   nmos_lvt  l=20n   nfin=1
-Nob8     obr     dac6    ob      vss   nmos_lvt  l=20n   nfin=1
-Nob9     db6     dac5    obr     vss   nmos_lvt  l=20n   nfin=1
-Nob10    db4     dac5    ob      vss   nmos_lvt  l=20n   nfin=1
-Nob11    db0     dac6    obus    vss   nmos_lvt  l=20n   nfin=1
-Nob12    db1     dac6    obus    vss   nmos_lvt  l=20n   nfin=1
-Nob13    obl     dac6    obus    vss   nmos_lvt  l=20n   nfin=1
-Nob14    db2     dac5    obl     vss   nmos_lvt  l=20n   nfin=1
-Nob15    db0     dac5    obus    vss   nmos_lvt  l=20n   nfin=1
+Nob1     db0     dac7    obus    vss   nmos_lvt  l=20n   nfin=4       $ 500 nA at most in a path
+Nob2     db1     dac7    obus    vss   nmos_lvt  l=20n   nfin=4
+Nob3     db2     dac7    obus    vss   nmos_lvt  l=20n   nfin=4
+Nob4     db3     dac7    obus    vss   nmos_lvt  l=20n   nfin=4
+Nob5     ob      dac7    obus    vss   nmos_lvt  l=20n   nfin=4
+Nob6     db4     dac6    ob      vss   nmos_lvt  l=20n   nfin=4
+Nob7     db5     dac6    ob      vss   nmos_lvt  l=20n   nfin=4
+Nob8     obr     dac6    ob      vss   nmos_lvt  l=20n   nfin=4
+Nob9     db6     dac5    obr     vss   nmos_lvt  l=20n   nfin=4
+Nob10    db4     dac5    ob      vss   nmos_lvt  l=20n   nfin=4
+Nob11    db0     dac6    obus    vss   nmos_lvt  l=20n   nfin=4
+Nob12    db1     dac6    obus    vss   nmos_lvt  l=20n   nfin=4
+Nob13    obl     dac6    obus    vss   nmos_lvt  l=20n   nfin=4
+Nob14    db2     dac5    obl     vss   nmos_lvt  l=20n   nfin=4
+Nob15    db0     dac5    obus    vss   nmos_lvt  l=20n   nfin=4
 
 * middle dump, divider j to dump when b < j
-Nub1     db7     dac7    dump    vdd   pmos_lvt  l=20n   nfin=1       $ 125 nA at most in a path
-Nub2     db6     dac7    dump    vdd   pmos_lvt  l=20n   nfin=1
-Nub3     db5     dac7    dump    vdd   pmos_lvt  l=20n   nfin=1
-Nub4     db4     dac7    dump    vdd   pmos_lvt  l=20n   nfin=1
-Nub5     ub      dac7    dump    vdd   pmos_lvt  l=20n   nfin=1
-Nub6     db3     dac6    ub      vdd   pmos_lvt  l=20n   nfin=1
-Nub7     db2     dac6    ub      vdd   pmos_lvt  l=20n   nfin=1
-Nub8     ubr     dac6    ub      vdd   pmos_lvt  l=20n   nfin=1
-Nub9     db1     dac5    ubr     vdd   pmos_lvt  l=20n   nfin=1
-Nub10    db3     dac5    ub      vdd   pmos_lvt  l=20n   nfin=1
-Nub11    db7     dac6    dump    vdd   pmos_lvt  l=20n   nfin=1
-Nub12    db6     dac6    dump    vdd   pmos_lvt  l=20n   nfin=1
-Nub13    ubl     dac6    dump    vdd   pmos_lvt  l=20n   nfin=1
-Nub14    db5     dac5    ubl     vdd   pmos_lvt  l=20n   nfin=1
-Nub15    db7     dac5    dump    vdd   pmos_lvt  l=20n   nfin=1
+Nub1     db7     dac7    dump    vdd   pmos_lvt  l=20n   nfin=4       $ 500 nA at most in a path
+Nub2     db6     dac7    dump    vdd   pmos_lvt  l=20n   nfin=4
+Nub3     db5     dac7    dump    vdd   pmos_lvt  l=20n   nfin=4
+Nub4     db4     dac7    dump    vdd   pmos_lvt  l=20n   nfin=4
+Nub5     ub      dac7    dump    vdd   pmos_lvt  l=20n   nfin=4
+Nub6     db3     dac6    ub      vdd   pmos_lvt  l=20n   nfin=4
+Nub7     db2     dac6    ub      vdd   pmos_lvt  l=20n   nfin=4
+Nub8     ubr     dac6    ub      vdd   pmos_lvt  l=20n   nfin=4
+Nub9     db1     dac5    ubr     vdd   pmos_lvt  l=20n   nfin=4
+Nub10    db3     dac5    ub      vdd   pmos_lvt  l=20n   nfin=4
+Nub11    db7     dac6    dump    vdd   pmos_lvt  l=20n   nfin=4
+Nub12    db6     dac6    dump    vdd   pmos_lvt  l=20n   nfin=4
+Nub13    ubl     dac6    dump    vdd   pmos_lvt  l=20n   nfin=4
+Nub14    db5     dac5    ubl     vdd   pmos_lvt  l=20n   nfin=4
+Nub15    db7     dac5    dump    vdd   pmos_lvt  l=20n   nfin=4
 
 * middle select tree, divider b to the fine string
-Ntb1     db0     dac5    tb00    vdd   pmos_slvt l=20n   nfin=1       $ PMOS for a 0, both well on near 0.45 V
-Ntb2     db1     dac5    tb00    vss   nmos_slvt l=20n   nfin=1
-Ntb3     db2     dac5    tb01    vdd   pmos_slvt l=20n   nfin=1
-Ntb4     db3     dac5    tb01    vss   nmos_slvt l=20n   nfin=1
-Ntb5     db4     dac5    tb02    vdd   pmos_slvt l=20n   nfin=1
-Ntb6     db5     dac5    tb02    vss   nmos_slvt l=20n   nfin=1
-Ntb7     db6     dac5    tb03    vdd   pmos_slvt l=20n   nfin=1
-Ntb8     db7     dac5    tb03    vss   nmos_slvt l=20n   nfin=1
-Ntb9     tb00    dac6    tb10    vdd   pmos_slvt l=20n   nfin=1
-Ntb10    tb01    dac6    tb10    vss   nmos_slvt l=20n   nfin=1
-Ntb11    tb02    dac6    tb11    vdd   pmos_slvt l=20n   nfin=1
-Ntb12    tb03    dac6    tb11    vss   nmos_slvt l=20n   nfin=1
-Ntb13    tb10    dac7    sc      vdd   pmos_slvt l=20n   nfin=1
-Ntb14    tb11    dac7    sc      vss   nmos_slvt l=20n   nfin=1
+Ntb1     db0     dac5    tb00    vdd   pmos_slvt l=20n   nfin=4       $ PMOS for a 0, both well on near 0.45 V
+Ntb2     db1     dac5    tb00    vss   nmos_slvt l=20n   nfin=4
+Ntb3     db2     dac5    tb01    vdd   pmos_slvt l=20n   nfin=4
+Ntb4     db3     dac5    tb01    vss   nmos_slvt l=20n   nfin=4
+Ntb5     db4     dac5    tb02    vdd   pmos_slvt l=20n   nfin=4
+Ntb6     db5     dac5    tb02    vss   nmos_slvt l=20n   nfin=4
+Ntb7     db6     dac5    tb03    vdd   pmos_slvt l=20n   nfin=4
+Ntb8     db7     dac5    tb03    vss   nmos_slvt l=20n   nfin=4
+Ntb9     tb00    dac6    tb10    vdd   pmos_slvt l=20n   nfin=4
+Ntb10    tb01    dac6    tb10    vss   nmos_slvt l=20n   nfin=4
+Ntb11    tb02    dac6    tb11    vdd   pmos_slvt l=20n   nfin=4
+Ntb12    tb03    dac6    tb11    vss   nmos_slvt l=20n   nfin=4
+Ntb13    tb10    dac7    sc      vdd   pmos_slvt l=20n   nfin=4
+Ntb14    tb11    dac7    sc      vss   nmos_slvt l=20n   nfin=4
 
 * -----------------------------------------------------------------------------
 * fine level, dac4..dac0
@@ -267,117 +267,117 @@ Ntb14    tb11    dac7    sc      vss   nmos_slvt l=20n   nfin=1
 * output end can only raise that share, whatever the segment values, and tap
 * 0 is the dump node itself, so every code step is positive by construction.
 * The tree takes dac0 at its root, so that an LSB step switches two devices.
-R1       dump    tap1    {20k*res_scale}                              $ 20 mV at the middle tap with 125 nA
-R2       tap1    tap2    {20k*res_scale}
-R3       tap2    tap3    {20k*res_scale}
-R4       tap3    tap4    {20k*res_scale}
-R5       tap4    tap5    {20k*res_scale}
-R6       tap5    tap6    {20k*res_scale}
-R7       tap6    tap7    {20k*res_scale}
-R8       tap7    tap8    {20k*res_scale}
-R9       tap8    tap9    {20k*res_scale}
-R10      tap9    tap10   {20k*res_scale}
-R11      tap10   tap11   {20k*res_scale}
-R12      tap11   tap12   {20k*res_scale}
-R13      tap12   tap13   {20k*res_scale}
-R14      tap13   tap14   {20k*res_scale}
-R15      tap14   tap15   {20k*res_scale}
-R16      tap15   tap16   {20k*res_scale}
-R17      tap16   tap17   {20k*res_scale}
-R18      tap17   tap18   {20k*res_scale}
-R19      tap18   tap19   {20k*res_scale}
-R20      tap19   tap20   {20k*res_scale}
-R21      tap20   tap21   {20k*res_scale}
-R22      tap21   tap22   {20k*res_scale}
-R23      tap22   tap23   {20k*res_scale}
-R24      tap23   tap24   {20k*res_scale}
-R25      tap24   tap25   {20k*res_scale}
-R26      tap25   tap26   {20k*res_scale}
-R27      tap26   tap27   {20k*res_scale}
-R28      tap27   tap28   {20k*res_scale}
-R29      tap28   tap29   {20k*res_scale}
-R30      tap29   tap30   {20k*res_scale}
-R31      tap30   tap31   {20k*res_scale}
-R32      tap31   obus    {20k*res_scale}
+R1       dump    tap1    {5k*res_scale}                               $ 20 mV at the middle tap with 500 nA
+R2       tap1    tap2    {5k*res_scale}
+R3       tap2    tap3    {5k*res_scale}
+R4       tap3    tap4    {5k*res_scale}
+R5       tap4    tap5    {5k*res_scale}
+R6       tap5    tap6    {5k*res_scale}
+R7       tap6    tap7    {5k*res_scale}
+R8       tap7    tap8    {5k*res_scale}
+R9       tap8    tap9    {5k*res_scale}
+R10      tap9    tap10   {5k*res_scale}
+R11      tap10   tap11   {5k*res_scale}
+R12      tap11   tap12   {5k*res_scale}
+R13      tap12   tap13   {5k*res_scale}
+R14      tap13   tap14   {5k*res_scale}
+R15      tap14   tap15   {5k*res_scale}
+R16      tap15   tap16   {5k*res_scale}
+R17      tap16   tap17   {5k*res_scale}
+R18      tap17   tap18   {5k*res_scale}
+R19      tap18   tap19   {5k*res_scale}
+R20      tap19   tap20   {5k*res_scale}
+R21      tap20   tap21   {5k*res_scale}
+R22      tap21   tap22   {5k*res_scale}
+R23      tap22   tap23   {5k*res_scale}
+R24      tap23   tap24   {5k*res_scale}
+R25      tap24   tap25   {5k*res_scale}
+R26      tap25   tap26   {5k*res_scale}
+R27      tap26   tap27   {5k*res_scale}
+R28      tap27   tap28   {5k*res_scale}
+R29      tap28   tap29   {5k*res_scale}
+R30      tap29   tap30   {5k*res_scale}
+R31      tap30   tap31   {5k*res_scale}
+R32      tap31   obus    {5k*res_scale}
 
 * fine select tree, string tap c to divider b
 * The select trees stay slvt. With lvt trees the DNL at the 32-code carries
 * rose to 0.33 LSB at ss and -40 C.
-Ntc1     dump    dac4    tc00    vdd   pmos_slvt l=20n   nfin=1       $ in series with a current, drop does not matter
-Ntc2     tap16   dac4    tc00    vss   nmos_slvt l=20n   nfin=1
-Ntc3     tap8    dac4    tc01    vdd   pmos_slvt l=20n   nfin=1
-Ntc4     tap24   dac4    tc01    vss   nmos_slvt l=20n   nfin=1
-Ntc5     tap4    dac4    tc02    vdd   pmos_slvt l=20n   nfin=1
-Ntc6     tap20   dac4    tc02    vss   nmos_slvt l=20n   nfin=1
-Ntc7     tap12   dac4    tc03    vdd   pmos_slvt l=20n   nfin=1
-Ntc8     tap28   dac4    tc03    vss   nmos_slvt l=20n   nfin=1
-Ntc9     tap2    dac4    tc04    vdd   pmos_slvt l=20n   nfin=1
-Ntc10    tap18   dac4    tc04    vss   nmos_slvt l=20n   nfin=1
-Ntc11    tap10   dac4    tc05    vdd   pmos_slvt l=20n   nfin=1
-Ntc12    tap26   dac4    tc05    vss   nmos_slvt l=20n   nfin=1
-Ntc13    tap6    dac4    tc06    vdd   pmos_slvt l=20n   nfin=1
-Ntc14    tap22   dac4    tc06    vss   nmos_slvt l=20n   nfin=1
-Ntc15    tap14   dac4    tc07    vdd   pmos_slvt l=20n   nfin=1
-Ntc16    tap30   dac4    tc07    vss   nmos_slvt l=20n   nfin=1
-Ntc17    tap1    dac4    tc08    vdd   pmos_slvt l=20n   nfin=1
-Ntc18    tap17   dac4    tc08    vss   nmos_slvt l=20n   nfin=1
-Ntc19    tap9    dac4    tc09    vdd   pmos_slvt l=20n   nfin=1
-Ntc20    tap25   dac4    tc09    vss   nmos_slvt l=20n   nfin=1
-Ntc21    tap5    dac4    tc0a    vdd   pmos_slvt l=20n   nfin=1
-Ntc22    tap21   dac4    tc0a    vss   nmos_slvt l=20n   nfin=1
-Ntc23    tap13   dac4    tc0b    vdd   pmos_slvt l=20n   nfin=1
-Ntc24    tap29   dac4    tc0b    vss   nmos_slvt l=20n   nfin=1
-Ntc25    tap3    dac4    tc0c    vdd   pmos_slvt l=20n   nfin=1
-Ntc26    tap19   dac4    tc0c    vss   nmos_slvt l=20n   nfin=1
-Ntc27    tap11   dac4    tc0d    vdd   pmos_slvt l=20n   nfin=1
-Ntc28    tap27   dac4    tc0d    vss   nmos_slvt l=20n   nfin=1
-Ntc29    tap7    dac4    tc0e    vdd   pmos_slvt l=20n   nfin=1
-Ntc30    tap23   dac4    tc0e    vss   nmos_slvt l=20n   nfin=1
-Ntc31    tap15   dac4    tc0f    vdd   pmos_slvt l=20n   nfin=1
-Ntc32    tap31   dac4    tc0f    vss   nmos_slvt l=20n   nfin=1
-Ntc33    tc00    dac3    tc10    vdd   pmos_slvt l=20n   nfin=1
-Ntc34    tc01    dac3    tc10    vss   nmos_slvt l=20n   nfin=1
-Ntc35    tc02    dac3    tc11    vdd   pmos_slvt l=20n   nfin=1
-Ntc36    tc03    dac3    tc11    vss   nmos_slvt l=20n   nfin=1
-Ntc37    tc04    dac3    tc12    vdd   pmos_slvt l=20n   nfin=1
-Ntc38    tc05    dac3    tc12    vss   nmos_slvt l=20n   nfin=1
-Ntc39    tc06    dac3    tc13    vdd   pmos_slvt l=20n   nfin=1
-Ntc40    tc07    dac3    tc13    vss   nmos_slvt l=20n   nfin=1
-Ntc41    tc08    dac3    tc14    vdd   pmos_slvt l=20n   nfin=1
-Ntc42    tc09    dac3    tc14    vss   nmos_slvt l=20n   nfin=1
-Ntc43    tc0a    dac3    tc15    vdd   pmos_slvt l=20n   nfin=1
-Ntc44    tc0b    dac3    tc15    vss   nmos_slvt l=20n   nfin=1
-Ntc45    tc0c    dac3    tc16    vdd   pmos_slvt l=20n   nfin=1
-Ntc46    tc0d    dac3    tc16    vss   nmos_slvt l=20n   nfin=1
-Ntc47    tc0e    dac3    tc17    vdd   pmos_slvt l=20n   nfin=1
-Ntc48    tc0f    dac3    tc17    vss   nmos_slvt l=20n   nfin=1
-Ntc49    tc10    dac2    tc20    vdd   pmos_slvt l=20n   nfin=1
-Ntc50    tc11    dac2    tc20    vss   nmos_slvt l=20n   nfin=1
-Ntc51    tc12    dac2    tc21    vdd   pmos_slvt l=20n   nfin=1
-Ntc52    tc13    dac2    tc21    vss   nmos_slvt l=20n   nfin=1
-Ntc53    tc14    dac2    tc22    vdd   pmos_slvt l=20n   nfin=1
-Ntc54    tc15    dac2    tc22    vss   nmos_slvt l=20n   nfin=1
-Ntc55    tc16    dac2    tc23    vdd   pmos_slvt l=20n   nfin=1
-Ntc56    tc17    dac2    tc23    vss   nmos_slvt l=20n   nfin=1
-Ntc57    tc20    dac1    tc30    vdd   pmos_slvt l=20n   nfin=1
-Ntc58    tc21    dac1    tc30    vss   nmos_slvt l=20n   nfin=1
-Ntc59    tc22    dac1    tc31    vdd   pmos_slvt l=20n   nfin=1
-Ntc60    tc23    dac1    tc31    vss   nmos_slvt l=20n   nfin=1
-Ntc61    tc30    dac0    sc      vdd   pmos_slvt l=20n   nfin=1
-Ntc62    tc31    dac0    sc      vss   nmos_slvt l=20n   nfin=1
+Ntc1     dump    dac4    tc00    vdd   pmos_slvt l=20n   nfin=4       $ in series with a current, drop does not matter
+Ntc2     tap16   dac4    tc00    vss   nmos_slvt l=20n   nfin=4
+Ntc3     tap8    dac4    tc01    vdd   pmos_slvt l=20n   nfin=4
+Ntc4     tap24   dac4    tc01    vss   nmos_slvt l=20n   nfin=4
+Ntc5     tap4    dac4    tc02    vdd   pmos_slvt l=20n   nfin=4
+Ntc6     tap20   dac4    tc02    vss   nmos_slvt l=20n   nfin=4
+Ntc7     tap12   dac4    tc03    vdd   pmos_slvt l=20n   nfin=4
+Ntc8     tap28   dac4    tc03    vss   nmos_slvt l=20n   nfin=4
+Ntc9     tap2    dac4    tc04    vdd   pmos_slvt l=20n   nfin=4
+Ntc10    tap18   dac4    tc04    vss   nmos_slvt l=20n   nfin=4
+Ntc11    tap10   dac4    tc05    vdd   pmos_slvt l=20n   nfin=4
+Ntc12    tap26   dac4    tc05    vss   nmos_slvt l=20n   nfin=4
+Ntc13    tap6    dac4    tc06    vdd   pmos_slvt l=20n   nfin=4
+Ntc14    tap22   dac4    tc06    vss   nmos_slvt l=20n   nfin=4
+Ntc15    tap14   dac4    tc07    vdd   pmos_slvt l=20n   nfin=4
+Ntc16    tap30   dac4    tc07    vss   nmos_slvt l=20n   nfin=4
+Ntc17    tap1    dac4    tc08    vdd   pmos_slvt l=20n   nfin=4
+Ntc18    tap17   dac4    tc08    vss   nmos_slvt l=20n   nfin=4
+Ntc19    tap9    dac4    tc09    vdd   pmos_slvt l=20n   nfin=4
+Ntc20    tap25   dac4    tc09    vss   nmos_slvt l=20n   nfin=4
+Ntc21    tap5    dac4    tc0a    vdd   pmos_slvt l=20n   nfin=4
+Ntc22    tap21   dac4    tc0a    vss   nmos_slvt l=20n   nfin=4
+Ntc23    tap13   dac4    tc0b    vdd   pmos_slvt l=20n   nfin=4
+Ntc24    tap29   dac4    tc0b    vss   nmos_slvt l=20n   nfin=4
+Ntc25    tap3    dac4    tc0c    vdd   pmos_slvt l=20n   nfin=4
+Ntc26    tap19   dac4    tc0c    vss   nmos_slvt l=20n   nfin=4
+Ntc27    tap11   dac4    tc0d    vdd   pmos_slvt l=20n   nfin=4
+Ntc28    tap27   dac4    tc0d    vss   nmos_slvt l=20n   nfin=4
+Ntc29    tap7    dac4    tc0e    vdd   pmos_slvt l=20n   nfin=4
+Ntc30    tap23   dac4    tc0e    vss   nmos_slvt l=20n   nfin=4
+Ntc31    tap15   dac4    tc0f    vdd   pmos_slvt l=20n   nfin=4
+Ntc32    tap31   dac4    tc0f    vss   nmos_slvt l=20n   nfin=4
+Ntc33    tc00    dac3    tc10    vdd   pmos_slvt l=20n   nfin=4
+Ntc34    tc01    dac3    tc10    vss   nmos_slvt l=20n   nfin=4
+Ntc35    tc02    dac3    tc11    vdd   pmos_slvt l=20n   nfin=4
+Ntc36    tc03    dac3    tc11    vss   nmos_slvt l=20n   nfin=4
+Ntc37    tc04    dac3    tc12    vdd   pmos_slvt l=20n   nfin=4
+Ntc38    tc05    dac3    tc12    vss   nmos_slvt l=20n   nfin=4
+Ntc39    tc06    dac3    tc13    vdd   pmos_slvt l=20n   nfin=4
+Ntc40    tc07    dac3    tc13    vss   nmos_slvt l=20n   nfin=4
+Ntc41    tc08    dac3    tc14    vdd   pmos_slvt l=20n   nfin=4
+Ntc42    tc09    dac3    tc14    vss   nmos_slvt l=20n   nfin=4
+Ntc43    tc0a    dac3    tc15    vdd   pmos_slvt l=20n   nfin=4
+Ntc44    tc0b    dac3    tc15    vss   nmos_slvt l=20n   nfin=4
+Ntc45    tc0c    dac3    tc16    vdd   pmos_slvt l=20n   nfin=4
+Ntc46    tc0d    dac3    tc16    vss   nmos_slvt l=20n   nfin=4
+Ntc47    tc0e    dac3    tc17    vdd   pmos_slvt l=20n   nfin=4
+Ntc48    tc0f    dac3    tc17    vss   nmos_slvt l=20n   nfin=4
+Ntc49    tc10    dac2    tc20    vdd   pmos_slvt l=20n   nfin=4
+Ntc50    tc11    dac2    tc20    vss   nmos_slvt l=20n   nfin=4
+Ntc51    tc12    dac2    tc21    vdd   pmos_slvt l=20n   nfin=4
+Ntc52    tc13    dac2    tc21    vss   nmos_slvt l=20n   nfin=4
+Ntc53    tc14    dac2    tc22    vdd   pmos_slvt l=20n   nfin=4
+Ntc54    tc15    dac2    tc22    vss   nmos_slvt l=20n   nfin=4
+Ntc55    tc16    dac2    tc23    vdd   pmos_slvt l=20n   nfin=4
+Ntc56    tc17    dac2    tc23    vss   nmos_slvt l=20n   nfin=4
+Ntc57    tc20    dac1    tc30    vdd   pmos_slvt l=20n   nfin=4
+Ntc58    tc21    dac1    tc30    vss   nmos_slvt l=20n   nfin=4
+Ntc59    tc22    dac1    tc31    vdd   pmos_slvt l=20n   nfin=4
+Ntc60    tc23    dac1    tc31    vss   nmos_slvt l=20n   nfin=4
+Ntc61    tc30    dac0    sc      vdd   pmos_slvt l=20n   nfin=4
+Ntc62    tc31    dac0    sc      vss   nmos_slvt l=20n   nfin=4
 
 * -----------------------------------------------------------------------------
 * dump load, output enable and node ties
 * -----------------------------------------------------------------------------
 * Every current that is not output ends in one diode, so that its voltage
 * moves smoothly with the code. The diode has about the density of the ring
-* bias summing diode and a standing 21 uA, which keep it within a few tens of
+* bias summing diode and a standing 84 uA, which keep it within a few tens of
 * mV of the output.
-Npd      dump    dump    dsup    vdd   pmos_slvt l=40n   nfin=24    $ 21 to 37 uA
-Npsup    dsup    enb     vdd     vdd   pmos_slvt l=20n   nfin=32    $ standby cut, under 5 mV
-Nbias    dump    ngate   sbias   vss   nmos_lvt  l=40n   nfin=24    $ about 21 coarse units, accuracy does not matter
-Nbiasen  sbias   en      vss     vss   nmos_slvt l=20n   nfin=16    $ standby cut
-Nout     iout    en      obus    vss   nmos_slvt l=20n   nfin=24    $ 16 uA with under 10 mV drop
+Npd      dump    dump    dsup    vdd   pmos_slvt l=40n   nfin=96    $ 84 to 148 uA
+Npsup    dsup    enb     vdd     vdd   pmos_slvt l=20n   nfin=128   $ standby cut, under 5 mV
+Nbias    dump    ngate   sbias   vss   nmos_lvt  l=40n   nfin=96    $ about 21 coarse units, accuracy does not matter
+Nbiasen  sbias   en      vss     vss   nmos_slvt l=20n   nfin=64    $ standby cut
+Nout     iout    en      obus    vss   nmos_slvt l=20n   nfin=96    $ 64 uA with under 10 mV drop
 
 * output node ties
 * Falling gates pull an output-network node that has just lost every path
