@@ -10,6 +10,7 @@ import numpy as np
 BAND_COUNT        = 8
 SPUR_MIN_CYCLES   = 8
 SPUR_FLOOR_RAD    = 1e-9       # -186 dBc
+RUNT_SHARE        = 0.2        # of vdd, from the rail a stretch settles at
 ABORT_MARKS       = ("simulation(s) aborted", "simulation aborted", "timestep too small")
 
 
@@ -307,6 +308,40 @@ def pulse_widths(t, v, threshold):
     edges = np.sort(np.concatenate([crossings(t, v, threshold, "rise"),
                                     crossings(t, v, threshold, "fall")]))
     return np.diff(edges)
+
+
+def runt_excursions(t, v, vdd):
+    """Largest excursion in each settled stretch of v between its vdd/2
+    crossings, as (times, sizes as a share of vdd, runt flags).
+
+    A low stretch is settled from its first point below RUNT_SHARE vdd to its
+    last, a high stretch likewise above (1 - RUNT_SHARE) vdd, and a stretch
+    that never settles has none, because its pulse is measured by its width.
+    The excursion is the height of the largest bump toward the other rail
+    above the lower of its two sides. It is a runt when it passes 0.2 vdd
+    (0.8 vdd from high) and turns back without crossing vdd/2. The stretches
+    at the ends of the record count too.
+    """
+    t, v = _series(t, v)
+    vdd = _positive(vdd, "vdd")
+    high = v >= vdd / 2
+    bounds = np.concatenate([[0], np.flatnonzero(high[1:] != high[:-1]) + 1, [v.size]])
+
+    times, sizes, runts = [], [], []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        # distance from the rail the stretch sits at
+        away = vdd - v[start:stop] if high[start] else v[start:stop]
+        settled = np.flatnonzero(away < RUNT_SHARE * vdd)
+        if settled.size == 0:
+            continue
+        first = start + settled[0]
+        inner = away[settled[0]:settled[-1] + 1]
+        floor = np.maximum(np.minimum.accumulate(inner), np.minimum.accumulate(inner[::-1])[::-1])
+        worst = int(np.argmax(inner - floor))
+        times.append(t[first + worst])
+        sizes.append(float(inner[worst] - floor[worst]) / vdd)
+        runts.append(bool(inner.max() > RUNT_SHARE * vdd))
+    return np.array(times), np.array(sizes), np.array(runts, dtype=bool)
 
 
 def shortest_pulse_fraction(t, v, threshold, period):

@@ -10,7 +10,7 @@ import pytest
 from gorelock import measure
 from gorelock.measure import (MeasureError, band_figures, check_run, crossings, held_cycles,
                               parse_figures, phase_error, pulse_widths, read_wrdata,
-                              require_figures, shortest_pulse_fraction, skew_per_cycle,
+                              require_figures, runt_excursions, shortest_pulse_fraction, skew_per_cycle,
                               spur_dbc, supply_power)
 
 CASES = Path(__file__).parent / "cases"
@@ -522,6 +522,10 @@ def test_pulse_threshold_matters():
     assert shortest_pulse_fraction(t, v, 0.35, 1 * NS) < 0.1
     high = 0.5 * NS - 2 * (10 * PS * 0.45 / 0.7 - 5 * PS)
     assert shortest_pulse_fraction(t, v, 0.45, 1 * NS) == pytest.approx(high / NS)
+    # the pulse that 0.45 V misses is a runt at 0.9 V
+    _, sizes, runts = runt_excursions(t, v, 0.9)
+    assert runts.sum() == 1
+    assert sizes[runts] == pytest.approx([0.4 / 0.9])
 
 
 def test_pulse_ends_are_not_pulses():
@@ -530,6 +534,58 @@ def test_pulse_ends_are_not_pulses():
     widths = pulse_widths(t, v, 0.35)
     assert widths == pytest.approx([0.5 * NS, 1.0 * NS])
     assert shortest_pulse_fraction(t, v, 0.35, 1 * NS) == pytest.approx(0.5)
+
+
+def runt_wave(bumps, vdd=0.7):
+    """A 1 ns square wave at 50 % duty with (time, level) bumps 10 ps wide."""
+    t, v = square(0.5)
+    for at, level in bumps:
+        rail = np.interp(at, t, v)
+        keep = (t < at - 10 * PS) | (t > at + 10 * PS)
+        t = np.concatenate([t[keep], at + np.array([-10, -5, 5, 10]) * PS])
+        v = np.concatenate([v[keep], [rail, level, level, rail]])
+        order = np.argsort(t)
+        t, v = t[order], v[order]
+    return t, v
+
+
+def test_runt_excursions_low_and_high():
+    t, v = runt_wave([(0.95 * NS, 0.34), (1.5 * NS, 0.36)])
+    times, sizes, runts = runt_excursions(t, v, 0.7)
+    assert runts.sum() == 2
+    assert times[runts] == pytest.approx([0.945 * NS, 1.495 * NS], abs=0.1 * PS)
+    assert sizes[runts] == pytest.approx([0.34 / 0.7, 0.34 / 0.7])
+    # a clean wave settles flat at both rails
+    _, sizes, runts = runt_excursions(*square(0.5), 0.7)
+    assert not runts.any() and sizes == pytest.approx(np.zeros(sizes.size))
+
+
+@pytest.mark.parametrize("level, runt", [(0.13, False), (0.15, True), (0.34, True), (0.36, False)])
+def test_runt_excursions_at_the_levels(level, runt):
+    t, v = runt_wave([(0.95 * NS, level)])
+    _, sizes, runts = runt_excursions(t, v, 0.7)
+    assert runts.any() == runt
+    if level < 0.35:
+        assert sizes.max() == pytest.approx(level / 0.7)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_runt_excursions_each_stretch_keeps_its_own(order):
+    t, v = runt_wave([(0.95 * NS, 0.05), (1.95 * NS, 0.1)][::order])
+    _, sizes, _ = runt_excursions(t, v, 0.7)
+    assert sorted(sizes)[-2:] == pytest.approx([0.05 / 0.7, 0.1 / 0.7])
+
+
+def test_runt_excursions_bad_input_fails():
+    t, v = square(0.5)
+    for vdd in (0.0, -0.7, np.nan, "high"):
+        with pytest.raises(MeasureError):
+            runt_excursions(t, v, vdd)
+    with pytest.raises(MeasureError):
+        runt_excursions(t, v[:-1], 0.7)
+    v[3] = np.nan
+    with pytest.raises(MeasureError):
+        runt_excursions(t, v, 0.7)
 
 
 def test_pulse_incomplete_fails():

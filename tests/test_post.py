@@ -506,7 +506,8 @@ def test_buffer_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     # every file holds its pulses and the gaps between them
     assert figures(result.stdout) == pytest.approx(
-        {"min_pulse_pct": 100 * 110.0 / PERIOD_PS, "pulses_checked": 11 * 5 + 7})
+        {"min_pulse_pct": 100 * 110.0 / PERIOD_PS, "pulses_checked": 11 * 5 + 7,
+         "runt_pulses": 0, "largest_excursion_pct": 0.0})
 
 
 def test_buffer_short_low_pulse_counts(tmp_path):
@@ -515,6 +516,21 @@ def test_buffer_short_low_pulse_counts(tmp_path):
     result = run(OUT_POST, folder, cwd=tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["min_pulse_pct"] == pytest.approx(100 * 80.0 / PERIOD_PS)
+
+
+def bump_file(folder, index, at_ps, level, width_ps=20.0, edge_ps=5.0):
+    """Full pulses from 100 to 225 ps and 350 to 475 ps with a bump to
+    `level` at `at_ps`, in a low or a high stretch."""
+    t, out = pulses([125.0, 125.0])
+    before = t * 1e12 < at_ps - width_ps / 2 - edge_ps
+    after = t * 1e12 > at_ps + width_ps / 2 + edge_ps
+    rail = np.interp(at_ps, t * 1e12, out)
+    bump = np.array([at_ps - width_ps / 2 - edge_ps, at_ps - width_ps / 2,
+                     at_ps + width_ps / 2, at_ps + width_ps / 2 + edge_ps])
+    t = np.concatenate([t[before], bump * 1e-12, t[after]])
+    out = np.concatenate([out[before], [rail, level, level, rail], out[after]])
+    columns = {"time": t, "v(out)": out, "v(in)": np.zeros(t.size), "v(gate)": np.zeros(t.size)}
+    write_wrdata(folder / f"gate_{index:02d}.dat", columns)
 
 
 def test_buffer_threshold_is_half_vdd(tmp_path):
@@ -528,8 +544,68 @@ def test_buffer_threshold_is_half_vdd(tmp_path):
     runt = 50.0 - 10.0 * 0.35 / 0.4
     result = run(OUT_POST, folder, vdd=0.7)
     assert figures(result.stdout)["min_pulse_pct"] == pytest.approx(100 * runt / PERIOD_PS)
+    assert figures(result.stdout)["runt_pulses"] == 0
+
+    # at 0.9 V the 0.4 V pulse never reaches vdd/2, so it is a runt
     result = run(OUT_POST, folder, vdd=0.9)
-    assert figures(result.stdout)["min_pulse_pct"] > 40
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == pytest.approx(
+        {"min_pulse_pct": 0.0, "pulses_checked": 11 * 5 + 3, "runt_pulses": 1,
+         "largest_excursion_pct": 100 * 0.4 / 0.9})
+
+
+def test_buffer_low_runt_fails_the_row(tmp_path):
+    folder = buffer_folder(tmp_path)
+    bump_file(folder, 4, 520.0, 0.34)
+    result = run(OUT_POST, folder)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["min_pulse_pct"] == 0.0
+    assert found["runt_pulses"] == 1
+    assert found["largest_excursion_pct"] == pytest.approx(100 * 0.34 / VDD)
+
+
+def test_buffer_high_runt_fails_the_row(tmp_path):
+    folder = buffer_folder(tmp_path)
+    bump_file(folder, 6, 410.0, 0.36)
+    result = run(OUT_POST, folder)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["min_pulse_pct"] == 0.0
+    assert found["runt_pulses"] == 1
+    assert found["largest_excursion_pct"] == pytest.approx(100 * (VDD - 0.36) / VDD)
+
+
+@pytest.mark.parametrize("at_ps, level", [(520.0, 0.13), (410.0, 0.57)])
+def test_buffer_small_bump_is_recorded_and_passes(tmp_path, at_ps, level):
+    folder = buffer_folder(tmp_path)
+    bump_file(folder, 2, at_ps, level)
+    result = run(OUT_POST, folder)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["min_pulse_pct"] == pytest.approx(100 * 125.0 / PERIOD_PS)
+    assert found["runt_pulses"] == 0
+    assert found["largest_excursion_pct"] == pytest.approx(100 * min(level, VDD - level) / VDD)
+
+
+def test_buffer_start_of_each_run_is_left_out(tmp_path):
+    folder = buffer_folder(tmp_path)
+    bump_file(folder, 5, 50.0, 0.3)
+    found = figures(run(OUT_POST, folder).stdout)
+    assert found["runt_pulses"] == 0
+    assert found["min_pulse_pct"] == pytest.approx(100 * 125.0 / PERIOD_PS)
+    bump_file(folder, 5, 290.0, 0.3)
+    assert figures(run(OUT_POST, folder).stdout)["runt_pulses"] == 1
+
+
+@pytest.mark.parametrize("levels", [(0.05, 0.12), (0.12, 0.05)])
+def test_buffer_largest_excursion_in_either_order(tmp_path, levels):
+    folder = buffer_folder(tmp_path)
+    bump_file(folder, 1, 520.0, levels[0])
+    bump_file(folder, 8, 520.0, levels[1])
+    found = figures(run(OUT_POST, folder).stdout)
+    assert found["largest_excursion_pct"] == pytest.approx(100 * 0.12 / VDD)
+    assert found["runt_pulses"] == 0
 
 
 def test_buffer_too_few_files_fails(tmp_path):
