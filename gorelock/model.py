@@ -482,11 +482,11 @@ class Accumulator:
     """The integral accumulator of the logic, one reference edge a call.
 
     A sign change is a decision unlike the one before it. The total held at
-    that edge is an extreme of the limit cycle. A shift to the next slower
-    gear needs DWELL cycles in the gear, a sign change, and an earlier sign
-    change in the same gear, and it sets the total to the midpoint of the
-    extremes at those two sign changes. faster returns a slower gear to
-    RETURN_GEAR.
+    that edge is an extreme of the limit cycle, and it is recorded only once
+    the gear has dwelt DWELL cycles. A shift to the next slower gear needs
+    DWELL cycles in the gear, a sign change, and an extreme recorded earlier
+    in the same gear, and it sets the total to the midpoint of the two.
+    faster returns a slower gear to RETURN_GEAR.
     """
 
     def __init__(self, constants=None):
@@ -532,7 +532,7 @@ class Accumulator:
             self.dwell = 0
             self.extreme = None
         else:
-            if change:
+            if change and self.dwell >= self.dwell_needed:
                 self.extreme = self.total
             step = self.step(self.gear)
             self.total = min(max(self.total - step if early else self.total + step, 0), self.top)
@@ -727,8 +727,10 @@ class Plant:
 # Start gear by the preset's accuracy in LSB: the 1/4 LSB gear within 2 LSB,
 # the 4 LSB gear within 8 LSB, the 16 LSB gear beyond.
 START_GEARS = ((2.0, 3), (8.0, 1))
-SETTLED_S   = 2e-12
-WINDOW      = 10
+WINDOW      = 10         # cycles of each window of the settling rule
+DRIFT_LIMIT = 1e-12      # settled while two windows' mean skews differ by less
+SWING_LIMIT = 4e-12      # and neither window's skews span this much
+
 
 def skews(ref_times, fb_times):
     """Nearest feedback edge minus each reference edge."""
@@ -787,27 +789,39 @@ def start_gear(accuracy_lsb):
     return 0
 
 
-def settling_cycles(skew, limit=SETTLED_S, window=WINDOW, tail=4):
-    """First cycle from which the mean skew of every later window stays
-    within limit of the settled skew, the mean of the last `tail` windows."""
+def settling_cycles(skew, window=WINDOW, drift=DRIFT_LIMIT, swing=SWING_LIMIT):
+    """First cycle count from which the loop bench's settling rule holds to
+    the end of the record: the mean skews of the last two windows differ by
+    less than `drift` and the skews of each window span less than `swing`."""
     skew = np.asarray(skew, dtype=float)
-    if skew.size < (tail + 1) * window:
-        raise MeasureError(f"{skew.size} cycles, at least {(tail + 1) * window} needed")
-    settled = float(np.mean(skew[-tail * window:]))
-    means = np.convolve(skew, np.ones(window) / window, mode="valid")
-    late = np.flatnonzero(np.abs(means - settled) >= limit)
-    if late.size and late[-1] >= means.size - tail * window:
-        raise MeasureError(f"the skew has not settled within {limit * 1e12:g} ps")
-    return 0 if late.size == 0 else int(late[-1] + window)
+    if skew.ndim != 1 or skew.size < 2 * window:
+        raise MeasureError(f"{skew.size} cycles of skew, at least {2 * window} needed")
+    if not np.all(np.isfinite(skew)):
+        raise MeasureError(f"{np.count_nonzero(~np.isfinite(skew))} skews are not finite")
+
+    settled = None
+    for end in range(2 * window, skew.size + 1):
+        last, before = skew[end - window:end], skew[end - 2 * window:end - window]
+        if abs(last.mean() - before.mean()) < drift and max(np.ptp(last), np.ptp(before)) < swing:
+            settled = end if settled is None else settled
+        else:
+            settled = None
+    if settled is None:
+        raise MeasureError(f"the skew has not settled to {drift * 1e12:g} ps of drift and "
+                           f"{swing * 1e12:g} ps of swing by cycle {skew.size}")
+    return settled
 
 
 def settling_study(params, ratio, trim, constants, accuracy_ppm=100.0, step_s=100e-12, cycles=240, count=5):
     """Worst settling cycles and settled mean skew after a phase step, over
     presets spread across the accuracy, each started by the start-gear rule.
-    A run that has not settled counts as `cycles` and clears settled."""
+    settled is true only if every run settled, and a run that has not
+    counts as `cycles`."""
+    if count < 1:
+        raise MeasureError(f"{count} presets in the settling study")
     accuracy = accuracy_ppm * 1e-6 * ratio * params.f_ref / params.kdac[ratio]
     gear = start_gear(accuracy)
-    worst, final, settled = 0, 0.0, True
+    lengths, finals = [], []
     lock = lock_code(params, ratio)
     for offset in np.linspace(-accuracy, accuracy, count):
         frequency = dict(params.frequency)
@@ -815,9 +829,10 @@ def settling_study(params, ratio, trim, constants, accuracy_ppm=100.0, step_s=10
         shifted = replace(params, frequency=frequency)
         skew = step_response(shifted, ratio, trim, step_s, cycles, start_gear=gear, constants=constants)
         try:
-            worst = max(worst, settling_cycles(skew))
+            lengths.append(settling_cycles(skew))
         except MeasureError:
-            worst, settled = cycles, False
-        final = max(final, abs(float(np.mean(skew[-4 * WINDOW:]))))
-    return {"start_gear": gear, "accuracy_lsb": accuracy, "settling_cycles": worst, "settled": settled,
-            "final_skew_s": final}
+            lengths.append(None)
+        finals.append(abs(float(np.mean(skew[-4 * WINDOW:]))))
+    settled = all(length is not None for length in lengths) and all(map(math.isfinite, finals))
+    return {"start_gear": gear, "accuracy_lsb": accuracy, "final_skew_s": max(finals), "settled": settled,
+            "settling_cycles": max(cycles if length is None else length for length in lengths)}

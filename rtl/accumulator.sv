@@ -54,6 +54,7 @@ module accumulator #(
     logic [WIDTH:0]   sum;
     logic [WIDTH-1:0] midpoint;
     logic             change;
+    logic             dwelt;
     logic             shift;
     logic             back;
     logic [2:0]       first_gear;
@@ -75,9 +76,13 @@ module accumulator #(
     // The first decision after a load has nothing to differ from. A shift
     // needs a second sign change in the gear, because the midpoint of two
     // extremes of the limit cycle is its centre, and one extreme is not.
+    // An extreme counts only once the gear has dwelt. A sign change soon
+    // after a wake can lie at the held code with the ring's offset still to
+    // be taken up, and a midpoint taken from it gives half the offset back.
     assign change     = primed && early != last_early;
+    assign dwelt      = dwell >= DWELLED;
     assign back       = faster && gear > RETURNED;
-    assign shift      = ladder && gear < FINAL && dwell >= DWELLED && change && turned;
+    assign shift      = ladder && gear < FINAL && dwelt && change && turned;
     assign first_gear = (start_gear > FINAL) ? FINAL : start_gear;
 
     // -------------------------------------------------------------------------
@@ -126,7 +131,7 @@ module accumulator #(
                 rail   <= next_total == '0 || next_total == TOP;
                 if (dwell < DWELLED)
                     dwell <= dwell + 5'd1;
-                if (change) begin
+                if (change && dwelt) begin
                     extreme <= total;
                     turned  <= 1'b1;
                 end

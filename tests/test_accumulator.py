@@ -64,7 +64,7 @@ class Model:
             self.dwell = 0
             self.extreme = None
         else:
-            if change:
+            if change and self.dwell >= DWELL:
                 self.extreme = self.total
             self.total = value
             self.dwell = min(self.dwell + 1, DWELL)
@@ -177,10 +177,11 @@ async def load_and_hold(dut):
 async def gear_ladder(dut):
     await start(dut)
 
-    # alternating decisions from load shift only after the dwell
+    # alternating decisions from load record an extreme once the gear has
+    # dwelt, and shift at the sign change after it
     await load(dut, 2048, 0, run=1, ladder=1)
     early = 0
-    for count in range(1, DWELL + 1):
+    for count in range(1, DWELL + 2):
         early ^= 1
         await cycle(dut, early)
         assert read(dut)["gear"] == 0, f"shifted after {count} cycles"
@@ -252,6 +253,28 @@ async def midpoint_at_shift(dut):
     await cycle(dut, 1)
     assert read(dut) == {"dac": (976 + 981) // 2, "gear": 3, "rail": 0}
     assert int(dut.total.value) == ((976 + 981) << 6) // 2
+
+
+@cocotb.test()
+async def early_sign_change_after_wake(dut):
+    await start(dut)
+
+    # a sign change 3 cycles after the load, then 39 cycles to take up the offset
+    for sign in (+1, -1):
+        first, second = int(sign < 0), int(sign > 0)
+        await load(dut, 1000, 2, run=1, ladder=1)
+        for early in [first] * 3 + [second] * 40:
+            await cycle(dut, early)
+        assert read(dut) == {"dac": 1000 - sign * 37, "gear": 2, "rail": 0}
+
+        # that change was no extreme, so the next one records and does not shift
+        await cycle(dut, first)
+        assert read(dut) == {"dac": 1000 - sign * 36, "gear": 2, "rail": 0}, f"sign {sign}"
+        for count in range(2):
+            await cycle(dut, first)
+        await cycle(dut, second)
+        assert read(dut)["gear"] == 3
+        assert int(dut.total.value) == ((1000 - sign * 34) + (1000 - sign * 37)) * 64 // 2
 
 
 @cocotb.test()

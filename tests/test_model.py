@@ -247,6 +247,26 @@ def test_accumulator_no_shift_before_dwell(constants):
     assert accumulator.gear == 1
 
 
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_accumulator_early_sign_change_not_an_extreme(constants, sign):
+    # as after wake: a sign change 3 cycles in, then 39 cycles to take up the offset
+    accumulator = Accumulator(constants)
+    accumulator.load(1000, 2)
+    first, second = int(sign < 0), int(sign > 0)
+    for early in [first] * 3 + [second] * 40:
+        accumulator.clock(early)
+    assert accumulator.dac == 1000 - sign * 37
+
+    # the next sign change records the extreme, where the old rule shifted to 983 or 1017
+    accumulator.clock(first)
+    assert (accumulator.gear, accumulator.dac) == (2, 1000 - sign * 36)
+    for _ in range(2):
+        accumulator.clock(first)
+    accumulator.clock(second)
+    assert accumulator.gear == 3
+    assert accumulator.total == ((1000 - sign * 34) + (1000 - sign * 37)) * 64 // 2
+
+
 def test_accumulator_rails(constants):
     accumulator = Accumulator(constants)
     accumulator.load(1, 0)
@@ -337,20 +357,88 @@ def test_start_gear_rejects_nonsense():
 
 def test_settling_cycles_known_answer():
     skew = np.concatenate([np.full(30, 10 * PS), np.full(60, 0.5 * PS)])
-    # the last 10-cycle window 2 ps or more from the settled 0.5 ps holds
-    # three 10 ps cycles (3.35 ps) and starts at 27, so it settles at 37
-    assert model.settling_cycles(skew) == 37
-    assert model.settling_cycles(-skew) == 37
+    # both windows lie past the step from cycle 50 on
+    assert model.settling_cycles(skew) == 50
+    assert model.settling_cycles(-skew) == 50
     # a constant offset is the settled skew, not an error
-    assert model.settling_cycles(skew + 5 * PS) == 37
+    assert model.settling_cycles(skew + 5 * PS) == 50
+
+
+def test_settling_cycles_swing_bound():
+    # a 3 ps alternation settles at once, a 5 ps one never
+    small = np.tile([1.5 * PS, -1.5 * PS], 30)
+    assert model.settling_cycles(small) == 20
+    with pytest.raises(MeasureError, match="not settled"):
+        model.settling_cycles(2 * small)
+
+
+def test_settling_cycles_drift_bound():
+    # 0.12 ps a cycle moves the window mean 1.2 ps, 0.06 ps a cycle 0.6 ps
+    cycles = np.arange(60)
+    with pytest.raises(MeasureError, match="not settled"):
+        model.settling_cycles(0.12 * PS * cycles)
+    assert model.settling_cycles(0.06 * PS * cycles) == 20
+
+
+def test_settling_cycles_alternation_is_not_settled():
+    # the window means are equal, so only the swing bound can refuse it
+    with pytest.raises(MeasureError, match="not settled"):
+        model.settling_cycles(np.tile([25 * PS, -25 * PS], 45))
 
 
 def test_settling_cycles_fails_when_unsettled():
     ramp = np.linspace(0, 30 * PS, 90)
     with pytest.raises(MeasureError):
         model.settling_cycles(ramp)
+    # settled, then leaves in the last window
+    late = np.concatenate([np.zeros(80), np.full(10, 10 * PS)])
+    with pytest.raises(MeasureError, match="not settled"):
+        model.settling_cycles(late)
     with pytest.raises(MeasureError):
-        model.settling_cycles(np.zeros(20))
+        model.settling_cycles(np.zeros(19))
+    with pytest.raises(MeasureError):
+        model.settling_cycles(np.zeros((2, 40)))
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
+def test_settling_cycles_rejects_non_finite(bad):
+    with pytest.raises(MeasureError, match="not finite"):
+        model.settling_cycles(np.full(90, bad))
+    skew = np.zeros(90)
+    skew[45] = bad
+    with pytest.raises(MeasureError, match="not finite"):
+        model.settling_cycles(skew)
+
+
+def stepped(length, settle_at):
+    return np.concatenate([np.full(settle_at, 20 * PS), np.zeros(length - settle_at)])
+
+
+@pytest.mark.parametrize("order", [(30, 60, 40), (60, 40, 30)])
+def test_settling_study_takes_the_worst(design, constants, monkeypatch, order):
+    records = iter([stepped(240, cycle - 20) for cycle in order])
+    monkeypatch.setattr(model, "step_response", lambda *args, **kwargs: next(records))
+    study = model.settling_study(design, 20, 8, constants, count=3)
+    assert study["settled"] is True
+    assert study["settling_cycles"] == 60
+
+
+@pytest.mark.parametrize("bad", [np.tile([25 * PS, -25 * PS], 120), np.full(240, math.nan),
+                                 np.linspace(0, 100 * PS, 240)])
+def test_settling_study_flag_cleared_by_one_bad_run(design, constants, monkeypatch, bad):
+    for position in (0, 2):
+        records = [stepped(240, 10)] * 3
+        records[position] = bad
+        records = iter(records)
+        monkeypatch.setattr(model, "step_response", lambda *args, **kwargs: next(records))
+        study = model.settling_study(design, 20, 8, constants, count=3)
+        assert study["settled"] is False
+        assert study["settling_cycles"] == 240
+
+
+def test_settling_study_needs_a_run(design, constants):
+    with pytest.raises(MeasureError):
+        model.settling_study(design, 20, 8, constants, count=0)
 
 
 def test_design_point_settles_under_2_ps(design, constants):
