@@ -29,6 +29,8 @@ STOP         = 6.5e-9
 SWING_SPAN   = 0.5e-9       # a running ring at 1.5 GHz or more swings fully within it
 STEP         = 2.5e-12      # longer steps lose convergence in the running ring
 STOPPED_PP   = 0.05         # V, largest ring swing that counts as stopped
+ACTIVE_SWING = 0.8          # of vdd, least ring swing before standby
+ACTIVE_EDGES = 3            # least rising edges of each ring output before standby
 PROBES       = ["v(xcore.outp)", "v(xcore.outn)", "v(xcore.pbias)", "v(xcore.nbias)", "i(vdd)"]
 
 
@@ -84,10 +86,21 @@ def standby_figures(wave, vdd):
 
     held, active = inside(T_HELD), inside(T_ACTIVE)
     swing = max(ring_swing(t[held], wave[name][held]) for name in PROBES[:2])
+
+    # A ring that never ran, or one that still crosses vdd/2 held, is not stopped.
+    active_swing = min(float(np.ptp(wave[name][active])) for name in PROBES[:2])
+    active_edges = min(measure.crossings(t[active], wave[name][active], vdd / 2, "rise").size
+                       for name in PROBES[:2])
+    held_crossings = sum(measure.crossings(t[held], wave[name][held], vdd / 2, edge).size
+                         for name in PROBES[:2] for edge in ("rise", "fall"))
+    ran = active_swing >= ACTIVE_SWING * vdd and active_edges >= ACTIVE_EDGES
     figures = {"power_uw": measure.supply_power(t, wave["i(vdd)"], vdd, *T_HELD) * 1e6,
                "power_active_mw": measure.supply_power(t, wave["i(vdd)"], vdd, *T_ACTIVE) * 1e3,
+               "ring_swing_active_mv": active_swing * 1e3,
+               "ring_edges_active": active_edges,
+               "ring_crossings_held": held_crossings,
                "ring_swing_stopped_mv": swing * 1e3,
-               "ring_stopped": int(swing < STOPPED_PP)}
+               "ring_stopped": int(ran and held_crossings == 0 and swing < STOPPED_PP)}
     for node in ("pbias", "nbias"):
         before = float(wave[f"v(xcore.{node})"][active].mean())
         after = float(wave[f"v(xcore.{node})"][held].mean())

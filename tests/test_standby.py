@@ -35,6 +35,9 @@ def test_standby_known_answer():
     assert figures["power_uw"] == pytest.approx(14.0, rel=1e-6)
     assert figures["power_active_mw"] == pytest.approx(0.7, rel=1e-6)
     assert figures["ring_swing_stopped_mv"] == pytest.approx(10.0, abs=0.05)
+    assert figures["ring_swing_active_mv"] == pytest.approx(700.0, abs=0.5)
+    assert figures["ring_edges_active"] == 4
+    assert figures["ring_crossings_held"] == 0
     assert figures["ring_stopped"] == 1
     assert figures["pbias_shift_mv"] == pytest.approx(10.0, abs=1e-6)
     assert figures["nbias_shift_mv"] == pytest.approx(-7.0, abs=1e-6)
@@ -60,6 +63,52 @@ def test_standby_settling_node_is_not_swing():
     figures = standby.standby_figures(wave, VDD)
     assert figures["ring_stopped"] == 1
     assert figures["ring_swing_stopped_mv"] < 12
+
+
+def test_standby_ring_that_never_ran_is_not_stopped():
+    wave = standby_wave()
+    wave["v(xcore.outp)"] = np.full(wave["time"].size, 0.3)
+    wave["v(xcore.outn)"] = np.full(wave["time"].size, 0.4)
+    figures = standby.standby_figures(wave, VDD)
+    assert figures["ring_swing_stopped_mv"] < 1e-6
+    assert figures["ring_edges_active"] == 0
+    assert figures["ring_stopped"] == 0
+
+
+@pytest.mark.parametrize("node", ["v(xcore.outp)", "v(xcore.outn)"])
+def test_standby_ring_crawling_at_full_swing_is_running(node):
+    wave = standby_wave()
+    t = wave["time"]
+    crawl = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * 200e6 * t)
+    held = t >= standby.T_STANDBY + 1 * NS
+    wave[node] = np.where(held, crawl, wave[node])
+    figures = standby.standby_figures(wave, VDD)
+    # little is left about the line in a swing span, so only the crossings tell
+    assert 15 < figures["ring_swing_stopped_mv"] < standby.STOPPED_PP * 1e3
+    assert figures["ring_crossings_held"] > 0
+    assert figures["ring_stopped"] == 0
+
+
+@pytest.mark.parametrize("node", ["v(xcore.outp)", "v(xcore.outn)"])
+def test_standby_ring_must_swing_and_toggle_before_standby(node):
+    t = standby_wave()["time"]
+    active = t < standby.T_STANDBY + 1 * NS
+
+    # 0.75 vdd of swing is short of 0.8 vdd
+    wave = standby_wave()
+    wave[node] = np.where(active, 0.35 + 0.75 * (wave[node] - 0.35), wave[node])
+    figures = standby.standby_figures(wave, VDD)
+    assert figures["ring_swing_active_mv"] == pytest.approx(750 * VDD, rel=1e-3)
+    assert figures["ring_stopped"] == 0
+
+    # two rising edges in the active window are too few, three are enough
+    for frequency, edges, stopped in ((2.2e9, 2, 0), (3.2e9, 3, 1)):
+        wave = standby_wave()
+        slow = VDD * (0.5 + 0.5 * np.sin(2 * np.pi * frequency * t))
+        wave[node] = np.where(active, slow, wave[node])
+        figures = standby.standby_figures(wave, VDD)
+        assert figures["ring_edges_active"] == edges
+        assert figures["ring_stopped"] == stopped
 
 
 def test_standby_missing_probe_fails():
