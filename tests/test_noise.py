@@ -334,7 +334,6 @@ def test_read_json(tmp_path):
 # Absolute scale
 # -----------------------------------------------------------------------------
 
-Q_ELECTRON   = 1.602176634e-19
 K_BOLTZMANN  = 1.380649e-23
 RATIO        = 20
 F_REF        = 250e6
@@ -497,8 +496,9 @@ def test_resistor_across_the_outputs_cancels_in_the_sum_run(tmp_path, monkeypatc
     isf |= {"snapshots": [snapshot] * noise.NOISE_PHASES, "levels": {"pbias": 0.4, "nbias": 0.3}}
     setup = stage_setup(tmp_path)
     deck = noise.stage_deck(setup, types.SimpleNamespace(band={RATIO: 6}), RATIO, isf)
+    # three includes, three band drivers and the stage
     lines = [line for line in deck.splitlines() if not line.startswith((".include", "X"))]
-    assert len(lines) == len(deck.splitlines()) - 3 - 3 - 1
+    assert len(lines) == len(deck.splitlines()) - 7
     lines.insert(lines.index("* output currents as voltages"), f"Rpn outp outn {resistance:g}")
     noise.spice.run("\n".join(lines) + "\n", tmp_path, "noise_stage", minutes=2)
 
