@@ -6,4 +6,17 @@
 
 **Fix.** Before standby, each of outp and outn must swing by at least 0.8 vdd and rise through vdd/2 at least three times in the active window (1 to 2 ns). Any vdd/2 crossing of either output in the held window counts as running. The bench also prints ring_swing_active_mv, ring_edges_active and ring_crossings_held.
 
-**Run.** Known-answer tests of the standby measurement on made-up waves, then `signoff sim signoff/gorelock.toml standby --corner tt -j 1 --out build/h5/standby_tt` on the schematic.
+The tt run on the schematic, with the cells of 5c208af, gave the following figures.
+
+| Figure | tt |
+|---|---|
+| ring_swing_active_mv | 590.15 (0.84 vdd) |
+| ring_edges_active | 5 |
+| ring_crossings_held | 0 |
+| ring_swing_stopped_mv | 0.31 |
+| ring_stopped | 1 |
+| power_uw | 34.73 |
+
+The active swing clears 0.8 vdd by 30 mV only, because the ring's outputs do not reach the rails at 5 GHz.
+
+**Run.** Known-answer tests of the standby measurement on made-up waves, then `signoff sim signoff/gorelock.toml standby --corner tt -j 1 --out build/h5/standby_tt` at 7032c5a, cells of 5c208af (123 CPU-s).
