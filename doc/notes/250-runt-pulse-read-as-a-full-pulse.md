@@ -15,4 +15,4 @@ The tt run gave the following figures, first with every point and then with the 
 | runt_pulses | 0 | 0 |
 | largest_excursion_pct | 8.003 | 0.126 |
 
-**Run.** `signoff sim signoff/gorelock.toml outbuf --corner tt -j 1 --out build/h5/outbuf_tt` on the schematic (75 CPU-s), then the post script again on its folder with SIGNOFF_DIR set.
+**Run.** `signoff sim signoff/gorelock.toml outbuf --corner tt -j 1 --out build/h5/outbuf_tt` on the schematic at 29b78f1 with the runt check of 33b6872 less its first-period rule (75 CPU-s), then the post script of 33b6872 again on its folder with SIGNOFF_DIR set.

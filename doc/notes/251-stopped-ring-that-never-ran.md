@@ -17,6 +17,6 @@ The tt run on the schematic, with the cells of 5c208af, gave the following figur
 | ring_stopped | 1 |
 | power_uw | 34.73 |
 
-The active swing clears 0.8 vdd by 30 mV only, because the ring's outputs do not reach the rails at 5 GHz.
+The active swing clears 0.8 vdd by 30 mV only, because the ring's outputs stop short of the rails.
 
 **Run.** Known-answer tests of the standby measurement on made-up waves, then `signoff sim signoff/gorelock.toml standby --corner tt -j 1 --out build/h5/standby_tt` at 7032c5a, cells of 5c208af (123 CPU-s).
