@@ -48,13 +48,14 @@ Nbt4  iband gpg   bt3   vdd  pmos_lvt  l=60n nfin=1    $ second quarter PTAT, lo
 Npc   pmir  cpg   vdd   vdd  pmos_lvt  l=60n nfin=2    $ CTAT unit
 Npt1  pt1   gpg   vdd   vdd  pmos_lvt  l=60n nfin=1    $ quarter PTAT, upper
 Npt2  pmir  gpg   pt1   vdd  pmos_lvt  l=60n nfin=1    $ quarter PTAT, lower
-Ndc   dmir  cpg   vdd   vdd  pmos_lvt  l=60n nfin=8    $ four CTAT units
+Ndc   idac  cpg   vdd   vdd  pmos_lvt  l=60n nfin=8    $ four CTAT units
 Ndt1  dt1   gpg   vdd   vdd  pmos_lvt  l=60n nfin=4    $ four quarter PTAT units, upper
-Ndt2  dmir  gpg   dt1   vdd  pmos_lvt  l=60n nfin=4    $ four quarter PTAT units, lower
+Ndt2  idac  gpg   dt1   vdd  pmos_lvt  l=60n nfin=4    $ four quarter PTAT units, lower
 
-* standby switches in the drains, so the mirror gate-source voltage is untouched
+* standby switch in the drain, so the mirror gate-source voltage is untouched
+* The DAC output has none, because the DAC keeps its reference diodes
+* running in standby.
 Nsp   ipump stby  pmir  vdd  pmos_lvt  l=20n nfin=2    $ few mV drop at 1 uA
-Nsd   idac  stby  dmir  vdd  pmos_lvt  l=20n nfin=8    $ few mV drop at 4 uA
 
 * -----------------------------------------------------------------------------
 * vref divider
@@ -77,11 +78,10 @@ Cw9   bt1   vss   {wire_cap}
 Cw10  bt3   vss   {wire_cap}
 Cw11  pt1   vss   {wire_cap}
 Cw12  dt1   vss   {wire_cap}
-Cw13  dmir  vss   {wire_cap}
-Cw14  vref  vss   {wire_cap}
-Cw15  ipump vss   {wire_cap}
-Cw16  idac  vss   {wire_cap}
-Cw17  iband vss   {wire_cap}
-Cw18  iota  vss   {wire_cap}
-Cw19  iv2i  vss   {wire_cap}
+Cw13  vref  vss   {wire_cap}
+Cw14  ipump vss   {wire_cap}
+Cw15  idac  vss   {wire_cap}
+Cw16  iband vss   {wire_cap}
+Cw17  iota  vss   {wire_cap}
+Cw18  iv2i  vss   {wire_cap}
 .ends

@@ -7,16 +7,18 @@
 * -----------------------------------------------------------------------------
 * bias and standby
 * -----------------------------------------------------------------------------
-* The 4 uA reference runs through two stacked diodes. The lower one copies a
-* coarse source and sets ngate, the upper one sets cgate for the cascodes and
-* the middle dividers. Both gates are held while en is low, because cgate
-* carries about 1 pF of cascode gates and would take microseconds to recharge.
+* The 4 uA reference runs through two stacked diodes, in standby as well. The
+* lower one copies a coarse source and sets ngate through the filter, the
+* upper one sets ibias for the cascodes and the middle dividers. Standby opens
+* the common source rail of the coarse sources, so no gate is isolated and
+* nothing drifts however long the standby lasts.
 Nkg      ibias   ibias   nraw    vss   nmos_slvt l=100n  nfin=32    $ low threshold, puts the coarse drains near 0.2 V
-Nref     nraw    nraw    vss     vss   nmos_lvt  l=600n  nfin=48    $ replica of one coarse source
-Nhold    nraw    en      nfilt   vss   nmos_lvt  l=20n   nfin=1     $ carries no DC current
-Nholdc   ibias   enb     cgate   vdd   pmos_lvt  l=20n   nfin=1     $ passes 0.45 V, where an NMOS pass is too weak
-Rfilt    nfilt   ngate   {2meg*res_scale}
-Cfilt    ngate   vss     {1p*cap_scale}
+Nref     nraw    nraw    sref    vss   nmos_lvt  l=600n  nfin=48    $ replica of one coarse source
+Nsref    sref    vdd     vss     vss   nmos_lvt  l=20n   nfin=4     $ replica of one unit of the rail switch
+Nrail    srail   en      vss     vss   nmos_lvt  l=20n   nfin=64    $ 5 mV under the 16 sources
+Rfilt    nraw    ngate   {2meg*res_scale}
+Cfilt    ngate   vss     {4p*cap_scale}                             $ smaller kick from the source channels at wake
+Ccasc    ibias   vss     {8p*cap_scale}                             $ absorbs the cascode channel charge at the standby edges
 
 * code complements
 Nip11    dac11b  dac11   vdd     vdd   pmos_lvt  l=20n   nfin=1       $ drives 8 tree gates of 64 fins
@@ -44,39 +46,39 @@ Nenn     enb     en      vss     vss   nmos_lvt  l=20n   nfin=1
 * after it the whole element, so every carry step is positive. The steps
 * inside a level are positive for the same reason one level down, and the
 * string of the fine level ends the chain.
-Ns0      da0     ngate   vss     vss   nmos_lvt  l=600n  nfin=48      $ 4 uA, 0.75 mV threshold sigma
-Ns1      da1     ngate   vss     vss   nmos_lvt  l=600n  nfin=48
-Ns2      da2     ngate   vss     vss   nmos_lvt  l=600n  nfin=48
-Ns3      da3     ngate   vss     vss   nmos_lvt  l=600n  nfin=48
-Ns4      da4     ngate   vss     vss   nmos_lvt  l=600n  nfin=48
-Ns5      da5     ngate   vss     vss   nmos_lvt  l=600n  nfin=48
-Ns6      da6     ngate   vss     vss   nmos_lvt  l=600n  nfin=48
-Ns7      da7     ngate   vss     vss   nmos_lvt  l=600n  nfin=48
-Ns8      da8     ngate   vss     vss   nmos_lvt  l=600n  nfin=48
-Ns9      da9     ngate   vss     vss   nmos_lvt  l=600n  nfin=48
-Ns10     da10    ngate   vss     vss   nmos_lvt  l=600n  nfin=48
-Ns11     da11    ngate   vss     vss   nmos_lvt  l=600n  nfin=48
-Ns12     da12    ngate   vss     vss   nmos_lvt  l=600n  nfin=48
-Ns13     da13    ngate   vss     vss   nmos_lvt  l=600n  nfin=48
-Ns14     da14    ngate   vss     vss   nmos_lvt  l=600n  nfin=48
-Ns15     da15    ngate   vss     vss   nmos_lvt  l=600n  nfin=48
+Ns0      da0     ngate   srail   vss   nmos_lvt  l=600n  nfin=48      $ 4 uA, 0.75 mV threshold sigma
+Ns1      da1     ngate   srail   vss   nmos_lvt  l=600n  nfin=48
+Ns2      da2     ngate   srail   vss   nmos_lvt  l=600n  nfin=48
+Ns3      da3     ngate   srail   vss   nmos_lvt  l=600n  nfin=48
+Ns4      da4     ngate   srail   vss   nmos_lvt  l=600n  nfin=48
+Ns5      da5     ngate   srail   vss   nmos_lvt  l=600n  nfin=48
+Ns6      da6     ngate   srail   vss   nmos_lvt  l=600n  nfin=48
+Ns7      da7     ngate   srail   vss   nmos_lvt  l=600n  nfin=48
+Ns8      da8     ngate   srail   vss   nmos_lvt  l=600n  nfin=48
+Ns9      da9     ngate   srail   vss   nmos_lvt  l=600n  nfin=48
+Ns10     da10    ngate   srail   vss   nmos_lvt  l=600n  nfin=48
+Ns11     da11    ngate   srail   vss   nmos_lvt  l=600n  nfin=48
+Ns12     da12    ngate   srail   vss   nmos_lvt  l=600n  nfin=48
+Ns13     da13    ngate   srail   vss   nmos_lvt  l=600n  nfin=48
+Ns14     da14    ngate   srail   vss   nmos_lvt  l=600n  nfin=48
+Ns15     da15    ngate   srail   vss   nmos_lvt  l=600n  nfin=48
 
-Nk0      ca0     cgate   da0     vss   nmos_lvt  l=800n  nfin=120     $ eight dividers less 6 %, which offsets the select tree drop
-Nk1      ca1     cgate   da1     vss   nmos_lvt  l=800n  nfin=120
-Nk2      ca2     cgate   da2     vss   nmos_lvt  l=800n  nfin=120
-Nk3      ca3     cgate   da3     vss   nmos_lvt  l=800n  nfin=120
-Nk4      ca4     cgate   da4     vss   nmos_lvt  l=800n  nfin=120
-Nk5      ca5     cgate   da5     vss   nmos_lvt  l=800n  nfin=120
-Nk6      ca6     cgate   da6     vss   nmos_lvt  l=800n  nfin=120
-Nk7      ca7     cgate   da7     vss   nmos_lvt  l=800n  nfin=120
-Nk8      ca8     cgate   da8     vss   nmos_lvt  l=800n  nfin=120
-Nk9      ca9     cgate   da9     vss   nmos_lvt  l=800n  nfin=120
-Nk10     ca10    cgate   da10    vss   nmos_lvt  l=800n  nfin=120
-Nk11     ca11    cgate   da11    vss   nmos_lvt  l=800n  nfin=120
-Nk12     ca12    cgate   da12    vss   nmos_lvt  l=800n  nfin=120
-Nk13     ca13    cgate   da13    vss   nmos_lvt  l=800n  nfin=120
-Nk14     ca14    cgate   da14    vss   nmos_lvt  l=800n  nfin=120
-Nk15     ca15    cgate   da15    vss   nmos_lvt  l=800n  nfin=120
+Nk0      ca0     ibias   da0     vss   nmos_lvt  l=800n  nfin=120     $ eight dividers less 6 %, which offsets the select tree drop
+Nk1      ca1     ibias   da1     vss   nmos_lvt  l=800n  nfin=120
+Nk2      ca2     ibias   da2     vss   nmos_lvt  l=800n  nfin=120
+Nk3      ca3     ibias   da3     vss   nmos_lvt  l=800n  nfin=120
+Nk4      ca4     ibias   da4     vss   nmos_lvt  l=800n  nfin=120
+Nk5      ca5     ibias   da5     vss   nmos_lvt  l=800n  nfin=120
+Nk6      ca6     ibias   da6     vss   nmos_lvt  l=800n  nfin=120
+Nk7      ca7     ibias   da7     vss   nmos_lvt  l=800n  nfin=120
+Nk8      ca8     ibias   da8     vss   nmos_lvt  l=800n  nfin=120
+Nk9      ca9     ibias   da9     vss   nmos_lvt  l=800n  nfin=120
+Nk10     ca10    ibias   da10    vss   nmos_lvt  l=800n  nfin=120
+Nk11     ca11    ibias   da11    vss   nmos_lvt  l=800n  nfin=120
+Nk12     ca12    ibias   da12    vss   nmos_lvt  l=800n  nfin=120
+Nk13     ca13    ibias   da13    vss   nmos_lvt  l=800n  nfin=120
+Nk14     ca14    ibias   da14    vss   nmos_lvt  l=800n  nfin=120
+Nk15     ca15    ibias   da15    vss   nmos_lvt  l=800n  nfin=120
 
 * coarse output, cascode i to obus when a > i
 * The output and dump switches are lvt. With slvt switches the off leakage
@@ -200,14 +202,14 @@ Nta30    ta21    dac11   sb      vss   nmos_rvt  l=20n   nfin=64
 * -----------------------------------------------------------------------------
 * The eight dividers share the current of coarse source a. Dividers below b
 * go to the output, divider b feeds the fine string, and the others dump.
-Nd0      db0     cgate   sb      vss   nmos_lvt  l=800n  nfin=16      $ 500 nA each, 1.15 mV threshold sigma
-Nd1      db1     cgate   sb      vss   nmos_lvt  l=800n  nfin=16
-Nd2      db2     cgate   sb      vss   nmos_lvt  l=800n  nfin=16
-Nd3      db3     cgate   sb      vss   nmos_lvt  l=800n  nfin=16
-Nd4      db4     cgate   sb      vss   nmos_lvt  l=800n  nfin=16
-Nd5      db5     cgate   sb      vss   nmos_lvt  l=800n  nfin=16
-Nd6      db6     cgate   sb      vss   nmos_lvt  l=800n  nfin=16
-Nd7      db7     cgate   sb      vss   nmos_lvt  l=800n  nfin=16
+Nd0      db0     ibias   sb      vss   nmos_lvt  l=800n  nfin=16      $ 500 nA each, 1.15 mV threshold sigma
+Nd1      db1     ibias   sb      vss   nmos_lvt  l=800n  nfin=16
+Nd2      db2     ibias   sb      vss   nmos_lvt  l=800n  nfin=16
+Nd3      db3     ibias   sb      vss   nmos_lvt  l=800n  nfin=16
+Nd4      db4     ibias   sb      vss   nmos_lvt  l=800n  nfin=16
+Nd5      db5     ibias   sb      vss   nmos_lvt  l=800n  nfin=16
+Nd6      db6     ibias   sb      vss   nmos_lvt  l=800n  nfin=16
+Nd7      db7     ibias   sb      vss   nmos_lvt  l=800n  nfin=16
 
 * middle output, divider j to obus when b > j
 Nob1     db0     dac7    obus    vss   nmos_lvt  l=20n   nfin=4       $ 500 nA at most in a path
@@ -375,7 +377,7 @@ Ntc62    tc31    dac0    sc      vss   nmos_slvt l=20n   nfin=4
 * mV of the output.
 Npd      dump    dump    dsup    vdd   pmos_slvt l=40n   nfin=96    $ 84 to 148 uA
 Npsup    dsup    enb     vdd     vdd   pmos_slvt l=20n   nfin=128   $ standby cut, under 5 mV
-Nbias    dump    ngate   sbias   vss   nmos_lvt  l=40n   nfin=96    $ about 21 coarse units, accuracy does not matter
+Nbias    dump    nraw    sbias   vss   nmos_lvt  l=40n   nfin=96    $ about 21 coarse units, off the filtered gate so its cut does not kick it
 Nbiasen  sbias   en      vss     vss   nmos_slvt l=20n   nfin=64    $ standby cut
 Nout     iout    en      obus    vss   nmos_slvt l=20n   nfin=96    $ 64 uA with under 10 mV drop
 
@@ -439,9 +441,9 @@ Rkubl    ubl     dump    {1g*res_scale}
 
 * wire loads
 Cw1     nraw    vss     {wire_cap}
-Cw2     nfilt   vss     {wire_cap}
+Cw2     srail   vss     {wire_cap}
 Cw3     ngate   vss     {wire_cap}
-Cw4     cgate   vss     {wire_cap}
+Cw4     ibias   vss     {wire_cap}
 Cw5     enb     vss     {wire_cap}
 Cw6     sb      vss     {wire_cap}
 Cw7     sc      vss     {wire_cap}
@@ -609,4 +611,5 @@ Cw168   tob1    vss     {wire_cap}
 Cw169   tob2    vss     {wire_cap}
 Cw170   tobr1   vss     {wire_cap}
 Cw171   tobl1   vss     {wire_cap}
+Cw172   sref    vss     {wire_cap}
 .ends integral_dac
