@@ -279,16 +279,160 @@ def code_edges(t, bits, vdd, codes):
 
 
 # -----------------------------------------------------------------------------
+# Wake from standby
+# -----------------------------------------------------------------------------
+# The short case runs from the operating point, enters standby and wakes
+# WAKE_HOLD later. The long case starts from the standby operating point,
+# which is where every node ends after a standby of any length, and is
+# judged against the running current of the short case.
+WAKE_CODES    = (2048, 4000)
+WAKE_RUNNING  = 1.0e-9        # short case, running span before standby
+WAKE_HOLD     = 0.6e-9        # short case, standby span
+WAKE_FROM_OP  = 0.3e-9        # long case, wake after the standby operating point
+WAKE_MARKS    = (0.3e-9, 1e-9, 2e-9, 5e-9)
+WAKE_WINDOW   = 0.2e-9        # mean current around each mark
+WAKE_BEFORE   = (0.5e-9, 0.1e-9)   # before standby, window ending this long before en falls
+WAKE_TAIL     = 0.3e-9        # run beyond the last mark
+WAKE_KIT      = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
+
+
+def wake_deck(setup, netlist_path, code, short):
+    """Bias, ring bias and DAC, the code through kit drivers, stby from the
+    logic through a kit inverter and en as its complement, as in the core."""
+    vdd = setup["vdd"]
+    ramp = 20e-12
+    if short:
+        wake = WAKE_RUNNING + WAKE_HOLD
+        points = [(0.0, vdd), (WAKE_RUNNING - ramp, vdd), (WAKE_RUNNING, 0.0), (wake - ramp, 0.0), (wake, vdd)]
+    else:
+        wake = WAKE_FROM_OP
+        points = [(0.0, 0.0), (wake - ramp, 0.0), (wake, vdd)]
+    stop = wake + WAKE_MARKS[-1] + WAKE_WINDOW / 2 + WAKE_TAIL
+    stby_n = "pwl(" + " ".join(f"{x:.4e} {v:g}" for x, v in points) + ")"
+    lines = [f"integral DAC wake, code {code}, {'short standby' if short else 'from the standby operating point'}",
+             f'.include "{setup["header"]}"', f'.include "{netlist_path}"', '.include "kit_cells.spice"', "",
+             "* supplies, the DAC on its own for its draw",
+             f"Vdd      vdd     0  {vdd}", f"Vddac    vddac   0  {vdd}", "",
+             "* standby from the logic, DAC enable as in the core",
+             f"Vstbyn   stby_n  0  {stby_n}",
+             "Xstby    0 vdd stby_n stby INVx2_ASAP7_75t_R",
+             "Xawake   0 vdd stby awake INVx1_ASAP7_75t_R", "",
+             "* references and the ring bias as the load, vctrl through the loop's R and C",
+             "Xbias    stby vref ipump idac iband iota iv2i vdd 0  bias",
+             "Vibias   idac    idacin  0",
+             "Npumpd   ipump   ipump   0  0  nmos_lvt  l=40n nfin=2",
+             "Notad    iota    iota    0  0  nmos_lvt  l=40n nfin=2",
+             "Rhold    vref    vctrl   {43k*res_scale}",
+             "Chold    vctrl   0       {40f*cap_scale}",
+             "Xrbias   vctrl vref isum iband iv2i stby pbias nbias vdd 0  ring_bias",
+             "Vprobe   isum    iout    0", "", "* code through kit drivers"]
+    for n in range(BITS - 1, -1, -1):
+        lines += [f"Vc{n:<6} dac{n}_n 0  {vdd * (1 - (code >> n & 1)):g}",
+                  f"Xd{n:<6} 0 vdd dac{n}_n dac{n} INVx1_ASAP7_75t_R"]
+    lines += ["", "* DAC", f"Xdac     {DAC_PINS}", "+        awake idacin iout vddac 0  integral_dac", "",
+              ".nodeset v(iband)=0.3 v(iv2i)=0.3 v(isum)=0.4 v(pbias)=0.4 v(nbias)=0.3",
+              "* gear, because trap rings on the current of the ammeter", ".options method=gear rshunt=1e12", "",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop:.4e} 0 10p", "wrdata wake.dat i(vprobe) v(awake) i(vddac) i(vibias)",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def enable_edges(t, enable, vdd):
+    """Falling and rising crossings of en at half the supply."""
+    return (measure.crossings(t, enable, vdd / 2, "fall"), measure.crossings(t, enable, vdd / 2, "rise"))
+
+
+def window_mean(t, current, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if start < t[0] or stop > t[-1] or inside.sum() < 2:
+        raise MeasureError(f"the record holds no current from {start * 1e9:.3g} to {stop * 1e9:.3g} ns")
+    return float(np.mean(current[inside]))
+
+
+def running_current(t, current, enable, vdd, before=WAKE_BEFORE):
+    """Mean current before en falls, for a run that enters standby once."""
+    t, current = measure._series(t, current, "current")
+    falls, rises = enable_edges(t, enable, vdd)
+    if falls.size != 1 or rises.size != 1 or not falls[0] < rises[0]:
+        raise MeasureError(f"en fell {falls.size} and rose {rises.size} times, once each and in that order expected")
+    value = window_mean(t, current, falls[0] - before[0], falls[0] - before[1])
+    if value <= 0:
+        raise MeasureError(f"running current {value:.3g} A is not into the DAC")
+    return value
+
+
+def wake_errors(t, current, enable, vdd, running, marks=WAKE_MARKS, window=WAKE_WINDOW):
+    """Error of the current against `running` at each mark after en rises,
+    in ppm, {mark: ppm}."""
+    t, current = measure._series(t, current, "current")
+    running = measure._positive(running, "running current")
+    falls, rises = enable_edges(t, enable, vdd)
+    if rises.size != 1:
+        raise MeasureError(f"en rose {rises.size} times, once expected")
+    if np.any(falls > rises[0]):
+        raise MeasureError("en fell again after it rose")
+    return {mark: (window_mean(t, current, rises[0] + mark - window / 2, rises[0] + mark + window / 2)
+                   / running - 1) * 1e6 for mark in marks}
+
+
+def standby_draw(wave, vdd):
+    """Draw of the DAC and its reference at the first point of a run that
+    starts in standby (W)."""
+    for name in ("i(vddac)", "i(vibias)"):
+        if name not in wave or wave[name].size == 0 or not np.isfinite(wave[name][0]):
+            raise MeasureError(f"no {name} at the standby operating point")
+    return vdd * (-wave["i(vddac)"][0] + wave["i(vibias)"][0])
+
+
+def worst_wake(errors):
+    """The error of largest magnitude, with its sign, of {case: ppm}."""
+    if not errors:
+        raise MeasureError("no wake errors")
+    values = [measure._number(value, str(case)) for case, value in errors.items()]
+    return max(values, key=abs)
+
+
+def wake(setup):
+    folder = setup["folder"] / "wake"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "kit_cells.spice").write_text(spice.kit_cells(WAKE_KIT))
+    names = ["i(vprobe)", "v(awake)", "i(vddac)", "i(vibias)"]
+    at_check, draws = {}, []
+    for code in WAKE_CODES:
+        runs = {}
+        for short in (True, False):
+            name = f"wake_{code}_{'short' if short else 'long'}"
+            spice.run(wake_deck(setup, setup["netlist"], code, short), folder, name, minutes=20)
+            (folder / "wake.dat").rename(folder / f"{name}.dat")
+            runs[short] = measure.read_wrdata(folder / f"{name}.dat", names)
+        t = runs[True]["time"]
+        running = running_current(t, runs[True]["i(vprobe)"], runs[True]["v(awake)"], setup["vdd"])
+        print(f"wake_{code}_running_ua = {running * 1e6:.5g}")
+        for short in (True, False):
+            wave = runs[short]
+            errors = wake_errors(wave["time"], wave["i(vprobe)"], wave["v(awake)"], setup["vdd"], running)
+            label = "short" if short else "long"
+            for mark, error in errors.items():
+                print(f"wake_{code}_{label}_{mark * 1e9:g}ns_ppm = {error:.4g}")
+            at_check[(code, label)] = errors[WAKE_MARKS[-1]]
+        draws.append(standby_draw(runs[False], setup["vdd"]))
+    print(f"wake_short_ppm = {worst_wake({k: v for k, v in at_check.items() if k[1] == 'short'}):.4g}")
+    print(f"wake_long_ppm = {worst_wake({k: v for k, v in at_check.items() if k[1] == 'long'}):.4g}")
+    print(f"dac_standby_uw = {max(draws) * 1e6:.4g}")
+
+
+# -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
 
 def seed_count(arguments):
     """Seeds of a mismatch run from the command line (--seeds N), 0 for the
-    nominal run."""
-    if not arguments:
+    nominal run and for the wake run (--wake)."""
+    if not arguments or arguments == ["--wake"]:
         return 0
     if len(arguments) != 2 or arguments[0] != "--seeds":
-        raise MeasureError(f"usage: dac.py [--seeds N], got {' '.join(arguments)!r}")
+        raise MeasureError(f"usage: dac.py [--seeds N | --wake], got {' '.join(arguments)!r}")
     if not arguments[1].isdigit() or int(arguments[1]) < 1:
         raise MeasureError(f"--seeds must be a whole number of at least 1, got {arguments[1]!r}")
     return int(arguments[1])
@@ -409,6 +553,8 @@ def main():
     print(f"dac_devices = {device_count(netlist)}")
     if setup["seeds"]:
         mismatch(setup)
+    elif sys.argv[1:] == ["--wake"]:
+        wake(setup)
     else:
         nominal(setup)
     print(f"cpu_s = {spice.cpu_seconds():.1f}")

@@ -453,3 +453,119 @@ def test_cell_decode_every_code():
             if find(node) not in driven:
                 misses.append((code, f"{node} floats"))
     assert misses == []
+
+
+# -----------------------------------------------------------------------------
+# wake from standby
+# -----------------------------------------------------------------------------
+
+def enable_wave(t, falls=None, rises=1.6 * NS, vdd=0.7, ramp=20 * PS):
+    """en high, low from `falls` (None: low from the start), high again at `rises`."""
+    low = np.clip((t - rises) / ramp + 0.5, 0, 1) * vdd
+    if falls is None:
+        return low
+    return np.where(t < rises - 5 * ramp, np.clip((falls - t) / ramp + 0.5, 0, 1) * vdd, low)
+
+
+def wake_record(tail, falls=1.0 * NS, rises=1.6 * NS, running=30e-6):
+    t = np.arange(0, 7.2 * NS, 5 * PS)
+    current = np.full_like(t, running)
+    current[(t > falls) & (t < rises)] = 0.1e-6
+    after = t >= rises
+    current[after] = running * (1 + tail(t[after] - rises))
+    return t, current, enable_wave(t, falls, rises)
+
+
+def test_wake_errors_of_a_known_offset():
+    t, current, enable = wake_record(lambda s: 300e-6 + 0 * s)
+    running = dac.running_current(t, current, enable, 0.7)
+    assert running == pytest.approx(30e-6)
+    errors = dac.wake_errors(t, current, enable, 0.7, running)
+    assert errors[5 * NS] == pytest.approx(300, abs=0.5)
+    t, current, enable = wake_record(lambda s: -300e-6 + 0 * s)
+    assert dac.wake_errors(t, current, enable, 0.7, running)[5 * NS] == pytest.approx(-300, abs=0.5)
+
+
+def test_wake_errors_of_a_decaying_tail():
+    # 10 % low at wake with a 1 ns time constant, -674 ppm at 5 ns
+    t, current, enable = wake_record(lambda s: -0.1 * np.exp(-s / NS))
+    errors = dac.wake_errors(t, current, enable, 0.7, 30e-6)
+    assert errors[5 * NS] == pytest.approx(-1e5 * np.exp(-5), rel=0.01)
+    assert errors[1 * NS] == pytest.approx(-1e5 * np.exp(-1), rel=0.01)
+    assert abs(errors[0.3 * NS]) > abs(errors[1 * NS]) > abs(errors[2 * NS]) > abs(errors[5 * NS])
+
+
+def test_wake_is_timed_from_the_rising_enable():
+    # a step of the current 2 ns after wake must show at 5 ns and not at 1 ns
+    t, current, enable = wake_record(lambda s: np.where(s > 2 * NS, 1e-3, 0.0))
+    errors = dac.wake_errors(t, current, enable, 0.7, 30e-6)
+    assert errors[1 * NS] == pytest.approx(0, abs=0.5)
+    assert errors[5 * NS] == pytest.approx(1000, abs=0.5)
+
+
+def test_wake_from_the_standby_operating_point():
+    t = np.arange(0, 5.8 * NS, 5 * PS)
+    enable = enable_wave(t, None, 0.3 * NS)
+    current = np.where(t < 0.3 * NS, 0.0, 30e-6 * (1 - 0.02))
+    errors = dac.wake_errors(t, current, enable, 0.7, 30e-6)
+    assert errors[5 * NS] == pytest.approx(-20000, abs=1)
+
+
+def test_wake_refuses_wrong_or_missing_edges():
+    t, current, enable = wake_record(lambda s: 0 * s)
+    with pytest.raises(MeasureError, match="fell again"):
+        dac.wake_errors(t, current, 0.7 - enable, 0.7, 30e-6)
+    with pytest.raises(MeasureError, match="rose 0 times"):
+        dac.wake_errors(t, current, np.full_like(t, 0.7), 0.7, 30e-6)
+    with pytest.raises(MeasureError, match="in that order"):
+        dac.running_current(t, current, 0.7 - enable, 0.7)
+    with pytest.raises(MeasureError, match="en fell 0"):
+        dac.running_current(t, current, np.full_like(t, 0.7), 0.7)
+
+
+def test_wake_refuses_a_short_record_or_bad_values():
+    t, current, enable = wake_record(lambda s: 0 * s)
+    keep = t < 6.0 * NS
+    with pytest.raises(MeasureError, match="holds no current"):
+        dac.wake_errors(t[keep], current[keep], enable[keep], 0.7, 30e-6)
+    garbled = current.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        dac.wake_errors(t, garbled, enable, 0.7, 30e-6)
+    with pytest.raises(MeasureError, match="positive"):
+        dac.wake_errors(t, current, enable, 0.7, -30e-6)
+    with pytest.raises(MeasureError, match="not into the DAC"):
+        dac.running_current(t, -current, enable, 0.7)
+
+
+@pytest.mark.parametrize("errors", [{"a": 120.0, "b": -300.0}, {"b": -300.0, "a": 120.0}])
+def test_worst_wake_keeps_the_sign_in_both_orders(errors):
+    assert dac.worst_wake(errors) == -300.0
+
+
+def test_worst_wake_refuses_nothing_or_garbage():
+    with pytest.raises(MeasureError):
+        dac.worst_wake({})
+    with pytest.raises(MeasureError):
+        dac.worst_wake({"a": float("nan")})
+
+
+def test_standby_draw():
+    wave = {"i(vddac)": np.array([-1e-6, -2e-6]), "i(vibias)": np.array([4e-6, 4e-6])}
+    assert dac.standby_draw(wave, 0.7) == pytest.approx(0.7 * 5e-6)
+    with pytest.raises(MeasureError, match="no i\\(vibias\\)"):
+        dac.standby_draw({"i(vddac)": np.array([-1e-6])}, 0.7)
+
+
+def test_wake_deck_standby_timing_and_code():
+    setup = {"vdd": 0.7, "header": "h.spice"}
+    short = dac.wake_deck(setup, "n.spice", 2048, True)
+    long = dac.wake_deck(setup, "n.spice", 2048, False)
+    pwl = re.search(r"Vstbyn\s+stby_n\s+0\s+pwl\(([^)]*)\)", short).group(1).split()
+    points = list(zip(map(float, pwl[::2]), map(float, pwl[1::2])))
+    assert points[0] == (0.0, 0.7) and points[2] == (pytest.approx(1.0e-9), 0.0)
+    assert points[-1] == (pytest.approx(1.6e-9), 0.7)
+    assert re.search(r"Vstbyn\s+stby_n\s+0\s+pwl\(0\.0000e\+00 0 ", long)
+    assert "Xstby    0 vdd stby_n stby INVx2_ASAP7_75t_R" in short
+    assert re.search(r"Vc11\s+dac11_n 0\s+0\n", short) and re.search(r"Vc10\s+dac10_n 0\s+0\.7\n", short)
+    assert "awake idacin iout vddac 0  integral_dac" in short
