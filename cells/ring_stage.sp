@@ -15,12 +15,12 @@ Nstopn   stopb  stop   vss    vss  nmos_lvt   l=20n nfin=2     $ drives the tail
 * 1.3, more than the DAC moves a band at ss. Stop opens series switches, not
 * the head and tail gates, so the stopped ring leaves no charge to dump on
 * pbias and nbias at restart.
-Nhead    hdrain pbias  vdd    vdd  pmos_slvt  l=40n nfin=102   $ 2L for flicker, 4.6x the pbias diode
-Nhfast   hfast  pbias  vdd    vdd  pmos_slvt  l=40n nfin=123   $ 2L for flicker, 5.6x the pbias diode
+Nhead    hdrain pbias  vdd    vdd  pmos_slvt  l=40n nfin=102   $ 2L for flicker, 1.16x the pbias diode
+Nhfast   hfast  pbias  vdd    vdd  pmos_slvt  l=40n nfin=123   $ 2L for flicker, 1.40x the pbias diode
 Nhband   hdrain band2b hfast  vdd  pmos_slvt  l=20n nfin=62    $ half the head fins, deep in triode
 Nhsw     vtop   stop   hdrain vdd  pmos_slvt  l=20n nfin=112   $ half the head fins, deep in triode
-Ntail    tdrain nbias  vss    vss  nmos_slvt  l=40n nfin=76    $ 2L for flicker, 4.5x the nbias diode
-Ntfast   tfast  nbias  vss    vss  nmos_slvt  l=40n nfin=92    $ 2L for flicker, 5.4x the nbias diode
+Ntail    tdrain nbias  vss    vss  nmos_slvt  l=40n nfin=76    $ 2L for flicker, 1.12x the nbias diode
+Ntfast   tfast  nbias  vss    vss  nmos_slvt  l=40n nfin=92    $ 2L for flicker, 1.35x the nbias diode
 Ntband   tdrain band2  tfast  vss  nmos_slvt  l=20n nfin=46    $ half the tail fins, deep in triode
 Ntsw     vbot   stopb  tdrain vss  nmos_slvt  l=20n nfin=84    $ half the tail fins, deep in triode
 
@@ -42,14 +42,21 @@ Nlatnn   outn   outp   vbot   vss  nmos_slvt  l=20n nfin=40    $ quarter of the 
 Nparkp   outp   stop   vss    vss  nmos_rvt   l=300n nfin=1    $ weak, stage 1 fights it while stopped
 Nparkn   outn   stopb  vdd    vdd  pmos_rvt   l=300n nfin=1    $ weak, stage 1 fights it while stopped
 
+* load supply
+* The stopped stages leave their outputs between the rails, where the load
+* inverters would draw about 30 uA of crowbar current at tt, so their supply
+* is cut in standby. A 64-fin header slows the running ring by about 0.3 %,
+* where 32 fins cost 0.5 %.
+Nldsw    vload  stop   vdd    vdd  pmos_lvt   l=20n nfin=64    $ low leakage while stopped
+
 * fixed load
 * The loads are inverter inputs, so that they follow the transistor corners
 * and not the capacitor scale. With capacitors the ring moved by a factor of
 * 2.0 between the crossings, more than the bands could cover.
 Nfixpn   dfixp  outp   vss    vss  nmos_rvt   l=100n nfin=30   $ about 10 fF with its PMOS, long for a small crowbar
-Nfixpp   dfixp  outp   vdd    vdd  pmos_rvt   l=100n nfin=30   $ about 10 fF with its NMOS
+Nfixpp   dfixp  outp   vload  vdd  pmos_rvt   l=100n nfin=30   $ about 10 fF with its NMOS
 Nfixnn   dfixn  outn   vss    vss  nmos_rvt   l=100n nfin=30   $ about 10 fF with its PMOS
-Nfixnp   dfixn  outn   vdd    vdd  pmos_rvt   l=100n nfin=30   $ about 10 fF with its NMOS
+Nfixnp   dfixn  outn   vload  vdd  pmos_rvt   l=100n nfin=30   $ about 10 fF with its NMOS
 
 * band bit inverters
 Nb2ip    band2b band2  vdd    vdd  pmos_lvt   l=20n nfin=4     $ drives the fast head switch
@@ -78,13 +85,13 @@ Ndp1     lp1    band1  vss    vss  nmos_lvt   l=20n nfin=1     $ static level on
 Ndn0     ln0    band0  vss    vss  nmos_lvt   l=20n nfin=1     $ static level only
 Ndn1     ln1    band1  vss    vss  nmos_lvt   l=20n nfin=1     $ static level only
 Nlp0n    dlp0   lp0    vss    vss  nmos_rvt   l=100n nfin=23   $ unit load, about 7.7 fF with its PMOS
-Nlp0p    dlp0   lp0    vdd    vdd  pmos_rvt   l=100n nfin=23   $ unit load
+Nlp0p    dlp0   lp0    vload  vdd  pmos_rvt   l=100n nfin=23   $ unit load
 Nlp1n    dlp1   lp1    vss    vss  nmos_rvt   l=100n nfin=46   $ 2x unit
-Nlp1p    dlp1   lp1    vdd    vdd  pmos_rvt   l=100n nfin=46   $ 2x unit
+Nlp1p    dlp1   lp1    vload  vdd  pmos_rvt   l=100n nfin=46   $ 2x unit
 Nln0n    dln0   ln0    vss    vss  nmos_rvt   l=100n nfin=23   $ unit load
-Nln0p    dln0   ln0    vdd    vdd  pmos_rvt   l=100n nfin=23   $ unit load
+Nln0p    dln0   ln0    vload  vdd  pmos_rvt   l=100n nfin=23   $ unit load
 Nln1n    dln1   ln1    vss    vss  nmos_rvt   l=100n nfin=46   $ 2x unit
-Nln1p    dln1   ln1    vdd    vdd  pmos_rvt   l=100n nfin=46   $ 2x unit
+Nln1p    dln1   ln1    vload  vdd  pmos_rvt   l=100n nfin=46   $ 2x unit
 
 * wire loads
 Cw1      outp   vss    {wire_cap}
@@ -109,4 +116,5 @@ Cw19     dlp0   vss    {wire_cap}
 Cw20     dlp1   vss    {wire_cap}
 Cw21     dln0   vss    {wire_cap}
 Cw22     dln1   vss    {wire_cap}
+Cw23     vload  vss    {wire_cap}
 .ends ring_stage
