@@ -714,6 +714,22 @@ class Plant:
             high = p.fb_high_s
         return [edge - start for edge in edges], self._decision(start, high)
 
+    def idle(self, cycles, band, dac):
+        """`cycles` reference cycles with the divider held in reset, the pump
+        off and the ring running, integrated in one piece. It gives what as
+        many calls of step with div_rst set would, within the OTA's
+        linearisation, and no feedback edge."""
+        if int(cycles) != cycles or cycles < 1:
+            raise MeasureError(f"{cycles!r} idle cycles")
+        base = self.oscillator.base(band, dac)
+        span = int(cycles) * self.t_ref
+        self.dv, self.phase = self._advance(span, 0.0, (base, self.oscillator.kv(band, base)))
+        self.time += span
+        self.next_output = None
+        self.pending = []
+        self.pfd = 1 if cycles > 1 or self.pfd >= 0 else 0
+        self.fb_history = [edge for edge in self.fb_history if edge > self.time - 2 * self.t_ref]
+
     def _decision(self, edge, high):
         """fb high at ref + sampler offset: 1 when fb leads."""
         sample = edge + self.params.sampler_offset_s

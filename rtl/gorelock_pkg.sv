@@ -46,7 +46,9 @@ package gorelock_pkg;
     // -------------------------------------------------------------------------
     // Sequence timing (reference cycles)
     // -------------------------------------------------------------------------
-    localparam int BIAS_SETTLE     = 64;
+    // The ring bias and DAC filters charge in about 2 us (2.6 us at ss).
+    // The sequencer's timer holds at most 16383.
+    localparam int BIAS_SETTLE     = 6144;
     localparam int DIVIDER_RESET   = 2;
     localparam int GATE_CLOSE      = 2;
     localparam int WAKE_SETTLE     = 4;

@@ -288,6 +288,39 @@ def test_plant_open_loop_period(design):
     assert np.diff(edges) == pytest.approx(20 / design.frequency[20], rel=1e-9)
 
 
+@pytest.mark.parametrize("start_dv", [None, 40e-3, -40e-3])
+def test_plant_idle_equals_steps_in_reset(design, start_dv):
+    # off the lock code, so that the ring's phase ends between two whole periods
+    stepped, idle = Plant(design, 20), Plant(design, 20)
+    code = design.code[20] + 37
+    if start_dv is not None:
+        stepped.dv = idle.dv = start_dv
+    for _ in range(300):
+        fb, early = stepped.step(6, code, 8, 0, 1, 0)
+        assert fb == [] and early == 0
+    idle.idle(300, 6, code)
+    assert idle.time == pytest.approx(stepped.time, rel=1e-12)
+    assert idle.dv == pytest.approx(stepped.dv, abs=1e-6)
+    assert idle.phase == pytest.approx(stepped.phase, rel=1e-6)
+    assert (idle.pfd, idle.next_output, idle.pending) == (stepped.pfd, None, [])
+
+    # both release the divider alike
+    edges = [[], []]
+    for _ in range(3):
+        for index, plant in enumerate((stepped, idle)):
+            start = plant.time
+            edges[index] += [start + t for t in plant.step(6, code, 8, 0, 0, 0)[0]]
+    assert len(edges[0]) == len(edges[1]) >= 2
+    assert edges[1] == pytest.approx(edges[0], abs=0.5 * PS)
+
+
+def test_plant_idle_rejects_a_count(design):
+    plant = Plant(design, 20)
+    for cycles in (0, -3, 2.5):
+        with pytest.raises(MeasureError):
+            plant.idle(cycles, 6, design.code[20])
+
+
 @pytest.mark.parametrize("skew, early", [(-20 * PS, 1), (20 * PS, 0)])
 def test_plant_sampler_sign(design, skew, early):
     plant = Plant(design, 20)

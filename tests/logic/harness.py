@@ -13,10 +13,11 @@ from gorelock.model import Ota, Plant, rtl_constants
 # -----------------------------------------------------------------------------
 # Constants
 # -----------------------------------------------------------------------------
-PERIOD_PS = 4000
-WRITE_PS  = 1
-EDGES     = 6
-TIME_BITS = 12
+PERIOD_PS   = 4000
+WRITE_PS    = 1
+EDGES       = 6
+TIME_BITS   = 12
+BIAS_MARGIN = 2
 
 FIELDS = (("band", 3), ("dac", 12), ("trim", 4), ("ratio", 5), ("cp_en", 1), ("div_rst", 1),
           ("stby", 1), ("out_en", 1), ("locked", 1), ("state", 4), ("gear", 3), ("loss", 1),
@@ -103,6 +104,7 @@ class Bench:
         self.violations = {}
         self.closures = []
         self.late_decision = None
+        self.fast_bias = True
         self.new_plant(params, ratio, seed, jitter_rms_s)
 
     def new_plant(self, params, ratio, seed=0, jitter_rms_s=0.0):
@@ -141,7 +143,8 @@ class Bench:
                    f"{count} of {len(self.closures)} closures, first: {first}" if count
                    else f"{len(self.closures)} closures, leads {leads} cycles")
         for rule in ("gate closed outside lock", "pump only in tracking", "gate closed before standby",
-                     "codes held in standby", "plant edges fit the drive word"):
+                     "codes held in standby", "plant edges fit the drive word",
+                     "divider reset and pump off in the bias wait", "bias wait counted down with the controls held"):
             count, first = self.violations.get(rule, (0, ""))
             self.check(rule, count == 0, f"{count} cycles, first: {first}" if count else "")
         path = os.environ.get("LOGIC_RESULTS")
@@ -172,22 +175,18 @@ class Bench:
             await self.step()
         dut.rst_n.value = 1
 
-        # the logic leaves reset two edges later, through its synchroniser
+        # the logic leaves reset two edges later, through its synchroniser,
+        # and the ratio is written early in the bias wait, as software would
+        self.fast_bias = False
         for _ in range(3):
             await self.step()
         if ratio is not None:
             await self.write(RATIO, ratio)
             await self.step()
             self.check("ratio written", self.state["ratio"] == ratio, f"ratio pins {self.state['ratio']}")
+        self.fast_bias = True
 
-    async def step(self):
-        state = decode(int(self.dut.probe.value))
-        if state["ratio"] != self.plant.ratio and 10 <= state["ratio"] <= 20:
-            self.plant.set_ratio(state["ratio"])
-        edges, early = self.plant.step(state["band"], state["dac"], state["trim"], state["cp_en"],
-                                       state["div_rst"], state["stby"])
-        self.watch(state, edges)
-
+    def drive(self, edges, early):
         times = [min(max(round(edge * 1e12) - WRITE_PS, 0), PERIOD_PS - 1) for edge in edges]
         if len(times) > EDGES:
             self.violate("plant edges fit the drive word", f"{len(times)} edges at cycle {self.cycle}")
@@ -204,13 +203,53 @@ class Bench:
             word |= int(self.late_decision) << (EDGES * TIME_BITS + 6)
         self.dut.drive.value = word
 
+    async def step(self):
+        state = decode(int(self.dut.probe.value))
+        if self.fast_bias and state["name"] == "BIAS":
+            state = await self.bias_wait(state)
+        if state["ratio"] != self.plant.ratio and 10 <= state["ratio"] <= 20:
+            self.plant.set_ratio(state["ratio"])
+        edges, early = self.plant.step(state["band"], state["dac"], state["trim"], state["cp_en"],
+                                       state["div_rst"], state["stby"])
+        self.watch(state, edges)
+        self.drive(edges, early)
+
         self.previous, self.state = self.state, state
         self.cycle += 1
         await Timer(PERIOD_PS, unit="ps")
         return state
 
+    async def bias_wait(self, state):
+        """Most of the bias wait in one plant integration and one wait, with
+        the logic still clocked every cycle, and the state after it. The
+        divider is held in reset and the pump is off there, and stepped
+        cycle by cycle the waits would add some 440,000 plant steps."""
+        remaining = int(self.dut.bias_timer.value)
+        cycles = remaining - BIAS_MARGIN
+        if cycles < 1 or int(self.dut.rst_n.value) != 1 or int(self.dut.write.value):
+            return state
+        if not state["div_rst"] or state["cp_en"] or state["stby"]:
+            self.violate("divider reset and pump off in the bias wait", f"{state} at cycle {self.cycle}")
+            return state
+
+        self.watch(state, [])
+        self.plant.idle(cycles, state["band"], state["dac"])
+        self.drive([], 0)
+        self.previous, self.state = self.state, state
+        self.cycle += cycles
+        await Timer(cycles * PERIOD_PS, unit="ps")
+
+        after = decode(int(self.dut.probe.value))
+        left = int(self.dut.bias_timer.value)
+        held = {name: after[name] for name in ("band", "dac", "trim", "cp_en", "div_rst", "stby", "out_en")}
+        if after["name"] != "BIAS" or left != BIAS_MARGIN or held != {name: state[name] for name in held}:
+            self.violate("bias wait counted down with the controls held",
+                         f"{after['name']}, timer {remaining} to {left} in {cycles} cycles, at cycle {self.cycle}")
+        return after
+
     async def run(self, cycles, hook=None):
-        for _ in range(cycles):
+        end = self.cycle + cycles
+        while self.cycle < end:
             state = await self.step()
             if hook:
                 hook(self, state)
@@ -218,10 +257,11 @@ class Bench:
 
     async def until(self, predicate, limit):
         """Cycles until predicate(state) holds, or None after limit cycles."""
-        for count in range(limit):
+        start = self.cycle
+        while self.cycle - start < limit:
             state = await self.step()
             if predicate(state):
-                return count + 1
+                return self.cycle - start
         return None
 
     # -------------------------------------------------------------------------

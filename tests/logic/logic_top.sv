@@ -79,9 +79,11 @@ module logic_top;
     // Everything the plant and the checks read, in one word
     // -------------------------------------------------------------------------
     logic [40:0] probe;
+    logic [13:0] bias_timer;
 
     assign probe = {ctrl.trim_limit, ctrl.codes_valid, ctrl.failed, ctrl.faster, ctrl.loss,
                     ctrl.gear, ctrl.state, ctrl.locked, out_en, stby, div_rst, cp_en,
                     ratio, trim, dac, band};
+    assign bias_timer = ctrl.sequence_control.timer;
 
 endmodule

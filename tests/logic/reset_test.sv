@@ -6,7 +6,7 @@
 module reset_test;
 
     localparam int PERIOD_PS = 4000;
-    localparam int CYCLES    = 400;
+    localparam int CYCLES    = gorelock_pkg::BIAS_SETTLE + 400;
     localparam int OUTPUTS   = 9;
 
     logic        ref_clk = 1'b0;

@@ -15,7 +15,7 @@ TARGET    = CONSTANTS["COUNT_WINDOW"]
 FULL      = os.environ.get("LOGIC_SWEEPS", "ci") == "full"
 CORNERS   = ["tt", "ss", "ff"]
 SWEEP     = CORNERS if FULL else ["tt"]
-LOCK_CAP  = 8000
+LOCK_CAP  = CONSTANTS["BIAS_SETTLE"] + 8000
 FULL_WAKE = ["HOLD", "BIAS", "BAND", "DAC", "GAIN", "CLOSE"]
 
 # ring frequency at the supply ends against 0.7 V (transistor oscillator, tt, band 6)

@@ -420,6 +420,9 @@ async def lock_rules(dut):
 STATE_NAMES = ("BIAS", "RESTART", "BAND", "DAC", "GAIN", "CLOSE", "TRACK", "FAIL", "HOLD", "WAKE")
 
 
+BIAS_LIMIT = K["BIAS_SETTLE"] + 400
+
+
 async def sequence(dut, limit=400, until="TRACK"):
     """States, div_rst and cp_en of each cycle until `until`, answering
     every search at once. In every cycle each other state code is laid on
@@ -465,6 +468,22 @@ def check_closure(trace, path):
     return lead
 
 
+async def bias_wait(dut, write_at=None):
+    """Falling edges in BIAS from the present one, with ratio_write high
+    across the rising edge after edge write_at, and band_start at that edge."""
+    count, start = 0, None
+    while STATE_NAMES[int(dut.state.value)] == "BIAS":
+        count += 1
+        if count == write_at:
+            dut.ratio_write.value = 1
+            await Timer(1, unit="ps")
+            start = int(dut.band_start.value)
+        await FallingEdge(dut.clk)
+        dut.ratio_write.value = 0
+        assert count <= BIAS_LIMIT, "no end to the bias wait"
+    return count, start
+
+
 @cocotb.test()
 async def sequencer_controls(dut):
     inputs = dict(ratio_write=0, hold=0, wake=0, recalibrate=0, band_done=0, band_fail=0, dac_done=0,
@@ -474,9 +493,11 @@ async def sequencer_controls(dut):
     await start(dut, **inputs)
     leads = {}
 
-    # cold start
-    trace = await sequence(dut)
+    # cold start, the bias wait whole
+    trace = await sequence(dut, BIAS_LIMIT)
     assert trace[0][:2] == ("BIAS", 1)
+    waited = [entry[0] for entry in trace].count("BIAS")
+    assert waited == K["BIAS_SETTLE"], f"{waited} cycles of bias wait"
     leads["cold start"] = check_closure(trace, "cold start")
 
     # loss of lock, ratio write in lock, ratio write in FAIL
@@ -503,12 +524,28 @@ async def sequencer_controls(dut):
     dut.wake.value = 0
     leads["wake"] = check_closure(held + trace, "wake")
 
-    # wake with invalid codes recalibrates
+    # wake with invalid codes recalibrates after the whole bias wait
     dut.hold.value = 1
     await cycles(dut, 5)
     dut.hold.value = 0
     await pulse(dut, recalibrate=1)
-    leads["recalibration on wake"] = check_closure(await sequence(dut), "recalibration on wake")
+    trace = await sequence(dut, BIAS_LIMIT)
+    waited = [entry[0] for entry in trace].count("BIAS") + 1
+    assert waited == K["BIAS_SETTLE"] + 1, f"{waited} cycles of bias wait"
+    leads["recalibration on wake"] = check_closure(trace, "recalibration on wake")
+
+    # a ratio write runs on through the bias wait, and one at its last edge adds DIVIDER_RESET
+    for write_at, extra in ((10, 0), (K["BIAS_SETTLE"] + 1, K["DIVIDER_RESET"] + 1)):
+        dut.hold.value = 1
+        await cycles(dut, 5)
+        dut.hold.value = 0
+        await pulse(dut, recalibrate=1)
+        waited, started = await bias_wait(dut, write_at)
+        assert waited == K["BIAS_SETTLE"] + 1 + extra, f"write at {write_at}: {waited} cycles of bias wait"
+        assert started == 0, f"band search started on the write at {write_at}"
+        trace = await sequence(dut)
+        assert trace[0][0] == "BAND", trace[:2]
+        leads[f"ratio write in the bias wait at {write_at}"] = check_closure(trace, f"write at {write_at}")
     dut._log.info("divider release ahead of the pump (cycles): %s", leads)
 
 
