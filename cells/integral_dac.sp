@@ -20,6 +20,16 @@ Rfilt    nraw    ngate   {2meg*res_scale}
 Cfilt    ngate   vss     {4p*cap_scale}                             $ smaller kick from the source channels at wake
 Ccasc    ibias   vss     {8p*cap_scale}                             $ absorbs the cascode channel charge at the standby edges
 
+* wake charge compensation
+* At wake the coarse sources fill their channels and their rail falls, which
+* takes about 19 fC from ngate, and the filter would need microseconds to
+* give it back after a long standby. Ncomp, with about half the gate area of
+* the sources, has its channel formed in standby and emptied in operation,
+* so it returns most of that charge at the same edge.
+Nenxp    enx     enb     vdd     vdd   pmos_lvt  l=20n   nfin=8       $ own driver, keeps 0.5 pF off en
+Nenxn    enx     enb     vss     vss   nmos_lvt  l=20n   nfin=8
+Ncomp    enx     ngate   enx     vss   nmos_lvt  l=600n  nfin=352     $ sized for the least error over tt, ss and ff
+
 * code complements
 Nip11    dac11b  dac11   vdd     vdd   pmos_lvt  l=20n   nfin=1       $ drives 8 tree gates of 64 fins
 Nin11    dac11b  dac11   vss     vss   nmos_lvt  l=20n   nfin=1
@@ -612,4 +622,5 @@ Cw169   tob2    vss     {wire_cap}
 Cw170   tobr1   vss     {wire_cap}
 Cw171   tobl1   vss     {wire_cap}
 Cw172   sref    vss     {wire_cap}
+Cw173   enx     vss     {wire_cap}
 .ends integral_dac
