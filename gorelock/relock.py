@@ -223,24 +223,27 @@ def largest(values):
 
 
 def bench_figures(setup, params, constants, ratios=(10, 20)):
-    """Wake runs and held-bias drift at the band and code of each ratio, and
-    the relock sweep started from them."""
+    """Wake runs at the band, code and trim of each ratio, from the standby
+    operating point and from a short standby, and the relock sweep started
+    from the worse of the two."""
     figures, started, runs = {}, spice.cpu_seconds(), {}
     for ratio in ratios:
         band, code = params.band[ratio], params.code[ratio]
-        result = wake.wake_run(setup, band, code, params.frequency[ratio], name=f"wake_n{ratio}")
-        drift = wake.hold_drift(setup, band, code, result["held"], name=f"hold_drift_n{ratio}")
-        runs[ratio] = result | {"check_after_s": wake.CHECK_AFTER, "drift": drift}
-        figures |= {f"wake_restart_n{ratio}_ns": result["restart_s"] * 1e9,
-                    f"wake_error_5ns_n{ratio}_ppm": result["error_at_ppm"],
-                    f"wake_error_max_n{ratio}_ppm": result["error_max_ppm"],
-                    f"hold_drift_n{ratio}_ppm_per_us": drift["drift_ppm_per_us"],
-                    f"pbias_drift_n{ratio}_mv_per_us": drift["pbias_drift_v_per_s"] * 1e-3,
-                    f"nbias_drift_n{ratio}_mv_per_us": drift["nbias_drift_v_per_s"] * 1e-3}
+        trim, _ = model.trim_code(params, ratio, constants)
+        states = wake.wake_run(setup, band, code, trim, params.frequency[ratio], params.kv[ratio],
+                               params.notes["ota_rest_v"], name=f"wake_n{ratio}")
+        runs[ratio] = wake.worse(states) | {"check_after_s": wake.CHECK_AFTER}
+        for state, result in states.items():
+            figures |= {f"wake_restart_{state}_n{ratio}_ns": result["restart_s"] * 1e9,
+                        f"wake_error_5ns_{state}_n{ratio}_ppm": result["error_at_ppm"],
+                        f"wake_error_max_{state}_n{ratio}_ppm": result["error_max_ppm"],
+                        f"wake_vctrl_offset_{state}_n{ratio}_mv": result["vctrl_offset_v"] * 1e3}
+        figures |= {f"wake_restart_n{ratio}_ns": runs[ratio]["restart_s"] * 1e9,
+                    f"wake_error_5ns_n{ratio}_ppm": runs[ratio]["error_at_ppm"],
+                    f"wake_error_max_n{ratio}_ppm": runs[ratio]["error_max_ppm"]}
     figures |= {"wake_restart_ns": max(run["restart_s"] for run in runs.values()) * 1e9,
                 "wake_error_5ns_ppm": largest(run["error_at_ppm"] for run in runs.values()),
-                "wake_error_max_ppm": largest(run["error_max_ppm"] for run in runs.values()),
-                "hold_drift_ppm_per_us": largest(run["drift"]["drift_ppm_per_us"] for run in runs.values())}
+                "wake_error_max_ppm": largest(run["error_max_ppm"] for run in runs.values())}
     spice_cpu = spice.cpu_seconds() - started
 
     started = time.process_time()

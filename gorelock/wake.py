@@ -1,7 +1,7 @@
 # =============================================================================
-# wake.py    ring wake from standby and held-bias drift
+# wake.py    ring wake from standby on the transistor core
 # =============================================================================
-import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -10,75 +10,212 @@ from . import fit, measure, spice
 from .measure import MeasureError
 
 # -----------------------------------------------------------------------------
-# Wake run
+# Wake runs
 # -----------------------------------------------------------------------------
-# The ring starts from a kick and runs for about 1 ns before standby, when
-# it is still about 1.5 % fast and settling. Settling the run far enough to
-# read its own frequency to 20 ppm would cost several nanoseconds, so the
-# error after wake is taken against the frequency that the oscillator fit
-# measured at the same band and code on the same circuit.
-PRE_SPAN       = 1.0e-9       # run before standby, at least
+# Each band and code is woken from two states, in a run each. The short
+# standby starts from a kick, runs for about 1 ns, when the ring is still
+# about 1.5 % fast and settling, and stays in standby for HOLD. The long
+# standby starts from the standby operating point, which every node reaches
+# after a long enough standby, and wakes at once. Settling a run far enough
+# to read its own frequency to 20 ppm would cost several nanoseconds, so each
+# error is taken against the frequency that the oscillator fit measured at
+# the same band and code, moved by Kv times the offset over vref at which the
+# OTA fit found the OTA resistor's current to be zero. The oscillator fit
+# holds vctrl at vref exactly, while in lock vctrl sits at that offset (about
+# 2 mV), which the held code has taken up. What vctrl does after wake is part
+# of the error.
+PRE_SPAN       = 1.0e-9       # run before a short standby, at least
 PRE_PERIODS    = 3            # and at least these ring periods
-HOLD           = 0.6e-9       # standby span
+HOLD           = 0.6e-9       # short standby
+FIRST_WAKE     = 0.1e-9       # wake from the standby operating point
 CHECK_AFTER    = 5.0e-9       # frequency judged from here on
 AFTER_PERIODS  = 2.6          # ring periods run beyond CHECK_AFTER
 STOP_MARGIN    = 0.3e-9       # ring edges allowed after stby rises
 RESTART_LEAD   = 50e-12       # restart edges allowed before stby falls
+OFFSET_SPAN    = 0.2e-9       # end of a standby over which the vctrl offset is read
 RAMP           = 20e-12
 STEPS          = 80           # time steps a ring period
 MAX_STEP       = 5.0e-12
+START_SHUNT    = 1e10
+STATES         = ("short", "long")
+KICK           = {"outp": 0.0, "outn": 1.0, "lcb": 1.0, "lck": 0.0, "lnand": 0.0, "lstk": 0.0}
 
-PROBES         = ("v(outp)", "v(stby)", "v(pbias)", "v(nbias)")
+PROBES         = ("v(outp)", "v(stby)", "v(vctrl)", "v(vref)")
+TRIM_WIDTH     = 4
+RAILS          = {"0", "vss", "gnd"}
 
 
-def wake_timing(frequency):
-    """(standby, wake, stop) source times for a ring near `frequency`."""
+def wake_timing(frequency, state):
+    """(standby, wake, stop) source times of a run for a ring near
+    `frequency`; the long standby begins with the run."""
+    after = CHECK_AFTER + AFTER_PERIODS / frequency
+    if state == "long":
+        return 0.0, FIRST_WAKE, FIRST_WAKE + after
+    if state != "short":
+        raise MeasureError(f"unknown wake state {state!r}")
     standby = max(PRE_SPAN, PRE_PERIODS / frequency)
-    wake = standby + HOLD
-    return standby, wake, wake + CHECK_AFTER + AFTER_PERIODS / frequency
+    return standby, standby + HOLD, standby + HOLD + after
 
 
 def wake_core():
-    """Bias, ring bias, DAC and ring wired for standby as in pll_core, with
-    vctrl held at vref through the loop's R and C."""
-    return ["* references, pump and OTA outputs ending in diodes like their consumers'",
-            "Xbias  stby vref ipump idac iband iota iv2i vlog 0 bias",
-            "Npumpd ipump ipump 0 0 nmos_lvt l=40n nfin=2",
-            "Notad  iota  iota  0 0 nmos_lvt l=40n nfin=2", "",
-            "* vctrl held at vref as the OTA resistor holds it",
-            "Rhold  vref vctrl {43k*res_scale}", "Chold  vctrl 0 {40f*cap_scale}", "",
+    """Bias, pump, OTA resistor, ring bias, DAC and ring wired as in
+    pll_core, with the pump disabled and its inputs idle."""
+    return ["* references",
+            "Xbias  stby vref ipump idac iband iota iv2i vdd 0 bias", "",
             "* standby from the logic, DAC enable as in the core",
             "Xstby  0 vlog stby_n stby INVx2_ASAP7_75t_R",
             "Xawake 0 vlog stby awake INVx1_ASAP7_75t_R", "",
+            "* proportional path",
+            "Xpump  up upb dn dnb trim3 trim2 trim1 trim0 cp_en ipump vctrl vdd 0 charge_pump",
+            "Xota   vref vctrl vdd iota vdd 0 ota_resistor", "",
+            "* integral path and oscillator",
             "Xrbias vctrl vref isum iband iv2i stby pbias nbias vdd 0 ring_bias",
             "Xdac   " + " ".join(f"dac{n}" for n in range(11, -1, -1)) + " awake idac isum vdd 0 integral_dac",
             "Xring  outp outn band2 band1 band0 stby pbias nbias vdd 0 ring", ""]
 
 
-def code_lines(vdd, band, code):
-    lines = ["* codes through kit drivers"]
+def code_lines(vdd, band, code, trim):
+    lines = ["* codes and idle pump inputs through kit drivers"]
     lines += fit.code_sources(vdd, "band", 3, [band], [0.0], strong=(2,))
-    return lines + fit.code_sources(vdd, "dac", 12, [code], [0.0]) + [""]
+    lines += fit.code_sources(vdd, "dac", 12, [code], [0.0])
+    lines += fit.code_sources(vdd, "trim", TRIM_WIDTH, [trim], [0.0])
+    for name, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("cp_en", 0)):
+        lines += [f"V{name}_n {name}_n 0 {vdd * (1 - level):g}",
+                  f"X{name:<5} 0 vlog {name}_n {name} INVx1_ASAP7_75t_R"]
+    return lines + [""]
 
 
-def wake_deck(setup, band, code, frequency):
-    """The ring running at a band and code from a kick, put in standby and
-    woken as the logic does it: stby asserted, DAC gated, codes kept."""
+START_POINT = "* start point"
+
+
+def wake_deck(setup, band, code, trim, frequency, state):
+    """The ring at a band and code woken from a short standby or from the
+    standby operating point, as the logic does it: stby asserted, DAC gated,
+    codes kept, pump off."""
     vdd = setup["vdd"]
-    standby, wake, stop = wake_timing(frequency)
+    standby, wake, stop = wake_timing(frequency, state)
     step = min(MAX_STEP, 1.0 / frequency / STEPS)
-    initial = {"outp": 0.0, "outn": vdd, "lcb": vdd, "lck": 0.0, "lnand": 0.0, "lstk": 0.0}
-    stby_n = fit.pwl([(0.0, vdd), (standby - RAMP, vdd), (standby, 0.0), (wake - RAMP, 0.0), (wake, vdd)])
-    lines = fit.header(setup, f"gorelock wake from standby, band {band}, code {code}", ["ring.sp"])
+    if state == "long":
+        stby_n = fit.pwl([(0.0, 0.0), (wake - RAMP, 0.0), (wake, vdd)])
+    else:
+        stby_n = fit.pwl([(0.0, vdd), (standby - RAMP, vdd), (standby, 0.0), (wake - RAMP, 0.0), (wake, vdd)])
+    lines = fit.header(setup, f"gorelock wake from a {state} standby, band {band}, code {code}", ["ring.sp"])
     lines += ["* supplies", f"Vdd    vdd  0 {vdd}", f"Vlog   vlog 0 {vdd}", "",
               f"Vstbyn stby_n 0 {stby_n}"]
-    lines += wake_core() + code_lines(vdd, band, code) + fit.load_lines()
-    lines += ["* ring started from a kick",
-              ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()),
-              ".nodeset v(iband)=0.3 v(iv2i)=0.3 v(idac)=0.2 v(isum)=0.4 v(pbias)=0.4 v(nbias)=0.3",
-              ".save " + " ".join(PROBES), fit.OSCILLATOR_OPTIONS,
+    lines += wake_core() + code_lines(vdd, band, code, trim) + fit.load_lines()
+    if state == "short":
+        lines += ["* ring started from a kick",
+                  ".ic " + " ".join(f"v({node})={level * vdd:.6g}" for node, level in KICK.items())]
+    lines += [START_POINT, ".save " + " ".join(PROBES), fit.OSCILLATOR_OPTIONS,
               f".tran {step:.3e} {stop:.6e} 0 {step:.3e}", ".end", ""]
     return "\n".join(lines)
+
+
+# -----------------------------------------------------------------------------
+# Start point
+# -----------------------------------------------------------------------------
+# The disabled pump leaves nodes that only leakage holds, and at -40 C the
+# OSDI devices, which have no Newton voltage limiting, leave the operating
+# point unsolved. Each run's point is found with a 10 GOhm shunt on every
+# node, and the run starts from it through .ic without the shunt. A filter
+# node takes the level of its resistor's driven end, since the shunt current
+# through the DAC's 2 MOhm filter would hold about 700 ppm of ring error for
+# microseconds.
+
+def start_deck(text):
+    if START_POINT not in text:
+        raise MeasureError("the wake deck has no start point to replace")
+    head = text[:text.index(START_POINT)]
+    return head + f".options rshunt={START_SHUNT:g}\n.tran 1e-15 2e-15\n.end\n"
+
+
+def subcircuits(text):
+    """{name: (ports, element fields)} of a netlist, continuation lines joined."""
+    found, name = {}, None
+    for line in text.replace("\n+", " ").splitlines():
+        fields = re.sub(r"\s\$.*", "", line).lower().split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0] == ".subckt":
+            name = fields[1]
+            found[name] = (fields[2:], [])
+        elif fields[0].startswith(".ends"):
+            name = None
+        elif name:
+            found[name][1].append(fields)
+    return found
+
+
+def filter_nodes(netlist, deck):
+    """(filter node, driven end) of the top-level instances of `deck`: a
+    node inside a cell that a resistor feeds and that otherwise reaches only
+    MOS gates and capacitors."""
+    cells = subcircuits(netlist)
+    pairs = []
+    for line in deck.replace("\n+", " ").splitlines():
+        fields = line.lower().split()
+        if not fields or not fields[0].startswith("x") or fields[-1] not in cells:
+            continue
+        ports, elements = cells[fields[-1]]
+        if len(ports) != len(fields) - 2:
+            raise MeasureError(f"{fields[0]} has {len(fields) - 2} connections for the {len(ports)} ports of {fields[-1]}")
+        for element in elements:
+            if not element[0].startswith("r"):
+                continue
+            for node, driver in ((element[2], element[1]), (element[1], element[2])):
+                if node in ports or node in RAILS:
+                    continue
+                uses = [(other[0][0], other.index(node)) for other in elements
+                        if other is not element and node in other[1:]]
+                if uses and all(kind == "c" or (kind == "n" and position == 2) for kind, position in uses):
+                    if driver in ports:
+                        driver = fields[1 + ports.index(driver)]
+                    elif driver not in RAILS:
+                        driver = f"{fields[0]}.{driver}"
+                    pairs.append((f"{fields[0]}.{node}", driver))
+    return pairs
+
+
+def source_nodes(deck):
+    """Nodes that a voltage source to ground sets at the top level."""
+    nodes = set()
+    for line in deck.splitlines():
+        fields = line.lower().split()
+        if len(fields) >= 4 and fields[0].startswith("v") and fields[2] in RAILS:
+            nodes.add(fields[1])
+    return nodes
+
+
+def held_nodes(deck):
+    """Nodes that the deck's own .ic lines set."""
+    return {node.lower() for node in re.findall(r"(?i)\bv\(([^)]+)\)\s*=", "\n".join(
+        line for line in deck.splitlines() if line.lower().startswith(".ic")))}
+
+
+def start_lines(levels, deck, netlist):
+    """.ic lines of the start point `levels` ({node: V}), leaving out the
+    nodes that sources or the deck's own .ic lines set."""
+    levels = dict(levels)
+    for node, driver in filter_nodes(netlist, deck):
+        if node not in levels or (driver not in levels and driver not in RAILS):
+            raise MeasureError(f"the start point has no level for the filter node {node}")
+        levels[node] = 0.0 if driver in RAILS else levels[driver]
+    skipped = source_nodes(deck) | held_nodes(deck)
+    lines = [f".ic v({node})={value:.6g}" for node, value in levels.items() if node not in skipped]
+    if not lines:
+        raise MeasureError("the start point holds no node voltage")
+    return lines
+
+
+def start_point(setup, deck, name):
+    """Node levels ({node: V}, lower case) of the deck's start point."""
+    spice.run(start_deck(deck), setup["folder"], f"{name}_start", minutes=setup.get("minutes", 20), raw=True)
+    point = measure.read_raw(Path(setup["folder"]) / f"{name}_start.raw", min_points=1)
+    levels = {key[2:-1].lower(): float(values[0]) for key, values in point.items()
+              if key.startswith("v(") and "#" not in key}
+    if not levels:
+        raise MeasureError(f"{name}_start holds no node voltage")
+    return levels
 
 
 # -----------------------------------------------------------------------------
@@ -93,11 +230,12 @@ def period_frequencies(edges):
     return 1.0 / np.diff(edges), 0.5 * (edges[1:] + edges[:-1])
 
 
-def wake_figures(edges, standby, wake, f0, check_after=CHECK_AFTER):
+def wake_figures(edges, standby, wake, f0, check_after=CHECK_AFTER, margin=STOP_MARGIN):
     """Restart delay and frequency error after wake against f0.
 
-    edges are the ring's rising edges, standby and wake the stby crossings.
-    The restart is the first edge from RESTART_LEAD before wake on. The
+    edges are the ring's rising edges, standby and wake the stby crossings
+    (standby the run's start for a run that starts in standby, with margin
+    0). The restart is the first edge from RESTART_LEAD before wake on. The
     error at check_after is interpolated between period mid times, and the
     largest is the largest magnitude of a period that starts there or later.
     """
@@ -107,7 +245,7 @@ def wake_figures(edges, standby, wake, f0, check_after=CHECK_AFTER):
         raise MeasureError("wake does not follow standby")
     # A stopped output parks slowly and can cross mid-rail as the stop
     # switches begin to conduct, just before stby crosses mid-rail.
-    if np.any((edges > standby + STOP_MARGIN) & (edges < wake - RESTART_LEAD)):
+    if np.any((edges > standby + margin) & (edges < wake - RESTART_LEAD)):
         raise MeasureError("the ring kept running in standby")
     after = edges[edges >= wake - RESTART_LEAD]
     if after.size < 3:
@@ -123,136 +261,81 @@ def wake_figures(edges, standby, wake, f0, check_after=CHECK_AFTER):
             "error_max_ppm": float(later[np.argmax(np.abs(later))])}
 
 
-def held_levels(t, wave, wake, span=0.2e-9):
-    """Mean pbias and nbias over the last `span` of standby."""
-    chosen = (t > wake - span) & (t < wake)
+def standby_offset(t, wave, start, wake, span=OFFSET_SPAN):
+    """Mean vctrl - vref (V) over the last `span` of a standby that began at
+    `start`, up to the ramp before wake."""
+    t = measure._array(t, "time")
+    chosen = (t >= max(start, wake - span)) & (t < wake - RAMP)
     if chosen.sum() < 3:
-        raise MeasureError("too few points at the end of standby")
-    return {node: float(np.mean(wave[f"v({node})"][chosen])) for node in ("pbias", "nbias")}
+        raise MeasureError(f"too few points before the wake at {wake * 1e9:.3g} ns to read the vctrl offset")
+    names = ("v(vctrl)", "v(vref)")
+    missing = [name for name in names if name not in wave]
+    if missing:
+        raise MeasureError(f"the wake run has no {', '.join(missing)}")
+    difference = measure._array(wave["v(vctrl)"], "vctrl")[chosen] - measure._array(wave["v(vref)"], "vref")[chosen]
+    return float(np.mean(difference))
 
 
-def wake_run(setup, band, code, frequency, name="wake"):
-    """Restart delay and frequency error after wake of the ring at a band
-    and code whose running frequency is `frequency`, and its held levels."""
-    vdd = setup["vdd"]
-    spice.run(wake_deck(setup, band, code, frequency), setup["folder"], name,
-              minutes=setup.get("minutes", 20), raw=True)
-    wave = measure.read_raw(Path(setup["folder"]) / f"{name}.raw", PROBES)
-    t = wave["time"]
+def run_figures(t, wave, vdd, reference):
+    """Wake figures of one run's waves against `reference` (Hz), and the
+    vctrl offset over vref at the end of its standby. A run that starts in
+    standby wakes once, any other goes to standby once and wakes."""
+    reference = measure._positive(reference, "reference frequency")
+    missing = [name for name in PROBES if name not in wave]
+    if missing:
+        raise MeasureError(f"the wake run has no {', '.join(missing)}")
+    t = measure._array(t, "time")
     rises = measure.crossings(t, wave["v(stby)"], vdd / 2, "rise")
     falls = measure.crossings(t, wave["v(stby)"], vdd / 2, "fall")
-    if rises.size != 1 or falls.size != 1:
-        raise MeasureError(f"{name}: stby rose {rises.size} and fell {falls.size} times, once each expected")
+    if wave["v(stby)"][0] >= vdd / 2:
+        if rises.size or falls.size != 1:
+            raise MeasureError(f"stby rose {rises.size} and fell {falls.size} times in a run from standby, "
+                               "falling once expected")
+        standby, margin = t[0], 0.0
+    else:
+        if rises.size != 1 or falls.size != 1 or not rises[0] < falls[0]:
+            raise MeasureError(f"stby rose {rises.size} and fell {falls.size} times, once each expected")
+        standby, margin = rises[0], STOP_MARGIN
     edges = fit.rising_edges(t, wave["v(outp)"], vdd / 2)
-    return wake_figures(edges, rises[0], falls[0], frequency) | {"held": held_levels(t, wave, falls[0])}
+    return wake_figures(edges, standby, falls[0], reference, margin=margin) | {
+        "vctrl_offset_v": standby_offset(t, wave, standby, falls[0]), "reference_hz": reference}
 
 
-# -----------------------------------------------------------------------------
-# Held-bias drift in standby
-# -----------------------------------------------------------------------------
-# The hold nodes are forced at their held levels from the standby operating
-# point on, so the current in each forcing source is the leakage that would
-# move the node. A 1 mV ramp of each source in turn gives the node's
-# capacitance. Each held level sets a head or tail current, whose slope
-# against the gate comes from replicas at the same levels. A stage edge is
-# driven by a head or by a tail, so the ring frequency moves by half the
-# fractional change of each. The ring follows its sum current as about the
-# 0.75 power, so this reads somewhat high.
-GATE_STEP      = 2e-3
-REPLICA_DRAIN  = 0.2           # V across a replica, in saturation
-RAMP_STEP      = 1e-3
-RAMP_P         = (10e-12, 20e-12)
-RAMP_N         = (30e-12, 40e-12)
-DRIFT_STOP     = 45e-12
-DRIFT_PROBES   = ("i(vholdp)", "i(vholdn)", "i(vdp0)", "i(vdp1)", "i(vdn0)", "i(vdn1)")
+def reference_frequency(frequency, kv, rest):
+    """The fitted frequency moved by kv (Hz/V) times the OTA's rest offset (V)."""
+    frequency = measure._positive(frequency, "fitted frequency")
+    kv = measure._positive(kv, "Kv")
+    return frequency + kv * measure._number(rest, "OTA rest offset")
 
 
-def ramp(level, window):
-    return fit.pwl([(0.0, level), (window[0], level), (window[1], level + RAMP_STEP)])
+def worse(states):
+    """The worse of the wake states: latest restart and the error of largest
+    magnitude, sign kept, at the check time and after it."""
+    if not states:
+        raise MeasureError("no wake state")
+
+    def largest(name):
+        values = [measure._number(figures.get(name), name) for figures in states.values()]
+        return max(values, key=abs)
+
+    return {"restart_s": max(measure._number(figures.get("restart_s"), "restart_s") for figures in states.values()),
+            "error_at_ppm": largest("error_at_ppm"), "error_max_ppm": largest("error_max_ppm")}
 
 
-def drift_deck(setup, band, code, held):
-    """Standby with pbias and nbias forced at their held levels, and a head
-    and a tail replica at each level and a step above."""
-    vdd = setup["vdd"]
-    lines = fit.header(setup, f"gorelock held-bias leakage, band {band}, code {code}", ["ring.sp"])
-    lines += ["* supplies", f"Vdd    vdd  0 {vdd}", f"Vlog   vlog 0 {vdd}", "", "Vstbyn stby_n 0 0"]
-    lines += wake_core() + code_lines(vdd, band, code)
-    lines += ["* hold nodes forced at their held levels",
-              f"Vholdp pbias 0 {ramp(held['pbias'], RAMP_P)}",
-              f"Vholdn nbias 0 {ramp(held['nbias'], RAMP_N)}", "",
-              "* head and tail replicas"]
-    for index, offset in enumerate((0.0, GATE_STEP)):
-        lines += [f"Vgp{index}   gp{index} 0 {held['pbias'] + offset:.6f}",
-                  f"Vdp{index}   dp{index} 0 {vdd - REPLICA_DRAIN:g}",
-                  f"Nhrep{index} dp{index} gp{index} vdd vdd pmos_slvt l=40n nfin=1",
-                  f"Vgn{index}   gn{index} 0 {held['nbias'] + offset:.6f}",
-                  f"Vdn{index}   dn{index} 0 {REPLICA_DRAIN:g}",
-                  f"Ntrep{index} dn{index} gn{index} 0 0 nmos_slvt l=40n nfin=1"]
-    # gear, because trap rings on a capacitor current at the ramp corners
-    lines += ["", ".nodeset v(iband)=0.3 v(iv2i)=0.3 v(idac)=0.5 v(isum)=0.5",
-              ".save " + " ".join(DRIFT_PROBES), ".options method=gear noopiter",
-              f".tran 1e-12 {DRIFT_STOP:.3e} 0 1e-12", ".end", ""]
-    return "\n".join(lines)
-
-
-def drift_values(wave):
-    """Leakage and replica currents at the operating point, and the hold
-    node capacitances from the current steps during the ramps."""
-    missing = [name for name in ("time",) + DRIFT_PROBES if name not in wave]
-    if missing:
-        raise MeasureError(f"the leakage run has no {', '.join(missing)}")
-    t = measure._array(wave["time"], "time")
-
-    def mean(name, window):
-        chosen = (t > window[0] + 0.25 * (window[1] - window[0])) & (t < window[1] - 0.1 * (window[1] - window[0]))
-        if chosen.sum() < 2:
-            raise MeasureError(f"too few points of {name} in {window[0] * 1e12:g} to {window[1] * 1e12:g} ps")
-        return float(np.mean(measure._array(wave[name], name)[chosen]))
-
-    values = {name: float(measure._array(wave[f"i({source})"], source)[0])
-              for name, source in (("leak_p", "vholdp"), ("leak_n", "vholdn"), ("head_0", "vdp0"),
-                                   ("head_1", "vdp1"), ("tail_0", "vdn0"), ("tail_1", "vdn1"))}
-    slope = RAMP_STEP / (RAMP_P[1] - RAMP_P[0])
-    values["cap_p"] = (values["leak_p"] - mean("i(vholdp)", RAMP_P)) / slope
-    slope = RAMP_STEP / (RAMP_N[1] - RAMP_N[0])
-    values["cap_n"] = (values["leak_n"] - mean("i(vholdn)", RAMP_N)) / slope
-    return values
-
-
-DRIFT_FIGURES = ("leak_p", "leak_n", "cap_p", "cap_n", "head_0", "head_1", "tail_0", "tail_1")
-
-
-def drift_figures(values, gate_step=GATE_STEP):
-    """Drift of pbias and nbias (V/s) and of the ring frequency (ppm/us)
-    from the leakage run's currents (A, SPICE signs) and capacitances."""
-    for name in DRIFT_FIGURES:
-        measure._number(values.get(name), name)
-    if values["cap_p"] <= 0 or values["cap_n"] <= 0:
-        raise MeasureError(f"hold node capacitance {values['cap_p']:.3g} and {values['cap_n']:.3g} F")
-
-    # a head drives current into its drain source, a tail draws it out
-    head = [values["head_0"], values["head_1"]]
-    tail = [-values["tail_0"], -values["tail_1"]]
-    if min(head + tail) <= 0:
-        raise MeasureError("a head or tail replica carries no current")
-    head_slope = math.log(head[0] / head[1]) / gate_step
-    tail_slope = math.log(tail[1] / tail[0]) / gate_step
-    if head_slope <= 0 or tail_slope <= 0:
-        raise MeasureError("a replica current does not follow its gate")
-
-    rate_p = values["leak_p"] / values["cap_p"]
-    rate_n = values["leak_n"] / values["cap_n"]
-    fractional = 0.5 * (-head_slope * rate_p + tail_slope * rate_n)
-    return {"pbias_drift_v_per_s": rate_p, "nbias_drift_v_per_s": rate_n,
-            "cap_p_f": values["cap_p"], "cap_n_f": values["cap_n"],
-            "head_gm_over_id": head_slope, "tail_gm_over_id": tail_slope,
-            "drift_ppm_per_us": fractional * 1e6 * 1e-6}
-
-
-def hold_drift(setup, band, code, held, name="hold_drift"):
-    """Drift figures of the held levels `held` ({node: V}) at a band and code."""
-    spice.run(drift_deck(setup, band, code, held), setup["folder"], name,
-              minutes=setup.get("minutes", 20), raw=True)
-    wave = measure.read_raw(Path(setup["folder"]) / f"{name}.raw", DRIFT_PROBES)
-    return drift_figures(drift_values(wave))
+def wake_run(setup, band, code, trim, frequency, kv, rest, name="wake"):
+    """Wake figures ({state: figures}) of the ring at a band, code and pump
+    trim whose fitted frequency is `frequency` and gain kv (Hz/V), with the
+    OTA at rest `rest` (V) over vref in lock, after a short standby and from
+    the standby operating point."""
+    netlist = Path(setup["netlist"]).read_text(errors="replace")
+    reference = reference_frequency(frequency, kv, rest)
+    states = {}
+    for state in STATES:
+        run = f"{name}_{state}"
+        deck = wake_deck(setup, band, code, trim, frequency, state)
+        levels = start_point(setup, deck, run)
+        deck = deck.replace(START_POINT, "\n".join([START_POINT] + start_lines(levels, deck, netlist)))
+        spice.run(deck, setup["folder"], run, minutes=setup.get("minutes", 20), raw=True)
+        wave = measure.read_raw(Path(setup["folder"]) / f"{run}.raw", PROBES)
+        states[state] = run_figures(wave["time"], wave, setup["vdd"], reference)
+    return states
