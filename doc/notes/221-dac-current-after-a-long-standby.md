@@ -15,4 +15,4 @@ ngate can take the charge back only through its 2 MOhm filter, with a time const
 
 **Fix.** Ncomp returns the charge at the same edge. It is a MOS capacitor on ngate at the sources' length whose source and drain are driven together from enb by an inverter of its own, so its channel is formed in standby and emptied in operation, with no DC current. The error after a long standby fell linearly with its size and crossed zero at about 376 fins at tt, 415 at ss and 325 at ff, because the channel charge of a saturated source and that of a channel at zero drain voltage do not keep one ratio over temperature and inversion level, while the rail coupling does not change with either. 352 fins gives the least error over the three corners. An earlier trial, a bank of the sources' gate area at 2.4 um (192 fins, one unit of current, conducting only in standby), gave 3.2 and 3.5 % at tt after a long standby, but its long channel fills and empties about 16 times more slowly than the sources', so a 0.6 ns standby left -12,500 ppm, and it was not kept. Keeping the sources running in standby would cost about 45 uW at full scale against the standby limit of 50 uW. The remaining percent must be covered by the logic, which can raise the DAC's en some microseconds before it releases the ring after a long standby, or by the relock figure, which must treat a long standby apart from the short one.
 
-**Run.** The wake run of the DAC bench at tt, ss and ff as in design note "DAC stopped at its source rail" (cells at 451a621 without and 2e62ec2 with Ncomp, bench at eeee05c), a copy of its tt deck at code 2048 with the internal nodes saved, and scratch copies of the cell on the same run with Ncomp of 192 and 384 fins (tt, ss, ff), sources at 300 and 200 nm, and the slow bank (tt).
+**Run.** The wake run of the DAC bench at tt, ss and ff as in design note "DAC stopped at its source rail" (cell at 451a621 with the ring bias of 5c208af without Ncomp, and at 2e62ec2 with the ring bias of 6c1c4de with it, bench at eeee05c), a copy of its tt deck at code 2048 with the internal nodes saved, and scratch copies of the cell on the same run with Ncomp of 192 and 384 fins (tt, ss, ff), sources at 300 and 200 nm, and the slow bank (tt).
