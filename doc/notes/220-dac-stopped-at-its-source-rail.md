@@ -26,4 +26,4 @@ After a short standby the error is within 150 ppm of the DAC current at every co
 
 The DAC and its reference draw 2.79 uW in standby at tt, 2.90 uW at ss and 3.31 uW at ff, where the cell before drew 0.11 uW at tt. The standby bench reads 28.0 uW at tt (row standby_power, at most 50) at 3295d61. The rail switch drops 5 mV at tt, and its always-on one-unit replica under the reference diode matches that drop. The dac bench gives a worst carry DNL of 0.114, 0.181 and 0.095 LSB at tt, ss and ff, monotonic, with a full scale of 15.53, 15.41 and 15.57 times the reference. The offset_dac bench gives 0.208 LSB over 32 seeds at tt with no seed that is not monotonic (0.181 LSB before Ncomp, whose three devices shift the mismatch draws of every later device).
 
-**Run.** Cell at 2e62ec2 with the ring bias of 6c1c4de, bench at eeee05c. Wake figures from `python3 benches/dac.py --wake` with SIGNOFF_HEADER and SIGNOFF_NETLIST set to the header and netlist of `signoff sim signoff/gorelock.toml dac --corner C -j 1 --out build/h2/dac5_C` (build/h2/dac4_tt at tt), SIGNOFF_VDD to the corner's supply and SPICE_USERINIT_DIR to that run's spice folder, 36.0 to 38.6 s of CPU a corner. The wake run has the bias, ring bias and DAC on transistors, codes and standby through kit inverters, and vctrl held at vref through 43 kOhm and 40 fF in place of the OTA resistor. The steps of the first table are scratch copies of the cell on the same run at tt with the ring bias of 5c208af, and the cell before is 29b78f1 on that run. Standby draw from `signoff sim signoff/gorelock.toml standby --corner tt -j 1` at 3295d61 (121 s of CPU), DNL from the dac and offset_dac benches through `signoff sim` at 2e62ec2.
+**Run.** Cell at 2e62ec2 with the ring bias of 6c1c4de, bench at eeee05c. Wake figures from `python3 benches/dac.py --wake` with SIGNOFF_HEADER and SIGNOFF_NETLIST set to the header and netlist of `signoff sim signoff/gorelock.toml dac --corner C -j 1 --out build/h2/dac5_C` (build/h2/dac4_tt at tt), SIGNOFF_VDD to the corner's supply and SPICE_USERINIT_DIR to that run's spice folder, 36.0 to 38.6 s of CPU a corner. The wake run has the bias, ring bias and DAC on transistors, codes and standby through kit inverters, and vctrl held at vref through 43 kOhm and 40 fF in place of the OTA resistor. The steps of the first table are scratch copies of the cell on the same run at tt with the ring bias of 5c208af, and the cell before is 29b78f1 on that run. Standby draw from `signoff sim signoff/gorelock.toml standby --corner tt -j 1` at 3295d61 (139 s of CPU), DNL from the dac and offset_dac benches through `signoff sim` at 2e62ec2.
