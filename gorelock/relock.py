@@ -243,7 +243,8 @@ def bench_figures(setup, params, constants, ratios=(10, 20)):
                     f"wake_error_max_n{ratio}_ppm": runs[ratio]["error_max_ppm"]}
     figures |= {"wake_restart_ns": max(run["restart_s"] for run in runs.values()) * 1e9,
                 "wake_error_5ns_ppm": largest(run["error_at_ppm"] for run in runs.values()),
-                "wake_error_max_ppm": largest(run["error_max_ppm"] for run in runs.values())}
+                "wake_error_max_ppm": largest(run["error_max_ppm"] for run in runs.values()),
+                "wake_ota_rest_mv": params.notes["ota_rest_v"] * 1e3}
     spice_cpu = spice.cpu_seconds() - started
 
     started = time.process_time()
