@@ -40,7 +40,6 @@ CHECK_SHARE  = 20e-6        # largest gap between the run's end and the operatin
 SUPPLIES     = ("bias", "rbias", "dac", "ota")
 PROBES       = ["v(pbias)", "v(nbias)", "i(vring)", "v(xrbias.nbfilt)", "v(xdac.ngate)", "v(vctrl)"] + \
                [f"i(v{name})" for name in SUPPLIES]
-KIT_CELLS    = ["INVx1_ASAP7_75t_R"]
 
 
 # -----------------------------------------------------------------------------
@@ -54,8 +53,8 @@ def pwl(points):
 
 def source(level, final):
     """The operating point's level, or a ramp from 0 with the supplies. The
-    ramp is cut into RAMP_PIECES steps, because the kit inverters lose the
-    time step at about 0.15 V of supply when ngspice takes longer steps."""
+    ramp is cut into RAMP_PIECES steps, because with longer steps ngspice
+    lost the time step at about 0.15 V of supply."""
     if final:
         return f"{level:g}"
     return pwl([(T_RAMP * k / RAMP_PIECES, level * k / RAMP_PIECES) for k in range(RAMP_PIECES + 1)])
@@ -63,8 +62,7 @@ def source(level, final):
 
 def edge(when, low, high):
     """A step of EDGE at `when`, led in by points that bring the time step
-    down from MAX_STEP, since the kit inverters also lose the step when a
-    fast edge follows a long step."""
+    down from MAX_STEP before the edge."""
     lead = [(when - delay, low) for delay in LEAD_IN]
     return lead + [(when + EDGE * k / 4, low + (high - low) * k / 4) for k in range(5)]
 
@@ -77,8 +75,7 @@ def powerup_deck(setup, final=False):
     settled, asserts and releases standby. With `final` the deck is the
     operating point at the full supply."""
     vdd = setup["vdd"]
-    lines = ["gorelock power-up and wake", f'.include "{setup["header"]}"', f'.include "{setup["netlist"]}"',
-             '.include "kit_cells.spice"', ""]
+    lines = ["gorelock power-up and wake", f'.include "{setup["header"]}"', f'.include "{setup["netlist"]}"', ""]
 
     lines += ["* supplies, one a block"]
     lines += [f"V{name:<6} vdd_{name} 0 {source(vdd, final)}" for name in SUPPLIES + ("ring",)]
@@ -86,7 +83,7 @@ def powerup_deck(setup, final=False):
 
     # Sources with 20 ps edges drive stby, stop and awake. A kit inverter on
     # stby lost the time step at the standby edge at ss after the long steps
-    # of the settling.
+    # of the settling, and the inverters on the codes lost it in the ramp at ff.
     asleep = [(0.0, 0.0)] + edge(T_SLEEP, 0.0, vdd) + edge(T_WAKE, vdd, 0.0)
     start = T_WAKE + EDGE
     asleep += [(start + WAKE_GRID * k, 0.0) for k in range(1, int(round(WAKE_FINE / WAKE_GRID)))]
@@ -97,12 +94,9 @@ def powerup_deck(setup, final=False):
               "Vstop  stop  0 0" if final else f"Vstop  stop  0 {pwl(asleep)}",
               f"Vawake awake 0 {vdd:g}" if final else f"Vawake awake 0 {pwl(awake)}", ""]
 
-    lines += ["* codes through kit inverters"]
-    lines += [f"Vdn{n:<4} dac_n{n} 0 {source(vdd * (1 - b), final)}"
-              for n, b in zip(range(11, -1, -1), bits(DAC_CODE, 12))]
-    lines += [f"Xdac{n:<4} 0 vlog dac_n{n} dac{n} INVx1_ASAP7_75t_R" for n in range(11, -1, -1)]
-    lines += [f"Vbn{n:<4} band_n{n} 0 {source(vdd * (1 - b), final)}" for n, b in zip(range(2, -1, -1), bits(BAND, 3))]
-    lines += [f"Xband{n:<3} 0 vlog band_n{n} band{n} INVx1_ASAP7_75t_R" for n in range(2, -1, -1)]
+    lines += ["* codes, static"]
+    lines += [f"Vdac{n:<4} dac{n} 0 {source(vdd * b, final)}" for n, b in zip(range(11, -1, -1), bits(DAC_CODE, 12))]
+    lines += [f"Vband{n:<3} band{n} 0 {source(vdd * b, final)}" for n, b in zip(range(2, -1, -1), bits(BAND, 3))]
     lines += [""]
 
     lines += ["* blocks",
@@ -233,7 +227,6 @@ def main():
 
     setup = setup_from_environment(Arguments(), ratio_needed=False)
     folder = setup["folder"]
-    (folder / "kit_cells.spice").write_text(spice.kit_cells(KIT_CELLS))
     finals = final_values(spice.run(powerup_deck(setup, final=True), folder, "final", minutes=setup["minutes"]))
     spice.run(powerup_deck(setup), folder, "powerup", minutes=setup["minutes"])
     wave = measure.read_wrdata(folder / "powerup.dat", PROBES)
