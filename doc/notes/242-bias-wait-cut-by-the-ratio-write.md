@@ -17,4 +17,14 @@ The logic bench now spends about 6,150 of every cold start's cycles in BIAS. Its
 
 Other simulations shared the machine, so CPU differences of about 20 % are within its load (the accumulator change alone gave 120.0 s on the rows). The module tests of the logic took 75 s, 12.7 s of them in sequencer_controls, which runs four bias waits.
 
-**Run.** `SIGNOFF_DIR=build/h4/logic_before python3 benches/logic.py` at c8d2fe2 and `SIGNOFF_DIR=build/h4/logic_after python3 benches/logic.py` at ca1262d, the same in clean exports of both commits with the fault patch applied, and `python3 -m pytest -q tests/logic/test_modules.py tests/test_model.py`.
+The stock flow routed the logic with the wider timer with no violation. The slacks of the extracted layout are listed in the following table against the sign-off run of 9e2a146.
+
+| Figure | 9e2a146 | ca1262d |
+|---|---|---|
+| detailed-route violations | 0 | 0 |
+| setup slack, slow / fast library (ns) | 0.423 / 0.889 | 0.344 / 0.854 |
+| hold slack, slow / fast library (ns) | 0.014 / 0.012 | 0.026 / 0.015 |
+
+Synthesis gave 2855 cells (385 um2), and the flow took 1139.5 s of CPU on one thread.
+
+**Run.** `signoff sim signoff/gorelock.toml flow -j 1 --out build/h4/flow` at ca1262d, `SIGNOFF_DIR=build/h4/logic_before python3 benches/logic.py` at c8d2fe2 and `SIGNOFF_DIR=build/h4/logic_after python3 benches/logic.py` at ca1262d, the same in clean exports of both commits with the fault patch applied, and `python3 -m pytest -q tests/logic/test_modules.py tests/test_model.py`.
