@@ -23,7 +23,7 @@ Nbcut    idac   stbyb  nbsw   vss  nmos_lvt   l=20n nfin=32    $ under 10 mV at 
 * Level shift
 * -----------------------------------------------------------------------------
 * An LVT input at the constant-gm density needs about 0.3 V of gate drive at
-* ss and -40 C, which left the tails 52 mV of drain against 101 mV of vdssat.
+* ss and -40 C, which left the tails 49 mV of drain against 105 mV of vdssat.
 * Matched PMOS followers lift both inputs, as in the OTA resistor.
 Nfref    fpg    iv2i   vss    vss  nmos_slvt  l=120n nfin=4    $ 2 uA into the follower mirror
 Nfdio    fpg    fpg    vdd    vdd  pmos_lvt   l=60n  nfin=4    $ follower mirror diode
