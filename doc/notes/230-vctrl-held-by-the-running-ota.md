@@ -4,7 +4,7 @@
 
 **Cause.** The OTA resistor's enable came from awake, so standby turned off the only block that holds vctrl, while the pump's and OTA's output devices still leak into it.
 
-**Fix.** The OTA resistor's enable is tied to vdd in pll_core, so it runs in standby and holds vctrl at vref through R as it does in lock. At the standby operating point vctrl then sits 2.28 mV above vref at tt and 2.86 mV at ss, the OTA's own offset, which is also there in lock. A switch from vctrl to vref was not chosen, because vref is a 200 kOhm divider, and the same 23 nA through the switch would move vref by about 4.6 mV at ss, while the switch would add its own charge at wake. The running OTA draws 12.0 uA at tt (8.4 uW) and 14.2 uA at ss. The OTA cell is unchanged, and its en port stays for the block benches.
+**Fix.** The OTA resistor's enable is tied to vdd in pll_core, so it runs in standby and holds vctrl at vref through R as it does in lock. At the standby operating point vctrl then sits 2.28 mV above vref at tt and 2.86 mV at ss, the OTA's own offset, which is also there in lock. A switch from vctrl to vref was not chosen, because vref is a 200 kOhm divider, and the same 23 nA through the switch would move vref by about 4.6 mV at ss, while the switch would add its own charge at wake. The running OTA draws 12.0 uA at tt (8.4 uW) and 14.2 uA at ss, and the standby bench reads 28.0 uW at tt with it (row standby_power, at most 50, design note "Stopped ring draws crowbar current in its loads"). The OTA cell is unchanged, and its en port stays for the block benches.
 
 The wake runs of the model bench now carry the OTA resistor and the pump as they are in pll_core (design note "Wake runs on the OTA resistor and pump").
 
