@@ -15,4 +15,4 @@ After a short standby the ring is therefore within 20 ppm of where it ran before
 
 **Fix.** None made. The row wake_error_5ns is defined against the fit, so the figure keeps that reference, and its error of about 100 ppm is as large as the limit. Either of two references would remove it: a run of the same deck without standby (about 100 s of CPU a ratio at tt), or the ring's own periods before the short standby, which needs a longer run before it at ratio 10, where 1 ns holds only two periods after the kick. Both measure the change that standby makes at the held codes, which is what the relock sweep adds to the loop.
 
-**Run.** The short wake run of `signoff sim signoff/gorelock.toml model --corner tt -j 1` at ecf8973 (cells of 6c1c4de), and copies of its decks at both ratios with stby held low in plain ngspice (99 and 55 s of CPU).
+**Run.** The short wake run of `signoff sim signoff/gorelock.toml model --corner tt -j 1` at ecf8973 (cells of 6c1c4de), and copies of its decks at both ratios with stby held low in plain ngspice (99 and 70 s of CPU).
