@@ -10,12 +10,16 @@ Nstbyn   stbyb  stby   vss    vss  nmos_lvt   l=20n nfin=1     $ static level on
 * base current
 * The 2 uA reference is filtered at 80 kHz before it is mirrored up 56 times,
 * so its noise does not reach the ring. The standby switch sits in the drain
-* to leave the filter charged. Cbase is 8 pF, because the mirror's gate charge
-* moves with its drain at the standby edges, and 2 pF took a 0.3 mV kick at
-* wake that the ring felt for microseconds.
+* to leave the filter charged.
+*
+* The mirror's gate charge moves with its drain at the standby edges and
+* kicks nbfilt, which the ring feels for microseconds after a wake. Cbase is
+* 8 pF to keep the kick small, and Ccomp from stby returns the charge, within
+* 12 uV of nbfilt over tt, ss and ff.
 Nbase    iband  iband  vss    vss  nmos_lvt   l=100n nfin=1    $ long and narrow for low gm/Id
 Rbase    iband  nbfilt {250k*res_scale}
 Cbase    nbfilt vss    {8p*cap_scale}
+Ccomp    stby   nbfilt {0.8f*cap_scale}
 Nbmirror nbsw   nbfilt vss    vss  nmos_lvt   l=100n nfin=56   $ 112 uA base current, DAC full scale is 57 % of it
 Nbcut    idac   stbyb  nbsw   vss  nmos_lvt   l=20n nfin=32    $ under 10 mV at 112 uA
 
