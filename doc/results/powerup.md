@@ -18,13 +18,13 @@ working configuration outside the repository. It includes
 signoff/gorelock.limits.toml, takes the library of signoff/gorelock.toml and
 holds one bench, powerup, with the command python3 benches/powerup.py, the
 cells bias, ota_resistor, ring_stage, ring_bias and integral_dac and 30
-minutes. The cells are those of 6c1c4de in every run.
+minutes. Every run used the bench of b05e52e and the cells of a018baf.
 
 | Corner | Command | Commit | CPU (s) |
 |---|---|---|---|
-| tt, 0.7 V, 25 C | `signoff sim -j 1 build/h1/powerup.toml powerup --corner tt --out build/h1/powerup_tt` | b05e52e | 75 |
-| ss, 0.665 V, 125 C | `signoff sim -j 1 build/h1/powerup.toml powerup --corner ss --out build/h1/powerup_ss` | b05e52e | 73 |
-| ff, 0.735 V, -40 C | `signoff sim -j 1 build/h1/powerup.toml powerup --corner ff --out build/h1/powerup_ff` | b05e52e | 68 |
+| tt, 0.7 V, 25 C | `signoff sim -j 1 build/h1/powerup.toml powerup --corner tt --out build/h1/powerup_tt` | a018baf | 61 |
+| ss, 0.665 V, 125 C | `signoff sim -j 1 build/h1/powerup.toml powerup --corner ss --out build/h1/powerup_ss` | a018baf | 91 |
+| ff, 0.735 V, -40 C | `signoff sim -j 1 build/h1/powerup.toml powerup --corner ff --out build/h1/powerup_ff` | a018baf | 89 |
 
 ## 2 Settling after power-up
 
@@ -41,10 +41,10 @@ in reference cycles of 4 ns.
 | ring current within 100 ppm (us) | 80.4 | 99.7 | 61.2 |
 | nbfilt within 100 ppm (us) | 20.8 | 28.2 | 14.7 |
 | ngate within 100 ppm (us) | 78.2 | 101.4 | 58.0 |
-| wait with a quarter added (cycles) | 25,139 | 31,156 | 19,140 |
+| wait with a quarter added (cycles) | 25,137 | 31,155 | 19,139 |
 
 The DAC's source filter sets the wait at every corner, and the longest is
-31,156 cycles (125 us) at ss. The base filter of the ring bias alone settles
+31,155 cycles (125 us) at ss. The base filter of the ring bias alone settles
 within 30 us. The sequencer waits 64 cycles (BIAS_SETTLE) at present, so the
 band search would start about 100 us too early at ss (design note "Power-up
 wait set by the bias filters").
@@ -68,18 +68,20 @@ table.
 After 1 us of standby pbias has risen and nbias has fallen by the amounts
 in the following table. The restart times are counted from the release of
 stby, to 1 mV of the levels before standby and to 1 % of the ring current
-before standby. The last row is the ring current 30 ns after wake against
-its value before standby, which the DAC's source gate and the base filter
-still move after their kicks at the standby edges.
+before standby. The last two rows give nbfilt and the ring current 30 ns
+after wake against their values before standby. The base filter's kick at
+the standby edges is returned by Ccomp, and what remains of the ring's error
+comes from the DAC and from slower nodes that were not split further.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | pbias / nbias shift in standby (mV) | +257 / -223 | +229 / -189 | +263 / -236 |
-| pbias within 1 mV (ns) | 1.56 | 1.76 | 0.74 |
-| nbias within 1 mV (ns) | 1.51 | 1.67 | 0.75 |
-| ring current within 1 % (ns) | 1.72 | 1.79 | 0.99 |
+| pbias within 1 mV (ns) | 1.56 | 1.77 | 0.74 |
+| nbias within 1 mV (ns) | 1.52 | 1.68 | 0.75 |
+| ring current within 1 % (ns) | 1.73 | 1.80 | 1.01 |
 | largest move of vctrl after standby (mV) | 1.31 | 0.87 | 1.71 |
-| ring current 30 ns after wake (ppm) | +117 | -176 | +1059 |
+| base filter node 30 ns after wake (uV) | -0.3 | -4.2 | +9.6 |
+| ring current 30 ns after wake (ppm) | -153 | -321 | +603 |
 
 The restart is set by the DAC. Its output sources about 34 uA into the
 summing node for the first 0.3 ns after wake at tt and reaches 97.7 % of its
