@@ -46,9 +46,10 @@ package gorelock_pkg;
     // -------------------------------------------------------------------------
     // Sequence timing (reference cycles)
     // -------------------------------------------------------------------------
-    // The ring bias and DAC filters charge in about 2 us (2.6 us at ss).
-    // The sequencer's timer holds at most 16383.
-    localparam int BIAS_SETTLE     = 6144;
+    // The DAC's source filter sets the wait after power-up: the ring current
+    // is within 100 ppm 80 us after the supply at tt and 100 us at ss. The
+    // sequencer's timer holds at most 65535.
+    localparam int BIAS_SETTLE     = 36000;
     localparam int DIVIDER_RESET   = 2;
     localparam int GATE_CLOSE      = 2;
     localparam int WAKE_SETTLE     = 4;

@@ -60,11 +60,11 @@ module sequencer
     localparam logic [1:0] FROM_DAC_SEARCH  = 2'd2;
     localparam logic [1:0] FROM_PUMP_TRIM   = 2'd3;
 
-    // The timer holds a bias wait of up to 16383 cycles (65.5 us).
-    localparam logic [13:0] BIAS_CYCLES    = 14'(BIAS_SETTLE);
-    localparam logic [13:0] DIVIDER_CYCLES = 14'(DIVIDER_RESET);
+    // The timer holds a bias wait of up to 65535 cycles (262 us).
+    localparam logic [15:0] BIAS_CYCLES    = 16'(BIAS_SETTLE);
+    localparam logic [15:0] DIVIDER_CYCLES = 16'(DIVIDER_RESET);
 
-    logic [13:0] timer;
+    logic [15:0] timer;
     logic [1:0]  code_select;
 
     // -------------------------------------------------------------------------
@@ -113,7 +113,7 @@ module sequencer
     // wake with the old codes. In BIAS the wait runs on, because software
     // writes the ratio just after reset and must not cut it short.
     logic [3:0]  next_state;
-    logic [13:0] next_timer;
+    logic [15:0] next_timer;
     logic [1:0]  next_select;
     logic        next_cancel, next_load, next_wake, next_calibrated;
 
@@ -133,7 +133,7 @@ module sequencer
             end
         end else if (ratio_write && state == BIAS) begin
             // a write on the last edge of the wait adds DIVIDER_RESET cycles
-            next_timer = timer == '0 ? DIVIDER_CYCLES : timer - 14'd1;
+            next_timer = timer == '0 ? DIVIDER_CYCLES : timer - 16'd1;
         end else if (ratio_write || (state == HOLD && recalibrate)) begin
             next_state  = state == HOLD ? BIAS : RESTART;
             next_timer  = state == HOLD ? BIAS_CYCLES : DIVIDER_CYCLES;
@@ -146,7 +146,7 @@ module sequencer
                         next_select = FROM_BAND_SEARCH;
                         next_cancel = 1'b1;
                     end else begin
-                        next_timer = timer - 14'd1;
+                        next_timer = timer - 16'd1;
                     end
                 end
 
@@ -185,7 +185,7 @@ module sequencer
                         next_select = FROM_ACCUMULATOR;
                         next_cancel = 1'b1;
                     end else begin
-                        next_timer = timer - 14'd1;
+                        next_timer = timer - 16'd1;
                     end
                 end
 
