@@ -32,6 +32,7 @@ TEN_STEP         = 10e-12     # feedback moved off its settled skew when the ten
 TEN_CYCLES       = 10
 
 T_RELEASE        = 0.8e-9     # divider leaves reset
+TEN_LEAD         = 1.0e-9     # ten-cycle run starts this long before the preset check's fb edge
 PRESET_FROM      = 0.6e-9     # preset frequency fitted from here to the first fb edge
 T_FIRST          = 1.0e-9     # first fb edge of the settling run
 FIT_CYCLES       = 10         # settling run cycles with pump and accumulator held
@@ -167,6 +168,24 @@ def static_sources(setup, levels):
     return [f"V{name:<7} {name:<8} 0 {vdd * level:g}" for name, level in levels.items()]
 
 
+def control_driver(name, source):
+    """A kit inverter onto the pin `name` from a source at its inverse."""
+    return [f"V{name + 'n':<9} {name + '_n':<9} 0 {source}",
+            f"X{name:<9} 0 vlog {name}_n {name} INVx1_ASAP7_75t_R"]
+
+
+def driven_codes(setup, band, trim, ratio, controls):
+    """Band, trim and ratio codes and the static controls through kit
+    inverters, as the logic drives them."""
+    vdd = setup["vdd"]
+    lines = fit.code_sources(vdd, "band", 3, [band], [0.0], strong=(2,))
+    lines += fit.code_sources(vdd, "trim", 4, [trim], [0.0])
+    lines += fit.code_sources(vdd, "ratio", 5, [ratio], [0.0])
+    for name, level in controls.items():
+        lines += control_driver(name, f"{vdd * (1 - level):g}")
+    return lines
+
+
 def code_levels(band, trim, ratio):
     levels = {f"band{n}": b for n, b in zip((2, 1, 0), bits(band, 3))}
     levels |= {f"trim{n}": b for n, b in zip((3, 2, 1, 0), bits(trim, 4))}
@@ -228,7 +247,7 @@ def accumulator_lines(setup, preset, gear, ladder, t_load, t_close, t_pump, driv
     controls |= {f"gear_in{n}": f"{vdd * b:g}" for n, b in zip((2, 1, 0), bits(gear, 3))}
     lines = ["* accumulator controls"]
     lines += [f"Vc_{name:<9} {name:<10} 0 {value}" for name, value in controls.items()]
-    lines += [f"Vcpen  cp_en 0 {step_at(t_pump, vdd)}", ""]
+    lines += control_driver("cp_en", step_at(t_pump, vdd, rising=False)) + [""]
 
     acc = [f"acc{n}" for n in range(11, -1, -1)]
     accumulator_inputs = ["rst_n", "run", "ladder", "load"] + [f"preset{n}" for n in range(11, -1, -1)]
@@ -272,8 +291,11 @@ def accumulator_lines(setup, preset, gear, ladder, t_load, t_close, t_pump, driv
 
 
 def divider_release(setup, release=T_RELEASE):
+    """div_rst through a kit inverter, released at `release`, or released
+    throughout if None."""
     vdd = setup["vdd"]
-    return [f"Vrsti  rsti  0 {step_at(release - 20e-12, vdd)}",
+    source = f"{vdd:g}" if release is None else step_at(release - 20e-12, vdd)
+    return [f"Vrsti  rsti  0 {source}",
             "Xrst   0 vlog rsti div_rst INVx1_ASAP7_75t_R", ""]
 
 
@@ -290,16 +312,17 @@ def pace_lines(edges):
 
 
 def loop_deck(setup, title, band, trim, preset, gear, rising, stop, t_load, t_close, t_pump, probes,
-              release=T_RELEASE):
-    """The whole transistor core with the accumulator RTL in d_cosim."""
+              release=T_RELEASE, kick=True):
+    """The whole transistor core with the accumulator RTL in d_cosim, its
+    ring started from a kick unless the run resumes another's state."""
     vdd, ratio = setup["vdd"], setup["ratio"]
     lines = frame(setup, f"gorelock loop ratio {ratio} {title}", reference_pwl(rising, stop, vdd))
-    levels = code_levels(band, trim, ratio) | {"stby": 0, "out_en": 1}
-    lines += ["* static codes and controls"] + static_sources(setup, levels) + divider_release(setup, release)
+    lines += ["* static codes and controls"] + driven_codes(setup, band, trim, ratio, {"stby": 0, "out_en": 1})
+    lines += [""] + divider_release(setup, release)
     if rising:
         lines += pace_lines(rising)
     lines += accumulator_lines(setup, preset, gear, 0, t_load, t_close, t_pump)
-    lines += core_lines(setup)
+    lines += core_lines(setup) if kick else core_lines(setup)[:-3]
     return "\n".join(lines + analysis(probes, stop, whole_core_step(setup)))
 
 
@@ -420,6 +443,102 @@ def core_copy(path, note, source, dropped, added=()):
     return path
 
 
+# -----------------------------------------------------------------------------
+# Runs stopped once their figures are complete
+# -----------------------------------------------------------------------------
+
+# ngspice writes a batch run's raw file point by point. A watched run is read
+# every WATCH_POLL seconds of wall time and stopped once its figures need
+# nothing later. The poll only sets how far the run gets before it is
+# stopped, and the points past the stop time are dropped, so the figures do
+# not depend on it.
+WATCH_POLL = 2.0
+
+
+def raw_points(path):
+    """Names and complete points of a binary raw file that ngspice may still
+    be writing, or None before its data section starts."""
+    try:
+        data = Path(path).read_bytes()
+    except FileNotFoundError:
+        return None
+    marker = data.find(b"\nBinary:\n")
+    if marker < 0:
+        return None
+    names, listing = [], False
+    for line in data[:marker].decode(errors="replace").splitlines():
+        if listing and line.startswith(("\t", " ")):
+            names.append(line.split()[1])
+        else:
+            listing = line.startswith("Variables:")
+    if len(names) < 2 or names[0] != "time":
+        raise MeasureError(f"{path}: no time and saved vectors in the header")
+    body = data[marker + len(b"\nBinary:\n"):]
+    points = len(body) // (8 * len(names))
+    return names, np.frombuffer(body[:points * 8 * len(names)], dtype="<f8").reshape(points, len(names))
+
+
+def write_raw(path, title, names, table):
+    """A binary raw file of real vectors, as ngspice writes one."""
+    kinds = ["time"] + ["current" if name.startswith("i(") else "voltage" for name in names[1:]]
+    header = [f"Title: {title}", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
+    Path(path).write_bytes(("\n".join(header + ["Binary:"]) + "\n").encode()
+                           + np.ascontiguousarray(table, dtype="<f8").tobytes())
+
+
+def watched_run(folder, name, deck, cut, minutes):
+    """Runs the deck in batch mode as spice.run does, reading its raw file as
+    it grows. `cut` takes the vectors written so far and returns a time once
+    the figures need nothing after it, else None. ngspice is then stopped,
+    and the raw file keeps the points up to that time."""
+    folder = Path(folder)
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        raise MeasureError("SPICE_USERINIT_DIR is not set, so ngspice would not load the device models")
+    (folder / f"{name}.sp").write_text(deck)
+    raw, log = folder / f"{name}.raw", folder / f"{name}.log"
+    raw.unlink(missing_ok=True)
+    stop, deadline = None, time.monotonic() + minutes * 60
+    with log.open("w") as output:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", "-r", raw.name, f"{name}.sp"], cwd=folder,
+                                       stdout=output, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise MeasureError("ngspice is not installed") from None
+        try:
+            while process.poll() is None and stop is None:
+                if time.monotonic() > deadline:
+                    raise MeasureError(f"{name} had not finished after {minutes} minutes")
+                time.sleep(WATCH_POLL)
+                found = raw_points(raw)
+                if found and len(found[1]) > 1:
+                    stop = cut(dict(zip(found[0], found[1].T)))
+        finally:
+            if process.poll() is None:
+                process.kill()
+            process.wait()
+    text = log.read_text(errors="replace")
+    measure.check_run(text)
+    if stop is None and process.returncode != 0:
+        raise MeasureError(f"{name}: ngspice exited with {process.returncode}; see {log}")
+    if match := spice.ERROR_LINE.search(text):
+        raise MeasureError(f"{name}: {text[match.start():].splitlines()[0].strip()}; see {log}")
+
+    found = raw_points(raw)
+    if not found or len(found[1]) < 2:
+        raise MeasureError(f"{name}: the raw file holds no transient")
+    names, table = found
+    if stop is None:
+        stop = cut(dict(zip(names, table.T)))
+    if stop is not None:
+        table = table[table[:, 0] <= stop]
+        with log.open("a") as output:
+            output.write(f"\nStopped by the bench at {stop:.6e} s with its figures complete.\n")
+    write_raw(raw, deck.splitlines()[0], names, table)
+    return measure.read_raw(raw)
+
+
 class Bench:
     def __init__(self, setup):
         self.setup = setup
@@ -448,17 +567,61 @@ class Bench:
                 if f"v({node})" not in levels or (f"v({driver})" not in levels and driver not in RAILS):
                     raise MeasureError(f"the start point of {name} has no level for the filter node {node}")
                 levels[f"v({node})"] = 0.0 if driver in RAILS else levels[f"v({driver})"]
+        self.nodes = list(levels)
+        return self.held(name, text, levels, extra)
+
+    def held(self, name, text, levels, extra=(), digits=6):
+        """The deck with the levels as its start, leaving out the nodes that a
+        source sets."""
         driven = source_nodes(text)
-        nodes = [f".ic {node}={value:.6g}" for node, value in levels.items() if node.lower() not in driven]
+        nodes = [f".ic {node}={value:.{digits}g}" for node, value in levels.items() if node.lower() not in driven]
         if not nodes:
             raise MeasureError(f"the start point of {name} holds no node voltage")
         (self.folder / f"{name}.ic").write_text("\n".join(nodes + list(extra)) + "\n")
         return text.replace(START_INCLUDE, f'.include "{name}.ic"')
 
-    def wave(self, name, text, extra=(), idle=True):
+    def wave(self, name, text, extra=(), idle=True, cut=None, every_node=False):
+        """The run NAME from its own start point, stopped early where `cut`
+        says its figures are complete. With every_node, it saves every node
+        of its start point as well as its probes."""
         text = self.start_point(name, text, extra, idle)
+        if every_node:
+            text = save_more(text, self.nodes)
+        return self.run(name, text, cut)
+
+    def resumed(self, name, text, levels):
+        """The run NAME started from node levels taken from another run, with
+        the digits that a running ring's nodes need."""
+        return self.run(name, self.held(name, text, levels, digits=9))
+
+    def run(self, name, text, cut=None):
+        if cut is not None:
+            return watched_run(self.folder, name, text, cut, self.setup["minutes"])
         spice.run(text, self.folder, name, minutes=self.setup["minutes"], raw=True)
         return measure.read_raw(self.folder / f"{name}.raw")
+
+
+def save_more(text, nodes):
+    """The deck's .save line with the nodes added, on continuation lines."""
+    match = re.search(r"(?m)^\.save (.*)$", text)
+    if not match:
+        raise MeasureError("the deck has no .save line")
+    saved = set(match.group(1).split())
+    added = [node for node in nodes if node not in saved]
+    lines = ["+ " + " ".join(added[k:k + 20]) for k in range(0, len(added), 20)]
+    return text[:match.end()] + "".join("\n" + line for line in lines) + text[match.end():]
+
+
+def state_at(wave, when):
+    """Every node level of a run at its last point before `when`, and that
+    point's time."""
+    t = wave["time"]
+    index = int(np.searchsorted(t, when, side="right")) - 1
+    if index < 0 or not when < t[-1]:
+        raise MeasureError(f"the run holds no point before {when * 1e9:.4f} ns to resume from")
+    levels = {node: float(values[index]) for node, values in wave.items()
+              if node.startswith("v(") and "#" not in node}
+    return {"time": float(t[index]), "levels": levels}
 
 
 # -----------------------------------------------------------------------------
@@ -474,18 +637,30 @@ def preset_stop(setup):
 
 def preset_run(bench, band, code, trim, tau, first=None, aim=None):
     """The whole core open loop at the preset, the reference held low so that
-    the PFD stays idle, until the divider's first fb edge.
+    the PFD stays idle, until the divider's first fb edge. Every node level
+    TEN_LEAD before that edge is kept as the state ("state") from which the
+    ten-cycle run resumes.
 
     A check after the `first` stops PRESET_TAIL after the first check's fb
     edge scaled to the frequency `aim`, and its window ends there. It takes
-    its fb_first (scaled by its own frequency) and release_move from the
-    first check."""
+    its fb_first from the first check, scaled by its own frequency."""
     setup = bench.setup
     end = None if first is None else first["fb_first"] * first["frequency"] / aim
     stop = preset_stop(setup) if end is None else end + PRESET_TAIL
-    probes = ["v(fb)", "v(xcore.outp)", "v(xcore.vctrl)", "v(xcore.vref)"] + RELEASE_PROBES
+    probes = ["v(fb)", "v(xcore.outp)", "v(xcore.vctrl)", "v(xcore.vref)"]
     text = loop_deck(setup, "preset", band, trim, code, TEN_GEAR, [], stop, None, None, None, probes)
-    figures = preset_figures(setup, bench.wave(bench.name("preset"), text), tau, end)
+    name = bench.name("preset")
+    cut = first_fb_cut(setup) if end is None else None
+    wave = bench.wave(name, text, cut=cut, every_node=True)
+    figures = preset_figures(setup, wave, tau, end)
+    if end is not None:
+        figures["fb_first"] = first["fb_first"] * first["frequency"] / figures["frequency"]
+    figures["state"] = state_at(wave, figures["fb_first"] - TEN_LEAD)
+
+    # only the probes are kept on disc
+    kept = ["time"] + probes
+    write_raw(bench.folder / f"{name}.raw", f"gorelock loop ratio {setup['ratio']} preset", kept,
+              np.column_stack([wave[vector] for vector in kept]))
     if end is None:
         return figures
 
@@ -493,10 +668,22 @@ def preset_run(bench, band, code, trim, tau, first=None, aim=None):
     # and the next 146 to 366 ps after it in the checks at tt, ss and ff, so
     # a window end within PRESET_TAIL / 2 of the scaled edge holds the same
     # ring edges. A check further off its aim is run again to its fb edge.
-    fb_first = first["fb_first"] * first["frequency"] / figures["frequency"]
-    if abs(fb_first - end) >= PRESET_TAIL / 2:
+    if abs(figures["fb_first"] - end) >= PRESET_TAIL / 2:
         return preset_run(bench, band, code, trim, tau)
-    return figures | {"fb_first": fb_first, "release_move": first["release_move"]}
+    return figures
+
+
+def first_fb_cut(setup):
+    """Stop of a whole preset check: PRESET_TAIL after its first fb edge,
+    which its stop allows for the slowest divider."""
+    def cut(wave):
+        t = wave["time"]
+        fb = measure.crossings(t, wave["v(fb)"], setup["vdd"] / 2, "rise")
+        fb = fb[fb > T_RELEASE]
+        if fb.size == 0 or t[-1] < fb[0] + PRESET_TAIL:
+            return None
+        return float(fb[0] + PRESET_TAIL)
+    return cut
 
 
 def next_preset(checks, kdac, target):
@@ -539,38 +726,13 @@ def preset_search(bench, osc, trim, tau, target):
         code = following
 
 
-# The divider's synchronizer releases its reset on the second rising edge of
-# its clock (ck) after div_rst falls. At ff, div_rst fell 6 ps before a ck
-# edge, and the preset check and the ten-cycle run resolved that race one
-# ring period apart, so the ten-cycle run missed its first fb edge by 200 ps.
-# The ten-cycle run moves its release to mid-period before the edge that the
-# preset check used.
-RELEASE_PROBES = ["v(div_rst)", "v(xcore.xdiv.ck)", "v(xcore.xdiv.xext.rs)"]
-
-
-def release_move(reset_falls, clock_rises, rs_falls):
-    """Time to add to the divider's release so that div_rst falls half a ck
-    period before the edge that captured it, found from where the divider's
-    internal reset (rs) fell: one ck edge after the capture."""
-    reset_falls, clock_rises, rs_falls = (np.asarray(x, dtype=float) for x in (reset_falls, clock_rises, rs_falls))
-    if reset_falls.size != 1 or rs_falls.size != 1:
-        raise MeasureError(f"{reset_falls.size} div_rst and {rs_falls.size} rs falling edges in the preset run")
-    before = clock_rises[clock_rises < rs_falls[0]]
-    if before.size < 3:
-        raise MeasureError("too few ck edges before the divider's release in the preset run")
-    capture, period = before[-2], before[-1] - before[-2]
-    if not -period / 2 < capture - reset_falls[0] < 2 * period:
-        raise MeasureError("no ck edge in the preset run matches the divider's release")
-    return float(capture - period / 2 - reset_falls[0])
-
-
 def preset_figures(setup, wave, tau, end=None):
-    """Settled frequency, mean vctrl and vref, first fb edge and release move
-    of a preset run, over the ring edges from PRESET_FROM to the first fb
-    edge. The ring settles from its start like a code step, with the time
-    constant tau of the oscillator fit, so the frequency is the final value
-    of the same fit. Given an `end`, the window ends there instead, and the
-    fb edge and release are not measured."""
+    """Settled frequency, mean vctrl and vref and first fb edge of a preset
+    run, over the ring edges from PRESET_FROM to the first fb edge. The ring
+    settles from its start like a code step, with the time constant tau of
+    the oscillator fit, so the frequency is the final value of the same fit.
+    Given an `end`, the window ends there instead, and the fb edge is not
+    measured."""
     vdd, t = setup["vdd"], wave["time"]
     if end is None:
         fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
@@ -591,10 +753,7 @@ def preset_figures(setup, wave, tau, end=None):
     vctrl = float(np.trapezoid(wave["v(xcore.vctrl)"][inside], t[inside]) / span)
     vref = float(np.trapezoid(wave["v(xcore.vref)"][inside], t[inside]) / span)
     figures = {"frequency": fit.settled_frequency(window, 0.0, tau), "vctrl": vctrl, "vref": vref}
-    if fb is None:
-        return figures
-    edges = [measure.crossings(t, wave[name], vdd / 2, kind) for name, kind in zip(RELEASE_PROBES, ("fall", "rise", "fall"))]
-    return figures | {"fb_first": float(fb[0]), "release_move": release_move(*edges)}
+    return figures if fb is None else figures | {"fb_first": float(fb[0])}
 
 
 # -----------------------------------------------------------------------------
@@ -710,8 +869,8 @@ def settling_run(bench, osc, preset, trim, gear, cycles, held):
 
     lines = frame(setup, f"gorelock loop ratio {ratio} settling run", reference_pwl(rising, stop, vdd), core)
     lines.insert(lines.index('.include "kit_cells.spice"') + 1, '.include "oscillator_fit.spice"')
-    levels = code_levels(0, trim, 0) | {"stby": 0, "div_rst": 0, "out_en": 0}
-    lines += ["* static codes and controls"] + static_sources(setup, levels) + [""]
+    controls = {"stby": 0, "div_rst": 0, "out_en": 0}
+    lines += ["* static codes and controls"] + driven_codes(setup, 0, trim, 0, controls) + [""]
     t_pump = rising[0] + PUMP_ON
     lines += accumulator_lines(setup, preset, gear, 1, t_close, t_close, t_pump, drivers=False)
     lines += core_lines(setup)[:-3]
@@ -720,7 +879,7 @@ def settling_run(bench, osc, preset, trim, gear, cycles, held):
     probes = ["v(ref)", "v(fb)", "v(xcore.vctrl)", "v(xcore.xosc.dev)"] + [f"v(dac{n})" for n in range(11, -1, -1)]
     probes += [probe for probe, _ in WINDOW_PROBES if probe not in probes]
     text = "\n".join(lines + analysis(probes, stop, SETTLING_STEP, SETTLING_OPTIONS))
-    wave = bench.wave(bench.name("settling"), text)
+    wave = bench.wave(bench.name("settling"), text, cut=settled_cut(setup, t_close))
 
     # every measured edge inside a window
     for probe, name in WINDOW_PROBES:
@@ -816,6 +975,27 @@ def oscillator_edges(t, deviation, frequency):
     return np.interp(cycles, phase, t)
 
 
+def settled_cut(setup, t_close):
+    """Stop of a settling run: half a reference period after the closed
+    reference edge at which the settling criterion first holds. The run's
+    length from the model is kept as its cap."""
+    def cut(wave):
+        t = wave["time"]
+        ref = measure.crossings(t, wave["v(ref)"], setup["vdd"] / 2, "rise")
+        fb = measure.crossings(t, wave["v(fb)"], setup["vdd"] / 2, "rise")
+
+        # only reference edges whose nearest fb edge is already written
+        closed = ref[(ref >= t_close - 50e-12) & (ref < t[-1] - T_REF / 2)]
+        if closed.size < 2 * WINDOW + 1 or fb.size == 0:
+            return None
+        end, drift, span = settle_point(measure.skew_per_cycle(closed[:-1], fb))
+        stop = t_close + (end + 0.5) * T_REF
+        if drift >= DRIFT_LIMIT or span >= SWING_LIMIT or t[-1] < stop:
+            return None
+        return stop
+    return cut
+
+
 def settle_point(skews, window=WINDOW, limit=DRIFT_LIMIT, swing=SWING_LIMIT):
     """First cycle count at which the mean skews of the last two windows
     differ by less than `limit` and the skews of each window span less than
@@ -877,13 +1057,16 @@ def settling_figures(setup, osc, wave, t_close, preset):
 # Ten reference cycles on transistors, started from the settled state
 # -----------------------------------------------------------------------------
 
-def ten_cycle_run(bench, band, trim, code, fb_first, skew, vctrl, ref_delay, release):
+def ten_cycle_run(bench, band, trim, code, state, fb_first, skew, vctrl, ref_delay):
     """The whole transistor loop at the settled code, closed in the 1 LSB
     gear from the reference edge that finds the second fb edge `skew` late
     at the pins. The first fb edge gets a reference edge of its own, which
-    takes the pump's first pulse after its enable (design note 97). ref_delay
-    is the delay from the reference source's edge to ref at the core, and
-    release the time of the divider's release."""
+    takes the pump's first pulse after its enable (design note 97).
+
+    The run resumes the preset check's `state`, with its divider released
+    and counting, and takes the settled code from its start and vctrl at
+    `vctrl`. fb_first is the time of its first fb edge and ref_delay the
+    delay from the reference source's edge to ref at the core."""
     setup = bench.setup
     prime = fb_first - ref_delay
     first = fb_first + T_REF - skew - ref_delay
@@ -891,8 +1074,8 @@ def ten_cycle_run(bench, band, trim, code, fb_first, skew, vctrl, ref_delay, rel
     stop = fb_first + (TEN_CYCLES + 1) * T_REF + 0.3e-9
     probes = ["v(ref)", "v(fb)", "v(xcore.outp)", "v(xcore.vctrl)", "i(vdd)"] + [f"v(dac{n})" for n in range(11, -1, -1)]
     text = loop_deck(setup, "ten cycles", band, trim, code, TEN_GEAR, rising, stop, first, first, PUMP_ON, probes,
-                     release)
-    return bench.wave(bench.name("ten"), text, extra=[f".ic v(xcore.vctrl)={vctrl:.6g}"]), first
+                     release=None, kick=False)
+    return bench.resumed(bench.name("ten"), text, state["levels"] | {"v(xcore.vctrl)": vctrl}), first
 
 
 def ten_cycle_figures(setup, wave, first, step):
@@ -1132,10 +1315,9 @@ def main():
     skew = settled["settled_skew_ps"] * 1e-12
     step = TEN_STEP if skew >= 0 else -TEN_STEP
     f_settled = preset["frequency"] + osc["kdac"] * (settled["dac_final_code"] - code)
-    fb_first = preset["fb_first"] * preset["frequency"] / f_settled
-    ten, first = ten_cycle_run(bench, band, trim, settled["dac_final_code"], fb_first, skew + step,
-                               settled["settled_vctrl_v"], settled["ref_delay_ps"] * 1e-12,
-                               T_RELEASE + preset["release_move"])
+    fb_first = (preset["fb_first"] - preset["state"]["time"]) * preset["frequency"] / f_settled
+    ten, first = ten_cycle_run(bench, band, trim, settled["dac_final_code"], preset["state"], fb_first, skew + step,
+                               settled["settled_vctrl_v"], settled["ref_delay_ps"] * 1e-12)
     report(ten_cycle_figures(setup, ten, first, step))
     stages["ten"] = spice.cpu_seconds()
 

@@ -1,6 +1,7 @@
 # =============================================================================
 # test_loop.py    known-answer tests for the loop bench measurements
 # =============================================================================
+import re
 import sys
 from pathlib import Path
 
@@ -702,8 +703,7 @@ RING_FIRST = 4.4 * NS
 
 def preset_wave(frequency, stop, fb_first=RING_FIRST, change=None):
     """A preset check: the ring at `frequency` from 0.05 ns, or at `change`
-    (time, frequency) from that time on, fb rising at fb_first and the
-    divider's release as in the ff check."""
+    (time, frequency) from that time on, and fb rising at fb_first."""
     edges, time, period = [], 0.05 * NS, 1 / frequency
     while time < stop:
         edges.append(time)
@@ -714,13 +714,7 @@ def preset_wave(frequency, stop, fb_first=RING_FIRST, change=None):
     ring = np.array(edges)
     return {"time": t, "v(xcore.outp)": clock(t, ring, period / 2, edge=5 * PS),
             "v(fb)": clock(t, [fb_first], 1 * NS), "v(xcore.vctrl)": np.full(t.size, 0.36),
-            "v(xcore.vref)": np.full(t.size, 0.35), "v(div_rst)": falling(t, 0.78 * NS),
-            "v(xcore.xdiv.ck)": clock(t, ring, period / 2, edge=5 * PS),
-            "v(xcore.xdiv.xext.rs)": falling(t, ring[ring > 0.78 * NS][1] + 15 * PS)}
-
-
-def falling(t, when):
-    return np.interp(t, [when - 5 * PS, when + 5 * PS], [VDD, 0.0])
+            "v(xcore.vref)": np.full(t.size, 0.35), "v(xcore.xdiv.n1)": t / NS}
 
 
 def test_preset_figures_whole_window():
@@ -728,9 +722,6 @@ def test_preset_figures_whole_window():
     assert figures["frequency"] == pytest.approx(5.001e9, rel=1e-6)
     assert figures["fb_first"] == pytest.approx(RING_FIRST, abs=0.1 * PS)
     assert (figures["vctrl"], figures["vref"]) == (pytest.approx(0.36), pytest.approx(0.35))
-    # captured by the ring edge after div_rst falls, the fifth from 0.05 ns
-    period = 1 / 5.001e9
-    assert figures["release_move"] == pytest.approx(0.05 * NS + 3.5 * period - 0.78 * NS, abs=0.1 * PS)
 
 
 def test_preset_figures_window_ends_at_the_end_given():
@@ -738,7 +729,7 @@ def test_preset_figures_window_ends_at_the_end_given():
     wave = preset_wave(5.0e9, 4.42 * NS, change=(3.0 * NS, 5.1e9))
     early = loop.preset_figures(SETUP, wave, 0.4 * NS, 2.9 * NS)
     assert early["frequency"] == pytest.approx(5.0e9, rel=1e-6)
-    assert "fb_first" not in early and "release_move" not in early
+    assert "fb_first" not in early
     assert loop.preset_figures(SETUP, wave, 0.4 * NS, 4.4 * NS)["frequency"] > 5.02e9
 
 
@@ -748,21 +739,22 @@ def test_preset_figures_run_shorter_than_its_window_fails():
 
 
 class FakeBench:
-    def __init__(self, waves):
-        self.setup, self.waves, self.stops = SETUP, list(waves), []
+    def __init__(self, waves, folder):
+        self.setup, self.waves, self.stops, self.folder, self.asked = SETUP, list(waves), [], folder, []
 
     def name(self, kind):
         return kind
 
-    def wave(self, name, text):
+    def wave(self, name, text, cut=None, every_node=False):
+        self.asked.append((cut is not None, every_node))
         return self.waves.pop(0)
 
 
-def later_check(monkeypatch, frequencies, aim):
+def later_check(monkeypatch, tmp_path, frequencies, aim):
     """preset_run after a first check at 5.0013 GHz, with the ring of each
     run at the frequency given; returns the figures and the stops asked for."""
-    bench = FakeBench([])
-    first = {"frequency": 5.0013e9, "fb_first": RING_FIRST, "release_move": 0.105 * NS}
+    bench = FakeBench([], tmp_path)
+    first = {"frequency": 5.0013e9, "fb_first": RING_FIRST}
 
     def deck(setup, title, band, trim, code, gear, rising, stop, *rest):
         bench.stops.append(stop)
@@ -771,22 +763,36 @@ def later_check(monkeypatch, frequencies, aim):
         return ""
 
     monkeypatch.setattr(loop, "loop_deck", deck)
-    return loop.preset_run(bench, 6, 2000, 8, 0.4 * NS, first, aim), bench.stops, first
+    return loop.preset_run(bench, 6, 2000, 8, 0.4 * NS, first, aim), bench, first
 
 
-def test_later_check_stops_past_the_scaled_fb_edge(monkeypatch):
-    figures, stops, first = later_check(monkeypatch, [5.0001e9], 5.0e9)
+def test_later_check_stops_past_the_scaled_fb_edge(monkeypatch, tmp_path):
+    figures, bench, first = later_check(monkeypatch, tmp_path, [5.0001e9], 5.0e9)
     end = RING_FIRST * 5.0013e9 / 5.0e9
-    assert stops == [pytest.approx(end + loop.PRESET_TAIL)]
+    assert bench.stops == [pytest.approx(end + loop.PRESET_TAIL)]
+    assert bench.asked == [(False, True)]
     assert figures["frequency"] == pytest.approx(5.0001e9, rel=1e-6)
     assert figures["fb_first"] == pytest.approx(RING_FIRST * 5.0013e9 / 5.0001e9)
-    assert figures["release_move"] == first["release_move"]
+
+    # the state a TEN_LEAD before the scaled edge, every node, on the 1 ps grid
+    state = figures["state"]
+    assert figures["fb_first"] - loop.TEN_LEAD - GRID < state["time"] <= figures["fb_first"] - loop.TEN_LEAD
+    assert state["levels"]["v(xcore.xdiv.n1)"] == pytest.approx(state["time"] / NS)
+    assert "time" not in state["levels"]
 
 
-def test_later_check_far_off_its_aim_runs_again_whole(monkeypatch):
-    figures, stops, first = later_check(monkeypatch, [5.02e9, 5.02e9], 5.0e9)
-    assert stops == [pytest.approx(RING_FIRST * 5.0013e9 / 5.0e9 + loop.PRESET_TAIL), loop.preset_stop(SETUP)]
+def test_later_check_far_off_its_aim_runs_again_whole(monkeypatch, tmp_path):
+    figures, bench, first = later_check(monkeypatch, tmp_path, [5.02e9, 5.02e9], 5.0e9)
+    assert bench.stops == [pytest.approx(RING_FIRST * 5.0013e9 / 5.0e9 + loop.PRESET_TAIL), loop.preset_stop(SETUP)]
+    assert bench.asked == [(False, True), (True, True)]
     assert figures["fb_first"] == pytest.approx(RING_FIRST * 5.0013e9 / 5.02e9, abs=0.1 * PS)
+    assert figures["state"]["time"] == pytest.approx(figures["fb_first"] - loop.TEN_LEAD, abs=GRID)
+
+
+def test_preset_check_keeps_only_its_probes_on_disc(monkeypatch, tmp_path):
+    later_check(monkeypatch, tmp_path, [5.0001e9], 5.0e9)
+    kept = loop.measure.read_raw(tmp_path / "preset.raw")
+    assert sorted(kept) == sorted(["time", "v(fb)", "v(xcore.outp)", "v(xcore.vctrl)", "v(xcore.vref)"])
 
 
 # -----------------------------------------------------------------------------
@@ -836,32 +842,6 @@ def test_model_start_takes_the_settling_oscillator():
 
 
 # -----------------------------------------------------------------------------
-# Divider release
-# -----------------------------------------------------------------------------
-
-CK = 0.6059 * NS + 0.1985 * NS * np.arange(8)
-
-
-@pytest.mark.parametrize("reset", [0.7959 * NS, 0.8100 * NS, 0.9500 * NS])
-def test_release_move_lands_half_a_period_before_the_capture(reset):
-    rs = CK[3] + 15 * PS
-    move = loop.release_move([reset], CK, [rs])
-    assert reset + move == pytest.approx(CK[2] - 0.1985 * NS / 2)
-
-
-def test_release_move_of_the_ff_preset_check():
-    ck = np.array([0.6059, 0.8020, 1.0004, 1.1994, 1.3988]) * NS
-    assert loop.release_move([0.79593 * NS], ck, [1.21479 * NS]) == pytest.approx(0.10497 * NS, abs=0.1 * PS)
-
-
-@pytest.mark.parametrize("reset, rs", [([], [1.2 * NS]), ([0.8 * NS], []), ([0.8 * NS, 0.9 * NS], [1.2 * NS]),
-                                       ([0.3 * NS], [1.2 * NS]), ([0.8 * NS], [0.7 * NS])])
-def test_release_move_without_a_matching_edge_fails(reset, rs):
-    with pytest.raises(MeasureError):
-        loop.release_move(reset, CK, rs)
-
-
-# -----------------------------------------------------------------------------
 # Ratios of the ten-cycle run
 # -----------------------------------------------------------------------------
 
@@ -902,7 +882,8 @@ def bench_outputs(monkeypatch, capsys, tmp_path, ratio, arguments):
     monkeypatch.setenv("SIGNOFF_RATIO", str(ratio))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(sys, "argv", ["loop.py"] + arguments)
-    check = {"frequency": ratio * loop.F_REF, "vctrl": 0.35, "vref": 0.345, "fb_first": 4 * NS, "release_move": 0.0}
+    check = {"frequency": ratio * loop.F_REF, "vctrl": 0.35, "vref": 0.345, "fb_first": 4 * NS,
+             "state": {"time": 3 * NS, "levels": {}}}
     settled = {"settled_skew_ps": -2.0, "dac_final_code": 2600, "settled_vctrl_v": 0.35, "ref_delay_ps": 15.0,
                "skews": np.linspace(100, 0, 40) * PS}
     ten = {"ten_count_ok": 1, "ten_sign_ok": 1, "spur_dbc": -60.0, "power_mw": 1.0}
@@ -930,3 +911,269 @@ def test_ten_cycle_run_only_at_the_listed_ratios(monkeypatch, capsys, tmp_path, 
     assert ("ten_count_ok" in names) == runs and ("spur_dbc" in names) == runs and ("power_mw" in names) == runs
     assert ("ten_cpu_s" in names) == runs
     assert "settling_cpu_s" in names and "model_error_pct" in names and "cpu_s" in names
+
+
+# -----------------------------------------------------------------------------
+# Watched runs
+# -----------------------------------------------------------------------------
+
+NAMES = ["time", "v(a)", "i(vdd)"]
+
+
+def raw_table(points):
+    t = np.arange(points) * PS
+    return np.column_stack([t, 2 * t / PS, -t / PS])
+
+
+def test_write_raw_reads_back(tmp_path):
+    loop.write_raw(tmp_path / "x.raw", "title", NAMES, raw_table(5))
+    wave = loop.measure.read_raw(tmp_path / "x.raw")
+    assert wave["v(a)"] == pytest.approx([0, 2, 4, 6, 8])
+    assert wave["i(vdd)"][-1] == pytest.approx(-4)
+
+
+def test_raw_points_of_a_file_still_being_written(tmp_path):
+    path = tmp_path / "x.raw"
+    loop.write_raw(path, "title", NAMES, raw_table(5))
+    path.write_bytes(path.read_bytes()[:-12])
+    names, table = loop.raw_points(path)
+    assert names == NAMES and table.shape == (4, 3)
+    assert table[-1] == pytest.approx([3 * PS, 6, -3])
+
+
+def test_raw_points_before_the_data(tmp_path):
+    assert loop.raw_points(tmp_path / "none.raw") is None
+    path = tmp_path / "x.raw"
+    path.write_text("Title: x\nNo. Variables: 2\nVariables:\n\t0\ttime\ttime\n")
+    assert loop.raw_points(path) is None
+
+
+def test_raw_points_without_time_fails(tmp_path):
+    path = tmp_path / "x.raw"
+    loop.write_raw(path, "title", ["v(a)", "v(b)"], raw_table(3)[:, 1:])
+    with pytest.raises(MeasureError, match="no time"):
+        loop.raw_points(path)
+
+
+FAKE_NGSPICE = '''#!{python}
+import sys, time
+from pathlib import Path
+sys.path.insert(0, {benches!r})
+import numpy as np
+import loop
+names = ["time", "v(a)"]
+raw = Path(sys.argv[sys.argv.index("-r") + 1])
+print({log!r})
+sys.stdout.flush()
+header = "Title: fake\\nNo. Variables: 2\\nNo. Points: 0\\nVariables:\\n\\t0\\ttime\\ttime\\n\\t1\\tv(a)\\tvoltage\\nBinary:\\n"
+with raw.open("wb") as output:
+    output.write(header.encode())
+    for k in range({points}):
+        output.write(np.array([k * 1e-12, float(k)], dtype="<f8").tobytes())
+        output.flush()
+        time.sleep({pause})
+sys.exit({code})
+'''
+
+
+def fake_ngspice(monkeypatch, tmp_path, points, pause, code=0, log="fake run"):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(FAKE_NGSPICE.format(python=sys.executable, benches=str(loop.ROOT / "benches"), log=log,
+                                          points=points, pause=pause, code=code))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{loop.os.environ['PATH']}")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    monkeypatch.setattr(loop, "WATCH_POLL", 0.05)
+
+
+def reaches(level):
+    """A cut 5 ps after v(a) first reaches `level`."""
+    def cut(wave):
+        above = np.flatnonzero(wave["v(a)"] >= level)
+        if above.size == 0 or wave["time"][-1] < wave["time"][above[0]] + 5 * PS:
+            return None
+        return wave["time"][above[0]] + 5 * PS
+    return cut
+
+
+def test_watched_run_stops_where_the_cut_says(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, tmp_path, points=100000, pause=0.001)
+    wave = loop.watched_run(tmp_path, "run", "title\n.end\n", reaches(30), 1)
+    assert wave["time"][-1] == pytest.approx(35 * PS)
+    assert wave["v(a)"][-1] == 35
+    assert "Stopped by the bench" in (tmp_path / "run.log").read_text()
+    assert loop.measure.read_raw(tmp_path / "run.raw")["v(a)"].size == 36
+
+
+def test_watched_run_cut_after_a_run_that_ended(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, tmp_path, points=60, pause=0)
+    wave = loop.watched_run(tmp_path, "run", "title\n.end\n", reaches(30), 1)
+    assert wave["time"][-1] == pytest.approx(35 * PS)
+
+
+def test_watched_run_without_a_cut_keeps_the_whole_run(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, tmp_path, points=60, pause=0)
+    wave = loop.watched_run(tmp_path, "run", "title\n.end\n", reaches(100), 1)
+    assert wave["v(a)"].size == 60
+
+
+@pytest.mark.parametrize("code, log, match", [(1, "fake run", "exited with 1"),
+                                              (0, "Error: timestep too small", "aborted"),
+                                              (0, "Error: unknown subckt", "unknown subckt")])
+def test_watched_run_failed_run_fails(monkeypatch, tmp_path, code, log, match):
+    fake_ngspice(monkeypatch, tmp_path, points=20, pause=0, code=code, log=log)
+    with pytest.raises(MeasureError, match=match):
+        loop.watched_run(tmp_path, "run", "title\n.end\n", reaches(100), 1)
+
+
+def test_watched_run_without_a_transient_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, tmp_path, points=0, pause=0)
+    with pytest.raises(MeasureError, match="no transient"):
+        loop.watched_run(tmp_path, "run", "title\n.end\n", reaches(100), 1)
+
+
+def test_first_fb_cut_known_answer():
+    wave = preset_wave(5.0e9, 5.3 * NS)
+    cut = loop.first_fb_cut(SETUP)
+    assert cut(wave) == pytest.approx(RING_FIRST + loop.PRESET_TAIL, abs=0.1 * PS)
+    early = {name: values[wave["time"] < RING_FIRST + 10 * PS] for name, values in wave.items()}
+    assert cut(early) is None
+    before = {name: values[wave["time"] < 4.0 * NS] for name, values in wave.items()}
+    assert cut(before) is None
+
+
+def test_first_fb_cut_keeps_the_figures():
+    wave = preset_wave(5.0e9, 5.3 * NS, change=(3.0 * NS, 5.01e9))
+    stop = loop.first_fb_cut(SETUP)(wave)
+    cut = {name: values[wave["time"] <= stop] for name, values in wave.items()}
+    assert loop.preset_figures(SETUP, cut, 0.4 * NS) == loop.preset_figures(SETUP, wave, 0.4 * NS)
+
+
+SETTLING = np.concatenate([100 * PS * np.exp(-np.arange(30) / 3.0) + 3 * PS, np.full(30, 3 * PS)])
+
+
+def test_settled_cut_half_a_cycle_past_the_settling_point():
+    wave, t_close = settling_wave(np.zeros(loop.FIT_CYCLES + 1), SETTLING)
+    end = loop.settle_point(SETTLING)[0]
+    assert end < SETTLING.size - 5
+    assert loop.settled_cut(SETUP, t_close)(wave) == pytest.approx(t_close + (end + 0.5) * loop.T_REF)
+
+
+def test_settled_cut_waits_for_the_settling_point():
+    wave, t_close = settling_wave(np.zeros(loop.FIT_CYCLES + 1), SETTLING)
+    end = loop.settle_point(SETTLING)[0]
+    short = {name: values[wave["time"] < t_close + end * loop.T_REF] for name, values in wave.items()}
+    assert loop.settled_cut(SETUP, t_close)(short) is None
+
+
+@pytest.mark.parametrize("closed", [np.full(60, 3 * PS) + 0.15 * PS * np.arange(60),
+                                    np.tile([6 * PS, -6 * PS], 30)])
+def test_settled_cut_never_on_a_loop_that_does_not_settle(closed):
+    wave, t_close = settling_wave(np.zeros(loop.FIT_CYCLES + 1), closed)
+    assert loop.settled_cut(SETUP, t_close)(wave) is None
+
+
+def test_settled_cut_keeps_the_judged_figures():
+    wave, t_close = settling_wave(np.linspace(0, 1.5, loop.FIT_CYCLES + 1) * PS, SETTLING)
+    stop = loop.settled_cut(SETUP, t_close)(wave)
+    cut = {name: values[wave["time"] <= stop] for name, values in wave.items()}
+    whole = loop.settling_figures(SETUP, FIT, wave, t_close, 2000)
+    short = loop.settling_figures(SETUP, FIT, cut, t_close, 2000)
+    for name in ("held_cycles", "phase_error_ps", "settled_skew_ps", "settling_drift_ps", "settling_swing_ps",
+                 "settling_cycles", "settling_spur_dbc", "dac_travel_lsb", "dac_final_code", "settled_vctrl_v",
+                 "first_skew_ps", "ref_delay_ps", "fit_drift_ps"):
+        assert short[name] == whole[name], name
+    assert short["skews"] == pytest.approx(whole["skews"])
+    assert short["settling_run_cycles"] == short["settling_cycles"] < whole["settling_run_cycles"]
+
+
+# -----------------------------------------------------------------------------
+# State of a preset check and the ten-cycle run that resumes it
+# -----------------------------------------------------------------------------
+
+def test_state_at_known_answer():
+    t = np.arange(10) * PS
+    wave = {"time": t, "v(a)": 2 * t, "v(xcore.n#int)": t, "i(vdd)": t}
+    state = loop.state_at(wave, 4.5 * PS)
+    assert state == {"time": pytest.approx(4 * PS), "levels": {"v(a)": pytest.approx(8 * PS)}}
+
+
+@pytest.mark.parametrize("when", [-1 * PS, 9 * PS, 20 * PS])
+def test_state_at_outside_the_run_fails(when):
+    t = np.arange(10) * PS
+    with pytest.raises(MeasureError, match="to resume from"):
+        loop.state_at({"time": t, "v(a)": t}, when)
+
+
+def test_save_more_on_continuation_lines():
+    text = "title\n.save v(a) v(b)\n.tran 1p 1n\n.end\n"
+    nodes = ["v(b)"] + [f"v(n{k})" for k in range(25)]
+    lines = loop.save_more(text, nodes).splitlines()
+    assert lines[1] == ".save v(a) v(b)"
+    assert lines[2].split() == ["+"] + [f"v(n{k})" for k in range(20)]
+    assert lines[3].split() == ["+"] + [f"v(n{k})" for k in range(20, 25)]
+    assert lines[4] == ".tran 1p 1n"
+
+
+def test_save_more_without_a_save_line_fails():
+    with pytest.raises(MeasureError, match=".save"):
+        loop.save_more("title\n.end\n", ["v(a)"])
+
+
+DECK_SETUP = {"vdd": VDD, "ratio": RATIO, "header": "h.spice", "netlist": "c.spice", "vvp": "a.vvp"}
+CONTROL_PINS = (["band2", "band1", "band0", "trim3", "trim2", "trim1", "trim0", "ratio4", "ratio3", "ratio2",
+                 "ratio1", "ratio0", "cp_en", "stby", "div_rst", "out_en"] + [f"dac{n}" for n in range(11, -1, -1)])
+
+
+def test_loop_deck_drives_every_control_through_a_kit_inverter():
+    text = loop.loop_deck(DECK_SETUP, "preset", 6, 9, 2602, 2, [], 5 * NS, None, None, 0.5 * NS, ["v(fb)"])
+    driven = loop.source_nodes(text)
+    for pin in CONTROL_PINS:
+        assert f"v({pin})" not in driven, pin
+        assert re.search(rf"(?m)^X\S+\s+0 vlog \S+ {pin} INVx[12]_ASAP7_75t_R$", text), pin
+    assert re.search(r"(?m)^Xband2\s+0 vlog band_n2 band2 INVx2", text)
+
+
+def test_loop_deck_codes_and_pump_enable_levels():
+    text = loop.loop_deck(DECK_SETUP, "preset", 6, 9, 2602, 2, [], 5 * NS, None, None, 0.5 * NS, ["v(fb)"])
+    # the sources sit at the inverse of each pin
+    assert re.search(r"(?m)^Vbandn2\s+band_n2 0 0$", text) and re.search(r"(?m)^Vbandn0\s+band_n0 0 0.7$", text)
+    assert re.search(r"(?m)^Vtrimn3\s+trim_n3 0 0$", text) and re.search(r"(?m)^Vtrimn2\s+trim_n2 0 0.7$", text)
+    assert re.search(r"(?m)^Vstbyn\s+stby_n\s+0 0.7$", text) and re.search(r"(?m)^Vout_enn\s+out_en_n\s+0 0$", text)
+    enable = re.search(r"(?m)^Vcp_enn\s+cp_en_n\s+0 pwl\((.*)\)$", text).group(1).split()
+    assert [float(value) for value in enable] == pytest.approx([0, VDD, 0.5 * NS, VDD, 0.52 * NS, 0])
+
+
+def test_loop_deck_resumed_has_no_kick_and_no_release():
+    kicked = loop.loop_deck(DECK_SETUP, "ten", 6, 9, 2602, 2, [1 * NS], 5 * NS, 1 * NS, 1 * NS, 0.5 * NS, ["v(fb)"])
+    resumed = loop.loop_deck(DECK_SETUP, "ten", 6, 9, 2602, 2, [1 * NS], 5 * NS, 1 * NS, 1 * NS, 0.5 * NS,
+                             ["v(fb)"], release=None, kick=False)
+    assert ".ic v(xcore.outp)=0" in kicked and "xcore.outp" not in resumed
+    assert re.search(r"(?m)^Vrsti\s+rsti\s+0 pwl", kicked)
+    assert re.search(r"(?m)^Vrsti\s+rsti\s+0 0.7$", resumed)
+
+
+class ResumingBench:
+    setup = DECK_SETUP
+
+    def name(self, kind):
+        return kind
+
+    def resumed(self, name, text, levels):
+        self.text, self.levels = text, levels
+        return {}
+
+
+def test_ten_cycle_run_resumes_the_preset_state_at_the_settled_vctrl():
+    bench = ResumingBench()
+    state = {"time": 3.4 * NS, "levels": {"v(xcore.vctrl)": 0.352, "v(xcore.outp)": 0.1}}
+    _, first = loop.ten_cycle_run(bench, 6, 9, 2600, state, 1.0 * NS, -12 * PS, 0.3481, 20 * PS)
+    assert first == pytest.approx(1.0 * NS + loop.T_REF + 12 * PS - 20 * PS)
+    assert bench.levels == {"v(xcore.vctrl)": 0.3481, "v(xcore.outp)": 0.1}
+    assert state["levels"]["v(xcore.vctrl)"] == 0.352
+    assert ".ic v(xcore.outp)=0" not in bench.text and re.search(r"(?m)^Vrsti\s+rsti\s+0 0.7$", bench.text)
+    edges = loop.reference_pwl([1.0 * NS - 20 * PS] + [first + k * loop.T_REF for k in range(loop.TEN_CYCLES + 2)],
+                               1.0 * NS + (loop.TEN_CYCLES + 1) * loop.T_REF + 0.3 * NS, VDD)
+    assert f"Vref   refsrc 0 {edges}" in bench.text
