@@ -174,13 +174,13 @@ def control_driver(name, source):
             f"X{name:<9} 0 vlog {name}_n {name} INVx1_ASAP7_75t_R"]
 
 
-def driven_codes(setup, band, trim, ratio, controls):
-    """Band, trim and ratio codes and the static controls through kit
+def driven_codes(setup, codes, controls):
+    """Codes, each name: (value, width), and static controls through kit
     inverters, as the logic drives them."""
     vdd = setup["vdd"]
-    lines = fit.code_sources(vdd, "band", 3, [band], [0.0], strong=(2,))
-    lines += fit.code_sources(vdd, "trim", 4, [trim], [0.0])
-    lines += fit.code_sources(vdd, "ratio", 5, [ratio], [0.0])
+    lines = []
+    for name, (value, width) in codes.items():
+        lines += fit.code_sources(vdd, name, width, [value], [0.0], strong=(2,) if name == "band" else ())
     for name, level in controls.items():
         lines += control_driver(name, f"{vdd * (1 - level):g}")
     return lines
@@ -317,7 +317,8 @@ def loop_deck(setup, title, band, trim, preset, gear, rising, stop, t_load, t_cl
     ring started from a kick unless the run resumes another's state."""
     vdd, ratio = setup["vdd"], setup["ratio"]
     lines = frame(setup, f"gorelock loop ratio {ratio} {title}", reference_pwl(rising, stop, vdd))
-    lines += ["* static codes and controls"] + driven_codes(setup, band, trim, ratio, {"stby": 0, "out_en": 1})
+    codes = {"band": (band, 3), "trim": (trim, 4), "ratio": (ratio, 5)}
+    lines += ["* static codes and controls"] + driven_codes(setup, codes, {"stby": 0, "out_en": 1})
     lines += [""] + divider_release(setup, release)
     if rising:
         lines += pace_lines(rising)
@@ -845,6 +846,16 @@ def settling_edges(cycles):
     return [t_clear, t_prime] + [t_close + k * T_REF for k in range(cycles + 1)], t_close
 
 
+def settling_controls(setup, trim):
+    """Static pins of the settling run. Band, ratio and out_en reach only the
+    blocks that the fitted oscillator replaces, so sources hold those pins,
+    and kit inverters drive the rest."""
+    idle = {name: 0 for name in code_levels(0, 0, 0) if not name.startswith("trim")} | {"out_en": 0}
+    return (["* static codes and controls", "* pins that reach no device in this run"]
+            + static_sources(setup, idle)
+            + driven_codes(setup, {"trim": (trim, 4)}, {"stby": 0, "div_rst": 0}) + [""])
+
+
 def settled_oscillator(osc, preset):
     """The fitted oscillator anchored on the whole core: its frequency at vref
     is the preset check's, less Kv times the vctrl that the OTA held there
@@ -869,8 +880,7 @@ def settling_run(bench, osc, preset, trim, gear, cycles, held):
 
     lines = frame(setup, f"gorelock loop ratio {ratio} settling run", reference_pwl(rising, stop, vdd), core)
     lines.insert(lines.index('.include "kit_cells.spice"') + 1, '.include "oscillator_fit.spice"')
-    controls = {"stby": 0, "div_rst": 0, "out_en": 0}
-    lines += ["* static codes and controls"] + driven_codes(setup, 0, trim, 0, controls) + [""]
+    lines += settling_controls(setup, trim)
     t_pump = rising[0] + PUMP_ON
     lines += accumulator_lines(setup, preset, gear, 1, t_close, t_close, t_pump, drivers=False)
     lines += core_lines(setup)[:-3]

@@ -1136,6 +1136,16 @@ def test_loop_deck_drives_every_control_through_a_kit_inverter():
     assert re.search(r"(?m)^Xband2\s+0 vlog band_n2 band2 INVx2", text)
 
 
+def test_settling_controls_drive_every_pin_that_reaches_a_device():
+    lines = loop.settling_controls(DECK_SETUP, 9)
+    driven = loop.source_nodes("\n".join(lines))
+    for pin in ["trim3", "trim2", "trim1", "trim0", "stby", "div_rst"]:
+        assert f"v({pin})" not in driven and any(re.search(rf"0 vlog \S+ {pin} INVx1", line) for line in lines), pin
+    held = {f"v({pin})" for pin in ["band2", "band1", "band0", "ratio4", "ratio3", "ratio2", "ratio1", "ratio0", "out_en"]}
+    assert held <= driven
+    assert "Vtrimn3    trim_n3 0 0" in lines and "Vtrimn0    trim_n0 0 0" in lines
+
+
 def test_loop_deck_codes_and_pump_enable_levels():
     text = loop.loop_deck(DECK_SETUP, "preset", 6, 9, 2602, 2, [], 5 * NS, None, None, 0.5 * NS, ["v(fb)"])
     # the sources sit at the inverse of each pin
