@@ -687,10 +687,10 @@ def first_fb_cut(setup):
     return cut
 
 
-def preset_slope(checks, kdac):
-    """Frequency step of one LSB from the whole-core checks so far, each
-    (code, frequency): the fit's K_dac after one check, the slope of the last
-    two after more, unless they give none that rises."""
+def next_preset(checks, kdac, target):
+    """Code for the target from the whole-core checks so far, each (code,
+    frequency): the fit's K_dac after one check, the slope of the last two
+    after more, unless they give none that rises."""
     code, frequency = checks[-1]
     slope = kdac
     if len(checks) > 1 and checks[-2][0] != code:
@@ -698,21 +698,7 @@ def preset_slope(checks, kdac):
         slope = secant if secant > 0 else kdac
     if not slope > 0 or not math.isfinite(frequency):
         raise MeasureError("no usable slope for the preset correction")
-    return slope
-
-
-def next_preset(checks, kdac, target):
-    """Code for the target from the whole-core checks so far."""
-    code, frequency = checks[-1]
-    return min(max(round(code + (target - frequency) / preset_slope(checks, kdac)), 0), DAC_FULL)
-
-
-def preset_aim(checks, kdac, target):
-    """Largest error of a check that ends the search: PRESET_AIM, or half an
-    LSB where that is less. A check further off than half an LSB is not at
-    the nearest code, and the held cycles of the settling run drift by 0.04 ps
-    a ppm of preset error against the 2 ps of the row fit_drift."""
-    return min(PRESET_AIM, preset_slope(checks, kdac) / 2 / target)
+    return min(max(round(code + (target - frequency) / slope), 0), DAC_FULL)
 
 
 def closest_check(checks, target):
@@ -724,7 +710,7 @@ def closest_check(checks, target):
 
 def preset_search(bench, osc, trim, tau, target):
     """Whole-core checks from the fitted code, each moving the code by the
-    error it saw, until one lands within preset_aim or PRESET_CHECKS have
+    error it saw, until one lands within PRESET_AIM or PRESET_CHECKS have
     run. The fit stands in loads for the divider and buffer and leaves out
     the pump and OTA, which moved the ring by about 500 ppm at tt, so the
     logic's own counted search on the core is what this follows. Returns
@@ -733,10 +719,9 @@ def preset_search(bench, osc, trim, tau, target):
     while True:
         first = next(iter(runs.values()), None)
         runs[code] = preset_run(bench, osc["band"], code, trim, tau, first, target)
-        checks = [(c, run["frequency"]) for c, run in runs.items()]
-        if abs(checks[-1][1] / target - 1) < preset_aim(checks, osc["kdac"], target) or len(runs) == PRESET_CHECKS:
+        if abs(runs[code]["frequency"] / target - 1) < PRESET_AIM or len(runs) == PRESET_CHECKS:
             return runs
-        following = next_preset(checks, osc["kdac"], target)
+        following = next_preset([(c, run["frequency"]) for c, run in runs.items()], osc["kdac"], target)
         if following in runs:
             return runs
         code = following

@@ -687,26 +687,9 @@ def test_preset_search_passes_the_first_check_on(monkeypatch):
 
 
 def test_preset_search_keeps_a_close_first_check(monkeypatch):
-    codes = core_checks(monkeypatch, lambda code: 5.0001e9 + 0.3e6 * (code - 2000))
+    codes = core_checks(monkeypatch, lambda code: 5.0002e9 + 0.3e6 * (code - 2000))
     loop.preset_search(None, {"band": 6, "code": 2000, "kdac": 0.25e6}, 8, 0.4e-9, 5e9)
     assert codes == [2000]
-
-
-@pytest.mark.parametrize("offset, following", [(0.2e6, 1999), (-0.2e6, 2001)])
-def test_preset_search_goes_on_to_the_nearest_code(monkeypatch, offset, following):
-    # 40 ppm off is inside PRESET_AIM but over half of a 60 ppm LSB
-    codes = core_checks(monkeypatch, lambda code: 5e9 + offset + 0.3e6 * (code - 2000))
-    runs = loop.preset_search(None, {"band": 6, "code": 2000, "kdac": 0.3e6}, 8, 0.4e-9, 5e9)
-    assert codes == [2000, following]
-    assert loop.closest_check(runs, 5e9) == following
-
-
-@pytest.mark.parametrize("checks, kdac, aim", [([(2000, 5.0e9)], 0.3e6, 30e-6), ([(2000, 5.0e9)], 1e6, 50e-6),
-                                               ([(2000, 5.0e9), (1990, 4.997e9)], 1e6, 30e-6),
-                                               ([(1990, 4.997e9), (2000, 5.0e9)], 1e6, 30e-6),
-                                               ([(2000, 5.0e9), (1990, 5.001e9)], 0.4e6, 40e-6)])
-def test_preset_aim_half_an_lsb_or_preset_aim(checks, kdac, aim):
-    assert loop.preset_aim(checks, kdac, 5e9) == pytest.approx(aim)
 
 
 def test_preset_search_stops_after_its_checks(monkeypatch):
