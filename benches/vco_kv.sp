@@ -12,7 +12,7 @@ vco_kv bench: oscillator gain about vref at the codes nearest 2.5 and 5.0 GHz
 * (--at) alone, because a .param line here would override them. Each run
 * holds its DAC code from the operating point and sets the band with the
 * ring start. vctrl starts 60 mV below vref and steps up twice by 60 mV, so
-* no segment follows a step down through the hold capacitors.
+* no segment follows a step down, which settles slower.
 .param high=0 edge=10p
 .param lowband={kv_low_band} lowcode={kv_low_code} highband={kv_high_band} highcode={kv_high_code}
 .param band={high ? highband : lowband}

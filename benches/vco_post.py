@@ -24,7 +24,7 @@ FULL_FILES    = ["vco_full.dat", "vco_full_step.dat"]
 
 START_SETTLE  = 2.4e-9      # s, ring start from the stopped state
 RISE_SETTLE   = 2.0e-9      # s, DAC or vctrl step up
-FALL_SETTLE   = 4.0e-9      # s, DAC or vctrl step down, through the hold capacitors
+FALL_SETTLE   = 4.0e-9      # s, DAC or vctrl step down, through the summing node
 HEAD_SETTLE   = 1.8e-9      # s, band2 switches the fast heads and tails
 LOAD_OUT_SKIP = 1           # rising edges dropped after band loads are switched out
 LOAD_IN_SKIP  = 2           # rising edges dropped after a band load is switched in
