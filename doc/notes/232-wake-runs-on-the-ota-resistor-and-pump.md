@@ -8,24 +8,24 @@
 
 Each run starts from its own operating point, found with a 10 GOhm shunt on every node and taken into the run through .ic without the shunt. Without it the standby point of bias, pump and OTA alone did not converge at ff and -40 C in 420 s, because the disabled pump leaves nodes that only leakage holds. The two filter nodes (the DAC's source gate and the ring bias's base filter) start at the level of their resistor's driven end.
 
-The error is taken against the oscillator fit's frequency at the same band and code, moved by Kv times the OTA's rest offset from the OTA fit (2.28 mV at tt, about 815 ppm at ratio 20). The fit holds vctrl at vref exactly, while in lock vctrl sits at that offset. The next table gives the runs on the cells of 6c1c4de (errors 5 ns after wake, in ppm, with the largest later error in parentheses).
+The error is taken against the oscillator fit's frequency at the same band and code, moved by Kv times the OTA's rest offset from the OTA fit (2.28 mV at tt, about 815 ppm at ratio 20). The fit holds vctrl at vref exactly, while in lock vctrl sits at that offset. The next table gives the runs on the cells of a018baf (errors 5 ns after wake, in ppm, with the largest later error in parentheses).
 
 | Corner | Ratio 10, short | Ratio 10, long | Ratio 20, short | Ratio 20, long | wake_error_5ns | relock (us) |
 |---|---|---|---|---|---|---|
-| tt | +216 (+240) | +313 (+424) | +123 (+125) | +95 (+173) | +313 (missed) | 0.344 |
-| ss | -101 (-90) | -1,120 (-824) | +183 (+185) | -120 (-68) | -1,120 (missed) | 0.404 |
-| ff | +546 (+587) | +10,511 (+10,107) | +139 (+161) | +18,194 (+18,120) | +18,194 (missed) | over 1.03 (missed) |
+| tt | +209 (+205) | -307 (-206) | +126 (+129) | -470 (-390) | -470 (missed) | 0.360 |
+| ss | -103 (-91) | -1,544 (-1,240) | +181 (+184) | -504 (-451) | -1,544 (missed) | 0.428 |
+| ff | +553 (+593) | +9,539 (+9,120) | +113 (+111) | +17,476 (+17,414) | +17,476 (missed) | over 1.03 (missed) |
 
-The ring restarts within 0.33 ns of stby falling in every run. vctrl sits 1.91 mV over vref at the end of the short standby and 2.27 mV at the standby operating point at tt (2.37 and 2.81 mV at ss), against a rest offset of 2.28 mV. At ff, 68 of the 170 relock cases do not settle, because the long standby leaves the ring 1 to 2 % fast (design note "Ring fast after a long standby at ff"). The errors against the fit also carry the fit's own error, which is about +141 ppm at tt and ratio 20 (design note "Wake error against the oscillator fit").
+The ring restarts within 0.33 ns of stby falling in every run. vctrl sits 1.91 mV over vref at the end of the short standby and 2.27 mV at the standby operating point at tt (2.37 and 2.81 mV at ss), against a rest offset of 2.28 mV at tt (2.56 mV at ss). At ff the long standby leaves the ring 1 to 2 % fast, and 68 of the 170 relock cases do not settle within the sweep (design note "Ring fast after a long standby at ff"). The errors against the fit also carry the fit's own error, which is +141 ppm at tt and ratio 20 and +202 ppm at ratio 10 (design note "Wake error against the oscillator fit"), and against a run without standby the short standby moved the ring by under 20 ppm at tt on the cells of 6c1c4de. The long standby misses on its own.
 
 The next table gives the CPU of the wake part of the model bench against a run before this change (stand-in for the OTA, one short standby and the hold-drift runs) on the same machine.
 
 | Part, CPU (s) | tt before | tt | ss | ff |
 |---|---|---|---|---|
-| wake runs and start points | 125.3 | 256.1 | 273.5 | 278.7 |
-| relock sweep | 32.7 | 32.2 | 42.4 | 127.5 |
-| whole model bench | 317.7 | 409.0 | 561.8 | 547.5 |
+| wake runs and start points | 125.3 | 260.5 | 267.4 | 389.8 |
+| relock sweep | 32.7 | 42.4 | 33.0 | 147.8 |
+| whole model bench | 317.7 | 430.8 | 541.1 | 717.9 |
 
-The wake part costs about twice what it did, so the model bench costs about 90 s more a corner at tt than before, and more where cases do not settle. A run of each state costs about as much as the one run before, since the 5 ns after wake and the 80 time steps a period, which match the oscillator fit's, set its length. The whole model bench at ss includes the jitter estimate (116 s).
+The wake part costs about twice what it did, so the model bench costs about 110 s more a corner at tt than before, against the aim of no more. A run of each state costs about as much as the one run before, since the 5 ns after wake and the 80 time steps a period, which match the oscillator fit's, set its length. The whole model bench at ss includes the jitter estimate (96 s). The ff run shared the machine with other runs, and its wake part took 390 s against 279 s for the same four runs on the cells of 6c1c4de.
 
-**Run.** `signoff sim signoff/gorelock.toml model --corner tt -j 1` at ecf8973, `--corner ss` at 6c1c4de with the wake code of ef889f2, and `--corner ff` at ecf8973, all on the cells of 6c1c4de (the later ring bias change is in a comment). The run before is `signoff sim signoff/gorelock.toml model --corner tt -j 1` on the tree of about 313dd83, whose folder holds no commit, and design note "Wake runs over their CPU share" gives 249 s for its wake part at 68a15cc on another machine. The ff start point came from scratch `op` decks at 9fd71f9 with the ring stage of 9018e17.
+**Run.** `signoff sim signoff/gorelock.toml model --corner C -j 1` for tt and ss at f6e32dc and for ff at f7e180a (cells of a018baf). The first runs on the cells of 6c1c4de at ecf8973 gave within 30 ppm of these after a short standby, and after a long one +313 and +95 ppm at tt, -1,120 and -120 ppm at ss and +10,511 and +18,194 ppm at ff (design note "Ring fast after a long standby at ff"). The run before is `signoff sim signoff/gorelock.toml model --corner tt -j 1` on the tree of about 313dd83, whose folder holds no commit, and design note "Wake runs over their CPU share" gives 249 s for its wake part at 68a15cc on another machine. The ff start point came from scratch `op` decks at 9fd71f9 with the ring stage of 9018e17.
