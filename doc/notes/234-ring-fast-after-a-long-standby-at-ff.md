@@ -1,6 +1,6 @@
 # 234 Ring fast after a long standby at ff (open)
 
-**Symptom.** Woken from the standby operating point, the ring ran +10,511 ppm (ratio 10) and +18,194 ppm (ratio 20) off the fit 5 ns after wake at ff, where a 0.6 ns standby left +546 and +139 ppm. At tt the long standby left +313 and +95 ppm, and at ss -1,120 and -120 ppm. At ff 68 of the 170 relock cases then do not settle within the sweep's 250 cycles (design note "Wake runs on the OTA resistor and pump").
+**Symptom.** Woken from the standby operating point, the ring ran +10,511 ppm (ratio 10) and +18,194 ppm (ratio 20) off the fit 5 ns after wake at ff, where a 0.6 ns standby left +546 and +139 ppm. At tt the long standby left +313 and +95 ppm, and at ss -1,120 and -120 ppm. At ff 68 of the 170 relock cases then do not settle within the sweep's 250 cycles (design note "Wake runs on the OTA resistor and pump"). These are the runs on the cells of 6c1c4de; with the ring bias of a018baf the long standby gives +9,539 and +17,476 ppm at ff.
 
 **Cause.** A copy of the ff run at ratio 20 (band 6, code 3365) with the bias nodes saved gave the following levels, against the operating point of the awake core at the same codes.
 
