@@ -27,8 +27,10 @@ vco bench: ring, ring bias and integral DAC stepped through every band at DAC ze
 
 * Each run's step gives 30 points a period at its fastest band at ff, 0.665 V
 * and 125 C (3.4, 5.8, 4.4 and 7.4 GHz). Against 4 ps in every run the band
-* edges move by 0.23 % at most.
-.param tmax={full ? (upper ? 4.5p : 7.6p) : (upper ? 5.7p : 9.7p)}
+* edges move by 0.23 % at most. The full-scale lower run takes 7.0 ps, because
+* at ff, 0.735 V and -40 C a 7.6 ps step stopped on a time step at xbias.gng
+* just after the change to band 2.
+.param tmax={full ? (upper ? 4.5p : 7.0p) : (upper ? 5.7p : 9.7p)}
 
 * -----------------------------------------------------------------------------
 * Supplies

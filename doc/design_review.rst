@@ -389,8 +389,9 @@ the loop, wake and noise benches, the logic, the measurement code and its
 tests, and a clean-clone sign-off run, with short runs on copies of the cells
 behind the analog findings. The findings are listed in the following table.
 R4-4 to R4-7 concern the logic and its flow. The others concern the ring
-bias, the integral DAC, standby and the benches, are not built yet, and stand
-in the pending list under r4-analog.
+bias, the integral DAC, standby and the benches. Every fix is built. The wake
+error after a long standby (R4-2) and the ten-cycle record at ratio 10 (R4-15)
+stay open in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -406,25 +407,46 @@ in the pending list under r4-analog.
        (+140 mV/us), about 1,800 ppm after 1 us at tt, ratio 20. The wake
        bench holds vctrl with a passive stand-in for the OTA.
      - serious
-     - vctrl parked at vref in standby, and the wake runs on the real OTA and
-       pump.
-     - Not built yet (pending r4-analog).
+     - The OTA resistor runs in standby (its enable is tied high in
+       pll_core) and holds vctrl at vref through R, 2.28 mV over vref at tt
+       as in lock. A park switch was not used, because vref is a 200 kOhm
+       divider that the leak would move by 4.6 mV at ss (design note "vctrl
+       drifts in standby").
+     - The model bench's wake runs carry the OTA resistor and the pump as
+       wired in pll_core, with no stand-in (design note "Wake runs on the OTA
+       resistor and pump"). The standby bench reads 28.0 uW at tt with the
+       OTA running.
    * - R4-2
      - A held node lasts about 5 ns at ss. After a long standby the DAC
        source gate leaks from 0.280 to 0.095 V and the ring wakes 20 % slow;
        the cascode gate drops 87 mV from 119 fC of gate charge.
      - serious
-     - Standby holds codes only: the DAC stopped at its common source rail
-       with its reference running, a ring bias without hold gates, and wake
-       runs from the short and the long standby.
-     - Not built yet (pending r4-analog, wake_error_5ns, relock).
+     - Standby holds codes only. The DAC stops at its common source rail
+       with a replica switch under its reference, its 4 uA reference runs in
+       standby, and neither the DAC nor the ring bias has a hold gate left.
+       Charge compensation on the DAC source gate and the base filter
+       returns the gate charge that moves at the standby edges (design notes
+       "DAC stopped at its source rail" and "Restart after standby set by
+       the DAC").
+     - Wake runs of the model bench from a 0.6 ns standby and from the
+       standby operating point, the worse judged. After a short standby the
+       ring is within 20 ppm of the same ring never stopped at tt (design
+       note "Wake error against the oscillator fit"). After a long standby
+       the DAC's reference and cascode gate come back up to 53 mV off at ff,
+       and the ring is 1 to 2 % fast (design notes "DAC current after a long
+       standby" and "Ring fast after a long standby at ff"). wake_error_5ns
+       at every corner and relock at ff stay pending.
    * - R4-3
      - Ring bias and DAC current noise gives 5.23 ps of the 5.63 ps jitter
        estimate, with every source within 30 mV of vdssat.
      - serious
-     - Ring bias branches and the DAC unit scaled by k at the same ratios,
-       hold gates removed.
-     - Not built yet (pending jitter).
+     - Every ring bias branch and the DAC, with its reference, scaled by 4
+       at the same current ratios, and the hold gates removed (design note
+       "Ring bias scaled by four for noise"). The bias, ring bias and DAC
+       draw 463 uA at tt.
+     - Model bench at ss: jitter estimate 3.46 ps, the ring bias and DAC part
+       2.78 ps, pbias noise 4.82 nV/sqrt(Hz) at 10 MHz (row jitter, and the
+       stretch row of 4 ps).
    * - R4-4
      - The sampler's decision early reached 65 flip-flops, the accumulator's
        18 among them, on the reference edge that makes the next decision.
@@ -485,45 +507,68 @@ in the pending list under r4-analog.
      - The sequencer waits 64 cycles (256 ns) for bias filters with time
        constants of about 2 us, so the band search counts an unsettled ring.
      - medium
-     - Fast charge of the filters in the bias phase, and a power-up run of
-       the bias, ring bias and DAC on transistors at tt, ss and ff.
-     - Not built yet (pending r4-analog).
+     - A longer wait: BIAS_SETTLE is 36,000 cycles (144 us) on a 16-bit
+       timer, and a ratio write no longer cuts it short (design notes
+       "Power-up wait set by the bias filters" and "Bias wait cut short by
+       the ratio write"). No fast charge was added, because a bypass that
+       conducts in every standby leaves its kTC noise on the filter at each
+       wake.
+     - Power-up bench (benches/powerup.py, doc/results/powerup.md) on
+       transistors: the ring current is within 100 ppm 80, 100 and 61 us
+       after the supply ramp at tt, ss and ff. Module test
+       sequencer_controls pins the wait.
    * - R4-9
      - The stopped ring draws 46 uA at tt, 32 of the 40.5 uW of standby
        draw, mostly load-inverter crowbar current.
      - medium
-     - Load inverters' supply gated in standby.
-     - Not built yet (pending r4-analog).
+     - The load inverters' PMOS sources sit on a rail that a 64-fin header
+       cuts in standby. The running ring is 0.29 % slower at band 6 (design
+       note "Stopped ring draws crowbar current in its loads").
+     - Standby bench at tt: 28.0 uW against 40.5 before (row
+       standby_power). vco bench at tt: range and band overlap met.
    * - R4-10
      - The V2I input pair has no level shift: at ss, 0.665 V, -40 C its tail
        runs at 52 mV against 101 mV of vdssat.
      - medium
      - Level shift or lower-threshold inputs, and Kv at plus and minus 60 mV
        at the crossings.
-     - Not built yet (pending r4-analog). Kv at plus and minus 60 mV at the
-       crossings is recorded by make blocks (doc/results/blocks.md).
+     - Matched PMOS followers lift both V2I inputs, as in the OTA resistor.
+       At ss, 0.665 V, -40 C the tails have 225 mV of drain against 105 mV
+       of vdssat (design note "V2I tails out of saturation at ss and -40
+       C"). Kv at plus and minus 60 mV at the four crossings is given there,
+       from the vco_kv bench of make blocks.
    * - R4-11
      - The loop bench drives cp_en and stby from ideal steps, and awake and
        ref carry no wire load.
      - medium
      - Kit inverters on the controls and wire loads on both nets.
-     - Not built yet (pending r4-analog).
+     - The loop bench drives cp_en, stby, out_en and the static codes through
+       kit inverters (design note "Loop bench CPU with runs stopped once
+       judged and the ten-cycle run resumed"), and pll_core carries wire
+       loads on awake and ref. Every loop row of the sign-off run.
    * - R4-12
      - The model's settled flag reads 1 for NaN skews and for a plus and
        minus 25 ps alternation.
      - medium
      - The loop bench's drift and swing rule, with tests.
-     - Not built yet (pending r4-analog).
+     - tests/test_model.py: a NaN record, the alternation, records that never
+       settle, the worst in both orders (design note "Model settled flag set
+       for records that never settled").
    * - R4-13
      - The output pulse figure cannot see a runt that stays under vdd/2.
      - medium
      - Largest excursion between crossings, with tests.
-     - Not built yet (pending r4-analog).
+     - A pulse that passes 0.2 or 0.8 vdd without crossing vdd/2 counts as
+       zero width; tests in tests/test_post.py and tests/test_measure.py
+       (design note "Runt pulse read as a full pulse").
    * - R4-14
      - ring_stopped reads 1 for a ring that never ran.
      - medium
      - Swing and edges required while active, with tests.
-     - Not built yet (pending r4-analog).
+     - At least 0.8 vdd of swing and three rising edges while active, and no
+       vdd/2 crossing while held; tests in tests/test_standby.py for constant
+       outputs and a 200 MHz crawl (design note "Stopped ring that never
+       ran").
    * - R4-15
      - The ratio 10 ten-cycle figures come from an old commit, and ss at
        ratio 10 is a known near miss.
@@ -534,4 +579,8 @@ in the pending list under r4-analog.
      - A (2 pi)^2 slip in the noise referral passes every noise test.
      - medium
      - Known-answer tests of the noise scale.
-     - Not built yet (pending r4-analog).
+     - tests/test_noise.py: white current on a sinusoidal ISF against Hajimiri
+       and Lee ("A general theory of phase noise in electrical oscillators"),
+       flat vctrl noise fed both ways, a white-FM walk, and a resistor across
+       the outputs. Each named one-line slip now fails a test (design note
+       "Noise tests blind to the absolute scale").
