@@ -72,6 +72,10 @@ START_WINDOW     = 500e-12
 # at a reference or fb rising edge, so the spans where the PFD and sampler
 # switch get 3 ps breakpoints (design note 120).
 FINE_PACE        = 3e-12
+# ngspice can stop on a time step at one breakpoint of the edge windows (ff,
+# ratio 20, 162 ns into the settling run). The run is then made again once
+# with every window moved later by this much.
+WINDOW_RETRY     = 1e-12
 FINE_REFERENCE   = (-20e-12, 130e-12)
 FINE_FB          = (-20e-12, 60e-12)
 
@@ -884,12 +888,16 @@ def settling_run(bench, osc, preset, trim, gear, cycles, held):
     t_pump = rising[0] + PUMP_ON
     lines += accumulator_lines(setup, preset, gear, 1, t_close, t_close, t_pump, drivers=False)
     lines += core_lines(setup)[:-3]
-    windows = settling_windows(rising, t_close, t_pump, stop, ratio)
-    lines += window_lines(windows, fine_windows(rising, stop))
     probes = ["v(ref)", "v(fb)", "v(xcore.vctrl)", "v(xcore.xosc.dev)"] + [f"v(dac{n})" for n in range(11, -1, -1)]
     probes += [probe for probe, _ in WINDOW_PROBES if probe not in probes]
-    text = "\n".join(lines + analysis(probes, stop, SETTLING_STEP, SETTLING_OPTIONS))
-    wave = bench.wave(bench.name("settling"), text, cut=settled_cut(setup, t_close))
+
+    def attempt(shift):
+        spans = moved(settling_windows(rising, t_close, t_pump, stop, ratio), shift)
+        deck = lines + window_lines(spans, moved(fine_windows(rising, stop), shift))
+        text = "\n".join(deck + analysis(probes, stop, SETTLING_STEP, SETTLING_OPTIONS))
+        return bench.wave(bench.name("settling"), text, cut=settled_cut(setup, t_close)), spans
+
+    wave, windows = with_retry(attempt, (0.0, WINDOW_RETRY))
 
     # every measured edge inside a window
     for probe, name in WINDOW_PROBES:
@@ -902,6 +910,22 @@ def settling_run(bench, osc, preset, trim, gear, cycles, held):
 # Every edge of these must fall where the settling run's step is held short.
 WINDOW_PROBES = [("v(ref)", "reference"), ("v(fb)", "fb"), ("v(xcore.xpfd.rst)", "PFD reset"),
                  ("v(xcore.up)", "pump up"), ("v(xcore.dn)", "pump down")]
+
+
+def moved(spans, shift):
+    return [(start + shift, end + shift) for start, end in spans]
+
+
+def with_retry(attempt, shifts):
+    """attempt(shift) for each shift in turn, until one finishes. Only a
+    run that ngspice stopped is made again, and the last failure is raised."""
+    for index, shift in enumerate(shifts):
+        try:
+            return attempt(shift)
+        except MeasureError as error:
+            if index == len(shifts) - 1 or "aborted run" not in str(error):
+                raise
+            print(f"settling_retry_shift_ps = {shifts[index + 1] * 1e12:g}", flush=True)
 
 
 def settling_windows(rising, t_close, t_pump, stop, ratio):

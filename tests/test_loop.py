@@ -1187,3 +1187,50 @@ def test_ten_cycle_run_resumes_the_preset_state_at_the_settled_vctrl():
     edges = loop.reference_pwl([1.0 * NS - 20 * PS] + [first + k * loop.T_REF for k in range(loop.TEN_CYCLES + 2)],
                                1.0 * NS + (loop.TEN_CYCLES + 1) * loop.T_REF + 0.3 * NS, VDD)
     assert f"Vref   refsrc 0 {edges}" in bench.text
+
+
+# -----------------------------------------------------------------------------
+# Settling run made again after a stopped run
+# -----------------------------------------------------------------------------
+
+def test_retry_after_a_stopped_run(capsys):
+    calls = []
+
+    def attempt(shift):
+        calls.append(shift)
+        if shift == 0.0:
+            raise MeasureError("the log shows an aborted run (timestep too small)")
+        return "wave", shift
+
+    assert loop.with_retry(attempt, (0.0, 1 * PS)) == ("wave", 1 * PS)
+    assert calls == [0.0, 1 * PS]
+    assert "settling_retry_shift_ps = 1" in capsys.readouterr().out
+
+
+def test_retry_not_made_for_other_faults():
+    calls = []
+
+    def attempt(shift):
+        calls.append(shift)
+        raise MeasureError("fewer than 2 fb edges")
+
+    with pytest.raises(MeasureError, match="fewer than 2"):
+        loop.with_retry(attempt, (0.0, 1 * PS))
+    assert calls == [0.0]
+
+
+def test_retry_raises_when_the_second_run_stops_too():
+    def attempt(shift):
+        raise MeasureError(f"the log shows an aborted run (shift {shift * 1e12:g} ps)")
+
+    with pytest.raises(MeasureError, match="shift 1 ps"):
+        loop.with_retry(attempt, (0.0, 1 * PS))
+
+
+def test_first_run_kept_when_it_finishes():
+    assert loop.with_retry(lambda shift: shift + 5, (0.0, 1 * PS)) == 5
+
+
+def test_windows_moved_later():
+    assert loop.moved([(1 * NS, 2 * NS), (3 * NS, 4 * NS)], 1 * PS) == [(1 * NS + PS, 2 * NS + PS),
+                                                                       (3 * NS + PS, 4 * NS + PS)]
