@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/gorelock.toml
 
-.PHONY: all setup main test unit signoff rtl cases logic-sweeps blocks swaps flow dac-mismatch vco-gains preset-offsets ten-cycles wire-blocks wire-table results-table clean
+.PHONY: all setup main test unit signoff rtl cases logic-sweeps blocks swaps powerup flow dac-mismatch vco-gains preset-offsets ten-cycles wire-blocks wire-table results-table clean
 
 all: main
 
@@ -59,6 +59,13 @@ test: unit signoff
 # tt, ss and ff, recorded in doc/results/blocks.md.
 blocks:
 	$(PYTHON) benches/blocks.py
+
+# Bias, ring bias and DAC from a supply ramp at tt, ss and ff, recorded in
+# doc/results/powerup.md (about 4 CPU-minutes).
+powerup: setup
+	for corner in tt ss ff; do \
+	    $(SIGNOFF) sim $(CONFIG) powerup --corner $$corner -j 1 --out build/powerup/$$corner || exit 1; \
+	done
 
 # Behavioural loop at tt, ratio 20, then each block group alone on
 # transistors, recorded in doc/results/swaps.md (about 60 CPU-minutes).

@@ -12,13 +12,9 @@ schematic.
 
 ## 1 Runs
 
-The runs are listed in the following table. The bench has no entry in the
-sign-off configuration or in benches/blocks.toml, so each run came from a
-working configuration outside the repository. It includes
-signoff/gorelock.limits.toml, takes the library of signoff/gorelock.toml and
-holds one bench, powerup, with the command python3 benches/powerup.py, the
-cells bias, ota_resistor, ring_stage, ring_bias and integral_dac and 30
-minutes. Every run used the bench of b05e52e and the cells of a018baf.
+The runs are listed in the following table. Each came from a working
+configuration with the same bench entry that signoff/gorelock.toml now holds
+(powerup, no row reads it), which make powerup runs at the three corners. Every run used the bench of b05e52e and the cells of a018baf.
 
 | Corner | Command | Commit | CPU (s) |
 |---|---|---|---|
