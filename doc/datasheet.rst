@@ -292,37 +292,38 @@ specification serve in its place, and each figure names its run.
 
 The loop results of this version are listed in the following table. Each
 comes from the loop bench at that corner and ratio in the whole sign-off run
-of commit 9e2a146 (schematic, and schematic with fitted oscillator for the
-settling run), except the ratio 10 figures of the ten-cycle run, and the standby figure from the standby bench at tt in the
-same run. No figure in it is a jitter figure.
+of commit RUNCOMMIT (schematic, and schematic with fitted oscillator for the
+settling run). The ten-cycle run is made at ratio 20 only in that run. No
+figure in it is a jitter figure.
 
 =============================================== ============= ============= ============= ============ ==========================
 Figure, ratio 10 / 20                           tt            ss            ff            Limit        Run
 =============================================== ============= ============= ============= ============ ==========================
-trim set from the fitted gains                  8 / 9         9 / 10        5 / 9         0 to 15      loop, fit
-preset error (ppm)                              21 / 16       33 / 48       32 / 29       at most 100  loop, preset checks
-held cycles                                     26 / 26       33 / 25       28 / 27       at least 20  loop, settling run
-static phase error (ps)                         1.9 / 2.4     1.8 / 2.8     0.8 / 1.5     at most 10   loop, settling run
-settling drift (ps)                             0.94 / 0.61   0.88 / 0.93   0.51 / 0.21   at most 1    loop, settling run
-settling swing (ps)                             3.2 / 3.3     2.0 / 2.7     3.7 / 3.7     at most 4    loop, settling run
-model against settling run (%)                  5.7 / 5.3     6.4 / 6.1     7.2 / 6.2     at most 20   loop, model
-reference spur (dBc)                            -83.7 / -64.2 -60.0 / -53.9 -60.2 / -62.7 at most -35  ten-cycle runs
-reference spur, settling run (dBc)              -67.8 / -60.3 -70.9 / -65.0 -59.0 / -56.2 none         loop, settling run
-ten cycles of exactly N periods                 yes / yes     yes / yes     yes / yes     every cycle  ten-cycle runs
-correction of the right sign                    yes / yes     yes / yes     yes / yes     both         ten-cycle runs
-power locked (mW)                               0.65 / 1.18   0.58 / 0.95   0.70 / 1.53   at most 12   ten-cycle runs
+trim set from the fitted gains                  8 / 9         9 / 11        5 / 9         0 to 15      loop, fit
+preset error (ppm)                              31 / 48       12 / 8        34 / 74       at most 100  loop, preset checks
+held cycles                                     26 / 26       26 / 40       27 / 27       at least 20  loop, settling run
+static phase error (ps)                         2.3 / 2.6     2.4 / 0.8     0.9 / 0.7     at most 10   loop, settling run
+settling drift (ps)                             0.71 / 0.37   0.96 / 0.83   0.92 / 0.00   at most 1    loop, settling run
+settling swing (ps)                             3.6 / 3.8     3.0 / 2.2     3.7 / 3.6     at most 4    loop, settling run
+model against settling run (%)                  5.7 / 5.7     6.3 / 6.0     7.4 / 6.1     at most 20   loop, model
+reference spur at ratio 20 (dBc)                -44.5         -59.6         FF20SPUR      at most -35  ten-cycle runs
+reference spur, settling run (dBc)              -65.4 / -58.8 -71.0 / -60.4 -58.2 / -58.3 none         loop, settling run
+ten cycles of exactly N periods, ratio 20       yes           yes           FF20CNT       every cycle  ten-cycle runs
+correction of the right sign, ratio 20          no            yes           FF20SGN       yes          ten-cycle runs
+power locked at ratio 20 (mW)                   1.42          1.16          FF20PWR       at most 12   ten-cycle runs
 =============================================== ============= ============= ============= ============ ==========================
 
-The ten-cycle runs at ratio 20 are those of the sign-off run, and those at
-ratio 10 come from make ten-cycles on commit 218ed79, before the settling
-run's edge windows and the PFD clear (doc/results/ten_cycles.log), and were
-not run again on this version (finding R4-15, pending). The spur limit is set at 5 GHz (ratio 20). At
-ss, ratio 10, the loop settled at DAC code 1731, and its ten-cycle run
-passed zero by 11.4 ps after starting 12.1 ps early, close to the row's
-limit, with the code at the middle carry 1727/1728. An earlier run that
-locked at 1729 missed the row, because each step across that carry moved
-the ring by about 0.5 % for a cycle (design note "Ten-cycle run across a DAC
-middle carry"). The carry glitch stays open.
+At tt, ratio 20, the loop locked at DAC code 2624, on the middle carry
+2623/2624. The ten-cycle run started 11.1 ps early, the accumulator stepped
+the code across that carry, and the carry glitch moved the ring for a cycle,
+so the skew passed zero by 15.2 ps and the correction row misses there
+(design note "Ten-cycle run across a DAC middle carry"). The glitch is about
+11 fC at the largest carry with the DAC at four times its first current, the
+same share of the ring's sum current as before, and stays open. The
+ten-cycle runs at ratio 10 come from make ten-cycles on commit 218ed79, with
+the first ring bias and DAC, and were not run again on this version
+(doc/results/ten_cycles.log, pending). The spur limit is set at 5 GHz (ratio
+20).
 
 The plot doc/plots/lock.png shows the settling run at tt, ratio 20
 (generated by doc/plots/make_plots.py from that run). Settling runs of 80
@@ -520,7 +521,7 @@ the logic bench.
 ================================ ======================= ========================================
 Phase                            Cycles                  Note
 ================================ ======================= ========================================
-bias settle after reset          64 (256 ns)             BIAS_SETTLE
+bias settle after reset          36,000 (144 us)         BIAS_SETTLE
 band search                      4 windows of 256        DAC at zero, CODE_SETTLE of 8 a code
 DAC search                       8 windows of 256        upper 8 DAC bits
 gain count and trim              2 windows of 512        codes GAIN_DELTA (1024) apart
@@ -532,11 +533,12 @@ wake                             WAKE_SETTLE (4), then   ring running before the
                                  release, then 1
 ================================ ======================= ========================================
 
-Calibration starts 256 ns after reset. The bias filters of the ring bias
-and the DAC have time constants of about 2 us (2.6 us at ss), so at that
-time they hold about an eighth of their final voltage, and a fast charge of
-those filters during the bias phase is not built yet (finding R4-8 of the
-design review record, pending). A cold start to lock takes 4,697 cycles
+Calibration starts 144 us after reset. The DAC's source filter (about 8 us)
+sets the wait: in the power-up bench the ring current is within 100 ppm of
+its final value 80, 100 and 61 us after the supply ramp at tt, ss and ff
+(doc/results/powerup.md, transistors, schematic), and the wait holds that at
+ss with 44 % to spare. A ratio written during the wait does not cut it
+short. A cold start to lock then takes the wait and about 4,700 cycles
 (18.8 us) at tt, ratio 20, in the logic bench on the recorded tt model
 (cold_lock_case), and relock from standby is the model figure of section 10.
 
@@ -690,8 +692,12 @@ bandwidth_n20_tt (MHz), wire_cap=3e-16         10.36                            
 =============
 
 The rows and parts not met or not built are in signoff/pending with their
-reasons. The main ones are the ring bias noise in the jitter estimate, the
-relock after wake and the held bias in standby, and the DAC's carry glitch,
-which the findings R4-1 to R4-3 and R4-8 to R4-16 of the design review
-record address. The pump's match at ss with the passives at 0.85 and the
-vco bench at ff with the passives at 1.15 are listed there too.
+reasons. The main ones are the ring's error after a long standby, which sets
+wake_error_5ns at every corner and relock at ff, the DAC's carry glitch,
+which misses the ten-cycle correction at tt, ratio 20, and the CPU of the
+wake runs. The ten-cycle record at ratio 10, the pump's match at ss with the
+passives at 0.85 and the vco bench at ff with the passives at 1.15 are listed
+there too. make blocks was not run again on the scaled ring bias and DAC, so
+section 3 holds the crossings of the first design, except Kv at plus and
+minus 60 mV (design note "V2I tails out of saturation at ss and -40 C"),
+and the block swaps of section 15 were made on the first design too.

@@ -574,7 +574,9 @@ stay open in the pending list.
        ratio 10 is a known near miss.
      - medium
      - make ten-cycles run again on the final commit and recorded.
-     - Not run yet (pending r4-analog).
+     - Not run on this version (pending ten-cycles-n10). At ratio 20 the
+       sign-off run's ten-cycle run at tt locked on a middle carry and
+       missed the correction row (pending ten_cycle_correction).
    * - R4-16
      - A (2 pi)^2 slip in the noise referral passes every noise test.
      - medium

@@ -30,7 +30,7 @@ through the kit's stock OpenROAD flow.
 Every analog figure below was simulated on the schematic (no analog layout
 exists), and the logic figures come from its RTL and from its routed layout
 with the parasitics that the flow extracts. Each figure comes from the
-sign-off run of commit 9e2a146 (.ci/run in a clean clone with an empty HOME)
+sign-off run of commit RUNCOMMIT (.ci/run in a clean clone with an empty HOME)
 at tt (0.7 V, 25 C), ss (0.665 V, 125 C) and ff (0.735 V, -40 C), and names
 its bench. The loop figures come from the two runs of the specification,
 because one whole transistor loop run takes over 30 minutes a corner: the
@@ -43,49 +43,44 @@ and the .noise of every block, not a measured jitter.
 
 | Figure | tt | ss | ff | Limit | Bench and run |
 |---|---|---|---|---|---|
-| lowest frequency (GHz) | 1.461 | 1.889 | 1.253 | at most 2.5 | vco, schematic |
-| highest frequency (GHz) | 6.433 | 6.471 | 6.435 | at least 5.0 | vco, schematic |
-| smallest band overlap (%) | 44.8 | 43.9 | 36.8 | at least 10 | vco, schematic |
-| bandwidth, ratio 10 / 20 (MHz) | 10.9 / 10.4 | 12.9 / 12.7 | 11.2 / 9.8 | 8 to 16 | model, fitted to the schematic |
-| phase margin, ratio 10 / 20 (deg) | 63.0 / 63.8 | 62.2 / 63.1 | 63.3 / 64.7 | at least 55 | model, fitted to the schematic |
-| held cycles, ratio 10 / 20 | 26 / 26 | 33 / 25 | 28 / 27 | at least 20 | loop, settling run |
-| static phase error, nominal devices, ratio 10 / 20 (ps) | 1.9 / 2.4 | 1.8 / 2.8 | 0.8 / 1.5 | at most 10 | loop, settling run |
-| static phase error under mismatch, 32 seeds (ps) | 2.8 | 4.5 | 1.6 | at most 10 | offset, schematic |
-| static phase error under mismatch, wire loads doubled (ps) | 3.3 | 5.4 | 2.1 | at most 10 | offset, schematic |
-| reference spur at 5 GHz (dBc) | -64.2 | -53.9 | -62.7 | at most -35 | loop, ten-cycle run at ratio 20 |
-| model against settling run, ratio 10 / 20 (%) | 5.7 / 5.3 | 6.4 / 6.1 | 7.2 / 6.2 | at most 20 | loop, model and settling run |
-| preset error, ratio 10 / 20 (ppm) | 21 / 16 | 33 / 48 | 32 / 29 | at most 100 | loop, preset checks on the whole core |
-| ten cycles of exactly N periods, ratio 20 | yes | yes | yes | every cycle | loop, ten-cycle run |
-| correction of the right sign, ratio 20 | yes | yes | yes | yes | loop, ten-cycle run |
-| power locked at 5 GHz into 20 fF (mW) | 1.18 | 0.95 | 1.53 | at most 12 | loop, ten-cycle run |
+| lowest frequency (GHz) | 1.460 | 1.891 | 1.252 | at most 2.5 | vco, schematic |
+| highest frequency (GHz) | 6.428 | 6.476 | 6.422 | at least 5.0 | vco, schematic |
+| smallest band overlap (%) | 46.4 | 45.7 | 36.9 | at least 10 | vco, schematic |
+| bandwidth, ratio 10 / 20 (MHz) | 10.4 / 10.0 | 11.0 / 11.0 | 11.4 / 9.9 | 8 to 16 | model, fitted to the schematic |
+| phase margin, ratio 10 / 20 (deg) | 62.5 / 63.2 | 62.3 / 63.3 | 63.5 / 64.9 | at least 55 | model, fitted to the schematic |
+| held cycles, ratio 10 / 20 | 26 / 26 | 26 / 40 | 27 / 27 | at least 20 | loop, settling run |
+| static phase error, nominal devices, ratio 10 / 20 (ps) | 2.3 / 2.6 | 2.4 / 0.8 | 0.9 / 0.7 | at most 10 | loop, settling run |
+| static phase error under mismatch, 32 seeds (ps) | 2.6 | 4.3 | 1.5 | at most 10 | offset, schematic |
+| static phase error under mismatch, wire loads doubled (ps) | 3.2 | 5.2 | 2.0 | at most 10 | offset, schematic |
+| reference spur at 5 GHz (dBc) | -44.5 | -59.6 | FF20SPUR | at most -35 | loop, ten-cycle run at ratio 20 |
+| model against settling run, ratio 10 / 20 (%) | 5.7 / 5.7 | 6.3 / 6.0 | 7.4 / 6.1 | at most 20 | loop, model and settling run |
+| preset error, ratio 10 / 20 (ppm) | 31 / 48 | 12 / 8 | 34 / 74 | at most 100 | loop, preset checks on the whole core |
+| ten cycles of exactly N periods, ratio 20 | yes | yes | FF20COUNT | every cycle | loop, ten-cycle run |
+| correction of the right sign, ratio 20 | no (missed, DAC carry) | yes | FF20SIGN | yes | loop, ten-cycle run |
+| power locked at 5 GHz into 20 fF (mW) | 1.42 | 1.16 | FF20POWER | at most 12 | loop, ten-cycle run |
 | logic bench failures / cases | 0 / 31 | | | 0 | logic, RTL on the recorded model |
 | reset test, unknown outputs | 0 | | | 0 | logic, RTL in Icarus |
 | detailed-route violations of the logic | 0 | | | 0 | flow, routed layout |
-| setup slack, slow / fast library (ns) | 0.423 / 0.889 | | | at least 0 | flow, extracted layout, 5 % derate |
-| hold slack, slow / fast library (ns) | 0.014 / 0.012 | | | at least 0 | flow, extracted layout, 5 % derate |
-| DAC worst DNL at the carries (LSB) | 0.11 | 0.20 | 0.09 | at most 0.5 | dac, schematic |
-| DAC worst DNL over 32 mismatch seeds (LSB) | 0.30 | | | at most 0.5 | offset_dac, schematic |
-| standby draw (uW) | 40.5 | | | at most 50 | standby, schematic |
-| integrated jitter 1 to 125 MHz at 5 GHz (ps rms) | | 5.63 (missed) | | at most 5 | model, estimate |
-| relock from standby (us) | over 1.03 (missed) | over 1.03 (missed) | over 1.03 (missed) | at most 0.5 | model, from the wake runs |
-| ring error 5 ns after wake (ppm) | 708 (missed) | 827 (missed) | 530 (missed) | within 100 | model bench, wake runs on transistors |
+| setup slack, slow / fast library (ns) | 0.419 / 0.888 | | | at least 0 | flow, extracted layout, 5 % derate |
+| hold slack, slow / fast library (ns) | 0.019 / 0.014 | | | at least 0 | flow, extracted layout, 5 % derate |
+| DAC worst DNL at the carries (LSB) | 0.11 | 0.18 | 0.09 | at most 0.5 | dac, schematic |
+| DAC worst DNL over 32 mismatch seeds (LSB) | 0.21 | | | at most 0.5 | offset_dac, schematic |
+| standby draw (uW) | 28.0 | | | at most 50 | standby, schematic |
+| integrated jitter 1 to 125 MHz at 5 GHz (ps rms) | | 3.46 | | at most 5 (stretch 4) | model, estimate |
+| relock from standby (us) | 0.36 | 0.43 | over 1.03 (missed) | at most 0.5 | model, from the wake runs |
+| ring error 5 ns after wake (ppm) | -470 (missed) | -1,544 (missed) | +17,476 (missed) | within 100 | model bench, wake runs on transistors |
 
-That run ended SIGNOFF OPEN (50 of 53 specification items passed, every
-failure on the pending list) with 4 of 5 planted faults caught
-(band_weights_swapped, band_search_inverted, ota_degeneration_decade and
-flow_hold_repair_dropped). It took 191.0 CPU-minutes (user plus sys, faults
-and the flow included) and 46 minutes on 8 cores on an otherwise idle
-machine, within the 200 CPU-minute budget of .ci/run. The jitter
-estimate misses its row because of the ring bias noise, and relock and the
-ring's error after wake miss theirs (datasheet, sections 9 and 10); the ring
-bias, DAC and standby work that they need is listed with the other findings
-of the last design review in doc/design_review.rst. The planted OTA tail
-fault is a listed miss, because the degenerated OTA resistor moves only 15 %
-under it. Rows not met yet, and parts not built yet, are listed with their
-reasons in signoff/pending, which CI prints. The datasheet (doc/datasheet.rst)
-gives every sign-off row at each corner, the band table, the loop dynamics,
-the DAC, the logic, its registers and layout, and the power-up and standby
-timing.
+RUNSUMMARY The jitter estimate meets its row and the 4 ps stretch row with the
+ring bias and DAC at four times their first current. The ring's error after a
+long standby misses its row at every corner and relock misses at ff, because
+the DAC's sources take their channel charge from its filtered source gate at
+wake. The ten-cycle correction misses at tt, ratio 20, where the loop locks
+on a middle carry of the DAC and the carry glitch moves the ring for a cycle.
+Rows not met yet, and parts not built yet, are listed with their reasons in
+signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives
+every sign-off row at each corner, the band table, the loop dynamics, the
+DAC, the logic, its registers and layout, and the power-up and standby
+timing, and doc/design_review.rst keeps the design review record.
 
 ## Sign-off
 
@@ -115,7 +110,8 @@ leaf block's shortest bench at the corners and at the four crossings,
 doc/results/blocks.md), `make swaps` (the loop at tt with behavioural blocks,
 then each block group on transistors in turn, doc/results/swaps.md), `make
 flow` (the logic through the stock OpenROAD flow, and the picture of its
-routed metals), `make ten-cycles` (the loop at ratio 10 with its ten-cycle
+routed metals), `make powerup` (the bias, ring bias and DAC from a supply
+ramp, doc/results/powerup.md), `make ten-cycles` (the loop at ratio 10 with its ten-cycle
 run, which the sign-off run makes at ratio 20 only), `make preset-offsets`,
 `make vco-gains`, `make dac-mismatch`, `make logic-sweeps`, `make
 wire-blocks` (the OTA resistor's and the pump's wire loads doubled node by
