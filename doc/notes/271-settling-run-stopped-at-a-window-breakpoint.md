@@ -6,4 +6,4 @@
 
 **Fix.** When ngspice stops the settling run, the bench makes it once more with every window and fine span moved 1 ps later (WINDOW_RETRY), prints settling_retry_shift_ps, and checks the edges against the moved windows. Any other fault, or a second stop, still fails the bench. Tests cover the retry, a fault that is not retried, a second stop and a first run that finishes.
 
-**Run.** Copies of the settling deck of that run in plain ngspice (about 300 s of CPU each), then `signoff sim signoff/gorelock.toml loop --corner ff --at ratio=20 -j 1` at f861dfe plus the retry (commit of the retry): the retried run stopped with its figures complete at 194.9 ns, with 27 held cycles, settling drift 0.002 ps, swing 3.55 ps and a model error of 6.1 %. Its fit drift read 3.39 ps against the 2 ps row, from the 74 ppm preset error (design note "Held-cycle drift from the preset error at ff").
+**Run.** Copies of the settling deck of that run in plain ngspice (about 300 s of CPU each), then `signoff sim signoff/gorelock.toml loop --corner ff --at ratio=20 -j 1` at 6a45e8b: the retried run stopped with its figures complete at 194.9 ns, with 27 held cycles, settling drift 0.002 ps, swing 3.55 ps and a model error of 6.1 %. Its fit drift read 3.39 ps against the 2 ps row, from the 74 ppm preset error (design note "Held-cycle drift from the preset error at ff").
