@@ -366,10 +366,14 @@ table.
        every candidate code in one stepped run, the vco bench settles each
        point for its own time, the model bench fits in about 3 minutes a
        corner, and .ci/run prints its CPU at its end.
-     - .ci/run in a clean clone of commit 9e2a146, the machine otherwise
-       idle: 191.0 CPU-minutes and 46 minutes on 8 cores, within the 200
-       CPU-minute budget, with the offset, offset_dac, jitter and wake parts
-       and the logic's flow and its fault (856 CPU-s a flow run) included.
+     - .ci/run in a clean clone of commit 4823e87, the machine otherwise
+       idle: 199.4 CPU-minutes and 56 minutes on 8 cores, within the 200
+       CPU-minute budget with no margin, after the wake runs from two
+       standby states (about 260 CPU-s a corner), a bias wait of 36,000
+       cycles in the logic bench and a retried settling run at ff, ratio 20.
+       Before them, .ci/run of commit 9e2a146 took 191.0 CPU-minutes and 46
+       minutes, with the offset, offset_dac, jitter and wake parts and the
+       logic's flow and its fault (856 CPU-s a flow run) included.
        The output buffer bench takes a 2 ps step and the OTA faults are
        judged on the doubled-wire model run, which leaves out the wake runs.
        An earlier run of 7985e94, without the flow, took 198.6. The loop bench runs use KLU on the whole

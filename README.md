@@ -30,7 +30,7 @@ through the kit's stock OpenROAD flow.
 Every analog figure below was simulated on the schematic (no analog layout
 exists), and the logic figures come from its RTL and from its routed layout
 with the parasitics that the flow extracts. Each figure comes from the
-sign-off run of commit RUNCOMMIT (.ci/run in a clean clone with an empty HOME)
+sign-off run of commit 4823e87 (.ci/run in a clean clone with an empty HOME)
 at tt (0.7 V, 25 C), ss (0.665 V, 125 C) and ff (0.735 V, -40 C), and names
 its bench. The loop figures come from the two runs of the specification,
 because one whole transistor loop run takes over 30 minutes a corner: the
@@ -52,12 +52,12 @@ and the .noise of every block, not a measured jitter.
 | static phase error, nominal devices, ratio 10 / 20 (ps) | 2.3 / 2.6 | 2.4 / 0.8 | 0.9 / 0.7 | at most 10 | loop, settling run |
 | static phase error under mismatch, 32 seeds (ps) | 2.6 | 4.3 | 1.5 | at most 10 | offset, schematic |
 | static phase error under mismatch, wire loads doubled (ps) | 3.2 | 5.2 | 2.0 | at most 10 | offset, schematic |
-| reference spur at 5 GHz (dBc) | -44.5 | -59.6 | FF20SPUR | at most -35 | loop, ten-cycle run at ratio 20 |
+| reference spur at 5 GHz (dBc) | -44.5 | -59.6 | -62.4 | at most -35 | loop, ten-cycle run at ratio 20 |
 | model against settling run, ratio 10 / 20 (%) | 5.7 / 5.7 | 6.3 / 6.0 | 7.4 / 6.1 | at most 20 | loop, model and settling run |
 | preset error, ratio 10 / 20 (ppm) | 31 / 48 | 12 / 8 | 34 / 74 | at most 100 | loop, preset checks on the whole core |
-| ten cycles of exactly N periods, ratio 20 | yes | yes | FF20COUNT | every cycle | loop, ten-cycle run |
-| correction of the right sign, ratio 20 | no (missed, DAC carry) | yes | FF20SIGN | yes | loop, ten-cycle run |
-| power locked at 5 GHz into 20 fF (mW) | 1.42 | 1.16 | FF20POWER | at most 12 | loop, ten-cycle run |
+| ten cycles of exactly N periods, ratio 20 | yes | yes | yes | every cycle | loop, ten-cycle run |
+| correction of the right sign, ratio 20 | no (missed, DAC carry) | yes | yes | yes | loop, ten-cycle run |
+| power locked at 5 GHz into 20 fF (mW) | 1.42 | 1.16 | 1.83 | at most 12 | loop, ten-cycle run |
 | logic bench failures / cases | 0 / 31 | | | 0 | logic, RTL on the recorded model |
 | reset test, unknown outputs | 0 | | | 0 | logic, RTL in Icarus |
 | detailed-route violations of the logic | 0 | | | 0 | flow, routed layout |
@@ -70,7 +70,14 @@ and the .noise of every block, not a measured jitter.
 | relock from standby (us) | 0.36 | 0.43 | over 1.03 (missed) | at most 0.5 | model, from the wake runs |
 | ring error 5 ns after wake (ppm) | -470 (missed) | -1,544 (missed) | +17,476 (missed) | within 100 | model bench, wake runs on transistors |
 
-RUNSUMMARY The jitter estimate meets its row and the 4 ps stretch row with the
+That run ended SIGNOFF OPEN (49 of 53 specification items passed, every
+failure on the pending list) with 4 of 5 planted faults caught
+(band_weights_swapped, band_search_inverted, ota_degeneration_decade and
+flow_hold_repair_dropped). It took 199.4 CPU-minutes (user plus sys, faults
+and the flow included) and 56 minutes on 8 cores on an otherwise idle
+machine, within the 200 CPU-minute budget of .ci/run but with no margin. The
+planted OTA tail fault is a listed miss, because the degenerated OTA resistor
+moves only 15 % under it. The jitter estimate meets its row and the 4 ps stretch row with the
 ring bias and DAC at four times their first current. The ring's error after a
 long standby misses its row at every corner and relock misses at ff, because
 the DAC's sources take their channel charge from its filtered source gate at
