@@ -82,7 +82,9 @@ ring bias and DAC at four times their first current. The ring's error after a
 long standby misses its row at every corner and relock misses at ff, because
 the DAC's sources take their channel charge from its filtered source gate at
 wake. The ten-cycle correction misses at tt, ratio 20, where the loop locks
-on a middle carry of the DAC and the carry glitch moves the ring for a cycle.
+on a middle carry of the DAC and the carry glitch moves the ring for a cycle,
+and the settling run's fit drift misses at ff, ratio 20 (3.39 ps against 2),
+where the preset search ended 74 ppm slow.
 Rows not met yet, and parts not built yet, are listed with their reasons in
 signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives
 every sign-off row at each corner, the band table, the loop dynamics, the
