@@ -394,8 +394,7 @@ tests, and a clean-clone sign-off run, with short runs on copies of the cells
 behind the analog findings. The findings are listed in the following table.
 R4-4 to R4-7 concern the logic and its flow. The others concern the ring
 bias, the integral DAC, standby and the benches. Every fix is built. The wake
-error after a long standby (R4-2) and the ten-cycle record at ratio 10 (R4-15)
-stay open in the pending list.
+error after a long standby (R4-2) stays open in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -578,9 +577,10 @@ stay open in the pending list.
        ratio 10 is a known near miss.
      - medium
      - make ten-cycles run again on the final commit and recorded.
-     - Not run on this version (pending ten-cycles-n10). At ratio 20 the
-       sign-off run's ten-cycle run at tt locked on a middle carry and
-       missed the correction row (pending ten_cycle_correction).
+     - make ten-cycles on the cells of 4823e87 (doc/results/ten_cycles.log):
+       both rows met at tt, ss and ff at ratio 10. At ratio 20 the sign-off
+       run's ten-cycle run at tt locked on a middle carry and missed the
+       correction row (pending ten_cycle_correction).
    * - R4-16
      - A (2 pi)^2 slip in the noise referral passes every noise test.
      - medium
