@@ -590,3 +590,10 @@ error after a long standby (R4-2) stays open in the pending list.
        flat vctrl noise fed both ways, a white-FM walk, and a resistor across
        the outputs. Each named one-line slip now fails a test (design note
        "Noise tests blind to the absolute scale").
+   * - R4-17
+     - The datasheet gave static phase error, relock and standby draw without
+       the offset bench's drive, clk_out gating after wake or the standby
+       window.
+     - medium
+     - Conditions stated in datasheet and README.
+     - Documents only.

@@ -49,9 +49,9 @@ and the .noise of every block, not a measured jitter.
 | bandwidth, ratio 10 / 20 (MHz) | 10.4 / 10.0 | 11.0 / 11.0 | 11.4 / 9.9 | 8 to 16 | model, fitted to the schematic |
 | phase margin, ratio 10 / 20 (deg) | 62.5 / 63.2 | 62.3 / 63.3 | 63.5 / 64.9 | at least 55 | model, fitted to the schematic |
 | held cycles, ratio 10 / 20 | 26 / 26 | 26 / 40 | 27 / 27 | at least 20 | loop, settling run |
-| static phase error, nominal devices, ratio 10 / 20 (ps) | 2.3 / 2.6 | 2.4 / 0.8 | 0.9 / 0.7 | at most 10 | loop, settling run |
-| static phase error under mismatch, 32 seeds (ps) | 2.6 | 4.3 | 1.5 | at most 10 | offset, schematic |
-| static phase error under mismatch, wire loads doubled (ps) | 3.2 | 5.2 | 2.0 | at most 10 | offset, schematic |
+| static phase error, nominal devices, ratio 10 / 20 (ps) | 2.3 / 2.6 | 2.4 / 0.8 | 0.9 / 0.7 | at most 10 | loop, settling run, ref from two kit INVx2, fb into one INVx1 |
+| static phase error under mismatch, 32 seeds (ps) | 2.6 | 4.3 | 1.5 | at most 10 | offset, schematic, same ref drive and fb load |
+| static phase error under mismatch, wire loads doubled (ps) | 3.2 | 5.2 | 2.0 | at most 10 | offset, schematic, same ref drive and fb load |
 | reference spur at 5 GHz (dBc) | -44.5 | -59.6 | -62.4 | at most -35 | loop, ten-cycle run at ratio 20 |
 | model against settling run, ratio 10 / 20 (%) | 5.7 / 5.7 | 6.3 / 6.0 | 7.4 / 6.1 | at most 20 | loop, model and settling run |
 | preset error, ratio 10 / 20 (ppm) | 31 / 48 | 12 / 8 | 34 / 74 | at most 100 | loop, preset checks on the whole core |
@@ -65,9 +65,9 @@ and the .noise of every block, not a measured jitter.
 | hold slack, slow / fast library (ns) | 0.019 / 0.014 | | | at least 0 | flow, extracted layout, 5 % derate |
 | DAC worst DNL at the carries (LSB) | 0.11 | 0.18 | 0.09 | at most 0.5 | dac, schematic |
 | DAC worst DNL over 32 mismatch seeds (LSB) | 0.21 | | | at most 0.5 | offset_dac, schematic |
-| standby draw (uW) | 28.0 | | | at most 50 | standby, schematic |
+| standby draw, 1.5 to 4.5 ns after entry (uW) | 28.0 | | | at most 50 | standby, schematic, rises later while pbias and nbias settle |
 | integrated jitter 1 to 125 MHz at 5 GHz (ps rms) | | 3.46 | | at most 5 (stretch 4) | model, estimate |
-| relock from standby (us) | 0.36 | 0.43 | over 1.03 (missed) | at most 0.5 | model, from the wake runs |
+| relock from standby, phase settling (us) | 0.36 | 0.43 | over 1.03 (missed) | at most 0.5 | model, from the wake runs, clk_out gated until locked |
 | ring error 5 ns after wake (ppm) | -470 (missed) | -1,544 (missed) | +17,476 (missed) | within 100 | model bench, wake runs on transistors |
 
 That run ended SIGNOFF OPEN (49 of 53 specification items passed, every
@@ -85,6 +85,13 @@ wake. The ten-cycle correction misses at tt, ratio 20, where the loop locks
 on a middle carry of the DAC and the carry glitch moves the ring for a cycle,
 and the settling run's fit drift misses at ff, ratio 20 (3.39 ps against 2),
 where the preset search ended 74 ppm slow.
+
+The static phase error figures hold for the reference drive and fb load
+named in the table, and a faster ref edge or a larger fb load moves the
+sampler's flip toward fb leading (datasheet section 12). The relock figure
+is the phase settling of the model, and clk_out stays gated after wake until
+the lock detector sets locked (datasheet section 13).
+
 Rows not met yet, and parts not built yet, are listed with their reasons in
 signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives
 every sign-off row at each corner, the band table, the loop dynamics, the
