@@ -88,9 +88,8 @@ where the preset search ended 74 ppm slow.
 
 The static phase error figures hold for the reference drive and fb load
 named in the table, and a faster ref edge or a larger fb load moves the
-sampler's flip toward fb leading (datasheet section 12). The relock figure
-is the phase settling of the model, and clk_out stays gated after wake until
-the lock detector sets locked (datasheet section 13).
+sampler's flip toward fb leading (datasheet section 12). The least time from
+wake to clk_out is in datasheet section 13.
 
 Rows not met yet, and parts not built yet, are listed with their reasons in
 signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) gives
